@@ -6,7 +6,7 @@ import sys
 
 from . import spec as specification
 
-# each module registers its own subcommands
+# each module registers its own subcommands, and its studies under `opvar study`
 MODULES = ["kit", "ring", "runner", "nldm", "liberty", "build", "report"]
 
 
@@ -14,11 +14,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="opvar", description=__doc__)
     parser.add_argument("--spec", default=str(specification.DEFAULT), help="specification TOML")
     subparsers = parser.add_subparsers(dest="command", required=True)
+    study = subparsers.add_parser("study", help="long runs whose records are committed under results/")
+    studies = study.add_subparsers(dest="study", required=True)
     for name in MODULES:
         module = importlib.import_module(f"opvar.{name}")
-        register = getattr(module, "register", None)
-        if register is not None:
-            register(subparsers)
+        if hasattr(module, "register"):
+            module.register(subparsers)
+        if hasattr(module, "register_study"):
+            module.register_study(studies)
     args = parser.parse_args(argv)
     spec = specification.load(args.spec)
     try:
