@@ -1,0 +1,35 @@
+# Opvar
+
+Opvar measures the delay and the delay mismatch of ASAP7 clock-path cells (latches, clock gates and flip-flops of the R flavour) at low supply with ngspice, and turns them into Liberty models, POCV sigmas and AOCV depth derates. Every number comes from our own ngspice runs of the kit's R-flavour SPICE netlists with the kit's BSIM-CMG models.
+
+The delay of a cell in place is taken from a reconfigurable ring of 11 delay elements, after the ring-oscillator method of "Investigation of Single Cell Delay and Delay Mismatch in Ring Oscillator Based Test Structure" (section 2). Each element holds the cell under test and an INVx1, and the 11 five-element rings that the switches select give 66 equations in the 22 rise and fall delays. Nominal timing tables come from straight-ramp benches of the same prepared netlists. The method, the records and what is measured so far are described in `doc/method.md`.
+
+## Set-up
+
+On a fresh machine of this kind (ngspice 45, OpenSTA, Yosys, the ASAP7 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`), two commands do everything:
+
+```
+make lib     # installs, checks the kit names, reruns the ring samples at sigma 0, writes the Liberty from the records
+make test    # installs, runs every test, the build and `signoff run` whole, then prints signoff/pending
+```
+
+`make lib` leaves one library per corner in `build/lib/`. The committed copies in `lib/` must equal them.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. `make test` runs `signoff run signoff/opvar.toml` with every check and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the one list of unmet figures and of parts not yet built. No release is cut while it holds a row. `signoff/opvar.limits.toml` is the specification's locked part and is never edited here.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `opvar kit` | confirms every cell name in the SPICE netlist, the schematic netlist and its family's Liberty, and prepares the netlists into `build/kit/` |
+| `opvar ring sample` | runs one ring sample and prints its derived and direct delays |
+| `opvar ring uniformity --rerun` | resimulates the sigma-0 ring and names any element away from the ring median |
+| `opvar study ring` | runs a shard of ring samples and appends each row to its record under `results/ring/` |
+| `opvar study nominal` | runs the nominal tables of a cell and corner into `results/nominal/` |
+| `opvar liberty` | writes the Liberty of each corner from the records |
+| `opvar build --profile ci` | kit check, reruns against the records, Liberty, gates and the pending-list check |
+| `opvar report` | writes the short reports under `reports/` from the records |
+
+The specification, with every corner, cell, limit and seed, is `spec/asap7_seq.toml`.
