@@ -32,6 +32,6 @@ def test_accuracy_rows_found(key):
 
 
 @pytest.mark.parametrize("key", ["opvar:liberty:DLLx2_ASAP7_75t_R/tt_0p50v_25c/present", "opvar:spec:pocv_tables",
-                                 "opvar:faults:sigma_swap"])
+                                 "opvar:faults:sigma_swap", "opvar:plan:timed_paths"])
 def test_other_rows_pass(key):
     assert build.accuracy_rows([(key, "reason")]) == []

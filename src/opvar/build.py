@@ -8,7 +8,8 @@ from . import kit as kitmodule
 
 PENDING = Path("signoff/pending")
 
-# accuracy gates may never stand on the pending list
+# An accuracy gate of a built part may never stand on the pending list. Rows under
+# NAME:plan: name parts of the design not built yet, which have no gate to miss.
 ACCURACY = re.compile(r":(derived_vs_direct\w*|reference|arcs|unseen\w*|paths?|timed_paths?)(:|$|\s)")
 
 
@@ -27,7 +28,7 @@ def pending_rows(path=PENDING):
 
 
 def accuracy_rows(rows):
-    return [key for key, _ in rows if ACCURACY.search(key + " ")]
+    return [key for key, _ in rows if key.split(":")[1:2] != ["plan"] and ACCURACY.search(key + " ")]
 
 
 def register(subparsers):

@@ -23,6 +23,7 @@ def spice_number(text):
 
 
 RESULT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+tran\s+(\w+)\s.*failed", re.I)
 
 
 def parse_results(text, expected):
@@ -33,6 +34,9 @@ def parse_results(text, expected):
     """
     values = {}
     for line in text.splitlines():
+        failed = FAILED.match(line)
+        if failed and failed.group(1).lower() in expected:
+            raise ToolFailure(f"measurement {failed.group(1).lower()} failed")
         match = RESULT.match(line)
         if not match:
             continue
@@ -41,14 +45,12 @@ def parse_results(text, expected):
             continue
         if name in values:
             raise ToolFailure(f"{name} printed twice")
+        if raw.lower().startswith("failed"):
+            raise ToolFailure(f"measurement {name} failed")
         try:
             values[name] = spice_number(raw)
         except ValueError:
             raise ToolFailure(f"{name} has no number: {line.strip()!r}") from None
-    for line in text.splitlines():
-        failed = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=?\s*failed", line, re.I)
-        if failed and failed.group(1).lower() in expected:
-            raise ToolFailure(f"measurement {failed.group(1).lower()} failed")
     missing = [name for name in expected if name not in values]
     if missing:
         raise ToolFailure(f"missing measurement {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
