@@ -10,9 +10,9 @@ def write(tmp_path, text):
 
 
 def test_pending_rows_read_with_reasons(tmp_path):
-    path = write(tmp_path, "# comment\n\nopvar:liberty:ICGx1/tt/present not built yet\nopvar:faults:derates AOCV tables come later\n")
+    path = write(tmp_path, "# comment\n\nopvar:liberty:ICGx1/tt/present not built yet\nplan:fault/derates AOCV tables come later\n")
     assert build.pending_rows(path) == [("opvar:liberty:ICGx1/tt/present", "not built yet"),
-                                        ("opvar:faults:derates", "AOCV tables come later")]
+                                        ("plan:fault/derates", "AOCV tables come later")]
 
 
 def test_row_without_reason_fails(tmp_path):
@@ -32,6 +32,6 @@ def test_accuracy_rows_found(key):
 
 
 @pytest.mark.parametrize("key", ["opvar:liberty:DLLx2_ASAP7_75t_R/tt_0p50v_25c/present", "opvar:spec:pocv_tables",
-                                 "opvar:faults:sigma_swap", "opvar:plan:timed_paths"])
+                                 "opvar:faults:sigma_swap", "plan:timed_paths"])
 def test_other_rows_pass(key):
     assert build.accuracy_rows([(key, "reason")]) == []

@@ -9,7 +9,7 @@ from . import kit as kitmodule
 PENDING = Path("signoff/pending")
 
 # An accuracy gate of a built part may never stand on the pending list. Rows under
-# NAME:plan: name parts of the design not built yet, which have no gate to miss.
+# plan: name parts of the design not built yet, which have no gate to miss.
 ACCURACY = re.compile(r":(derived_vs_direct\w*|reference|arcs|unseen\w*|paths?|timed_paths?)(:|$|\s)")
 
 
@@ -28,7 +28,7 @@ def pending_rows(path=PENDING):
 
 
 def accuracy_rows(rows):
-    return [key for key, _ in rows if key.split(":")[1:2] != ["plan"] and ACCURACY.search(key + " ")]
+    return [key for key, _ in rows if not key.startswith("plan:") and ACCURACY.search(key + " ")]
 
 
 def register(subparsers):

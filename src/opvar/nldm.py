@@ -1,1 +1,506 @@
-"""nldm"""
+"""Nominal delay, slew and pin-capacitance tables from ngspice, with their records."""
+
+import csv
+import json
+import math
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from . import liberty, spice
+from .kit import Kit, KitError, expand
+from .spec import ROOT, cell as spec_cell, corner as spec_corner
+
+RESULTS = ROOT / "results" / "nominal"
+RUNS = ROOT / "build" / "runs" / "nominal"
+KIT_DIR = ROOT / "build" / "kit"
+TABLE_COLUMNS = ["slew_ps", "load_ff", "delay_ps", "transition_ps"]
+CAPACITANCE_COLUMNS = ["pin", "edge", "side", "capacitance_ff"]
+PS = 1e-12
+FF = 1e-15
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+# CELL BENCHES
+@dataclass
+class Arc:
+    name: str                      # table name without the edge
+    related: str                   # input pin whose edge is measured
+    output: str
+    timing_type: str
+    timing_sense: str
+
+
+LATCH_HIGH_ARCS = [
+    Arc("d_q", "D", "Q", "combinational", "positive_unate"),
+    Arc("clk_q", "CLK", "Q", "rising_edge", "non_unate"),
+]
+
+
+def arcs(cell):
+    if cell["kind"] != "latch_high":
+        raise KitError(f"no nominal bench for {cell['name']} (kind {cell['kind']})")
+    return LATCH_HIGH_ARCS
+
+
+def table_names(cell):
+    return [f"{arc.name}_{edge}" for arc in arcs(cell) for edge in ("rise", "fall")]
+
+
+def split_table(cell, table):
+    for arc in arcs(cell):
+        for edge in ("rise", "fall"):
+            if table == f"{arc.name}_{edge}":
+                return arc, edge
+    raise KitError(f"{cell['name']} has no table {table}")
+
+
+def pwl(start_level, events):
+    """Piecewise-linear source; each event is (start time s, ramp, level), ramp a number or 'ramp'."""
+    parts = ["0", f"{start_level:g}"]
+    level = start_level
+    for start, ramp, target in events:
+        end = f"{{{start:.6g}+ramp}}" if ramp == "ramp" else f"{start + ramp:.6g}"
+        parts += [f"{start:.6g}", f"{level:g}", end, f"{target:g}"]
+        level = target
+    return "PWL(" + " ".join(parts) + ")"
+
+
+def arc_sources(arc, edge, vdd, settle, setup_ramp):
+    """Sources of one arc table and the start of its measured input edge."""
+    high = edge == "rise"
+    final = vdd if high else 0.0
+    first = 0.0 if high else vdd
+    if arc.name == "d_q":
+        start = settle
+        return [("CLK", f"{vdd:g}"), ("D", pwl(first, [(start, "ramp", final)]))], start, edge
+    # CLK opens the latch: close it on the old value, move D, then the measured rising CLK
+    start = 3 * settle
+    clock = pwl(vdd, [(settle, setup_ramp, 0.0), (start, "ramp", vdd)])
+    data = pwl(first, [(2 * settle, setup_ramp, final)])
+    return [("CLK", clock), ("D", data)], start, "rise"
+
+
+def capacitance_sources(pin, vdd, settle):
+    """The pin rises at settle and falls at 2 settle; the other input is a DC source the points alter."""
+    other = "D" if pin == "CLK" else "CLK"
+    wave = pwl(0.0, [(settle, "ramp", vdd), (2 * settle, "ramp", 0.0)])
+    return [(pin, wave), (other, "0")], other
+
+
+# THRESHOLDS
+def ramp_seconds(slew_ps, header, edge):
+    """Full 0 to 100 % ramp whose lower-to-upper threshold time is the table slew."""
+    span = (header[f"slew_upper_threshold_pct_{edge}"] - header[f"slew_lower_threshold_pct_{edge}"]) / 100
+    return slew_ps * header["slew_derate_from_library"] / span * PS
+
+
+def delay_measure(name, pin, input_edge, output, output_edge, vdd, header, td):
+    level_in = header[f"input_threshold_pct_{input_edge}"] / 100 * vdd
+    level_out = header[f"output_threshold_pct_{output_edge}"] / 100 * vdd
+    return (f"{name} trig v({pin.lower()}) val={level_in:.6g} {input_edge}=1 td={td:.6g} "
+            f"targ v({output.lower()}) val={level_out:.6g} {output_edge}=1 td={td:.6g}")
+
+
+def transition_measure(name, output, edge, vdd, header, td):
+    lower = header[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
+    upper = header[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
+    first, second = (lower, upper) if edge == "rise" else (upper, lower)
+    node = f"v({output.lower()})"
+    return (f"{name} trig {node} val={first:.6g} {edge}=1 td={td:.6g} "
+            f"targ {node} val={second:.6g} {edge}=1 td={td:.6g}")
+
+
+# DECKS
+def render(**context):
+    environment = jinja2.Environment(loader=jinja2.PackageLoader("opvar", "decks"),
+                                     trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined)
+    return environment.get_template("nldm.sp.j2").render(**context)
+
+
+def corner_setting(spec, corner, key):
+    return spec["nominal"][key][corner["name"]]
+
+
+def deck_context(spec, cell_name, corner, name, sources, points):
+    kit = Kit.from_spec(spec)
+    return dict(cell=cell_name, name=name, corner=corner["name"], temp=corner["temp"], vdd=corner["vdd"],
+                models=expand(spec["kit"]["models_dir"]) / corner["models"],
+                netlist=(KIT_DIR / f"{cell_name}.sp").resolve(), ports=kit.ports(cell_name),
+                output=spec_cell(spec, cell_name)["output"],
+                sources=[dict(pin=pin, value=value) for pin, value in sources],
+                step=f"{corner_setting(spec, corner, 'max_step_ps') * PS:.6g}", points=points)
+
+
+def arc_deck(spec, cell_name, corner, table, positions, header):
+    """One session over the given (slew position, load position) points of a table."""
+    cell = spec_cell(spec, cell_name)
+    arc, edge = split_table(cell, table)
+    vdd = corner["vdd"]
+    settle = corner_setting(spec, corner, "settle_ps") * PS
+    tail = corner_setting(spec, corner, "tail_ps") * PS
+    sources, start, input_edge = arc_sources(arc, edge, vdd, settle, spec["nominal"]["setup_ramp_ps"] * PS)
+    points, expected = [], []
+    for i, j in positions:
+        ramp = ramp_seconds(corner["slew_index_ps"][i], header, input_edge)
+        delay, transition = f"d_{i}_{j}", f"t_{i}_{j}"
+        points.append(dict(
+            ramp=f"{ramp:.6g}", load=f"{corner['load_index_ff'][j] * FF:.6g}", alters=[],
+            stop=f"{start + ramp + tail:.6g}",
+            measures=[delay_measure(delay, arc.related, input_edge, arc.output, edge, vdd, header, start),
+                      transition_measure(transition, arc.output, edge, vdd, header, start)]))
+        expected += [delay, transition]
+    context = deck_context(spec, cell_name, corner, table, sources, points)
+    return render(**context), expected
+
+
+def capacitance_deck(spec, cell_name, corner, pin, header):
+    vdd = corner["vdd"]
+    settle = corner_setting(spec, corner, "settle_ps") * PS
+    window = corner_setting(spec, corner, "capacitance_window_ps") * PS
+    sources, other = capacitance_sources(pin, vdd, settle)
+    slew = corner["slew_index_ps"][spec["nominal"]["capacitance_slew"]]
+    ramp = ramp_seconds(slew, header, "rise")
+    if ramp != ramp_seconds(slew, header, "fall"):
+        raise KitError("the capacitance bench needs the same slew thresholds for both edges")
+
+    # one point per level of the other input
+    points, expected = [], []
+    for side, level in (("0", 0.0), ("1", vdd)):
+        measures = []
+        for edge, start in (("rise", settle), ("fall", 2 * settle)):
+            name = f"q_{edge}_{side}"
+            measures.append(f"{name} integ i(v{pin.lower()}) from={start:.6g} to={start + ramp + window:.6g}")
+            expected.append(name)
+        points.append(dict(ramp=f"{ramp:.6g}", load=f"{corner['load_index_ff'][0] * FF:.6g}",
+                           alters=[f"v{other.lower()} dc = {level:g}"],
+                           stop=f"{2 * settle + ramp + window:.6g}", measures=measures))
+    context = deck_context(spec, cell_name, corner, f"{pin} capacitance", sources, points)
+    return render(**context), expected, other
+
+
+# RUNS
+def osdi_path(spec):
+    return expand(spec["kit"]["osdi"])
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(deck, expected, folder, osdi):
+    """Run one session; return its values and the CPU seconds of ngspice."""
+    before = child_cpu()
+    output = spice.run(deck, folder, osdi)
+    values = spice.parse_results(output, expected)
+    return values, child_cpu() - before
+
+
+def arc_rows(values, corner, positions):
+    rows = []
+    for i, j in positions:
+        delay, transition = values[f"d_{i}_{j}"] / PS, values[f"t_{i}_{j}"] / PS
+        if transition <= 0:
+            raise spice.ToolFailure(f"point {i},{j}: transition {transition} ps is not positive")
+        rows.append(dict(slew_ps=corner["slew_index_ps"][i], load_ff=corner["load_index_ff"][j],
+                         delay_ps=delay, transition_ps=transition))
+    return rows
+
+
+def capacitance_rows(values, pin, vdd):
+    rows = []
+    for side in ("0", "1"):
+        for edge, sign in (("rise", -1), ("fall", 1)):
+            capacitance = sign * values[f"q_{edge}_{side}"] / vdd / FF
+            if capacitance <= 0:
+                raise spice.ToolFailure(f"{pin} {edge} side {side}: charge of the wrong sign")
+            rows.append(dict(pin=pin, edge=edge, side=side, capacitance_ff=capacitance))
+    return rows
+
+
+def run_arc(spec, cell_name, corner_name, table, positions, folder):
+    corner = spec_corner(spec, corner_name)
+    header = liberty.kit_header(spec)
+    deck, expected = arc_deck(spec, cell_name, corner, table, positions, header)
+    values, cpu = simulate(deck, expected, folder, osdi_path(spec))
+    return arc_rows(values, corner, positions), cpu
+
+
+def run_capacitance(spec, cell_name, corner_name, pin, folder):
+    corner = spec_corner(spec, corner_name)
+    header = liberty.kit_header(spec)
+    deck, expected, other = capacitance_deck(spec, cell_name, corner, pin, header)
+    values, cpu = simulate(deck, expected, folder, osdi_path(spec))
+    rows = capacitance_rows(values, pin, corner["vdd"])
+    for row in rows:
+        row["side"] = f"{other}={row['side']}"
+    return rows, cpu
+
+
+def capacitance_pins(cell):
+    return sorted({arc.related for arc in arcs(cell)})
+
+
+# RECORDS
+def record_dir(cell_name, corner_name, root=RESULTS):
+    return Path(root) / cell_name / corner_name
+
+
+def write_csv(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def read_csv(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"missing record {path}")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != columns:
+            raise RecordError(f"{path}: header {header} is not {columns}")
+        rows = []
+        for number, line in enumerate(reader, start=2):
+            if len(line) != len(columns):
+                raise RecordError(f"{path} line {number}: {len(line)} fields, expected {len(columns)}")
+            rows.append(dict(zip(columns, line)))
+    return rows
+
+
+def number(path, row, key):
+    try:
+        value = float(row[key])
+    except ValueError:
+        raise RecordError(f"{path}: {key} {row[key]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{path}: {key} is {row[key]}")
+    return value
+
+
+def read_manifest(directory):
+    path = Path(directory) / "manifest.json"
+    if not path.is_file():
+        raise RecordError(f"missing manifest {path}")
+    try:
+        manifest = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None
+    for key in ("run_id", "git_commit", "spec_hash", "versions", "slew_index_ps", "load_index_ff", "tables"):
+        if key not in manifest:
+            raise RecordError(f"{path}: no {key}")
+    return manifest
+
+
+def read_table(path, slews, loads):
+    """Delay and transition grids [slew][load] in ps; every index point exactly once."""
+    rows = read_csv(path, TABLE_COLUMNS)
+    delay = [[None] * len(loads) for _ in slews]
+    transition = [[None] * len(loads) for _ in slews]
+    for row in rows:
+        slew, load = number(path, row, "slew_ps"), number(path, row, "load_ff")
+        try:
+            i = next(k for k, value in enumerate(slews) if math.isclose(value, slew, rel_tol=1e-9))
+            j = next(k for k, value in enumerate(loads) if math.isclose(value, load, rel_tol=1e-9))
+        except StopIteration:
+            raise RecordError(f"{path}: point {slew} ps, {load} fF is not on the index") from None
+        if delay[i][j] is not None:
+            raise RecordError(f"{path}: point {slew} ps, {load} fF recorded twice")
+        delay[i][j] = number(path, row, "delay_ps")
+        transition[i][j] = number(path, row, "transition_ps")
+        if transition[i][j] <= 0:
+            raise RecordError(f"{path}: transition {transition[i][j]} at {slew} ps, {load} fF")
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            if delay[i][j] is None:
+                raise RecordError(f"{path}: point {slew} ps, {load} fF missing")
+    return delay, transition
+
+
+def read_capacitance(path):
+    rows = read_csv(path, CAPACITANCE_COLUMNS)
+    result = {}
+    for row in rows:
+        key = (row["pin"], row["edge"], row["side"])
+        if key in result:
+            raise RecordError(f"{path}: {key} recorded twice")
+        result[key] = number(path, row, "capacitance_ff")
+        if result[key] <= 0:
+            raise RecordError(f"{path}: capacitance {result[key]} for {key}")
+    return result
+
+
+@dataclass
+class Records:
+    cell: str
+    corner: str
+    manifest: dict
+    slews: list
+    loads: list
+    delay: dict                    # table name -> grid [slew][load], ps
+    transition: dict
+    capacitance: dict              # (pin, edge, side) -> fF
+
+
+def read_records(cell, corner_name, root=None):
+    """Every record of one cell and corner; any missing or garbled file raises RecordError."""
+    directory = record_dir(cell["name"], corner_name, root or RESULTS)
+    manifest = read_manifest(directory)
+    slews, loads = manifest["slew_index_ps"], manifest["load_index_ff"]
+    delay, transition = {}, {}
+    for table in table_names(cell):
+        if table not in manifest["tables"]:
+            raise RecordError(f"{directory}: manifest lists no table {table}")
+        delay[table], transition[table] = read_table(directory / f"{table}.csv", slews, loads)
+    capacitance = read_capacitance(directory / "capacitance.csv")
+    for pin in capacitance_pins(cell):
+        for edge in ("rise", "fall"):
+            if not any(key[0] == pin and key[1] == edge for key in capacitance):
+                raise RecordError(f"{directory}: no {edge} capacitance of {pin}")
+    return Records(cell["name"], corner_name, manifest, slews, loads, delay, transition, capacitance)
+
+
+def git_commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head.stdout.strip() + ("+modified" if status.stdout.strip() else "")
+
+
+# STUDY
+def task(job):
+    kind, spec, cell_name, corner_name, name, folder = job
+    if kind == "arc":
+        corner = spec_corner(spec, corner_name)
+        positions = [(i, j) for i in range(len(corner["slew_index_ps"])) for j in range(len(corner["load_index_ff"]))]
+        rows, cpu = run_arc(spec, cell_name, corner_name, name, positions, folder)
+    else:
+        rows, cpu = run_capacitance(spec, cell_name, corner_name, name, folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    return kind, name, rows, cpu
+
+
+def study(spec, cell_name, corner_name, root=RESULTS, jobs=None):
+    cell = spec_cell(spec, cell_name)
+    corner = spec_corner(spec, corner_name)
+    run_id = f"nominal-{cell_name}-{corner_name}-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}"
+    folder = RUNS / run_id
+    work = [("arc", spec, cell_name, corner_name, table, folder / table) for table in table_names(cell)]
+    work += [("capacitance", spec, cell_name, corner_name, pin, folder / f"cap_{pin}") for pin in capacitance_pins(cell)]
+    results, cpu = {}, {}
+    with ProcessPoolExecutor(max_workers=jobs or spec["nominal"]["jobs"]) as pool:
+        for kind, name, rows, seconds in pool.map(task, work):
+            results[(kind, name)] = rows
+            cpu[name if kind == "arc" else f"capacitance_{name}"] = round(seconds, 2)
+            print(f"{cell_name} {corner_name} {name}: {len(rows)} points, {seconds:.1f} CPU-s", flush=True)
+
+    directory = record_dir(cell_name, corner_name, root)
+    if directory.exists():
+        shutil.rmtree(directory)
+    directory.mkdir(parents=True)
+    for table in table_names(cell):
+        write_csv(directory / f"{table}.csv", TABLE_COLUMNS, results[("arc", table)])
+    write_csv(directory / "capacitance.csv", CAPACITANCE_COLUMNS,
+              [row for pin in capacitance_pins(cell) for row in results[("capacitance", pin)]])
+    manifest = dict(run_id=run_id, git_commit=git_commit(), spec_hash=spec["_hash"],
+                    versions=spice.versions(osdi_path(spec)), cell=cell_name, corner=corner_name,
+                    slew_index_ps=corner["slew_index_ps"], load_index_ff=corner["load_index_ff"],
+                    tables=table_names(cell), cpu_seconds=dict(cpu, total=round(sum(cpu.values()), 2)))
+    (directory / "manifest.json").write_text(json.dumps(manifest, indent=2) + "\n")
+    shutil.rmtree(folder, ignore_errors=True)
+    return directory, manifest
+
+
+# CI RERUN
+def within(new, recorded, pct, ps):
+    return abs(new - recorded) <= max(abs(recorded) * pct / 100, ps)
+
+
+def compare_point(label, new, recorded, limits):
+    pct, ps = limits["nominal_rerun_pct"], limits["nominal_rerun_ps"]
+    problems = []
+    for key in ("delay_ps", "transition_ps"):
+        if not within(new[key], recorded[key], pct, ps):
+            problems.append(f"{label} {key}: rerun {new[key]:.4g} ps against recorded {recorded[key]:.4g} ps "
+                            f"(limit {pct} % or {ps} ps)")
+    return problems
+
+
+def ci_rerun(spec, root=RESULTS):
+    """Rerun the ci profile's points and compare with the records; returns the problems found."""
+    problems = []
+    current = None
+    for entry in spec["profiles"]["ci"]["nominal_points"]:
+        label = f"{entry['table']} at ({entry['slew']}, {entry['load']})"
+        try:
+            cell_name, corner_name, table = entry["table"].split("/")
+            cell = spec_cell(spec, cell_name)
+            corner = spec_corner(spec, corner_name)
+            records = read_records(cell, corner_name, root)
+            i, j = entry["slew"], entry["load"]
+            if records.slews != corner["slew_index_ps"] or records.loads != corner["load_index_ff"]:
+                problems.append(f"{label}: recorded index differs from the specification's")
+                continue
+            if current is None:
+                current = spice.versions(osdi_path(spec))
+            if records.manifest["versions"] != current:
+                problems.append(f"{label}: recorded under {records.manifest['versions']}, rerun under {current}")
+                continue
+            recorded = dict(delay_ps=records.delay[table][i][j], transition_ps=records.transition[table][i][j])
+            folder = RUNS / "ci" / cell_name / corner_name / table
+            rows, _ = run_arc(spec, cell_name, corner_name, table, [(i, j)], folder)
+            shutil.rmtree(folder, ignore_errors=True)
+        except (RecordError, KitError, spice.ToolFailure, IndexError, ValueError, KeyError) as error:
+            problems.append(f"{label}: {error}")
+            continue
+        problems += compare_point(label, rows[0], recorded, spec["limits"])
+    return problems
+
+
+# COMMANDS
+def register(subparsers):
+    parser = subparsers.add_parser("nominal", help="rerun the ci profile's nominal points against the records")
+    parser.set_defaults(run=rerun_command)
+
+
+def register_study(studies):
+    parser = studies.add_parser("nominal", help="nominal delay, slew and capacitance records of one cell and corner")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.set_defaults(run=study_command)
+
+
+def study_command(args, spec):
+    try:
+        directory, manifest = study(spec, args.cell, args.corner, jobs=args.jobs)
+    except (KitError, spice.ToolFailure) as error:
+        print(f"opvar study nominal: {error}", file=sys.stderr)
+        return 1
+    print(f"records in {directory}, {manifest['cpu_seconds']['total']} CPU-s")
+    return 0
+
+
+def rerun_command(args, spec):
+    problems = ci_rerun(spec)
+    for problem in problems:
+        print(f"opvar nominal: {problem}", file=sys.stderr)
+    print(f"{len(spec['profiles']['ci']['nominal_points'])} points rerun, {len(problems)} problems")
+    return 1 if problems else 0

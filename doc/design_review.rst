@@ -1,0 +1,114 @@
+Design review findings
+======================
+
+The plan was reviewed before any code was written, and a second review of the
+plan added four cases. Each row gives the failing case in our words, its
+severity, what we changed, and the test or run that covers it. A row whose part
+comes in a later slice says so and is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Taking the DUT as element minus reference biases it, because the ICG's
+       CLK pin loads the previous inverter about four times as much as an
+       INVx1 input does.
+     - high
+     - DUT figures come from the in_e to q_e crossings of the same runs. The
+       paired difference is only reported.
+     - Not yet run: the ICG rings come with the clock-gate slice. The DHLx1
+       DUT figures of ``reports/tt_0p50v_25c/ring.md`` are already taken from
+       the crossings.
+   * - DR2
+     - A 100-sample sigma has about 7 % standard error, so an unpaired 10 %
+       comparison fails a correct library often and misses an exchanged edge.
+     - high
+     - Sigma tables from a DUT-only bench paired with ring element 0, a
+       readback check to 0.5 % and a ring check on the same draws.
+     - Not yet run: the POCV tables and both checks come later
+       (``plan:pocv_tables``).
+   * - DR3
+     - CI cannot afford the constraint tables, about 39,000 transients.
+     - high
+     - Nominal models are a study product with one committed record per
+       table point. CI reruns a fixed list of points and writes the Liberty
+       from the records.
+     - The nominal rerun stage of ``opvar build``. Constraint tables come with
+       the latch slice.
+   * - DR4
+     - An ICG started with CLK high never loads its enable latch, and a
+       flip-flop without reset may not give an edge on its first capture.
+     - high
+     - ICG benches and chains hold CLK low for t1 first. Flip-flop benches
+       clock one unmeasured value in first.
+     - Not yet run: ICG and flip-flop benches come in later slices.
+   * - DR5
+     - With fixed seeds a failed sample fails for ever, so treating it as a
+       fault blocks a cell permanently.
+     - medium
+     - Tool failures stop the shard. Circuit outcomes are counted, left out by
+       index and printed beside every figure.
+     - Ring tests of both paths on recorded outputs, and the outcome count in
+       the ring report.
+   * - DR6
+     - Step-halving and rerun bounds of 0.05 ps sit below the crossing noise.
+     - medium
+     - Step halving may move a derived delay by 0.2 ps at most. Three times
+       the RMS of that change is the rerun tolerance. Records carry the
+       ngspice and OSDI versions.
+     - The step-halving runs of REF and DHLx1 and the ring rerun stage of
+       ``opvar build``.
+   * - DR7
+     - INVx1 is not in the SEQ Liberty, and the schematic netlist orders
+       ports differently from the SPICE netlist.
+     - medium
+     - Each name is checked in its own family's Liberty, and port order comes
+       from the SPICE netlist only.
+     - ``tests/test_kit.py``: kit root nokit, a missing netlist, a misspelt
+       cell, and the port order of DHLx1 in both netlists.
+   * - DR8
+     - A ring sample takes about 175 CPU-s, and a shard written only at its
+       end is lost when a session stops.
+     - medium
+     - Each sample's row is appended when it ends and a shard resumes at the
+       next sample.
+     - The resume test of the runner, and the CPU time per sample in the ring
+       report.
+   * - DR9
+     - Keeping every node of 11 transients takes about 0.5 GB per worker, and
+       raw files would fill the disk.
+     - medium
+     - Only element nodes are saved, plots are destroyed after their
+       measurements, no raw file is written and run folders are deleted.
+     - Peak memory and disk per worker in the ring report.
+   * - R2-1
+     - The sigma sub-grid drives the cell through INVx1, which sharpens a slow
+       ramp, so the Liberty would state too little sigma at slow slews.
+     - high
+     - The sub-grid must drive the measured pin with the table's straight
+       ramp. INVx1 stays only in the fan-out-of-four bench, and one slow-slew
+       sigma point is compared with a separate simulation.
+     - Not yet run: the POCV bench is not built
+       (``plan:case/sigma_bench_driver``).
+   * - R2-2
+     - Latch CLK to Q arcs would carry nominal tables but no sigma, which STA
+       takes as no variation.
+     - high
+     - CLK to Q sigma of both latches is measured on the same sub-grid with D
+       stable before the opening edge. The build fails when a delay arc of a
+       sigma library has no sigma tables and is not left out and pending.
+     - Not yet run: the POCV tables are not built
+       (``plan:case/latch_clk_to_q_sigma``).
+   * - R2-3
+     - The 10 % timed-path bound passes with sigma absent or doubled.
+     - high
+     - The 10 % bound stays, and half of OpenSTA's late-minus-early spread must
+       match the chain's 3 sigma within 25 % at both depths.
+     - Not yet run: the timed paths are not built
+       (``plan:case/timed_path_spread``).

@@ -1,0 +1,92 @@
+import math
+
+import pytest
+
+from opvar import liberty, nldm
+from opvar import spec as specification
+
+CELL = "DHLx1_ASAP7_75t_R"
+CORNER = "tt_0p70v_25c"
+TAU_PS = {"rise": 30.0, "fall": 60.0}
+POINT = (3, 3)
+
+# A first-order stand-in for the latch: Q follows D AND CLK with a different time constant per edge.
+STAND_IN = """\
+.subckt DHLx1_ASAP7_75t_R VSS VDD CLK D Q
+BQ VSS Q I = (v(D)*v(CLK)/{vdd} - v(Q)) * (v(D)*v(CLK)/{vdd} > v(Q) ? {rise} : {fall})
+.ends
+"""
+
+
+def ramp_response(s, ramp, tau):
+    """Unit first-order response to a 0 to 1 ramp of length ramp, at time s after the ramp starts."""
+    if s <= ramp:
+        return (s - tau * (1 - math.exp(-s / tau))) / ramp
+    at_end = (ramp - tau * (1 - math.exp(-ramp / tau))) / ramp
+    return 1 - (1 - at_end) * math.exp(-(s - ramp) / tau)
+
+
+def crossing(level, ramp, tau):
+    low, high = 0.0, ramp + 50 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if ramp_response(middle, ramp, tau) < level else (low, middle)
+    return (low + high) / 2
+
+
+def expected(spec, edge):
+    header = liberty.kit_header(spec)
+    corner = specification.corner(spec, CORNER)
+    slew = corner["slew_index_ps"][POINT[0]]
+    span = (header[f"slew_upper_threshold_pct_{edge}"] - header[f"slew_lower_threshold_pct_{edge}"]) / 100
+    ramp = slew / span
+    tau = TAU_PS[edge]
+    lower = header[f"slew_lower_threshold_pct_{edge}"] / 100
+    upper = header[f"slew_upper_threshold_pct_{edge}"] / 100
+    if edge == "fall":
+        lower, upper = 1 - upper, 1 - lower
+    middle = header[f"output_threshold_pct_{edge}"] / 100
+    if edge == "fall":
+        middle = 1 - middle
+    delay = crossing(middle, ramp, tau) - ramp * header[f"input_threshold_pct_{edge}"] / 100
+    return delay, crossing(upper, ramp, tau) - crossing(lower, ramp, tau)
+
+
+def test_hand_calculation_tells_the_edges_apart():
+    spec = specification.load()
+    rise, fall = expected(spec, "rise"), expected(spec, "fall")
+    assert fall[0] > 1.5 * rise[0] and fall[1] > 1.5 * rise[1]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_bench_against_first_order_response(edge, tmp_path, monkeypatch):
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    load = corner["load_index_ff"][POINT[1]] * nldm.FF
+    conductance = {key: load / (value * nldm.PS) for key, value in TAU_PS.items()}
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / f"{CELL}.sp").write_text(STAND_IN.format(vdd=corner["vdd"], **conductance))
+    monkeypatch.setattr(nldm, "KIT_DIR", tmp_path / "kit")
+
+    rows, _ = nldm.run_arc(spec, CELL, CORNER, f"d_q_{edge}", [POINT], tmp_path / "run")
+    delay, transition = expected(spec, edge)
+    assert rows[0]["delay_ps"] == pytest.approx(delay, rel=0.002)
+    assert rows[0]["transition_ps"] == pytest.approx(transition, rel=0.002)
+
+
+@pytest.mark.spice
+def test_charge_over_swing_of_known_capacitors(tmp_path, monkeypatch):
+    spec = specification.load()
+    capacitance = {"CLK": 0.3, "D": 0.5}
+    netlist = STAND_IN.format(vdd=1, rise=1e-4, fall=1e-4).replace(
+        ".ends", "".join(f"C{pin} {pin} VSS {value}f\n" for pin, value in capacitance.items()) + ".ends")
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / f"{CELL}.sp").write_text(netlist)
+    monkeypatch.setattr(nldm, "KIT_DIR", tmp_path / "kit")
+
+    for pin, value in capacitance.items():
+        rows, _ = nldm.run_capacitance(spec, CELL, CORNER, pin, tmp_path / pin)
+        assert len(rows) == 4
+        for row in rows:
+            assert row["capacitance_ff"] == pytest.approx(value, rel=0.002), row
