@@ -1,1 +1,323 @@
-"""report"""
+"""Short Markdown reports and histograms from the committed records."""
+
+import json
+import sys
+import textwrap
+from pathlib import Path
+
+import numpy as np
+
+from . import ring
+from . import spec as specification
+from .runner import read_manifest
+
+REPORTS = specification.ROOT / "reports"
+EDGES = (("r", "rise"), ("f", "fall"))
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def values(rows, key):
+    return np.array([ring.number(row, key) for row in rows])
+
+
+def pooled(rows, prefix, edge, elements):
+    return np.concatenate([values(rows, f"{prefix}_{edge}{e}") for e in range(elements)]) if rows else np.array([])
+
+
+class Records:
+    """Rows and manifests of the ring shards one report draws on."""
+
+    def __init__(self, spec, corner):
+        self.spec = spec
+        self.corner = corner
+        self.elements = spec["ring"]["elements"]
+        self.shards = {}
+        profile = spec["profiles"]["full"]
+        names = list(profile["ring_shards"]) + list(profile.get("ring_wide_shards", []))
+        names += [ring.Shard(kind, corner, 0.0, "step0p5").name for kind in profile.get("step_halving", [])]
+        self.missing = []
+        for name in names:
+            shard = ring.Shard.parse(name)
+            if shard.corner != corner:
+                continue
+            rows = ring.load_rows(shard)
+            if rows is None:
+                self.missing.append(name)
+                continue
+            self.shards[name] = (shard, rows, read_manifest(ring.record_folder(shard)) or {})
+
+    def runs(self):
+        return sorted({run for _, _, manifest in self.shards.values() for run in manifest.get("runs", [])})
+
+
+def element_table(name, rows, elements):
+    good = ring.valid(rows)
+    if not good:
+        return f"{name}: no valid sample ({ring.outcome_note(rows)})."
+    row = good[0]
+    dut = "dut_r0" in row
+    header = ["Element", "Derived rise (ps)", "Direct rise (ps)", "Derived fall (ps)", "Direct fall (ps)"]
+    if dut:
+        header += ["DUT rise (ps)", "DUT fall (ps)"]
+    body = []
+    for e in range(elements):
+        line = [e] + [f"{ring.number(row, f'{kind}_{edge}{e}'):.3f}" for edge in ("r", "f") for kind in ("derived", "direct")]
+        if dut:
+            line += [f"{ring.number(row, f'dut_r{e}'):.3f}", f"{ring.number(row, f'dut_f{e}'):.3f}"]
+        body.append(line)
+    return table(header, body)
+
+
+def statistics_table(rows, elements):
+    good = ring.valid(rows)
+    body = []
+    for prefix, label in (("derived", "element, derived"), ("direct", "element, direct"), ("dut", "DUT alone")):
+        if good and f"{prefix}_r0" not in good[0]:
+            continue
+        for edge, edge_name in EDGES:
+            data = pooled(good, prefix, edge, elements)
+            if len(data) < 2:
+                continue
+            mean, sigma = float(np.mean(data)), float(np.std(data, ddof=1))
+            body.append([label, edge_name, f"{mean:.2f}", f"{sigma:.3f}", f"{100 * sigma / mean:.2f}"])
+    return table(["Delay", "Input edge", "Mean (ps)", "Sigma (ps)", "CV (%)"], body)
+
+
+def ratio_range(rows, elements):
+    ratios = [item["ratio"] for item in ring.sigma_ratios(rows, elements)]
+    return f"{min(ratios):.2f} to {max(ratios):.2f}" if ratios else "n/a"
+
+
+def accuracy_rows(records, names, limits, elements):
+    body, misses = [], []
+    for name in names:
+        if name not in records.shards:
+            body.append([name, "missing", "", "", "", "", ""])
+            continue
+        shard, rows, _ = records.shards[name]
+        good = ring.valid(rows)
+        worst = ring.worst_direct(good, elements, limits)
+        sigmas = ring.sigma_errors(good, elements, limits)
+        top = max(sigmas, key=lambda item: abs(item["error"]) / item["limit"]) if sigmas else None
+        passed = worst is not None and abs(worst["error"]) <= worst["limit"]
+        if worst is not None and not passed:
+            for item in ring.direct_errors(good, elements, limits):
+                if abs(item["error"]) > item["limit"]:
+                    misses.append(f"{name} sample {item['sample']}, element {item['element']} {ring.EDGE[item['edge']]}: "
+                                  f"derived - direct {item['error']:+.3f} ps (limit {item['limit']:.2f} ps)")
+        for item in sigmas:
+            if abs(item["error"]) > item["limit"]:
+                misses.append(f"{name} {ring.EDGE[item['edge']]}, samples {', '.join(row['sample'] for row in good)}: pooled sigma "
+                              f"derived {item['derived']:.3f} ps against direct {item['direct']:.3f} ps "
+                              f"({100 * item['error'] / item['direct']:+.1f} %, limit {item['limit']:.2f} ps)")
+        body.append([
+            name,
+            f"{len(good)} of {len(rows)}",
+            f"{worst['error']:+.3f} ({worst['limit']:.2f})" if worst else "none",
+            f"sample {worst['sample']}, element {worst['element']} {ring.EDGE[worst['edge']]}" if worst else "",
+            f"{top['derived']:.3f} / {top['direct']:.3f} ({top['limit']:.2f}), {ring.EDGE[top['edge']]}" if top else "n/a",
+            ratio_range(good, elements),
+            "pass" if passed and (top is None or all(abs(i["error"]) <= i["limit"] for i in sigmas)) else "miss",
+        ])
+    header = ["Shard", "Valid samples", "Worst derived - direct, ps (limit)", "Where",
+              "Pooled sigma derived / direct, ps (limit)", "Per-element sigma ratio", "Gate"]
+    return table(header, body), misses
+
+
+def position_spread(shard, rows, elements, length):
+    """Mean absolute departure of an element's direct delay from its own mean, by its position in the ring."""
+    path = ring.record_folder(shard) / "measurements.jsonl"
+    if not path.is_file():
+        return None
+    keep = {int(row["sample"]) for row in ring.valid(rows)}
+    spread = []
+    for line in path.read_text().splitlines():
+        entry = json.loads(line)
+        if entry["sample"] not in keep:
+            continue
+        for key in ("element_r", "element_f"):
+            table_ = np.zeros((elements, length))
+            for setting in entry["settings"]:
+                for position, element in enumerate(setting["members"]):
+                    table_[element, position] = setting[key][position]
+            spread.append(np.abs(table_ - table_.mean(axis=1, keepdims=True)))
+    return np.mean(np.concatenate(spread), axis=0) if spread else None
+
+
+def histogram(records, names, path, elements):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    shown = [name for name in names if name in records.shards and ring.valid(records.shards[name][1])]
+    figure, axes = plt.subplots(len(shown), 1, figsize=(7, 2.2 * len(shown) + 0.6), squeeze=False)
+    for axis, name in zip(axes[:, 0], shown):
+        good = ring.valid(records.shards[name][1])
+        errors = [[ring.number(row, f"derived_{edge}{e}") - ring.number(row, f"direct_{edge}{e}")
+                   for row in good for edge in ("r", "f")] for e in range(elements)]
+        top = max(0.05, max(abs(x) for group in errors for x in group) * 1.1)
+        bins = np.linspace(-top, top, 31)
+        colours = [plt.get_cmap("tab20")(index / max(1, elements - 1)) for index in range(elements)]
+        axis.hist(errors, bins=bins, stacked=True, color=colours, label=[f"element {e}" for e in range(elements)])
+        axis.set_title(f"{name}: {len(good)} samples, both edges", fontsize=9)
+        axis.set_xlabel("derived - direct (ps)", fontsize=8)
+        axis.set_ylabel("count", fontsize=8)
+        axis.tick_params(labelsize=7)
+    if shown:
+        axes[0, 0].legend(fontsize=6, ncol=4, loc="upper right")
+    title = "Derived against direct element delay, runs " + ", ".join(records.runs())
+    figure.suptitle("\n".join(textwrap.wrap(title, 120)), fontsize=7)
+    figure.tight_layout(rect=(0, 0, 1, 0.97))
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def ring_report(spec, corner):
+    records = Records(spec, corner)
+    limits, elements = spec["limits"], records.elements
+    profile = spec["profiles"]["full"]
+    folder = REPORTS / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "ring_error_histogram.png"
+    main = [name for name in profile["ring_shards"] if ring.Shard.parse(name).corner == corner]
+    wide = [name for name in profile.get("ring_wide_shards", []) if ring.Shard.parse(name).corner == corner]
+
+    out = [f"# Ring delays at {corner}", ""]
+    out.append(f"Generated by `opvar report` from the records under `results/ring/`, runs {', '.join(records.runs()) or 'none'}.")
+    out.append("")
+    if records.missing:
+        out += [f"Missing records: {', '.join(records.missing)}.", ""]
+
+    out += ["## Sigma-0 rings", ""]
+    out.append("Derived delays come from the 66 x 22 least-squares solve, direct delays are the mean of the "
+               "in_e to next-input crossings over the five settings that contain the element, and the DUT delay "
+               "is the in_e to q_e crossing. Rise and fall name the element's input edge.")
+    out.append("")
+    for name in main:
+        if name in records.shards and records.shards[name][0].sigma_nm == 0:
+            out += [f"### {name}", "", element_table(name, records.shards[name][1], elements), ""]
+
+    out += ["## Residuals and uniformity", ""]
+    body = []
+    for name in main + wide:
+        if name not in records.shards:
+            continue
+        shard, rows, _ = records.shards[name]
+        good = ring.valid(rows)
+        if not good:
+            continue
+        rms = values(good, "rms_residual_ps")
+        largest = values(good, "max_residual_ps")
+        ranks = sorted({row["rank"] for row in good})
+        uniform = ""
+        if shard.sigma_nm == 0:
+            outside = ring.uniformity(good[0], elements, limits)
+            uniform = "within limit" if not outside else "; ".join(ring.describe_outside(item) for item in outside)
+        body.append([name, f"{np.max(rms):.4f}", f"{np.max(largest):.4f}", ", ".join(ranks), uniform])
+    out += [table(["Shard", "Residual RMS, worst sample (ps)", "Largest residual (ps)", "Rank", "Uniformity"], body), ""]
+    out.append(f"The uniformity limit is {limits['uniformity_pct']} % of the ring median or {limits['uniformity_ps']} ps, "
+               "whichever is larger, per edge.")
+    out.append("")
+
+    out += ["## Derived against direct", ""]
+    accuracy, misses = accuracy_rows(records, main, limits, elements)
+    out += [accuracy, ""]
+    out.append(f"The limit is {limits['derived_vs_direct_pct']} % or {limits['derived_vs_direct_ps']} ps per sample, element "
+               f"and edge, and {limits['sigma_vs_direct_pct']} % or {limits['sigma_vs_direct_ps']} ps on the sigma per edge, "
+               "pooled over the elements and valid samples of the shard as in the cell statistics. The ratio of "
+               "per-element sigmas over samples is reported only, because it rests on a few samples per element.")
+    out += ["", f"![derived against direct error per element]({image.name})", ""]
+
+    for name in main:
+        if name in records.shards and records.shards[name][0].sigma_nm > 0:
+            _, rows, _ = records.shards[name]
+            out += [f"## Statistics of {name}", ""]
+            out.append(f"Pooled over the {elements} elements of every valid sample. {ring.outcome_note(rows)}.")
+            out += ["", statistics_table(rows, elements), ""]
+
+    out += ["## Step halving", ""]
+    body = []
+    for kind in profile.get("step_halving", []):
+        result = ring.step_halving(spec, kind, corner)
+        base = records.shards.get(ring.Shard(kind, corner, 0.0).name)
+        step = base[2].get("max_step_ps") if base else None
+        if result is None:
+            body.append([kind, step, "missing", "missing", ""])
+        else:
+            body.append([kind, step, f"{result['worst_ps']:.4f}", f"{result['rms_ps']:.4f}",
+                         f"{limits['rerun_rms_multiple'] * result['rms_ps']:.4f}"])
+    out += [table(["Ring", "Max step (ps)", "Worst change (ps)", "RMS change (ps)", "CI rerun tolerance (ps)"], body), ""]
+    out.append(f"The worst change must stay within {limits['step_halving_ps']} ps.")
+    out.append("")
+
+    out += ["## Switch draws at 3.6 nm", ""]
+    out.append("In setting s the last element drives the ring's first input through SW_s rather than through its own S "
+               "switch. The solve assumes one delay per element, so both switches leaving an output take the length "
+               "draws of S_k. The `swindep` shard draws SW_k independently, as the first sampling scheme did, and is "
+               "kept for comparison against the same, unchanged gate.")
+    out.append("")
+    accuracy, wide_misses = accuracy_rows(records, wide, limits, elements)
+    out += [accuracy, ""]
+    length = spec["ring"]["ring_length"]
+    body = []
+    for name in wide:
+        if name in records.shards:
+            shard, rows, _ = records.shards[name]
+            spread = position_spread(shard, rows, elements, length)
+            if spread is not None:
+                body.append([name] + [f"{value:.3f}" for value in spread])
+    if body:
+        out.append("The direct delay of an element changes with its position in the selected ring. The table gives "
+                   "the mean absolute departure from the element's own mean over its settings, both edges. Position 0 "
+                   "is the first element, whose input is driven through SW_s, and the last position drives SW_s.")
+        out += ["", table(["Shard"] + [f"Position {m} (ps)" for m in range(length)], body), ""]
+    if wide_misses:
+        out.append("Misses of the unchanged gate at 3.6 nm:")
+        out.append("")
+        out += [f"- {miss}" for miss in wide_misses]
+        out.append("")
+
+    out += ["## Cost", ""]
+    body = []
+    for name, (shard, rows, manifest) in records.shards.items():
+        body.append([name, manifest.get("count"), manifest.get("outcomes"), manifest.get("max_step_ps"),
+                     manifest.get("cpu_s_per_sample"), manifest.get("peak_rss_mb"), manifest.get("disk_kb_per_worker")])
+    out += [table(["Shard", "Samples", "Outcomes", "Max step (ps)", "CPU s per sample", "Peak ngspice RSS (MB)",
+                   "Disk per worker (kB)"], body), ""]
+    tools = {tuple(sorted(m.get("versions", {}).items())) for _, _, m in records.shards.values()}
+    for versions in tools:
+        out.append("Tools: " + ", ".join(f"{key} {value}" for key, value in versions) + ".")
+    out.append("")
+
+    if misses:
+        out += ["## Misses", ""]
+        out += [f"- {miss}" for miss in misses]
+        out.append("")
+
+    histogram(records, main + wide, image, elements)
+    path = folder / "ring.md"
+    path.write_text("\n".join(out).rstrip() + "\n")
+    return path, image
+
+
+# COMMAND
+def register(subparsers):
+    parser = subparsers.add_parser("report", help="write the Markdown reports and histograms under reports/")
+    parser.add_argument("--corner", default="tt_0p50v_25c")
+    parser.set_defaults(run=command)
+
+
+def command(args, spec):
+    try:
+        written = ring_report(spec, args.corner)
+    except ring.ToolFailure as failure:
+        print(f"opvar report: {failure}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {Path(path).relative_to(specification.ROOT)}")
+    return 0

@@ -1,1 +1,875 @@
-"""ring"""
+"""The reconfigurable ring: deck, measurements, checks and the solve for single-element delays."""
+
+import math
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import runner, sampling, spice
+from . import spec as specification
+from .kit import expand
+from .spice import ToolFailure, parse_results
+
+REFERENCE = "REF"
+INVERTER = "INVx1_ASAP7_75t_R"
+DECKS = Path(__file__).parent / "decks"
+KIT_DIR = specification.ROOT / "build" / "kit"
+
+
+class CircuitOutcome(Exception):
+    """A measured result that leaves the sample out of the statistics."""
+
+    def __init__(self, kind, detail):
+        self.kind = kind
+        self.detail = detail
+        super().__init__(f"{kind}: {detail}")
+
+
+class RankError(ToolFailure):
+    pass
+
+
+# GEOMETRY
+@dataclass(frozen=True)
+class Geometry:
+    elements: int = 11
+    ring_length: int = 5
+
+    @classmethod
+    def from_spec(cls, spec):
+        return cls(spec["ring"]["elements"], spec["ring"]["ring_length"])
+
+    def members(self, setting):
+        return [(setting + m) % self.elements for m in range(self.ring_length)]
+
+    def closed_switches(self, setting):
+        """S switches and the SW switch that close the ring of this setting."""
+        chain = [f"s{(setting + m) % self.elements}" for m in range(self.ring_length - 1)]
+        return chain + [f"w{setting}"]
+
+    def sw_source(self, index):
+        """SW_k runs from out_(k+N-1) to in_k."""
+        return (index + self.ring_length - 1) % self.elements
+
+
+def shard_name(ring_type, corner, sigma_nm, variant=""):
+    level = f"s{sigma_nm:.1f}".replace(".", "p")
+    return f"{ring_type}/{corner}/{level}" + (f"-{variant}" if variant else "")
+
+
+@dataclass(frozen=True)
+class Shard:
+    ring_type: str
+    corner: str
+    sigma_nm: float
+    variant: str = ""
+
+    @classmethod
+    def parse(cls, text):
+        match = re.fullmatch(r"([\w]+)/(\w+)/s(\d+)p(\d+)(?:-([\w]+))?", text)
+        if not match:
+            raise ValueError(f"shard {text!r} is not CELL/CORNER/sSIGMA[-VARIANT]")
+        ring_type, corner, whole, fraction, variant = match.groups()
+        return cls(ring_type, corner, float(f"{whole}.{fraction}"), variant or "")
+
+    @property
+    def name(self):
+        return shard_name(self.ring_type, self.corner, self.sigma_nm, self.variant)
+
+    @property
+    def step_scale(self):
+        match = re.search(r"step(\d+)p(\d+)", self.variant)
+        return float(f"{match.group(1)}.{match.group(2)}") if match else 1.0
+
+    @property
+    def switch_draws(self):
+        return "independent" if "swindep" in self.variant else "shared"
+
+
+# LENGTHS
+def subckt_header(cell):
+    path = KIT_DIR / f"{cell}.sp"
+    if not path.is_file():
+        raise ToolFailure(f"{path} is missing; run `opvar kit` first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            ports = [word for word in words[2:] if "=" not in word]
+            drawn = [float(word.split("=")[1]) for word in words[2:] if "=" in word]
+            return path, ports, drawn
+    raise ToolFailure(f"no .subckt {cell} in {path}")
+
+
+def element_lengths(spec, shard, sample, geometry, dut_drawn, inv_drawn):
+    """Every device length of one ring sample, keyed (sample, element, role, device)."""
+    seed = spec["seed"]
+    sigma = shard.sigma_nm
+    switch_l = spec["ring"]["switch_l_nm"] * 1e-9
+    lengths = {}
+    for element in range(geometry.elements):
+        if shard.ring_type != REFERENCE:
+            for device, drawn in enumerate(dut_drawn):
+                key = (sample, element, "DUT", device)
+                lengths[key] = sampling.draw(seed, sigma, key, drawn)
+        for device, drawn in enumerate(inv_drawn):
+            key = (sample, element, "INV", device)
+            lengths[key] = sampling.draw(seed, sigma, key, drawn)
+        for device in range(2):
+            key = (sample, element, "S", device)
+            lengths[key] = sampling.draw(seed, sigma, key, switch_l)
+            # Both switches leaving out_k take the draws of S_k, so that element k keeps
+            # its delay in the setting where it closes the ring through SW_(k-N+1).
+            sw_key = (sample, element, "SW", device)
+            if shard.switch_draws == "shared":
+                source = (sample, geometry.sw_source(element), "S", device)
+                lengths[sw_key] = sampling.draw(seed, sigma, source, switch_l)
+            else:
+                lengths[sw_key] = sampling.draw(seed, sigma, sw_key, switch_l)
+    return lengths
+
+
+# DECK
+def timing(spec, ring_type, corner_name, step_scale=1.0):
+    ring = spec["ring"]
+    corner = specification.corner(spec, corner_name)
+    d = ring["element_delay_ps"][ring_type][corner_name] * 1e-12
+    period = 2 * ring["ring_length"] * d
+    t1 = ring["t1_delays"] * d
+    t2 = t1 + ring["t2_extra_delays"] * d
+    laps = ring["launch_periods"] + ring["skipped_periods"] + ring["measured_periods"]
+    stop = t2 + ring["stop_margin"] * laps * period
+    step = ring.get("step_ps", {}).get(ring_type, {}).get(corner_name, corner["step_ps"]) * 1e-12
+    return {"d": d, "t1": t1, "t2": t2, "stop": stop, "step": step * step_scale, "vdd": corner["vdd"]}
+
+
+def measures(setting, geometry, has_dut, vh, t2, launch, skipped, measured):
+    """Measure lines and result names of one setting; names carry the setting."""
+    members = geometry.members(setting)
+    lines, names = [], []
+
+    def add(name, text):
+        lines.append(f"meas tran {name} {text}")
+        names.append(name)
+
+    first = members[0]
+    start = launch + 1
+    add(f"s{setting}_pskip", f"TRIG v(in_{first}) VAL={vh} RISE={start} TD={t2:.6e} TARG v(in_{first}) VAL={vh} RISE={start + skipped} TD={t2:.6e}")
+    for lap in range(start + skipped, start + skipped + measured):
+        tag = f"s{setting}_l{lap}"
+        add(f"{tag}_p", f"TRIG v(in_{first}) VAL={vh} RISE={lap} TD={t2:.6e} TARG v(in_{first}) VAL={vh} RISE={lap + 1} TD={t2:.6e}")
+        for m, element in enumerate(members):
+            following = members[(m + 1) % len(members)]
+            rise, fall = f"{tag}_t{element}r", f"{tag}_t{element}f"
+            add(rise, f"WHEN v(in_{element})={vh} RISE={lap} TD={t2:.6e}")
+            add(fall, f"WHEN v(in_{element})={vh} FALL={lap} TD={t2:.6e}")
+            add(f"{tag}_h{m}", f"TRIG v(in_{element}) VAL={vh} RISE={lap} TD={t2:.6e} TARG v(in_{element}) VAL={vh} FALL=1 TD=$&{rise}")
+            add(f"{tag}_e{element}r", f"TRIG v(in_{element}) VAL={vh} RISE={lap} TD={t2:.6e} TARG v(in_{following}) VAL={vh} FALL=1 TD=$&{rise}")
+            add(f"{tag}_e{element}f", f"TRIG v(in_{element}) VAL={vh} FALL={lap} TD={t2:.6e} TARG v(in_{following}) VAL={vh} RISE=1 TD=$&{fall}")
+            if has_dut:
+                add(f"{tag}_d{element}r", f"TRIG v(in_{element}) VAL={vh} RISE={lap} TD={t2:.6e} TARG v(q_{element}) VAL={vh} RISE=1 TD=$&{rise}")
+                add(f"{tag}_d{element}f", f"TRIG v(in_{element}) VAL={vh} FALL={lap} TD={t2:.6e} TARG v(q_{element}) VAL={vh} FALL=1 TD=$&{fall}")
+    return lines, names
+
+
+def fmt(value):
+    return f"{value:.6e}"
+
+
+def build_deck(spec, shard, sample, geometry=None):
+    """Deck text and the result names it must print."""
+    geometry = geometry or Geometry.from_spec(spec)
+    ring = spec["ring"]
+    corner = specification.corner(spec, shard.corner)
+    times = timing(spec, shard.ring_type, shard.corner, shard.step_scale)
+    vdd = corner["vdd"]
+    has_dut = shard.ring_type != REFERENCE
+
+    inv_path, inv_ports, inv_drawn = subckt_header(INVERTER)
+    if inv_ports != ["VSS", "VDD", "A", "Y"]:
+        raise ToolFailure(f"{INVERTER} ports {inv_ports}")
+    netlists = [inv_path]
+    dut_drawn, dut_ports = [], []
+    if has_dut:
+        cell = specification.cell(spec, shard.ring_type)
+        dut_path, dut_ports, dut_drawn = subckt_header(shard.ring_type)
+        netlists.insert(0, dut_path)
+
+    lengths = element_lengths(spec, shard, sample, geometry, dut_drawn, inv_drawn)
+    sampling.check_lengths(lengths, spec["sampling"]["shortest_length_nm"])
+
+    elements = []
+    for k in range(geometry.elements):
+        entry = {"index": k, "dut": None, "inv": [fmt(lengths[(sample, k, "INV", i)]) for i in range(len(inv_drawn))]}
+        if has_dut:
+            rails = {"VSS": "0", "VDD": "vdd"}
+            nodes = []
+            for port in dut_ports:
+                if port in rails:
+                    nodes.append(rails[port])
+                elif port == cell["input"]:
+                    nodes.append(f"in_{k}")
+                elif port == cell["output"]:
+                    nodes.append(f"q_{k}")
+                elif port in cell.get("held", {}):
+                    nodes.append(rails[cell["held"][port]])
+                else:
+                    raise ToolFailure(f"{shard.ring_type} port {port} is neither input, output, rail nor held")
+            params = " ".join(f"l{i}={fmt(lengths[(sample, k, 'DUT', i)])}" for i in range(len(dut_drawn)))
+            entry["dut"] = f"{' '.join(nodes)} {shard.ring_type} {params}"
+        elements.append(entry)
+
+    switches = []
+    for k in range(geometry.elements):
+        switches.append({"name": f"s{k}", "source": f"out_{k}", "sink": f"in_{(k + 1) % geometry.elements}",
+                         "lengths": [fmt(lengths[(sample, k, "S", i)]) for i in range(2)]})
+    for k in range(geometry.elements):
+        switches.append({"name": f"w{k}", "source": f"out_{geometry.sw_source(k)}", "sink": f"in_{k}",
+                         "lengths": [fmt(lengths[(sample, k, "SW", i)]) for i in range(2)]})
+
+    never = 1.0
+    settings, expected = [], []
+    for s in range(geometry.elements):
+        closed = set(geometry.closed_switches(s))
+        gates = []
+        for switch in switches:
+            on = switch["name"] in closed
+            gates.append((f"g{switch['name']}", vdd if on else 0))
+            gates.append((f"g{switch['name']}b", 0 if on else vdd))
+        members = geometry.members(s)
+        releases = []
+        for k in range(geometry.elements):
+            if k not in members:
+                release = never
+            elif k == members[0]:
+                release = times["t2"]
+            else:
+                release = times["t1"]
+            releases.append((k, fmt(release)))
+        lines, names = measures(s, geometry, has_dut, vdd / 2, times["t2"], ring["launch_periods"],
+                                ring["skipped_periods"], ring["measured_periods"])
+        settings.append({"index": s, "gates": gates, "releases": releases, "measures": lines})
+        expected.extend(names)
+
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                             trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    models = expand(spec["kit"]["models_dir"]) / corner["models"]
+    text = env.get_template("ring.sp.j2").render(
+        ring_type=shard.ring_type, corner=shard.corner, sample=sample, sigma_nm=shard.sigma_nm,
+        models=models, netlists=netlists, temp=corner["temp"], vdd=vdd,
+        ron=ring["start_switch_ron"], roff=ring["start_switch_roff"], elements=elements, switches=switches,
+        nfin=ring["switch_nfin"], never=fmt(never), settings=settings,
+        step=fmt(times["step"]), stop=fmt(times["stop"]))
+    return text, expected
+
+
+# MEASUREMENTS
+def setting_of(name):
+    return int(re.match(r"s(\d+)_", name).group(1))
+
+
+def parse_sample(output, failed, expected, geometry, has_dut, launch, skipped, measured):
+    """Per-setting measurements in ps, averaged over the measured laps."""
+    if failed:
+        first = min(failed, key=expected.index)
+        raise CircuitOutcome("no oscillation", f"setting {setting_of(first)}: measurement {first} failed")
+    try:
+        values = parse_results(output, expected)
+    except ToolFailure as failure:
+        found = re.search(r"\bs(\d+)_\w+", str(failure))
+        where = f"setting {found.group(1)}: " if found else ""
+        raise ToolFailure(f"{where}{failure}") from None
+
+    laps = range(launch + skipped + 1, launch + skipped + measured + 1)
+    settings = []
+    for s in range(geometry.elements):
+        members = geometry.members(s)
+
+        def mean(pattern):
+            return float(np.mean([values[pattern.format(s=s, lap=lap)] for lap in laps])) * 1e12
+
+        entry = {
+            "setting": s,
+            "members": members,
+            "pskip": values[f"s{s}_pskip"] * 1e12 / skipped,
+            "p": mean("s{s}_l{lap}_p"),
+            "h": [mean(f"s{{s}}_l{{lap}}_h{m}") for m in range(len(members))],
+            "element_r": [mean(f"s{{s}}_l{{lap}}_e{e}r") for e in members],
+            "element_f": [mean(f"s{{s}}_l{{lap}}_e{e}f") for e in members],
+        }
+        if has_dut:
+            entry["dut_r"] = [mean(f"s{{s}}_l{{lap}}_d{e}r") for e in members]
+            entry["dut_f"] = [mean(f"s{{s}}_l{{lap}}_d{e}f") for e in members]
+        settings.append(entry)
+    return settings
+
+
+def check_setting(entry, limits):
+    """Harmonic-mode and settling checks of one setting."""
+    s, period = entry["setting"], entry["p"]
+    for key in ("p", "pskip"):
+        if not isinstance(entry.get(key), (int, float)) or not math.isfinite(entry[key]) or entry[key] <= 0:
+            raise ToolFailure(f"setting {s}: period {key} is {entry.get(key)!r}")
+    direct = sum(entry["element_r"]) + sum(entry["element_f"])
+    if abs(direct - period) > limits["period_sum_pct"] / 100 * period:
+        raise CircuitOutcome("harmonic mode", f"setting {s}: direct delays sum to {direct:.2f} ps against period {period:.2f} ps")
+    if abs(entry["pskip"] - period) > limits["settling_pct"] / 100 * period:
+        raise CircuitOutcome("not settled", f"setting {s}: skipped period {entry['pskip']:.3f} ps against {period:.3f} ps")
+
+
+# SOLVE
+def system(geometry):
+    """Rows are P_s then H_(s,m) for every setting; unknowns are r_0..r_(M-1), f_0..f_(M-1)."""
+    M, N = geometry.elements, geometry.ring_length
+    rows = []
+    for s in range(M):
+        members = geometry.members(s)
+        row = np.zeros(2 * M)
+        for e in members:
+            row[e] += 1
+            row[M + e] += 1
+        rows.append(row)
+        for m in range(N):
+            row = np.zeros(2 * M)
+            for j in range(N):
+                e = members[(m + j) % N]
+                row[e if j % 2 == 0 else M + e] += 1
+            rows.append(row)
+    return np.array(rows)
+
+
+def right_side(settings):
+    values = []
+    for entry in settings:
+        values.append(entry["p"])
+        values.extend(entry["h"])
+    return np.array(values)
+
+
+def solve(settings, geometry, rank_required=None):
+    """Least-squares r_e and f_e; the rank is checked on every solve."""
+    M = geometry.elements
+    matrix, rhs = system(geometry), right_side(settings)
+    if not np.all(np.isfinite(rhs)):
+        raise ToolFailure("non-finite period or high time in the solve")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, rhs, rcond=None)
+    required = rank_required or 2 * M
+    if rank != required:
+        raise RankError(f"rank {rank} of the {matrix.shape[0]} x {matrix.shape[1]} system, {required} required "
+                        f"(M = {M}, N = {geometry.ring_length}, gcd {math.gcd(M, geometry.ring_length)})")
+    residual = rhs - matrix @ solution
+    return {"r": solution[:M], "f": solution[M:], "rank": int(rank),
+            "rms_residual": float(np.sqrt(np.mean(residual ** 2))), "max_residual": float(np.max(np.abs(residual)))}
+
+
+def solve_periods(settings, geometry):
+    """Period-only solution: r_e + f_e from the M period equations alone."""
+    M = geometry.elements
+    matrix = system(geometry)[:: geometry.ring_length + 1, :M]
+    rank = np.linalg.matrix_rank(matrix)
+    if rank != M:
+        raise RankError(f"period equations have rank {rank}, {M} required")
+    return np.linalg.solve(matrix, np.array([entry["p"] for entry in settings]))
+
+
+def direct_means(settings, geometry, key):
+    """Mean over the N settings that contain each element."""
+    sums = np.zeros(geometry.elements)
+    counts = np.zeros(geometry.elements)
+    for entry in settings:
+        for position, element in enumerate(entry["members"]):
+            sums[element] += entry[key][position]
+            counts[element] += 1
+    return sums / counts
+
+
+# SAMPLE
+def columns(geometry, has_dut=True):
+    names = ["sample", "outcome", "detail", "rank", "rms_residual_ps", "max_residual_ps"]
+    for e in range(geometry.elements):
+        names += [f"derived_r{e}", f"derived_f{e}", f"direct_r{e}", f"direct_f{e}", f"period_only{e}"]
+        if has_dut:
+            names += [f"dut_r{e}", f"dut_f{e}"]
+    return names + ["cpu_s", "peak_rss_mb", "disk_kb", "run_id"]
+
+
+def evaluate(settings, geometry, spec):
+    """Row fields of a sample from its per-setting measurements; raises on a failed check."""
+    limits = spec["limits"]
+    for entry in settings:
+        check_setting(entry, limits)
+    solved = solve(settings, geometry, limits["solve_rank"])
+    periods = solve_periods(settings, geometry)
+    row = {"outcome": "ok", "detail": "", "rank": solved["rank"],
+           "rms_residual_ps": round(solved["rms_residual"], 4), "max_residual_ps": round(solved["max_residual"], 4)}
+    direct_r, direct_f = direct_means(settings, geometry, "element_r"), direct_means(settings, geometry, "element_f")
+    has_dut = "dut_r" in settings[0]
+    if has_dut:
+        dut_r, dut_f = direct_means(settings, geometry, "dut_r"), direct_means(settings, geometry, "dut_f")
+    for e in range(geometry.elements):
+        row[f"derived_r{e}"] = round(float(solved["r"][e]), 4)
+        row[f"derived_f{e}"] = round(float(solved["f"][e]), 4)
+        row[f"direct_r{e}"] = round(float(direct_r[e]), 4)
+        row[f"direct_f{e}"] = round(float(direct_f[e]), 4)
+        row[f"period_only{e}"] = round(float(periods[e]), 4)
+        if has_dut:
+            row[f"dut_r{e}"] = round(float(dut_r[e]), 4)
+            row[f"dut_f{e}"] = round(float(dut_f[e]), 4)
+    return row
+
+
+def simulate(spec, shard, sample, folder):
+    """Simulate one sample in folder; return its row and its per-setting measurements."""
+    geometry = Geometry.from_spec(spec)
+    ring = spec["ring"]
+    has_dut = shard.ring_type != REFERENCE
+    row = {"sample": sample}
+    try:
+        deck, expected = build_deck(spec, shard, sample, geometry)
+    except sampling.ShortLength as short:
+        row.update(outcome="short length", detail=str(short))
+        return row, {"settings": []}
+    output, failed = runner.session(deck, folder, str(expand(spec["kit"]["osdi"])), expected)
+    try:
+        settings = parse_sample(output, failed, expected, geometry, has_dut, ring["launch_periods"],
+                                ring["skipped_periods"], ring["measured_periods"])
+    except CircuitOutcome as outcome:
+        row.update(outcome=outcome.kind, detail=outcome.detail)
+        return row, {"settings": []}
+    try:
+        row.update(evaluate(settings, geometry, spec))
+    except CircuitOutcome as outcome:
+        row.update(outcome=outcome.kind, detail=outcome.detail)
+    return row, {"settings": settings}
+
+
+# RECORDS
+RESULTS = specification.ROOT / "results" / "ring"
+
+
+def record_folder(shard):
+    return RESULTS / shard.name
+
+
+def load_rows(shard):
+    """Rows of a committed shard; None when its file is missing."""
+    path = record_folder(shard) / "samples.csv"
+    if not path.is_file():
+        return None
+    return sorted(runner.read_rows(path), key=lambda row: int(row["sample"]))
+
+
+def valid(rows):
+    return [row for row in rows if row["outcome"] == "ok"]
+
+
+def outcome_note(rows):
+    left = [f"{row['sample']} ({row['outcome']})" for row in rows if row["outcome"] != "ok"]
+    return f"{len(left)} of {len(rows)} samples left out" + (f": {', '.join(left)}" if left else "")
+
+
+def number(row, key):
+    text = row.get(key, "")
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ToolFailure(f"sample {row.get('sample')}: {key} is {text!r}") from None
+    if not math.isfinite(value):
+        raise ToolFailure(f"sample {row.get('sample')}: {key} is {text!r}")
+    return value
+
+
+# CHECKS
+def direct_errors(rows, elements, limits):
+    """Derived against direct per sample, element and edge, with the limit of each."""
+    errors = []
+    for row in rows:
+        for e in range(elements):
+            for edge in ("r", "f"):
+                derived, direct = number(row, f"derived_{edge}{e}"), number(row, f"direct_{edge}{e}")
+                limit = max(limits["derived_vs_direct_pct"] / 100 * abs(direct), limits["derived_vs_direct_ps"])
+                errors.append({"sample": int(row["sample"]), "element": e, "edge": edge,
+                               "error": derived - direct, "limit": limit})
+    return errors
+
+
+def worst_direct(rows, elements, limits):
+    """The largest error relative to its limit; None when no sample is valid."""
+    errors = direct_errors(rows, elements, limits)
+    return max(errors, key=lambda item: abs(item["error"]) / item["limit"], default=None)
+
+
+def sigma_errors(rows, elements, limits):
+    """Standard deviation of derived and direct delays per edge, pooled over elements and samples."""
+    if len(rows) < 2:
+        return []
+    result = []
+    for edge in ("r", "f"):
+        derived = np.std([number(row, f"derived_{edge}{e}") for row in rows for e in range(elements)], ddof=1)
+        direct = np.std([number(row, f"direct_{edge}{e}") for row in rows for e in range(elements)], ddof=1)
+        limit = max(limits["sigma_vs_direct_pct"] / 100 * direct, limits["sigma_vs_direct_ps"])
+        result.append({"edge": edge, "derived": float(derived), "direct": float(direct),
+                       "error": float(derived - direct), "limit": float(limit)})
+    return result
+
+
+def sigma_ratios(rows, elements):
+    """Per-element ratio of derived to direct sigma over samples, reported beside the pooled gate."""
+    if len(rows) < 3:
+        return []
+    ratios = []
+    for e in range(elements):
+        for edge in ("r", "f"):
+            derived = np.std([number(row, f"derived_{edge}{e}") for row in rows], ddof=1)
+            direct = np.std([number(row, f"direct_{edge}{e}") for row in rows], ddof=1)
+            ratios.append({"element": e, "edge": edge, "ratio": float(derived / direct) if direct > 0 else math.inf})
+    return ratios
+
+
+def uniformity(row, elements, limits):
+    """Elements whose derived delay lies outside the limit around the ring median, per edge."""
+    outside = []
+    for edge in ("r", "f"):
+        values = np.array([number(row, f"derived_{edge}{e}") for e in range(elements)])
+        median = float(np.median(values))
+        limit = max(limits["uniformity_pct"] / 100 * abs(median), limits["uniformity_ps"])
+        for e, value in enumerate(values):
+            if abs(value - median) > limit:
+                outside.append({"element": e, "edge": edge, "value": float(value), "median": median, "limit": limit})
+    return outside
+
+
+EDGE = {"r": "rise", "f": "fall"}
+
+
+def describe_outside(item):
+    return (f"element {item['element']} {EDGE[item['edge']]}: {item['value']:.3f} ps, "
+            f"{item['value'] - item['median']:+.3f} ps from the median {item['median']:.3f} ps (limit {item['limit']:.3f} ps)")
+
+
+def step_halving(spec, ring_type, corner):
+    """Worst and RMS change of any derived delay when the step is halved, at sigma 0."""
+    base = load_rows(Shard(ring_type, corner, 0.0))
+    halved = load_rows(Shard(ring_type, corner, 0.0, "step0p5"))
+    if not base or not halved:
+        return None
+    base, halved = valid(base), valid(halved)
+    if not base or not halved:
+        return None
+    elements = spec["ring"]["elements"]
+    changes = [number(halved[0], f"derived_{edge}{e}") - number(base[0], f"derived_{edge}{e}")
+               for e in range(elements) for edge in ("r", "f")]
+    changes = np.array(changes)
+    return {"worst_ps": float(np.max(np.abs(changes))), "rms_ps": float(np.sqrt(np.mean(changes ** 2)))}
+
+
+def gates(spec):
+    """Accuracy gates on the committed records; a missing record fails its gate."""
+    limits = spec["limits"]
+    elements = spec["ring"]["elements"]
+    profile = spec["profiles"]["full"]
+    shards = [Shard.parse(name) for name in profile["ring_shards"]]
+    loaded, missing = {}, []
+    for shard in shards:
+        rows = load_rows(shard)
+        if rows is None:
+            missing.append(shard.name)
+        else:
+            loaded[shard] = rows
+    missing_note = f"missing records: {', '.join(missing)}" if missing else ""
+    results = []
+
+    def gate(name, passed, detail):
+        if missing:
+            passed = False
+            detail = f"{missing_note}; {detail}"
+        results.append((name, bool(passed), detail))
+
+    # DERIVED AGAINST DIRECT
+    worst, notes = None, []
+    try:
+        for shard, rows in loaded.items():
+            candidate = worst_direct(valid(rows), elements, limits)
+            notes.append(f"{shard.name} {outcome_note(rows)}")
+            if candidate and (worst is None or abs(candidate["error"]) / candidate["limit"] > abs(worst["error"]) / worst["limit"]):
+                worst = dict(candidate, shard=shard.name)
+    except ToolFailure as failure:
+        gate("ring derived vs direct", False, str(failure))
+    else:
+        if worst is None:
+            gate("ring derived vs direct", False, "no valid sample")
+        else:
+            gate("ring derived vs direct", abs(worst["error"]) <= worst["limit"],
+                 f"worst {worst['error']:+.3f} ps (limit {worst['limit']:.3f} ps) at {worst['shard']} sample {worst['sample']} "
+                 f"element {worst['element']} {EDGE[worst['edge']]}; " + "; ".join(notes))
+
+    # SIGMA
+    varied = [(shard, rows) for shard, rows in loaded.items() if shard.sigma_nm > 0]
+    try:
+        sigmas = [dict(item, shard=shard.name) for shard, rows in varied for item in sigma_errors(valid(rows), elements, limits)]
+    except ToolFailure as failure:
+        gate("ring sigma vs direct", False, str(failure))
+    else:
+        if not sigmas:
+            gate("ring sigma vs direct", False, "no shard with two valid varied samples")
+        else:
+            top = max(sigmas, key=lambda item: abs(item["error"]) / item["limit"])
+            gate("ring sigma vs direct", all(abs(item["error"]) <= item["limit"] for item in sigmas),
+                 f"worst {top['shard']} {EDGE[top['edge']]}: derived {top['derived']:.3f} ps, "
+                 f"direct {top['direct']:.3f} ps (limit {top['limit']:.3f} ps); "
+                 + "; ".join(f"{shard.name} {outcome_note(rows)}" for shard, rows in varied))
+
+    # UNIFORMITY
+    nominal = [(shard, rows) for shard, rows in loaded.items() if shard.sigma_nm == 0]
+    problems, checked = [], 0
+    for shard, rows in nominal:
+        good = valid(rows)
+        if not good:
+            problems.append(f"{shard.name}: no valid sigma-0 sample")
+            continue
+        try:
+            outside = uniformity(good[0], elements, limits)
+        except ToolFailure as failure:
+            problems.append(f"{shard.name}: {failure}")
+            continue
+        checked += 1
+        problems.extend(f"{shard.name} {describe_outside(item)}" for item in outside)
+    gate("ring uniformity at sigma 0", checked > 0 and not problems,
+         "; ".join(problems) if problems else f"{checked} sigma-0 rings within limits")
+
+    # RANK
+    ranks = [(shard.name, row) for shard, rows in loaded.items() for row in valid(rows)]
+    wrong = [f"{name} sample {row['sample']} rank {row['rank']}" for name, row in ranks if str(row["rank"]) != str(limits["solve_rank"])]
+    gate(f"ring rank {limits['solve_rank']}", bool(ranks) and not wrong,
+         "; ".join(wrong) if wrong else f"{len(ranks)} solves")
+
+    # STEP HALVING
+    figures, missing_steps = [], []
+    for ring_type in profile.get("step_halving", []):
+        result = step_halving(spec, ring_type, shards[0].corner)
+        if result is None:
+            missing_steps.append(ring_type)
+        else:
+            figures.append((ring_type, result))
+    detail = "; ".join(f"{name} worst {r['worst_ps']:.3f} ps, RMS {r['rms_ps']:.3f} ps" for name, r in figures)
+    if missing_steps:
+        detail = f"no step-halving record for {', '.join(missing_steps)}" + (f"; {detail}" if detail else "")
+    gate("ring step halving", not missing_steps and all(r["worst_ps"] <= limits["step_halving_ps"] for _, r in figures), detail)
+    return results
+
+
+# RERUNS
+def rerun_one(spec, shard, sample, label):
+    folder = runner.RUNS / f"{label}-{shard.name.replace('/', '_')}-{sample}"
+    try:
+        return simulate(spec, shard, sample, folder)[0]
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def ci_rerun(spec, profile="ci", jobs=None):
+    """Rerun the profile's ring samples and compare them with the committed records."""
+    limits = spec["limits"]
+    elements = spec["ring"]["elements"]
+    wanted = spec["profiles"][profile]["ring_samples"]
+    tools = spice.versions(str(expand(spec["kit"]["osdi"])))
+    problems, jobs_list = [], []
+    for name, samples in wanted.items():
+        shard = Shard.parse(name)
+        rows = load_rows(shard)
+        manifest = runner.read_manifest(record_folder(shard))
+        if rows is None or manifest is None:
+            problems.append(f"{name}: no committed record")
+            continue
+        if manifest["versions"] != tools:
+            return problems + [f"{name}: recorded under ngspice {manifest['versions']['ngspice']} and {manifest['versions']['osdi']}, "
+                               f"rerun under ngspice {tools['ngspice']} and {tools['osdi']}"]
+        halving = step_halving(spec, shard.ring_type, shard.corner)
+        if halving is None:
+            problems.append(f"{name}: no step-halving record for {shard.ring_type}")
+            continue
+        tolerance = limits["rerun_rms_multiple"] * halving["rms_ps"]
+        by_sample = {int(row["sample"]): row for row in rows}
+        for sample in samples:
+            if sample not in by_sample:
+                problems.append(f"{name} sample {sample}: not in the committed record")
+                continue
+            jobs_list.append((shard, sample, by_sample[sample], tolerance))
+
+    workers = jobs or min(len(jobs_list), os.cpu_count() or 1) or 1
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(rerun_one, spec, shard, sample, f"ci{os.getpid()}") for shard, sample, _, _ in jobs_list]
+        for (shard, sample, recorded, tolerance), future in zip(jobs_list, futures):
+            where = f"{shard.name} sample {sample}"
+            try:
+                fresh = future.result()
+            except ToolFailure as failure:
+                problems.append(f"{where}: {failure}")
+                continue
+            if fresh["outcome"] != recorded["outcome"]:
+                problems.append(f"{where}: outcome {fresh['outcome']!r}, recorded {recorded['outcome']!r}")
+                continue
+            if fresh["outcome"] != "ok":
+                continue
+            for e in range(elements):
+                for edge in ("r", "f"):
+                    key = f"derived_{edge}{e}"
+                    change = fresh[key] - number(recorded, key)
+                    if abs(change) > tolerance:
+                        problems.append(f"{where} element {e} {EDGE[edge]}: rerun {fresh[key]:.4f} ps, "
+                                        f"recorded {recorded[key]} ps (tolerance {tolerance:.4f} ps)")
+    return problems
+
+
+# COMMANDS
+def register(subparsers):
+    parser = subparsers.add_parser("ring", help="reconfigurable ring: single samples, uniformity and gates")
+    commands = parser.add_subparsers(dest="ring_command", required=True)
+
+    sample = commands.add_parser("sample", help="simulate one ring sample and print its delays")
+    sample.add_argument("--cell", required=True, help="DUT cell, or REF for the inverter ring")
+    sample.add_argument("--corner", required=True)
+    sample.add_argument("--sigma", type=float, default=0.0, help="sigma of L in nm")
+    sample.add_argument("--sample", type=int, default=0)
+    sample.add_argument("--variant", default="", help="shard variant, for example step0p5 or swindep")
+    sample.set_defaults(run=command_sample)
+
+    check = commands.add_parser("uniformity", help="sigma-0 uniformity of the derived element delays")
+    check.add_argument("--cell", required=True)
+    check.add_argument("--corner", required=True)
+    check.add_argument("--rerun", action="store_true", help="simulate the sigma-0 sample again instead of reading its record")
+    check.set_defaults(run=command_uniformity)
+
+    listing = commands.add_parser("gates", help="accuracy gates on the committed ring records")
+    listing.set_defaults(run=command_gates)
+
+    rerun = commands.add_parser("rerun", help="rerun a profile's ring samples against the committed records")
+    rerun.add_argument("--profile", default="ci")
+    rerun.add_argument("--jobs", type=int, default=None)
+    rerun.set_defaults(run=command_rerun)
+
+
+def register_study(studies):
+    parser = studies.add_parser("ring", help="run a ring shard and append its rows under results/ring")
+    parser.add_argument("--shard", required=True, help="CELL/CORNER/sSIGMA, optionally -VARIANT")
+    parser.add_argument("--samples", type=int, default=None, help="samples 0..N-1 (default: the profile's count)")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--step-scale", type=float, default=None, help="scale the maximum step, for the step-halving run")
+    parser.add_argument("--no-progress", action="store_true")
+    parser.set_defaults(run=command_study)
+
+
+def shard_for(spec, cell, corner, sigma, variant=""):
+    if cell != REFERENCE:
+        entry = specification.cell(spec, cell)
+        if entry["measured_by"] != "ring":
+            raise specification.SpecError(f"{cell} is measured by {entry['measured_by']}, not in a ring")
+    specification.corner(spec, corner)
+    if cell not in spec["ring"]["element_delay_ps"] or corner not in spec["ring"]["element_delay_ps"][cell]:
+        raise specification.SpecError(f"no element delay for {cell} at {corner} in [ring.element_delay_ps]")
+    return Shard(cell, corner, sigma, variant)
+
+
+def print_row(row, elements, out=sys.stdout):
+    print(f"outcome: {row['outcome']}" + (f" ({row['detail']})" if row.get("detail") else ""), file=out)
+    if row["outcome"] != "ok":
+        return
+    print(f"rank {row['rank']}, residual RMS {row['rms_residual_ps']} ps, largest {row['max_residual_ps']} ps", file=out)
+    dut = "dut_r0" in row
+    print("element  derived_r  direct_r  derived_f  direct_f" + ("  dut_r  dut_f" if dut else ""), file=out)
+    for e in range(elements):
+        line = (f"{e:7d}  {row[f'derived_r{e}']:9.3f}  {row[f'direct_r{e}']:8.3f}  "
+                f"{row[f'derived_f{e}']:9.3f}  {row[f'direct_f{e}']:8.3f}")
+        if dut:
+            line += f"  {row[f'dut_r{e}']:5.2f}  {row[f'dut_f{e}']:5.2f}"
+        print(line, file=out)
+
+
+def command_sample(args, spec):
+    try:
+        shard = shard_for(spec, args.cell, args.corner, args.sigma, args.variant)
+        row = rerun_one(spec, shard, args.sample, f"sample{os.getpid()}")
+    except (ToolFailure, specification.SpecError) as failure:
+        print(f"opvar ring sample: {failure}", file=sys.stderr)
+        return 1
+    print(f"{shard.name} sample {args.sample}")
+    print_row(row, spec["ring"]["elements"])
+    return 0
+
+
+def command_uniformity(args, spec):
+    elements = spec["ring"]["elements"]
+    try:
+        shard = shard_for(spec, args.cell, args.corner, 0.0)
+        if args.rerun:
+            row = rerun_one(spec, shard, 0, f"uniformity{os.getpid()}")
+        else:
+            rows = load_rows(shard)
+            if not rows:
+                raise ToolFailure(f"no record for {shard.name}")
+            row = rows[0]
+        if row["outcome"] != "ok":
+            raise ToolFailure(f"sigma-0 sample gave {row['outcome']}: {row.get('detail', '')}")
+        outside = uniformity(row, elements, spec["limits"])
+    except (ToolFailure, specification.SpecError) as failure:
+        print(f"opvar ring uniformity: {failure}", file=sys.stderr)
+        return 1
+    for item in outside:
+        print(describe_outside(item))
+    if outside:
+        print(f"{shard.name}: {len({item['element'] for item in outside})} element(s) outside the uniformity limit")
+        return 1
+    print(f"{shard.name}: all {elements} elements within the uniformity limit")
+    return 0
+
+
+def command_gates(args, spec):
+    failed = 0
+    for name, passed, detail in gates(spec):
+        print(f"{'pass' if passed else 'FAIL'}  {name}: {detail}")
+        failed += not passed
+    return 1 if failed else 0
+
+
+def command_rerun(args, spec):
+    problems = ci_rerun(spec, args.profile, args.jobs)
+    for problem in problems:
+        print(problem)
+    print(f"ring rerun ({args.profile}): {'pass' if not problems else f'{len(problems)} problem(s)'}")
+    return 1 if problems else 0
+
+
+def command_study(args, spec):
+    try:
+        shard = Shard.parse(args.shard)
+        if args.step_scale is not None and args.step_scale != 1.0:
+            tag = f"step{args.step_scale:.1f}".replace(".", "p")
+            shard = Shard(shard.ring_type, shard.corner, shard.sigma_nm, "-".join(filter(None, [shard.variant, tag])))
+        shard_for(spec, shard.ring_type, shard.corner, shard.sigma_nm, shard.variant)
+    except (ValueError, specification.SpecError) as failure:
+        print(f"opvar study ring: {failure}", file=sys.stderr)
+        return 1
+    count = args.samples
+    if count is None:
+        base = shard_name(shard.ring_type, shard.corner, shard.sigma_nm)
+        count = 1 if shard.sigma_nm == 0 else spec["profiles"]["full"].get("shard_samples", {}).get(base, spec["sampling"]["samples"])
+    geometry = Geometry.from_spec(spec)
+    times = timing(spec, shard.ring_type, shard.corner, shard.step_scale)
+    extra = {"ring_type": shard.ring_type, "corner": shard.corner, "sigma_nm": shard.sigma_nm,
+             "max_step_ps": round(times["step"] * 1e12, 4), "stop_ps": round(times["stop"] * 1e12, 1),
+             "switch_draws": shard.switch_draws}
+    written, error = runner.run_shard(spec, shard, list(range(count)), args.jobs, simulate,
+                               columns(geometry, shard.ring_type != REFERENCE), record_folder(shard), extra,
+                               progress=not args.no_progress)
+    rows = load_rows(shard) or []
+    print(f"{shard.name}: {written} sample(s) written, {len(rows)} recorded; {outcome_note(rows)}")
+    if error:
+        print(f"opvar study ring: {error}", file=sys.stderr)
+        return 1
+    return 0

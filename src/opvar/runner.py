@@ -1,1 +1,205 @@
-"""runner"""
+"""Shards of samples: ngspice sessions, a local process pool, row-by-row records and manifests."""
+
+import csv
+import hashlib
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from pathlib import Path
+
+from tqdm import tqdm
+
+from . import spec as specification
+from .kit import expand
+from .spice import ToolFailure, spiceinit, versions
+
+RUNS = specification.ROOT / "build" / "runs"
+
+FAILED_MEASURE = re.compile(r"^\s*meas\s+\w+\s+(\w+)\b.*\bfailed!?\s*$", re.I)
+MEASURE_ERROR = re.compile(r"^\s*Error:\s*(?:measure\s+(\w+)\b|&(\w+): no such variable)", re.I)
+
+
+# NGSPICE SESSION
+def session(deck_text, folder, osdi, expected):
+    """Run one deck; return its output and the expected measurements that ngspice could not make.
+
+    A measurement that finds no crossing makes ngspice print an error line, and a later
+    measurement that takes its time as TD fails after it. Only those lines are let through,
+    and only for names the deck declares. Every other error line stops the run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    (folder / "deck.sp").write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    output = proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        tail = "\n".join(output.splitlines()[-15:])
+        raise ToolFailure(f"ngspice exited {proc.returncode} in {folder}:\n{tail}")
+    return output, scan(output, expected, folder)
+
+
+def scan(output, expected, where=""):
+    """Failed measurements among the expected names; any other error line raises."""
+    names = set(expected)
+    failed = []
+    for line in output.splitlines():
+        found = FAILED_MEASURE.match(line)
+        if found:
+            name = found.group(1).lower()
+            if name not in names:
+                raise ToolFailure(f"unexpected measurement {name} failed {where}".rstrip())
+            failed.append(name)
+            continue
+        if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
+            allowed = MEASURE_ERROR.match(line)
+            if allowed and (allowed.group(1) or allowed.group(2)).lower() in names:
+                continue
+            raise ToolFailure(f"ngspice error {where}: {line.strip()}".replace("  ", " "))
+    return failed
+
+
+def folder_bytes(folder):
+    return sum(path.stat().st_size for path in Path(folder).rglob("*") if path.is_file())
+
+
+def git_commit():
+    root = specification.ROOT
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("-dirty" if dirty else "")
+
+
+def input_hash(spec):
+    """Hash of the specification sections a ring sample depends on; other sections may change."""
+    keys = ("seed", "kit", "corner", "cell", "ring", "sampling")
+    text = json.dumps({key: spec.get(key) for key in keys}, sort_keys=True, default=str)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+# WORKER
+def work(simulate, spec, shard, sample, run_id):
+    """One sample in its own run folder; the folder is removed once the row exists."""
+    folder = RUNS / f"{run_id}-{sample}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        row, measurements = simulate(spec, shard, sample, folder)
+        disk = folder_bytes(folder) if folder.exists() else 0
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    row["cpu_s"] = round((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 2)
+    row["peak_rss_mb"] = round(after.ru_maxrss / 1024, 1)
+    row["disk_kb"] = round(disk / 1024, 1)
+    row["run_id"] = run_id
+    return row, measurements
+
+
+def safe_work(*args):
+    try:
+        return "ok", work(*args)
+    except ToolFailure as failure:
+        return "tool", str(failure)
+
+
+# RECORDS
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        return []
+    with path.open(newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def append_row(path, row, columns):
+    path = Path(path)
+    new = not path.is_file()
+    with path.open("a", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        if new:
+            writer.writeheader()
+        writer.writerow(row)
+
+
+def read_manifest(folder):
+    path = Path(folder) / "manifest.json"
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
+def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None, progress=True):
+    """Run the samples of a shard that have no row yet; return (rows written, error or None)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    csv_path, jsonl_path = folder / "samples.csv", folder / "measurements.jsonl"
+    osdi = str(expand(spec["kit"]["osdi"]))
+    tools = versions(osdi)
+    previous = read_manifest(folder)
+    if previous and previous.get("versions") != tools:
+        return 0, (f"shard {shard.name} was recorded under ngspice {previous['versions']['ngspice']}, "
+                   f"{previous['versions']['osdi']}; this machine has ngspice {tools['ngspice']}, {tools['osdi']}")
+    inputs = input_hash(spec)
+    if previous and previous.get("input_hash") != inputs and read_rows(csv_path):
+        return 0, f"shard {shard.name} was recorded with ring inputs {previous.get('input_hash')}, now {inputs}"
+
+    done = {int(row["sample"]) for row in read_rows(csv_path)}
+    pending = [sample for sample in samples if sample not in done]
+    run_id = f"ring-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}-{os.getpid()}"
+    error, written = None, 0
+    bar = tqdm(total=len(pending), desc=shard.name, disable=not progress)
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(safe_work, simulate, spec, shard, sample, run_id): sample for sample in pending}
+        while futures and error is None:
+            finished, _ = wait(futures, return_when=FIRST_COMPLETED)
+            for future in finished:
+                sample = futures.pop(future)
+                status, payload = future.result()
+                if status == "tool":
+                    error = f"sample {sample}: {payload}"
+                    break
+                row, measurements = payload
+                append_row(csv_path, row, columns)
+                with jsonl_path.open("a") as handle:
+                    handle.write(json.dumps({"sample": sample, **measurements}) + "\n")
+                written += 1
+                bar.update(1)
+        if error is not None:
+            for future in futures:
+                future.cancel()
+    bar.close()
+
+    rows = read_rows(csv_path)
+    manifest = {
+        "shard": shard.name,
+        "run_id": run_id,
+        "runs": sorted({row["run_id"] for row in rows}),
+        "git_commit": git_commit(),
+        "spec_hash": spec["_hash"],
+        "input_hash": inputs,
+        "seed": spec["seed"],
+        "versions": tools,
+        "samples_requested": len(samples),
+        "count": len(rows),
+        "outcomes": sum(1 for row in rows if row["outcome"] != "ok"),
+        "status": "complete" if error is None and len(rows) >= len(samples) else "incomplete",
+        "cpu_s_per_sample": round(sum(float(row["cpu_s"]) for row in rows) / len(rows), 1) if rows else None,
+        "peak_rss_mb": max((float(row["peak_rss_mb"]) for row in rows), default=None),
+        "disk_kb_per_worker": max((float(row["disk_kb"]) for row in rows), default=None),
+        "jobs": jobs,
+    }
+    if error:
+        manifest["stopped_by"] = error
+    manifest.update(extra or {})
+    (folder / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    return written, error

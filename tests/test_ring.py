@@ -1,0 +1,242 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from opvar import ring
+from opvar import spec as specification
+from opvar.runner import scan
+from opvar.spice import ToolFailure
+
+CASES = Path(__file__).parent / "cases" / "ring"
+SPEC = specification.load()
+LIMITS = SPEC["limits"]
+GEOMETRY = ring.Geometry(11, 5)
+
+
+def synthetic(rise, fall, geometry=GEOMETRY, noise=0.0, seed=1):
+    """Per-setting measurements of a ring whose element delays are known."""
+    rng = np.random.default_rng(seed)
+    settings = []
+    for s in range(geometry.elements):
+        members = geometry.members(s)
+        n = len(members)
+        period = sum(rise[e] + fall[e] for e in members)
+        highs = []
+        for m in range(n):
+            highs.append(sum(rise[members[(m + j) % n]] if j % 2 == 0 else fall[members[(m + j) % n]] for j in range(n)))
+        settings.append({
+            "setting": s, "members": members,
+            "p": period + rng.normal(0, noise), "pskip": period,
+            "h": [h + rng.normal(0, noise) for h in highs],
+            "element_r": [rise[e] for e in members], "element_f": [fall[e] for e in members],
+        })
+    return settings
+
+
+RISE = 70 + np.arange(11) * 0.7
+FALL = 82 - np.arange(11) * 0.45
+
+
+# SOLVER
+def test_solver_exact_on_unequal_edges():
+    solved = ring.solve(synthetic(RISE, FALL), GEOMETRY, 22)
+    assert solved["rank"] == 22
+    assert np.allclose(solved["r"], RISE, atol=1e-9)
+    assert np.allclose(solved["f"], FALL, atol=1e-9)
+    assert solved["max_residual"] < 1e-9
+
+
+def test_solver_with_noise():
+    solved = ring.solve(synthetic(RISE, FALL, noise=0.1), GEOMETRY, 22)
+    assert np.max(np.abs(solved["r"] - RISE)) < 0.3
+    assert np.max(np.abs(solved["f"] - FALL)) < 0.3
+    assert 0.02 < solved["rms_residual"] < 0.2
+
+
+def test_period_only_solve_gives_edge_sums():
+    sums = ring.solve_periods(synthetic(RISE, FALL), GEOMETRY)
+    assert np.allclose(sums, RISE + FALL)
+
+
+@pytest.mark.parametrize("elements, length", [(10, 5), (9, 3), (12, 4)])
+def test_geometry_sharing_a_factor_is_rejected_for_rank(elements, length):
+    geometry = ring.Geometry(elements, length)
+    rise, fall = 70 + np.arange(elements) * 0.1, 80 + np.zeros(elements)
+    with pytest.raises(ring.RankError, match="rank"):
+        ring.solve(synthetic(rise, fall, geometry), geometry)
+
+
+def test_system_rank_and_shape():
+    matrix = ring.system(GEOMETRY)
+    assert matrix.shape == (66, 22)
+    assert np.linalg.matrix_rank(matrix) == 22
+
+
+# CHECKS PER SETTING
+def test_consistent_setting_passes():
+    for entry in synthetic(RISE, FALL):
+        ring.check_setting(entry, LIMITS)
+
+
+def test_harmonic_mode_record_is_rejected():
+    entry = synthetic(RISE, FALL)[3]
+    # three edges running: the node period is a third of the edge's lap
+    entry["p"] = entry["pskip"] = (sum(entry["element_r"]) + sum(entry["element_f"])) / 3
+    with pytest.raises(ring.CircuitOutcome, match="setting 3") as outcome:
+        ring.check_setting(entry, LIMITS)
+    assert outcome.value.kind == "harmonic mode"
+
+
+def test_period_sum_just_inside_and_just_past():
+    entry = synthetic(RISE, FALL)[0]
+    direct = sum(entry["element_r"]) + sum(entry["element_f"])
+    entry["p"] = entry["pskip"] = direct / 1.0099
+    ring.check_setting(entry, LIMITS)
+    entry["p"] = entry["pskip"] = direct / 1.0102
+    with pytest.raises(ring.CircuitOutcome, match="harmonic"):
+        ring.check_setting(entry, LIMITS)
+
+
+def test_settling_just_inside_and_just_past():
+    entry = synthetic(RISE, FALL)[5]
+    entry["pskip"] = entry["p"] * 1.00099
+    ring.check_setting(entry, LIMITS)
+    entry["pskip"] = entry["p"] * 1.00101
+    with pytest.raises(ring.CircuitOutcome, match="setting 5: skipped period") as outcome:
+        ring.check_setting(entry, LIMITS)
+    assert outcome.value.kind == "not settled"
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), 0.0, "765"])
+def test_missing_or_garbled_period_fails(value):
+    entry = synthetic(RISE, FALL)[2]
+    entry["pskip"] = value
+    with pytest.raises(ToolFailure, match="setting 2"):
+        ring.check_setting(entry, LIMITS)
+
+
+# RECORDED OUTPUT
+def recorded():
+    text = (CASES / "ref_tt_0p50v_25c_s0_sample0.out").read_text()
+    names = []
+    for s in range(11):
+        _, setting_names = ring.measures(s, GEOMETRY, False, 0.25, 1e-10, 1, 1, 1)
+        names.extend(setting_names)
+    return text, names
+
+
+def parse(text, names):
+    return ring.parse_sample(text, scan(text, names), names, GEOMETRY, False, 1, 1, 1)
+
+
+def test_recorded_reference_sample_solves():
+    settings = parse(*recorded())
+    for entry in settings:
+        ring.check_setting(entry, LIMITS)
+    row = dict(ring.evaluate(settings, GEOMETRY, SPEC), sample=0)
+    assert row["rank"] == 22
+    assert ring.uniformity(row, 11, LIMITS) == []
+    worst = ring.worst_direct([row], 11, LIMITS)
+    assert abs(worst["error"]) < 0.05
+    assert 26 < row["derived_r0"] < 27.5
+
+
+def test_missing_measure_line_fails_the_sample():
+    text, names = recorded()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("s7_l3_h3 "))
+    with pytest.raises(ToolFailure, match="setting 7: .*s7_l3_h3"):
+        parse(text, names)
+
+
+def test_garbled_measure_line_fails_the_sample():
+    text, names = recorded()
+    text = text.replace("s4_l3_e6f           =  ", "s4_l3_e6f           =  x")
+    with pytest.raises(ToolFailure, match="setting 4: .*s4_l3_e6f"):
+        parse(text, names)
+
+
+def test_failed_measure_line_voids_the_sample_as_no_oscillation():
+    text, names = recorded()
+    lines = [line for line in text.splitlines() if not line.startswith("s9_l3_p ")]
+    lines.append("Error: measure  s9_l3_p  trig : out of interval")
+    lines.append(" meas tran s9_l3_p TRIG v(in_9) VAL=0.25 RISE=3 TD=3.18e-10 TARG v(in_9) VAL=0.25 RISE=4 TD=3.18e-10 failed!")
+    text = "\n".join(lines)
+    with pytest.raises(ring.CircuitOutcome, match="setting 9: measurement s9_l3_p failed") as outcome:
+        parse(text, names)
+    assert outcome.value.kind == "no oscillation"
+
+
+def test_other_ngspice_error_is_a_tool_failure():
+    text, names = recorded()
+    text += "\nError: unknown subckt: x0dut\n"
+    with pytest.raises(ToolFailure, match="unknown subckt"):
+        parse(text, names)
+
+
+def test_failed_measure_of_an_undeclared_name_is_a_tool_failure():
+    text, names = recorded()
+    text += "\n meas tran s3_bogus WHEN v(in_3)=0.25 RISE=2 failed!\n"
+    with pytest.raises(ToolFailure, match="s3_bogus"):
+        parse(text, names)
+
+
+# DECK
+def test_deck_closes_one_ring_per_setting():
+    shard = ring.Shard("REF", "tt_0p50v_25c", 0.0)
+    deck, names = ring.build_deck(SPEC, shard, 0)
+    control = deck.split(".control")[1]
+    blocks = control.split("* SETTING ")[1:]
+    assert len(blocks) == 11
+    for s, block in enumerate(blocks):
+        on = sorted(line.split()[1][2:] for line in block.splitlines()
+                    if line.startswith("alter vg") and not line.split()[1].endswith("b") and line.endswith("= 0.5"))
+        assert on == sorted(name for name in GEOMETRY.closed_switches(s))
+        held = [line for line in block.splitlines() if line.startswith("alter @vctl")]
+        assert sum("1.000000e+00" in line for line in held) == 11 - 5
+    assert len(names) == 11 * (1 + 1 + 5 * 5)
+    assert "uic" in deck and ".options klu" in deck and "destroy all" in deck
+    assert "write" not in control
+
+
+def test_dut_ring_ties_held_pins():
+    shard = ring.Shard("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 0.0)
+    deck, names = ring.build_deck(SPEC, shard, 0)
+    assert "X4dut 0 vdd vdd in_4 q_4 DHLx1_ASAP7_75t_R" in deck
+    assert "X4inv 0 vdd q_4 out_4 INVx1_ASAP7_75t_R" in deck
+    assert len(names) == 11 * (1 + 1 + 5 * 7)
+
+
+def test_sw_switch_takes_the_draws_of_the_s_switch_leaving_the_same_output():
+    shard = ring.Shard("REF", "tt_0p50v_25c", 1.8)
+    lengths = ring.element_lengths(SPEC, shard, 3, GEOMETRY, [], [2e-8, 2e-8])
+    for k in range(11):
+        source = GEOMETRY.sw_source(k)
+        assert lengths[(3, k, "SW", 0)] == lengths[(3, source, "S", 0)]
+        assert lengths[(3, k, "SW", 1)] == lengths[(3, source, "S", 1)]
+    independent = ring.element_lengths(SPEC, ring.Shard("REF", "tt_0p50v_25c", 1.8, "swindep"), 3, GEOMETRY, [], [2e-8, 2e-8])
+    assert independent[(3, 0, "SW", 0)] != lengths[(3, 0, "SW", 0)]
+    assert independent[(3, 0, "S", 0)] == lengths[(3, 0, "S", 0)]
+
+
+def test_shard_names():
+    shard = ring.Shard.parse("DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8")
+    assert (shard.ring_type, shard.corner, shard.sigma_nm, shard.variant) == ("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 1.8, "")
+    halved = ring.Shard.parse("REF/tt_0p50v_25c/s0p0-step0p5")
+    assert halved.step_scale == 0.5 and halved.name == "REF/tt_0p50v_25c/s0p0-step0p5"
+    with pytest.raises(ValueError):
+        ring.Shard.parse("REF/tt_0p50v_25c/1.8")
+
+
+# PLANTED FAULT
+def test_element4_fault_patch_applies_and_says_what_it_is():
+    import shutil
+    import subprocess
+
+    patch = Path(__file__).parent / "faults" / "element4_length.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    proc = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=specification.ROOT, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
