@@ -39,8 +39,9 @@ comes in a later slice says so and is on ``signoff/pending``.
      - Nominal models are a study product with one committed record per
        table point. CI reruns a fixed list of points and writes the Liberty
        from the records.
-     - The nominal rerun stage of ``opvar build``. Constraint tables come with
-       the latch slice.
+     - The nominal rerun stage of ``opvar build`` and
+       ``test_changed_record_fails_rerun`` in ``tests/test_nldm_records.py``.
+       Constraint tables come with the latch slice.
    * - DR4
      - An ICG started with CLK high never loads its enable latch, and a
        flip-flop without reset may not give an edge on its first capture.
@@ -54,16 +55,19 @@ comes in a later slice says so and is on ``signoff/pending``.
      - medium
      - Tool failures stop the shard. Circuit outcomes are counted, left out by
        index and printed beside every figure.
-     - Ring tests of both paths on recorded outputs, and the outcome count in
-       the ring report.
+     - ``test_failed_measure_line_voids_the_sample_as_no_oscillation``,
+       ``test_other_ngspice_error_is_a_tool_failure`` and
+       ``test_outcome_rows_are_left_out_and_counted`` on recorded and written
+       outputs, and the outcome count in ``reports/tt_0p50v_25c/ring.md``.
    * - DR6
      - Step-halving and rerun bounds of 0.05 ps sit below the crossing noise.
      - medium
      - Step halving may move a derived delay by 0.2 ps at most. Three times
        the RMS of that change is the rerun tolerance. Records carry the
        ngspice and OSDI versions.
-     - The step-halving runs of REF and DHLx1 and the ring rerun stage of
-       ``opvar build``.
+     - The step-halving shards ``s0p0-step0p5`` of REF and DHLx1, the ring
+       rerun stage of ``opvar build`` and
+       ``test_rerun_under_other_versions_stops_naming_both``.
    * - DR7
      - INVx1 is not in the SEQ Liberty, and the schematic netlist orders
        ports differently from the SPICE netlist.
@@ -78,8 +82,8 @@ comes in a later slice says so and is on ``signoff/pending``.
      - medium
      - Each sample's row is appended when it ends and a shard resumes at the
        next sample.
-     - The resume test of the runner, and the CPU time per sample in the ring
-       report.
+     - ``test_stopped_shard_resumes_without_rerunning_finished_samples``, and
+       the CPU time per sample in the ring report.
    * - DR9
      - Keeping every node of 11 transients takes about 0.5 GB per worker, and
        raw files would fill the disk.
@@ -112,3 +116,19 @@ comes in a later slice says so and is on ``signoff/pending``.
        match the chain's 3 sigma within 25 % at both depths.
      - Not yet run: the timed paths are not built
        (``plan:case/timed_path_spread``).
+   * - R2-4
+     - Setting s closes through SW_s, but the solve gives each element one
+       delay as if it always drove its own S switch. With independent switch
+       draws the difference lands on elements outside that ring.
+     - high
+     - Both switches leaving an output (S_k and SW_(k-4)) take the length
+       draws of S_k. The gate is unchanged. The ``swindep`` shards keep the
+       old independent draws for comparison.
+     - ``test_sw_switch_takes_the_draws_of_the_s_switch_leaving_the_same_output``,
+       and three samples each of REF and DHLx1 at 3.6 nm with both draws
+       (section "Switch draws at 3.6 nm" of ``reports/tt_0p50v_25c/ring.md``).
+       The worst error fell from +3.95 to -1.97 ps on REF and from +3.15 to
+       -1.59 ps on DHLx1. REF still misses the pooled sigma part at 3.6 nm
+       (+19 % rise, +47 % fall), because the first element of each ring is
+       driven through SW by another neighbour and its input slew changes.
+       That miss is listed under ``plan:study/ring_100_samples``.
