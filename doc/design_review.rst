@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before any code was written, and a second review of the
-plan added four cases. Each row gives the failing case in our words, its
-severity, what we changed, and the test or run that covers it. A row whose part
+The design review of the plan found nine cases before any code was written,
+and a second review of the plan added four. Each row gives the failing case in
+our words, its severity, what we changed, and the test or run that covers it. A row whose part
 comes in a later slice says so and is on ``signoff/pending``.
 
 .. list-table::

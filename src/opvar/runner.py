@@ -16,7 +16,7 @@ from tqdm import tqdm
 
 from . import spec as specification
 from .kit import expand
-from .spice import ToolFailure, spiceinit, versions
+from .spice import ToolFailure, execute, versions
 
 RUNS = specification.ROOT / "build" / "runs"
 
@@ -32,16 +32,7 @@ def session(deck_text, folder, osdi, expected):
     measurement that takes its time as TD fails after it. Only those lines are let through,
     and only for names the deck declares. Every other error line stops the run.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(osdi))
-    (folder / "deck.sp").write_text(deck_text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
-    output = proc.stdout + proc.stderr
-    if proc.returncode != 0:
-        tail = "\n".join(output.splitlines()[-15:])
-        raise ToolFailure(f"ngspice exited {proc.returncode} in {folder}:\n{tail}")
+    output = execute(deck_text, folder, osdi)
     return output, scan(output, expected, folder)
 
 

@@ -61,8 +61,8 @@ def spiceinit(osdi):
     return f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n"
 
 
-def run(deck_text, folder, osdi, name="deck.sp", limit_lines=None):
-    """Run one deck in batch mode in its own folder and return its standard output."""
+def execute(deck_text, folder, osdi, name="deck.sp"):
+    """Run one deck in batch mode in its own folder and return what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(osdi))
@@ -73,6 +73,12 @@ def run(deck_text, folder, osdi, name="deck.sp", limit_lines=None):
     if proc.returncode != 0:
         tail = "\n".join(output.splitlines()[-15:])
         raise ToolFailure(f"ngspice exited {proc.returncode} in {folder}:\n{tail}")
+    return output
+
+
+def run(deck_text, folder, osdi, name="deck.sp"):
+    """Run a deck in which every error line, a failed measurement too, is a tool failure."""
+    output = execute(deck_text, folder, osdi, name)
     for line in output.splitlines():
         if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
             raise ToolFailure(f"ngspice error in {folder}: {line.strip()}")
