@@ -153,7 +153,8 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
         futures = {pool.submit(safe_work, simulate, spec, shard, sample, run_id): sample for sample in pending}
         while futures and error is None:
             finished, _ = wait(futures, return_when=FIRST_COMPLETED)
-            for future in finished:
+            # in sample order, so that nothing after a tool failure is recorded
+            for future in sorted(finished, key=futures.get):
                 sample = futures.pop(future)
                 status, payload = future.result()
                 if status == "tool":
