@@ -69,9 +69,11 @@ def command(args, spec):
     # LIBERTY
     try:
         written = liberty.write_all(spec, args.lib_dir)
-        for path in written:
+        problems = [] if written else ["no library written"]
+        for path, corner in zip(written, spec["corner"]):
             print(f"wrote {path}")
-        stage("liberty", [] if written else ["no library written"])
+            problems += liberty.readback(spec, path, corner["name"])
+        stage("liberty", problems)
     except Exception as error:  # a writer crash fails the build with its message
         stage("liberty", [f"{type(error).__name__}: {error}"])
 
