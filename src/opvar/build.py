@@ -55,7 +55,7 @@ def command(args, spec):
         missing = kit.missing_names(spec["cell"])
         problems = [f"{name} absent from {where}" for name, where in missing]
         if not problems:
-            kitmodule.prepare_all(kit, [cell["name"] for cell in spec["cell"]], "build/kit")
+            kitmodule.prepare_all(kit, [cell["name"] for cell in spec["cell"]], kitmodule.BUILD)
     except kitmodule.KitError as error:
         problems = [str(error)]
     stage("kit", problems)

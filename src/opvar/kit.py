@@ -7,7 +7,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .spec import ROOT
 from .spice import spice_number
+
+BUILD = ROOT / "build" / "kit"
 
 
 class KitError(RuntimeError):
@@ -215,7 +218,7 @@ def prepare_all(kit, cells, out_dir):
 # COMMAND
 def register(subparsers):
     parser = subparsers.add_parser("kit", help="confirm the cell names and prepare the netlists into build/kit")
-    parser.add_argument("--out", default="build/kit")
+    parser.add_argument("--out", default=str(BUILD))
     parser.set_defaults(run=command)
 
 

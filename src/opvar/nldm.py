@@ -15,12 +15,12 @@ from pathlib import Path
 import jinja2
 
 from . import liberty, spice
-from .kit import Kit, KitError, expand
+from .kit import BUILD, Kit, KitError, expand
 from .spec import ROOT, cell as spec_cell, corner as spec_corner
 
 RESULTS = ROOT / "results" / "nominal"
 RUNS = ROOT / "build" / "runs" / "nominal"
-KIT_DIR = ROOT / "build" / "kit"
+KIT_DIR = BUILD
 TABLE_COLUMNS = ["slew_ps", "load_ff", "delay_ps", "transition_ps"]
 CAPACITANCE_COLUMNS = ["pin", "edge", "side", "capacitance_ff"]
 PS = 1e-12

@@ -14,13 +14,13 @@ import numpy as np
 
 from . import runner, sampling, spice
 from . import spec as specification
-from .kit import expand
+from .kit import BUILD, expand
 from .spice import ToolFailure, parse_results
 
 REFERENCE = "REF"
 INVERTER = "INVx1_ASAP7_75t_R"
 DECKS = Path(__file__).parent / "decks"
-KIT_DIR = specification.ROOT / "build" / "kit"
+KIT_DIR = BUILD
 
 
 class CircuitOutcome(Exception):

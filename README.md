@@ -26,8 +26,10 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar kit` | confirms every cell name in the SPICE netlist, the schematic netlist and its family's Liberty, and prepares the netlists into `build/kit/` |
 | `opvar ring sample` | runs one ring sample and prints its derived and direct delays |
 | `opvar ring uniformity --rerun` | resimulates the sigma-0 ring and names any element away from the ring median |
+| `opvar ring gates`, `opvar ring rerun` | the ring gates on the committed records, and the ci profile's ring samples rerun against them |
 | `opvar study ring` | runs a shard of ring samples and appends each row to its record under `results/ring/` |
 | `opvar study nominal` | runs the nominal tables of a cell and corner into `results/nominal/` |
+| `opvar nominal` | reruns the ci profile's nominal points against the records |
 | `opvar liberty` | writes the Liberty of each corner from the records |
 | `opvar build --profile ci` | kit check, reruns against the records, Liberty, gates and the pending-list check |
 | `opvar report` | writes the short reports under `reports/` from the records |
