@@ -5,7 +5,6 @@ import json
 import math
 import resource
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -15,6 +14,7 @@ from pathlib import Path
 import jinja2
 
 from . import liberty, spice
+from .runner import git_commit
 from .kit import BUILD, Kit, KitError, expand
 from .spec import ROOT, cell as spec_cell, corner as spec_corner
 
@@ -372,16 +372,6 @@ def read_records(cell, corner_name, root=None):
             if not any(key[0] == pin and key[1] == edge for key in capacitance):
                 raise RecordError(f"{directory}: no {edge} capacitance of {pin}")
     return Records(cell["name"], corner_name, manifest, slews, loads, delay, transition, capacitance)
-
-
-def git_commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head.stdout.strip() + ("+modified" if status.stdout.strip() else "")
 
 
 # STUDY
