@@ -35,3 +35,34 @@ def test_accuracy_rows_found(key):
                                  "opvar:faults:sigma_swap", "plan:timed_paths"])
 def test_other_rows_pass(key):
     assert build.accuracy_rows([(key, "reason")]) == []
+
+
+# LISTED MISSES LEFT OUT
+MISS = {"REF/tt_0p50v_25c/s3p6": "measured miss: pooled sigma fall +40 %"}
+REPORT = "# Ring delays\n\n## Statistics of DHLx1_ASAP7_75t_R/tt_0p50v_25c/s3p6\n\n| a |\n\n## Misses\n\n- REF/tt_0p50v_25c/s3p6 fall\n"
+LIBRARY = 'library (x) {\ncell (DHLx1_ASAP7_75t_R) {\n}\n}\n'
+
+
+def test_listed_miss_left_out_of_reports_and_libraries_passes():
+    reports = {"reports/tt_0p50v_25c/ring.md": REPORT + "## Statistics of REF/tt_0p50v_25c/s3p6-swindep\n"}
+    libraries = {"lib/opvar_asap7sc7p5t_SEQ_RVT_TT_0p50v_25c_sl3p6.lib": LIBRARY}
+    assert build.left_out_problems(MISS, reports, libraries) == []
+
+
+def test_listed_miss_still_reported_fails():
+    reports = {"reports/tt_0p50v_25c/ring.md": REPORT + "## Statistics of REF/tt_0p50v_25c/s3p6\n"}
+    problems = build.left_out_problems(MISS, reports, {})
+    assert len(problems) == 1 and "reports it under '## Statistics of REF/tt_0p50v_25c/s3p6'" in problems[0]
+
+
+def test_listed_miss_still_in_a_library_of_its_level_fails():
+    carried = 'library (x) {\n  cell ("INVx1_ASAP7_75t_R") {\n  }\n}\n'
+    libraries = {"lib/opvar_asap7sc7p5t_SEQ_RVT_TT_0p50v_25c_sl3p6.lib": carried,
+                 "lib/opvar_asap7sc7p5t_SEQ_RVT_TT_0p50v_25c_sl1p8.lib": carried}
+    problems = build.left_out_problems(MISS, {}, libraries)
+    assert len(problems) == 1 and "_sl3p6.lib carries INVx1_ASAP7_75t_R" in problems[0]
+
+
+def test_garbled_miss_key_fails():
+    problems = build.left_out_problems({"REF/s3p6": "measured miss"}, {}, {})
+    assert len(problems) == 1 and "ring:REF/s3p6" in problems[0]

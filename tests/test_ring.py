@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -118,17 +119,21 @@ def test_missing_or_garbled_period_fails(value):
 
 
 # RECORDED OUTPUT
-def recorded():
-    text = (CASES / "ref_tt_0p50v_25c_s0_sample0.out").read_text()
+# tests/cases/ring/make_cases.py regenerates these from the current deck
+def recorded(name="ref_tt_0p50v_25c_s0_sample0.out", only=None):
+    text = (CASES / name).read_text()
     names = []
-    for s in range(11):
+    for s in range(11) if only is None else only:
         _, setting_names = ring.measures(s, GEOMETRY, False, 0.25, 1e-10, 1, 1, 1)
         names.extend(setting_names)
     return text, names
 
 
 def parse(text, names):
-    return ring.parse_sample(text, scan(text, names), names, GEOMETRY, False, 1, 1, 1)
+    failed = scan(text, names)
+    if failed:
+        raise ring.long_stop_failure(failed, names, 1.2e-9, 1.8e-9)
+    return ring.settings_from(ring.read_values(text, names), GEOMETRY, False, 1, 1, 1)
 
 
 def test_recorded_reference_sample_solves():
@@ -157,15 +162,79 @@ def test_garbled_measure_line_fails_the_sample():
         parse(text, names)
 
 
-def test_failed_measure_line_voids_the_sample_as_no_oscillation():
+def test_failed_launch_lap_voids_the_sample_as_no_oscillation():
     text, names = recorded()
-    lines = [line for line in text.splitlines() if not line.startswith("s9_l3_p ")]
+    lines = [line for line in text.splitlines() if not line.startswith(("s9_lap ", "s9_pskip ", "s9_l3_p "))]
+    lines.append("Error: measure  s9_lap  when(WHEN) : out of interval")
+    lines.append(" meas tran s9_lap when v(in_9)=0.25 rise=2 td=2.120000e-10 failed!")
     lines.append("Error: measure  s9_l3_p  trig : out of interval")
     lines.append(" meas tran s9_l3_p TRIG v(in_9) VAL=0.25 RISE=3 TD=3.18e-10 TARG v(in_9) VAL=0.25 RISE=4 TD=3.18e-10 failed!")
-    text = "\n".join(lines)
-    with pytest.raises(ring.CircuitOutcome, match="setting 9: measurement s9_l3_p failed") as outcome:
-        parse(text, names)
+    with pytest.raises(ring.CircuitOutcome, match="setting 9: no lap completed by the long stop 1800 ps") as outcome:
+        parse("\n".join(lines), names)
     assert outcome.value.kind == "no oscillation"
+
+
+# TRIMMED STOP
+class Session:
+    """Serves recorded outputs in place of ngspice: the first pass, then the long-stop pass."""
+
+    def __init__(self, first, long):
+        self.outputs = [first, long]
+        self.decks = []
+
+    def __call__(self, deck, folder, osdi, expected):
+        self.decks.append(deck)
+        text = self.outputs[len(self.decks) - 1]
+        return text, scan(text, expected)
+
+
+def first_pass_with_short_setting():
+    """The recorded sample with setting 3 replaced by its run to a stop that ends inside the measured lap."""
+    full, _ = recorded()
+    short, _ = recorded("ref_tt_0p50v_25c_s0_sample0_short.out", [3])
+    kept = [line for line in full.splitlines() if not line.startswith("s3_")]
+    return "\n".join(kept) + "\n" + short
+
+
+def stop_of(deck):
+    return float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+
+
+def test_setting_that_ends_short_runs_again_to_the_long_stop(tmp_path):
+    shard = ring.Shard("REF", "tt_0p50v_25c", 0.0)
+    long, _ = recorded("ref_tt_0p50v_25c_s0_sample0_long.out", [3])
+    session = Session(first_pass_with_short_setting(), long)
+    row, measurements = ring.simulate(SPEC, shard, 0, tmp_path, session)
+
+    assert len(session.decks) == 2
+    assert session.decks[0].count("* SETTING ") == 11 and session.decks[1].count("* SETTING ") == 1
+    assert "* SETTING 3" in session.decks[1]
+    times = ring.timing(SPEC, "REF", "tt_0p50v_25c")
+    assert stop_of(session.decks[0]) == pytest.approx(times["stop"])
+    assert stop_of(session.decks[1]) == pytest.approx(ring.timing(SPEC, "REF", "tt_0p50v_25c", margin=2)["stop"])
+    assert stop_of(session.decks[1]) > 1.4 * stop_of(session.decks[0])
+
+    assert row["outcome"] == "ok" and row["long_stop_settings"] == 1
+    stops = [entry["stop_ps"] for entry in measurements["settings"]]
+    assert stops[3] == pytest.approx(1802.0) and stops.count(stops[0]) == 10
+    reference = dict(ring.evaluate(parse(*recorded()), GEOMETRY, SPEC))
+    assert row["derived_r3"] == pytest.approx(reference["derived_r3"], abs=0.01)
+
+
+def test_setting_that_ends_short_twice_stops_the_shard(tmp_path):
+    shard = ring.Shard("REF", "tt_0p50v_25c", 0.0)
+    short, _ = recorded("ref_tt_0p50v_25c_s0_sample0_short.out", [3])
+    session = Session(first_pass_with_short_setting(), short)
+    with pytest.raises(ToolFailure, match="setting 3: ends short at the stop 1206 ps and again at the long stop 1802 ps"):
+        ring.simulate(SPEC, shard, 0, tmp_path, session)
+    assert len(session.decks) == 2
+
+
+def test_full_first_pass_needs_no_second(tmp_path):
+    shard = ring.Shard("REF", "tt_0p50v_25c", 0.0)
+    session = Session(recorded()[0], None)
+    row, _ = ring.simulate(SPEC, shard, 0, tmp_path, session)
+    assert len(session.decks) == 1 and row["outcome"] == "ok" and row["long_stop_settings"] == 0
 
 
 def test_other_ngspice_error_is_a_tool_failure():
@@ -195,7 +264,7 @@ def test_deck_closes_one_ring_per_setting():
         assert on == sorted(name for name in GEOMETRY.closed_switches(s))
         held = [line for line in block.splitlines() if line.startswith("alter @vctl")]
         assert sum("1.000000e+00" in line for line in held) == 11 - 5
-    assert len(names) == 11 * (1 + 1 + 5 * 5)
+    assert len(names) == 11 * (1 + 1 + 1 + 5 * 5)
     assert "uic" in deck and ".options klu" in deck and "destroy all" in deck
     assert "write" not in control
 
@@ -205,7 +274,7 @@ def test_dut_ring_ties_held_pins():
     deck, names = ring.build_deck(SPEC, shard, 0)
     assert "X4dut 0 vdd vdd in_4 q_4 DHLx1_ASAP7_75t_R" in deck
     assert "X4inv 0 vdd q_4 out_4 INVx1_ASAP7_75t_R" in deck
-    assert len(names) == 11 * (1 + 1 + 5 * 7)
+    assert len(names) == 11 * (1 + 1 + 1 + 5 * 7)
 
 
 def test_sw_switch_takes_the_draws_of_the_s_switch_leaving_the_same_output():

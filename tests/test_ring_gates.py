@@ -114,7 +114,7 @@ def test_sigma_needs_two_samples():
 # GATES ON RECORDS
 def test_missing_records_fail_every_gate(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "RESULTS", tmp_path)
-    results = ring.gates(SPEC)
+    results = ring.gates(SPEC, misses={})
     assert results and all(not passed for _, passed, _ in results)
     assert any("missing records" in detail for _, _, detail in results)
 
@@ -126,27 +126,101 @@ def write_shard(folder, rows):
     (folder / "samples.csv").write_text("\n".join(lines) + "\n")
 
 
+def write_profile(folder, skip=()):
+    """Records of every reported shard, alike within limits, and the step-halving shards."""
+    for shard in ring.reported_shards(SPEC):
+        if shard.name not in skip:
+            write_shard(folder / shard.name, sigma_rows(1.0) if shard.sigma_nm else [row()])
+    for ring_type in SPEC["profiles"]["full"]["step_halving"]:
+        write_shard(folder / ring.Shard(ring_type, "tt_0p50v_25c", 0.0, "step0p5").name, [row(rise=[72.05] * 11)])
+
+
 def test_gates_pass_and_fail_on_written_records(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "RESULTS", tmp_path)
-    for name in SPEC["profiles"]["full"]["ring_shards"]:
-        shard = ring.Shard.parse(name)
-        rows = sigma_rows(1.0) if shard.sigma_nm else [row()]
-        write_shard(tmp_path / name, rows)
-    for ring_type in SPEC["profiles"]["full"]["step_halving"]:
-        write_shard(tmp_path / ring.Shard(ring_type, "tt_0p50v_25c", 0.0, "step0p5").name, [row(rise=[72.05] * 11)])
-    results = {name: passed for name, passed, _ in ring.gates(SPEC)}
+    write_profile(tmp_path)
+    results = {name: passed for name, passed, _ in ring.gates(SPEC, misses={})}
     assert all(results.values()), results
 
     bad = [72.0] * 11
     bad[4] = 73.0
-    write_shard(tmp_path / "DHLx1_ASAP7_75t_R/tt_0p50v_25c/s0p0-x", [row()])
     (tmp_path / "DHLx1_ASAP7_75t_R/tt_0p50v_25c/s0p0/samples.csv").unlink()
     (tmp_path / "DHLx1_ASAP7_75t_R/tt_0p50v_25c/s0p0").rmdir()
     write_shard(tmp_path / "DHLx1_ASAP7_75t_R/tt_0p50v_25c/s0p0", [row(rise=bad, direct_rise=bad)])
-    results = {name: (passed, detail) for name, passed, detail in ring.gates(SPEC)}
+    (tmp_path / "REF/tt_0p50v_25c/s0p0-step0p5/samples.csv").write_text(
+        (tmp_path / "REF/tt_0p50v_25c/s0p0-step0p5/samples.csv").read_text().replace("72.05", "72.25"))
+    results = {name: (passed, detail) for name, passed, detail in ring.gates(SPEC, misses={})}
     assert not results["ring uniformity at sigma 0"][0]
     assert "element 4 rise" in results["ring uniformity at sigma 0"][1]
     assert not results["ring step halving"][0]
+
+
+def test_gates_cover_the_wide_shards_too(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "RESULTS", tmp_path)
+    write_profile(tmp_path, skip=["REF/tt_0p50v_25c/s3p6-swindep"])
+    write_shard(tmp_path / "REF/tt_0p50v_25c/s3p6-swindep", sigma_rows(1.3))
+    results = {name: (passed, detail) for name, passed, detail in ring.gates(SPEC, misses={})}
+    assert not results["ring sigma vs direct"][0]
+    assert "REF/tt_0p50v_25c/s3p6-swindep rise" in results["ring sigma vs direct"][1]
+
+
+# WORST OVER SHARDS
+def test_worst_of_picks_the_largest_relative_error_in_either_order():
+    small = {"error": -1.9, "limit": 2.0, "shard": "a"}
+    large = {"error": 3.0, "limit": 3.6, "shard": "b"}
+    assert ring.worst_of([small, large])["shard"] == "a"
+    assert ring.worst_of([large, small])["shard"] == "a"
+    assert ring.worst_of([]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_names_the_worse_of_two_shards_in_either_order(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(ring, "RESULTS", tmp_path)
+    write_profile(tmp_path, skip=["REF/tt_0p50v_25c/s3p6", "DHLx1_ASAP7_75t_R/tt_0p50v_25c/s3p6"])
+    lesser, greater = [72.0] * 11, [72.0] * 11
+    lesser[2], greater[7] = 73.5, 69.9
+    write_shard(tmp_path / "REF/tt_0p50v_25c/s3p6", [row(0, rise=lesser, direct_rise=[72.0] * 11), row(1)])
+    write_shard(tmp_path / "DHLx1_ASAP7_75t_R/tt_0p50v_25c/s3p6", [row(0), row(1, rise=greater, direct_rise=[72.0] * 11)])
+    spec = dict(SPEC, profiles=dict(SPEC["profiles"], full=dict(SPEC["profiles"]["full"])))
+    spec["profiles"]["full"]["ring_shards"] = SPEC["profiles"]["full"]["ring_shards"][::order]
+    results = {name: (passed, detail) for name, passed, detail in ring.gates(spec, misses={})}
+    passed, detail = results["ring derived vs direct"]
+    assert passed
+    assert "worst -2.100 ps" in detail and "DHLx1_ASAP7_75t_R/tt_0p50v_25c/s3p6 sample 1 element 7 rise" in detail
+
+
+# LISTED MISSES
+def test_listed_miss_is_judged_apart_and_must_still_miss(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "RESULTS", tmp_path)
+    name = "REF/tt_0p50v_25c/s3p6"
+    write_profile(tmp_path, skip=[name])
+    write_shard(tmp_path / name, sigma_rows(1.3))
+
+    results = {gate: (passed, detail) for gate, passed, detail in ring.gates(SPEC, misses={})}
+    assert not results["ring sigma vs direct"][0]
+
+    results = {gate: (passed, detail) for gate, passed, detail in ring.gates(SPEC, misses={name: "measured miss"})}
+    assert all(passed for passed, _ in results.values()), results
+    assert "REF/tt_0p50v_25c/s3p6: pooled sigma rise derived" in results["ring listed misses"][1]
+
+    (tmp_path / name / "samples.csv").unlink()
+    (tmp_path / name).rmdir()
+    write_shard(tmp_path / name, sigma_rows(1.0))
+    results = {gate: (passed, detail) for gate, passed, detail in ring.gates(SPEC, misses={name: "measured miss"})}
+    assert not results["ring listed misses"][0]
+    assert "passes every gate; remove its row" in results["ring listed misses"][1]
+
+
+def test_listed_miss_of_an_unknown_shard_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "RESULTS", tmp_path)
+    write_profile(tmp_path)
+    results = {gate: (passed, detail) for gate, passed, detail in ring.gates(SPEC, misses={"REF/tt_0p50v_25c/s9p9": "x"})}
+    assert not results["ring listed misses"][0] and "no reported shard" in results["ring listed misses"][1]
+
+
+def test_listed_misses_are_read_from_ring_keys_only():
+    rows = [("plan:aocv_tables", "not built"), ("ring:REF/tt_0p50v_25c/s3p6", "measured miss: x"),
+            ("opvar:liberty:DHLx1_ASAP7_75t_R/tt_0p50v_25c/present", "y")]
+    assert ring.listed_misses(rows) == {"REF/tt_0p50v_25c/s3p6": "measured miss: x"}
 
 
 def test_outcome_rows_are_left_out_and_counted(tmp_path, monkeypatch):
@@ -190,3 +264,52 @@ def test_sigma_ratios_per_element():
     ratios = ring.sigma_ratios(sigma_rows(1.2), 11)
     assert len(ratios) == 22
     assert max(item["ratio"] for item in ratios if item["edge"] == "r") == pytest.approx(1.2)
+
+
+# FIRST POSITION
+def crossings(first_extra, element=3, edge="element_r", base=26.0):
+    """Per-setting direct delays of an 11-element ring where one element runs slow only when it is first."""
+    geometry = ring.Geometry(11, 5)
+    settings = []
+    for s in range(11):
+        members = geometry.members(s)
+        entry = {"setting": s, "members": members, "element_r": [base] * 5, "element_f": [base + 1] * 5}
+        if members[0] == element:
+            entry[edge][0] += first_extra
+        settings.append(entry)
+    return settings
+
+
+def test_first_position_against_a_hand_calculation():
+    # element 3 is 0.8 ps slow only as first element: change +0.8 ps, and 0 for the other 21 element-edges
+    changes = ring.first_position({0: crossings(0.8)}, 11)
+    assert len(changes) == 22
+    summary = ring.first_position_summary(changes)
+    assert summary["r"]["worst"]["change"] == pytest.approx(0.8)
+    assert (summary["r"]["worst"]["element"], summary["r"]["worst"]["sample"]) == (3, 0)
+    assert summary["r"]["rms"] == pytest.approx(0.8 / np.sqrt(11))
+    assert summary["f"]["rms"] == pytest.approx(0.0)
+
+
+def test_first_position_worst_in_either_order():
+    samples = {0: crossings(0.5, element=2), 1: crossings(-0.9, element=8)}
+    for ordered in (samples, dict(reversed(list(samples.items())))):
+        worst = ring.first_position_summary(ring.first_position(ordered, 11))["r"]["worst"]
+        assert (worst["sample"], worst["element"]) == (1, 8) and worst["change"] == pytest.approx(-0.9)
+
+
+def test_first_position_takes_the_other_four_settings_as_its_mean():
+    settings = crossings(0.0)
+    # element 3 sits at position 1 in setting 2; making it 1 ps slower there moves its mean over the others by 1/4
+    settings[2]["element_r"][1] += 1.0
+    change = [item for item in ring.first_position({0: settings}, 11) if item["element"] == 3 and item["edge"] == "r"][0]
+    assert change["change"] == pytest.approx(-0.25)
+
+
+def test_first_position_with_a_garbled_or_missing_setting_fails():
+    settings = crossings(0.0)
+    settings[4]["element_f"][2] = None
+    with pytest.raises(ToolFailure, match="setting 4"):
+        ring.first_position({0: settings}, 11)
+    with pytest.raises(ToolFailure, match="lacks a setting"):
+        ring.first_position({0: crossings(0.0)[:10]}, 11)

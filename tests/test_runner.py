@@ -98,3 +98,26 @@ def test_scan_lets_only_declared_measure_failures_through():
         runner.scan(output, ["s1_y"])
     with pytest.raises(ToolFailure, match="singular matrix"):
         runner.scan("Error: singular matrix\n", ["s1_x"])
+
+
+def test_scan_lets_an_empty_td_through_only_after_its_missing_variable():
+    chained = ("Error: measure  s3_l3_t5f  when(WHEN) : out of interval\n"
+               "Error: &s3_l3_t5f: no such variable.\n"
+               "Error: RHS \"\" invalid\n\n"
+               "Error: measure  s3_l3_e5f  trig(TARG) : bad syntax, cannot evaluate right hand side of td=vexprint29\n"
+               " meas tran s3_l3_e5f trig v(in_5) val=0.25 fall=3 td=2.12e-10 targ v(in_6) val=0.25 rise=1 td=vexprint29 failed!\n")
+    assert runner.scan(chained, ["s3_l3_t5f", "s3_l3_e5f"]) == ["s3_l3_e5f"]
+    with pytest.raises(ToolFailure, match="RHS"):
+        runner.scan("Error: RHS \"\" invalid\n", ["s3_l3_t5f"])
+    with pytest.raises(ToolFailure, match="RHS"):
+        runner.scan("Error: &s3_l3_t5f: no such variable.\nNote: x\nError: RHS \"\" invalid\n", ["s3_l3_t5f"])
+
+
+def test_record_with_other_columns_is_not_extended(folders, monkeypatch):
+    record = folders / "record"
+    record.mkdir()
+    (record / "samples.csv").write_text(",".join(COLUMNS[:-2] + ["run_id"]) + "\n0,ok,,70,1,1,1,ring-x\n")
+    monkeypatch.setenv("OPVAR_TEST_LOG", str(folders / "log"))
+    written, error = runner.run_shard(SPEC, SHARD, [0, 1], 1, fake_simulate, COLUMNS, record, progress=False)
+    assert written == 0 and "other columns" in error
+    assert simulated(folders / "log") == []

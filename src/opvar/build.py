@@ -31,6 +31,33 @@ def accuracy_rows(rows):
     return [key for key, _ in rows if not key.startswith("plan:") and ACCURACY.search(key + " ")]
 
 
+def left_out_problems(misses, reports, libraries):
+    """Listed ring misses that a report still heads a section with, or that a library of their level carries."""
+    from .ring import INVERTER, REFERENCE, Shard
+
+    problems = []
+    for name in sorted(misses):
+        try:
+            shard = Shard.parse(name)
+        except ValueError as error:
+            problems.append(f"pending row ring:{name}: {error}")
+            continue
+        named = re.compile(rf"(?<![\w/-]){re.escape(name)}(?![\w-])")
+        for path, text in sorted(reports.items()):
+            for line in text.splitlines():
+                if line.startswith("#") and named.search(line):
+                    problems.append(f"{name} is a listed miss but {path} reports it under '{line.strip()}'")
+        if shard.sigma_nm == 0 or shard.variant:
+            continue
+        cell = INVERTER if shard.ring_type == REFERENCE else shard.ring_type
+        suffix = f"_{shard.corner.split('_', 1)[1]}_sl{shard.sigma_nm:.1f}.lib".replace(".", "p", 1)
+        declared = re.compile(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', re.M)
+        for path, text in sorted(libraries.items()):
+            if Path(path).name.endswith(suffix) and declared.search(text):
+                problems.append(f"{name} is a listed miss but {path} carries {cell}")
+    return problems
+
+
 def register(subparsers):
     parser = subparsers.add_parser("build", help="kit check, reruns, Liberty from the records and the gates")
     parser.add_argument("--profile", default="ci")
@@ -78,7 +105,12 @@ def command(args, spec):
         stage("liberty", [f"{type(error).__name__}: {error}"])
 
     # GATES
-    for name, passed, detail in ring.gates(spec):
+    try:
+        misses = ring.pending_misses()
+    except (FileNotFoundError, ValueError) as error:
+        stage("pending list", [str(error)])
+        misses = {}
+    for name, passed, detail in ring.gates(spec, misses):
         print(f"{'PASS' if passed else 'FAIL'} gate {name}: {detail}")
         if not passed:
             failures.append(f"gate {name}: {detail}")
@@ -89,6 +121,15 @@ def command(args, spec):
         stage("pending list", [f"accuracy check {key} stands on the pending list" for key in accuracy_rows(rows)])
     except (FileNotFoundError, ValueError) as error:
         stage("pending list", [str(error)])
+        rows = None
+
+    # LISTED MISSES LEFT OUT
+    if rows is not None:
+        root = Path(__file__).resolve().parents[2]
+        reports = {str(path.relative_to(root)): path.read_text() for path in sorted((root / "reports").rglob("*.md"))}
+        libraries = {str(path): path.read_text() for folder in (Path(args.lib_dir), root / "lib")
+                     for path in sorted(folder.glob("*.lib"))}
+        stage("listed misses left out", left_out_problems(ring.listed_misses(rows), reports, libraries))
 
     print(f"opvar build: {len(failures)} failure(s)")
     return 1 if failures else 0

@@ -1,5 +1,6 @@
 """The reconfigurable ring: deck, measurements, checks and the solve for single-element delays."""
 
+import json
 import math
 import os
 import re
@@ -136,7 +137,7 @@ def element_lengths(spec, shard, sample, geometry, dut_drawn, inv_drawn):
 
 
 # DECK
-def timing(spec, ring_type, corner_name, step_scale=1.0):
+def timing(spec, ring_type, corner_name, step_scale=1.0, margin=None):
     ring = spec["ring"]
     corner = specification.corner(spec, corner_name)
     d = ring["element_delay_ps"][ring_type][corner_name] * 1e-12
@@ -144,7 +145,7 @@ def timing(spec, ring_type, corner_name, step_scale=1.0):
     t1 = ring["t1_delays"] * d
     t2 = t1 + ring["t2_extra_delays"] * d
     laps = ring["launch_periods"] + ring["skipped_periods"] + ring["measured_periods"]
-    stop = t2 + ring["stop_margin"] * laps * period
+    stop = t2 + (ring["stop_margin"] if margin is None else margin) * laps * period
     step = ring.get("step_ps", {}).get(ring_type, {}).get(corner_name, corner["step_ps"]) * 1e-12
     return {"d": d, "t1": t1, "t2": t2, "stop": stop, "step": step * step_scale, "vdd": corner["vdd"]}
 
@@ -160,6 +161,8 @@ def measures(setting, geometry, has_dut, vh, t2, launch, skipped, measured):
 
     first = members[0]
     start = launch + 1
+    # end of the launch lap: without it the ring never oscillated, with it a short setting is only slow
+    add(f"s{setting}_lap", f"WHEN v(in_{first})={vh} RISE={start} TD={t2:.6e}")
     add(f"s{setting}_pskip", f"TRIG v(in_{first}) VAL={vh} RISE={start} TD={t2:.6e} TARG v(in_{first}) VAL={vh} RISE={start + skipped} TD={t2:.6e}")
     for lap in range(start + skipped, start + skipped + measured):
         tag = f"s{setting}_l{lap}"
@@ -182,12 +185,12 @@ def fmt(value):
     return f"{value:.6e}"
 
 
-def build_deck(spec, shard, sample, geometry=None):
-    """Deck text and the result names it must print."""
+def build_deck(spec, shard, sample, geometry=None, only=None, margin=None):
+    """Deck text and the result names it must print, for every setting or those in only."""
     geometry = geometry or Geometry.from_spec(spec)
     ring = spec["ring"]
     corner = specification.corner(spec, shard.corner)
-    times = timing(spec, shard.ring_type, shard.corner, shard.step_scale)
+    times = timing(spec, shard.ring_type, shard.corner, shard.step_scale, margin)
     vdd = corner["vdd"]
     has_dut = shard.ring_type != REFERENCE
 
@@ -235,7 +238,7 @@ def build_deck(spec, shard, sample, geometry=None):
 
     never = 1.0
     settings, expected = [], []
-    for s in range(geometry.elements):
+    for s in range(geometry.elements) if only is None else sorted(only):
         closed = set(geometry.closed_switches(s))
         gates = []
         for switch in switches:
@@ -274,18 +277,41 @@ def setting_of(name):
     return int(re.match(r"s(\d+)_", name).group(1))
 
 
-def parse_sample(output, failed, expected, geometry, has_dut, launch, skipped, measured):
-    """Per-setting measurements in ps, averaged over the measured laps."""
-    if failed:
-        first = min(failed, key=expected.index)
-        raise CircuitOutcome("no oscillation", f"setting {setting_of(first)}: measurement {first} failed")
+def read_values(output, expected):
+    """Every expected measurement of a pass, with the setting named in a failure."""
     try:
-        values = parse_results(output, expected)
+        return parse_results(output, expected)
     except ToolFailure as failure:
         found = re.search(r"\bs(\d+)_\w+", str(failure))
         where = f"setting {found.group(1)}: " if found else ""
         raise ToolFailure(f"{where}{failure}") from None
 
+
+def short_settings(failed):
+    """Settings with a measurement that found no crossing before the stop."""
+    return sorted({setting_of(name) for name in failed})
+
+
+def long_stop_failure(failed, expected, stop, long_stop):
+    """The verdict on a setting that ends short again at the long stop.
+
+    No launch lap means the edge never came round, a circuit outcome. A ring that did
+    come round but is still short is slow, and the slow tail is what sigma measures,
+    so it stops the shard instead of being left out.
+    """
+    first = min(failed, key=expected.index)
+    stuck = [name for name in failed if name.endswith("_lap")]
+    if stuck:
+        name = min(stuck, key=expected.index)
+        return CircuitOutcome("no oscillation", f"setting {setting_of(name)}: no lap completed by the long stop "
+                                                f"{long_stop * 1e12:.0f} ps")
+    return ToolFailure(f"setting {setting_of(first)}: ends short at the stop {stop * 1e12:.0f} ps and again at the "
+                       f"long stop {long_stop * 1e12:.0f} ps (measurement {first} failed); the ring is slower than "
+                       f"long_stop_margin allows")
+
+
+def settings_from(values, geometry, has_dut, launch, skipped, measured, stops=None):
+    """Per-setting measurements in ps, averaged over the measured laps."""
     laps = range(launch + skipped + 1, launch + skipped + measured + 1)
     settings = []
     for s in range(geometry.elements):
@@ -306,8 +332,40 @@ def parse_sample(output, failed, expected, geometry, has_dut, launch, skipped, m
         if has_dut:
             entry["dut_r"] = [mean(f"s{{s}}_l{{lap}}_d{e}r") for e in members]
             entry["dut_f"] = [mean(f"s{{s}}_l{{lap}}_d{e}f") for e in members]
+        if stops:
+            entry["stop_ps"] = round(stops[s] * 1e12, 1)
         settings.append(entry)
     return settings
+
+
+def measure_sample(spec, shard, sample, folder, geometry, session=None):
+    """Both passes of one sample: every setting to the trimmed stop, then the short ones to the long stop.
+
+    Returns the per-setting measurements and the settings that needed the long stop.
+    """
+    session = session or runner.session
+    ring = spec["ring"]
+    osdi = str(expand(spec["kit"]["osdi"]))
+    has_dut = shard.ring_type != REFERENCE
+    deck, expected = build_deck(spec, shard, sample, geometry)
+    output, failed = session(deck, folder, osdi, expected)
+    short = short_settings(failed)
+    values = read_values(output, [name for name in expected if setting_of(name) not in short])
+
+    stop = timing(spec, shard.ring_type, shard.corner, shard.step_scale)["stop"]
+    stops = {s: stop for s in range(geometry.elements)}
+    if short:
+        margin = ring["long_stop_margin"]
+        long_stop = timing(spec, shard.ring_type, shard.corner, shard.step_scale, margin)["stop"]
+        deck, long_expected = build_deck(spec, shard, sample, geometry, only=short, margin=margin)
+        long_output, long_failed = session(deck, Path(folder) / "long_stop", osdi, long_expected)
+        if long_failed:
+            raise long_stop_failure(long_failed, long_expected, stop, long_stop)
+        values.update(read_values(long_output, long_expected))
+        stops.update({s: long_stop for s in short})
+    settings = settings_from(values, geometry, has_dut, ring["launch_periods"], ring["skipped_periods"],
+                             ring["measured_periods"], stops)
+    return settings, short
 
 
 def check_setting(entry, limits):
@@ -396,7 +454,7 @@ def columns(geometry, has_dut=True):
         names += [f"derived_r{e}", f"derived_f{e}", f"direct_r{e}", f"direct_f{e}", f"period_only{e}"]
         if has_dut:
             names += [f"dut_r{e}", f"dut_f{e}"]
-    return names + ["cpu_s", "peak_rss_mb", "disk_kb", "run_id"]
+    return names + ["long_stop_settings", "cpu_s", "peak_rss_mb", "disk_kb", "run_id"]
 
 
 def evaluate(settings, geometry, spec):
@@ -424,24 +482,19 @@ def evaluate(settings, geometry, spec):
     return row
 
 
-def simulate(spec, shard, sample, folder):
+def simulate(spec, shard, sample, folder, session=None):
     """Simulate one sample in folder; return its row and its per-setting measurements."""
     geometry = Geometry.from_spec(spec)
-    ring = spec["ring"]
-    has_dut = shard.ring_type != REFERENCE
     row = {"sample": sample}
     try:
-        deck, expected = build_deck(spec, shard, sample, geometry)
+        settings, short = measure_sample(spec, shard, sample, folder, geometry, session)
     except sampling.ShortLength as short:
         row.update(outcome="short length", detail=str(short))
         return row, {"settings": []}
-    output, failed = runner.session(deck, folder, str(expand(spec["kit"]["osdi"])), expected)
-    try:
-        settings = parse_sample(output, failed, expected, geometry, has_dut, ring["launch_periods"],
-                                ring["skipped_periods"], ring["measured_periods"])
     except CircuitOutcome as outcome:
         row.update(outcome=outcome.kind, detail=outcome.detail)
         return row, {"settings": []}
+    row["long_stop_settings"] = len(short)
     try:
         row.update(evaluate(settings, geometry, spec))
     except CircuitOutcome as outcome:
@@ -569,12 +622,121 @@ def step_halving(spec, ring_type, corner):
     return {"worst_ps": float(np.max(np.abs(changes))), "rms_ps": float(np.sqrt(np.mean(changes ** 2)))}
 
 
-def gates(spec):
-    """Accuracy gates on the committed records; a missing record fails its gate."""
+# FIRST POSITION
+def load_measurements(shard):
+    """Per-setting crossings of a committed shard by sample; None when the file is missing."""
+    path = record_folder(shard) / "measurements.jsonl"
+    if not path.is_file():
+        return None
+    entries = {}
+    for number_, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            entry = json.loads(line)
+            entries[int(entry["sample"])] = entry["settings"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise ToolFailure(f"{path}:{number_}: {type(error).__name__}: {error}") from None
+    return entries
+
+
+def first_position(settings_by_sample, elements):
+    """Direct delay of each element in the setting where it is first, less its mean over its other settings.
+
+    The first element's input is driven through SW_s by the ring's last element, the
+    others by their neighbour through S, so this is the part the solve cannot follow.
+    """
+    changes = []
+    for sample, settings in sorted(settings_by_sample.items()):
+        for edge, key in (("r", "element_r"), ("f", "element_f")):
+            first, others = {}, {e: [] for e in range(elements)}
+            for setting in settings:
+                for position, element in enumerate(setting["members"]):
+                    value = setting[key][position]
+                    if not isinstance(value, (int, float)) or not math.isfinite(value):
+                        raise ToolFailure(f"sample {sample} setting {setting.get('setting')}: {key} is {value!r}")
+                    if position == 0:
+                        first[element] = value
+                    else:
+                        others[element].append(value)
+            for element in range(elements):
+                if element not in first or not others[element]:
+                    raise ToolFailure(f"sample {sample}: element {element} lacks a setting")
+                changes.append({"sample": sample, "element": element, "edge": edge,
+                                "change": first[element] - float(np.mean(others[element]))})
+    return changes
+
+
+def first_position_summary(changes):
+    """RMS and the worst change per edge; the worst keeps its sample and element."""
+    summary = {}
+    for edge in ("r", "f"):
+        picked = [item for item in changes if item["edge"] == edge]
+        if not picked:
+            continue
+        values = np.array([item["change"] for item in picked])
+        worst = max(picked, key=lambda item: abs(item["change"]))
+        summary[edge] = {"rms": float(np.sqrt(np.mean(values ** 2))), "worst": worst, "count": len(picked)}
+    return summary
+
+
+# MEASURED MISSES
+MISS_PREFIX = "ring:"
+
+
+def listed_misses(rows):
+    """Shards that stand on the pending list as measured misses, keyed ring:SHARD, with their reasons."""
+    return {key[len(MISS_PREFIX):]: reason for key, reason in rows if key.startswith(MISS_PREFIX)}
+
+
+def pending_misses():
+    from .build import pending_rows
+
+    return listed_misses(pending_rows())
+
+
+def reported_shards(spec):
+    """Every shard whose figures the ring report carries, in the order it carries them."""
+    profile = spec["profiles"]["full"]
+    return [Shard.parse(name) for name in list(profile["ring_shards"]) + list(profile.get("ring_wide_shards", []))]
+
+
+def shard_misses(shard, rows, elements, limits):
+    """Each failed part of the derived-against-direct gates of one shard; empty when it passes."""
+    good = valid(rows)
+    worst = worst_direct(good, elements, limits)
+    if worst is None:
+        return ["no valid sample"]
+    misses = []
+    if abs(worst["error"]) > worst["limit"]:
+        misses.append(f"worst derived - direct {worst['error']:+.3f} ps (limit {worst['limit']:.2f} ps) at sample "
+                      f"{worst['sample']}, element {worst['element']} {EDGE[worst['edge']]}")
+    if shard.sigma_nm > 0:
+        sigmas = sigma_errors(good, elements, limits)
+        if not sigmas:
+            misses.append("fewer than two valid samples for the sigma gate")
+        for item in sigmas:
+            if abs(item["error"]) > item["limit"]:
+                misses.append(f"pooled sigma {EDGE[item['edge']]} derived {item['derived']:.3f} ps against direct "
+                              f"{item['direct']:.3f} ps ({100 * item['error'] / item['direct']:+.1f} %, "
+                              f"limit {item['limit']:.2f} ps)")
+    return misses
+
+
+def worst_of(candidates):
+    """The candidate with the largest error relative to its limit; None for none."""
+    return max(candidates, key=lambda item: abs(item["error"]) / item["limit"], default=None)
+
+
+def gates(spec, misses=None):
+    """Accuracy gates on every reported shard; a missing record fails its gate.
+
+    A shard listed on the pending list as a measured miss is judged apart: it must still
+    miss, and its figures are named in the detail but do not fail the build.
+    """
     limits = spec["limits"]
     elements = spec["ring"]["elements"]
     profile = spec["profiles"]["full"]
-    shards = [Shard.parse(name) for name in profile["ring_shards"]]
+    misses = pending_misses() if misses is None else misses
+    shards = reported_shards(spec)
     loaded, missing = {}, []
     for shard in shards:
         rows = load_rows(shard)
@@ -583,6 +745,7 @@ def gates(spec):
         else:
             loaded[shard] = rows
     missing_note = f"missing records: {', '.join(missing)}" if missing else ""
+    judged = {shard: rows for shard, rows in loaded.items() if shard.name not in misses}
     results = []
 
     def gate(name, passed, detail):
@@ -592,41 +755,66 @@ def gates(spec):
         results.append((name, bool(passed), detail))
 
     # DERIVED AGAINST DIRECT
-    worst, notes = None, []
     try:
-        for shard, rows in loaded.items():
+        candidates, notes = [], []
+        for shard, rows in judged.items():
             candidate = worst_direct(valid(rows), elements, limits)
             notes.append(f"{shard.name} {outcome_note(rows)}")
-            if candidate and (worst is None or abs(candidate["error"]) / candidate["limit"] > abs(worst["error"]) / worst["limit"]):
-                worst = dict(candidate, shard=shard.name)
+            if candidate:
+                candidates.append(dict(candidate, shard=shard.name))
+        worst = worst_of(candidates)
     except ToolFailure as failure:
         gate("ring derived vs direct", False, str(failure))
     else:
         if worst is None:
             gate("ring derived vs direct", False, "no valid sample")
         else:
-            gate("ring derived vs direct", abs(worst["error"]) <= worst["limit"],
-                 f"worst {worst['error']:+.3f} ps (limit {worst['limit']:.3f} ps) at {worst['shard']} sample {worst['sample']} "
-                 f"element {worst['element']} {EDGE[worst['edge']]}; " + "; ".join(notes))
+            gate("ring derived vs direct", all(abs(item["error"]) <= item["limit"] for item in candidates),
+                 f"worst {worst['error']:+.3f} ps (limit {worst['limit']:.3f} ps) at {worst['shard']} sample "
+                 f"{worst['sample']} element {worst['element']} {EDGE[worst['edge']]}; " + "; ".join(notes))
 
     # SIGMA
-    varied = [(shard, rows) for shard, rows in loaded.items() if shard.sigma_nm > 0]
+    varied = [(shard, rows) for shard, rows in judged.items() if shard.sigma_nm > 0]
     try:
         sigmas = [dict(item, shard=shard.name) for shard, rows in varied for item in sigma_errors(valid(rows), elements, limits)]
+        thin = [shard.name for shard, rows in varied if len(valid(rows)) < 2]
     except ToolFailure as failure:
         gate("ring sigma vs direct", False, str(failure))
     else:
         if not sigmas:
             gate("ring sigma vs direct", False, "no shard with two valid varied samples")
         else:
-            top = max(sigmas, key=lambda item: abs(item["error"]) / item["limit"])
-            gate("ring sigma vs direct", all(abs(item["error"]) <= item["limit"] for item in sigmas),
-                 f"worst {top['shard']} {EDGE[top['edge']]}: derived {top['derived']:.3f} ps, "
+            top = worst_of(sigmas)
+            gate("ring sigma vs direct", not thin and all(abs(item["error"]) <= item["limit"] for item in sigmas),
+                 (f"fewer than two valid samples in {', '.join(thin)}; " if thin else "")
+                 + f"worst {top['shard']} {EDGE[top['edge']]}: derived {top['derived']:.3f} ps, "
                  f"direct {top['direct']:.3f} ps (limit {top['limit']:.3f} ps); "
                  + "; ".join(f"{shard.name} {outcome_note(rows)}" for shard, rows in varied))
 
+    # LISTED MISSES
+    problems, figures = [], []
+    reported = {shard.name: shard for shard in shards}
+    for name in sorted(misses):
+        if name not in reported:
+            problems.append(f"{name} is listed as a miss but is no reported shard")
+            continue
+        shard = reported[name]
+        if shard not in loaded:
+            continue
+        try:
+            found = shard_misses(shard, loaded[shard], elements, limits)
+        except ToolFailure as failure:
+            problems.append(f"{name}: {failure}")
+            continue
+        if found:
+            figures.append(f"{name}: {'; '.join(found)}")
+        else:
+            problems.append(f"{name} is listed as a miss but passes every gate; remove its row")
+    gate("ring listed misses", not problems,
+         "; ".join(problems + figures) if problems or figures else "none listed")
+
     # UNIFORMITY
-    nominal = [(shard, rows) for shard, rows in loaded.items() if shard.sigma_nm == 0]
+    nominal = [(shard, rows) for shard, rows in judged.items() if shard.sigma_nm == 0]
     problems, checked = [], 0
     for shard, rows in nominal:
         good = valid(rows)
@@ -861,9 +1049,10 @@ def command_study(args, spec):
         count = 1 if shard.sigma_nm == 0 else spec["profiles"]["full"].get("shard_samples", {}).get(base, spec["sampling"]["samples"])
     geometry = Geometry.from_spec(spec)
     times = timing(spec, shard.ring_type, shard.corner, shard.step_scale)
+    long_stop = timing(spec, shard.ring_type, shard.corner, shard.step_scale, spec["ring"]["long_stop_margin"])["stop"]
     extra = {"ring_type": shard.ring_type, "corner": shard.corner, "sigma_nm": shard.sigma_nm,
              "max_step_ps": round(times["step"] * 1e12, 4), "stop_ps": round(times["stop"] * 1e12, 1),
-             "switch_draws": shard.switch_draws}
+             "long_stop_ps": round(long_stop * 1e12, 1), "switch_draws": shard.switch_draws}
     written, error = runner.run_shard(spec, shard, list(range(count)), args.jobs, simulate,
                                columns(geometry, shard.ring_type != REFERENCE), record_folder(shard), extra,
                                progress=not args.no_progress)

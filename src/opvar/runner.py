@@ -22,6 +22,7 @@ RUNS = specification.ROOT / "build" / "runs"
 
 FAILED_MEASURE = re.compile(r"^\s*meas\s+\w+\s+(\w+)\b.*\bfailed!?\s*$", re.I)
 MEASURE_ERROR = re.compile(r"^\s*Error:\s*(?:measure\s+(\w+)\b|&(\w+): no such variable)", re.I)
+EMPTY_TD = re.compile(r'^\s*Error:\s*RHS "" invalid\s*$')
 
 
 # NGSPICE SESSION
@@ -40,19 +41,29 @@ def scan(output, expected, where=""):
     """Failed measurements among the expected names; any other error line raises."""
     names = set(expected)
     failed = []
+    after_variable = False
     for line in output.splitlines():
+        if not line.strip():
+            continue
         found = FAILED_MEASURE.match(line)
         if found:
             name = found.group(1).lower()
             if name not in names:
                 raise ToolFailure(f"unexpected measurement {name} failed {where}".rstrip())
             failed.append(name)
+            after_variable = False
             continue
         if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
             allowed = MEASURE_ERROR.match(line)
             if allowed and (allowed.group(1) or allowed.group(2)).lower() in names:
+                after_variable = bool(allowed.group(2))
+                continue
+            # the empty TD of a measurement whose trigger failed before it
+            if after_variable and EMPTY_TD.match(line):
+                after_variable = False
                 continue
             raise ToolFailure(f"ngspice error {where}: {line.strip()}".replace("  ", " "))
+        after_variable = False
     return failed
 
 
@@ -144,6 +155,12 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
     if previous and previous.get("input_hash") != inputs and read_rows(csv_path):
         return 0, f"shard {shard.name} was recorded with ring inputs {previous.get('input_hash')}, now {inputs}"
 
+    if csv_path.is_file():
+        with csv_path.open(newline="") as handle:
+            header = next(csv.reader(handle), [])
+        if header != list(columns):
+            return 0, f"shard {shard.name} was recorded with other columns; start it in a new record"
+
     done = {int(row["sample"]) for row in read_rows(csv_path)}
     pending = [sample for sample in samples if sample not in done]
     run_id = f"ring-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}-{os.getpid()}"
@@ -184,6 +201,7 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
         "samples_requested": len(samples),
         "count": len(rows),
         "outcomes": sum(1 for row in rows if row["outcome"] != "ok"),
+        "long_stop_settings": sum(int(row.get("long_stop_settings") or 0) for row in rows),
         "status": "complete" if error is None and len(rows) >= len(samples) else "incomplete",
         "cpu_s_per_sample": round(sum(float(row["cpu_s"]) for row in rows) / len(rows), 1) if rows else None,
         "peak_rss_mb": max((float(row["peak_rss_mb"]) for row in rows), default=None),

@@ -1,0 +1,37 @@
+"""Regenerates the recorded ngspice outputs of the REF ring used by tests/test_ring.py.
+
+Run from the project root after `opvar kit`: build/venv/bin/python tests/cases/ring/make_cases.py
+"""
+
+import shutil
+import sys
+from pathlib import Path
+
+from opvar import ring, spice
+from opvar import spec as specification
+from opvar.kit import expand
+
+HERE = Path(__file__).parent
+SHARD = ring.Shard("REF", "tt_0p50v_25c", 0.0)
+SHORT_SETTING = 3
+SHORT_MARGIN = 0.9                 # the launch and skipped laps fit, the measured lap does not
+
+
+def record(name, deck):
+    folder = specification.ROOT / "build" / "runs" / f"cases-{name}"
+    try:
+        output = spice.execute(deck, folder, str(expand(SPEC["kit"]["osdi"])))
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    (HERE / name).write_text(f"* recorded by tests/cases/ring/make_cases.py\n{output}")
+    print(f"wrote {HERE / name}")
+
+
+SPEC = specification.load()
+geometry = ring.Geometry.from_spec(SPEC)
+record("ref_tt_0p50v_25c_s0_sample0.out", ring.build_deck(SPEC, SHARD, 0, geometry)[0])
+record("ref_tt_0p50v_25c_s0_sample0_short.out",
+       ring.build_deck(SPEC, SHARD, 0, geometry, only=[SHORT_SETTING], margin=SHORT_MARGIN)[0])
+record("ref_tt_0p50v_25c_s0_sample0_long.out",
+       ring.build_deck(SPEC, SHARD, 0, geometry, only=[SHORT_SETTING], margin=SPEC["ring"]["long_stop_margin"])[0])
+sys.exit(0)
