@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The design review of the plan found nine cases before any code was written,
-and a second review of the plan added four. Each row gives the failing case in
-our words, its severity, what we changed, and the test or run that covers it. A row whose part
-comes in a later slice says so and is on ``signoff/pending``.
+a second review of the plan added four, and the review of the first slice
+added two (R3). Each row gives the failing case in our words, its severity,
+what we changed, and the test or run that covers it. A row whose part comes in
+a later slice says so and is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -131,4 +132,34 @@ comes in a later slice says so and is on ``signoff/pending``.
        -1.59 ps on DHLx1. REF still misses the pooled sigma part at 3.6 nm
        (+19 % rise, +47 % fall), because the first element of each ring is
        driven through SW by another neighbour and its input slew changes.
-       That miss is listed under ``plan:study/ring_100_samples``.
+       That miss is measured in R3-2.
+   * - R3-1
+     - The stop time allowed twice the three laps, while the laps end near
+       2.9 ns for DHLx1, so a third of every transient was wasted. A plain
+       trim drops the slow rings, which are the tail that sigma measures.
+     - medium
+     - The stop is 1.25 times the three laps. A setting whose crossings are
+       not complete runs again, alone, to twice the laps, and the row counts
+       it. A setting short at both stops stops the shard, or is no
+       oscillation when its launch lap never completed.
+     - ``test_setting_that_ends_short_runs_again_to_the_long_stop`` and
+       ``test_setting_that_ends_short_twice_stops_the_shard`` in
+       ``tests/test_ring.py`` on recorded outputs, and
+       ``reports/tt_0p50v_25c/ring_cost.md`` (old and new deck side by side).
+   * - R3-2
+     - REF misses the pooled sigma gate at 3.6 nm. The first element of each
+       ring is driven through SW by the last element, so its delay changes in
+       that one setting, and a solve with one delay per element cannot follow
+       it (with a first-position term per setting the system has rank 33 of
+       44).
+     - high
+     - The first-position change is measured from the recorded crossings and
+       reported per shard. Every reported shard is gated. A shard that misses
+       is left out of statistics and products and stands on
+       ``signoff/pending`` as ``ring:SHARD`` with its error, and the build
+       fails when it is still reported or carried by a library. Switch NFIN
+       1 to 6 did not bring REF inside the gate.
+     - ``ring listed misses`` gate, ``test_listed_miss_is_judged_apart_and_must_still_miss``,
+       ``tests/test_build.py`` (left-out check), the first-position tests in
+       ``tests/test_ring_gates.py``, and the sections "First position" and
+       "Left out" of ``reports/tt_0p50v_25c/ring.md``.

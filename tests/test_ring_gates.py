@@ -198,9 +198,15 @@ def test_listed_miss_is_judged_apart_and_must_still_miss(tmp_path, monkeypatch):
     results = {gate: (passed, detail) for gate, passed, detail in ring.gates(SPEC, misses={})}
     assert not results["ring sigma vs direct"][0]
 
-    results = {gate: (passed, detail) for gate, passed, detail in ring.gates(SPEC, misses={name: "measured miss"})}
+    found = ring.shard_misses(ring.Shard.parse(name), ring.load_rows(ring.Shard.parse(name)), 11, LIMITS)
+    reason = "measured miss: " + "; ".join(found)
+    results = {gate: (passed, detail) for gate, passed, detail in ring.gates(SPEC, misses={name: reason})}
     assert all(passed for passed, _ in results.values()), results
     assert "REF/tt_0p50v_25c/s3p6: pooled sigma rise derived" in results["ring listed misses"][1]
+
+    results = {gate: (passed, detail) for gate, passed, detail in ring.gates(SPEC, misses={name: "measured miss"})}
+    assert not results["ring listed misses"][0]
+    assert "does not carry the measured" in results["ring listed misses"][1]
 
     (tmp_path / name / "samples.csv").unlink()
     (tmp_path / name).rmdir()
@@ -313,3 +319,23 @@ def test_first_position_with_a_garbled_or_missing_setting_fails():
         ring.first_position({0: settings}, 11)
     with pytest.raises(ToolFailure, match="lacks a setting"):
         ring.first_position({0: crossings(0.0)[:10]}, 11)
+
+
+def test_taking_out_the_first_position_change_recovers_the_true_delays():
+    geometry = ring.Geometry(11, 5)
+    rise, fall = 26 + np.arange(11) * 0.3, 27 - np.arange(11) * 0.2
+    settings = []
+    for s in range(11):
+        members = geometry.members(s)
+        r = [rise[e] + (0.9 if m == 0 else 0.0) for m, e in enumerate(members)]
+        f = [fall[e] - (0.4 if m == 0 else 0.0) for m, e in enumerate(members)]
+        highs = [sum(r[(m + j) % 5] if j % 2 == 0 else f[(m + j) % 5] for j in range(5)) for m in range(5)]
+        settings.append({"setting": s, "members": members, "p": sum(r) + sum(f), "pskip": sum(r) + sum(f),
+                         "h": highs, "element_r": r, "element_f": f})
+
+    measured = ring.solve(settings, geometry, 22)
+    assert np.max(np.abs(measured["r"] - rise)) > 0.1
+    row = ring.without_first_position(settings, geometry)
+    assert [row[f"derived_r{e}"] for e in range(11)] == pytest.approx(list(rise), abs=1e-9)
+    assert [row[f"derived_f{e}"] for e in range(11)] == pytest.approx(list(fall), abs=1e-9)
+    assert [row[f"direct_f{e}"] for e in range(11)] == pytest.approx(list(fall), abs=1e-9)

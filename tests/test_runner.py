@@ -1,5 +1,6 @@
 import json
 import os
+import time
 from pathlib import Path
 
 import pytest
@@ -19,6 +20,8 @@ def fake_simulate(spec, shard, sample, folder):
         handle.write(f"{sample}\n")
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "deck.sp").write_text("x" * 2048)
+    if str(sample) == os.environ.get("OPVAR_TEST_SLOW"):
+        time.sleep(1.5)
     if str(sample) == os.environ.get("OPVAR_TEST_STOP"):
         raise ToolFailure(f"ngspice error in {folder}: Error: simulated")
     if sample == 1:
@@ -121,3 +124,13 @@ def test_record_with_other_columns_is_not_extended(folders, monkeypatch):
     written, error = runner.run_shard(SPEC, SHARD, [0, 1], 1, fake_simulate, COLUMNS, record, progress=False)
     assert written == 0 and "other columns" in error
     assert simulated(folders / "log") == []
+
+
+def test_rows_after_a_slow_tool_failure_are_not_recorded(folders, monkeypatch):
+    record = folders / "record"
+    monkeypatch.setenv("OPVAR_TEST_LOG", str(folders / "log"))
+    monkeypatch.setenv("OPVAR_TEST_SLOW", "0")
+    monkeypatch.setenv("OPVAR_TEST_STOP", "0")
+    written, error = runner.run_shard(SPEC, SHARD, [0, 1, 2], 3, fake_simulate, COLUMNS, record, progress=False)
+    assert error and "sample 0" in error and written == 0
+    assert runner.read_rows(record / "samples.csv") == []

@@ -104,17 +104,8 @@ def accuracy_rows(records, names, limits, elements, listed=()):
         worst = ring.worst_direct(good, elements, limits)
         sigmas = ring.sigma_errors(good, elements, limits)
         top = max(sigmas, key=lambda item: abs(item["error"]) / item["limit"]) if sigmas else None
-        passed = worst is not None and abs(worst["error"]) <= worst["limit"]
-        if worst is not None and not passed:
-            for item in ring.direct_errors(good, elements, limits):
-                if abs(item["error"]) > item["limit"]:
-                    misses.append(f"{name} sample {item['sample']}, element {item['element']} {ring.EDGE[item['edge']]}: "
-                                  f"derived - direct {item['error']:+.3f} ps (limit {item['limit']:.2f} ps)")
-        for item in sigmas:
-            if abs(item["error"]) > item["limit"]:
-                misses.append(f"{name} {ring.EDGE[item['edge']]}, samples {', '.join(row['sample'] for row in good)}: pooled sigma "
-                              f"derived {item['derived']:.3f} ps against direct {item['direct']:.3f} ps "
-                              f"({100 * item['error'] / item['direct']:+.1f} %, limit {item['limit']:.2f} ps)")
+        found = ring.shard_misses(shard, rows, elements, limits)
+        misses += [f"{name}{' (listed)' if name in listed else ''}: {miss}" for miss in found]
         body.append([
             name,
             f"{len(good)} of {len(rows)}",
@@ -122,8 +113,7 @@ def accuracy_rows(records, names, limits, elements, listed=()):
             f"sample {worst['sample']}, element {worst['element']} {ring.EDGE[worst['edge']]}" if worst else "",
             f"{top['derived']:.3f} / {top['direct']:.3f} ({top['limit']:.2f}), {ring.EDGE[top['edge']]}" if top else "n/a",
             ratio_range(good, elements),
-            "pass" if passed and (top is None or all(abs(i["error"]) <= i["limit"] for i in sigmas))
-            else "miss, listed" if name in listed else "miss",
+            "pass" if not found else "miss, listed" if name in listed else "miss",
         ])
     header = ["Shard", "Valid samples", "Worst derived - direct, ps (limit)", "Where",
               "Pooled sigma derived / direct, ps (limit)", "Per-element sigma ratio", "Gate"]
@@ -197,6 +187,30 @@ def first_position_rows(records, names, elements):
                      f"{worst['change']:+.3f} (sample {worst['sample']}, element {worst['element']})"]
         body.append(line)
     return table(["Shard", "Valid samples", "RMS rise (ps)", "Worst rise (ps)", "RMS fall (ps)", "Worst fall (ps)"], body)
+
+
+def counterfactual_rows(records, names, elements, limits):
+    geometry = ring.Geometry(elements, records.spec["ring"]["ring_length"])
+    body = []
+    for name in names:
+        if name not in records.shards or records.shards[name][0].sigma_nm == 0:
+            continue
+        shard, rows, _ = records.shards[name]
+        entries = valid_measurements(shard, rows)
+        if not entries:
+            continue
+        adjusted = [dict(ring.without_first_position(settings, geometry), sample=sample)
+                    for sample, settings in sorted(entries.items())]
+        worst = ring.worst_direct(adjusted, elements, limits)
+        sigmas = {item["edge"]: item for item in ring.sigma_errors(adjusted, elements, limits)}
+        inside = abs(worst["error"]) <= worst["limit"] and all(abs(i["error"]) <= i["limit"] for i in sigmas.values())
+        line = [name, f"{worst['error']:+.3f} ({worst['limit']:.2f})"]
+        for edge in ("r", "f"):
+            item = sigmas.get(edge)
+            line.append(f"{item['derived']:.3f} / {item['direct']:.3f} ({item['limit']:.2f})" if item else "n/a")
+        body.append(line + ["yes" if inside else "no"])
+    return table(["Shard", "Worst derived - direct, ps (limit)", "Sigma rise derived / direct, ps (limit)",
+                  "Sigma fall derived / direct, ps (limit)", "Within the limits"], body)
 
 
 def ring_report(spec, corner, listed=None):
@@ -294,6 +308,12 @@ def ring_report(spec, corner, listed=None):
                    "both edges, by position in the ring (position 0 is driven through SW_s, the last position "
                    "drives SW_s):")
         out += ["", table(["Shard"] + [f"Position {m} (ps)" for m in range(length)], body), ""]
+
+    out.append("The same figures with the first-position change taken out: each element's direct delay in the "
+               "setting where it is first is replaced by its mean over its other four settings, the periods and high "
+               "times are summed again from the direct delays and solved as usual, and the result is compared with "
+               "the new direct means. This is an analysis of the recorded crossings and is not gated.")
+    out += ["", counterfactual_rows(records, main + wide, elements, limits), ""]
 
     out += ["## Step halving", ""]
     body = []

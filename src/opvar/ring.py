@@ -678,6 +678,40 @@ def first_position_summary(changes):
     return summary
 
 
+def without_first_position(settings, geometry):
+    """Derived and direct delays of one sample with the first-position change taken out.
+
+    Each element's direct delay in the setting where it is first is replaced by its mean
+    over its other settings, periods and high times are summed again from the direct
+    delays, and the system is solved as usual. Reported beside the gate, never gated.
+    """
+    elements, length = geometry.elements, geometry.ring_length
+    adjusted = []
+    means = {}
+    for key in ("element_r", "element_f"):
+        others = {e: [] for e in range(elements)}
+        for setting in settings:
+            for position, element in enumerate(setting["members"]):
+                if position:
+                    others[element].append(setting[key][position])
+        means[key] = {e: float(np.mean(values)) for e, values in others.items()}
+    for setting in settings:
+        members = setting["members"]
+        rise = [means["element_r"][e] if m == 0 else setting["element_r"][m] for m, e in enumerate(members)]
+        fall = [means["element_f"][e] if m == 0 else setting["element_f"][m] for m, e in enumerate(members)]
+        highs = [sum(rise[(m + j) % length] if j % 2 == 0 else fall[(m + j) % length] for j in range(length))
+                 for m in range(length)]
+        adjusted.append({"setting": setting["setting"], "members": members, "p": sum(rise) + sum(fall),
+                         "h": highs, "element_r": rise, "element_f": fall})
+    solved = solve(adjusted, geometry, 2 * elements)
+    direct_r, direct_f = direct_means(adjusted, geometry, "element_r"), direct_means(adjusted, geometry, "element_f")
+    row = {}
+    for e in range(elements):
+        row[f"derived_r{e}"], row[f"derived_f{e}"] = float(solved["r"][e]), float(solved["f"][e])
+        row[f"direct_r{e}"], row[f"direct_f{e}"] = float(direct_r[e]), float(direct_f[e])
+    return row
+
+
 # MEASURED MISSES
 MISS_PREFIX = "ring:"
 
@@ -808,6 +842,11 @@ def gates(spec, misses=None):
             continue
         if found:
             figures.append(f"{name}: {'; '.join(found)}")
+            # the row must carry the measured error as it stands in the records now
+            stale = [figure for miss in found for figure in re.findall(r"[-+]?\d+\.\d{3}", miss)
+                     if figure.lstrip("+") not in misses[name]]
+            if stale:
+                problems.append(f"pending row ring:{name} does not carry the measured {', '.join(stale)}")
         else:
             problems.append(f"{name} is listed as a miss but passes every gate; remove its row")
     gate("ring listed misses", not problems,

@@ -168,12 +168,15 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
     bar = tqdm(total=len(pending), desc=shard.name, disable=not progress)
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {pool.submit(safe_work, simulate, spec, shard, sample, run_id): sample for sample in pending}
+        order, finished_results = list(pending), {}
         while futures and error is None:
             finished, _ = wait(futures, return_when=FIRST_COMPLETED)
-            # in sample order, so that nothing after a tool failure is recorded
-            for future in sorted(finished, key=futures.get):
-                sample = futures.pop(future)
-                status, payload = future.result()
+            for future in finished:
+                finished_results[futures.pop(future)] = future.result()
+            # rows go down in sample order, so that nothing after a tool failure is recorded
+            while order and order[0] in finished_results:
+                sample = order.pop(0)
+                status, payload = finished_results.pop(sample)
                 if status == "tool":
                     error = f"sample {sample}: {payload}"
                     break

@@ -33,5 +33,6 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar liberty` | writes the Liberty of each corner from the records |
 | `opvar build --profile ci` | kit check, reruns against the records, Liberty, gates and the pending-list check |
 | `opvar report` | writes the short reports under `reports/` from the records |
+| `opvar benchmark` | runs the specification's ring samples on the old and the new deck side by side and writes `reports/tt_0p50v_25c/ring_cost.md` (not part of CI) |
 
 The specification, with every corner, cell, limit and seed, is `spec/asap7_seq.toml`.

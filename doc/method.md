@@ -1,6 +1,6 @@
 # Method notes
 
-Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. This slice covers the reference ring (INVx1), DHLx1 in the ring at 0.50 V, and the nominal DHLx1 models at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
+Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1) and DHLx1 in the ring at 0.50 V, at sigma 0 and with ten samples each at 1.8 and 3.6 nm, and the nominal DHLx1 models at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
 
 ## Operating points
 
@@ -30,7 +30,13 @@ Setting s closes S_s to S_(s+3) and SW_s. The switches that are off stay attache
 
 Each setting starts from a held state. All inputs are held low up to t1 = 2 d, then only the ring's first input up to t2 = t1 + 6 d, and one edge circulates after that (d is the nominal element delay of the specification: 26.5 ps for REF and 76.5 ps for DHLx1 at 0.50 V). The transient uses `uic` and KLU, saves only the element nodes, destroys each plot after its measurements and writes no raw file. All 11 settings of a sample run in one ngspice session with one thread.
 
-Windows are counted in rising crossings of the first ring input after t2. The lap that starts on the released input is not a propagated edge and ran 0.05 to 0.1 % short, which failed the settling check on good rings, so that lap is dropped (`launch_periods`). The next lap is the skipped period and the one after it the measured period. The stop time allows twice the expected length of these three laps.
+Windows are counted in rising crossings of the first ring input after t2. The lap that starts on the released input is not a propagated edge and ran 0.05 to 0.1 % short, which failed the settling check on good rings, so that lap is dropped (`launch_periods`). The next lap is the skipped period and the one after it the measured period.
+
+### Stop time
+
+The last crossing a setting needs falls about 3.3 expected periods after t2, because the high time of an input that falls first in the measured lap ends a few element delays into the next lap (886 ps after t2 on the sigma-0 REF ring, against 795 ps for three periods). The stop is t2 plus 1.25 times the three expected laps (`stop_margin`), which leaves room for a ring about 13 % slower than d predicts. On the first 3.6 nm REF shard the slowest setting ran 9 % slow, and 1.15 times the laps cut off the measured lap of four of ten REF samples at 3.6 nm.
+
+A setting whose measurements do not all find their crossings before the stop is simulated again, alone, in a second ngspice session that stops at twice the three laps (`long_stop_margin`). The row counts these settings in `long_stop_settings`, and the per-setting record keeps the stop it ran to. If the launch lap is still missing at the long stop, the edge never came round and the sample is the circuit outcome no oscillation. If the launch lap is there but later crossings are not, the ring is slow, and the sample stops the shard with both stops named. A slow ring must be measured, because the slow tail is what the sigma describes, so the long stop is raised rather than the sample left out.
 
 Each setting is checked twice. The sum of the direct element delays, rise plus fall, must equal the period within 1 %, which rejects a harmonic mode. The skipped and measured periods must agree within 0.1 %, which rejects a ring that has not settled. A ring that does not oscillate or fails either check is a circuit outcome. It is counted and left out of every statistic. An ngspice error, an unparsed line or a missing measurement that the deck must always give is a tool failure and stops the shard.
 
@@ -40,21 +46,61 @@ The maximum time step is d / 20 (4 ps for DHLx1, 1.3 ps for REF). At the corner'
 
 With r_e and f_e the delays of element e for a rising and a falling input, each setting gives its period, the sum of r + f over its five elements, and a high time at each of its five inputs, r + f + r + f + r from that input on. The 11 periods and 55 high times give 66 equations in 22 unknowns, solved by least squares. The rank must be 22 in every solve, and the RMS and largest residual are recorded per sample. The period-only solve of section 2.2 of "Investigation of Single Cell Delay and Delay Mismatch in Ring Oscillator Based Test Structure" is recorded beside it.
 
-In setting s the last element drives the first input through SW_s instead of its own S switch, while the solve gives each element one delay. Both switches leaving out_k (S_k and SW_(k-4)) therefore take the length draws of S_k. With independent draws, three samples at 3.6 nm gave a worst error of +3.95 ps on REF and +3.15 ps on DHLx1. With shared draws the same samples gave -1.97 and -1.59 ps (shards `s3p6` and `s3p6-swindep`).
+In setting s the last element drives the first input through SW_s instead of its own S switch, while the solve gives each element one delay. Both switches leaving out_k (S_k and SW_(k-4)) therefore take the length draws of S_k. On ten samples at 3.6 nm, independent draws gave a worst error of +3.95 ps on REF and +3.15 ps on DHLx1, and shared draws +2.15 and +1.49 ps (shards `s3p6-swindep`, runs ring-20261220T182135-12173 and ring-20261220T182634-12962, and `s3p6`, runs ring-20261220T181936-11938 and ring-20261220T175542-9689).
 
 ### Gates
 
 | Gate | Limit | Records |
 |---|---|---|
-| derived against the mean direct delay of the element over its five settings, worst over samples, elements and edges | 5 % or 2 ps, whichever is larger | sigma 0 of REF and DHLx1, DHLx1 at 1.8 nm |
-| sigma of the derived delays against sigma of the direct delays, per edge, pooled over elements and samples | 10 % or 0.2 ps, whichever is larger | DHLx1 at 1.8 nm |
+| derived against the mean direct delay of the element over its five settings, worst over samples, elements and edges | 5 % or 2 ps, whichever is larger | every reported shard |
+| sigma of the derived delays against sigma of the direct delays, per edge, pooled over elements and samples | 10 % or 0.2 ps, whichever is larger | every reported shard at 1.8 and 3.6 nm |
 | uniformity at sigma 0, every derived delay against the ring median | 0.5 % or 0.3 ps, whichever is larger | sigma 0 of REF and DHLx1 |
 | rank of every solve | 22 | every record |
 | step halving, worst change of a derived delay | 0.2 ps | the `step0p5` shards |
 
+A shard that misses is left out of every reported statistic and product and stands on `signoff/pending` as `ring:SHARD` with its measured error. Such a shard is judged apart: the build fails when it passes again (the row must go), when the ring report still heads a section with it, or when a library of its corner and sigma level carries its cell.
+
 The sigma gate is pooled as the cell statistics are. With ten samples a per-element sigma has a standard error of about 22 %, so the per-element ratios (0.98 to 1.45 at 1.8 nm) are reported and not gated.
 
 `opvar ring uniformity --rerun` resimulates the sigma-0 ring and names each element outside the uniformity limit as `element K`. The planted fault `tests/faults/element4_length.patch` doubles one data-path length in element 4 and is caught by it.
+
+## The 1.8 and 3.6 nm levels
+
+Each ring type has ten samples at 1.8 nm and at 3.6 nm on the trimmed deck. The gates give:
+
+| Shard | Worst derived - direct (ps, limit) | Pooled sigma rise, derived / direct (ps) | Pooled sigma fall, derived / direct (ps) | Gate | Run |
+|---|---|---|---|---|---|
+| REF, 1.8 nm | +1.09 (2.00) | 0.808 / 0.648 | 1.179 / 0.868 | miss (fall) | ring-20261220T181936-11935 |
+| REF, 3.6 nm | +2.15 (2.00) | 1.625 / 1.306 | 2.366 / 1.747 | miss | ring-20261220T181936-11938 |
+| DHLx1, 1.8 nm | +0.80 (3.67) | 1.670 / 1.621 | 2.283 / 2.145 | pass | ring-20261220T143700-11336 |
+| DHLx1, 3.6 nm | +1.49 (3.70) | 3.328 / 3.253 | 4.544 / 4.299 | pass | ring-20261220T175542-9689 |
+
+REF misses at both levels and stands on `signoff/pending` as `ring:REF/tt_0p50v_25c/s1p8` and `ring:REF/tt_0p50v_25c/s3p6`. DHLx1 passes at both. Samples 0 to 2 of the 3.6 nm shards on the trimmed deck gave the same delays to 0.1 fs as the three samples of the first slice on the old deck.
+
+### First position
+
+In setting s the first element's input is driven through SW_s by the ring's last element, and in its other four settings through S by its own neighbour. With varied lengths the two drivers differ, so the element's delay changes in the one setting where it is first. We take this from the recorded crossings: for each sample, element and edge, the direct delay in the setting where the element is first less its mean over the other four.
+
+| Shard | RMS rise (ps) | Worst rise (ps) | RMS fall (ps) | Worst fall (ps) |
+|---|---|---|---|---|
+| REF, 1.8 nm | 0.590 | +1.671 | 0.360 | -1.153 |
+| REF, 3.6 nm | 1.175 | +3.374 | 0.714 | -2.341 |
+| DHLx1, 1.8 nm | 0.542 | +1.538 | 0.297 | -0.937 |
+| DHLx1, 3.6 nm | 1.055 | +2.902 | 0.594 | -1.817 |
+
+The change is about the same in picoseconds for both ring types and doubles with sigma, so it weighs against the REF element sigma (0.65 to 1.75 ps) and hardly against DHLx1 (1.6 to 4.3 ps). A solve cannot remove it: with a rise and a fall term for the first element of each setting, the 66 x 44 system has rank 33. When each first-position delay is replaced by the element's mean over its other settings and the periods and high times are summed again from the direct delays, every REF and DHLx1 shard with shared switch draws passes the unchanged gate (REF at 3.6 nm: worst +0.55 ps, sigma 1.445 / 1.378 ps rise and 1.855 / 1.768 ps fall). The ring report gives this table for every shard. It is an analysis of the recorded crossings and is not gated.
+
+Switch size does not cure it. REF at 3.6 nm was run on the same ten samples with switch NFIN 1, 3, 4 and 6, each with d and the step set from its own sigma-0 ring, in a work copy at a stop margin of 2. The records were not committed, and the figures below were computed from them with the functions of `opvar.ring`.
+
+| Switch NFIN | d at sigma 0 (ps) | Worst derived - direct (ps) | Sigma rise, derived / direct (ps) | Sigma fall, derived / direct (ps) | First-position RMS rise / fall (ps) | Run |
+|---|---|---|---|---|---|---|
+| 1 | 32.8 | -3.155 | 1.984 / 1.616 | 2.760 / 1.917 | 1.787 / 1.026 | ring-20261220T180629-11138 |
+| 2 | 26.5 | +2.145 | 1.625 / 1.306 | 2.366 / 1.747 | 1.175 / 0.714 | ring-20261220T175508-9605 |
+| 3 | 25.5 | +2.023 | 1.600 / 1.286 | 2.399 / 1.796 | 1.075 / 0.657 | ring-20261220T181428-11800 |
+| 4 | 25.9 | +2.053 | 1.655 / 1.334 | 2.523 / 1.892 | 1.104 / 0.666 | ring-20261220T180820-11228 |
+| 6 | 28.0 | +2.277 | 1.838 / 1.494 | 2.851 / 2.124 | 1.272 / 0.743 | ring-20261220T181036-11471 |
+
+Every size misses both parts of the gate. When the first-position change in the committed REF crossings at 3.6 nm (run ring-20261220T181936-11938) is scaled down before the solve, the fall sigma passes at a fifth of the change (+0.182 ps against the 0.20 ps limit) and still misses at a quarter (+0.207 ps). No switch size moved the change by more than about 10 %.
 
 ## Sampling
 
@@ -83,17 +129,35 @@ These rules are fixed now so that the parts follow them when they are built. Eac
 - The POCV sub-grid drives the measured pin directly with the same straight ramp as the nominal tables, because INVx1 in front of the pin would sharpen a slow ramp and understate the sigma at slow slews. INVx1 stays only in the fan-out-of-four flip-flop bench, and one slow-slew sigma point is compared with a separate simulation.
 - Latch CLK to Q arcs get sigma tables from the same sub-grid, with D stable before the opening edge. The build fails when a delay arc of a sigma library has no sigma tables and is neither left out nor on the pending list.
 - The timed paths keep their 10 % bound against mu - 3 sigma and mu + 3 sigma, and half of OpenSTA's late-minus-early spread must also match the chain's 3 sigma within 25 % at both depths. Without that a missing or doubled sigma passes the 10 % bound.
-- At 3.6 nm the REF ring misses the pooled sigma gate (derived 1.504 against direct 1.262 ps rise, 2.286 against 1.554 ps fall, shard `REF/tt_0p50v_25c/s3p6`). The first element of each ring is driven through SW by a different neighbour, and its input slew and delay move by 0.6 to 0.7 ps. The 3.6 nm study waits until this is solved.
 
 ## Cost
 
+`opvar benchmark` runs the same samples on the deck with the old stop (twice the three laps) and on the trimmed deck, all eight side by side on eight workers, so that both see the same load (run bench-20261220T183252-13396, `reports/tt_0p50v_25c/ring_cost.md`):
+
+| Ring sample | Old deck (CPU-s) | Trimmed deck (CPU-s) | Largest delay change (ps) |
+|---|---|---|---|
+| REF, sigma 0, sample 0 | 38.6 | 26.5 | 0.0000 |
+| REF, 3.6 nm, sample 1 | 38.6 | 23.2 | 0.0000 |
+| DHLx1, sigma 0, sample 0 | 270.9 | 184.5 | 0.0000 |
+| DHLx1, 3.6 nm, sample 1 | 270.3 | 176.2 | 0.0000 |
+
+The trim saves 31 to 40 %. CPU time on a loaded machine varies by about 20 % from run to run, so only figures from one side-by-side run are compared. The records of the first slice (sigma 0, the DHLx1 shard at 1.8 nm, the step-halving shards) were made on the old deck and are reproduced by the CI reruns on the trimmed one.
+
+We also tried shorter held phases (t1 of 1 d instead of 2 d, t2 - t1 of 5 d or 4 d instead of 6 d) and integration options (`reltol=5e-3`, `abstol=1e-9`, `method=gear`) on the same four samples, in a work copy whose records were not kept. None was taken:
+
+- The maximum step fixes the time points almost everywhere, and device evaluation takes most of the time, so the counted Newton iterations fell by 1 to 6 % at most, which is less than the run-to-run spread of the CPU time.
+- `method=gear` moved DHLx1 delays by 0.58 ps, beyond the 0.43 ps rerun tolerance.
+- The shorter held phases saved 1 to 3.4 % of the iterations. Phase 1 alone costs 2.0 % of a REF sample and 1.3 % of a DHLx1 sample, and the enable latches of the clock gates will need it.
+
 | Item | Figure | Run |
 |---|---|---|
-| REF ring sample at sigma 0 | 25 CPU-s | ring-20261220T143700-11338 |
-| DHLx1 ring sample | 250 to 258 CPU-s | ring-20261220T143700-11336 and -11339 |
-| peak ngspice memory per worker | 36 MB | every ring shard |
-| run folder before deletion | under 64 kB | every ring shard |
+| REF ring sample, trimmed deck, 1.8 and 3.6 nm | 20 to 23 CPU-s | ring-20261220T181936-11935, -11938, ring-20261220T182135-12173 |
+| DHLx1 ring sample, trimmed deck, 3.6 nm | 166 to 173 CPU-s | ring-20261220T175542-9689, ring-20261220T182634-12962 |
+| DHLx1 ring sample, old deck | 250 to 258 CPU-s | ring-20261220T143700-11336 and -11339 |
+| settings run to the long stop | 0 of 550 | every shard on the trimmed deck |
+| peak ngspice memory per worker | 37 MB | every ring shard |
+| run folder before deletion | under 65 kB | every ring shard |
 | nominal DHLx1 tables at 0.70 V | 546 CPU-s | manifest of results/nominal/DHLx1_ASAP7_75t_R/tt_0p70v_25c |
 | nominal DHLx1 tables at 0.50 V | 617 CPU-s | manifest of results/nominal/DHLx1_ASAP7_75t_R/tt_0p50v_25c |
 
-A DHLx1 sample costs more than the first estimate of 100 to 175 CPU-s because the dropped launch lap adds a third period to every setting.
+A DHLx1 sample on the trimmed deck is within the first estimate of 100 to 175 CPU-s, although the dropped launch lap adds a third period to every setting.
