@@ -1,7 +1,6 @@
 """The build: kit check, reruns against the records, Liberty from the records, gates."""
 
 import re
-import sys
 from pathlib import Path
 
 from . import kit as kitmodule

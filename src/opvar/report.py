@@ -1,6 +1,5 @@
 """Short Markdown reports and histograms from the committed records."""
 
-import json
 import sys
 import textwrap
 from pathlib import Path

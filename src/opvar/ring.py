@@ -638,6 +638,24 @@ def load_measurements(shard):
     return entries
 
 
+def by_position(settings, elements, key, sample=None):
+    """Each element's direct delay where it is first, and its mean over its other settings."""
+    first, others = {}, {e: [] for e in range(elements)}
+    for setting in settings:
+        for position, element in enumerate(setting["members"]):
+            value = setting[key][position]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ToolFailure(f"sample {sample} setting {setting.get('setting')}: {key} is {value!r}")
+            if position == 0:
+                first[element] = value
+            else:
+                others[element].append(value)
+    for element in range(elements):
+        if element not in first or not others[element]:
+            raise ToolFailure(f"sample {sample}: element {element} lacks a setting")
+    return first, {element: float(np.mean(values)) for element, values in others.items()}
+
+
 def first_position(settings_by_sample, elements):
     """Direct delay of each element in the setting where it is first, less its mean over its other settings.
 
@@ -647,21 +665,9 @@ def first_position(settings_by_sample, elements):
     changes = []
     for sample, settings in sorted(settings_by_sample.items()):
         for edge, key in (("r", "element_r"), ("f", "element_f")):
-            first, others = {}, {e: [] for e in range(elements)}
-            for setting in settings:
-                for position, element in enumerate(setting["members"]):
-                    value = setting[key][position]
-                    if not isinstance(value, (int, float)) or not math.isfinite(value):
-                        raise ToolFailure(f"sample {sample} setting {setting.get('setting')}: {key} is {value!r}")
-                    if position == 0:
-                        first[element] = value
-                    else:
-                        others[element].append(value)
-            for element in range(elements):
-                if element not in first or not others[element]:
-                    raise ToolFailure(f"sample {sample}: element {element} lacks a setting")
-                changes.append({"sample": sample, "element": element, "edge": edge,
-                                "change": first[element] - float(np.mean(others[element]))})
+            first, others = by_position(settings, elements, key, sample)
+            changes += [{"sample": sample, "element": element, "edge": edge, "change": first[element] - others[element]}
+                        for element in range(elements)]
     return changes
 
 
@@ -686,15 +692,8 @@ def without_first_position(settings, geometry):
     delays, and the system is solved as usual. Reported beside the gate, never gated.
     """
     elements, length = geometry.elements, geometry.ring_length
+    means = {key: by_position(settings, elements, key)[1] for key in ("element_r", "element_f")}
     adjusted = []
-    means = {}
-    for key in ("element_r", "element_f"):
-        others = {e: [] for e in range(elements)}
-        for setting in settings:
-            for position, element in enumerate(setting["members"]):
-                if position:
-                    others[element].append(setting[key][position])
-        means[key] = {e: float(np.mean(values)) for e, values in others.items()}
     for setting in settings:
         members = setting["members"]
         rise = [means["element_r"][e] if m == 0 else setting["element_r"][m] for m, e in enumerate(members)]

@@ -75,7 +75,7 @@ Each ring type has ten samples at 1.8 nm and at 3.6 nm on the trimmed deck. The 
 | DHLx1, 1.8 nm | +0.80 (3.67) | 1.670 / 1.621 | 2.283 / 2.145 | pass | ring-20261220T143700-11336 |
 | DHLx1, 3.6 nm | +1.49 (3.70) | 3.328 / 3.253 | 4.544 / 4.299 | pass | ring-20261220T175542-9689 |
 
-REF misses at both levels and stands on `signoff/pending` as `ring:REF/tt_0p50v_25c/s1p8` and `ring:REF/tt_0p50v_25c/s3p6`. DHLx1 passes at both. Samples 0 to 2 of the 3.6 nm shards on the trimmed deck gave the same delays to 0.1 fs as the three samples of the first slice on the old deck.
+REF misses at both levels and stands on `signoff/pending` as `ring:REF/tt_0p50v_25c/s1p8` and `ring:REF/tt_0p50v_25c/s3p6`. DHLx1 passes at both. Samples 0 to 2 of the four 3.6 nm shards on the trimmed deck gave every delay equal, to the 0.1 fs the records carry, to the three samples of each shard that the first slice recorded on the old deck.
 
 ### First position
 
