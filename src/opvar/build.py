@@ -103,17 +103,6 @@ def command(args, spec):
     except Exception as error:  # a writer crash fails the build with its message
         stage("liberty", [f"{type(error).__name__}: {error}"])
 
-    # GATES
-    try:
-        misses = ring.pending_misses()
-    except (FileNotFoundError, ValueError) as error:
-        stage("pending list", [str(error)])
-        misses = {}
-    for name, passed, detail in ring.gates(spec, misses):
-        print(f"{'PASS' if passed else 'FAIL'} gate {name}: {detail}")
-        if not passed:
-            failures.append(f"gate {name}: {detail}")
-
     # PENDING LIST
     try:
         rows = pending_rows()
@@ -121,6 +110,12 @@ def command(args, spec):
     except (FileNotFoundError, ValueError) as error:
         stage("pending list", [str(error)])
         rows = None
+
+    # GATES
+    for name, passed, detail in ring.gates(spec, ring.listed_misses(rows) if rows is not None else {}):
+        print(f"{'PASS' if passed else 'FAIL'} gate {name}: {detail}")
+        if not passed:
+            failures.append(f"gate {name}: {detail}")
 
     # LISTED MISSES LEFT OUT
     if rows is not None:
