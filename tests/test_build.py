@@ -66,3 +66,19 @@ def test_listed_miss_still_in_a_library_of_its_level_fails():
 def test_garbled_miss_key_fails():
     problems = build.left_out_problems({"REF/s3p6": "measured miss"}, {}, {})
     assert len(problems) == 1 and "ring:REF/s3p6" in problems[0]
+
+
+# ENERGY CYCLE
+@pytest.mark.parametrize("written, passes", [(1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False)])
+def test_cycle_limit(written, passes):
+    assert (build.cycle_problems("p", written, 1.0, 3) == []) is passes
+
+
+def test_cycle_catches_the_load_share_taken_twice():
+    # 5.76 fF at 0.70 V: a second C V^2 of 2.82 fJ on a 1.68 fJ cycle
+    assert build.cycle_problems("p", 1.68 - 5.76 * 0.49, 1.68, 3)
+
+
+@pytest.mark.parametrize("simulated", [0.0, -0.5, float("nan")])
+def test_cycle_without_a_positive_reference_fails(simulated):
+    assert "not positive" in build.cycle_problems("p", 1.0, simulated, 3)[0]

@@ -90,3 +90,46 @@ def test_charge_over_swing_of_known_capacitors(tmp_path, monkeypatch):
         assert len(rows) == 4
         for row in rows:
             assert row["capacitance_ff"] == pytest.approx(value, rel=0.002), row
+
+
+# A stand-in that charges Q from VDD and discharges it into VSS, with an internal
+# capacitance on Q: rising, the supply gives (C_load + C_internal) V^2; falling, nothing.
+# RHOLD gives the operating point a path at Q where both sources carry no current.
+SUPPLIED_STAND_IN = """\
+.subckt DHLx1_ASAP7_75t_R VSS VDD CLK D Q
+BUP VDD Q I = max(v(D)*v(CLK)/{vdd} - v(Q), 0) * {conductance}
+BDN Q VSS I = max(v(Q) - v(D)*v(CLK)/{vdd}, 0) * {conductance}
+CINT Q VSS {internal}f
+RHOLD Q VSS 1T
+.ends
+"""
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_internal_energy_against_hand_calculation(edge, tmp_path, monkeypatch):
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    internal_ff = 2.0
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / f"{CELL}.sp").write_text(
+        SUPPLIED_STAND_IN.format(vdd=corner["vdd"], conductance=1e-3, internal=internal_ff))
+    monkeypatch.setattr(nldm, "KIT_DIR", tmp_path / "kit")
+
+    rows, _ = nldm.run_arc(spec, CELL, CORNER, f"d_q_{edge}", [(0, 6)], tmp_path / "run")
+    expected = internal_ff * corner["vdd"] ** 2 if edge == "rise" else 0.0
+    assert rows[0]["energy_fj"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.spice
+def test_cycle_energy_against_hand_calculation(tmp_path, monkeypatch):
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    internal_ff = 2.0
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / f"{CELL}.sp").write_text(
+        SUPPLIED_STAND_IN.format(vdd=corner["vdd"], conductance=1e-3, internal=internal_ff))
+    monkeypatch.setattr(nldm, "KIT_DIR", tmp_path / "kit")
+
+    energy = nldm.cycle_energy(spec, CELL, CORNER, (0, 6), tmp_path / "run")
+    assert energy == pytest.approx(internal_ff * corner["vdd"] ** 2, abs=0.01)

@@ -43,8 +43,8 @@ def recorded_rerun(monkeypatch):
     def rerun(spec, cell_name, corner_name, table, positions, folder):
         records = nldm.read_records(specification.cell(spec, cell_name), corner_name, CASE)
         calls.append((table, positions))
-        return [dict(delay_ps=records.delay[table][i][j], transition_ps=records.transition[table][i][j])
-                for i, j in positions], 0.0
+        return [dict(delay_ps=records.delay[table][i][j], transition_ps=records.transition[table][i][j],
+                     energy_fj=records.energy[table][i][j]) for i, j in positions], 0.0
 
     monkeypatch.setattr(nldm, "run_arc", rerun)
     monkeypatch.setattr(spice, "versions", lambda osdi: manifest["versions"])
@@ -85,6 +85,7 @@ def test_missing_manifest_fails(records_root):
     lambda text: text.replace("slew_ps,", "slew,"),
     lambda text: text.replace("40,0.72,30.25,510.5", "40,0.72,30.25"),
     lambda text: text.replace("40,0.72,", "41,0.72,"),
+    lambda text: text.replace("510.5,1.02", "510.5,-0.06"),
 ])
 def test_garbled_table_fails(records_root, garble):
     path = records_root / CELL / CORNER / "d_q_rise.csv"
@@ -121,9 +122,25 @@ def test_capacitance_without_an_edge_fails(records_root):
 def test_rerun_limit(recorded, new, passes):
     limits = specification.load()["limits"]
     assert nldm.within(new, recorded, limits["nominal_rerun_pct"], limits["nominal_rerun_ps"]) is passes
-    problems = nldm.compare_point("p", dict(delay_ps=new, transition_ps=recorded),
-                                  dict(delay_ps=recorded, transition_ps=recorded), limits)
+    problems = nldm.compare_point("p", dict(delay_ps=new, transition_ps=recorded, energy_fj=1.0),
+                                  dict(delay_ps=recorded, transition_ps=recorded, energy_fj=1.0), limits)
     assert (problems == []) is passes
+
+
+@pytest.mark.parametrize("recorded, new, passes", [
+    (2.0, 2.0199, True),
+    (2.0, 2.0201, False),
+    (2.0, 1.9801, True),
+    (2.0, 1.9799, False),
+    (0.5, 0.5099, True),
+    (0.5, 0.5101, False),
+])
+def test_rerun_energy_limit(recorded, new, passes):
+    limits = specification.load()["limits"]
+    problems = nldm.compare_point("p", dict(delay_ps=20.0, transition_ps=20.0, energy_fj=new),
+                                  dict(delay_ps=20.0, transition_ps=20.0, energy_fj=recorded), limits)
+    assert (problems == []) is passes
+    assert all("energy_fj" in problem for problem in problems)
 
 
 def test_rerun_of_unchanged_records_passes(case_spec, records_root, recorded_rerun):
@@ -132,8 +149,8 @@ def test_rerun_of_unchanged_records_passes(case_spec, records_root, recorded_rer
 
 
 @pytest.mark.parametrize("column, old, new", [
-    ("delay", "40,0.72,30.25,510.5", "40,0.72,30.80,510.5"),
-    ("transition", "40,0.72,30.25,510.5", "40,0.72,30.25,516.0"),
+    ("delay", "40,0.72,30.25,510.5,", "40,0.72,30.80,510.5,"),
+    ("transition", "40,0.72,30.25,510.5,", "40,0.72,30.25,516.0,"),
 ])
 def test_changed_record_fails_rerun(case_spec, records_root, recorded_rerun, column, old, new):
     path = records_root / CELL / CORNER / "d_q_rise.csv"

@@ -1,5 +1,6 @@
 """The build: kit check, reruns against the records, Liberty from the records, gates."""
 
+import importlib
 import re
 from pathlib import Path
 
@@ -64,8 +65,71 @@ def register(subparsers):
     parser.set_defaults(run=command)
 
 
+def energy_cycles(spec, path, corner_name):
+    """A full D cycle through each listed latch against the rise plus fall energy the library carries."""
+    from . import liberty, nldm
+    from .spec import cell as spec_cell, corner as spec_corner
+
+    corner = spec_corner(spec, corner_name)
+    limit = spec["limits"]["energy_cycle_pct"]
+    library, time_scale, load_scale, leakage_scale = liberty.parsed_library(path)
+    cells = {liberty.text_of(group.args[0]): group for group in library.get_groups("cell")}
+    problems = []
+    for entry in spec["profiles"]["ci"]["cycle_points"]:
+        cell = spec_cell(spec, entry["cell"])
+        if cell["name"] not in cells:
+            problems.append(f"{path}: no cell {cell['name']}")
+            continue
+        figures = liberty.liberty_figures(cells[cell["name"]], time_scale, load_scale, leakage_scale)
+        slew = round(corner["slew_index_ps"][entry["slew"]], 6)
+        load = round(corner["load_index_ff"][entry["load"]], 6)
+        keys = [("power", cell["output"], cell["input"], "", f"{edge}_power", slew, load) for edge in ("rise", "fall")]
+        if any(key not in figures for key in keys):
+            problems.append(f"{path}: no {cell['input']} to {cell['output']} energy of {cell['name']} at {slew} ps, {load} fF")
+            continue
+        written = sum(figures[key] for key in keys)
+        folder = nldm.RUNS / "ci" / cell["name"] / corner_name / "cycle"
+        simulated = nldm.cycle_energy(spec, cell["name"], corner_name, (entry["slew"], entry["load"]), folder)
+        label = f"{cell['name']} {corner_name} at {slew} ps, {load} fF"
+        print(f"energy cycle {label}: library rise plus fall {written:.4f} fJ, full cycle {simulated:.4f} fJ")
+        problems += cycle_problems(label, written, simulated, limit)
+    return problems
+
+
+def cycle_problems(label, written, simulated, limit):
+    if not simulated > 0:
+        return [f"{label}: full-cycle energy {simulated:.4g} fJ is not positive"]
+    difference = 100 * (written - simulated) / simulated
+    if abs(difference) > limit:
+        return [f"{label}: rise plus fall energy {written:.4f} fJ against a full cycle of {simulated:.4f} fJ "
+                f"({difference:+.2f} %, limit {limit} %)"]
+    return []
+
+
+def second_simulations(spec, written):
+    """One point of each figure kind that signoff compares only roughly, simulated again by our own
+    bench: a setup and a hold value read back from each written library, and a leakage state."""
+    from . import constraint, liberty, power
+
+    problems = []
+    for path, corner in written:
+        problems += energy_cycles(spec, path, corner)
+        values = liberty.constraint_values(spec, path, corner)
+        for entry in spec["profiles"]["ci"]["confirm_points"]:
+            cell_name, table = entry["cell"], entry["table"]
+            key = (cell_name, table, entry["d_slew"], entry["clk_slew"])
+            if key not in values:
+                problems.append(f"{path}: no {table} of {cell_name} at ({entry['d_slew']}, {entry['clk_slew']})")
+                continue
+            problems += [f"{corner} {problem}" for problem in
+                         constraint.confirm(spec, cell_name, corner, table, entry["d_slew"], entry["clk_slew"],
+                                            values[key])]
+    problems += power.dc_check(spec)
+    return problems
+
+
 def command(args, spec):
-    from . import liberty, nldm, ring
+    from . import liberty, nldm, ring, synth
 
     failures = []
 
@@ -91,6 +155,11 @@ def command(args, spec):
     # RERUNS
     stage("ring rerun", ring.ci_rerun(spec, args.profile))
     stage("nominal rerun", nldm.ci_rerun(spec))
+    for name, module in (("constraint rerun", "constraint"), ("leakage rerun", "power")):
+        try:
+            stage(name, importlib.import_module(f"opvar.{module}").ci_rerun(spec))
+        except Exception as error:  # a crash of the rerun fails the build with its message
+            stage(name, [f"{type(error).__name__}: {error}"])
 
     # LIBERTY
     try:
@@ -102,6 +171,18 @@ def command(args, spec):
         stage("liberty", problems)
     except Exception as error:  # a writer crash fails the build with its message
         stage("liberty", [f"{type(error).__name__}: {error}"])
+        written = []
+
+    # SECOND SIMULATIONS
+    try:
+        stage("second simulations", second_simulations(spec, [(path, corner["name"]) for path, corner
+                                                              in zip(written, spec["corner"])])
+              if written else ["no library to read the values from"])
+    except Exception as error:  # a crash of a bench fails the build with its message
+        stage("second simulations", [f"{type(error).__name__}: {error}"])
+
+    # YOSYS
+    stage("yosys", synth.map_all(spec, args.lib_dir))
 
     # PENDING LIST
     try:

@@ -21,10 +21,13 @@ from .spec import ROOT, cell as spec_cell, corner as spec_corner
 RESULTS = ROOT / "results" / "nominal"
 RUNS = ROOT / "build" / "runs" / "nominal"
 KIT_DIR = BUILD
-TABLE_COLUMNS = ["slew_ps", "load_ff", "delay_ps", "transition_ps"]
+TABLE_COLUMNS = ["slew_ps", "load_ff", "delay_ps", "transition_ps", "energy_fj"]
 CAPACITANCE_COLUMNS = ["pin", "edge", "side", "capacitance_ff"]
 PS = 1e-12
 FF = 1e-15
+FJ = 1e-15
+# An internal energy this far below zero means the load's C V^2 was taken from the wrong edge.
+LEAST_ENERGY_FJ = -0.05
 
 
 class RecordError(RuntimeError):
@@ -41,16 +44,26 @@ class Arc:
     timing_sense: str
 
 
-LATCH_HIGH_ARCS = [
-    Arc("d_q", "D", "Q", "combinational", "positive_unate"),
-    Arc("clk_q", "CLK", "Q", "rising_edge", "non_unate"),
-]
+# the opening edge of CLK is the one that launches Q
+LATCH_ARCS = {
+    "latch_high": [Arc("d_q", "D", "Q", "combinational", "positive_unate"),
+                   Arc("clk_q", "CLK", "Q", "rising_edge", "non_unate")],
+    "latch_low": [Arc("d_q", "D", "Q", "combinational", "positive_unate"),
+                  Arc("clk_q", "CLK", "Q", "falling_edge", "non_unate")],
+}
 
 
 def arcs(cell):
-    if cell["kind"] != "latch_high":
+    if cell["kind"] not in LATCH_ARCS:
         raise KitError(f"no nominal bench for {cell['name']} (kind {cell['kind']})")
-    return LATCH_HIGH_ARCS
+    return LATCH_ARCS[cell["kind"]]
+
+
+def transparent_level(cell):
+    """CLK level at which the latch passes D, in units of VDD."""
+    if cell["kind"] not in LATCH_ARCS:
+        raise KitError(f"{cell['name']} is no latch (kind {cell['kind']})")
+    return 1 if cell["kind"] == "latch_high" else 0
 
 
 def table_names(cell):
@@ -76,19 +89,21 @@ def pwl(start_level, events):
     return "PWL(" + " ".join(parts) + ")"
 
 
-def arc_sources(arc, edge, vdd, settle, setup_ramp):
+def arc_sources(arc, edge, vdd, settle, setup_ramp, transparent=1):
     """Sources of one arc table and the start of its measured input edge."""
     high = edge == "rise"
     final = vdd if high else 0.0
     first = 0.0 if high else vdd
+    opened = transparent * vdd
+    closed = vdd - opened
     if arc.name == "d_q":
         start = settle
-        return [("CLK", f"{vdd:g}"), ("D", pwl(first, [(start, "ramp", final)]))], start, edge
-    # CLK opens the latch: close it on the old value, move D, then the measured rising CLK
+        return [("CLK", f"{opened:g}"), ("D", pwl(first, [(start, "ramp", final)]))], start, edge
+    # close the latch on the old value, move D, then the measured opening edge
     start = 3 * settle
-    clock = pwl(vdd, [(settle, setup_ramp, 0.0), (start, "ramp", vdd)])
+    clock = pwl(opened, [(settle, setup_ramp, closed), (start, "ramp", opened)])
     data = pwl(first, [(2 * settle, setup_ramp, final)])
-    return [("CLK", clock), ("D", data)], start, "rise"
+    return [("CLK", clock), ("D", data)], start, "rise" if transparent else "fall"
 
 
 def capacitance_sources(pin, vdd, settle):
@@ -121,6 +136,26 @@ def transition_measure(name, output, edge, vdd, header, td):
             f"targ {node} val={second:.6g} {edge}=1 td={td:.6g}")
 
 
+# SUPPLY ENERGY
+# i(vvdd) is the current into the source's positive terminal, so the charge the supply
+# delivers is the negative of its integral.
+SUPPLY_NAMES = ("q", "i0", "i1")
+
+
+def supply_measures(suffix, start, stop):
+    return [f"q_{suffix} integ i(vvdd) from={start:.6g} to={stop:.6g}",
+            f"i0_{suffix} find i(vvdd) at={start:.6g}",
+            f"i1_{suffix} find i(vvdd) at={stop:.6g}"]
+
+
+def internal_energy(charge, current_before, current_after, window, vdd, load, output_rises):
+    """Internal energy in J: the supply's energy less its leakage over the window and, when Q
+    rises, the C V^2 that the supply puts into the load."""
+    delivered = -charge * vdd
+    leakage = -(current_before + current_after) / 2 * vdd * window
+    return delivered - leakage - (load * vdd * vdd if output_rises else 0.0)
+
+
 # DECKS
 def render(**context):
     environment = jinja2.Environment(loader=jinja2.PackageLoader("opvar", "decks"),
@@ -149,19 +184,58 @@ def arc_deck(spec, cell_name, corner, table, positions, header):
     vdd = corner["vdd"]
     settle = corner_setting(spec, corner, "settle_ps") * PS
     tail = corner_setting(spec, corner, "tail_ps") * PS
-    sources, start, input_edge = arc_sources(arc, edge, vdd, settle, spec["nominal"]["setup_ramp_ps"] * PS)
-    points, expected = [], []
+    sources, start, input_edge = arc_sources(arc, edge, vdd, settle, spec["nominal"]["setup_ramp_ps"] * PS,
+                                             transparent_level(cell))
+    # the run goes a little past the window, because ngspice cannot find a value at its last point
+    overrun = 2 * corner_setting(spec, corner, "max_step_ps") * PS
+    points, expected, windows = [], [], {}
     for i, j in positions:
         ramp = ramp_seconds(corner["slew_index_ps"][i], header, input_edge)
+        stop = start + ramp + tail
+        windows[i, j] = stop - start
         delay, transition = f"d_{i}_{j}", f"t_{i}_{j}"
         points.append(dict(
             ramp=f"{ramp:.6g}", load=f"{corner['load_index_ff'][j] * FF:.6g}", alters=[],
-            stop=f"{start + ramp + tail:.6g}",
+            stop=f"{stop + overrun:.6g}",
             measures=[delay_measure(delay, arc.related, input_edge, arc.output, edge, vdd, header, start),
-                      transition_measure(transition, arc.output, edge, vdd, header, start)]))
-        expected += [delay, transition]
+                      transition_measure(transition, arc.output, edge, vdd, header, start)]
+            + supply_measures(f"{i}_{j}", start, stop)))
+        expected += [delay, transition] + [f"{name}_{i}_{j}" for name in SUPPLY_NAMES]
     context = deck_context(spec, cell_name, corner, table, sources, points)
-    return render(**context), expected
+    return render(**context), expected, windows
+
+
+def cycle_deck(spec, cell_name, corner, position, header):
+    """D rises and falls again through the transparent latch, each edge given the window of its table point."""
+    cell = spec_cell(spec, cell_name)
+    vdd = corner["vdd"]
+    settle = corner_setting(spec, corner, "settle_ps") * PS
+    tail = corner_setting(spec, corner, "tail_ps") * PS
+    i, j = position
+    ramp = ramp_seconds(corner["slew_index_ps"][i], header, "rise")
+    if ramp != ramp_seconds(corner["slew_index_ps"][i], header, "fall"):
+        raise KitError("the energy cycle needs the same slew thresholds for both edges")
+    window = ramp + tail
+    clock = f"{transparent_level(cell) * vdd:g}"
+    sources = [("CLK", clock), (cell["input"], pwl(0.0, [(settle, "ramp", vdd), (settle + window, "ramp", 0.0)]))]
+    stop = settle + 2 * window
+    overrun = 2 * corner_setting(spec, corner, "max_step_ps") * PS
+    points = [dict(ramp=f"{ramp:.6g}", load=f"{corner['load_index_ff'][j] * FF:.6g}", alters=[],
+                   stop=f"{stop + overrun:.6g}", measures=supply_measures("cycle", settle, stop))]
+    context = deck_context(spec, cell_name, corner, "energy cycle", sources, points)
+    return render(**context), [f"{name}_cycle" for name in SUPPLY_NAMES], stop - settle
+
+
+def cycle_energy(spec, cell_name, corner_name, position, folder):
+    """Internal energy in fJ of a full D cycle at a delay-table point: the supply's energy less
+    leakage and the load's C V^2, which the supply gives once per cycle."""
+    corner = spec_corner(spec, corner_name)
+    header = liberty.kit_header(spec)
+    deck, expected, window = cycle_deck(spec, cell_name, corner, position, header)
+    values, _ = simulate(deck, expected, folder, osdi_path(spec))
+    load = corner["load_index_ff"][position[1]] * FF
+    return internal_energy(values["q_cycle"], values["i0_cycle"], values["i1_cycle"], window, corner["vdd"],
+                           load, True) / FJ
 
 
 def capacitance_deck(spec, cell_name, corner, pin, header):
@@ -207,14 +281,17 @@ def simulate(deck, expected, folder, osdi):
     return values, child_cpu() - before
 
 
-def arc_rows(values, corner, positions):
+def arc_rows(values, corner, positions, edge, windows):
     rows = []
     for i, j in positions:
         delay, transition = values[f"d_{i}_{j}"] / PS, values[f"t_{i}_{j}"] / PS
         if transition <= 0:
             raise spice.ToolFailure(f"point {i},{j}: transition {transition} ps is not positive")
-        rows.append(dict(slew_ps=corner["slew_index_ps"][i], load_ff=corner["load_index_ff"][j],
-                         delay_ps=delay, transition_ps=transition))
+        load = corner["load_index_ff"][j]
+        energy = internal_energy(values[f"q_{i}_{j}"], values[f"i0_{i}_{j}"], values[f"i1_{i}_{j}"],
+                                 windows[i, j], corner["vdd"], load * FF, edge == "rise") / FJ
+        rows.append(dict(slew_ps=corner["slew_index_ps"][i], load_ff=load,
+                         delay_ps=delay, transition_ps=transition, energy_fj=energy))
     return rows
 
 
@@ -232,9 +309,10 @@ def capacitance_rows(values, pin, vdd):
 def run_arc(spec, cell_name, corner_name, table, positions, folder):
     corner = spec_corner(spec, corner_name)
     header = liberty.kit_header(spec)
-    deck, expected = arc_deck(spec, cell_name, corner, table, positions, header)
+    deck, expected, windows = arc_deck(spec, cell_name, corner, table, positions, header)
     values, cpu = simulate(deck, expected, folder, osdi_path(spec))
-    return arc_rows(values, corner, positions), cpu
+    edge = split_table(spec_cell(spec, cell_name), table)[1]
+    return arc_rows(values, corner, positions, edge, windows), cpu
 
 
 def run_capacitance(spec, cell_name, corner_name, pin, folder):
@@ -307,10 +385,11 @@ def read_manifest(directory):
 
 
 def read_table(path, slews, loads):
-    """Delay and transition grids [slew][load] in ps; every index point exactly once."""
+    """Delay and transition grids [slew][load] in ps and energy in fJ; every index point exactly once."""
     rows = read_csv(path, TABLE_COLUMNS)
     delay = [[None] * len(loads) for _ in slews]
     transition = [[None] * len(loads) for _ in slews]
+    energy = [[None] * len(loads) for _ in slews]
     for row in rows:
         slew, load = number(path, row, "slew_ps"), number(path, row, "load_ff")
         try:
@@ -322,13 +401,16 @@ def read_table(path, slews, loads):
             raise RecordError(f"{path}: point {slew} ps, {load} fF recorded twice")
         delay[i][j] = number(path, row, "delay_ps")
         transition[i][j] = number(path, row, "transition_ps")
+        energy[i][j] = number(path, row, "energy_fj")
         if transition[i][j] <= 0:
             raise RecordError(f"{path}: transition {transition[i][j]} at {slew} ps, {load} fF")
+        if energy[i][j] < LEAST_ENERGY_FJ:
+            raise RecordError(f"{path}: internal energy {energy[i][j]} fJ at {slew} ps, {load} fF")
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             if delay[i][j] is None:
                 raise RecordError(f"{path}: point {slew} ps, {load} fF missing")
-    return delay, transition
+    return delay, transition, energy
 
 
 def read_capacitance(path):
@@ -353,6 +435,7 @@ class Records:
     loads: list
     delay: dict                    # table name -> grid [slew][load], ps
     transition: dict
+    energy: dict                   # internal energy, fJ
     capacitance: dict              # (pin, edge, side) -> fF
 
 
@@ -361,17 +444,17 @@ def read_records(cell, corner_name, root=None):
     directory = record_dir(cell["name"], corner_name, root or RESULTS)
     manifest = read_manifest(directory)
     slews, loads = manifest["slew_index_ps"], manifest["load_index_ff"]
-    delay, transition = {}, {}
+    delay, transition, energy = {}, {}, {}
     for table in table_names(cell):
         if table not in manifest["tables"]:
             raise RecordError(f"{directory}: manifest lists no table {table}")
-        delay[table], transition[table] = read_table(directory / f"{table}.csv", slews, loads)
+        delay[table], transition[table], energy[table] = read_table(directory / f"{table}.csv", slews, loads)
     capacitance = read_capacitance(directory / "capacitance.csv")
     for pin in capacitance_pins(cell):
         for edge in ("rise", "fall"):
             if not any(key[0] == pin and key[1] == edge for key in capacitance):
                 raise RecordError(f"{directory}: no {edge} capacitance of {pin}")
-    return Records(cell["name"], corner_name, manifest, slews, loads, delay, transition, capacitance)
+    return Records(cell["name"], corner_name, manifest, slews, loads, delay, transition, energy, capacitance)
 
 
 # STUDY
@@ -424,12 +507,14 @@ def within(new, recorded, pct, ps):
 
 
 def compare_point(label, new, recorded, limits):
-    pct, ps = limits["nominal_rerun_pct"], limits["nominal_rerun_ps"]
+    pct = limits["nominal_rerun_pct"]
+    floors = dict(delay_ps=(limits["nominal_rerun_ps"], "ps"), transition_ps=(limits["nominal_rerun_ps"], "ps"),
+                  energy_fj=(limits["nominal_rerun_fj"], "fJ"))
     problems = []
-    for key in ("delay_ps", "transition_ps"):
-        if not within(new[key], recorded[key], pct, ps):
-            problems.append(f"{label} {key}: rerun {new[key]:.4g} ps against recorded {recorded[key]:.4g} ps "
-                            f"(limit {pct} % or {ps} ps)")
+    for key, (floor, unit) in floors.items():
+        if not within(new[key], recorded[key], pct, floor):
+            problems.append(f"{label} {key}: rerun {new[key]:.4g} {unit} against recorded {recorded[key]:.4g} {unit} "
+                            f"(limit {pct} % or {floor} {unit})")
     return problems
 
 
@@ -453,7 +538,8 @@ def ci_rerun(spec, root=RESULTS):
             if records.manifest["versions"] != current:
                 problems.append(f"{label}: recorded under {records.manifest['versions']}, rerun under {current}")
                 continue
-            recorded = dict(delay_ps=records.delay[table][i][j], transition_ps=records.transition[table][i][j])
+            recorded = dict(delay_ps=records.delay[table][i][j], transition_ps=records.transition[table][i][j],
+                            energy_fj=records.energy[table][i][j])
             folder = RUNS / "ci" / cell_name / corner_name / table
             rows, _ = run_arc(spec, cell_name, corner_name, table, [(i, j)], folder)
             shutil.rmtree(folder, ignore_errors=True)

@@ -1,0 +1,475 @@
+import argparse
+import copy
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from opvar import constraint, spice
+from opvar import spec as specification
+
+CASE = Path(__file__).parent / "cases" / "constraint"
+CELL = "DHLx1_ASAP7_75t_R"
+CORNER = "tt_0p70v_25c"
+POINT = (1, 1)
+
+
+@pytest.fixture
+def current():
+    return constraint.setting(specification.load(), CELL, CORNER)
+
+
+# BISECTION
+def test_recorded_sequence_replays():
+    case = json.loads((CASE / "setup_fall_sequence.json").read_text())
+    verdicts = {value: passed for value, passed in case["trials"]}
+    asked = []
+
+    def passes(value):
+        asked.append(value)
+        return verdicts[value]
+
+    low, high = case["bracket_ps"]
+    assert constraint.bisect(passes, low, high, case["steps"]) == (case["passing_ps"], case["failing_ps"])
+    assert asked == [value for value, _ in case["trials"]]
+
+
+@pytest.mark.parametrize("steps", [1, 4, 10])
+def test_exactly_steps_trials_after_the_end_checks(steps):
+    asked = []
+
+    def passes(value):
+        asked.append(value)
+        return value >= 3.3
+
+    passing, failing = constraint.bisect(passes, -10, 54, steps)
+    assert asked[:2] == [54, -10]
+    assert len(asked) == steps + 2
+    assert failing < 3.3 <= passing
+    assert passing - failing == 64 / 2 ** steps
+
+
+def test_search_that_never_passes_names_table_and_point():
+    with pytest.raises(constraint.BracketError, match=r"^setup_rise at \(1, 2\) never passes in \[-200, 400\] ps$"):
+        constraint.bisect(lambda value: False, -200, 400, 5, constraint.label("setup_rise", (1, 2)))
+
+
+def test_search_that_passes_at_the_low_end_fails():
+    with pytest.raises(constraint.BracketError, match=r"^hold_fall at \(3, 0\) passes at the low end of \[-150, 250\] ps$"):
+        constraint.bisect(lambda value: True, -150, 250, 5, constraint.label("hold_fall", (3, 0)))
+
+
+def test_lockstep_runs_every_point_in_one_session_per_step():
+    boundaries = {(0, 0): 1.0, (0, 1): -3.0, (2, 3): 7.5}
+    sessions = []
+
+    def session(trials):
+        sessions.append(dict(trials))
+        return {key: constraint.Trial(value >= boundaries[key], reference_ps=value) for key, value in trials.items()}
+
+    found = constraint.lockstep(session, {key: (-10, 10) for key in boundaries}, 6)
+    assert len(sessions) == 8
+    assert all(set(trials) == set(boundaries) for trials in sessions)
+    for key, boundary in boundaries.items():
+        assert found[key].failing < boundary <= found[key].passing
+        assert found[key].trial.reference_ps == found[key].passing
+        assert len(found[key].history) == 8
+
+
+# CRITERIA
+@pytest.mark.parametrize("excess, passes", [(-1e-9, True), (1e-9, False)])
+def test_push_out_limit(current, excess, passes):
+    reference = 38.86
+    delay = (1 + current.criteria["push_out"]) * reference * (1 + excess)
+    assert constraint.capture_passes(delay, reference, 0.0, 0.0, 0.7, current.criteria) is passes
+
+
+@pytest.mark.parametrize("end, passes", [(0.069, True), (0.071, False), (0.35, False)])
+def test_capture_must_hold_the_new_value_at_the_stop(current, end, passes):
+    assert constraint.capture_passes(30.0, 30.0, 0.7 - end, 0.7, 0.7, current.criteria) is passes
+
+
+def test_capture_without_a_crossing_fails(current):
+    assert constraint.capture_passes(None, 30.0, 0.7, 0.7, 0.7, current.criteria) is False
+
+
+@pytest.mark.parametrize("stored", [0.0, 0.7])
+@pytest.mark.parametrize("excess, passes", [(-1e-9, True), (1e-9, False)])
+def test_hold_excursion_limit(current, stored, excess, passes):
+    away = current.criteria["hold_excursion"] * 0.7 + excess
+    peak = stored + away if stored == 0.0 else stored - away
+    assert constraint.hold_passes(peak, stored, stored, 0.7, current.criteria) is passes
+
+
+def test_hold_must_end_on_the_stored_value(current):
+    assert constraint.hold_passes(0.01, 0.0, 0.0, 0.7, current.criteria) is True
+    assert constraint.hold_passes(0.01, 0.071, 0.0, 0.7, current.criteria) is False
+
+
+# PULSE WIDTH
+@pytest.mark.parametrize("rise, fall, greater", [(23.9, 30.1, 30.1), (30.1, 23.9, 30.1), (12.0, 12.0, 12.0)])
+def test_greater_of_the_two_edges(rise, fall, greater):
+    assert constraint.greater_edge(rise, fall) == greater
+
+
+@pytest.mark.parametrize("rise, fall", [(23.875, 30.125), (30.125, 23.875)])
+def test_pulse_rows_keep_both_edges_and_the_greater(current, rise, fall):
+    found = {}
+    for j in range(4):
+        found[("rise", j)] = constraint.Found(rise + j, rise + j - 0.4, constraint.Trial(True, 50.0, 51.0))
+        found[("fall", j)] = constraint.Found(fall + j, fall + j - 0.4, constraint.Trial(True, 55.0, 56.0))
+    rows = constraint.pulse_rows(current, found)
+    assert [row["value_ps"] for row in rows] == [max(rise, fall) + j for j in range(4)]
+    assert rows[0]["rise_ps"] == rise and rows[0]["fall_ps"] == fall
+    assert rows[0]["fall_reference_ps"] == 56.0
+
+
+def crossings(points, level):
+    """Times at which a piecewise-linear wave crosses level."""
+    times = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            times.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    return times
+
+
+@pytest.mark.parametrize("cell", ["DHLx1_ASAP7_75t_R", "DLLx2_ASAP7_75t_R"])
+@pytest.mark.parametrize("width, peak", [(100.0, 0.625), (400.0, 1.0), (600.0, 1.0)])
+def test_pulse_narrower_than_its_edges(cell, width, peak):
+    current = constraint.setting(specification.load(), cell, CORNER)
+    bench = constraint.pulse_bench(current, "0", "rise", current.slews[3], width)
+    trial = [point for point in bench.clk if point[0] > 1.2e-9]
+    levels = [level for _, level in trial]
+    half = current.vdd / 2
+    if current.enabling == "high":
+        assert max(levels) == pytest.approx(peak * current.vdd)
+    else:
+        assert min(levels) == pytest.approx((1 - peak) * current.vdd, abs=1e-12)
+    opening, closing = crossings(trial, half)
+    assert (closing - opening) / constraint.PS == pytest.approx(width)
+    assert all(later[0] > earlier[0] for earlier, later in zip(bench.clk, bench.clk[1:]))
+
+
+def test_setup_bench_places_d_ahead_of_the_closing_edge(current):
+    bench = constraint.setup_bench(current, "0", "rise", 80, 320, 17.0, current.brackets["setup"])
+    half = current.vdd / 2
+    d_trial = crossings(bench.d, half)[-1]
+    clk_close = crossings(bench.clk, half)[-1]
+    assert (clk_close - d_trial) / constraint.PS == pytest.approx(17.0)
+
+
+# RECORDED SESSIONS
+def session_benches(current, table, values):
+    bracket = current.brackets[constraint.kind_of(table)]
+    return [constraint.bench_for(current, table, POINT, str(n), value, bracket) for n, value in enumerate(values)]
+
+
+def judged(current, table, output):
+    benches = session_benches(current, table, [0.0, 0.0])
+    values = constraint.read_session(output, benches)
+    return [constraint.judge(current, bench, values, table) for bench in benches]
+
+
+@pytest.mark.parametrize("table", ["setup_fall", "hold_rise"])
+def test_recorded_session_passes_then_fails(current, table):
+    output = (CASE / f"{table}_session.out").read_text()
+    verdicts = judged(current, table, output)
+    assert [bool(verdict) for verdict in verdicts] == [True, False]
+
+
+def test_recorded_setup_delays(current):
+    passing, failing = judged(current, "setup_fall", (CASE / "setup_fall_session.out").read_text())
+    assert passing.delay_ps <= 1.1 * passing.reference_ps < failing.delay_ps
+    assert passing.reference_ps == failing.reference_ps
+
+
+def drop(name):
+    return lambda text: "\n".join(line for line in text.splitlines() if not line.startswith(name)) + "\n"
+
+
+def swap(name, value):
+    return lambda text: "\n".join(f"{name} = {value}" if line.startswith(f"{name} ") else line
+                                  for line in text.splitlines()) + "\n"
+
+
+@pytest.mark.parametrize("garble, message", [
+    (drop("delay_1"), "disagree"),
+    (drop("pre_1"), "missing measurement pre_1"),
+    (drop("ref_0"), "missing measurement ref_0"),
+    (swap("end_0", "1.2.3"), "end_0 has no number"),
+    (swap("pre_0", "3.5e-01"), "before the event"),
+    (lambda text: text + "end_0 = 0\n", "printed twice"),
+])
+def test_garbled_session_fails(current, garble, message):
+    output = garble((CASE / "setup_fall_session.out").read_text())
+    with pytest.raises(spice.ToolFailure, match=message):
+        judged(current, "setup_fall", output)
+
+
+# RECORDS
+@pytest.fixture
+def records_root(tmp_path):
+    root = tmp_path / "constraint"
+    shutil.copytree(CASE / CELL, root / CELL)
+    return root
+
+
+def test_case_reads(records_root):
+    records = constraint.read_records(CELL, CORNER, records_root)
+    assert records.slews == [5, 20, 80, 320]
+    assert set(records.tables) == set(constraint.TABLES)
+    assert set(records.reference) == {"setup_rise", "setup_fall"}
+    assert all(len(row) == 4 for grid in records.tables.values() for row in grid)
+    assert records.min_pulse_width == [max(rise, fall) for rise, fall in
+                                       zip(records.pulse_edges["rise"], records.pulse_edges["fall"])]
+
+
+def first_row(table, root=CASE):
+    return (root / CELL / CORNER / f"{table}.csv").read_text().splitlines()[1]
+
+
+def with_field(row, column, text):
+    fields = row.split(",")
+    fields[column] = text
+    return ",".join(fields)
+
+
+def replace_first_row(table, make_row):
+    return lambda text: text.replace(first_row(table), make_row(first_row(table)), 1)
+
+
+@pytest.mark.parametrize("table, garble", [
+    ("setup_rise", lambda text: text.replace("value_ps", "value", 1)),
+    ("setup_rise", lambda text: "\n".join(text.splitlines()[:-1]) + "\n"),
+    ("setup_fall", lambda text: text + text.splitlines()[1] + "\n"),
+    ("setup_fall", replace_first_row("setup_fall", lambda row: with_field(row, 0, "6"))),
+    ("hold_fall", replace_first_row("hold_fall", lambda row: with_field(row, 2, "1.2.3"))),
+    ("hold_fall", replace_first_row("hold_fall", lambda row: with_field(row, 2, "nan"))),
+    ("hold_fall", replace_first_row("hold_fall", lambda row: row + ",7")),
+    ("hold_rise", replace_first_row("hold_rise", lambda row: with_field(row, 3, f"{float(row.split(',')[2]) + 1:g}"))),
+    ("min_pulse_width", replace_first_row("min_pulse_width", lambda row: with_field(row, 2, "abc"))),
+    ("min_pulse_width", lambda text: "\n".join(text.splitlines()[:2]) + "\n"),
+])
+def test_garbled_record_fails(records_root, table, garble):
+    path = records_root / CELL / CORNER / f"{table}.csv"
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(constraint.RecordError):
+        constraint.read_records(CELL, CORNER, records_root)
+
+
+def test_pulse_value_that_is_not_the_greater_edge_fails(records_root):
+    path = records_root / CELL / CORNER / "min_pulse_width.csv"
+    row = first_row(constraint.PULSE)
+    fields = row.split(",")
+    lesser = min(float(fields[2]), float(fields[5]))
+    path.write_text(path.read_text().replace(row, with_field(row, 1, f"{lesser - 1:g}"), 1))
+    with pytest.raises(constraint.RecordError, match="not the greater D edge"):
+        constraint.read_records(CELL, CORNER, records_root)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda directory: (directory / "manifest.json").unlink(),
+    lambda directory: (directory / "hold_rise.csv").unlink(),
+    lambda directory: (directory / "manifest.json").write_text((directory / "manifest.json").read_text()[:-30]),
+])
+def test_missing_or_garbled_file_fails(records_root, damage):
+    damage(records_root / CELL / CORNER)
+    with pytest.raises(constraint.RecordError):
+        constraint.read_records(CELL, CORNER, records_root)
+
+
+# CI RERUN
+@pytest.fixture
+def case_spec():
+    """The specification with the case's brackets and steps, and two ci points on the case."""
+    spec = copy.deepcopy(specification.load())
+    manifest = constraint.read_manifest(CASE / CELL / CORNER)
+    constraints = spec["constraints"]
+    constraints["slew_index_ps"][CORNER] = manifest["slew_index_ps"]
+    constraints["steps"] = manifest["steps"]
+    for kind, key in (("setup", "setup"), ("hold", "hold"), (constraint.PULSE, "pulse")):
+        constraints[f"{key}_bracket_ps"][CORNER] = manifest["brackets_ps"][kind]
+    spec.setdefault("profiles", {}).setdefault("ci", {})["constraint_points"] = [
+        {"table": f"{CELL}/{CORNER}/setup_fall", "d_slew": 1, "clk_slew": 2},
+        {"table": f"{CELL}/{CORNER}/min_pulse_width", "clk_slew": 3},
+    ]
+    return spec
+
+
+@pytest.fixture
+def recorded_rerun(monkeypatch):
+    """Reruns that give back exactly what the untouched case records."""
+    manifest = constraint.read_manifest(CASE / CELL / CORNER)
+    calls = []
+
+    def rerun(spec, cell_name, corner_name, table, keys, folder, log=None):
+        records = constraint.read_records(cell_name, corner_name, CASE)
+        calls.append((table, keys))
+        found = {}
+        for key in keys:
+            if table == constraint.PULSE:
+                value, failing = records.pulse_edges[key[0]][key[1]], records.pulse_failing[key[0]][key[1]]
+            else:
+                value, failing = records.tables[table][key[0]][key[1]], records.failing[table][key[0]][key[1]]
+            found[key] = constraint.Found(value, failing, constraint.Trial(True))
+        return found, 0.0
+
+    monkeypatch.setattr(constraint, "search_points", rerun)
+    monkeypatch.setattr(spice, "versions", lambda osdi: manifest["versions"])
+    return calls
+
+
+def test_rerun_of_unchanged_records_passes(case_spec, records_root, recorded_rerun):
+    assert constraint.ci_rerun(case_spec, records_root) == []
+    assert recorded_rerun == [("setup_fall", [(1, 2)]), ("min_pulse_width", [("rise", 3), ("fall", 3)])]
+
+
+def changed(path, row, column, factor):
+    columns = path.read_text().splitlines()[0].split(",")
+    fields = row.split(",")
+    fields[columns.index(column)] = f"{float(fields[columns.index(column)]) * factor:g}"
+    return ",".join(fields)
+
+
+def row_at(path, first, second=None):
+    for line in path.read_text().splitlines()[1:]:
+        fields = [float(value) for value in line.split(",")]
+        if fields[0] == first and (second is None or fields[1] == second):
+            return line
+    raise AssertionError(f"no row {first}, {second} in {path}")
+
+
+def test_changed_record_fails_rerun(case_spec, records_root, recorded_rerun):
+    path = records_root / CELL / CORNER / "setup_fall.csv"
+    row = row_at(path, 20, 80)
+    path.write_text(path.read_text().replace(row, changed(path, row, "value_ps", 1.5)))
+    problems = constraint.ci_rerun(case_spec, records_root)
+    assert len(problems) == 1
+    assert problems[0].startswith(f"{CELL}/{CORNER}/setup_fall at (1, 2): rerun")
+
+
+def test_changed_pulse_edge_fails_rerun(case_spec, records_root, recorded_rerun):
+    path = records_root / CELL / CORNER / "min_pulse_width.csv"
+    row = row_at(path, 320)
+    fields = row.split(",")
+    fields[5] = f"{float(fields[5]) * 0.5:g}"
+    fields[1] = f"{constraint.greater_edge(float(fields[2]), float(fields[5])):g}"
+    fields[6] = f"{float(fields[5]) - 1:g}"
+    path.write_text(path.read_text().replace(row, ",".join(fields)))
+    problems = constraint.ci_rerun(case_spec, records_root)
+    assert len(problems) == 1 and "min_pulse_width D fall at (3): rerun" in problems[0]
+
+
+def test_garbled_record_fails_rerun(case_spec, records_root, recorded_rerun):
+    path = records_root / CELL / CORNER / "hold_rise.csv"
+    path.write_text(path.read_text().replace(first_row("hold_rise"), first_row("hold_rise") + ",x", 1))
+    problems = constraint.ci_rerun(case_spec, records_root)
+    assert len(problems) == 2 and all("hold_rise.csv" in problem for problem in problems)
+    assert recorded_rerun == []
+
+
+def test_other_versions_fail_rerun(case_spec, records_root, recorded_rerun, monkeypatch):
+    monkeypatch.setattr(spice, "versions", lambda osdi: {"ngspice": "44", "osdi": "bsimcmg.osdi sha256:000000000000"})
+    problems = constraint.ci_rerun(case_spec, records_root)
+    assert len(problems) == 2 and "'ngspice': '44'" in problems[0]
+    assert recorded_rerun == []
+
+
+def test_changed_bracket_fails_rerun(case_spec, records_root, recorded_rerun):
+    case_spec["constraints"]["setup_bracket_ps"][CORNER] = [-100, 300]
+    problems = constraint.ci_rerun(case_spec, records_root)
+    assert len(problems) == 2 and "brackets" in problems[0]
+
+
+@pytest.mark.parametrize("recorded, limit", [(100.0, 1.0), (10.0, 0.5), (0.2, 0.5)])
+def test_rerun_limit_is_the_largest_of_percent_ps_and_one_step(current, recorded, limit):
+    limits = dict(nominal_rerun_pct=1, nominal_rerun_ps=0.5)
+    step = constraint.final_step(current, "setup")
+    assert constraint.rerun_limit(current, "setup_rise", recorded, limits) == max(limit, step)
+    coarse = copy.copy(current)
+    coarse.steps = 6
+    assert constraint.rerun_limit(coarse, "setup_rise", recorded, limits) == 400 / 64
+
+
+# SECOND SIMULATION
+class ThresholdSession:
+    """Stands in for ngspice: a trial passes at or above the boundary of its table point."""
+
+    boundaries = {}
+    asked = []
+
+    def __init__(self, spec, setting, table, folder, extents, points=None, log=None):
+        self.table, self.points = table, points or {}
+
+    def __call__(self, trials):
+        ThresholdSession.asked.append(dict(trials))
+        return {key: constraint.Trial(value >= self.boundaries[(self.table, self.points.get(key, key))])
+                for key, value in trials.items()}
+
+
+@pytest.fixture
+def threshold_session(monkeypatch):
+    ThresholdSession.boundaries = {("setup_fall", (1, 1)): 17.1875, ("setup_rise", (1, 1)): 1.171875,
+                                   ("min_pulse_width", ("rise", 1)): 23.875,
+                                   ("min_pulse_width", ("fall", 1)): 25.5}
+    ThresholdSession.asked = []
+    monkeypatch.setattr(constraint, "Session", ThresholdSession)
+    return ThresholdSession
+
+
+def test_confirm_margin_is_a_count_of_final_steps(current, threshold_session):
+    margin = current.confirm_steps * constraint.final_step(current, "setup")
+    assert constraint.confirm(specification.load(), CELL, CORNER, "setup_fall", 1, 1, 17.1875) == []
+    (trials,) = threshold_session.asked
+    assert sorted(trials.values()) == [17.1875 - margin, 17.1875 + margin]
+
+
+@pytest.mark.parametrize("table, value, side", [
+    ("setup_fall", 2 * 17.1875, "passes at"),
+    ("setup_fall", 1.171875, "fails at"),
+    ("setup_rise", 17.1875, "passes at"),
+    ("min_pulse_width", 2 * 25.5, "passes at"),
+    ("min_pulse_width", 23.875, "fails at"),
+])
+def test_confirm_catches_a_doubled_or_exchanged_value(threshold_session, table, value, side):
+    d_slew = None if table == constraint.PULSE else 1
+    problems = constraint.confirm(specification.load(), CELL, CORNER, table, d_slew, 1, value)
+    assert len(problems) == 1 and side in problems[0]
+
+
+def test_confirm_of_the_greater_pulse_edge_passes(threshold_session):
+    assert constraint.confirm(specification.load(), CELL, CORNER, constraint.PULSE, None, 1, 25.5) == []
+
+
+def test_confirm_below_zero_width_fails(threshold_session):
+    problems = constraint.confirm(specification.load(), CELL, CORNER, constraint.PULSE, None, 1, 0.5)
+    assert len(problems) == 1 and "cannot be confirmed" in problems[0]
+    assert threshold_session.asked == []
+
+
+@pytest.mark.spice
+def test_confirm_in_ngspice_catches_a_doubled_setup():
+    spec = specification.load()
+    assert constraint.confirm(spec, CELL, CORNER, "setup_fall", 1, 1, 17.1875) == []
+    problems = constraint.confirm(spec, CELL, CORNER, "setup_fall", 1, 1, 2 * 17.1875)
+    assert len(problems) == 1 and "passes at" in problems[0]
+
+
+# SETTINGS AND COMMAND
+def test_cell_outside_the_constraint_list_fails():
+    with pytest.raises(specification.SpecError, match="not in \\[constraints\\] cells"):
+        constraint.setting(specification.load(), "ICGx1_ASAP7_75t_R", CORNER)
+
+
+def test_points_of_each_table(current):
+    assert len(constraint.table_keys(current, "hold_rise")) == 16
+    assert sorted(constraint.table_keys(current, constraint.PULSE)) == sorted(
+        (edge, j) for edge in ("rise", "fall") for j in range(4))
+
+
+def test_study_command_is_registered():
+    parser = argparse.ArgumentParser()
+    constraint.register_study(parser.add_subparsers(dest="study"))
+    args = parser.parse_args(["constraint", "--cell", CELL, "--corner", CORNER, "--jobs", "2"])
+    assert (args.cell, args.corner, args.jobs, args.run) == (CELL, CORNER, 2, constraint.study_command)

@@ -1,0 +1,46 @@
+set written $::env(OPVAR_LIBERTY)
+set register_map $::env(OPVAR_REGISTER_MAP)
+set logic_liberty $::env(OPVAR_LOGIC_LIBERTY)
+set top $::env(OPVAR_TOP)
+set out $::env(OPVAR_OUT)
+
+# LIBRARIES
+yosys read_liberty -lib $written
+foreach library $logic_liberty {
+    yosys read_liberty -lib $library
+}
+
+# DESIGN
+yosys read_slang $::env(OPVAR_DESIGN) --top $top
+yosys hierarchy -check -top $top
+yosys synth -top $top -flatten
+
+# REGISTERS
+# The written library holds latches only, so a register becomes a master latch
+# open while its clock is low and a slave latch open while it is high.
+yosys techmap -map $register_map {t:$_DFF_P_} {t:$_DFF_N_}
+yosys opt_clean
+
+# LATCHES
+# Exact matches only, so a latch polarity missing from the library stays unmapped
+# instead of turning into the other latch with an inverter on its enable.
+yosys dfflibmap -map-only -liberty $written
+
+# LOGIC
+# ABC refuses a library of inverters and buffers alone, so the INVBUF cells must be
+# merged into a library read before them (SIMPLE first).
+set logic_options {}
+foreach library $logic_liberty {
+    lappend logic_options -liberty $library
+}
+foreach pattern $::env(OPVAR_LOGIC_DONT_USE) {
+    lappend logic_options -dont_use $pattern
+}
+yosys abc {*}$logic_options
+yosys opt_clean
+
+# NETLIST
+yosys check -assert
+yosys stat
+yosys tee -q -o $out.stat.json stat -json
+yosys write_verilog -noattr $out.v

@@ -9,7 +9,7 @@ The delay of a cell in place is taken from a reconfigurable ring of 11 delay ele
 On a fresh machine of this kind (ngspice 45, OpenSTA, Yosys, the ASAP7 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`), two commands do everything:
 
 ```
-make lib     # installs, checks the kit names, reruns the ring samples at sigma 0, writes the Liberty from the records
+make lib     # installs, checks the kit names, reruns the listed points against the records, writes the Liberty from the records
 make test    # installs, runs every test, the build and `signoff run` whole, then prints signoff/pending
 ```
 
@@ -28,10 +28,13 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar ring uniformity --rerun` | resimulates the sigma-0 ring and names any element away from the ring median |
 | `opvar ring gates`, `opvar ring rerun` | the ring gates on the committed records, and the ci profile's ring samples rerun against them |
 | `opvar study ring` | runs a shard of ring samples and appends each row to its record under `results/ring/` |
-| `opvar study nominal` | runs the nominal tables of a cell and corner into `results/nominal/` |
+| `opvar study nominal` | runs the delay, slew, energy and pin-capacitance tables of a cell and corner into `results/nominal/` |
+| `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch and corner into `results/constraint/` |
+| `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch and corner into `results/leakage/` |
 | `opvar nominal` | reruns the ci profile's nominal points against the records |
+| `opvar yosys` | maps the small design of `yosys/` onto every library in `build/lib/` and checks that it uses both latches |
 | `opvar liberty` | writes the Liberty of each corner from the records |
-| `opvar build --profile ci` | kit check, reruns against the records, Liberty, gates and the pending-list check |
+| `opvar build --profile ci` | kit check, reruns against the records, Liberty, second simulations, Yosys mapping, gates and the pending-list check |
 | `opvar report` | writes the short reports under `reports/` from the records |
 | `opvar benchmark` | runs the specification's ring samples on the old and the new deck side by side and writes `reports/tt_0p50v_25c/ring_cost.md` (not part of CI) |
 

@@ -1,6 +1,6 @@
 # Method notes
 
-Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1) and DHLx1 in the ring at 0.50 V, at sigma 0 and with ten samples each at 1.8 and 3.6 nm, and the nominal DHLx1 models at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
+Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1) and DHLx1 in the ring at 0.50 V, at sigma 0 and with ten samples each at 1.8 and 3.6 nm, DLLx2 in the ring at sigma 0 and with ten samples at 1.8 nm, and the full nominal models of both latches at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
 
 ## Operating points
 
@@ -17,7 +17,7 @@ The cell and its parasitic subcircuits are copied into `build/kit/`. Device line
 
 ## The ring
 
-The ring has 11 elements and selects five at a time. Element k holds the cell under test with its held pins tied (DHLx1 CLK at VDD), followed by INVx1, so every element inverts. In the reference ring the element is INVx1 alone.
+The ring has 11 elements and selects five at a time. Element k holds the cell under test with its held pins tied (DHLx1 CLK at VDD, DLLx2 CLK at VSS), followed by INVx1, so every element inverts. In the reference ring the element is INVx1 alone.
 
 | Node or device | Connection |
 |---|---|
@@ -28,7 +28,7 @@ The ring has 11 elements and selects five at a time. Element k holds the cell un
 
 Setting s closes S_s to S_(s+3) and SW_s. The switches that are off stay attached, so every input and output carries two switches in every setting. Elements outside the selected ring keep their start switch closed, so they stay static.
 
-Each setting starts from a held state. All inputs are held low up to t1 = 2 d, then only the ring's first input up to t2 = t1 + 6 d, and one edge circulates after that (d is the nominal element delay of the specification: 26.5 ps for REF and 76.5 ps for DHLx1 at 0.50 V). The transient uses `uic` and KLU, saves only the element nodes, destroys each plot after its measurements and writes no raw file. All 11 settings of a sample run in one ngspice session with one thread.
+Each setting starts from a held state. All inputs are held low up to t1 = 2 d, then only the ring's first input up to t2 = t1 + 6 d, and one edge circulates after that (d is the nominal element delay of the specification: 26.5 ps for REF, 76.5 ps for DHLx1 and 83.7 ps for DLLx2 at 0.50 V, each the sigma-0 period over 2N). The transient uses `uic` and KLU, saves only the element nodes, destroys each plot after its measurements and writes no raw file. All 11 settings of a sample run in one ngspice session with one thread.
 
 Windows are counted in rising crossings of the first ring input after t2. The lap that starts on the released input is not a propagated edge and ran 0.05 to 0.1 % short, which failed the settling check on good rings, so that lap is dropped (`launch_periods`). The next lap is the skipped period and the one after it the measured period.
 
@@ -54,7 +54,7 @@ In setting s the last element drives the first input through SW_s instead of its
 |---|---|---|
 | derived against the mean direct delay of the element over its five settings, worst over samples, elements and edges | 5 % or 2 ps, whichever is larger | every reported shard |
 | sigma of the derived delays against sigma of the direct delays, per edge, pooled over elements and samples | 10 % or 0.2 ps, whichever is larger | every reported shard at 1.8 and 3.6 nm |
-| uniformity at sigma 0, every derived delay against the ring median | 0.5 % or 0.3 ps, whichever is larger | sigma 0 of REF and DHLx1 |
+| uniformity at sigma 0, every derived delay against the ring median | 0.5 % or 0.3 ps, whichever is larger | sigma 0 of every ring type |
 | rank of every solve | 22 | every record |
 | step halving, worst change of a derived delay | 0.2 ps | the `step0p5` shards |
 
@@ -66,7 +66,7 @@ The sigma gate is pooled as the cell statistics are. With ten samples a per-elem
 
 ## The 1.8 and 3.6 nm levels
 
-Each ring type has ten samples at 1.8 nm and at 3.6 nm on the trimmed deck. The gates give:
+REF and DHLx1 have ten samples at 1.8 nm and at 3.6 nm on the trimmed deck, and DLLx2 ten at 1.8 nm. The gates give:
 
 | Shard | Worst derived - direct (ps, limit) | Pooled sigma rise, derived / direct (ps) | Pooled sigma fall, derived / direct (ps) | Gate | Run |
 |---|---|---|---|---|---|
@@ -74,8 +74,9 @@ Each ring type has ten samples at 1.8 nm and at 3.6 nm on the trimmed deck. The 
 | REF, 3.6 nm | +2.15 (2.00) | 1.625 / 1.306 | 2.366 / 1.747 | miss | ring-20261220T181936-11938 |
 | DHLx1, 1.8 nm | +0.80 (3.67) | 1.670 / 1.621 | 2.283 / 2.145 | pass | ring-20261220T143700-11336 |
 | DHLx1, 3.6 nm | +1.49 (3.70) | 3.328 / 3.253 | 4.544 / 4.299 | pass | ring-20261220T175542-9689 |
+| DLLx2, 1.8 nm | +0.80 (3.81) | 1.666 / 1.602 | 2.372 / 2.223 | pass | ring-20261220T192703-21182 |
 
-REF misses at both levels and stands on `signoff/pending` as `ring:REF/tt_0p50v_25c/s1p8` and `ring:REF/tt_0p50v_25c/s3p6`. DHLx1 passes at both. Samples 0 to 2 of the four 3.6 nm shards on the trimmed deck gave every delay equal, to the 0.1 fs the records carry, to the three samples of each shard that the first slice recorded on the old deck.
+REF misses at both levels and stands on `signoff/pending` as `ring:REF/tt_0p50v_25c/s1p8` and `ring:REF/tt_0p50v_25c/s3p6`. DHLx1 passes at both, and DLLx2 at 1.8 nm. The DLLx2 sigma-0 ring meets the uniformity limit (largest departure from the median 0.042 ps), and its step-halving run (run ring-20261220T192703-21181) moved no derived delay by more than 0.194 ps, with an RMS of 0.145 ps, so its CI reruns are held to 0.435 ps. Samples 0 to 2 of the four 3.6 nm shards on the trimmed deck gave every delay equal, to the 0.1 fs the records carry, to the three samples of each shard that the first slice recorded on the old deck.
 
 ### First position
 
@@ -87,6 +88,7 @@ In setting s the first element's input is driven through SW_s by the ring's last
 | REF, 3.6 nm | 1.175 | +3.374 | 0.714 | -2.341 |
 | DHLx1, 1.8 nm | 0.542 | +1.538 | 0.297 | -0.937 |
 | DHLx1, 3.6 nm | 1.055 | +2.902 | 0.594 | -1.817 |
+| DLLx2, 1.8 nm | 0.553 | +1.576 | 0.313 | -1.038 |
 
 The change is about the same in picoseconds for both ring types and doubles with sigma, so it weighs against the REF element sigma (0.65 to 1.75 ps) and hardly against DHLx1 (1.6 to 4.3 ps). A solve cannot remove it: with a rise and a fall term for the first element of each setting, the 66 x 44 system has rank 33. When each first-position delay is replaced by the element's mean over its other settings and the periods and high times are summed again from the direct delays, every REF and DHLx1 shard with shared switch draws passes the unchanged gate (REF at 3.6 nm: worst +0.55 ps, sigma 1.445 / 1.378 ps rise and 1.855 / 1.768 ps fall). The ring report gives this table for every shard. It is an analysis of the recorded crossings and is not gated.
 
@@ -112,11 +114,18 @@ Each table pair (delay and slew of one arc and output edge) is one ngspice sessi
 
 | Arc | Bench |
 |---|---|
-| D to Q | CLK held at VDD, so the latch is transparent, D ramps |
-| CLK to Q | CLK falls to close the latch on the old value, D moves, then the measured rising CLK opens it |
+| D to Q | CLK held at its transparent level (VDD for DHLx1, VSS for DLLx2), D ramps |
+| CLK to Q | CLK closes the latch on the old value, D moves, then the measured opening edge (rising for DHLx1, falling for DLLx2) |
 | pin capacitance | charge drawn from the pin's source over one swing, rise and fall, with the other input at either level |
 
-`opvar study nominal` writes one record per table point under `results/nominal/`. CI reruns one point per table from the specification's list and holds it to the record within 1 % or 0.5 ps. Setup, hold, minimum pulse width, leakage and internal power come with the next slice and stand on `signoff/pending`.
+The same sessions give the internal energy of every delay point. The charge the VDD source delivers is integrated from the start of the input ramp over the ramp and the tail (1.5 ns at 0.70 V, 4 ns at 0.50 V). The leakage over that window, taken as the mean of the supply current just before the edge and at the end, is subtracted, and so is C_load VDD^2 when Q rises, because that energy is the load's. The Liberty therefore carries the energy the cell itself dissipates, and a tool adds half C VDD^2 per output edge for the net. Two checks hold this definition:
+
+- `tests/test_nldm_bench.py` runs the benches on a stand-in that charges Q from VDD through an internal 2 fF. By hand the internal energy is 2 fF x VDD^2 (0.98 fJ at 0.70 V) when Q rises and zero when it falls, and the bench gives both within 0.01 fJ.
+- `opvar build` runs a full D cycle through each latch at one point per corner (a second simulation, rise then fall in one run, with C_load VDD^2 taken off once) and compares it with the rise plus fall energy the written library carries, within 3 %. On DLLx2 at 0.70 V (20 ps, 5.76 fF) the cycle gave 1.6645 fJ against 1.678 fJ from the two tables. Counting the load's C VDD^2 on the wrong edge or twice moves the sum by 2.8 fJ there. A recorded energy below -0.05 fJ is refused by the record reader, which catches the load share taken from the falling edge.
+
+DLLx2 at 0.50 V needs about 8.4 Newton iterations per time point in these benches against 2.1 for DHLx1 (one D to Q point at 40 ps and 11.52 fF: 38,348 iterations over 4,566 time points against 9,490), so its tables cost three times as much. The ring does not show this (198 CPU-s a sample against 185 for DHLx1), and we have not found the cause.
+
+`opvar study nominal` writes one record per table point under `results/nominal/`. CI reruns one point per table from the specification's list and holds it to the record within 1 % or 0.5 ps, and the energy within 1 % or 0.01 fJ.
 
 ## Liberty
 
