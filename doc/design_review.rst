@@ -40,9 +40,10 @@ a later slice says so and is on ``signoff/pending``.
      - Nominal models are a study product with one committed record per
        table point. CI reruns a fixed list of points and writes the Liberty
        from the records.
-     - The nominal rerun stage of ``opvar build`` and
-       ``test_changed_record_fails_rerun`` in ``tests/test_nldm_records.py``.
-       Constraint tables come with the latch slice.
+     - The nominal and constraint rerun stages of ``opvar build``,
+       ``test_changed_record_fails_rerun`` in ``tests/test_nldm_records.py``
+       and the rerun tests of ``tests/test_constraint.py``. Setup and hold
+       use a 4 x 4 template and stop after a fixed count of bisection steps.
    * - DR4
      - An ICG started with CLK high never loads its enable latch, and a
        flip-flop without reset may not give an edge on its first capture.

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from opvar import liberty, nldm
+from opvar import liberty, nldm, power
 from opvar import spec as specification
 
 CASE = Path(__file__).parent / "cases" / "nominal"
@@ -11,14 +11,12 @@ CELL = "DHLx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
 
 
-ROOTS = {"nominal": CASE, "constraint": CASE.parent / "constraint"}
+ROOTS = {"nominal": CASE, "constraint": CASE.parent / "constraint", "leakage": CASE.parent / "power" / "records"}
 
 
 @pytest.fixture
 def spec():
-    spec = specification.load()
-    spec["leakage"]["cells"] = []
-    return spec
+    return specification.load()
 
 
 @pytest.fixture
@@ -171,3 +169,45 @@ def test_readback_catches_a_missing_pulse_width(spec, written):
     written.write_text(text.replace("timing_type : min_pulse_width;", "timing_type : minimum_period;", 1))
     problems = liberty.readback(spec, written, CORNER, ROOTS, [CELL])
     assert any("min_pulse_width" in problem and "not in the library" in problem for problem in problems)
+
+
+# LEAKAGE AND PASSIVE ENERGY
+def test_leakage_states_and_mean(spec, written):
+    records = power.read_records(specification.cell(spec, CELL), CORNER, ROOTS["leakage"])
+    _, cell = parsed_cell(written)
+    assert float(cell["cell_leakage_power"]) == pytest.approx(records.mean_pw, rel=1e-5)
+    groups = {str(group["when"]).strip('"'): float(group["value"]) for group in cell.get_groups("leakage_power")}
+    assert groups == pytest.approx({state.when: state.power_pw for state in records.states}, rel=1e-5)
+    assert len(groups) == 6
+
+
+def test_passive_energy_is_the_supply_share(spec, written):
+    records = power.read_records(specification.cell(spec, CELL), CORNER, ROOTS["leakage"])
+    _, cell = parsed_cell(written)
+    (clock,) = [pin for pin in cell.get_groups("pin") if pin.args[0].strip('"') == "CLK"]
+    groups = {str(group["when"]).strip('"'): group for group in clock.get_groups("internal_power")}
+    assert set(groups) == {"D & Q", "!D & !Q"}
+    rises = groups["D & Q"].get_group("rise_power").get_array("values")[0]
+    slew = records.slews[0]
+    assert rises[0] == pytest.approx(records.energy_points[("CLK", "rise", "D & Q", slew)]["vdd_fj"], rel=1e-5)
+    assert rises[0] != pytest.approx(records.energy_points[("CLK", "rise", "D & Q", slew)]["energy_fj"], rel=1e-3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('when : "!CLK & D & !Q";', 'when : "!CLK & D & Q";'),
+    ("cell_leakage_power : ", "cell_leakage_power : 1"),
+    ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";'),
+])
+def test_readback_catches_leakage_mistakes(spec, written, old, new):
+    text = written.read_text()
+    assert old in text
+    written.write_text(text.replace(old, new, 1))
+    assert liberty.readback(spec, written, CORNER, ROOTS, [CELL])
+
+
+def test_readback_catches_exchanged_passive_edges(spec, written):
+    text = written.read_text()
+    text = text.replace("rise_power (passive", "swap_power (passive").replace("fall_power (passive", "rise_power (passive")
+    written.write_text(text.replace("swap_power (passive", "fall_power (passive"))
+    problems = liberty.readback(spec, written, CORNER, ROOTS, [CELL])
+    assert any("rise_power" in problem for problem in problems)

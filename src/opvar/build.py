@@ -124,7 +124,37 @@ def second_simulations(spec, written):
             problems += [f"{corner} {problem}" for problem in
                          constraint.confirm(spec, cell_name, corner, table, entry["d_slew"], entry["clk_slew"],
                                             values[key])]
-    problems += power.dc_check(spec)
+        problems += quiet_leakage(spec, path, corner)
+    return problems
+
+
+def quiet_leakage(spec, path, corner_name):
+    """A long transient of one transparent state per listed latch against the leakage the library carries."""
+    from . import liberty, power
+    from .spec import cell as spec_cell, corner as spec_corner
+
+    settings = power.corner_settings(spec, spec_corner(spec, corner_name))
+    library, time_scale, load_scale, leakage_scale = liberty.parsed_library(path)
+    cells = {liberty.text_of(group.args[0]): group for group in library.get_groups("cell")}
+    problems = []
+    for entry in spec["profiles"]["ci"]["quiet_states"]:
+        cell = spec_cell(spec, entry["cell"])
+        states = [state for state in power.leakage_states(cell) if state.when == entry["state"]]
+        if len(states) != 1 or not states[0].transparent:
+            problems.append(f"{cell['name']}: {entry['state']} is not one transparent state")
+            continue
+        figures = liberty.liberty_figures(cells[cell["name"]], time_scale, load_scale, leakage_scale) \
+            if cell["name"] in cells else {}
+        if ("leakage", entry["state"]) not in figures:
+            problems.append(f"{path}: no leakage of {cell['name']} when {entry['state']}")
+            continue
+        folder = power.RUNS / "ci" / cell["name"] / corner_name / "quiet"
+        quiet, _ = power.run_quiet(spec, cell["name"], corner_name, states[0], folder)
+        written = figures[("leakage", entry["state"])]
+        print(f"quiet leakage {cell['name']} {corner_name} when {entry['state']}: library {written:.2f} pW, "
+              f"transient {quiet['first_pw']:.2f} pW")
+        problems += [f"{cell['name']} {corner_name} {problem}"
+                     for problem in power.quiet_problems(entry["state"], quiet, written, settings)]
     return problems
 
 

@@ -1,0 +1,357 @@
+import copy
+import itertools
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from opvar import power, spice
+from opvar import spec as specification
+from opvar.kit import KitError
+from opvar.nldm import RecordError
+
+CASES = Path(__file__).parent / "cases" / "power"
+CELL = "DHLx1_ASAP7_75t_R"
+CORNER = "tt_0p70v_25c"
+
+
+def cell(name=CELL):
+    return specification.cell(specification.load(), name)
+
+
+def latch(kind):
+    return dict(name=f"nokit_{kind}", kind=kind, input="D", output="Q", held={"CLK": "VDD"})
+
+
+# STATES
+@pytest.mark.parametrize("kind, open_level", [("latch_high", 1), ("latch_low", 0)])
+def test_states_follow_the_latch_function(kind, open_level):
+    states = power.leakage_states(latch(kind))
+    assert len(states) == 6
+    allowed = []
+    for clk, d, q in itertools.product((0, 1), repeat=3):
+        transparent = clk == open_level
+        if not (transparent and q != d):
+            allowed.append({"CLK": clk, "D": d, "Q": q})
+    assert sorted(tuple(sorted(state.levels)) for state in states) == sorted(tuple(sorted(levels.items()))
+                                                                             for levels in allowed)
+    for state in states:
+        levels = dict(state.levels)
+        assert state.transparent == (levels["CLK"] == open_level)
+        if state.transparent:
+            assert levels["Q"] == levels["D"]
+    for state in states:
+        assert sum(power.when_holds(state.when, other.levels) for other in states) == 1
+    for levels in allowed:
+        assert sum(power.when_holds(state.when, levels.items()) for state in states) == 1
+
+
+def test_when_strings_of_the_two_cells():
+    high = [state.when for state in power.leakage_states(cell())]
+    low = [state.when for state in power.leakage_states(cell("DLLx2_ASAP7_75t_R"))]
+    assert "CLK & D & Q" in high and "!CLK & D & !Q" in high and "CLK & D & !Q" not in high
+    assert "!CLK & D & Q" in low and "CLK & D & !Q" in low and "!CLK & D & !Q" not in low
+
+
+@pytest.mark.parametrize("entry", [
+    dict(name="nokit", kind="flip_flop", input="CLK", output="QN"),
+    dict(name="nokit", kind="latch_high", input="D", output="Q"),
+    dict(name="nokit", kind="latch_high", input="D", output="Q", held={"CLK": "VDD", "SE": "VSS"}),
+])
+def test_unhandled_cell_fails(entry):
+    with pytest.raises(KitError):
+        power.leakage_states(entry)
+
+
+def test_when_with_an_unknown_pin_fails():
+    with pytest.raises(KitError, match="SE"):
+        power.when_holds("CLK & SE", {"CLK": 1, "D": 0, "Q": 0})
+
+
+def test_energy_tables_leave_q_alone():
+    cases = {(case.pin, case.when): case for case in power.energy_cases(cell())}
+    assert set(cases) == {("CLK", "D & Q"), ("CLK", "!D & !Q"), ("D", "!CLK & Q"), ("D", "!CLK & !Q")}
+    assert cases[("CLK", "D & Q")].edges == ("fall", "rise")
+    assert cases[("D", "!CLK & Q")].edges == ("fall", "rise")
+    assert cases[("D", "!CLK & !Q")].edges == ("rise", "fall")
+    low = {(case.pin, case.when): case for case in power.energy_cases(cell("DLLx2_ASAP7_75t_R"))}
+    assert low[("CLK", "D & Q")].edges == ("rise", "fall")
+    assert ("D", "CLK & Q") in low
+
+
+# MEAN AND CHECKS
+def test_mean_is_the_plain_mean():
+    assert power.mean_leakage([100.0, 200.0, 600.0]) == pytest.approx(300.0)
+    with pytest.raises(RecordError):
+        power.mean_leakage([])
+
+
+@pytest.mark.parametrize("transient, dc, passes", [
+    (101.99, 100.0, True), (98.01, 100.0, True), (102.01, 100.0, False), (97.99, 100.0, False),
+])
+def test_dc_agreement_bound(transient, dc, passes):
+    assert (power.dc_agreement(transient, dc, 2) is None) is passes
+    settings = dict(settled_pct=1, dc_agreement_pct=2)
+    problems = power.quiet_problems("CLK & D & Q", dict(first_pw=transient, late_pw=transient), dc, settings)
+    assert (problems == []) is passes
+
+
+@pytest.mark.parametrize("first, late, passes", [
+    (100.0, 100.99, True), (100.0, 99.01, True), (100.0, 101.01, False), (100.0, 98.99, False),
+])
+def test_settling_bound(first, late, passes):
+    row = dict(when="CLK & D & Q", total_pw=first, late_total_pw=late)
+    assert (power.state_problems(row, dict(settled_pct=1)) == []) is passes
+    problems = power.quiet_problems("CLK & D & Q", dict(first_pw=first, late_pw=late), first, dict(
+        settled_pct=1, dc_agreement_pct=2))
+    assert (problems == []) is passes
+
+
+@pytest.mark.parametrize("energy, late, passes", [
+    (0.5, 0.50499, True), (0.5, 0.49501, True), (0.5, 0.50501, False), (0.5, 0.49499, False),
+    (0.01, 0.01199, True), (0.01, 0.00801, True), (0.01, 0.01201, False), (0.01, 0.00799, False),
+])
+def test_energy_window_bound(energy, late, passes):
+    row = dict(pin="CLK", edge="rise", when="D & Q", slew_ps=5, energy_fj=energy, late_energy_fj=late)
+    settings = dict(energy_settled_pct=1, energy_settled_fj=0.002)
+    assert (power.energy_problems(row, settings) == []) is passes
+
+
+def test_output_off_its_level_fails():
+    power.check_level("s", 0.069, 0, 0.7, 0.1)
+    with pytest.raises(power.CheckError):
+        power.check_level("s", 0.071, 0, 0.7, 0.1)
+    with pytest.raises(power.CheckError):
+        power.check_level("s", 0.629, 1, 0.7, 0.1)
+
+
+# MEASUREMENT FAILURES
+def fake_run(text):
+    return lambda deck, folder, osdi: text
+
+
+def test_missing_measurement_fails(monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run("lk_a = 1.0e-10\n"))
+    with pytest.raises(spice.ToolFailure, match="missing measurement lk_b"):
+        power.simulate("deck", ["lk_a", "lk_b"], "folder", "osdi")
+
+
+def test_failed_measurement_fails(monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run("lk_a = 1.0e-10\nlk_b = failed\n"))
+    with pytest.raises(spice.ToolFailure, match="lk_b failed"):
+        power.simulate("deck", ["lk_a", "lk_b"], "folder", "osdi")
+
+
+@pytest.mark.parametrize("text", [
+    "tran simulation(s) aborted\nlk_a = 1.0e-10\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.9e-09\nlk_a = 1.0e-10\n",
+    "lk_a = 0.00000e+00 from= nan to= 1.9e-09\n",
+])
+def test_aborted_transient_fails(monkeypatch, text):
+    monkeypatch.setattr(spice, "run", fake_run(text))
+    with pytest.raises(spice.ToolFailure):
+        power.simulate("deck", ["lk_a"], "folder", "osdi")
+
+
+# HAND CALCULATION
+def stand_in_values():
+    text = (CASES / f"{CELL}.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(".param"))
+    return {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", line)}
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    (tmp_path / "kit").mkdir()
+    shutil.copy(CASES / f"{CELL}.sp", tmp_path / "kit" / f"{CELL}.sp")
+    monkeypatch.setattr(power, "KIT_DIR", tmp_path / "kit")
+    return stand_in_values()
+
+
+@pytest.mark.spice
+def test_leakage_of_resistors_by_hand(stand_in, tmp_path):
+    spec = specification.load()
+    vdd = specification.corner(spec, CORNER)["vdd"]
+    assert stand_in["vrail"] == vdd
+    states = {state.when: state for state in power.leakage_states(cell())}
+    supply = vdd ** 2 / stand_in["rleak"] / 1e-12
+    gate = vdd ** 2 / stand_in["rgate"] / 1e-12
+    for when, data in (("CLK & D & Q", 1), ("!CLK & !D & Q", 0)):
+        row, _ = power.run_state(spec, CELL, CORNER, states[when], tmp_path / when.replace(" ", ""))
+        assert row["vdd_pw"] == pytest.approx(supply, rel=1e-3)
+        assert row["d_pw"] == pytest.approx(data * gate, rel=1e-3, abs=1e-3)
+        assert row["clk_pw"] == pytest.approx(0.0, abs=1e-3)
+        assert row["total_pw"] == pytest.approx(supply + data * gate, rel=1e-3)
+        assert row["late_total_pw"] == pytest.approx(row["total_pw"], rel=1e-3)
+    quiet, _ = power.run_quiet(spec, CELL, CORNER, states["CLK & D & Q"], tmp_path / "quiet")
+    assert quiet["first_pw"] == pytest.approx(supply + gate, rel=1e-3)
+
+
+@pytest.mark.spice
+def test_pin_energy_of_a_capacitor_by_hand(stand_in, tmp_path):
+    spec = specification.load()
+    vdd = specification.corner(spec, CORNER)["vdd"]
+    case = next(case for case in power.energy_cases(cell()) if case.pin == "D" and case.stored == 0)
+    rows, _ = power.run_energy(spec, CELL, CORNER, case, [0], tmp_path / "energy")
+    half = stand_in["cgate"] * vdd ** 2 / 2 / 1e-15
+    energy = {row["edge"]: row for row in rows}
+    assert energy["rise"]["energy_fj"] == pytest.approx(half, rel=0.01)
+    assert energy["fall"]["energy_fj"] == pytest.approx(-half, rel=0.01)
+    assert energy["rise"]["vdd_fj"] == pytest.approx(0.0, abs=1e-4)
+
+
+# RECORDS
+@pytest.fixture
+def records_root(tmp_path):
+    root = tmp_path / "leakage"
+    shutil.copytree(CASES / "records", root)
+    return root
+
+
+def record(root, name):
+    return root / CELL / CORNER / name
+
+
+def test_case_reads(records_root):
+    records = power.read_records(cell(), CORNER, records_root)
+    assert [state.when for state in records.states] == [state.when for state in power.leakage_states(cell())]
+    assert records.mean_pw == pytest.approx(sum(state.power_pw for state in records.states) / 6)
+    assert len(records.energy) == 8
+    assert all(len(values) == len(records.slews) for values in records.energy.values())
+    assert records.state("CLK & D & Q").supplies["vdd"] > 0
+
+
+def replace_line(path, start, new):
+    lines = path.read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith(start))
+    lines[index] = new(lines[index])
+    path.write_text("\n".join(line for line in lines if line is not None) + "\n")
+
+
+def drop_line(path, start):
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith(start)) + "\n")
+
+
+def garble_number(line):
+    fields = line.split(",")
+    fields[4] = fields[4] + "x"
+    return ",".join(fields)
+
+
+def twice(path):
+    path.write_text(path.read_text() + path.read_text().splitlines()[1] + "\n")
+
+
+def rename_column(old, new):
+    return lambda line: line.replace(old, new)
+
+
+GARBLES = {
+    "leakage header": ("leakage.csv", lambda path: replace_line(path, "CLK,", rename_column("vdd_pw", "vdd"))),
+    "missing state": ("leakage.csv", lambda path: drop_line(path, "1,1,1,")),
+    "leakage number": ("leakage.csv", lambda path: replace_line(path, "1,1,1,", garble_number)),
+    "state twice": ("leakage.csv", twice),
+    "energy header": ("pin_energy.csv", lambda path: replace_line(path, "pin,", rename_column("slew_ps", "slew"))),
+    "energy number": ("pin_energy.csv", lambda path: replace_line(path, "CLK,rise", garble_number)),
+    "energy point": ("pin_energy.csv", lambda path: drop_line(path, "D,rise")),
+    "manifest": ("manifest.json", lambda path: path.write_text(path.read_text()[:-30])),
+    "missing file": ("leakage.csv", lambda path: path.unlink()),
+}
+
+
+@pytest.mark.parametrize("name", GARBLES)
+def test_garbled_record_fails_reader(records_root, name):
+    filename, garble = GARBLES[name]
+    garble(record(records_root, filename))
+    with pytest.raises(RecordError):
+        power.read_records(cell(), CORNER, records_root)
+
+
+# CI RERUN
+@pytest.fixture
+def case_spec():
+    spec = copy.deepcopy(specification.load())
+    spec["profiles"]["ci"]["leakage_points"] = [
+        {"cell": CELL, "corner": CORNER, "state": "!CLK & D & !Q"},
+        {"cell": CELL, "corner": CORNER, "pin": "CLK", "when": "D & Q", "slew": 3},
+    ]
+    return spec
+
+
+@pytest.fixture
+def recorded_rerun(monkeypatch):
+    """Reruns that give back exactly what the untouched case records."""
+    records = power.read_records(cell(), CORNER, CASES / "records")
+    calls = []
+
+    def state(spec, cell_name, corner_name, leakage_state, folder):
+        calls.append(leakage_state.when)
+        recorded = records.state(leakage_state.when)
+        row = {f"{name}_pw": value for name, value in recorded.supplies.items()}
+        return dict(row, total_pw=recorded.power_pw, late_total_pw=recorded.late_pw), 0.0
+
+    def energy(spec, cell_name, corner_name, case, positions, folder):
+        calls.append((case.pin, case.when, list(positions)))
+        slews = [records.slews[i] for i in positions]
+        return [dict(records.energy_points[(case.pin, edge, case.when, slew)]) for slew in slews
+                for edge in case.edges], 0.0
+
+    monkeypatch.setattr(power, "run_state", state)
+    monkeypatch.setattr(power, "run_energy", energy)
+    monkeypatch.setattr(spice, "versions", lambda osdi: records.manifest["versions"])
+    return calls
+
+
+def test_rerun_of_unchanged_records_passes(case_spec, records_root, recorded_rerun):
+    assert power.ci_rerun(case_spec, records_root) == []
+    assert recorded_rerun == ["!CLK & D & !Q", ("CLK", "D & Q", [3])]
+
+
+def shift_fields(line, indices, delta):
+    fields = line.split(",")
+    for index in indices:
+        fields[index] = f"{float(fields[index]) + delta:.6g}"
+    return ",".join(fields)
+
+
+@pytest.mark.parametrize("filename, start, indices, delta, words", [
+    ("leakage.csv", "0,1,0,", [4, 7], 3.5, "leakage vdd_pw"),
+    ("leakage.csv", "0,1,0,", [4, 7], -3.5, "leakage total_pw"),
+    ("leakage.csv", "0,1,0,", [6, 7], 1.1, "leakage d_pw"),
+    ("pin_energy.csv", "CLK,rise,D & Q,40,", [4], 0.011, "rise energy_fj"),
+])
+def test_changed_record_fails_rerun(case_spec, records_root, recorded_rerun, filename, start, indices, delta, words):
+    replace_line(record(records_root, filename), start, lambda line: shift_fields(line, indices, delta))
+    problems = power.ci_rerun(case_spec, records_root)
+    assert problems
+    assert any(words in problem for problem in problems)
+    assert not any("RecordError" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("name", ["leakage header", "missing state", "leakage number", "missing file"])
+def test_garbled_record_fails_rerun(case_spec, records_root, recorded_rerun, name):
+    filename, garble = GARBLES[name]
+    garble(record(records_root, filename))
+    problems = power.ci_rerun(case_spec, records_root)
+    assert len(problems) == 2
+    assert all("RecordError" in problem for problem in problems)
+
+
+def test_other_versions_fail_rerun(case_spec, records_root, recorded_rerun, monkeypatch):
+    monkeypatch.setattr(spice, "versions", lambda osdi: {"ngspice": "44", "osdi": "bsimcmg.osdi sha256:0"})
+    problems = power.ci_rerun(case_spec, records_root)
+    assert len(problems) == 2 and all("recorded under" in problem for problem in problems)
+
+
+def test_rerun_without_points_fails(case_spec, records_root):
+    del case_spec["profiles"]["ci"]["leakage_points"]
+    assert power.ci_rerun(case_spec, records_root) == ["[profiles.ci] has no leakage_points"]
+
+
+@pytest.mark.parametrize("recorded, new, passes", [
+    (200.0, 201.99, True), (200.0, 198.01, True), (200.0, 202.01, False), (200.0, 197.99, False),
+    (50.0, 50.99, True), (50.0, 49.01, True), (50.0, 51.01, False), (50.0, 48.99, False),
+])
+def test_rerun_limit(recorded, new, passes):
+    assert power.within(new, recorded, 1, 1) is passes

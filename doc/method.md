@@ -121,15 +121,78 @@ Each table pair (delay and slew of one arc and output edge) is one ngspice sessi
 The same sessions give the internal energy of every delay point. The charge the VDD source delivers is integrated from the start of the input ramp over the ramp and the tail (1.5 ns at 0.70 V, 4 ns at 0.50 V). The leakage over that window, taken as the mean of the supply current just before the edge and at the end, is subtracted, and so is C_load VDD^2 when Q rises, because that energy is the load's. The Liberty therefore carries the energy the cell itself dissipates, and a tool adds half C VDD^2 per output edge for the net. Two checks hold this definition:
 
 - `tests/test_nldm_bench.py` runs the benches on a stand-in that charges Q from VDD through an internal 2 fF. By hand the internal energy is 2 fF x VDD^2 (0.98 fJ at 0.70 V) when Q rises and zero when it falls, and the bench gives both within 0.01 fJ.
-- `opvar build` runs a full D cycle through each latch at one point per corner (a second simulation, rise then fall in one run, with C_load VDD^2 taken off once) and compares it with the rise plus fall energy the written library carries, within 3 %. On DLLx2 at 0.70 V (20 ps, 5.76 fF) the cycle gave 1.6645 fJ against 1.678 fJ from the two tables. Counting the load's C VDD^2 on the wrong edge or twice moves the sum by 2.8 fJ there. A recorded energy below -0.05 fJ is refused by the record reader, which catches the load share taken from the falling edge.
+- `opvar build` runs a full D cycle through each latch at one point per corner (a second simulation, rise then fall in one run, with C_load VDD^2 taken off once) and compares it with the rise plus fall energy the written library carries, within 3 %. On DLLx2 at 0.70 V (40 ps, 5.76 fF) the cycle gave 1.6645 fJ against 1.6782 fJ from the two tables (-0.8 %). Counting the load's C VDD^2 twice or not at all moves the sum by 2.8 fJ there. Taking it from the falling edge instead leaves the sum alone but makes the falling energy negative, and the record reader refuses a recorded energy below -0.05 fJ.
 
 DLLx2 at 0.50 V needs about 8.4 Newton iterations per time point in these benches against 2.1 for DHLx1 (one D to Q point at 40 ps and 11.52 fF: 38,348 iterations over 4,566 time points against 9,490), so its tables cost three times as much. The ring does not show this (198 CPU-s a sample against 185 for DHLx1), and we have not found the cause.
+
+### Setup, hold and minimum pulse width
+
+Setup and hold of D are taken against the closing edge of CLK (falling for DHLx1, rising for DLLx2), for D rising and falling, on a 4 x 4 template of D slew by CLK slew (5, 20, 80 and 320 ps at 0.70 V, 10, 40, 160 and 640 ps at 0.50 V). Q carries 2.88 fF. Times are between the 50 % points of D and CLK. Every bench starts with `uic` and first clocks in an unmeasured value with 10 ps edges, because a latch has no reset.
+
+| Figure | Passes when |
+|---|---|
+| setup | Q reaches the new value with a D to Q delay at most 10 % above the reference of the same slews (D far ahead of the close, in the same transient), and holds it at the stop |
+| hold | Q never leaves the stored rail by 10 % of VDD or more, and ends on it |
+| minimum pulse width | an enabling pulse, with D settled while the latch is opaque, gives a CLK to Q delay at most 10 % above that of a long pulse, and Q holds the new value; the table takes the greater of D rising and D falling |
+
+A larger separation or width passes and a smaller one fails. Each search first checks that the high end of its bracket passes and the low end fails, and a bracket that does not hold the boundary stops the study with the table and point named. It then halves the bracket exactly ten times. All 16 points of a table advance together, one ngspice session per step, each point at its own trial value. The maximum step is 1 ps at 0.70 V and 2 ps at 0.50 V. Halving it gave identical bisection ends for setup_fall, hold_rise and the pulse width at both corners.
+
+At the slowest CLK slew the minimum pulse is narrower than its own edges (82 to 100 ps against a 400 ps ramp at 0.70 V). Such a pulse is a triangle cut where the two ramps meet, whose peak reaches about 60 % of VDD, and it still passes the value.
+
+A second simulation holds each written library: at one setup and one hold point per cell, chosen where the value lies well away from zero and from the other D edge's, the event is simulated again at the value read back from the library plus three final bisection steps (it must pass) and minus three (it must fail). On every table point (1, 1) and pulse width at slew 1 of both cells and corners this confirmed all 20 recorded values and caught all 20 doubled and all 20 exchanged ones. A doubled value cannot be caught where its magnitude is under the margin (1.17 ps at 0.70 V, 2.93 ps at 0.50 V), which holds for five points of the committed tables, and exchanged edges cannot be caught where the two edges differ by less than the margin (DLLx2 at 0.70 V, setup at (3, 0), hold at (3, 0) and (3, 1)).
+
+| Cell and corner | CPU-s | Run |
+|---|---|---|
+| DHLx1, 0.70 V | 761 | constraint-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261220T201650 |
+| DLLx2, 0.70 V | 937 | constraint-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T202152 |
+| DHLx1, 0.50 V | 744 | constraint-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261220T202741 |
+| DLLx2, 0.50 V | 2041 | constraint-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T203230 |
+
+CI reruns one constraint point per cell and corner by the full bisection and holds it to the record within the largest of 1 %, 0.5 ps and one final bisection step.
+
+### Leakage and passive energy
+
+Leakage is taken in every state of CLK, D and the stored value that the latch allows. While the latch is transparent the stored value equals D, so each latch has six states: two transparent and four opaque. The states and their Liberty `when` strings are enumerated from the cell's kind and pin names.
+
+A short transient sets each state: the latch opens with D at the value to store, closes where the state is opaque, and D then moves (20 ns at 0.70 V, 50 ns at 0.50 V). The figure is a DC operating point started from that transient's node voltages (`.nodeset`), and it counts the power of VDD and of every input source (gate leakage, under 1.2 pW). The transient average cannot stand for it. Some internal nodes sit between two devices that are both off and relax over milliseconds, and in that time the average was up to 18 % off the operating point of the same state (DLLx2 at 0.70 V, transparent, 176 against 202 pW), while a second window twice as late moved by only 0.01 %. Three checks hold the figure:
+
+- A second operating point, started from the node voltages at twice the settle time, must agree within 1 %. The largest move was 0.39 %.
+- For both transparent states of each latch and corner, a 22 ms transient at constant inputs, averaged over 10 to 12 ms, must agree with the operating point within 2 %, and its 20 to 22 ms window within 1 %. The largest departure was -0.99 % (DLLx2, 0.70 V). `opvar build` repeats this for one transparent state per latch and corner against the value read back from the written library.
+- `tests/test_power.py` runs the benches on a stand-in cell of resistors between the supplies and from an input, and compares with V^2 / R by hand.
+
+The opaque states have no independent second simulation. Their only check is the agreement of the two operating points.
+
+The library's `cell_leakage_power` is the plain mean over the six states. Passive energy is the energy drawn from VDD by an input edge that leaves Q alone, less the leakage over the window, on the seven slews of the delay index with Q at 0.72 fF: CLK opening and closing the latch with D equal to the stored value (`when` D & Q and !D & !Q), and D moving both ways while the latch is opaque. The records also keep the input source's own share, which the Liberty leaves out because a timing tool charges the input pin's capacitance to the net.
+
+| Cell and corner | Mean leakage (pW) | CPU-s | Run |
+|---|---|---|---|
+| DHLx1, 0.70 V | 148.90 | 143 | leakage-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261220T211019 |
+| DHLx1, 0.50 V | 75.99 | 154 | leakage-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261220T211136 |
+| DLLx2, 0.70 V | 184.31 | 143 | leakage-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T211259 |
+| DLLx2, 0.50 V | 93.84 | 136 | leakage-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T211416 |
+
+CI reruns one leakage state or one passive-energy slew per latch and corner against the records.
 
 `opvar study nominal` writes one record per table point under `results/nominal/`. CI reruns one point per table from the specification's list and holds it to the record within 1 % or 0.5 ps, and the energy within 1 % or 0.01 fJ.
 
 ## Liberty
 
-`opvar liberty` writes one library per corner into `build/lib/`, named after the kit's SEQ library with our prefix. Units, thresholds and slew derate come from the kit's header, and the operating conditions follow its PVT naming at the corner's voltage and temperature. Cell logic (pins, function and the latch group) is written from our own cell description and tables and capacitances from the records. No table is read from a shipped library. `lib/` holds the committed copies, which `signoff` compares with the rebuilt ones.
+`opvar liberty` writes one library per corner into `build/lib/`, named after the kit's SEQ library with our prefix. Units, thresholds and slew derate come from the kit's header, and the operating conditions follow its PVT naming at the corner's voltage and temperature. Cell logic (pins, function and the latch group, with `enable : "!CLK"` for DLLx2) is written from our own cell description, and every figure from the records. No table is read from a shipped library.
+
+| Group | Pin | Contents |
+|---|---|---|
+| `timing`, combinational and rising or falling edge | Q | delay and slew of D to Q and CLK to Q, 7 x 7 |
+| `internal_power` | Q | internal energy of each arc, 7 x 7 |
+| `timing`, setup and hold against the closing edge | D | 4 x 4, `rise_constraint` for D rising |
+| `timing`, `min_pulse_width` | CLK | 4 slews, `rise_constraint` for DHLx1 (high pulse), `fall_constraint` for DLLx2 |
+| `internal_power` with `when` | CLK, D | passive energy, 7 x 1 |
+| `leakage_power` with `when`, `cell_leakage_power` | cell | six states and their mean |
+
+The build parses each written library and compares every figure it carries with the records within 0.5 %, so an exchanged edge, a missing table or a wrong unit fails. `lib/` holds the committed copies, which `signoff` compares with the rebuilt ones.
+
+## Yosys
+
+`yosys/latch_pipe.sv` has a four-bit positive latch, a four-bit negative latch and a four-bit rising-edge register. `opvar yosys` maps it on every written library with `dfflibmap -map-only`, and ABC maps the logic on the kit's SIMPLE and INVBUF libraries. The written libraries hold latches only, and Yosys cannot turn a flip-flop into two latches (`dfflegalize` stops on it), so a techmap (`yosys/dff_latch_pair.v`) first makes each register a master latch open while CLK is low and a slave latch open while it is high. The mapped netlist must use DHLx1 and DLLx2 and leave no generic cell; each library gives 8 DHLx1 and 8 DLLx2. Exact matches are needed because a library without DLLx2 otherwise gets DHLx1 with an inverter on its enable, which hides the missing cell. ABC must read SIMPLE before INVBUF, because it refuses a library of inverters and buffers alone and then crashes without an inverter.
 
 ## Parts not built yet
 
@@ -166,7 +229,17 @@ We also tried shorter held phases (t1 of 1 d instead of 2 d, t2 - t1 of 5 d or 4
 | settings run to the long stop | 0 of 550 | every shard on the trimmed deck |
 | peak ngspice memory per worker | 37 MB | every ring shard |
 | run folder before deletion | under 65 kB | every ring shard |
-| nominal DHLx1 tables at 0.70 V | 546 CPU-s | manifest of results/nominal/DHLx1_ASAP7_75t_R/tt_0p70v_25c |
-| nominal DHLx1 tables at 0.50 V | 617 CPU-s | manifest of results/nominal/DHLx1_ASAP7_75t_R/tt_0p50v_25c |
+| DLLx2 ring sample, sigma 0 and 1.8 nm | 198 and 206 CPU-s | ring-20261220T192703-21180, -21182 |
+
+The nominal models of each latch and corner cost, in CPU-s of ngspice (delay, slew, energy and capacitance tables with their energy measured in the same sessions, then constraints, then leakage and passive energy):
+
+| Cell and corner | Tables | Constraints | Leakage | Total | Table run (the constraint and leakage runs are listed above) |
+|---|---|---|---|---|---|
+| DHLx1, 0.70 V | 509 | 761 | 143 | 1,413 | nominal-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261220T194325 |
+| DHLx1, 0.50 V | 642 | 744 | 154 | 1,540 | nominal-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261220T194325 |
+| DLLx2, 0.70 V | 628 | 937 | 143 | 1,708 | nominal-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T192850 |
+| DLLx2, 0.50 V | 1,983 | 2,041 | 136 | 4,160 | nominal-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T193534 |
+
+The two latches at both corners took 8,821 CPU-s, about 2.5 CPU-h, against the 10 CPU-h the architecture gives for all six cells. DLLx2 at 0.50 V is the outlier for the Newton iterations noted under "Nominal models".
 
 A DHLx1 sample on the trimmed deck is within the first estimate of 100 to 175 CPU-s, although the dropped launch lap adds a third period to every setting.
