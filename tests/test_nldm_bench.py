@@ -105,31 +105,32 @@ RHOLD Q VSS 1T
 """
 
 
-@pytest.mark.spice
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_internal_energy_against_hand_calculation(edge, tmp_path, monkeypatch):
+INTERNAL_FF = 2.0
+
+
+@pytest.fixture
+def supplied_stand_in(tmp_path, monkeypatch):
+    """The specification, with the stand-in in place of the prepared DHLx1."""
     spec = specification.load()
     corner = specification.corner(spec, CORNER)
-    internal_ff = 2.0
     (tmp_path / "kit").mkdir()
     (tmp_path / "kit" / f"{CELL}.sp").write_text(
-        SUPPLIED_STAND_IN.format(vdd=corner["vdd"], conductance=1e-3, internal=internal_ff))
+        SUPPLIED_STAND_IN.format(vdd=corner["vdd"], conductance=1e-3, internal=INTERNAL_FF))
     monkeypatch.setattr(nldm, "KIT_DIR", tmp_path / "kit")
+    return spec
 
-    rows, _ = nldm.run_arc(spec, CELL, CORNER, f"d_q_{edge}", [(0, 6)], tmp_path / "run")
-    expected = internal_ff * corner["vdd"] ** 2 if edge == "rise" else 0.0
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_internal_energy_against_hand_calculation(edge, supplied_stand_in, tmp_path):
+    vdd = specification.corner(supplied_stand_in, CORNER)["vdd"]
+    rows, _ = nldm.run_arc(supplied_stand_in, CELL, CORNER, f"d_q_{edge}", [(0, 6)], tmp_path / "run")
+    expected = INTERNAL_FF * vdd ** 2 if edge == "rise" else 0.0
     assert rows[0]["energy_fj"] == pytest.approx(expected, abs=0.01)
 
 
 @pytest.mark.spice
-def test_cycle_energy_against_hand_calculation(tmp_path, monkeypatch):
-    spec = specification.load()
-    corner = specification.corner(spec, CORNER)
-    internal_ff = 2.0
-    (tmp_path / "kit").mkdir()
-    (tmp_path / "kit" / f"{CELL}.sp").write_text(
-        SUPPLIED_STAND_IN.format(vdd=corner["vdd"], conductance=1e-3, internal=internal_ff))
-    monkeypatch.setattr(nldm, "KIT_DIR", tmp_path / "kit")
-
-    energy = nldm.cycle_energy(spec, CELL, CORNER, (0, 6), tmp_path / "run")
-    assert energy == pytest.approx(internal_ff * corner["vdd"] ** 2, abs=0.01)
+def test_cycle_energy_against_hand_calculation(supplied_stand_in, tmp_path):
+    vdd = specification.corner(supplied_stand_in, CORNER)["vdd"]
+    energy = nldm.cycle_energy(supplied_stand_in, CELL, CORNER, (0, 6), tmp_path / "run")
+    assert energy == pytest.approx(INTERNAL_FF * vdd ** 2, abs=0.01)

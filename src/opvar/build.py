@@ -1,6 +1,5 @@
 """The build: kit check, reruns against the records, Liberty from the records, gates."""
 
-import importlib
 import re
 from pathlib import Path
 
@@ -65,34 +64,28 @@ def register(subparsers):
     parser.set_defaults(run=command)
 
 
-def energy_cycles(spec, path, corner_name):
+def energy_cycles(spec, figures_by_cell, corner_name):
     """A full D cycle through each listed latch against the rise plus fall energy the library carries."""
-    from . import liberty, nldm
+    from . import nldm
     from .spec import cell as spec_cell, corner as spec_corner
 
     corner = spec_corner(spec, corner_name)
-    limit = spec["limits"]["energy_cycle_pct"]
-    library, time_scale, load_scale, leakage_scale = liberty.parsed_library(path)
-    cells = {liberty.text_of(group.args[0]): group for group in library.get_groups("cell")}
     problems = []
     for entry in spec["profiles"]["ci"]["cycle_points"]:
         cell = spec_cell(spec, entry["cell"])
-        if cell["name"] not in cells:
-            problems.append(f"{path}: no cell {cell['name']}")
-            continue
-        figures = liberty.liberty_figures(cells[cell["name"]], time_scale, load_scale, leakage_scale)
+        figures = figures_by_cell.get(cell["name"], {})
         slew = round(corner["slew_index_ps"][entry["slew"]], 6)
         load = round(corner["load_index_ff"][entry["load"]], 6)
+        label = f"{cell['name']} {corner_name} at {slew} ps, {load} fF"
         keys = [("power", cell["output"], cell["input"], "", f"{edge}_power", slew, load) for edge in ("rise", "fall")]
         if any(key not in figures for key in keys):
-            problems.append(f"{path}: no {cell['input']} to {cell['output']} energy of {cell['name']} at {slew} ps, {load} fF")
+            problems.append(f"{label}: the library has no {cell['input']} to {cell['output']} energy")
             continue
         written = sum(figures[key] for key in keys)
         folder = nldm.RUNS / "ci" / cell["name"] / corner_name / "cycle"
         simulated = nldm.cycle_energy(spec, cell["name"], corner_name, (entry["slew"], entry["load"]), folder)
-        label = f"{cell['name']} {corner_name} at {slew} ps, {load} fF"
         print(f"energy cycle {label}: library rise plus fall {written:.4f} fJ, full cycle {simulated:.4f} fJ")
-        problems += cycle_problems(label, written, simulated, limit)
+        problems += cycle_problems(label, written, simulated, spec["limits"]["energy_cycle_pct"])
     return problems
 
 
@@ -106,36 +99,30 @@ def cycle_problems(label, written, simulated, limit):
     return []
 
 
-def second_simulations(spec, written):
-    """One point of each figure kind that signoff compares only roughly, simulated again by our own
-    bench: a setup and a hold value read back from each written library, and a leakage state."""
-    from . import constraint, liberty, power
+def confirmed_constraints(spec, figures_by_cell, corner_name):
+    """Setup and hold values read back from the library, simulated a few bisection steps either side."""
+    from . import constraint, liberty
 
+    values = liberty.constraint_values(spec, figures_by_cell, corner_name)
     problems = []
-    for path, corner in written:
-        problems += energy_cycles(spec, path, corner)
-        values = liberty.constraint_values(spec, path, corner)
-        for entry in spec["profiles"]["ci"]["confirm_points"]:
-            cell_name, table = entry["cell"], entry["table"]
-            key = (cell_name, table, entry["d_slew"], entry["clk_slew"])
-            if key not in values:
-                problems.append(f"{path}: no {table} of {cell_name} at ({entry['d_slew']}, {entry['clk_slew']})")
-                continue
-            problems += [f"{corner} {problem}" for problem in
-                         constraint.confirm(spec, cell_name, corner, table, entry["d_slew"], entry["clk_slew"],
-                                            values[key])]
-        problems += quiet_leakage(spec, path, corner)
+    for entry in spec["profiles"]["ci"]["confirm_points"]:
+        key = (entry["cell"], entry["table"], entry["d_slew"], entry["clk_slew"])
+        if key not in values:
+            problems.append(f"{corner_name}: the library has no {entry['table']} of {entry['cell']} "
+                            f"at ({entry['d_slew']}, {entry['clk_slew']})")
+            continue
+        found = constraint.confirm(spec, entry["cell"], corner_name, entry["table"], entry["d_slew"],
+                                   entry["clk_slew"], values[key])
+        problems += [f"{corner_name} {problem}" for problem in found]
     return problems
 
 
-def quiet_leakage(spec, path, corner_name):
+def quiet_leakage(spec, figures_by_cell, corner_name):
     """A long transient of one transparent state per listed latch against the leakage the library carries."""
-    from . import liberty, power
+    from . import power
     from .spec import cell as spec_cell, corner as spec_corner
 
     settings = power.corner_settings(spec, spec_corner(spec, corner_name))
-    library, time_scale, load_scale, leakage_scale = liberty.parsed_library(path)
-    cells = {liberty.text_of(group.args[0]): group for group in library.get_groups("cell")}
     problems = []
     for entry in spec["profiles"]["ci"]["quiet_states"]:
         cell = spec_cell(spec, entry["cell"])
@@ -143,14 +130,12 @@ def quiet_leakage(spec, path, corner_name):
         if len(states) != 1 or not states[0].transparent:
             problems.append(f"{cell['name']}: {entry['state']} is not one transparent state")
             continue
-        figures = liberty.liberty_figures(cells[cell["name"]], time_scale, load_scale, leakage_scale) \
-            if cell["name"] in cells else {}
-        if ("leakage", entry["state"]) not in figures:
-            problems.append(f"{path}: no leakage of {cell['name']} when {entry['state']}")
+        written = figures_by_cell.get(cell["name"], {}).get(("leakage", entry["state"]))
+        if written is None:
+            problems.append(f"{cell['name']} {corner_name}: the library has no leakage when {entry['state']}")
             continue
         folder = power.RUNS / "ci" / cell["name"] / corner_name / "quiet"
         quiet, _ = power.run_quiet(spec, cell["name"], corner_name, states[0], folder)
-        written = figures[("leakage", entry["state"])]
         print(f"quiet leakage {cell['name']} {corner_name} when {entry['state']}: library {written:.2f} pW, "
               f"transient {quiet['first_pw']:.2f} pW")
         problems += [f"{cell['name']} {corner_name} {problem}"
@@ -158,8 +143,22 @@ def quiet_leakage(spec, path, corner_name):
     return problems
 
 
+def second_simulations(spec, written):
+    """Our own second simulation of each figure kind that signoff compares only roughly, against the
+    values read back from each written library: energy, setup and hold, and leakage."""
+    from . import liberty
+
+    problems = []
+    for path, corner_name in written:
+        figures_by_cell = liberty.library_figures(path)
+        problems += energy_cycles(spec, figures_by_cell, corner_name)
+        problems += confirmed_constraints(spec, figures_by_cell, corner_name)
+        problems += quiet_leakage(spec, figures_by_cell, corner_name)
+    return problems
+
+
 def command(args, spec):
-    from . import liberty, nldm, ring, synth
+    from . import constraint, liberty, nldm, power, ring, synth
 
     failures = []
 
@@ -185,11 +184,8 @@ def command(args, spec):
     # RERUNS
     stage("ring rerun", ring.ci_rerun(spec, args.profile))
     stage("nominal rerun", nldm.ci_rerun(spec))
-    for name, module in (("constraint rerun", "constraint"), ("leakage rerun", "power")):
-        try:
-            stage(name, importlib.import_module(f"opvar.{module}").ci_rerun(spec))
-        except Exception as error:  # a crash of the rerun fails the build with its message
-            stage(name, [f"{type(error).__name__}: {error}"])
+    stage("constraint rerun", constraint.ci_rerun(spec))
+    stage("leakage rerun", power.ci_rerun(spec))
 
     # LIBERTY
     try:

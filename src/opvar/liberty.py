@@ -474,14 +474,18 @@ def parsed_library(path):
     return library, time_scale, load_scale, leakage_scale
 
 
-def constraint_values(spec, path, corner_name):
-    """Setup and hold values of a written library in ps, keyed by cell, table and index positions."""
+def library_figures(path):
+    """Every figure of every cell of a written library, keyed as liberty_figures keys them."""
     library, time_scale, load_scale, leakage_scale = parsed_library(path)
+    return {text_of(group.args[0]): liberty_figures(group, time_scale, load_scale, leakage_scale)
+            for group in library.get_groups("cell")}
+
+
+def constraint_values(spec, figures_by_cell, corner_name):
+    """Setup and hold values of a written library in ps, keyed by cell, table and index positions."""
     slews = [round(value, 6) for value in spec["constraints"]["slew_index_ps"][corner_name]]
     values = {}
-    for cell_group in library.get_groups("cell"):
-        name = text_of(cell_group.args[0])
-        figures = liberty_figures(cell_group, time_scale, load_scale, leakage_scale)
+    for name, figures in figures_by_cell.items():
         for key, value in figures.items():
             if key[0] != "timing" or not key[3].startswith(("setup_", "hold_")):
                 continue

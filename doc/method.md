@@ -120,7 +120,7 @@ Each table pair (delay and slew of one arc and output edge) is one ngspice sessi
 
 The same sessions give the internal energy of every delay point. The charge the VDD source delivers is integrated from the start of the input ramp over the ramp and the tail (1.5 ns at 0.70 V, 4 ns at 0.50 V). The leakage over that window, taken as the mean of the supply current just before the edge and at the end, is subtracted, and so is C_load VDD^2 when Q rises, because that energy is the load's. The Liberty therefore carries the energy the cell itself dissipates, and a tool adds half C VDD^2 per output edge for the net. Two checks hold this definition:
 
-- `tests/test_nldm_bench.py` runs the benches on a stand-in that charges Q from VDD through an internal 2 fF. By hand the internal energy is 2 fF x VDD^2 (0.98 fJ at 0.70 V) when Q rises and zero when it falls, and the bench gives both within 0.01 fJ.
+- `tests/test_nldm_bench.py` runs the benches on a stand-in that charges Q from VDD through an internal 2 fF. The hand calculation gives an internal energy of 2 fF x VDD^2 (0.98 fJ at 0.70 V) when Q rises and zero when it falls, and the bench gives both within 0.01 fJ.
 - `opvar build` runs a full D cycle through each latch at one point per corner (a second simulation, rise then fall in one run, with C_load VDD^2 taken off once) and compares it with the rise plus fall energy the written library carries, within 3 %. On DLLx2 at 0.70 V (40 ps, 5.76 fF) the cycle gave 1.6645 fJ against 1.6782 fJ from the two tables (-0.8 %). Counting the load's C VDD^2 twice or not at all moves the sum by 2.8 fJ there. Taking it from the falling edge instead leaves the sum alone but makes the falling energy negative, and the record reader refuses a recorded energy below -0.05 fJ.
 
 DLLx2 at 0.50 V needs about 8.4 Newton iterations per time point in these benches against 2.1 for DHLx1 (one D to Q point at 40 ps and 11.52 fF: 38,348 iterations over 4,566 time points against 9,490), so its tables cost three times as much. The ring does not show this (198 CPU-s a sample against 185 for DHLx1), and we have not found the cause.
@@ -158,11 +158,11 @@ A short transient sets each state: the latch opens with D at the value to store,
 
 - A second operating point, started from the node voltages at twice the settle time, must agree within 1 %. The largest move was 0.39 %.
 - For both transparent states of each latch and corner, a 22 ms transient at constant inputs, averaged over 10 to 12 ms, must agree with the operating point within 2 %, and its 20 to 22 ms window within 1 %. The largest departure was -0.99 % (DLLx2, 0.70 V). `opvar build` repeats this for one transparent state per latch and corner against the value read back from the written library.
-- `tests/test_power.py` runs the benches on a stand-in cell of resistors between the supplies and from an input, and compares with V^2 / R by hand.
+- `tests/test_power.py` runs the benches on a stand-in cell of resistors between the supplies and from an input, and compares with the hand calculation V^2 / R.
 
 The opaque states have no independent second simulation. Their only check is the agreement of the two operating points.
 
-The library's `cell_leakage_power` is the plain mean over the six states. Passive energy is the energy drawn from VDD by an input edge that leaves Q alone, less the leakage over the window, on the seven slews of the delay index with Q at 0.72 fF: CLK opening and closing the latch with D equal to the stored value (`when` D & Q and !D & !Q), and D moving both ways while the latch is opaque. The records also keep the input source's own share, which the Liberty leaves out because a timing tool charges the input pin's capacitance to the net.
+The library's `cell_leakage_power` is the plain mean over the six states. The kit's shipped DHLx1 at 0.70 V lists a mean of 190.56 pW, 28 % above our 148.90 pW, with its states in a similar order. `signoff` compares leakage only within a factor of 1.35, and we have not traced the difference. Passive energy is the energy drawn from VDD by an input edge that leaves Q alone, less the leakage over the window, on the seven slews of the delay index with Q at 0.72 fF: CLK opening and closing the latch with D equal to the stored value (`when` D & Q and !D & !Q), and D moving both ways while the latch is opaque. The records also keep the input source's own share, which the Liberty leaves out because a timing tool charges the input pin's capacitance to the net.
 
 | Cell and corner | Mean leakage (pW) | CPU-s | Run |
 |---|---|---|---|
