@@ -13,8 +13,9 @@ import jinja2
 
 from . import liberty, spice
 from .kit import BUILD, Kit, KitError, expand
-from .nldm import FF, PS, RecordError, child_cpu, delay_measure, number, ramp_seconds, read_csv, write_csv
-from .runner import git_commit
+from .nldm import (FF, PS, RecordError, child_cpu, delay_measure, number, ramp_seconds, read_csv,
+                   transparent_level, write_csv)
+from .runner import git_commit, register_cell_study
 from .spec import ROOT, SpecError, cell as spec_cell, corner as spec_corner
 
 RESULTS = ROOT / "results" / "constraint"
@@ -27,7 +28,6 @@ SETUP_COLUMNS = ["d_slew_ps", "clk_slew_ps", "value_ps", "failing_ps", "referenc
 HOLD_COLUMNS = ["d_slew_ps", "clk_slew_ps", "value_ps", "failing_ps"]
 PULSE_COLUMNS = ["clk_slew_ps", "value_ps", "rise_ps", "rise_failing_ps", "rise_reference_ps",
                  "fall_ps", "fall_failing_ps", "fall_reference_ps"]
-ENABLING = {"latch_high": "high", "latch_low": "low"}
 
 
 class BracketError(RuntimeError):
@@ -61,8 +61,7 @@ def setting(spec, cell_name, corner_name):
     if cell_name not in constraints["cells"]:
         raise SpecError(f"{cell_name} is not in [constraints] cells")
     cell = spec_cell(spec, cell_name)
-    if cell["kind"] not in ENABLING:
-        raise KitError(f"no constraint bench for {cell_name} (kind {cell['kind']})")
+    enabling = "high" if transparent_level(cell) else "low"
     corner = spec_corner(spec, corner_name)
     brackets = {kind: tuple(constraints[f"{key}_bracket_ps"][corner_name])
                 for kind, key in (("setup", "setup"), ("hold", "hold"), (PULSE, "pulse"))}
@@ -74,7 +73,7 @@ def setting(spec, cell_name, corner_name):
     if constraints["steps"] < 1 or constraints["confirm_steps"] < 2:
         raise SpecError("constraints need at least one step and a confirm margin of two steps")
     return Setting(
-        cell=cell_name, corner=corner_name, enabling=ENABLING[cell["kind"]], vdd=corner["vdd"],
+        cell=cell_name, corner=corner_name, enabling=enabling, vdd=corner["vdd"],
         temp=corner["temp"], models=expand(spec["kit"]["models_dir"]) / corner["models"],
         slews=list(constraints["slew_index_ps"][corner_name]), load=constraints["load_ff"] * FF,
         header=liberty.kit_header(spec), gap=constraints["gap_ps"][corner_name] * PS,
@@ -760,11 +759,7 @@ def confirm(spec, cell_name, corner_name, table, d_slew, clk_slew, value_ps):
 
 # COMMANDS
 def register_study(studies):
-    parser = studies.add_parser("constraint", help="setup, hold and minimum pulse width records of one latch and corner")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--jobs", type=int, default=None)
-    parser.set_defaults(run=study_command)
+    register_cell_study(studies, "constraint", "setup, hold and minimum pulse width records of one latch and corner", study_command)
 
 
 def study_command(args, spec):

@@ -87,13 +87,13 @@ def cell_area(spec, cell_name):
 # CELL LOGIC
 def cell_logic(cell):
     """Pins and storage of a cell, from its kind and the specification's pin names."""
-    if cell["kind"] not in ("latch_high", "latch_low"):
+    if cell["kind"] not in nldm.LATCH_ARCS:
         raise KitError(f"no Liberty description for {cell['name']} (kind {cell['kind']})")
     (enable,) = cell["held"]
     return dict(
         inputs=[dict(name=enable, clock=True), dict(name=cell["input"], clock=False)],
         output=dict(name=cell["output"], function="IQ"),
-        latch=dict(data_in=cell["input"], enable=enable if cell["kind"] == "latch_high" else f"!{enable}"),
+        latch=dict(data_in=cell["input"], enable=enable if nldm.transparent_level(cell) else f"!{enable}"),
     )
 
 
@@ -207,10 +207,16 @@ def pin_capacitance(records, pin, edge):
     return max(values)
 
 
-# closing edge of each latch kind, which names its setup and hold
-CLOSING_EDGE = {"latch_high": "falling", "latch_low": "rising"}
-# the enabling pulse of each latch kind, which names its minimum pulse width table
-PULSE_TABLE = {"latch_high": "rise_constraint", "latch_low": "fall_constraint"}
+def closing_edge(cell):
+    """The CLK edge that closes the latch, which names its setup and hold."""
+    return "falling" if nldm.transparent_level(cell) else "rising"
+
+
+def pulse_table(cell):
+    """The table of the enabling pulse: a high pulse for a latch transparent while CLK is high."""
+    return "rise_constraint" if nldm.transparent_level(cell) else "fall_constraint"
+
+
 TIMING_TABLES = (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
                  ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall"))
 POWER_TABLES = (("rise_power", "rise"), ("fall_power", "fall"))
@@ -222,16 +228,12 @@ def constraint_groups(cell, records, names, time_scale):
     slews = [value / time_scale for value in records.slews]
     out = []
     for check in ("setup", "hold"):
-        out += ["timing () {", f'  related_pin : "{clock}";', f"  timing_type : {check}_{CLOSING_EDGE[cell['kind']]};"]
+        out += ["timing () {", f'  related_pin : "{clock}";', f"  timing_type : {check}_{closing_edge(cell)};"]
         for edge in ("rise", "fall"):
-            out += indent(square(f"{edge}_constraint", names["constraint"], slews, records.tables[f"{check}_{edge}"],
-                                 time_scale), 1)
+            out += indent(table(f"{edge}_constraint", names["constraint"], slews, slews,
+                                records.tables[f"{check}_{edge}"], time_scale), 1)
         out.append("}")
     return out
-
-
-def square(kind, template, slews, grid, scale):
-    return table(kind, template, slews, slews, grid, scale)
 
 
 def pulse_group(cell, records, names, time_scale):
@@ -239,7 +241,7 @@ def pulse_group(cell, records, names, time_scale):
     slews = [value / time_scale for value in records.slews]
     values = numbers([value / time_scale for value in records.min_pulse_width])
     return ["timing () {", f'  related_pin : "{clock}";', "  timing_type : min_pulse_width;",
-            f"  {PULSE_TABLE[cell['kind']]} ({names['pulse']}) {{", f'    index_1 ("{numbers(slews)}");',
+            f"  {pulse_table(cell)} ({names['pulse']}) {{", f'    index_1 ("{numbers(slews)}");',
             f'    values ("{values}");', "  }", "}"]
 
 
@@ -389,9 +391,9 @@ def model_figures(cell, models):
         for check in ("setup", "hold"):
             for edge in ("rise", "fall"):
                 figures.update(grid_figures(
-                    ("timing", cell["input"], clock, f"{check}_{CLOSING_EDGE[cell['kind']]}", f"{edge}_constraint"),
+                    ("timing", cell["input"], clock, f"{check}_{closing_edge(cell)}", f"{edge}_constraint"),
                     constraints.slews, constraints.slews, constraints.tables[f"{check}_{edge}"]))
-        figures.update(grid_figures(("timing", clock, clock, "min_pulse_width", PULSE_TABLE[cell["kind"]]),
+        figures.update(grid_figures(("timing", clock, clock, "min_pulse_width", pulse_table(cell)),
                                     constraints.slews, [None], [[value] for value in constraints.min_pulse_width]))
     if models.leakage is not None:
         figures.update(leakage_figures(models.leakage))
@@ -428,9 +430,8 @@ def liberty_grid(group, key, scale, index_scales):
 def liberty_figures(cell_group, time_scale, load_scale, leakage_scale):
     """The figures a written cell carries, keyed as model_figures keys them."""
     figures = {}
-    for kind, scale in (("cell_leakage_power", leakage_scale),):
-        if cell_group.get(kind) is not None:
-            figures[("leakage", "")] = float(cell_group[kind]) * scale
+    if cell_group.get("cell_leakage_power") is not None:
+        figures[("leakage", "")] = float(cell_group["cell_leakage_power"]) * leakage_scale
     for group in cell_group.get_groups("leakage_power"):
         when = text_of(group["when"]) if group.get("when") is not None else ""
         figures[("leakage", when)] = float(group["value"]) * leakage_scale

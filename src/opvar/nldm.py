@@ -14,7 +14,7 @@ from pathlib import Path
 import jinja2
 
 from . import liberty, spice
-from .runner import git_commit
+from .runner import git_commit, register_cell_study
 from .kit import BUILD, Kit, KitError, expand
 from .spec import ROOT, cell as spec_cell, corner as spec_corner
 
@@ -557,11 +557,7 @@ def register(subparsers):
 
 
 def register_study(studies):
-    parser = studies.add_parser("nominal", help="nominal delay, slew and capacitance records of one cell and corner")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--jobs", type=int, default=None)
-    parser.set_defaults(run=study_command)
+    register_cell_study(studies, "nominal", "nominal delay, slew, energy and capacitance records of one cell and corner", study_command)
 
 
 def study_command(args, spec):

@@ -14,8 +14,8 @@ import jinja2
 
 from . import liberty, spice
 from .kit import BUILD, Kit, KitError, expand, index_subckts, read_text
-from .nldm import RecordError, child_cpu, number, pwl, ramp_seconds, read_csv, write_csv
-from .runner import git_commit
+from .nldm import RecordError, child_cpu, number, pwl, ramp_seconds, read_csv, transparent_level, write_csv
+from .runner import git_commit, register_cell_study
 from .spec import ROOT, SpecError, cell as spec_cell, corner as spec_corner, load as load_spec
 
 RESULTS = ROOT / "results" / "leakage"
@@ -27,7 +27,6 @@ US = 1e-6
 FF = 1e-15
 PW = 1e-12
 FJ = 1e-15
-OPEN_LEVEL = {"latch_high": 1, "latch_low": 0}
 ENERGY_COLUMNS = ["pin", "edge", "when", "slew_ps", "energy_fj"]
 
 
@@ -55,13 +54,11 @@ class State:
 
 
 def latch_pins(cell):
-    kind = cell.get("kind")
-    if kind not in OPEN_LEVEL:
-        raise KitError(f"no leakage bench for {cell['name']} (kind {kind})")
+    open_level = transparent_level(cell)
     held = list(cell.get("held", {}))
     if len(held) != 1:
         raise KitError(f"{cell['name']}: a latch holds exactly one enable pin, the specification names {held}")
-    return LatchPins(held[0], cell["input"], cell["output"], OPEN_LEVEL[kind])
+    return LatchPins(held[0], cell["input"], cell["output"], open_level)
 
 
 def literal(pin, level):
@@ -834,11 +831,7 @@ def register(subparsers):
 
 
 def register_study(studies):
-    parser = studies.add_parser("leakage", help="leakage per state and passive pin energy of one latch and corner")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--jobs", type=int, default=None)
-    parser.set_defaults(run=study_command)
+    register_cell_study(studies, "leakage", "leakage per state and passive pin energy of one latch and corner", study_command)
 
 
 def study_command(args, spec):

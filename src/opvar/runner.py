@@ -71,6 +71,16 @@ def folder_bytes(folder):
     return sum(path.stat().st_size for path in Path(folder).rglob("*") if path.is_file())
 
 
+def register_cell_study(studies, name, help, run):
+    """A study of one cell at one corner: `opvar study NAME --cell C --corner K [--jobs N]`."""
+    parser = studies.add_parser(name, help=help)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.set_defaults(run=run)
+    return parser
+
+
 def git_commit():
     root = specification.ROOT
     try:
