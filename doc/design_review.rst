@@ -23,9 +23,13 @@ a later slice says so and is on ``signoff/pending``.
      - high
      - DUT figures come from the in_e to q_e crossings of the same runs. The
        paired difference is only reported.
-     - Not yet run: the ICG rings come with the clock-gate slice. The DHLx1
-       DUT figures of ``reports/tt_0p50v_25c/ring.md`` are already taken from
-       the crossings.
+     - ``test_gate_dut_alone_against_the_paired_difference`` on the recorded
+       ICGx1 sigma-0 sample, where the paired difference is 7.5 ps high on a
+       rising input and 13.2 ps high on a falling one (55.12 and 48.15 ps
+       alone), and the DUT section of ``reports/tt_0p50v_25c/ring.md`` for
+       every DUT ring. The 1.8 nm clock-gate shards miss the ring's sigma gate
+       and are not reported (``ring:ICGx1_ASAP7_75t_R/tt_0p50v_25c/s1p8`` and
+       the ICGx3 row on ``signoff/pending``).
    * - DR2
      - A 100-sample sigma has about 7 % standard error, so an unpaired 10 %
        comparison fails a correct library often and misses an exchanged edge.
@@ -50,7 +54,13 @@ a later slice says so and is on ``signoff/pending``.
      - high
      - ICG benches and chains hold CLK low for t1 first. Flip-flop benches
        clock one unmeasured value in first.
-     - Not yet run: ICG and flip-flop benches come in later slices.
+     - ICG ring: ``test_gate_ring_without_phase1_is_stuck`` and
+       ``test_gate_ring_with_phase1_runs_one_edge`` on recorded outputs of
+       ICGx1 setting 0, and ``test_gate_ring_holds_every_clock_low_until_t1``
+       on the deck. ICG benches: the CLK source tests of
+       ``tests/test_nldm_bench.py``, ``tests/test_constraint.py`` and
+       ``tests/test_power.py``. ICG chains and flip-flop benches come later
+       (``plan:aocv_tables``, ``plan:cell/DFFHQNx2_ASAP7_75t_R``).
    * - DR5
      - With fixed seeds a failed sample fails for ever, so treating it as a
        fault blocks a cell permanently.

@@ -72,6 +72,26 @@ def test_misspelt_spec_cell_exits_nonzero(spec, capsys, tmp_path):
     assert "DHLx9_ASAP7_75t_R absent from SEQ Liberty" in err
 
 
+def test_misspelt_held_pin_exits_nonzero(spec, capsys, tmp_path):
+    changed = copy.deepcopy(spec)
+    gate = next(cell for cell in changed["cell"] if cell["name"] == "ICGx1_ASAP7_75t_R")
+    gate["held"] = {"EN": "VDD", "SE": "VSS"}
+    assert kitmodule.command(type("Args", (), {"out": str(tmp_path)}), changed) == 1
+    err = capsys.readouterr().err
+    assert "ICGx1_ASAP7_75t_R: held pin EN is not a port (VSS VDD ENA SE CLK GCLK)" in err
+
+
+def test_held_pin_on_no_rail_is_listed(tiny):
+    problems = tiny.pin_problems([{"name": "CELLA", "input": "A", "output": "Y", "held": {"A": "VCC"}}])
+    assert problems == [("CELLA", "held pin A is tied to VCC, not VDD or VSS")]
+
+
+def test_spelt_pins_pass(tiny):
+    assert tiny.pin_problems([{"name": "CELLA", "input": "A", "output": "Y"}]) == []
+    assert tiny.pin_problems([{"name": "CELLA", "input": "A", "output": "Z"}]) == [
+        ("CELLA", "output pin Z is not a port (VSS VDD A Y)")]
+
+
 # PORTS AND PREPARATION
 def test_port_order_from_spice_netlist(tiny):
     assert tiny.ports("CELLA") == ["VSS", "VDD", "A", "Y"]

@@ -1,9 +1,11 @@
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from opvar import liberty, nldm, power
+from opvar import cells, liberty, nldm, power
 from opvar import spec as specification
 
 CASE = Path(__file__).parent / "cases" / "nominal"
@@ -102,7 +104,7 @@ def test_header_follows_the_corner(spec, tmp_path):
 
 def test_unknown_kind_has_no_description(spec):
     with pytest.raises(liberty.KitError):
-        liberty.cell_logic(specification.cell(spec, "ICGx1_ASAP7_75t_R"))
+        cells.logic(specification.cell(spec, "DFFHQNx2_ASAP7_75t_R"))
 
 
 # READBACK
@@ -211,3 +213,27 @@ def test_readback_catches_exchanged_passive_edges(spec, written):
     written.write_text(text.replace("swap_power (passive", "fall_power (passive"))
     problems = liberty.readback(spec, written, CORNER, ROOTS, [CELL])
     assert any("rise_power" in problem for problem in problems)
+
+
+# CLOCK GATE IN OPENSTA
+GATE_NETLIST = """module gated (clk, gclk);
+  input clk;
+  output gclk;
+  ICGx1_ASAP7_75t_R gate (.CLK(clk), .ENA(1'b1), .SE(1'b0), .GCLK(gclk));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("library", sorted((Path(__file__).parents[1] / "lib").glob("*.lib")), ids=lambda path: path.stem)
+def test_gate_with_enable_tied_high_times_both_clock_edges(library, tmp_path):
+    (tmp_path / "gated.v").write_text(GATE_NETLIST)
+    (tmp_path / "edges.tcl").write_text(
+        f"read_liberty {library}\nread_verilog {tmp_path / 'gated.v'}\nlink_design gated\n"
+        "report_edges -from [get_pins gate/CLK] -to [get_pins gate/GCLK]\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "edges.tcl")], capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stderr
+    report = run.stdout[run.stdout.index("CLK -> GCLK"):]
+    assert "Disabled" not in report
+    assert re.search(r"\^ -> \^ [\d.]+", report) and re.search(r"v -> v [\d.]+", report)
+    assert "Condition: ENA+SE" in report

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -134,3 +135,52 @@ def test_cycle_energy_against_hand_calculation(supplied_stand_in, tmp_path):
     vdd = specification.corner(supplied_stand_in, CORNER)["vdd"]
     energy = nldm.cycle_energy(supplied_stand_in, CELL, CORNER, (0, 6), tmp_path / "run")
     assert energy == pytest.approx(INTERNAL_FF * vdd ** 2, abs=0.01)
+
+
+# CLOCK-GATE BENCHES
+GATE = "ICGx1_ASAP7_75t_R"
+
+
+def clock_wave(deck):
+    """Time and level pairs of the CLK source of a rendered deck."""
+    line = next(line for line in deck.splitlines() if line.startswith("VCLK "))
+    words = line.split("PWL(")[1].rstrip(")").split()
+    return line, [(float(words[k]) if "{" not in words[k] else None, float(words[k + 1])) for k in range(0, len(words), 2)]
+
+
+@pytest.mark.parametrize("corner_name", ["tt_0p70v_25c", "tt_0p50v_25c"])
+@pytest.mark.parametrize("table", ["clk_gclk_rise", "clk_gclk_fall"])
+def test_gate_tables_hold_clock_low_before_the_measured_edge(spec, corner_name, table):
+    corner = specification.corner(spec, corner_name)
+    deck, _, _ = nldm.arc_deck(spec, GATE, corner, table, [(3, 6)], liberty.kit_header(spec))
+    settle = spec["nominal"]["settle_ps"][corner_name] * 1e-12
+    _, points = clock_wave(deck)
+    assert points[0] == (0.0, 0.0) and points[1] == (pytest.approx(settle), 0.0)
+    assert "VENA ena 0 {:g}".format(corner["vdd"]) in deck and "VSE se 0 0" in deck
+    measured = re.search(r"meas tran d_3_6 trig v\(clk\) val=\S+ (rise|fall)=1 td=(\S+)", deck)
+    assert measured.group(1) == table.split("_")[-1]
+    start = float(measured.group(2))
+    assert start >= settle
+    if table.endswith("fall"):
+        # GCLK must have the tail to settle high, at the slowest slew and largest load, before CLK falls
+        assert start - settle >= spec["nominal"]["tail_ps"][corner_name] * 1e-12 - 1e-15
+
+
+@pytest.mark.parametrize("pin, other", [("CLK", "ENA"), ("ENA", "SE"), ("SE", "ENA")])
+def test_gate_capacitance_keeps_clock_low_unless_measured(spec, pin, other):
+    corner = specification.corner(spec, "tt_0p70v_25c")
+    deck, _, altered = nldm.capacitance_deck(spec, GATE, corner, pin, liberty.kit_header(spec))
+    assert altered == other
+    if pin == "CLK":
+        _, points = clock_wave(deck)
+        assert points[0] == (0.0, 0.0) and points[1][1] == 0.0 and points[1][0] > 0
+    else:
+        assert "VCLK clk 0 0" in deck
+    assert f"alter v{other.lower()} dc = 0.7" in deck
+
+
+def test_gate_cycle_starts_with_clock_low(spec):
+    corner = specification.corner(spec, "tt_0p50v_25c")
+    deck, _, _ = nldm.cycle_deck(spec, GATE, corner, (3, 3), liberty.kit_header(spec))
+    _, points = clock_wave(deck)
+    assert points[0] == (0.0, 0.0) and points[1] == (pytest.approx(500e-12), 0.0)

@@ -1,12 +1,13 @@
 import copy
 import itertools
+import math
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from opvar import power, spice
+from opvar import cells, power, spice
 from opvar import spec as specification
 from opvar.kit import KitError
 from opvar.nldm import RecordError
@@ -285,14 +286,18 @@ def recorded_rerun(monkeypatch):
     records = power.read_records(cell(), CORNER, CASES / "records")
     calls = []
 
+    def recorded(cell_name, corner_name):
+        return power.read_records(cell(cell_name), corner_name, CASES / "records")
+
     def state(spec, cell_name, corner_name, leakage_state, folder):
         calls.append(leakage_state.when)
-        recorded = records.state(leakage_state.when)
-        row = {f"{name}_pw": value for name, value in recorded.supplies.items()}
-        return dict(row, total_pw=recorded.power_pw, late_total_pw=recorded.late_pw), 0.0
+        found = recorded(cell_name, corner_name).state(leakage_state.when)
+        row = {f"{name}_pw": value for name, value in found.supplies.items()}
+        return dict(row, total_pw=found.power_pw, late_total_pw=found.late_pw), 0.0
 
     def energy(spec, cell_name, corner_name, case, positions, folder):
         calls.append((case.pin, case.when, list(positions)))
+        records = recorded(cell_name, corner_name)
         slews = [records.slews[i] for i in positions]
         return [dict(records.energy_points[(case.pin, edge, case.when, slew)]) for slew in slews
                 for edge in case.edges], 0.0
@@ -355,3 +360,277 @@ def test_rerun_without_points_fails(case_spec, records_root):
 ])
 def test_rerun_limit(recorded, new, passes):
     assert power.within(new, recorded, 1, 1) is passes
+
+
+# CLOCK GATE
+ICG = "ICGx1_ASAP7_75t_R"
+ICG_CASES = {
+    ("CLK", "!ENA & !SE & !GCLK", ("rise", "fall")),
+    ("ENA", "CLK & !SE & GCLK", ("fall", "rise")),
+    ("ENA", "CLK & !SE & !GCLK", ("rise", "fall")),
+    ("SE", "CLK & !ENA & GCLK", ("fall", "rise")),
+    ("SE", "CLK & !ENA & !GCLK", ("rise", "fall")),
+    ("ENA", "!CLK & !SE & !GCLK", ("rise", "fall")),
+    ("SE", "!CLK & !ENA & !GCLK", ("rise", "fall")),
+}
+
+
+@pytest.mark.parametrize("name", ["ICGx1_ASAP7_75t_R", "ICGx3_ASAP7_75t_R"])
+def test_clock_gate_states(name):
+    states = power.leakage_states(cell(name))
+    assert len(states) == 12
+    assert sum(state.transparent for state in states) == 4
+    for state in states:
+        levels = dict(state.levels)
+        assert state.transparent == (levels["CLK"] == 0)
+        if state.transparent:
+            assert state.stored == levels["ENA"] | levels["SE"]
+            assert levels["GCLK"] == 0
+        else:
+            assert levels["GCLK"] == state.stored
+        assert sum(power.when_holds(state.when, other.levels) for other in states) == 1
+    assert "CLK & !ENA & !SE & GCLK" in [state.when for state in states]
+    assert power.leakage_columns(cell(name))[:6] == ["CLK", "ENA", "SE", "GCLK", "IQ", "when"]
+
+
+def test_hidden_stored_value_is_read_out_with_clk_high():
+    logic = cells.logic(cell(ICG))
+    for state in power.leakage_states(cell(ICG)):
+        shown = power.readout(logic, state)
+        assert (shown is None) is (not state.transparent)
+        if shown:
+            assert shown == (1, state.stored)
+    assert all(power.readout(cells.logic(cell()), state) is None for state in power.leakage_states(cell()))
+
+
+def pwl_points(value):
+    """(time, level) corners of a source, with the edge ramp taken as zero."""
+    if not value.startswith("PWL("):
+        return [(0.0, float(value))]
+    words = [re.sub(r"[{}]|\+ramp", "", word) for word in value[4:-1].split()]
+    return [(float(words[i]), float(words[i + 1])) for i in range(0, len(words), 2)]
+
+
+def first_move(value):
+    points = pwl_points(value)
+    return next((start for (start, level), (_, after) in zip(points, points[1:]) if after != level), math.inf)
+
+
+@pytest.mark.parametrize("corner_name", ["tt_0p70v_25c", "tt_0p50v_25c"])
+def test_state_setting_holds_clk_low_first(corner_name):
+    spec = specification.load()
+    corner = specification.corner(spec, corner_name)
+    settings = power.corner_settings(spec, corner, cell(ICG))
+    vdd = corner["vdd"]
+    settle = spec["nominal"]["settle_ps"][corner_name] * 1e-12
+    for state in power.leakage_states(cell(ICG)):
+        sources = dict(power.state_sources(cell(ICG), state, vdd, settings))
+        assert list(sources) == ["CLK", "ENA", "SE"]
+        assert pwl_points(sources["CLK"])[0] == (0.0, 0.0)
+        clock = first_move(sources["CLK"])
+        assert clock >= settle
+        loaded = [pwl_points(sources[pin])[0][1] > vdd / 2 for pin in ("ENA", "SE")]
+        assert int(any(loaded)) == state.stored
+        for pin in ("ENA", "SE"):
+            assert first_move(sources[pin]) > clock
+            assert pwl_points(sources[pin])[-1][1] == pytest.approx(state.level(pin) * vdd)
+        if not state.transparent:
+            assert pwl_points(sources["CLK"])[2][1] == pytest.approx(vdd)
+
+
+@pytest.mark.parametrize("shortfall, passes", [(0, True), (1, False)])
+def test_open_time_below_the_nominal_settle_fails(shortfall, passes):
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    settle = spec["nominal"]["settle_ps"][CORNER]
+    settings = dict(power.corner_settings(spec, corner), load_ps=settle - shortfall)
+    if passes:
+        power.check_open_time(spec, corner, settings)
+    else:
+        with pytest.raises(specification.SpecError, match="settle"):
+            power.check_open_time(spec, corner, settings)
+
+
+def test_clock_gate_passive_cases_leave_gclk_alone():
+    logic = cells.logic(cell(ICG))
+    cases = power.energy_cases(cell(ICG))
+    assert {(case.pin, case.when, case.edges) for case in cases} == ICG_CASES
+    assert len(set(power.energy_tables(cell(ICG)))) == 14
+    for case in cases:
+        levels = dict(case.levels)
+        stored = levels["ENA"] | levels["SE"]
+        gclk = logic.output_level(levels, stored)
+        assert (stored, gclk) == (case.stored, case.output)
+        assert power.when_holds(case.when, dict(levels, GCLK=gclk))
+        for edge in case.edges:
+            levels[case.pin] = int(edge == "rise")
+            if levels["CLK"] == 0:
+                stored = levels["ENA"] | levels["SE"]
+            assert logic.output_level(levels, stored) == gclk
+        assert levels == dict(case.levels) and stored == case.stored
+
+    # with ENA high the opening and closing CLK edges would move GCLK
+    assert logic.output_level({"CLK": 0, "ENA": 1, "SE": 0}, 1) != logic.output_level({"CLK": 1, "ENA": 1, "SE": 0}, 1)
+    assert not any(case.pin == "CLK" and dict(case.levels)["ENA"] for case in cases)
+
+
+def test_clock_gate_energy_sources_hold_clk_low_first():
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    settings = power.corner_settings(spec, corner, cell(ICG))
+    timing = power.energy_timing(settings, [1e-11])
+    settle = spec["nominal"]["settle_ps"][CORNER] * 1e-12
+    for case in power.energy_cases(cell(ICG)):
+        sources = dict(power.energy_sources(cell(ICG), case, corner["vdd"], settings, timing))
+        assert pwl_points(sources["CLK"])[0] == (0.0, 0.0)
+        assert first_move(sources["CLK"]) >= settle
+        assert first_move(sources[case.pin]) == pytest.approx(timing["first"])
+        for pin in ("ENA", "SE"):
+            if pin != case.pin:
+                assert first_move(sources[pin]) == math.inf
+
+
+ICG_CORNER = "tt_0p70v_25c"
+
+
+def icg_record(root, name):
+    return root / ICG / ICG_CORNER / name
+
+
+def test_clock_gate_case_reads(records_root):
+    records = power.read_records(cell(ICG), ICG_CORNER, records_root)
+    assert [state.when for state in records.states] == [state.when for state in power.leakage_states(cell(ICG))]
+    assert records.mean_pw == pytest.approx(sum(state.power_pw for state in records.states) / 12)
+    assert len(records.energy) == 14
+    assert all(len(values) == len(records.slews) for values in records.energy.values())
+    assert records.state("!CLK & ENA & !SE & !GCLK").stored == 1
+    assert records.state("!CLK & ENA & !SE & !GCLK").levels == {"CLK": 0, "ENA": 1, "SE": 0, "GCLK": 0}
+
+
+def flip_stored(line):
+    fields = line.split(",")
+    fields[4] = "0" if fields[4] == "1" else "1"
+    return ",".join(fields)
+
+
+def garble_icg_number(line):
+    fields = line.split(",")
+    fields[6] = fields[6] + "x"
+    return ",".join(fields)
+
+
+ICG_GARBLES = {
+    "stored value": ("leakage.csv", lambda path: replace_line(path, "0,1,0,0,", flip_stored)),
+    "no stored column": ("leakage.csv", lambda path: replace_line(path, "CLK,", rename_column(",IQ,", ","))),
+    "missing state": ("leakage.csv", lambda path: drop_line(path, "1,0,0,1,")),
+    "leakage number": ("leakage.csv", lambda path: replace_line(path, "1,1,1,1,", garble_icg_number)),
+    "latch when": ("leakage.csv", lambda path: replace_line(path, "0,0,0,0,", rename_column("!ENA & !SE", "!D"))),
+    "energy when": ("pin_energy.csv", lambda path: replace_line(path, "ENA,rise,!CLK", rename_column("!SE", "!ENA"))),
+    "energy point": ("pin_energy.csv", lambda path: drop_line(path, "SE,fall,CLK & !ENA & GCLK,")),
+    "energy number": ("pin_energy.csv", lambda path: replace_line(path, "CLK,rise", garble_number)),
+    "manifest": ("manifest.json", lambda path: path.write_text(path.read_text()[:-30])),
+    "missing file": ("pin_energy.csv", lambda path: path.unlink()),
+}
+
+
+@pytest.mark.parametrize("name", ICG_GARBLES)
+def test_garbled_clock_gate_record_fails_reader(records_root, name):
+    filename, garble = ICG_GARBLES[name]
+    garble(icg_record(records_root, filename))
+    with pytest.raises(RecordError):
+        power.read_records(cell(ICG), ICG_CORNER, records_root)
+
+
+@pytest.fixture
+def icg_spec():
+    spec = copy.deepcopy(specification.load())
+    spec["profiles"]["ci"]["leakage_points"] = [
+        {"cell": ICG, "corner": ICG_CORNER, "state": "!CLK & ENA & !SE & !GCLK"},
+        {"cell": ICG, "corner": ICG_CORNER, "pin": "ENA", "when": "!CLK & !SE & !GCLK", "slew": 3},
+    ]
+    return spec
+
+
+def test_rerun_of_unchanged_clock_gate_records_passes(icg_spec, records_root, recorded_rerun):
+    assert power.ci_rerun(icg_spec, records_root) == []
+    assert recorded_rerun == ["!CLK & ENA & !SE & !GCLK", ("ENA", "!CLK & !SE & !GCLK", [3])]
+
+
+@pytest.mark.parametrize("filename, start, indices, delta, words", [
+    ("leakage.csv", "0,1,0,0,1,", [6, 10], 3.5, "leakage vdd_pw"),
+    ("leakage.csv", "0,1,0,0,1,", [8, 10], 1.1, "leakage ena_pw"),
+    ("pin_energy.csv", "ENA,rise,!CLK & !SE & !GCLK,40,", [4], -0.011, "rise energy_fj"),
+    ("pin_energy.csv", "ENA,fall,!CLK & !SE & !GCLK,40,", [4, 5], 0.011, "fall vdd_fj"),
+])
+def test_changed_clock_gate_record_fails_rerun(icg_spec, records_root, recorded_rerun, filename, start, indices,
+                                               delta, words):
+    replace_line(icg_record(records_root, filename), start, lambda line: shift_fields(line, indices, delta))
+    problems = power.ci_rerun(icg_spec, records_root)
+    assert problems
+    assert any(words in problem for problem in problems)
+    assert not any("RecordError" in problem for problem in problems)
+
+
+# CLOCK GATE BENCH
+def test_clock_gate_settings_override_only_their_kind():
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    plain = power.corner_settings(spec, corner)
+    assert power.corner_settings(spec, corner, cell()) == plain
+    gate = power.corner_settings(spec, corner, cell(ICG))
+    table = spec["leakage"]["clock_gate"]
+    assert gate["state_max_step_ps"] == table["state_max_step_ps"][CORNER]
+    assert gate["resistor_floor_ohm"] == table["resistor_floor_ohm"]
+    assert {key: value for key, value in gate.items() if key not in table} == {
+        key: value for key, value in plain.items() if key not in table}
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda table: table.update(settle_pct=2), "unknown keys"),
+    (lambda table: table.pop("energy_coarse_step_ps"), "together"),
+    (lambda table: table.update(edge_gap_ps={"tt_0p50v_25c": 20000}), "no value for tt_0p70v_25c"),
+])
+def test_bad_clock_gate_table_fails(change, words):
+    spec = copy.deepcopy(specification.load())
+    change(spec["leakage"]["clock_gate"])
+    with pytest.raises(specification.SpecError, match=words):
+        power.corner_settings(spec, specification.corner(spec, CORNER), cell(ICG))
+
+
+def test_resistor_floor():
+    text = "* cell\nr1 a b 1e-05\nR2 a c 0.01\nr3 b c 0.0100001\nr4 c d 9.999e-3\nc1 a 0 1f\n"
+    floored, raised = power.floored(text, 0.01)
+    assert raised == 2
+    assert floored.splitlines() == ["* cell", "r1 a b 0.01", "R2 a c 0.01", "r3 b c 0.0100001", "r4 c d 0.01",
+                                    "c1 a 0 1f"]
+    for line in ("r5 a b", "r5 a b 1k m=2", "r5 a b tenohm"):
+        with pytest.raises(KitError, match="resistor line"):
+            power.floored(line + "\n", 0.01)
+
+
+def test_clock_gate_netlist_has_no_resistance_below_the_floor():
+    path, raised = power.bench_netlist(ICG, 0.01)
+    assert raised > 0
+    values = [spice.spice_number(line.split()[3]) for line in path.read_text().splitlines()
+              if line[:1] in ("r", "R")]
+    assert min(values) == pytest.approx(0.01)
+    assert power.bench_netlist(CELL)[0] == (power.KIT_DIR / f"{CELL}.sp").resolve()
+
+
+def test_edge_grid():
+    grid = power.edge_grid([1e-9, 5e-9], 1.05e-12, 0.25e-12)
+    assert grid[:6] == pytest.approx([1e-9, 1.00025e-9, 1.0005e-9, 1.00075e-9, 1.001e-9, 1.00125e-9])
+    assert len(grid) == 12 and grid[6] == pytest.approx(5e-9)
+    assert len(power.edge_grid([0.0], 1e-12, 0.25e-12)) == 5
+
+
+def test_gridded_energy_deck_takes_one_slew_point():
+    from opvar import liberty
+
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    case = power.energy_cases(cell(ICG))[0]
+    deck, expected, ramps = power.energy_deck(spec, ICG, corner, case, [2], liberty.kit_header(spec))
+    assert "VGRID grid 0 PWL(0 0" in deck and list(ramps) == [2]
+    with pytest.raises(KitError, match="one slew point"):
+        power.energy_deck(spec, ICG, corner, case, [2, 3], liberty.kit_header(spec))

@@ -1,3 +1,4 @@
+import copy
 import re
 from pathlib import Path
 
@@ -276,6 +277,14 @@ def test_dut_ring_ties_held_pins():
     assert len(names) == 11 * (1 + 1 + 1 + 5 * 7)
 
 
+def test_misspelt_held_pin_fails_the_ring_deck():
+    spec = copy.deepcopy(SPEC)
+    gate = specification.cell(spec, "ICGx1_ASAP7_75t_R")
+    gate["held"] = {"ENA": "VDD", "SEN": "VSS"}
+    with pytest.raises(ToolFailure, match="ICGx1_ASAP7_75t_R: held pin SEN is not a port"):
+        ring.build_deck(spec, ring.Shard("ICGx1_ASAP7_75t_R", "tt_0p50v_25c", 0.0), 0, GEOMETRY)
+
+
 def test_sw_switch_takes_the_draws_of_the_s_switch_leaving_the_same_output():
     shard = ring.Shard("REF", "tt_0p50v_25c", 1.8)
     lengths = ring.element_lengths(SPEC, shard, 3, GEOMETRY, [], [2e-8, 2e-8])
@@ -308,3 +317,120 @@ def test_element4_fault_patch_applies_and_says_what_it_is():
         pytest.fail("patch is not installed")
     proc = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=specification.ROOT, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
+
+
+# CLOCK-GATE START-UP
+GATE = ring.Shard("ICGx1_ASAP7_75t_R", "tt_0p50v_25c", 0.0)
+
+
+def gate_recorded(name):
+    """A recorded ICGx1 sigma-0 setting 0; tests/cases/ring/make_cases.py regenerates it."""
+    _, names = ring.measures(0, GEOMETRY, True, 0.25, 1e-10, 1, 1, 1)
+    return (CASES / name).read_text(), names
+
+
+def test_gate_ring_holds_every_clock_low_until_t1():
+    deck, _ = ring.build_deck(SPEC, GATE, 0, GEOMETRY)
+    times = ring.timing(SPEC, GATE.ring_type, GATE.corner)
+    assert "X3dut 0 vdd vdd 0 in_3 q_3 ICGx1_ASAP7_75t_R" in deck
+    blocks = deck.split(".control")[1].split("* SETTING ")[1:]
+    for s, block in enumerate(blocks):
+        releases = {int(index): float(when) for index, when in
+                    re.findall(r"^alter @vctl(\d+)\[pulse\] = \[ 1 0 (\S+) ", block, re.M)}
+        members = GEOMETRY.members(s)
+        assert releases[members[0]] == pytest.approx(times["t2"])
+        assert all(releases[e] == pytest.approx(times["t1"]) for e in members[1:])
+        assert all(releases[e] == 1.0 for e in range(11) if e not in members)
+    assert times["t1"] == pytest.approx(2 * 88.5e-12)
+
+
+def test_gate_ring_without_phase1_is_stuck():
+    text, names = gate_recorded("icgx1_tt_0p50v_25c_s0_sample0_setting0_no_phase1.out")
+    failed = scan(text, names)
+    assert "s0_lap" in failed and "s0_l3_p" in failed
+    with pytest.raises(ToolFailure):
+        ring.read_values(text, names)
+    outcome = ring.long_stop_failure(failed, names, 1.3e-9, 2.1e-9)
+    assert isinstance(outcome, ring.CircuitOutcome) and outcome.kind == "no oscillation"
+    assert "setting 0: no lap completed" in str(outcome)
+
+
+def test_gate_ring_with_phase1_runs_one_edge():
+    text, names = gate_recorded("icgx1_tt_0p50v_25c_s0_sample0_setting0.out")
+    assert scan(text, names) == []
+    entry = ring.setting_entry(ring.read_values(text, names), 0, GEOMETRY, True, 1, 1, 1)
+    ring.check_setting(entry, LIMITS)
+    assert entry["p"] == pytest.approx(sum(entry["element_r"]) + sum(entry["element_f"]), rel=1e-3)
+    assert entry["p"] == pytest.approx(2 * 5 * 88.5, rel=0.01)
+    assert all(0 < dut < element for dut, element in zip(entry["dut_r"], entry["element_r"]))
+
+
+def test_three_edges_in_the_gate_ring_are_a_harmonic_mode():
+    text, names = gate_recorded("icgx1_tt_0p50v_25c_s0_sample0_setting0.out")
+    entry = ring.setting_entry(ring.read_values(text, names), 0, GEOMETRY, True, 1, 1, 1)
+    entry = dict(entry, p=entry["p"] / 3, pskip=entry["pskip"] / 3)
+    with pytest.raises(ring.CircuitOutcome, match="harmonic mode"):
+        ring.check_setting(entry, LIMITS)
+
+
+# SLOWER SIZE
+@pytest.mark.parametrize("means", [{"ICGx1": 55.1, "ICGx3": 65.9}, {"ICGx3": 65.9, "ICGx1": 55.1}])
+def test_slower_size_in_either_order(means):
+    assert ring.slower(means) == "ICGx3"
+
+
+@pytest.mark.parametrize("means", [{"ICGx1": 65.9, "ICGx3": 55.1}, {"ICGx3": 55.1, "ICGx1": 65.9}])
+def test_slower_size_follows_the_values(means):
+    assert ring.slower(means) == "ICGx1"
+
+
+@pytest.mark.parametrize("means", [{"ICGx1": 55.1}, {"ICGx1": 55.1, "ICGx3": 55.1}, {}])
+def test_slower_size_needs_two_unequal_cells(means):
+    with pytest.raises(ValueError):
+        ring.slower(means)
+
+
+# DUT ALONE
+def test_gate_dut_alone_against_the_paired_difference():
+    """DR1 on the recorded ICGx1 sigma-0 sample: the paired difference overstates the DUT, most on the
+    falling input, because the CLK pin loads the previous inverter more than INVx1 does."""
+    rows = ring.load_rows(ring.Shard("ICGx1_ASAP7_75t_R", "tt_0p50v_25c", 0.0))
+    reference = ring.load_rows(ring.Shard("REF", "tt_0p50v_25c", 0.0))
+    figures = ring.dut_figures(rows, reference, 11)
+    assert figures["dut_r"]["mean"] == pytest.approx(55.124, abs=0.01)
+    assert figures["paired_r"]["mean"] == pytest.approx(62.621, abs=0.01)
+    assert figures["dut_f"]["mean"] == pytest.approx(48.146, abs=0.01)
+    assert figures["paired_f"]["mean"] == pytest.approx(61.348, abs=0.01)
+    assert figures["paired_r"]["mean"] - figures["dut_r"]["mean"] > 5
+    assert figures["paired_f"]["mean"] - figures["dut_f"]["mean"] > 10
+
+
+def dut_row(sample, dut, derived, outcome="ok"):
+    row = {"sample": str(sample), "outcome": outcome}
+    for e in range(3):
+        row.update({f"dut_r{e}": str(dut + e), f"dut_f{e}": str(dut), f"derived_r{e}": str(derived + e),
+                    f"derived_f{e}": str(derived)})
+    return row
+
+
+def test_dut_figures_against_a_hand_calculation():
+    rows = [dut_row(0, 50.0, 80.0), dut_row(1, 52.0, 83.0), dut_row(2, 90.0, 90.0, "no oscillation")]
+    reference = [dut_row(0, 0.0, 20.0), dut_row(1, 0.0, 21.0), dut_row(2, 0.0, 20.0)]
+    figures = ring.dut_figures(rows, reference, 3)
+    assert figures["samples"] == 2
+    alone = [50, 51, 52, 52, 53, 54]
+    paired = [60, 60, 60, 62, 62, 62]
+    assert figures["dut_r"]["mean"] == pytest.approx(np.mean(alone))
+    assert figures["dut_r"]["sigma"] == pytest.approx(np.std(alone, ddof=1))
+    assert figures["paired_r"]["mean"] == pytest.approx(61.0)
+    assert figures["paired_r"]["sigma"] == pytest.approx(np.std(paired, ddof=1))
+    assert figures["paired_f"]["mean"] == pytest.approx(61.0) and figures["dut_f"]["mean"] == pytest.approx(51.0)
+
+
+def test_dut_figures_need_a_common_valid_sample_and_numbers():
+    with pytest.raises(ToolFailure, match="no sample is valid in both"):
+        ring.dut_figures([dut_row(0, 50.0, 80.0)], [dut_row(1, 0.0, 20.0)], 3)
+    garbled = dut_row(0, 50.0, 80.0)
+    garbled["dut_f1"] = "nan"
+    with pytest.raises(ToolFailure, match="dut_f1"):
+        ring.dut_figures([garbled], [dut_row(0, 0.0, 20.0)], 3)

@@ -15,9 +15,15 @@ yosys read_slang $::env(OPVAR_DESIGN) --top $top
 yosys hierarchy -check -top $top
 yosys synth -top $top -flatten
 
+# CLOCK GATES
+# A bank the library cannot gate keeps its enable as a multiplexer in front of a
+# plain register, so the mapped netlist shows it instead of an unmapped cell.
+yosys clockgate -liberty $written
+yosys dffunmap -ce-only
+
 # REGISTERS
-# The written library holds latches only, so a register becomes a master latch
-# open while its clock is low and a slave latch open while it is high.
+# The written library has no flip-flop, so a register becomes a master latch open
+# while its clock is low and a slave latch open while it is high.
 yosys techmap -map $register_map {t:$_DFF_P_} {t:$_DFF_N_}
 yosys opt_clean
 
@@ -44,3 +50,6 @@ yosys check -assert
 yosys stat
 yosys tee -q -o $out.stat.json stat -json
 yosys write_verilog -noattr $out.v
+yosys select $top
+yosys write_json -selected $out.json
+yosys select -clear

@@ -65,8 +65,9 @@ def register(subparsers):
 
 
 def energy_cycles(spec, figures_by_cell, corner_name):
-    """A full D cycle through each listed latch against the rise plus fall energy the library carries."""
-    from . import nldm
+    """A full input cycle through each listed latch or enabled clock gate against the rise plus fall
+    energy the library carries."""
+    from . import cells, liberty, nldm
     from .spec import cell as spec_cell, corner as spec_corner
 
     corner = spec_corner(spec, corner_name)
@@ -77,7 +78,8 @@ def energy_cycles(spec, figures_by_cell, corner_name):
         slew = round(corner["slew_index_ps"][entry["slew"]], 6)
         load = round(corner["load_index_ff"][entry["load"]], 6)
         label = f"{cell['name']} {corner_name} at {slew} ps, {load} fF"
-        keys = [("power", cell["output"], cell["input"], "", f"{edge}_power", slew, load) for edge in ("rise", "fall")]
+        when = liberty.arc_when(cells.logic(cell))
+        keys = [("power", cell["output"], cell["input"], when, f"{edge}_power", slew, load) for edge in ("rise", "fall")]
         if any(key not in figures for key in keys):
             problems.append(f"{label}: the library has no {cell['input']} to {cell['output']} energy")
             continue
@@ -118,14 +120,14 @@ def confirmed_constraints(spec, figures_by_cell, corner_name):
 
 
 def quiet_leakage(spec, figures_by_cell, corner_name):
-    """A long transient of one transparent state per listed latch against the leakage the library carries."""
+    """A long transient of one transparent state per listed cell against the leakage the library carries."""
     from . import power
     from .spec import cell as spec_cell, corner as spec_corner
 
-    settings = power.corner_settings(spec, spec_corner(spec, corner_name))
     problems = []
     for entry in spec["profiles"]["ci"]["quiet_states"]:
         cell = spec_cell(spec, entry["cell"])
+        settings = power.corner_settings(spec, spec_corner(spec, corner_name), cell)
         states = [state for state in power.leakage_states(cell) if state.when == entry["state"]]
         if len(states) != 1 or not states[0].transparent:
             problems.append(f"{cell['name']}: {entry['state']} is not one transparent state")
@@ -173,6 +175,7 @@ def command(args, spec):
         kit = kitmodule.Kit.from_spec(spec)
         missing = kit.missing_names(spec["cell"])
         problems = [f"{name} absent from {where}" for name, where in missing]
+        problems += [f"{name}: {problem}" for name, problem in kit.pin_problems(spec["cell"])]
         if not problems:
             kitmodule.prepare_all(kit, [cell["name"] for cell in spec["cell"]], kitmodule.BUILD)
     except kitmodule.KitError as error:

@@ -147,6 +147,25 @@ class Kit:
                 missing.append((name, f"{family} Liberty {self.liberty[family]}"))
         return missing
 
+    def pin_problems(self, cells):
+        """Every pin a cell entry names (input, output, held, enable, test) must be a port of its
+        SPICE subcircuit; a misspelt pin would otherwise leave a port floating or tied wrong."""
+        problems = []
+        for cell in cells:
+            if cell["name"] not in self.spice:
+                continue
+            ports = set(self.ports(cell["name"]))
+            named = [("input", cell.get("input")), ("output", cell.get("output")),
+                     ("enable", cell.get("enable")), ("test", cell.get("test"))]
+            named += [("held", pin) for pin in cell.get("held", {})]
+            for role, pin in named:
+                if pin is not None and pin not in ports:
+                    problems.append((cell["name"], f"{role} pin {pin} is not a port ({' '.join(self.ports(cell['name']))})"))
+            for pin, rail in cell.get("held", {}).items():
+                if rail not in ("VDD", "VSS"):
+                    problems.append((cell["name"], f"held pin {pin} is tied to {rail}, not VDD or VSS"))
+        return problems
+
     def ports(self, cell):
         """Port order from the SPICE netlist, the one that is simulated."""
         return list(self.spice[cell].ports)
@@ -226,12 +245,15 @@ def command(args, spec):
     try:
         kit = Kit.from_spec(spec)
         missing = kit.missing_names(spec["cell"])
+        wrong = kit.pin_problems(spec["cell"])
     except KitError as error:
         print(f"opvar kit: {error}", file=sys.stderr)
         return 1
-    if missing:
-        for name, where in missing:
-            print(f"opvar kit: {name} absent from {where}", file=sys.stderr)
+    for name, where in missing:
+        print(f"opvar kit: {name} absent from {where}", file=sys.stderr)
+    for name, problem in wrong:
+        print(f"opvar kit: {name}: {problem}", file=sys.stderr)
+    if missing or wrong:
         return 1
     written = prepare_all(kit, [cell["name"] for cell in spec["cell"]], args.out)
     for name, entry in written.items():

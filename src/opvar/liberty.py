@@ -1,11 +1,12 @@
 """Liberty libraries written from the nominal records."""
 
+import itertools
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import nldm
+from . import cells, nldm
 from .kit import KitError, expand, read_text
 from .spec import ROOT, cell as spec_cell, corner as spec_corner
 
@@ -85,16 +86,51 @@ def cell_area(spec, cell_name):
 
 
 # CELL LOGIC
-def cell_logic(cell):
-    """Pins and storage of a cell, from its kind and the specification's pin names."""
-    if cell["kind"] not in nldm.LATCH_ARCS:
-        raise KitError(f"no Liberty description for {cell['name']} (kind {cell['kind']})")
-    (enable,) = cell["held"]
-    return dict(
-        inputs=[dict(name=enable, clock=True), dict(name=cell["input"], clock=False)],
-        output=dict(name=cell["output"], function="IQ"),
-        latch=dict(data_in=cell["input"], enable=enable if nldm.transparent_level(cell) else f"!{enable}"),
-    )
+LEVELS = {0: "L", 1: "H"}
+
+
+def gating_kind(logic):
+    """clock_gating_integrated_cell of a gate whose latch opens on one CLK level; a test pin
+    ORed into the latch's data makes it a precontrol gate."""
+    edge = "posedge" if logic.open_level == 0 else "negedge"
+    return f"latch_{edge}_precontrol"
+
+
+def statetable(logic):
+    """The enable latch as a statetable over CLK and the data pins, from the cell's logic."""
+    rows = []
+    for values in itertools.product((0, 1), repeat=len(logic.data)):
+        levels = dict(zip(logic.data, values), **{logic.clock: logic.open_level})
+        stored = logic.stored_after(levels, 0)
+        rows.append(" ".join(LEVELS[levels[pin]] for pin in logic.inputs) + f" : - : {LEVELS[stored]}")
+    closed = " ".join([LEVELS[1 - logic.open_level]] + ["-"] * len(logic.data))
+    rows.append(f"{closed} : - : N")
+    return [f'statetable ("{" ".join(logic.inputs)}", "IQ") {{', f'  table : "{", ".join(rows)}";', "}"]
+
+
+def arc_when(logic):
+    """A gate's CLK to GCLK arc and energy hold while its latch passes a 1."""
+    return logic.data_in if logic.gated else ""
+
+
+def check_when(logic, pin):
+    """A gate's setup and hold of one data pin are measured with the other data pins low."""
+    if not logic.gated:
+        return ""
+    return " & ".join(f"!{other}" for other in logic.data if other != pin)
+
+
+def constraint_table(logic, pin, check, edge):
+    return f"{pin}_{check}_{edge}" if logic.gated else f"{check}_{edge}"
+
+
+GATE_PINS = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin", "test": "clock_gate_test_pin"}
+
+
+def gate_attribute(cell, pin):
+    if pin == cell["input"]:
+        return GATE_PINS["clock"]
+    return GATE_PINS["enable"] if pin == cell["enable"] else GATE_PINS["test"]
 
 
 # WRITER
@@ -138,8 +174,9 @@ class Models:
                          if records is not None)
 
 
-def templates(first, time_scale, load_scale):
-    """Template names and their groups, from the first cell's indexes."""
+def templates(first, constrained, time_scale, load_scale):
+    """Template names and their groups, from the first cell's indexes and those of the first cell
+    with constraints."""
     slews = [value / time_scale for value in first.nominal.slews]
     loads = [value / load_scale for value in first.nominal.loads]
     names = dict(delay=f"delay_template_{len(slews)}x{len(loads)}",
@@ -153,8 +190,8 @@ def templates(first, time_scale, load_scale):
              f'  index_2 ("{numbers(loads)}");', "}",
              f"power_lut_template ({names['passive']}) {{", "  variable_1 : input_transition_time;",
              f'  index_1 ("{numbers(slews)}");', "}"]
-    if first.constraints is not None:
-        constraint_slews = [value / time_scale for value in first.constraints.slews]
+    if constrained is not None:
+        constraint_slews = [value / time_scale for value in constrained.constraints.slews]
         count = len(constraint_slews)
         names.update(constraint=f"constraint_template_{count}x{count}", pulse=f"mpw_constraint_template_{count}")
         lines += [f"lu_table_template ({names['constraint']}) {{", "  variable_1 : constrained_pin_transition;",
@@ -189,14 +226,14 @@ def library_text(spec, header, corner, models_by_cell):
              f"operating_conditions ({pvt}) {{", f"  process : {header['nom_process']:g};",
              f"  temperature : {temp:g};", f"  voltage : {vdd:g};", "}",
              f"default_operating_conditions : {pvt};"]
-    names, lines = templates(first, time_scale, load_scale)
+    constrained = next((models for models in models_by_cell.values() if models.constraints is not None), None)
+    names, lines = templates(first, constrained, time_scale, load_scale)
     body += lines
     for cell_name, models in models_by_cell.items():
         if models.nominal.slews != first.nominal.slews or models.nominal.loads != first.nominal.loads:
             raise KitError(f"{cell_name}: index differs from {first.nominal.cell} at {corner['name']}")
-        if (models.constraints is None) != (first.constraints is None) or \
-                (models.constraints is not None and models.constraints.slews != first.constraints.slews):
-            raise KitError(f"{cell_name}: constraint index differs from {first.nominal.cell} at {corner['name']}")
+        if models.constraints is not None and models.constraints.slews != constrained.constraints.slews:
+            raise KitError(f"{cell_name}: constraint index differs from {constrained.nominal.cell} at {corner['name']}")
         body += [""] + cell_text(spec, spec_cell(spec, cell_name), models, names, time_scale, load_scale)
     out += indent(body, 1) + ["}"]
     return "\n".join(out) + "\n"
@@ -207,14 +244,18 @@ def pin_capacitance(records, pin, edge):
     return max(values)
 
 
-def closing_edge(cell):
+def closing_edge(logic):
     """The CLK edge that closes the latch, which names its setup and hold."""
-    return "falling" if nldm.transparent_level(cell) else "rising"
+    return "falling" if logic.open_level else "rising"
 
 
-def pulse_table(cell):
-    """The table of the enabling pulse: a high pulse for a latch transparent while CLK is high."""
-    return "rise_constraint" if nldm.transparent_level(cell) else "fall_constraint"
+def pulse_widths(logic, constraints):
+    """Minimum pulse widths by Liberty table: rise_constraint is the high pulse. A latch has its
+    enabling pulse only, a clock gate both."""
+    if logic.gated:
+        return {"rise_constraint": constraints.pulse["high"], "fall_constraint": constraints.pulse["low"]}
+    kind = "rise_constraint" if logic.open_level else "fall_constraint"
+    return {kind: constraints.min_pulse_width}
 
 
 TIMING_TABLES = (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
@@ -222,73 +263,95 @@ TIMING_TABLES = (("cell_rise", "delay", "rise"), ("rise_transition", "transition
 POWER_TABLES = (("rise_power", "rise"), ("fall_power", "fall"))
 
 
-def constraint_groups(cell, records, names, time_scale):
-    """Setup and hold timing groups of the data pin against the closing CLK edge."""
-    (clock,) = cell["held"]
+def when_line(when, depth=1):
+    return [f'{"  " * depth}when : "{when}";'] if when else []
+
+
+def constraint_groups(logic, pin, records, names, time_scale):
+    """Setup and hold timing groups of a data pin against the closing CLK edge."""
     slews = [value / time_scale for value in records.slews]
     out = []
     for check in ("setup", "hold"):
-        out += ["timing () {", f'  related_pin : "{clock}";', f"  timing_type : {check}_{closing_edge(cell)};"]
+        out += ["timing () {", f'  related_pin : "{logic.clock}";', f"  timing_type : {check}_{closing_edge(logic)};"]
+        out += when_line(check_when(logic, pin))
         for edge in ("rise", "fall"):
             out += indent(table(f"{edge}_constraint", names["constraint"], slews, slews,
-                                records.tables[f"{check}_{edge}"], time_scale), 1)
+                                records.tables[constraint_table(logic, pin, check, edge)], time_scale), 1)
         out.append("}")
     return out
 
 
-def pulse_group(cell, records, names, time_scale):
-    (clock,) = cell["held"]
+def pulse_group(logic, records, names, time_scale):
     slews = [value / time_scale for value in records.slews]
-    values = numbers([value / time_scale for value in records.min_pulse_width])
-    return ["timing () {", f'  related_pin : "{clock}";', "  timing_type : min_pulse_width;",
-            f"  {pulse_table(cell)} ({names['pulse']}) {{", f'    index_1 ("{numbers(slews)}");',
-            f'    values ("{values}");', "  }", "}"]
+    out = ["timing () {", f'  related_pin : "{logic.clock}";', "  timing_type : min_pulse_width;"]
+    out += when_line(arc_when(logic))
+    for kind, widths in pulse_widths(logic, records).items():
+        out += [f"  {kind} ({names['pulse']}) {{", f'    index_1 ("{numbers(slews)}");',
+                f'    values ("{numbers([value / time_scale for value in widths])}");', "  }"]
+    return out + ["}"]
 
 
 def cell_text(spec, cell, models, names, time_scale, load_scale):
     records = models.nominal
-    logic = cell_logic(cell)
-    out = [f"cell ({cell['name']}) {{", f"  area : {cell_area(spec, cell['name']):.6g};",
-           "  pg_pin (VDD) {", "    pg_type : primary_power;", '    voltage_name : "VDD";', "  }",
-           "  pg_pin (VSS) {", "    pg_type : primary_ground;", '    voltage_name : "VSS";', "  }",
-           "  latch (IQ,IQN) {", f'    data_in : "{logic["latch"]["data_in"]}";',
-           f'    enable : "{logic["latch"]["enable"]}";', "  }"]
+    logic = cells.logic(cell)
+    out = [f"cell ({cell['name']}) {{", f"  area : {cell_area(spec, cell['name']):.6g};"]
+    if logic.gated:
+        out.append(f"  clock_gating_integrated_cell : {gating_kind(logic)};")
+    out += ["  pg_pin (VDD) {", "    pg_type : primary_power;", '    voltage_name : "VDD";', "  }",
+            "  pg_pin (VSS) {", "    pg_type : primary_ground;", '    voltage_name : "VSS";', "  }"]
+    if logic.gated:
+        out += indent(statetable(logic), 1)
+        out += ["  pin (IQ) {", "    direction : internal;", '    internal_node : "IQ";', "  }"]
+    else:
+        out += ["  latch (IQ,IQN) {", f'    data_in : "{logic.data_in}";', f'    enable : "{logic.enable}";', "  }"]
     if models.leakage is not None:
         out += indent(leakage_groups(models.leakage), 1)
-    for pin in logic["inputs"]:
-        rise = pin_capacitance(records, pin["name"], "rise") / load_scale
-        fall = pin_capacitance(records, pin["name"], "fall") / load_scale
-        out += [f"  pin ({pin['name']}) {{", "    direction : input;"]
-        if pin["clock"]:
+
+    # INPUTS
+    for pin in logic.inputs:
+        rise = pin_capacitance(records, pin, "rise") / load_scale
+        fall = pin_capacitance(records, pin, "fall") / load_scale
+        out += [f"  pin ({pin}) {{", "    direction : input;"]
+        if pin == logic.clock:
             out.append("    clock : true;")
+        if logic.gated:
+            out.append(f"    {gate_attribute(cell, pin)} : true;")
         out += ["    related_power_pin : VDD;", "    related_ground_pin : VSS;",
                 f"    max_transition : {records.slews[-1] / time_scale:.6g};",
                 f"    capacitance : {max(rise, fall):.6g};",
                 f"    rise_capacitance : {rise:.6g};", f"    fall_capacitance : {fall:.6g};"]
         if models.constraints is not None:
-            if pin["clock"]:
-                out += indent(pulse_group(cell, models.constraints, names, time_scale), 2)
+            if pin == logic.clock:
+                out += indent(pulse_group(logic, models.constraints, names, time_scale), 2)
             else:
-                out += indent(constraint_groups(cell, models.constraints, names, time_scale), 2)
+                out += indent(constraint_groups(logic, pin, models.constraints, names, time_scale), 2)
         if models.leakage is not None:
-            out += indent(passive_groups(models.leakage, pin["name"], names, time_scale), 2)
+            out += indent(passive_groups(models.leakage, pin, names, time_scale), 2)
         out.append("  }")
-    output = logic["output"]
-    out += [f"  pin ({output['name']}) {{", "    direction : output;", f'    function : "{output["function"]}";',
-            "    related_power_pin : VDD;", "    related_ground_pin : VSS;",
+
+    # OUTPUT
+    out += [f"  pin ({logic.output}) {{", "    direction : output;"]
+    if logic.gated:
+        out += ["    clock_gate_out_pin : true;", f'    state_function : "{logic.function}";']
+    else:
+        out.append(f'    function : "{logic.function}";')
+    out += ["    related_power_pin : VDD;", "    related_ground_pin : VSS;",
             f"    max_capacitance : {records.loads[-1] / load_scale:.6g};"]
     slews = [value / time_scale for value in records.slews]
     loads = [value / load_scale for value in records.loads]
     for arc in nldm.arcs(cell):
         out += ["    timing () {", f'      related_pin : "{arc.related}";',
                 f"      timing_sense : {arc.timing_sense};", f"      timing_type : {arc.timing_type};"]
+        out += when_line(arc_when(logic), 3)
         for kind, source, edge in TIMING_TABLES:
             grid = getattr(records, source)[f"{arc.name}_{edge}"]
             out += indent(table(kind, names["delay"], slews, loads, grid, time_scale), 3)
         out.append("    }")
     # internal energy is in the library's V^2 x capacitance unit, fJ here
     for arc in nldm.arcs(cell):
-        out += ["    internal_power () {", f'      related_pin : "{arc.related}";', "      related_pg_pin : VDD;"]
+        out += ["    internal_power () {", f'      related_pin : "{arc.related}";']
+        out += when_line(arc_when(logic), 3)
+        out.append("      related_pg_pin : VDD;")
         for kind, edge in POWER_TABLES:
             out += indent(table(kind, names["power"], slews, loads, records.energy[f"{arc.name}_{edge}"],
                                 load_scale), 3)
@@ -374,6 +437,7 @@ def grid_figures(key, slews, loads, grid):
 def model_figures(cell, models):
     """The figures a cell's Liberty must carry, from its records."""
     records = models.nominal
+    logic = cells.logic(cell)
     figures = {}
     for pin in nldm.capacitance_pins(cell):
         for edge in ("rise", "fall"):
@@ -383,18 +447,20 @@ def model_figures(cell, models):
             figures.update(grid_figures(("timing", arc.output, arc.related, arc.timing_type, kind),
                                         records.slews, records.loads, getattr(records, source)[f"{arc.name}_{edge}"]))
         for kind, edge in POWER_TABLES:
-            figures.update(grid_figures(("power", arc.output, arc.related, "", kind),
+            figures.update(grid_figures(("power", arc.output, arc.related, arc_when(logic), kind),
                                         records.slews, records.loads, records.energy[f"{arc.name}_{edge}"]))
     if models.constraints is not None:
-        (clock,) = cell["held"]
         constraints = models.constraints
-        for check in ("setup", "hold"):
-            for edge in ("rise", "fall"):
-                figures.update(grid_figures(
-                    ("timing", cell["input"], clock, f"{check}_{closing_edge(cell)}", f"{edge}_constraint"),
-                    constraints.slews, constraints.slews, constraints.tables[f"{check}_{edge}"]))
-        figures.update(grid_figures(("timing", clock, clock, "min_pulse_width", pulse_table(cell)),
-                                    constraints.slews, [None], [[value] for value in constraints.min_pulse_width]))
+        for pin in logic.data:
+            for check in ("setup", "hold"):
+                for edge in ("rise", "fall"):
+                    figures.update(grid_figures(
+                        ("timing", pin, logic.clock, f"{check}_{closing_edge(logic)}", f"{edge}_constraint"),
+                        constraints.slews, constraints.slews,
+                        constraints.tables[constraint_table(logic, pin, check, edge)]))
+        for kind, widths in pulse_widths(logic, constraints).items():
+            figures.update(grid_figures(("timing", logic.clock, logic.clock, "min_pulse_width", kind),
+                                        constraints.slews, [None], [[value] for value in widths]))
     if models.leakage is not None:
         figures.update(leakage_figures(models.leakage))
     return figures
@@ -487,10 +553,11 @@ def constraint_values(spec, figures_by_cell, corner_name):
     slews = [round(value, 6) for value in spec["constraints"]["slew_index_ps"][corner_name]]
     values = {}
     for name, figures in figures_by_cell.items():
+        logic = cells.logic(spec_cell(spec, name))
         for key, value in figures.items():
             if key[0] != "timing" or not key[3].startswith(("setup_", "hold_")):
                 continue
-            table = f"{key[3].split('_')[0]}_{key[4].split('_')[0]}"
+            table = constraint_table(logic, key[1], key[3].split("_")[0], key[4].split("_")[0])
             if key[5] in slews and key[6] in slews:
                 values[name, table, slews.index(key[5]), slews.index(key[6])] = value
     return values

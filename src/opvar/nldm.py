@@ -13,7 +13,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import liberty, spice
+from . import cells, liberty, spice
 from .runner import git_commit, register_cell_study
 from .kit import BUILD, Kit, KitError, expand
 from .spec import ROOT, cell as spec_cell, corner as spec_corner
@@ -51,12 +51,15 @@ LATCH_ARCS = {
     "latch_low": [Arc("d_q", "D", "Q", "combinational", "positive_unate"),
                   Arc("clk_q", "CLK", "Q", "falling_edge", "non_unate")],
 }
+# the enabled clock gate, ENA high and SE low as in the ring
+GATE_ARCS = {cells.CLOCK_GATE: [Arc("clk_gclk", "CLK", "GCLK", "combinational", "positive_unate")]}
 
 
 def arcs(cell):
-    if cell["kind"] not in LATCH_ARCS:
+    found = LATCH_ARCS.get(cell["kind"]) or GATE_ARCS.get(cell["kind"])
+    if not found:
         raise KitError(f"no nominal bench for {cell['name']} (kind {cell['kind']})")
-    return LATCH_ARCS[cell["kind"]]
+    return found
 
 
 def transparent_level(cell):
@@ -89,16 +92,28 @@ def pwl(start_level, events):
     return "PWL(" + " ".join(parts) + ")"
 
 
-def arc_sources(arc, edge, vdd, settle, setup_ramp, transparent=1):
+def held_sources(cell, vdd):
+    """The pins the ring holds, at the same rails."""
+    return [(pin, f"{vdd if rail == 'VDD' else 0.0:g}") for pin, rail in cell["held"].items()]
+
+
+def arc_sources(cell, arc, edge, vdd, settle, setup_ramp, high_time):
     """Sources of one arc table and the start of its measured input edge."""
     high = edge == "rise"
     final = vdd if high else 0.0
     first = 0.0 if high else vdd
+    if arc.related == cell["input"]:
+        if cell["kind"] == cells.CLOCK_GATE and not high:
+            # CLK low first so that the enable latch loads ENA, then high for as long as the
+            # slowest GCLK rise takes to settle before the measured fall
+            start = settle + high_time
+            clock = pwl(0.0, [(settle, setup_ramp, vdd), (start, "ramp", 0.0)])
+            return held_sources(cell, vdd) + [(arc.related, clock)], start, edge
+        start = settle
+        return held_sources(cell, vdd) + [(arc.related, pwl(first, [(start, "ramp", final)]))], start, edge
+    transparent = transparent_level(cell)
     opened = transparent * vdd
     closed = vdd - opened
-    if arc.name == "d_q":
-        start = settle
-        return [("CLK", f"{opened:g}"), ("D", pwl(first, [(start, "ramp", final)]))], start, edge
     # close the latch on the old value, move D, then the measured opening edge
     start = 3 * settle
     clock = pwl(opened, [(settle, setup_ramp, closed), (start, "ramp", opened)])
@@ -106,11 +121,23 @@ def arc_sources(arc, edge, vdd, settle, setup_ramp, transparent=1):
     return [("CLK", clock), ("D", data)], start, "rise" if transparent else "fall"
 
 
-def capacitance_sources(pin, vdd, settle):
-    """The pin rises at settle and falls at 2 settle; the other input is a DC source the points alter."""
-    other = "D" if pin == "CLK" else "CLK"
+def capacitance_sources(cell, pin, vdd, settle):
+    """The pin rises at settle and falls at 2 settle; the other input is a DC source the points alter.
+
+    A clock gate keeps CLK low whenever it is not the measured pin, so its enable latch is
+    always loaded, and alters the other data pin, or ENA when CLK is measured.
+    """
+    logic = cells.logic(cell)
     wave = pwl(0.0, [(settle, "ramp", vdd), (2 * settle, "ramp", 0.0)])
-    return [(pin, wave), (other, "0")], other
+    if not logic.gated:
+        other = logic.data[0] if pin == logic.clock else logic.clock
+        return [(pin, wave), (other, "0")], other
+    if pin == logic.clock:
+        other = logic.data[0]
+    else:
+        other = next(name for name in logic.data if name != pin)
+    fixed = [(name, "0") for name in logic.inputs if name not in (pin, other)]
+    return [(pin, wave), (other, "0")] + fixed, other
 
 
 # THRESHOLDS
@@ -184,8 +211,7 @@ def arc_deck(spec, cell_name, corner, table, positions, header):
     vdd = corner["vdd"]
     settle = corner_setting(spec, corner, "settle_ps") * PS
     tail = corner_setting(spec, corner, "tail_ps") * PS
-    sources, start, input_edge = arc_sources(arc, edge, vdd, settle, spec["nominal"]["setup_ramp_ps"] * PS,
-                                             transparent_level(cell))
+    sources, start, input_edge = arc_sources(cell, arc, edge, vdd, settle, spec["nominal"]["setup_ramp_ps"] * PS, tail)
     # the run goes a little past the window, because ngspice cannot find a value at its last point
     overrun = 2 * corner_setting(spec, corner, "max_step_ps") * PS
     points, expected, windows = [], [], {}
@@ -206,7 +232,8 @@ def arc_deck(spec, cell_name, corner, table, positions, header):
 
 
 def cycle_deck(spec, cell_name, corner, position, header):
-    """D rises and falls again through the transparent latch, each edge given the window of its table point."""
+    """The ring's input rises and falls again through the transparent latch or enabled gate, each edge
+    given the window of its table point."""
     cell = spec_cell(spec, cell_name)
     vdd = corner["vdd"]
     settle = corner_setting(spec, corner, "settle_ps") * PS
@@ -216,8 +243,7 @@ def cycle_deck(spec, cell_name, corner, position, header):
     if ramp != ramp_seconds(corner["slew_index_ps"][i], header, "fall"):
         raise KitError("the energy cycle needs the same slew thresholds for both edges")
     window = ramp + tail
-    clock = f"{transparent_level(cell) * vdd:g}"
-    sources = [("CLK", clock), (cell["input"], pwl(0.0, [(settle, "ramp", vdd), (settle + window, "ramp", 0.0)]))]
+    sources = held_sources(cell, vdd) + [(cell["input"], pwl(0.0, [(settle, "ramp", vdd), (settle + window, "ramp", 0.0)]))]
     stop = settle + 2 * window
     overrun = 2 * corner_setting(spec, corner, "max_step_ps") * PS
     points = [dict(ramp=f"{ramp:.6g}", load=f"{corner['load_index_ff'][j] * FF:.6g}", alters=[],
@@ -242,7 +268,7 @@ def capacitance_deck(spec, cell_name, corner, pin, header):
     vdd = corner["vdd"]
     settle = corner_setting(spec, corner, "settle_ps") * PS
     window = corner_setting(spec, corner, "capacitance_window_ps") * PS
-    sources, other = capacitance_sources(pin, vdd, settle)
+    sources, other = capacitance_sources(spec_cell(spec, cell_name), pin, vdd, settle)
     slew = corner["slew_index_ps"][spec["nominal"]["capacitance_slew"]]
     ramp = ramp_seconds(slew, header, "rise")
     if ramp != ramp_seconds(slew, header, "fall"):
@@ -327,7 +353,7 @@ def run_capacitance(spec, cell_name, corner_name, pin, folder):
 
 
 def capacitance_pins(cell):
-    return sorted({arc.related for arc in arcs(cell)})
+    return sorted(cells.logic(cell).inputs)
 
 
 # RECORDS

@@ -1,8 +1,8 @@
-"""Leakage in every latch state and passive pin energy, from ngspice, with their records."""
+"""Leakage in every state of a latch or clock gate and its passive pin energy, from ngspice, with their records."""
 
-import itertools
 import json
 import math
+import os
 import shutil
 import sys
 import time
@@ -12,9 +12,10 @@ from pathlib import Path
 
 import jinja2
 
-from . import liberty, spice
+from . import cells, liberty, spice
+from .cells import when_string
 from .kit import BUILD, Kit, KitError, expand, index_subckts, read_text
-from .nldm import RecordError, child_cpu, number, pwl, ramp_seconds, read_csv, transparent_level, write_csv
+from .nldm import RecordError, child_cpu, corner_setting, number, pwl, ramp_seconds, read_csv, write_csv
 from .runner import git_commit, register_cell_study
 from .spec import ROOT, SpecError, cell as spec_cell, corner as spec_corner, load as load_spec
 
@@ -35,38 +36,7 @@ class CheckError(RuntimeError):
 
 
 # STATES
-@dataclass(frozen=True)
-class LatchPins:
-    enable: str
-    data: str
-    output: str
-    open_level: int
-
-
-@dataclass(frozen=True)
-class State:
-    levels: tuple                  # (pin, 0 or 1) in enable, data, output order
-    transparent: bool
-    when: str
-
-    def level(self, pin):
-        return dict(self.levels)[pin]
-
-
-def latch_pins(cell):
-    open_level = transparent_level(cell)
-    held = list(cell.get("held", {}))
-    if len(held) != 1:
-        raise KitError(f"{cell['name']}: a latch holds exactly one enable pin, the specification names {held}")
-    return LatchPins(held[0], cell["input"], cell["output"], open_level)
-
-
-def literal(pin, level):
-    return pin if level else f"!{pin}"
-
-
-def when_string(levels):
-    return " & ".join(literal(pin, level) for pin, level in levels)
+STORED = "IQ"                      # record column of the stored value where the output can hide it
 
 
 def when_holds(when, levels):
@@ -83,46 +53,102 @@ def when_holds(when, levels):
 
 
 def leakage_states(cell):
-    """Every (enable, data, stored) combination the latch function allows; stored equals data while transparent."""
-    pins = latch_pins(cell)
-    states = []
-    for enable, data, stored in itertools.product((1, 0), repeat=3):
-        transparent = enable == pins.open_level
-        if transparent and stored != data:
-            continue
-        levels = ((pins.enable, enable), (pins.data, data), (pins.output, stored))
-        states.append(State(levels, transparent, when_string(levels)))
-    return states
+    """Every input and stored combination the cell function allows, with its Liberty when."""
+    return cells.logic(cell).states()
+
+
+def stored_columns(logic):
+    return [STORED] if logic.gated else []
+
+
+def hides_stored(logic, levels):
+    return logic.output_level(levels, 0) == logic.output_level(levels, 1)
+
+
+def load_levels(logic, state):
+    """Data levels while the storage is open before the state's own edges.
+
+    The state's own levels are kept where they give its stored value. Otherwise the
+    first data pin alone carries it, and the data pins move once the storage is closed.
+    """
+    levels = {pin: state.level(pin) for pin in logic.data}
+    if logic.stored_after(dict(levels, **{logic.clock: logic.open_level}), state.stored) == state.stored:
+        return levels
+    return {pin: state.stored if index == 0 else 0 for index, pin in enumerate(logic.data)}
+
+
+def readout(logic, state):
+    """Clock level and output level that show a stored value the state's output hides, else None."""
+    if not hides_stored(logic, state.levels):
+        return None
+    levels = dict(state.levels)
+    levels[logic.clock] = 1 - levels[logic.clock]
+    if hides_stored(logic, levels):
+        raise KitError(f"{logic.name}: no clock level shows the stored value of {state.when}")
+    return levels[logic.clock], logic.output_level(levels, logic.stored_after(levels, state.stored))
 
 
 # PIN ENERGY CASES
 @dataclass(frozen=True)
 class EnergyCase:
     pin: str                       # input whose two edges are measured
+    levels: tuple                  # input levels before the first edge, in Logic.inputs order
     stored: int
+    output: int                    # output level through both edges
     when: str
     edges: tuple                   # first and second measured edge
 
     @property
     def name(self):
-        return f"{self.pin}_{'q' if self.stored else 'nq'}"
+        return f"{self.pin}_" + self.when.replace("!", "n").replace(" & ", "_")
+
+
+def edge_trace(logic, pin, levels, edges):
+    """(stored, output) before the measured edges and after each; the storage opens first."""
+    levels = dict(levels)
+    stored = logic.stored_after(dict(levels, **{logic.clock: logic.open_level}), 0)
+    stored = logic.stored_after(levels, stored)
+    trace = [(stored, logic.output_level(levels, stored))]
+    for edge in edges:
+        levels[pin] = int(edge == "rise")
+        stored = logic.stored_after(levels, stored)
+        trace.append((stored, logic.output_level(levels, stored)))
+    return trace
 
 
 def energy_cases(cell):
-    """Input edges that leave Q alone: the enable with data equal to the stored value, data while opaque."""
-    pins = latch_pins(cell)
-    closed = 1 - pins.open_level
-    closing = "rise" if closed else "fall"
-    opening = "fall" if closed else "rise"
+    """Input edge pairs that leave the output alone and return the cell to where it started.
+
+    Candidates are the clock with the data at the stored value, and each data pin from
+    the stored value with the storage closed, and from low with it open. A data edge of
+    an open clock gate moves the stored value, but the output stays low.
+    """
+    logic = cells.logic(cell)
+    closed = 1 - logic.open_level
+    closing, opening = ("rise", "fall") if closed else ("fall", "rise")
+    candidates = []
+    for stored in (1, 0):
+        levels = {logic.clock: logic.open_level}
+        levels.update({pin: stored if index == 0 else 0 for index, pin in enumerate(logic.data)})
+        candidates.append((logic.clock, levels, (closing, opening)))
+    for pin in logic.data:
+        for stored in (1, 0):
+            levels = dict({logic.clock: closed}, **{other: 0 for other in logic.data})
+            levels[pin] = stored
+            candidates.append((pin, levels, ("fall", "rise") if stored else ("rise", "fall")))
+    for pin in logic.data:
+        levels = dict({logic.clock: logic.open_level}, **{other: 0 for other in logic.data})
+        candidates.append((pin, levels, ("rise", "fall")))
+
     cases = []
-    for stored in (1, 0):
-        when = when_string(((pins.data, stored), (pins.output, stored)))
-        cases.append(EnergyCase(pins.enable, stored, when, (closing, opening)))
-    for stored in (1, 0):
-        when = when_string(((pins.enable, closed), (pins.output, stored)))
-        away = "fall" if stored else "rise"
-        back = "rise" if stored else "fall"
-        cases.append(EnergyCase(pins.data, stored, when, (away, back)))
+    for pin, levels, edges in candidates:
+        trace = edge_trace(logic, pin, levels, edges)
+        if len({output for _, output in trace}) != 1 or trace[-1] != trace[0]:
+            continue
+        stored, output = trace[0]
+        ordered = tuple((name, levels[name]) for name in logic.inputs)
+        when = when_string([item for item in ordered if item[0] != pin] + [(logic.output, output)])
+        cases.append(EnergyCase(pin, ordered, stored, output, when, edges))
     return cases
 
 
@@ -131,34 +157,72 @@ def energy_tables(cell):
 
 
 # SETTINGS
-def setting(spec, corner, key):
-    if key not in spec.get("leakage", {}):
-        raise SpecError(f"[leakage] has no {key}")
-    value = spec["leakage"][key]
+SETTING_KEYS = ("load_ps", "edge_gap_ps", "setup_ramp_ps", "state_settle_ns", "state_max_step_ps", "tstep_ps",
+                "quiet_settle_us", "quiet_window_us", "quiet_max_step_us", "quiet_tstep_ns", "energy_tail_ps",
+                "energy_sample_ps", "energy_max_step_ps", "energy_ramp_steps", "settled_pct", "energy_settled_pct",
+                "energy_settled_fj", "dc_agreement_pct", "level_margin")
+GRID_KEYS = ("resistor_floor_ohm", "energy_grid_ps", "energy_coarse_step_ps")
+KIND_KEYS = ("state_max_step_ps", "edge_gap_ps", "energy_tail_ps") + GRID_KEYS
+
+
+def setting(spec, corner, key, table=None, name="leakage"):
+    table = spec.get("leakage", {}) if table is None else table
+    if key not in table:
+        raise SpecError(f"[{name}] has no {key}")
+    value = table[key]
     if isinstance(value, dict):
         if corner["name"] not in value:
-            raise SpecError(f"[leakage] {key} has no value for {corner['name']}")
+            raise SpecError(f"[{name}] {key} has no value for {corner['name']}")
         return value[corner["name"]]
     return value
 
 
-def corner_settings(spec, corner):
-    keys = ("load_ps", "edge_gap_ps", "setup_ramp_ps", "state_settle_ns", "state_max_step_ps", "tstep_ps",
-            "quiet_settle_us", "quiet_window_us", "quiet_max_step_us", "quiet_tstep_ns", "energy_tail_ps",
-            "energy_sample_ps", "energy_max_step_ps", "energy_ramp_steps", "settled_pct", "energy_settled_pct",
-            "energy_settled_fj", "dc_agreement_pct", "level_margin")
-    return {key: setting(spec, corner, key) for key in keys}
+def kind_table(spec, cell):
+    """The [leakage.KIND] table of the cell's kind, empty where there is none."""
+    if cell is None:
+        return {}
+    table = spec.get("leakage", {}).get(cell["kind"], {})
+    if not isinstance(table, dict):
+        raise SpecError(f"[leakage] {cell['kind']} is not a table")
+    unknown = sorted(set(table) - set(KIND_KEYS))
+    if unknown:
+        raise SpecError(f"[leakage.{cell['kind']}] has unknown keys {unknown}")
+    return table
+
+
+def corner_settings(spec, corner, cell=None):
+    """Settings of one corner, with the overrides of the cell's kind when a cell is given."""
+    table = kind_table(spec, cell)
+    settings = {}
+    for key in SETTING_KEYS:
+        if key in table:
+            settings[key] = setting(spec, corner, key, table, f"leakage.{cell['kind']}")
+        else:
+            settings[key] = setting(spec, corner, key)
+    for key in GRID_KEYS:
+        if key in table:
+            settings[key] = setting(spec, corner, key, table, f"leakage.{cell['kind']}")
+    if ("energy_grid_ps" in settings) != ("energy_coarse_step_ps" in settings):
+        raise SpecError(f"[leakage.{cell['kind']}] needs energy_grid_ps and energy_coarse_step_ps together")
+    return settings
+
+
+def check_open_time(spec, corner, settings):
+    """The storage powers up undefined, so it stays open for the nominal settle time before any edge."""
+    settle = corner_setting(spec, corner, "settle_ps")
+    if settings["load_ps"] < settle:
+        raise SpecError(f"[leakage] load_ps {settings['load_ps']} at {corner['name']} is shorter than the nominal "
+                        f"settle time {settle} ps")
 
 
 def supplies(cell):
-    pins = latch_pins(cell)
-    return ["vdd", pins.enable.lower(), pins.data.lower()]
+    return ["vdd"] + [pin.lower() for pin in cells.logic(cell).inputs]
 
 
 def leakage_columns(cell):
-    pins = latch_pins(cell)
-    return ([pins.enable, pins.data, pins.output, "when"] + [f"{name}_pw" for name in supplies(cell)]
-            + ["total_pw", "late_total_pw"])
+    logic = cells.logic(cell)
+    return (list(logic.inputs) + [logic.output] + stored_columns(logic) + ["when"]
+            + [f"{name}_pw" for name in supplies(cell)] + ["total_pw", "late_total_pw"])
 
 
 def energy_columns(cell):
@@ -172,16 +236,55 @@ def render(**context):
     return environment.get_template("leakage.sp.j2").render(**context)
 
 
-def deck_context(spec, cell_name, corner, title, sources, points, nodesets=(), method="gear"):
+def deck_context(spec, cell_name, corner, title, sources, points, nodesets=(), method="gear", grid=()):
     """Deck values; gear by default, because trapezoidal integration rang by 0.3 uW at the long quiet steps."""
     cell = spec_cell(spec, cell_name)
     load = corner["load_index_ff"][0] * FF
+    floor = corner_settings(spec, corner, cell).get("resistor_floor_ohm")
     return dict(cell=cell_name, title=title, corner=corner["name"], temp=corner["temp"], vdd=corner["vdd"],
                 models=expand(spec["kit"]["models_dir"]) / corner["models"],
-                netlist=(KIT_DIR / f"{cell_name}.sp").resolve(), ports=Kit.from_spec(spec).ports(cell_name),
+                netlist=bench_netlist(cell_name, floor)[0], ports=Kit.from_spec(spec).ports(cell_name),
                 output=cell["output"], load=f"{load:.6g}",
                 sources=[dict(pin=pin, value=value) for pin, value in sources],
-                points=points, nodesets=list(nodesets), method=method)
+                points=points, nodesets=list(nodesets), method=method, grid=[f"{time:.9g}" for time in grid])
+
+
+def floored(text, floor):
+    """Netlist text with every resistance below the floor raised to it, and the number raised."""
+    lines, raised = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "rR":
+            try:
+                value = spice.spice_number(words[3]) if len(words) == 4 else None
+            except ValueError:
+                value = None
+            if value is None:
+                raise KitError(f"resistor line {line!r} is not NAME NODE NODE VALUE")
+            if value < floor:
+                line = " ".join(words[:3] + [f"{floor:g}"])
+                raised += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", raised
+
+
+def bench_netlist(cell_name, floor=None):
+    """Path of the netlist the benches include, and the number of resistors raised to the floor.
+
+    Without a floor it is the prepared netlist. With one it is a copy under
+    build/leakage_kit, replaced in one step because workers write it side by side.
+    """
+    source = Path(KIT_DIR) / f"{cell_name}.sp"
+    if floor is None:
+        return source.resolve(), 0
+    text, raised = floored(read_text(source), floor)
+    target = Path(KIT_DIR).parent / "leakage_kit" / f"{cell_name}.sp"
+    if not target.is_file() or target.read_text() != text:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        temporary = target.with_name(f"{target.name}.{os.getpid()}")
+        temporary.write_text(text)
+        os.replace(temporary, target)
+    return target.resolve(), raised
 
 
 def internal_nodes(cell_name):
@@ -221,31 +324,44 @@ def state_timing(settings):
     data = off_grid(settings["load_ps"] * PS + settings["edge_gap_ps"] * PS, step)
     settled_at = data + settings["setup_ramp_ps"] * PS + settings["state_settle_ns"] * NS
     late = data + settings["setup_ramp_ps"] * PS + 2 * settings["state_settle_ns"] * NS
-    return dict(close=close, data=data, settled=settled_at, late=late)
+    probe = late + settings["edge_gap_ps"] * PS
+    read = probe + settings["setup_ramp_ps"] * PS + settings["edge_gap_ps"] * PS
+    return dict(close=close, data=data, settled=settled_at, late=late, probe=probe, read=read)
 
 
 def state_sources(cell, state, vdd, settings):
-    """The latch loads the stored value while open, closes where the state is opaque, then data takes its level."""
-    pins = latch_pins(cell)
+    """The storage loads the stored value while open, closes where the state is opaque, then the data take
+    their levels. Where the output hides the stored value, the clock turns once the nodes are sampled."""
+    logic = cells.logic(cell)
     timing = state_timing(settings)
     ramp = settings["setup_ramp_ps"] * PS
-    stored = state.level(pins.output)
-    enable = [(timing["close"], ramp, state.level(pins.enable) * vdd)] if not state.transparent else []
-    data = [(timing["data"], ramp, state.level(pins.data) * vdd)] if state.level(pins.data) != stored else []
-    return [(pins.enable, pwl(pins.open_level * vdd, enable)), (pins.data, pwl(stored * vdd, data))]
+    clock = [] if state.transparent else [(timing["close"], ramp, state.level(logic.clock) * vdd)]
+    shown = readout(logic, state)
+    if shown:
+        clock.append((timing["probe"], ramp, shown[0] * vdd))
+    sources = [(logic.clock, pwl(logic.open_level * vdd, clock))]
+    for pin, level in load_levels(logic, state).items():
+        data = [(timing["data"], ramp, state.level(pin) * vdd)] if state.level(pin) != level else []
+        sources.append((pin, pwl(level * vdd, data)))
+    return sources
 
 
 def state_deck(spec, cell_name, corner, state):
     """Transient that sets the state; it returns the output level and every cell node at both times."""
     cell = spec_cell(spec, cell_name)
-    settings = corner_settings(spec, corner)
+    settings = corner_settings(spec, corner, cell)
+    check_open_time(spec, corner, settings)
     timing = state_timing(settings)
     nodes = internal_nodes(cell_name)
     measures = [f"st_out find s_out at={timing['settled']:.6g}"]
     for label in ("settled", "late"):
         measures += [f"{label[0]}n_{index} find v({node}) at={timing[label]:.6g}" for index, node in enumerate(nodes)]
+    end = timing["late"]
+    if readout(cells.logic(cell), state):
+        measures.append(f"sr_out find s_out at={timing['read']:.6g}")
+        end = timing["read"]
     step = settings["state_max_step_ps"] * PS
-    analysis = f"tran {settings['tstep_ps'] * PS:.6g} {timing['late'] + 10 * step:.6g} 0 {step:.6g}"
+    analysis = f"tran {settings['tstep_ps'] * PS:.6g} {end + 10 * step:.6g} 0 {step:.6g}"
     point = dict(ramp="0", alters=[], analysis=analysis, prefix="s", measures=measures, prints=[])
     sources = state_sources(cell, state, corner["vdd"], settings)
     deck = render(**deck_context(spec, cell_name, corner, f"state {state.when}", sources, [point]))
@@ -253,8 +369,7 @@ def state_deck(spec, cell_name, corner, state):
 
 
 def constant_sources(cell, state, vdd):
-    pins = latch_pins(cell)
-    return [(pin, f"{state.level(pin) * vdd:g}") for pin in (pins.enable, pins.data)]
+    return [(pin, f"{state.level(pin) * vdd:g}") for pin in cells.logic(cell).inputs]
 
 
 def operating_point_deck(spec, cell_name, corner, state, nodesets=()):
@@ -273,7 +388,7 @@ def quiet_deck(spec, cell_name, corner, state):
     if not state.transparent:
         raise KitError(f"the quiet transient needs a transparent state, not {state.when}")
     cell = spec_cell(spec, cell_name)
-    settings = corner_settings(spec, corner)
+    settings = corner_settings(spec, corner, cell)
     settle, window = settings["quiet_settle_us"] * US, settings["quiet_window_us"] * US
     if window < 20 * settings["quiet_max_step_us"] * US:
         raise KitError("the quiet window must hold at least 20 maximum steps")
@@ -312,23 +427,27 @@ def energy_timing(settings, ramps):
 
 
 def energy_sources(cell, case, vdd, settings, timing):
-    pins = latch_pins(cell)
+    """Inputs at the case's levels from the start, the clock closing first where they need it closed."""
+    logic = cells.logic(cell)
     setup = settings["setup_ramp_ps"] * PS
-    stored = case.stored * vdd
-    if case.pin == pins.enable:
-        closed = (1 - pins.open_level) * vdd
-        enable = pwl(pins.open_level * vdd, [(timing["first"], "ramp", closed),
-                                             (timing["second"], "ramp", pins.open_level * vdd)])
-        return [(pins.enable, enable), (pins.data, f"{stored:g}")]
-    enable = pwl(pins.open_level * vdd, [(timing["close"], setup, (1 - pins.open_level) * vdd)])
-    data = pwl(stored, [(timing["first"], "ramp", vdd - stored), (timing["second"], "ramp", stored)])
-    return [(pins.enable, enable), (pins.data, data)]
+    sources = []
+    for pin, level in case.levels:
+        if pin == case.pin:
+            wave = pwl(level * vdd, [(timing["first"], "ramp", (1 - level) * vdd),
+                                     (timing["second"], "ramp", level * vdd)])
+        elif pin == logic.clock and level != logic.open_level:
+            wave = pwl(logic.open_level * vdd, [(timing["close"], setup, level * vdd)])
+        else:
+            wave = f"{level * vdd:g}"
+        sources.append((pin, wave))
+    return sources
 
 
 def energy_deck(spec, cell_name, corner, case, positions, header):
     """One session over the given slew positions; both edges of the case in each point."""
     cell = spec_cell(spec, cell_name)
-    settings = corner_settings(spec, corner)
+    settings = corner_settings(spec, corner, cell)
+    check_open_time(spec, corner, settings)
     names = supplies(cell)
     slews = corner["slew_index_ps"]
     if any(not 0 <= i < len(slews) for i in positions):
@@ -344,7 +463,10 @@ def energy_deck(spec, cell_name, corner, case, positions, header):
     ramps = {i: index_ramps[i] for i in positions}
     timing = energy_timing(settings, index_ramps)
     tail, sample = timing["tail"], settings["energy_sample_ps"] * PS
-    points, expected = [], []
+    gridded = "energy_grid_ps" in settings
+    if gridded and len(positions) != 1:
+        raise KitError("a gridded pin energy deck holds one slew point, because its breakpoints follow the ramp")
+    points, expected, grid = [], [], []
     for i in positions:
         ramp = ramps[i]
         measures = []
@@ -357,16 +479,28 @@ def energy_deck(spec, cell_name, corner, case, positions, header):
                              f"a{label}_{name} avg p{i}_{name} from={end - sample:.6g} to={end:.6g}"]
             measures += [f"l{label} integ p{i}_total from={start:.6g} to={late:.6g}",
                          f"al{label} avg p{i}_total from={late - sample:.6g} to={late:.6g}",
-                         f"q{label} find p{i}_out at={late:.6g}"]
+                         f"q{label} find p{i}_out at={late:.6g}",
+                         f"qh{label} max p{i}_out from={start:.6g} to={late:.6g}",
+                         f"ql{label} min p{i}_out from={start:.6g} to={late:.6g}"]
         stop = timing["second"] + ramp + 2 * tail + sample
         step = min(settings["energy_max_step_ps"] * PS, ramp / settings["energy_ramp_steps"])
+        if gridded:
+            grid = edge_grid([timing["first"], timing["second"]], ramp + settings["energy_grid_ps"] * PS, step)
+            step = settings["energy_coarse_step_ps"] * PS
         points.append(dict(ramp=f"{ramp:.6g}", alters=[], prefix=f"p{i}", measures=measures, prints=[],
                            analysis=f"tran {settings['tstep_ps'] * PS:.6g} {stop:.6g} 0 {step:.6g}"))
         expected += [line.split()[0] for line in measures]
     sources = energy_sources(cell, case, corner["vdd"], settings, timing)
     deck = render(**deck_context(spec, cell_name, corner, f"pin energy {case.pin} when {case.when}", sources, points,
-                                 method="trap"))
+                                 method="trap", grid=grid))
     return deck, expected, ramps
+
+
+def edge_grid(starts, span, step):
+    """Breakpoints every step from each measured edge over the span, so that a coarse maximum
+    step outside them leaves the edge resolved as finely as the plain bench does."""
+    count = math.ceil(span / step - 1e-9)
+    return [start + k * step for start in starts for k in range(count + 1)]
 
 
 # MEASUREMENTS
@@ -412,10 +546,10 @@ def dc_agreement(transient, operating_point, pct):
 
 def operating_point(spec, cell_name, corner, state, nodesets, folder):
     cell = spec_cell(spec, cell_name)
-    settings = corner_settings(spec, corner)
+    settings = corner_settings(spec, corner, cell)
     deck, expected = operating_point_deck(spec, cell_name, corner, state, nodesets)
     values, cpu = simulate(deck, expected, folder, osdi_path(spec))
-    check_level(f"{state.when} operating point", values["o_out"], state.level(latch_pins(cell).output),
+    check_level(f"{state.when} operating point", values["o_out"], state.level(cells.logic(cell).output),
                 corner["vdd"], settings["level_margin"])
     return values, cpu
 
@@ -428,12 +562,17 @@ def run_state(spec, cell_name, corner_name, state, folder):
     reached from the transient's state, not an average over the transient.
     """
     cell = spec_cell(spec, cell_name)
+    logic = cells.logic(cell)
     corner = spec_corner(spec, corner_name)
-    settings = corner_settings(spec, corner)
+    settings = corner_settings(spec, corner, cell)
     deck, expected, nodes = state_deck(spec, cell_name, corner, state)
     values, cpu = simulate(deck, expected, Path(folder) / "state", osdi_path(spec))
-    check_level(f"{state.when} set-up transient", values["st_out"], state.level(latch_pins(cell).output),
+    check_level(f"{state.when} set-up transient", values["st_out"], state.level(logic.output),
                 corner["vdd"], settings["level_margin"])
+    shown = readout(logic, state)
+    if shown:
+        check_level(f"{state.when} stored value read out", values["sr_out"], shown[1], corner["vdd"],
+                    settings["level_margin"])
 
     figures = {}
     for label in ("settled", "late"):
@@ -441,11 +580,16 @@ def run_state(spec, cell_name, corner_name, state, folder):
         figures[label], seconds = operating_point(spec, cell_name, corner, state, nodesets, Path(folder) / label)
         cpu += seconds
     row = {pin: level for pin, level in state.levels}
+    if logic.gated:
+        row[STORED] = state.stored
     row["when"] = state.when
     for name in supplies(cell):
         row[f"{name}_pw"] = figures["settled"][f"o_{name}"] / PW + 0.0
     row["total_pw"] = sum(row[f"{name}_pw"] for name in supplies(cell))
     row["late_total_pw"] = figures["late"]["o_total"] / PW
+    row["levels_v"] = dict(transient=values["st_out"], operating_point=figures["settled"]["o_out"])
+    if shown:
+        row["levels_v"]["read_out"] = values["sr_out"]
     return row, cpu
 
 
@@ -455,8 +599,8 @@ def run_quiet(spec, cell_name, corner_name, state, folder):
     corner = spec_corner(spec, corner_name)
     deck, expected = quiet_deck(spec, cell_name, corner, state)
     values, cpu = simulate(deck, expected, folder, osdi_path(spec))
-    check_level(f"{state.when} quiet transient", values["q_out"], state.level(latch_pins(cell).output),
-                corner["vdd"], corner_settings(spec, corner)["level_margin"])
+    check_level(f"{state.when} quiet transient", values["q_out"], state.level(cells.logic(cell).output),
+                corner["vdd"], corner_settings(spec, corner, cell)["level_margin"])
     return dict(first_pw=values["q_first"] / PW, late_pw=values["q_late"] / PW), cpu
 
 
@@ -494,8 +638,9 @@ def energy_rows(cell, case, values, corner, ramps, settings):
             row["energy_fj"] = total
             late_leakage = (before + values[f"al{label}"]) / 2
             row["late_energy_fj"] = (values[f"l{label}"] - late_leakage * (window + tail)) / FJ
-            check_level(f"{case.pin} {edge} when {case.when} at {row['slew_ps']} ps", values[f"q{label}"],
-                        case.stored, corner["vdd"], settings["level_margin"])
+            for name, where in (("q", "at the window end"), ("qh", "highest"), ("ql", "lowest")):
+                check_level(f"{case.pin} {edge} when {case.when} at {row['slew_ps']} ps, {where}",
+                            values[f"{name}{label}"], case.output, corner["vdd"], settings["level_margin"])
             rows.append({key: row[key] for key in energy_columns(cell)})
     return rows
 
@@ -509,12 +654,19 @@ def energy_problems(row, settings):
 
 
 def run_energy(spec, cell_name, corner_name, case, positions, folder):
+    """Rows of both edges at each slew position; a gridded bench runs one session per position."""
     cell = spec_cell(spec, cell_name)
     corner = spec_corner(spec, corner_name)
+    settings = corner_settings(spec, corner, cell)
     header = liberty.kit_header(spec)
-    deck, expected, ramps = energy_deck(spec, cell_name, corner, case, positions, header)
-    values, cpu = simulate(deck, expected, folder, osdi_path(spec))
-    return energy_rows(cell, case, values, corner, ramps, corner_settings(spec, corner)), cpu
+    sessions = [[i] for i in positions] if "energy_grid_ps" in settings else [list(positions)]
+    rows, cpu = [], 0.0
+    for session in sessions:
+        deck, expected, ramps = energy_deck(spec, cell_name, corner, case, session, header)
+        values, seconds = simulate(deck, expected, folder, osdi_path(spec))
+        rows += energy_rows(cell, case, values, corner, ramps, settings)
+        cpu += seconds
+    return rows, cpu
 
 
 def mean_leakage(powers):
@@ -553,10 +705,11 @@ def read_manifest(directory):
 @dataclass
 class StateRecord:
     when: str
-    levels: dict
+    levels: dict                   # inputs and output
     supplies: dict                 # supply name -> pW
     power_pw: float
     late_pw: float
+    stored: int = None
 
 
 @dataclass
@@ -578,19 +731,23 @@ class PowerRecords:
 
 
 def read_leakage(path, cell):
-    columns = leakage_columns(cell)
-    rows = read_csv(path, columns)
-    pins = latch_pins(cell)
+    logic = cells.logic(cell)
+    rows = read_csv(path, leakage_columns(cell))
     names = supplies(cell)
+    known = {state.when: state for state in logic.states()}
     found = {}
     for row in rows:
         levels = {}
-        for pin in (pins.enable, pins.data, pins.output):
+        for pin in list(logic.inputs) + [logic.output] + stored_columns(logic):
             if row[pin] not in ("0", "1"):
                 raise RecordError(f"{path}: level {row[pin]!r} of {pin} is not 0 or 1")
             levels[pin] = int(row[pin])
         when = row["when"]
-        if when != when_string(tuple(levels.items())):
+        state = known.get(when)
+        if state is None:
+            raise RecordError(f"{path}: {when!r} is not a state of the cell")
+        expected = dict(state.levels, **({STORED: state.stored} if logic.gated else {}))
+        if levels != expected:
             raise RecordError(f"{path}: when {when!r} does not match the levels {levels}")
         if when in found:
             raise RecordError(f"{path}: state {when!r} recorded twice")
@@ -600,15 +757,12 @@ def read_leakage(path, cell):
             raise RecordError(f"{path}: {when} total {total} pW is not the sum of its supplies")
         if total <= 0:
             raise RecordError(f"{path}: {when} leakage {total} pW is not positive")
-        found[when] = StateRecord(when, levels, supply, total, number(path, row, "late_total_pw"))
-    states = []
-    for state in leakage_states(cell):
-        if state.when not in found:
-            raise RecordError(f"{path}: state {state.when!r} missing")
-        states.append(found.pop(state.when))
-    if found:
-        raise RecordError(f"{path}: states {sorted(found)} are not states of the cell")
-    return states
+        levels.pop(STORED, None)
+        found[when] = StateRecord(when, levels, supply, total, number(path, row, "late_total_pw"), state.stored)
+    missing = [when for when in known if when not in found]
+    if missing:
+        raise RecordError(f"{path}: state {missing[0]!r} missing")
+    return [found[when] for when in known]
 
 
 def read_energy(path, cell, slews):
@@ -638,7 +792,8 @@ def read_energy(path, cell, slews):
 
 
 def read_records(cell, corner_name, root=None):
-    """Leakage states, their mean and the pin energies of one cell and corner; anything missing or garbled raises."""
+    """Leakage states, their mean and the pin energies of a latch or clock gate at one corner; anything
+    missing or garbled raises."""
     if isinstance(cell, str):
         cell = spec_cell(load_spec(), cell)
     directory = record_dir(cell["name"], corner_name, root)
@@ -678,7 +833,7 @@ def study(spec, cell_name, corner_name, root=None, jobs=None):
     corner = spec_corner(spec, corner_name)
     if cell_name not in spec["leakage"]["cells"]:
         raise KitError(f"{cell_name} is not in [leakage] cells")
-    settings = corner_settings(spec, corner)
+    settings = corner_settings(spec, corner, cell)
     states, cases = leakage_states(cell), energy_cases(cell)
     run_id = f"leakage-{cell_name}-{corner_name}-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}"
     folder = RUNS / run_id
@@ -725,7 +880,8 @@ def study(spec, cell_name, corner_name, root=None, jobs=None):
     if directory.exists():
         shutil.rmtree(directory)
     directory.mkdir(parents=True)
-    write_csv(directory / "leakage.csv", leakage_columns(cell), leakage_rows)
+    columns = leakage_columns(cell)
+    write_csv(directory / "leakage.csv", columns, [{key: row[key] for key in columns} for row in leakage_rows])
     write_csv(directory / "pin_energy.csv", energy_columns(cell), energy_rows_all)
     moved = {row["when"]: round(100 * (row["late_total_pw"] / row["total_pw"] - 1), 4) for row in leakage_rows}
     energy_moved = max(abs(row["late_energy_fj"] - row["energy_fj"]) for row in energy_rows_all)
@@ -733,10 +889,13 @@ def study(spec, cell_name, corner_name, root=None, jobs=None):
                     versions=spice.versions(osdi_path(spec)), cell=cell_name, corner=corner_name,
                     vdd=corner["vdd"], temp=corner["temp"], load_ff=corner["load_index_ff"][0], settings=settings,
                     slew_index_ps=corner["slew_index_ps"], states=[state.when for state in states],
+                    resistors_raised=bench_netlist(cell_name, settings.get("resistor_floor_ohm"))[1],
                     energy_tables=[list(key) for key in energy_tables(cell)],
                     mean_pw=round(mean_leakage(row["total_pw"] for row in leakage_rows), 4),
                     checks=dict(late_operating_point_pct=moved, quiet_transient=quiet,
-                                energy_longer_window_fj=round(energy_moved, 6)),
+                                energy_longer_window_fj=round(energy_moved, 6),
+                                output_v={row["when"]: {key: round(value, 4) for key, value in row["levels_v"].items()}
+                                          for row in leakage_rows}),
                     cpu_seconds=dict(cpu, total=round(sum(cpu.values()), 2)))
     (directory / "manifest.json").write_text(json.dumps(manifest, indent=2) + "\n")
     return directory, manifest
@@ -831,7 +990,8 @@ def register(subparsers):
 
 
 def register_study(studies):
-    register_cell_study(studies, "leakage", "leakage per state and passive pin energy of one latch and corner", study_command)
+    register_cell_study(studies, "leakage", "leakage per state and passive pin energy of one storage cell and corner",
+                        study_command)
 
 
 def study_command(args, spec):

@@ -50,6 +50,9 @@ class Records:
                 continue
             self.shards[name] = (shard, rows, read_manifest(ring.record_folder(shard)) or {})
 
+    def spec_cell(self, name):
+        return specification.cell(self.spec, name)
+
     def runs(self):
         return sorted({run for _, _, manifest in self.shards.values() for run in manifest.get("runs", [])})
 
@@ -212,6 +215,49 @@ def counterfactual_rows(records, names, elements, limits):
                   "Sigma fall derived / direct, ps (limit)", "Within the limits"], body)
 
 
+def spread(figure):
+    if figure["sigma"] is None:
+        return f"{figure['mean']:.2f} / n/a / n/a"
+    return f"{figure['mean']:.2f} / {figure['sigma']:.3f} / {figure['cv']:.2f}"
+
+
+def dut_section(records, names, elements):
+    """The DUT alone beside the paired difference against the reference ring, and the slower clock gate."""
+    body, gates = [], {}
+    for name in names:
+        if name not in records.shards:
+            continue
+        shard, rows, _ = records.shards[name]
+        if shard.ring_type == ring.REFERENCE:
+            continue
+        reference = records.shards.get(ring.Shard(ring.REFERENCE, shard.corner, shard.sigma_nm, shard.variant).name)
+        if reference is None:
+            body.append([name, "", "no reference shard", "", "", ""])
+            continue
+        figures = ring.dut_figures(rows, reference[1], elements)
+        for edge, edge_name in EDGES:
+            alone, paired = figures[f"dut_{edge}"], figures[f"paired_{edge}"]
+            body.append([name, edge_name, spread(alone), spread(paired),
+                         f"{paired['mean'] - alone['mean']:+.2f}", figures["samples"]])
+            if records.spec_cell(shard.ring_type).get("kind") == "clock_gate":
+                gates.setdefault((shard.sigma_nm, edge_name), {})[shard.ring_type] = alone["mean"]
+    if not body:
+        return []
+    out = ["## DUT alone and the paired difference", ""]
+    out.append("The DUT alone is the in_e to q_e crossing of every setting that contains the element. The paired "
+               "difference is the derived element delay less the reference ring's derived delay of the same element "
+               "and sample, whose inverter and switch draws are the same. It is reported only, because the DUT's "
+               "input pin loads the previous inverter more than INVx1 does.")
+    out += ["", table(["Shard", "Input edge", "DUT alone: mean / sigma (ps) / CV (%)",
+                       "Paired difference: mean / sigma (ps) / CV (%)", "Paired less alone (ps)", "Samples"], body), ""]
+    for (sigma, edge_name), means in sorted(gates.items()):
+        if len(means) > 1:
+            name = ring.slower(means)
+            others = ", ".join(f"{cell} {value:.2f} ps" for cell, value in sorted(means.items()))
+            out.append(f"- Slower clock gate at {sigma} nm, {edge_name}: {name} ({others}).")
+    return out + [""]
+
+
 def ring_report(spec, corner, listed=None):
     records = Records(spec, corner)
     limits, elements = spec["limits"], records.elements
@@ -278,6 +324,7 @@ def ring_report(spec, corner, listed=None):
             out += [f"## Statistics of {name}", ""]
             out.append(f"Pooled over the {elements} elements of every valid sample. {ring.outcome_note(rows)}.")
             out += ["", statistics_table(rows, elements), ""]
+    out += dut_section(records, kept, elements)
     left_out = [name for name in main if name in listed]
     if left_out:
         out += ["## Left out", ""]

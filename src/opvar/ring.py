@@ -203,6 +203,9 @@ def build_deck(spec, shard, sample, geometry=None, only=None, margin=None):
         cell = specification.cell(spec, shard.ring_type)
         dut_path, dut_ports, dut_drawn = subckt_header(shard.ring_type)
         netlists.insert(0, dut_path)
+        strange = [pin for pin in cell.get("held", {}) if pin not in dut_ports]
+        if strange:
+            raise ToolFailure(f"{shard.ring_type}: held pin {', '.join(strange)} is not a port ({' '.join(dut_ports)})")
 
     lengths = element_lengths(spec, shard, sample, geometry, dut_drawn, inv_drawn)
     sampling.check_lengths(lengths, spec["sampling"]["shortest_length_nm"])
@@ -310,28 +313,34 @@ def long_stop_failure(failed, expected, stop, long_stop):
                        f"long_stop_margin allows")
 
 
+def setting_entry(values, s, geometry, has_dut, launch, skipped, measured):
+    """The measurements of one setting in ps, averaged over the measured laps."""
+    laps = range(launch + skipped + 1, launch + skipped + measured + 1)
+    members = geometry.members(s)
+
+    def mean(pattern):
+        return float(np.mean([values[pattern.format(s=s, lap=lap)] for lap in laps])) * 1e12
+
+    entry = {
+        "setting": s,
+        "members": members,
+        "pskip": values[f"s{s}_pskip"] * 1e12 / skipped,
+        "p": mean("s{s}_l{lap}_p"),
+        "h": [mean(f"s{{s}}_l{{lap}}_h{m}") for m in range(len(members))],
+        "element_r": [mean(f"s{{s}}_l{{lap}}_e{e}r") for e in members],
+        "element_f": [mean(f"s{{s}}_l{{lap}}_e{e}f") for e in members],
+    }
+    if has_dut:
+        entry["dut_r"] = [mean(f"s{{s}}_l{{lap}}_d{e}r") for e in members]
+        entry["dut_f"] = [mean(f"s{{s}}_l{{lap}}_d{e}f") for e in members]
+    return entry
+
+
 def settings_from(values, geometry, has_dut, launch, skipped, measured, stops=None):
     """Per-setting measurements in ps, averaged over the measured laps."""
-    laps = range(launch + skipped + 1, launch + skipped + measured + 1)
     settings = []
     for s in range(geometry.elements):
-        members = geometry.members(s)
-
-        def mean(pattern):
-            return float(np.mean([values[pattern.format(s=s, lap=lap)] for lap in laps])) * 1e12
-
-        entry = {
-            "setting": s,
-            "members": members,
-            "pskip": values[f"s{s}_pskip"] * 1e12 / skipped,
-            "p": mean("s{s}_l{lap}_p"),
-            "h": [mean(f"s{{s}}_l{{lap}}_h{m}") for m in range(len(members))],
-            "element_r": [mean(f"s{{s}}_l{{lap}}_e{e}r") for e in members],
-            "element_f": [mean(f"s{{s}}_l{{lap}}_e{e}f") for e in members],
-        }
-        if has_dut:
-            entry["dut_r"] = [mean(f"s{{s}}_l{{lap}}_d{e}r") for e in members]
-            entry["dut_f"] = [mean(f"s{{s}}_l{{lap}}_d{e}f") for e in members]
+        entry = setting_entry(values, s, geometry, has_dut, launch, skipped, measured)
         if stops:
             entry["stop_ps"] = round(stops[s] * 1e12, 1)
         settings.append(entry)
@@ -599,6 +608,37 @@ def uniformity(row, elements, limits):
 
 
 EDGE = {"r": "rise", "f": "fall"}
+
+
+# DUT ALONE
+def dut_figures(rows, reference_rows, elements):
+    """Per edge, the DUT alone from its in_e to q_e crossings and, beside it, the paired difference
+    of derived delays against the reference ring on the same samples, both pooled over elements
+    and over the samples valid in both shards."""
+    reference = {row["sample"]: row for row in valid(reference_rows)}
+    paired = [row for row in valid(rows) if row["sample"] in reference]
+    if not paired:
+        raise ToolFailure("no sample is valid in both the DUT shard and the reference shard")
+    figures = {"samples": len(paired)}
+    for edge in ("r", "f"):
+        alone = np.array([number(row, f"dut_{edge}{e}") for row in paired for e in range(elements)])
+        difference = np.array([number(row, f"derived_{edge}{e}") - number(reference[row["sample"]], f"derived_{edge}{e}")
+                               for row in paired for e in range(elements)])
+        for name, data in (("dut", alone), ("paired", difference)):
+            mean = float(np.mean(data))
+            sigma = float(np.std(data, ddof=1)) if len(paired) > 1 else None
+            figures[f"{name}_{edge}"] = dict(mean=mean, sigma=sigma, cv=None if sigma is None else 100 * sigma / mean)
+    return figures
+
+
+def slower(means):
+    """The cell with the greater DUT delay, from {cell: mean in ps}; a tie or fewer than two cells is an error."""
+    if len(means) < 2:
+        raise ValueError(f"need at least two cells to compare, got {sorted(means)}")
+    ranked = sorted(means.items(), key=lambda item: item[1], reverse=True)
+    if ranked[0][1] == ranked[1][1]:
+        raise ValueError(f"{ranked[0][0]} and {ranked[1][0]} are equally slow ({ranked[0][1]:.3f} ps)")
+    return ranked[0][0]
 
 
 def describe_outside(item):

@@ -9,13 +9,16 @@ import sys
 from pathlib import Path
 
 from .kit import KitError, expand
-from .spec import ROOT
+from .spec import ROOT, SpecError
+from .spec import cell as spec_cell
 
 # ABC's own warnings are harmless except those that show a kit library was dropped
 # or misread, after which ABC maps with what is left or crashes.
 FATAL_LINE = re.compile(r"^(Warning:|ERROR:)"
                         r"|^ABC: .*(cannot be used|cannot detect the|[Pp]arsing failed|Failed to parse)")
 ERROR = re.compile(r"ERROR: ([^\n]*?)(?=ERROR:|$)", re.M)
+SELECTED_GATE = re.compile(r"^Selected rising edge ICG \\?(\S+) from Liberty file", re.M)
+LATCH_KINDS = ("latch_high", "latch_low")
 
 
 class SynthError(RuntimeError):
@@ -45,6 +48,10 @@ def kit_libraries(spec):
 
 def declares(text, cell):
     return re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M) is not None
+
+
+def declares_clock_gate(text):
+    return re.search(r"^\s*clock_gating_integrated_cell\s*:", text, re.M) is not None
 
 
 # LOG AND STATISTICS
@@ -82,7 +89,119 @@ def cell_counts(stat_path, top):
 def outputs(lib_path, out_dir):
     stem = Path(lib_path).stem
     return {kind: Path(out_dir) / f"{stem}{suffix}"
-            for kind, suffix in (("netlist", ".v"), ("stat", ".stat.json"), ("log", ".log"))}
+            for kind, suffix in (("netlist", ".v"), ("json", ".json"), ("stat", ".stat.json"), ("log", ".log"))}
+
+
+# GATED BANK
+def read_netlist(path, top):
+    """Cells of the top module from `write_json`, with their type and pins by direction, and its named nets."""
+    try:
+        module = json.loads(Path(path).read_text())["modules"][top]
+        cells = {}
+        for name, cell in module["cells"].items():
+            pins = {"input": {}, "output": {}}
+            for pin, bits in cell["connections"].items():
+                pins.setdefault(cell["port_directions"][pin], {})[pin] = list(bits)
+            cells[name] = {"type": cell["type"], **pins}
+        nets = {name: list(net["bits"]) for name, net in module["netnames"].items()}
+    except FileNotFoundError:
+        raise SynthError(f"no netlist {path}") from None
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise SynthError(f"unreadable netlist {path}: {type(error).__name__} {error}") from None
+    return cells, nets
+
+
+def feeds_back(start, bank_bits, cells, drivers):
+    """Whether the bank's own outputs reach this bit through any cell."""
+    seen = set()
+    pending = [start]
+    while pending:
+        bit = pending.pop()
+        if bit in bank_bits:
+            return True
+        if bit in seen or bit not in drivers:
+            continue
+        seen.add(bit)
+        for bits in cells[drivers[bit]]["input"].values():
+            pending += [each for each in bits if isinstance(each, int)]
+    return False
+
+
+def latch_pair(bit, cells, drivers, data_pins):
+    """Clock connections of the slave latch driving the bit and of its master, and the master's data bit."""
+    clocks = []
+    for _ in ("slave", "master"):
+        cell = cells.get(drivers.get(bit))
+        pin = data_pins.get(cell["type"]) if cell else None
+        if pin is None or len(cell["input"].get(pin, [])) != 1:
+            return None
+        others = [bits for name, bits in cell["input"].items() if name != pin]
+        if not others:
+            return None
+        clocks += others
+        bit = cell["input"][pin][0]
+    return clocks, bit
+
+
+def bit_list(net, indices):
+    """Bits as ranges, for example bank[0:2,5]."""
+    runs = []
+    for index in indices:
+        if runs and index == runs[-1][1] + 1:
+            runs[-1][1] = index
+        else:
+            runs.append([index, index])
+    return f"{net}[" + ",".join(f"{first}" if first == last else f"{first}:{last}" for first, last in runs) + "]"
+
+
+def bank_problems(spec, netlist_path):
+    """What keeps every bit of the enabled bank from being a latch pair on the clock gate's output."""
+    settings = spec["yosys"]
+    gate_type = settings["clock_gate"]
+    bank = settings["gated_bank"]
+    gate = spec_cell(spec, gate_type)
+    if gate.get("kind") != "clock_gate":
+        raise SpecError(f"{gate_type} is not a clock gate in the specification")
+    data_pins = {entry["name"]: entry["input"] for entry in spec["cell"] if entry.get("kind") in LATCH_KINDS}
+    cells, nets = read_netlist(netlist_path, settings["top"])
+    if bank not in nets:
+        return [f"no net {bank} in the mapped netlist"]
+    drivers = {bit: name for name, cell in cells.items()
+               for bits in cell["output"].values() for bit in bits if isinstance(bit, int)}
+
+    # GATED CLOCK
+    problems = []
+    gates = [cell for cell in cells.values() if cell["type"] == gate_type]
+    gated = None
+    if len(gates) != 1:
+        reason = f"the netlist has {len(gates)} instances of it"
+    elif len(gates[0]["output"].get(gate["output"], [])) != 1:
+        reason = f"its {gate['output']} is not connected"
+    else:
+        gated = gates[0]["output"][gate["output"]][0]
+        reason = None
+
+    # LATCH PAIRS
+    unpaired, ungated, looped = [], [], []
+    bank_bits = set(nets[bank])
+    for index, bit in enumerate(nets[bank]):
+        pair = latch_pair(bit, cells, drivers, data_pins)
+        if pair is None:
+            unpaired.append(index)
+            continue
+        clocks, master_data = pair
+        if gated is None or any(bits != [gated] for bits in clocks):
+            ungated.append(index)
+        if feeds_back(master_data, bank_bits, cells, drivers):
+            looped.append(index)
+    if unpaired:
+        problems.append(f"{bit_list(bank, unpaired)} not stored in a pair of latches")
+    if ungated:
+        detail = f" ({reason})" if reason else ""
+        problems.append(f"{bit_list(bank, ungated)} not clocked by {gate['output']} of {gate_type}{detail}")
+    if looped:
+        problems.append(f"enable multiplexer left on {bit_list(bank, looped)}, whose next value depends on {bank}")
+    return problems
 
 
 # MAPPING
@@ -137,10 +256,22 @@ def map_library(spec, lib_path, out_dir):
         if cell_type.startswith("$"):
             problems.append(f"{name}: {count} {cell_type} cell(s) left unmapped")
     text = lib_path.read_text(errors="replace")
-    for cell in settings["expected_cells"]:
+    for cell in [*settings["expected_cells"], settings["clock_gate"]]:
         if counts.get(cell, 0) == 0:
             absent = "" if declares(text, cell) else " (the library has no such cell)"
             problems.append(f"{name}: {cell} is not used in the mapped netlist{absent}")
+
+    # CLOCK GATE
+    selected = SELECTED_GATE.findall(log)
+    if not selected:
+        absent = "" if declares_clock_gate(text) else " (no cell has clock_gating_integrated_cell)"
+        problems.append(f"{name}: clockgate found no rising-edge clock gate in the library{absent}")
+    elif selected[-1] != settings["clock_gate"]:
+        problems.append(f"{name}: clockgate picked {selected[-1]}, not {settings['clock_gate']}")
+    try:
+        problems += [f"{name}: {problem}" for problem in bank_problems(spec, files["json"])]
+    except (SynthError, SpecError) as error:
+        problems.append(f"{name}: {error}")
     return problems
 
 

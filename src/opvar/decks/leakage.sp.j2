@@ -14,6 +14,14 @@ VVSS vss 0 0
 {% for source in sources %}
 V{{ source.pin }} {{ source.pin|lower }} 0 {{ source.value }}
 {% endfor %}
+{% if grid %}
+* breakpoints only, on a node of its own
+VGRID grid 0 PWL(0 0
+{% for time in grid %}
++ {{ time }} {{ loop.index % 2 }}
+{% endfor %}
++ )
+{% endif %}
 
 * DEVICE UNDER TEST
 XDUT {{ ports|map('lower')|join(' ') }} {{ cell }}

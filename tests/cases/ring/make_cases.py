@@ -1,4 +1,4 @@
-"""Regenerates the recorded ngspice outputs of the REF ring used by tests/test_ring.py.
+"""Regenerates the recorded ngspice outputs of the REF and ICGx1 rings used by tests/test_ring.py.
 
 Run from the project root after `opvar kit`: build/venv/bin/python tests/cases/ring/make_cases.py
 """
@@ -15,6 +15,18 @@ HERE = Path(__file__).parent
 SHARD = ring.Shard("REF", "tt_0p50v_25c", 0.0)
 SHORT_SETTING = 3
 SHORT_MARGIN = 0.9                 # the launch and skipped laps fit, the measured lap does not
+GATE = ring.Shard("ICGx1_ASAP7_75t_R", "tt_0p50v_25c", 0.0)
+GATE_SETTING = 0
+
+
+def without_phase1(deck, shard):
+    """The deck with every input released at 0 instead of t1, so no CLK is held low while the
+    enable latches load."""
+    t1 = f"{ring.timing(SPEC, shard.ring_type, shard.corner)['t1']:.6e}"
+    held = f"[ 1 0 {t1} 1e-12"
+    if held not in deck:
+        raise SystemExit(f"no release at t1 = {t1} in the deck")
+    return deck.replace(held, "[ 1 0 0 1e-12")
 
 
 def record(name, deck):
@@ -34,4 +46,9 @@ record("ref_tt_0p50v_25c_s0_sample0_short.out",
        ring.build_deck(SPEC, SHARD, 0, geometry, only=[SHORT_SETTING], margin=SHORT_MARGIN)[0])
 record("ref_tt_0p50v_25c_s0_sample0_long.out",
        ring.build_deck(SPEC, SHARD, 0, geometry, only=[SHORT_SETTING], margin=SPEC["ring"]["long_stop_margin"])[0])
+record("icgx1_tt_0p50v_25c_s0_sample0_setting0.out",
+       ring.build_deck(SPEC, GATE, 0, geometry, only=[GATE_SETTING])[0])
+record("icgx1_tt_0p50v_25c_s0_sample0_setting0_no_phase1.out",
+       without_phase1(ring.build_deck(SPEC, GATE, 0, geometry, only=[GATE_SETTING],
+                                      margin=SPEC["ring"]["long_stop_margin"])[0], GATE))
 sys.exit(0)

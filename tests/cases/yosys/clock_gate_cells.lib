@@ -1,0 +1,112 @@
+library (opvar_mapping_test_clock_gates) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  time_unit : "1ps";
+  voltage_unit : "1V";
+
+  /* LATCHES */
+  cell (DHLx1_ASAP7_75t_R) {
+    area : 0.2187;
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "CLK";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+  }
+
+  cell (DLLx2_ASAP7_75t_R) {
+    area : 0.23328;
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "!CLK";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+  }
+
+  /* CLOCK GATES */
+  cell (ICGx3_ASAP7_75t_R) {
+    area : 0.2916;
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    statetable ("CLK ENA SE", "IQ") {
+      table : "L L L : - : L, \
+               L H - : - : H, \
+               L - H : - : H, \
+               H - - : - : N";
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      clock_gate_clock_pin : true;
+    }
+    pin (ENA) {
+      direction : input;
+      clock_gate_enable_pin : true;
+    }
+    pin (SE) {
+      direction : input;
+      clock_gate_test_pin : true;
+    }
+    pin (GCLK) {
+      direction : output;
+      clock_gate_out_pin : true;
+      state_function : "CLK & IQ";
+    }
+  }
+
+  cell (ICGx1_ASAP7_75t_R) {
+    area : 0.26244;
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    statetable ("CLK ENA SE", "IQ") {
+      table : "L L L : - : L, \
+               L H - : - : H, \
+               L - H : - : H, \
+               H - - : - : N";
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      clock_gate_clock_pin : true;
+    }
+    pin (ENA) {
+      direction : input;
+      clock_gate_enable_pin : true;
+    }
+    pin (SE) {
+      direction : input;
+      clock_gate_test_pin : true;
+    }
+    pin (GCLK) {
+      direction : output;
+      clock_gate_out_pin : true;
+      state_function : "CLK & IQ";
+    }
+  }
+}

@@ -23,16 +23,16 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 
 | Command | What it does |
 |---|---|
-| `opvar kit` | confirms every cell name in the SPICE netlist, the schematic netlist and its family's Liberty, and prepares the netlists into `build/kit/` |
+| `opvar kit` | confirms every cell name in the SPICE netlist, the schematic netlist and its family's Liberty, and every pin the specification names among its ports, and prepares the netlists into `build/kit/` |
 | `opvar ring sample` | runs one ring sample and prints its derived and direct delays |
 | `opvar ring uniformity --rerun` | resimulates the sigma-0 ring and names any element away from the ring median |
 | `opvar ring gates`, `opvar ring rerun` | the ring gates on the committed records, and the ci profile's ring samples rerun against them |
 | `opvar study ring` | runs a shard of ring samples and appends each row to its record under `results/ring/` |
 | `opvar study nominal` | runs the delay, slew, energy and pin-capacitance tables of a cell and corner into `results/nominal/` |
-| `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch and corner into `results/constraint/` |
-| `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch and corner into `results/leakage/` |
+| `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch or clock gate and corner into `results/constraint/` |
+| `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch or clock gate and corner into `results/leakage/` |
 | `opvar nominal` | reruns the ci profile's nominal points against the records |
-| `opvar yosys` | maps the small design of `yosys/` onto every library in `build/lib/` and checks that it uses both latches |
+| `opvar yosys` | maps the small design of `yosys/` onto every library in `build/lib/` and checks that it uses both latches and that `clockgate` puts its enabled register bank behind ICGx1 |
 | `opvar liberty` | writes the Liberty of each corner from the records |
 | `opvar build --profile ci` | kit check, reruns against the records, Liberty, second simulations, Yosys mapping, gates and the pending-list check |
 | `opvar report` | writes the short reports under `reports/` from the records |

@@ -1,6 +1,6 @@
 # Method notes
 
-Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1) and DHLx1 in the ring at 0.50 V, at sigma 0 and with ten samples each at 1.8 and 3.6 nm, DLLx2 in the ring at sigma 0 and with ten samples at 1.8 nm, and the full nominal models of both latches at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
+Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1) and DHLx1 in the ring at 0.50 V, at sigma 0 and with ten samples each at 1.8 and 3.6 nm, DLLx2, ICGx1 and ICGx3 in the ring at sigma 0 and with ten samples at 1.8 nm, and the full nominal models of both latches and both clock gates at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
 
 ## Operating points
 
@@ -17,7 +17,7 @@ The cell and its parasitic subcircuits are copied into `build/kit/`. Device line
 
 ## The ring
 
-The ring has 11 elements and selects five at a time. Element k holds the cell under test with its held pins tied (DHLx1 CLK at VDD, DLLx2 CLK at VSS), followed by INVx1, so every element inverts. In the reference ring the element is INVx1 alone.
+The ring has 11 elements and selects five at a time. Element k holds the cell under test with its held pins tied (DHLx1 CLK at VDD, DLLx2 CLK at VSS, ICGx1 and ICGx3 ENA at VDD and SE at VSS), followed by INVx1, so every element inverts. In the reference ring the element is INVx1 alone.
 
 | Node or device | Connection |
 |---|---|
@@ -28,7 +28,7 @@ The ring has 11 elements and selects five at a time. Element k holds the cell un
 
 Setting s closes S_s to S_(s+3) and SW_s. The switches that are off stay attached, so every input and output carries two switches in every setting. Elements outside the selected ring keep their start switch closed, so they stay static.
 
-Each setting starts from a held state. All inputs are held low up to t1 = 2 d, then only the ring's first input up to t2 = t1 + 6 d, and one edge circulates after that (d is the nominal element delay of the specification: 26.5 ps for REF, 76.5 ps for DHLx1 and 83.7 ps for DLLx2 at 0.50 V, each the sigma-0 period over 2N). The transient uses `uic` and KLU, saves only the element nodes, destroys each plot after its measurements and writes no raw file. All 11 settings of a sample run in one ngspice session with one thread.
+Each setting starts from a held state. All inputs are held low up to t1 = 2 d, then only the ring's first input up to t2 = t1 + 6 d, and one edge circulates after that (d is the nominal element delay of the specification: 26.5 ps for REF, 76.5 ps for DHLx1, 83.7 ps for DLLx2, 88.5 ps for ICGx1 and 97.6 ps for ICGx3 at 0.50 V, each the sigma-0 period over 2N). The transient uses `uic` and KLU, saves only the element nodes, destroys each plot after its measurements and writes no raw file. All 11 settings of a sample run in one ngspice session with one thread.
 
 Windows are counted in rising crossings of the first ring input after t2. The lap that starts on the released input is not a propagated edge and ran 0.05 to 0.1 % short, which failed the settling check on good rings, so that lap is dropped (`launch_periods`). The next lap is the skipped period and the one after it the measured period.
 
@@ -41,6 +41,12 @@ A setting whose measurements do not all find their crossings before the stop is 
 Each setting is checked twice. The sum of the direct element delays, rise plus fall, must equal the period within 1 %, which rejects a harmonic mode. The skipped and measured periods must agree within 0.1 %, which rejects a ring that has not settled. A ring that does not oscillate or fails either check is a circuit outcome. It is counted and left out of every statistic. An ngspice error, an unparsed line or a missing measurement that the deck must always give is a tool failure and stops the shard.
 
 The maximum time step is d / 20 (4 ps for DHLx1, 1.3 ps for REF). At the corner's 4 ps step the REF settling error was 0.13 %.
+
+### Clock gates
+
+A clock gate's enable latch is transparent while CLK is low and has no reset, and `uic` leaves it undefined. Phase 1 holds every CLK input low for t1 = 2 d (177 ps for ICGx1), so every enable latch loads ENA before the ring is released. We ran setting 0 of the ICGx1 sigma-0 sample with every input released at time zero instead of t1, to the long stop. No edge came round: the launch lap and every later crossing failed, which the sample reports as the circuit outcome no oscillation, never as a delay. With phase 1 the same setting runs one edge, with a period of 884.98 ps against 2N d = 885 ps. `tests/cases/ring/make_cases.py` records both outputs, and `tests/test_ring.py` checks both verdicts.
+
+The DUT figures of a clock gate come from the in_e to q_e crossings (CLK to GCLK of the cell in place). The paired difference of derived delays against the reference ring, with the same inverter and switch draws, stands beside them in the ring report and is not used. At sigma 0 it overstates the ICGx1 delay by 7.5 ps on a rising input (62.62 against 55.12 ps) and by 13.2 ps on a falling one (61.35 against 48.15 ps). The CLK pin of ICGx1 loads the previous inverter with 2.1 fF against about 0.6 fF for INVx1, which slows that inverter in the DUT ring and not in the reference ring. For DHLx1, whose D pin is lighter, the difference goes the other way (-5.0 and -2.3 ps). In the ring ICGx3 is the slower gate on both edges (65.90 and 58.04 ps against 55.12 and 48.15 ps). Its CLK pin is the same as that of ICGx1 (2.11 fF), but its larger output stage adds intrinsic delay at the light load of a ring element. The nominal tables show the same at 0.70 V: at 0.72 fF and 5 ps the GCLK rise takes 14.44 ps against 13.24 ps, while at 46.08 fF ICGx3 is 2.5 times faster (78.2 against 197.4 ps).
 
 ### Solve
 
@@ -75,8 +81,10 @@ REF and DHLx1 have ten samples at 1.8 nm and at 3.6 nm on the trimmed deck, and 
 | DHLx1, 1.8 nm | +0.80 (3.67) | 1.670 / 1.621 | 2.283 / 2.145 | pass | ring-20261220T143700-11336 |
 | DHLx1, 3.6 nm | +1.49 (3.70) | 3.328 / 3.253 | 4.544 / 4.299 | pass | ring-20261220T175542-9689 |
 | DLLx2, 1.8 nm | +0.80 (3.81) | 1.666 / 1.602 | 2.372 / 2.223 | pass | ring-20261220T192703-21182 |
+| ICGx1, 1.8 nm | -2.61 (4.40) | 2.065 / 1.969 | 2.423 / 1.896 | miss (fall) | ring-20261220T230240-19284 |
+| ICGx3, 1.8 nm | -3.07 (4.91) | 1.996 / 1.856 | 2.619 / 1.963 | miss (fall) | ring-20261220T230240-19285 |
 
-REF misses at both levels and stands on `signoff/pending` as `ring:REF/tt_0p50v_25c/s1p8` and `ring:REF/tt_0p50v_25c/s3p6`. DHLx1 passes at both, and DLLx2 at 1.8 nm. The DLLx2 sigma-0 ring meets the uniformity limit (largest departure from the median 0.042 ps), and its step-halving run (run ring-20261220T192703-21181) moved no derived delay by more than 0.194 ps, with an RMS of 0.145 ps, so its CI reruns are held to 0.435 ps. Samples 0 to 2 of the four 3.6 nm shards on the trimmed deck gave every delay equal, to the 0.1 fs the records carry, to the three samples of each shard that the first slice recorded on the old deck.
+REF misses at both levels and stands on `signoff/pending` as `ring:REF/tt_0p50v_25c/s1p8` and `ring:REF/tt_0p50v_25c/s3p6`. DHLx1 passes at both, and DLLx2 at 1.8 nm. Both clock gates miss the sigma gate on the falling input at 1.8 nm and stand on `signoff/pending` as `ring:ICGx1_ASAP7_75t_R/tt_0p50v_25c/s1p8` and `ring:ICGx3_ASAP7_75t_R/tt_0p50v_25c/s1p8`, so their 1.8 nm statistics are not reported. The cause is the first-position change below, which is about three times that of the latches on these rings. Both sigma-0 rings meet the uniformity limit, and the step-halving runs (ring-20261220T225021-17080 and -17082) moved no derived delay by more than 0.069 ps (ICGx1) and 0.079 ps (ICGx3), with RMS changes of 0.062 and 0.063 ps, so their CI reruns are held to 0.186 and 0.189 ps. The DLLx2 sigma-0 ring meets the uniformity limit (largest departure from the median 0.042 ps), and its step-halving run (run ring-20261220T192703-21181) moved no derived delay by more than 0.194 ps, with an RMS of 0.145 ps, so its CI reruns are held to 0.435 ps. Samples 0 to 2 of the four 3.6 nm shards on the trimmed deck gave every delay equal, to the 0.1 fs the records carry, to the three samples of each shard that the first slice recorded on the old deck.
 
 ### First position
 
@@ -89,8 +97,12 @@ In setting s the first element's input is driven through SW_s by the ring's last
 | DHLx1, 1.8 nm | 0.542 | +1.538 | 0.297 | -0.937 |
 | DHLx1, 3.6 nm | 1.055 | +2.902 | 0.594 | -1.817 |
 | DLLx2, 1.8 nm | 0.553 | +1.576 | 0.313 | -1.038 |
+| ICGx1, 1.8 nm | 1.509 | +3.829 | 1.032 | -3.255 |
+| ICGx3, 1.8 nm | 1.835 | +4.743 | 1.212 | -3.812 |
 
-The change is about the same in picoseconds for both ring types and doubles with sigma, so it weighs against the REF element sigma (0.65 to 1.75 ps) and hardly against DHLx1 (1.6 to 4.3 ps). A solve cannot remove it: with a rise and a fall term for the first element of each setting, the 66 x 44 system has rank 33. When each first-position delay is replaced by the element's mean over its other settings and the periods and high times are summed again from the direct delays, every REF and DHLx1 shard with shared switch draws passes the unchanged gate (REF at 3.6 nm: worst +0.55 ps, sigma 1.445 / 1.378 ps rise and 1.855 / 1.768 ps fall). The ring report gives this table for every shard. It is an analysis of the recorded crossings and is not gated.
+The change is about the same in picoseconds for the REF and latch rings and doubles with sigma, so it weighs against the REF element sigma (0.65 to 1.75 ps) and hardly against DHLx1 (1.6 to 4.3 ps). A solve cannot remove it: with a rise and a fall term for the first element of each setting, the 66 x 44 system has rank 33. When each first-position delay is replaced by the element's mean over its other settings and the periods and high times are summed again from the direct delays, every REF and DHLx1 shard with shared switch draws passes the unchanged gate (REF at 3.6 nm: worst +0.55 ps, sigma 1.445 / 1.378 ps rise and 1.855 / 1.768 ps fall). The ring report gives this table for every shard. It is an analysis of the recorded crossings and is not gated.
+
+On the clock-gate rings the change is about three times as large. The driver of the first input is another element's inverter, and a CLK pin of 2.1 fF (ICGx1) makes the DUT's delay follow that inverter's drive much more than a latch's D pin does. With the change taken out in the same way, both clock-gate shards pass (ICGx1 fall 1.957 / 1.949 ps, ICGx3 fall 2.059 / 2.045 ps).
 
 Switch size does not cure it. REF at 3.6 nm was run on the same ten samples with switch NFIN 1, 3, 4 and 6, each with d and the step set from its own sigma-0 ring, in a work copy at a stop margin of 2. The records were not committed, and the figures below were computed from them with the functions of `opvar.ring`.
 
@@ -116,12 +128,15 @@ Each table pair (delay and slew of one arc and output edge) is one ngspice sessi
 |---|---|
 | D to Q | CLK held at its transparent level (VDD for DHLx1, VSS for DLLx2), D ramps |
 | CLK to Q | CLK closes the latch on the old value, D moves, then the measured opening edge (rising for DHLx1, falling for DLLx2) |
-| pin capacitance | charge drawn from the pin's source over one swing, rise and fall, with the other input at either level |
+| CLK to GCLK | ENA at VDD and SE at VSS as in the ring. CLK is low for the settle time (200 ps at 0.70 V, 500 ps at 0.50 V) so that the enable latch loads, then rises. For the falling table it stays high for the tail before the measured fall |
+| pin capacitance | charge drawn from the pin's source over one swing, rise and fall, with the other input at either level. A clock gate keeps CLK low unless CLK is measured, and alters ENA (for CLK and SE) or SE (for ENA) |
 
 The same sessions give the internal energy of every delay point. The charge the VDD source delivers is integrated from the start of the input ramp over the ramp and the tail (1.5 ns at 0.70 V, 4 ns at 0.50 V). The leakage over that window, taken as the mean of the supply current just before the edge and at the end, is subtracted, and so is C_load VDD^2 when Q rises, because that energy is the load's. The Liberty therefore carries the energy the cell itself dissipates, and a tool adds half C VDD^2 per output edge for the net. Two checks hold this definition:
 
 - `tests/test_nldm_bench.py` runs the benches on a stand-in that charges Q from VDD through an internal 2 fF. The hand calculation gives an internal energy of 2 fF x VDD^2 (0.98 fJ at 0.70 V) when Q rises and zero when it falls, and the bench gives both within 0.01 fJ.
 - `opvar build` runs a full D cycle through each latch at one point per corner (a second simulation, rise then fall in one run, with C_load VDD^2 taken off once) and compares it with the rise plus fall energy the written library carries, within 3 %. On DLLx2 at 0.70 V (40 ps, 5.76 fF) the cycle gave 1.6645 fJ against 1.6782 fJ from the two tables (-0.8 %). Counting the load's C VDD^2 twice or not at all moves the sum by 2.8 fJ there. Taking it from the falling edge instead leaves the sum alone but makes the falling energy negative, and the record reader refuses a recorded energy below -0.05 fJ.
+
+The first falling CLK to GCLK bench held CLK high for the settle time only, and at 23 fF GCLK had not reached 90 % of VDD when CLK fell, so the slew measurement found no crossing and stopped the study. The high phase is now the tail, which the slowest rise of the table fits in.
 
 DLLx2 at 0.50 V needs about 8.4 Newton iterations per time point in these benches against 2.1 for DHLx1 (one D to Q point at 40 ps and 11.52 fF: 38,348 iterations over 4,566 time points against 9,490), so its tables cost three times as much. The ring does not show this (198 CPU-s a sample against 185 for DHLx1), and we have not found the cause.
 
@@ -177,22 +192,27 @@ CI reruns one leakage state or one passive-energy slew per latch and corner agai
 
 ## Liberty
 
-`opvar liberty` writes one library per corner into `build/lib/`, named after the kit's SEQ library with our prefix. Units, thresholds and slew derate come from the kit's header, and the operating conditions follow its PVT naming at the corner's voltage and temperature. Cell logic (pins, function and the latch group, with `enable : "!CLK"` for DLLx2) is written from our own cell description, and every figure from the records. No table is read from a shipped library.
+`opvar liberty` writes one library per corner into `build/lib/`, named after the kit's SEQ library with our prefix. Units, thresholds and slew derate come from the kit's header, and the operating conditions follow its PVT naming at the corner's voltage and temperature. Cell logic is written from our own cell description (`opvar.cells`), and every figure from the records. No table is read from a shipped library. A latch gets a `latch` group (with `enable : "!CLK"` for DLLx2) and `function : "IQ"` on Q. A clock gate gets `clock_gating_integrated_cell : latch_posedge_precontrol`, because its latch is open while CLK is low and SE is ORed in before it, a `statetable ("CLK ENA SE", "IQ")` written from the same description, an internal pin IQ, `state_function : "CLK & IQ"` on GCLK, and the clock-gate attribute of each pin.
 
 | Group | Pin | Contents |
 |---|---|---|
 | `timing`, combinational and rising or falling edge | Q | delay and slew of D to Q and CLK to Q, 7 x 7 |
-| `internal_power` | Q | internal energy of each arc, 7 x 7 |
-| `timing`, setup and hold against the closing edge | D | 4 x 4, `rise_constraint` for D rising |
-| `timing`, `min_pulse_width` | CLK | 4 slews, `rise_constraint` for DHLx1 (high pulse), `fall_constraint` for DLLx2 |
-| `internal_power` with `when` | CLK, D | passive energy, 7 x 1 |
-| `leakage_power` with `when`, `cell_leakage_power` | cell | six states and their mean |
+| `timing`, combinational, `when : "ENA | SE"` | GCLK | delay and slew of CLK to GCLK, both edges, 7 x 7 |
+| `internal_power` | Q, GCLK | internal energy of each arc, 7 x 7, under the arc's `when` |
+| `timing`, setup and hold against the closing edge | D, ENA, SE | 4 x 4, `rise_constraint` for the pin rising; ENA under `when : "!SE"` and SE under `when : "!ENA"` |
+| `timing`, `min_pulse_width` | CLK | 4 slews, `rise_constraint` for DHLx1 (high pulse), `fall_constraint` for DLLx2, both for a clock gate |
+| `internal_power` with `when` | CLK, D, ENA, SE | passive energy, 7 x 1 |
+| `leakage_power` with `when`, `cell_leakage_power` | cell | every state (six for a latch, twelve for a clock gate) and their mean |
+
+The CLK to GCLK arc carries both edges in one group under the enabled condition. With ENA tied high, OpenSTA's `report_edges` lists both edges of this arc, while for the kit's library it marks the group that holds the rising edge "Disabled by constant" and keeps only a falling arc. `tests/test_liberty.py` runs this on each committed library.
 
 The build parses each written library and compares every figure it carries with the records within 0.5 %, so an exchanged edge, a missing table or a wrong unit fails. `lib/` holds the committed copies, which `signoff` compares with the rebuilt ones.
 
 ## Yosys
 
-`yosys/latch_pipe.sv` has a four-bit positive latch, a four-bit negative latch and a four-bit rising-edge register. `opvar yosys` maps it on every written library with `dfflibmap -map-only`, and ABC maps the logic on the kit's SIMPLE and INVBUF libraries. The written libraries hold latches only, and Yosys cannot turn a flip-flop into two latches (`dfflegalize` stops on it), so a techmap (`yosys/dff_latch_pair.v`) first makes each register a master latch open while CLK is low and a slave latch open while it is high. The mapped netlist must use DHLx1 and DLLx2 and leave no generic cell; each library gives 8 DHLx1 and 8 DLLx2. Exact matches are needed because a library without DLLx2 otherwise gets DHLx1 with an inverter on its enable, which hides the missing cell. ABC must read SIMPLE before INVBUF, because it refuses a library of inverters and buffers alone and then crashes without an inverter.
+`yosys/latch_pipe.sv` has a four-bit positive latch, a four-bit negative latch, a four-bit rising-edge register and an eight-bit register bank that loads only while `load` is high. `opvar yosys` maps it on every written library. `clockgate -liberty` first takes the bank's enable into a clock gate of the library, with its test pin tied low, and `dfflibmap -map-only` then maps the latches. ABC maps the logic on the kit's SIMPLE and INVBUF libraries. The written libraries hold no flip-flop, and Yosys cannot turn a flip-flop into two latches (`dfflegalize` stops on it), so a techmap (`yosys/dff_latch_pair.v`) makes each register a master latch open while CLK is low and a slave latch open while it is high.
+
+The mapped netlist must use DHLx1, DLLx2 and ICGx1 and leave no generic cell. Each library gives 16 DHLx1, 16 DLLx2 and one ICGx1. Every bit of the bank must be a latch pair whose clock is the GCLK of that ICGx1, and no path may lead from the bank back to its own data, which would be an enable multiplexer left in place. `clockgate` picks ICGx1 over ICGx3 because both have one test pin and ICGx1 has the smaller area (0.262 against 0.292 um^2). A library without a clock gate leaves the multiplexer in place and fails the check. Exact matches are needed because a library without DLLx2 otherwise gets DHLx1 with an inverter on its enable, which hides the missing cell. ABC must read SIMPLE before INVBUF, because it refuses a library of inverters and buffers alone and then crashes without an inverter.
 
 ## Parts not built yet
 
@@ -230,6 +250,11 @@ We also tried shorter held phases (t1 of 1 d instead of 2 d, t2 - t1 of 5 d or 4
 | peak ngspice memory per worker | 37 MB | every ring shard |
 | run folder before deletion | under 65 kB | every ring shard |
 | DLLx2 ring sample, sigma 0 and 1.8 nm | 198 and 206 CPU-s | ring-20261220T192703-21180, -21182 |
+| ICGx1 ring sample, sigma 0 and 1.8 nm (mean of ten, 259 to 300) | 298 and 275 CPU-s | ring-20261220T225021-17079, ring-20261220T230240-19284 |
+| ICGx3 ring sample, sigma 0 and 1.8 nm (mean of ten, 257 to 347) | 345 and 315 CPU-s | ring-20261220T225021-17081, ring-20261220T230240-19285 |
+| ICG step-halving sample, half step | 507 (ICGx1) and 608 (ICGx3) CPU-s | ring-20261220T225021-17080, -17082 |
+
+The clock-gate ring samples ran while nine to ten processes shared the eight cores, so their CPU times may stand up to about 20 % above those of an idle machine.
 
 The nominal models of each latch and corner cost, in CPU-s of ngspice (delay, slew, energy and capacitance tables with their energy measured in the same sessions, then constraints, then leakage and passive energy):
 
