@@ -459,7 +459,7 @@ def test_confirm_in_ngspice_catches_a_doubled_setup():
 # SETTINGS AND COMMAND
 def test_cell_outside_the_constraint_list_fails():
     with pytest.raises(specification.SpecError, match="not in \\[constraints\\] cells"):
-        constraint.setting(specification.load(), "ICGx1_ASAP7_75t_R", CORNER)
+        constraint.setting(specification.load(), "DFFHQNx2_ASAP7_75t_R", CORNER)
 
 
 def test_points_of_each_table(current):
@@ -473,3 +473,447 @@ def test_study_command_is_registered():
     constraint.register_study(parser.add_subparsers(dest="study"))
     args = parser.parse_args(["constraint", "--cell", CELL, "--corner", CORNER, "--jobs", "2"])
     assert (args.cell, args.corner, args.jobs, args.run) == (CELL, CORNER, 2, constraint.study_command)
+
+
+# CLOCK GATES
+GATE = "ICGx1_ASAP7_75t_R"
+GATE_TABLES = ["ENA_setup_rise", "ENA_setup_fall", "ENA_hold_rise", "ENA_hold_fall",
+               "SE_setup_rise", "SE_setup_fall", "SE_hold_rise", "SE_hold_fall", constraint.PULSE]
+
+
+@pytest.fixture
+def gate():
+    return constraint.setting(specification.load(), GATE, CORNER)
+
+
+def gate_at(corner):
+    return constraint.setting(specification.load(), GATE, corner)
+
+
+def test_gate_tables_and_keys(gate):
+    assert gate.tables == GATE_TABLES
+    assert gate.enabling == "low"
+    assert sorted(constraint.table_keys(gate, constraint.PULSE)) == sorted(
+        (side, j) for side in ("high", "low") for j in range(4))
+    assert constraint.label(constraint.PULSE, ("low", 2)) == "min_pulse_width low at (2)"
+
+
+@pytest.mark.parametrize("table, parts", [
+    ("setup_rise", (None, "setup", "rise")),
+    ("SE_hold_fall", ("SE", "hold", "fall")),
+    ("min_pulse_width", (None, constraint.PULSE, None)),
+    ("min_pulse_width_low", (None, constraint.PULSE, "low")),
+])
+def test_table_names_split(table, parts):
+    assert constraint.split_table(table) == parts
+
+
+@pytest.mark.parametrize("table", ["setup", "ENA_setup", "ENA_setup_high", "_setup_rise", "min_pulse_width_rise",
+                                   "ENA_SE_setup_rise"])
+def test_unknown_table_name_fails(table):
+    with pytest.raises(constraint.KitError):
+        constraint.split_table(table)
+
+
+def test_tables_belong_to_their_cell(current, gate):
+    constraint.check_table(gate, "SE_setup_fall")
+    constraint.check_table(gate, "min_pulse_width_high")
+    for setting, table in ((gate, "setup_rise"), (gate, "D_setup_rise"), (current, "ENA_setup_rise"),
+                           (current, "min_pulse_width_high")):
+        with pytest.raises(constraint.KitError):
+            constraint.check_table(setting, table)
+
+
+def test_gate_start_below_the_settle_time_fails():
+    spec = copy.deepcopy(specification.load())
+    spec["constraints"]["start_ps"][CORNER] = spec["nominal"]["settle_ps"][CORNER] - 1
+    with pytest.raises(specification.SpecError, match="settle time"):
+        constraint.setting(spec, GATE, CORNER)
+
+
+@pytest.mark.parametrize("abstol", [0, -1e-10, 1.1e-9])
+def test_gate_abstol_must_be_a_small_current(abstol):
+    spec = copy.deepcopy(specification.load())
+    spec["constraints"]["gate_abstol_a"] = abstol
+    with pytest.raises(specification.SpecError, match="gate_abstol_a"):
+        constraint.setting(spec, GATE, CORNER)
+
+
+def test_rail_share_must_be_inside_the_hold_excursion():
+    spec = copy.deepcopy(specification.load())
+    spec["constraints"]["rail_share"] = spec["constraints"]["hold_excursion"]
+    with pytest.raises(specification.SpecError, match="rail_share"):
+        constraint.setting(spec, GATE, CORNER)
+
+
+# CLOCK GATE BENCHES
+def gate_benches(setting, values):
+    for table in setting.tables:
+        bracket = setting.brackets[constraint.kind_of(table)]
+        for key in constraint.table_keys(setting, table):
+            for value in values(bracket):
+                yield table, key, constraint.bench_for(setting, table, key, "0", value, bracket)
+
+
+def level_at(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+@pytest.mark.parametrize("corner", ["tt_0p70v_25c", "tt_0p50v_25c"])
+def test_gate_benches_hold_clk_low_before_any_edge(corner):
+    setting = gate_at(corner)
+    settle = specification.load()["nominal"]["settle_ps"][corner] * constraint.PS
+    assert setting.start >= settle
+    for table, key, bench in gate_benches(setting, lambda bracket: [bracket[0], bracket[1]]):
+        clk = bench.waves["CLK"]
+        assert clk[0] == (0.0, 0.0)
+        assert clk[1][1] == 0.0 and clk[1][0] == pytest.approx(setting.start), (table, key)
+        assert all(level == 0.0 for time, level in clk if time <= setting.start)
+        assert all(later[0] > earlier[0] for earlier, later in zip(clk, clk[1:]))
+        measured = [line for line in bench.measures if line.startswith(("idle_", "ref_"))]
+        assert f"at={setting.start:.9g}" in measured[0] and f"td={setting.start:.9g}" in measured[1]
+
+
+def test_gate_latch_loads_the_pin_high_during_the_start(gate):
+    for table, key, bench in gate_benches(gate, lambda bracket: [bracket[1]]):
+        pin = constraint.split_table(table)[0] or "ENA"
+        assert level_at(bench.waves[pin], gate.start) == gate.vdd
+        for other in set(gate.logic.data) - {pin}:
+            assert bench.waves[other] == [(0.0, 0.0)]
+
+
+def gate_edge(bench, pin, level):
+    """Last 50 % crossing of a pin's wave."""
+    return crossings(bench.waves[pin], level)[-1]
+
+
+@pytest.mark.parametrize("table", ["ENA_setup_rise", "SE_setup_fall", "ENA_hold_fall", "SE_hold_rise"])
+@pytest.mark.parametrize("value", [-37.5, 0.0, 41.25])
+def test_gate_pin_edge_against_the_closing_clk_edge(gate, table, value):
+    pin, check, edge = constraint.split_table(table)
+    bench = constraint.bench_for(gate, table, (2, 1), "0", value, gate.brackets[check])
+    half = gate.vdd / 2
+    close = gate_edge(bench, "CLK", half)
+    moved = gate_edge(bench, pin, half)
+    assert ((close - moved) if check == "setup" else (moved - close)) / constraint.PS == pytest.approx(value)
+    assert bench.waves["CLK"][-1][1] == gate.vdd and bench.stop > max(close, moved)
+    stored = 0.0 if edge == "rise" else gate.vdd
+    storing = [line for line in bench.measures if line.startswith("pre_")][0]
+    time = float(storing.split("at=")[1])
+    assert bench.old == stored and level_at(bench.waves[pin], time) == stored
+    assert level_at(bench.waves["CLK"], time) == pytest.approx(gate.vdd)
+
+
+@pytest.mark.parametrize("side", ["high", "low"])
+@pytest.mark.parametrize("width", [6.0, 150.0, 402.0])
+def test_gate_pulse_width_between_half_points(gate, side, width):
+    bench = constraint.gate_pulse_bench(gate, "0", side, gate.slews[3], width)
+    times = crossings(bench.waves["CLK"], gate.vdd / 2)
+    assert (times[-1] - times[-2]) / constraint.PS == pytest.approx(width)
+    assert bench.waves["SE"] == [(0.0, 0.0)] and bench.criterion == f"{side}_pulse"
+    storing = float([line for line in bench.measures if line.startswith("pre_")][0].split("at=")[1])
+    if side == "high":
+        assert bench.waves["ENA"] == [(0.0, gate.vdd)] and bench.old == gate.vdd
+    else:
+        # ENA falls and rises again while CLK is high, with a low pulse between that stores 0
+        assert bench.old == 0.0 and level_at(bench.waves["ENA"], storing) == gate.vdd
+        drop, back = crossings(bench.waves["ENA"], gate.vdd / 2)
+        clock = crossings(bench.waves["CLK"], gate.vdd / 2)
+        assert [time for time in clock if drop < time < back] == clock[1:3]
+        assert level_at(bench.waves["CLK"], drop) == level_at(bench.waves["CLK"], back) == gate.vdd
+        assert back < storing <= times[-2]
+
+
+def test_gate_deck_drives_every_data_pin(gate):
+    benches = [constraint.bench_for(gate, "ENA_hold_fall", (0, 0), str(n), 5.0, gate.brackets["hold"]) for n in range(2)]
+    text = constraint.deck(specification.load(), gate, "ENA_hold_fall", benches)
+    for pin in ("clk", "ena", "se"):
+        assert f"\nV{pin.upper()} {pin} 0 PWL(" in text and text.count(f"alter @v{pin}[pwl]") == 2
+    assert "xdut vss vdd ena se clk gclk icgx1_asap7_75t_r" in text.lower()
+    assert "droop_1 min v(gclk) from=$&reach_1" in text
+    assert "\n.options noinit klu abstol=1e-10\n" in text
+
+
+def test_latch_deck_keeps_the_default_abstol(current):
+    benches = [constraint.bench_for(current, "hold_fall", (0, 0), "0", 5.0, current.brackets["hold"])]
+    assert "\n.options noinit klu\n" in constraint.deck(specification.load(), current, "hold_fall", benches)
+
+
+# CLOCK GATE CRITERIA
+VDD = 0.7
+
+
+@pytest.mark.parametrize("excess, passes", [(-1e-9, True), (1e-9, False)])
+def test_held_push_out_limit(gate, excess, passes):
+    delay = (1 + gate.criteria["push_out"]) * 26.4 * (1 + excess)
+    assert constraint.held_passes(delay, 26.4, VDD, VDD, VDD, gate.criteria) is passes
+
+
+@pytest.mark.parametrize("excess, passes", [(-1e-9, True), (1e-9, False)])
+def test_held_droop_limit(gate, excess, passes):
+    droop = VDD - gate.criteria["hold_excursion"] * VDD - excess
+    assert constraint.held_passes(26.4, 26.4, droop, VDD, VDD, gate.criteria) is passes
+
+
+def test_held_fails_without_a_rise_or_a_reach(gate):
+    assert constraint.held_passes(None, 26.4, VDD, VDD, VDD, gate.criteria) is False
+    assert constraint.held_passes(26.4, 26.4, None, VDD, VDD, gate.criteria) is False
+    assert constraint.held_passes(26.4, 26.4, VDD, VDD - 0.071, VDD, gate.criteria) is False
+
+
+@pytest.mark.parametrize("excess, passes", [(-1e-9, True), (1e-9, False)])
+def test_high_pulse_rail_limit(gate, excess, passes):
+    peak = VDD - gate.criteria["end_share"] * VDD - excess
+    assert constraint.high_pulse_passes(30.0, 30.0, peak, VDD, gate.criteria) is passes
+
+
+@pytest.mark.parametrize("excess, passes", [(-1e-9, True), (1e-9, False)])
+def test_high_pulse_push_out_limit(gate, excess, passes):
+    delay = (1 + gate.criteria["push_out"]) * 30.0 * (1 + excess)
+    assert constraint.high_pulse_passes(delay, 30.0, VDD, VDD, gate.criteria) is passes
+    assert constraint.high_pulse_passes(None, 30.0, VDD, VDD, gate.criteria) is False
+
+
+@pytest.mark.parametrize("excess, passes", [(-1e-9, True), (1e-9, False)])
+def test_low_pulse_trough_limit(gate, excess, passes):
+    trough = gate.criteria["end_share"] * VDD + excess
+    assert constraint.low_pulse_passes(trough, 30.0, 30.0, VDD, VDD, gate.criteria) is passes
+
+
+@pytest.mark.parametrize("excess, passes", [(-1e-9, True), (1e-9, False)])
+def test_low_pulse_push_out_limit(gate, excess, passes):
+    delay = (1 + gate.criteria["push_out"]) * 30.0 * (1 + excess)
+    assert constraint.low_pulse_passes(0.0, delay, 30.0, VDD, VDD, gate.criteria) is passes
+
+
+def test_low_pulse_must_rise_again_and_hold(gate):
+    assert constraint.low_pulse_passes(0.0, None, 30.0, VDD, VDD, gate.criteria) is False
+    assert constraint.low_pulse_passes(0.0, 30.0, 30.0, VDD - 0.071, VDD, gate.criteria) is False
+
+
+@pytest.mark.parametrize("excess, passes", [(-1e-9, True), (1e-9, False)])
+def test_gate_stays_low_limit(gate, excess, passes):
+    peak = gate.criteria["hold_excursion"] * VDD + excess
+    assert constraint.hold_passes(peak, 0.0, 0.0, VDD, gate.criteria) is passes
+
+
+# CLOCK GATE RECORDS
+@pytest.fixture
+def gate_root(tmp_path):
+    root = tmp_path / "constraint"
+    shutil.copytree(CASE / GATE, root / GATE)
+    return root
+
+
+def gate_file(root, table):
+    return root / GATE / CORNER / f"{table}.csv"
+
+
+def test_gate_case_reads(gate_root):
+    records = constraint.read_records(GATE, CORNER, gate_root)
+    assert list(records.tables) == GATE_TABLES[:-1]
+    assert set(records.reference) == {table for table in GATE_TABLES if "_setup_" in table}
+    assert all(len(row) == 4 for grid in records.tables.values() for row in grid)
+    assert set(records.pulse) == {"high", "low"} and all(len(widths) == 4 for widths in records.pulse.values())
+    assert records.min_pulse_width is None and records.pulse_edges == {}
+    assert all(failing < passing for side in ("high", "low")
+               for failing, passing in zip(records.pulse_failing[side], records.pulse[side]))
+
+
+def test_latch_records_carry_their_enabling_pulse(records_root):
+    records = constraint.read_records(specification.cell(specification.load(), CELL), CORNER, records_root)
+    assert records.pulse == {"high": records.min_pulse_width}
+
+
+def gate_row(table, root=CASE):
+    return gate_file(root, table).read_text().splitlines()[1]
+
+
+def replace_gate_row(table, make_row):
+    return lambda text: text.replace(gate_row(table), make_row(gate_row(table)), 1)
+
+
+@pytest.mark.parametrize("table, garble", [
+    ("ENA_setup_rise", lambda text: text.replace("reference_ps", "ref_ps", 1)),
+    ("SE_hold_fall", lambda text: "\n".join(text.splitlines()[:-1]) + "\n"),
+    ("ENA_hold_rise", lambda text: text + text.splitlines()[1] + "\n"),
+    ("SE_setup_fall", replace_gate_row("SE_setup_fall", lambda row: with_field(row, 1, "7"))),
+    ("ENA_setup_fall", replace_gate_row("ENA_setup_fall", lambda row: with_field(row, 4, ""))),
+    ("ENA_hold_fall", replace_gate_row("ENA_hold_fall", lambda row: with_field(row, 2, "inf"))),
+    ("min_pulse_width", lambda text: text.replace("high_ps", "rise_ps", 1)),
+    ("min_pulse_width", replace_gate_row("min_pulse_width", lambda row: with_field(row, 4, "1.2.3"))),
+    ("min_pulse_width", replace_gate_row("min_pulse_width", lambda row: with_field(row, 2, row.split(",")[1]))),
+    ("min_pulse_width", replace_gate_row("min_pulse_width", lambda row: with_field(row, 6, "0"))),
+    ("min_pulse_width", lambda text: "\n".join(text.splitlines()[:-1]) + "\n"),
+    ("min_pulse_width", lambda text: (CASE / CELL / CORNER / "min_pulse_width.csv").read_text()),
+])
+def test_garbled_gate_record_fails(gate_root, table, garble):
+    path = gate_file(gate_root, table)
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(constraint.RecordError):
+        constraint.read_records(GATE, CORNER, gate_root)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda directory: (directory / "SE_setup_rise.csv").unlink(),
+    lambda directory: (directory / "min_pulse_width.csv").unlink(),
+    lambda directory: (directory / "manifest.json").write_text(
+        (directory / "manifest.json").read_text().replace('"SE_hold_fall",', "", 1)),
+])
+def test_missing_gate_file_or_table_fails(gate_root, damage):
+    damage(gate_root / GATE / CORNER)
+    with pytest.raises(constraint.RecordError):
+        constraint.read_records(GATE, CORNER, gate_root)
+
+
+def test_latch_directory_does_not_read_as_a_gate(tmp_path):
+    shutil.copytree(CASE / CELL / CORNER, tmp_path / GATE / CORNER)
+    with pytest.raises(constraint.RecordError, match="no table ENA_setup_rise"):
+        constraint.read_records(GATE, CORNER, tmp_path)
+
+
+# CLOCK GATE RERUN AND CONFIRM
+@pytest.fixture
+def gate_spec():
+    spec = copy.deepcopy(specification.load())
+    spec["profiles"]["ci"]["constraint_points"] = [
+        {"table": f"{GATE}/{CORNER}/ENA_setup_rise", "d_slew": 1, "clk_slew": 2},
+        {"table": f"{GATE}/{CORNER}/min_pulse_width_low", "clk_slew": 3},
+    ]
+    return spec
+
+
+@pytest.fixture
+def gate_rerun(monkeypatch):
+    """Reruns that give back exactly what the untouched gate case records."""
+    manifest = constraint.read_manifest(CASE / GATE / CORNER, GATE_TABLES)
+    calls = []
+
+    def rerun(spec, cell_name, corner_name, table, keys, folder, log=None):
+        records = constraint.read_records(cell_name, corner_name, CASE)
+        calls.append((table, keys))
+        found = {}
+        for key in keys:
+            if table == constraint.PULSE:
+                value, failing = records.pulse[key[0]][key[1]], records.pulse_failing[key[0]][key[1]]
+            else:
+                value, failing = records.tables[table][key[0]][key[1]], records.failing[table][key[0]][key[1]]
+            found[key] = constraint.Found(value, failing, constraint.Trial(True))
+        return found, 0.0
+
+    monkeypatch.setattr(constraint, "search_points", rerun)
+    monkeypatch.setattr(spice, "versions", lambda osdi: manifest["versions"])
+    return calls
+
+
+def test_gate_rerun_of_unchanged_records_passes(gate_spec, gate_root, gate_rerun):
+    assert constraint.ci_rerun(gate_spec, gate_root) == []
+    assert gate_rerun == [("ENA_setup_rise", [(1, 2)]), (constraint.PULSE, [("low", 3)])]
+
+
+def test_changed_gate_record_fails_rerun(gate_spec, gate_root, gate_rerun):
+    path = gate_file(gate_root, "ENA_setup_rise")
+    row = row_at(path, 20, 80)
+    path.write_text(path.read_text().replace(row, changed(path, row, "value_ps", 1.5)))
+    problems = constraint.ci_rerun(gate_spec, gate_root)
+    assert len(problems) == 1 and problems[0].startswith(f"{GATE}/{CORNER}/ENA_setup_rise at (1, 2): rerun")
+
+
+def test_changed_gate_pulse_fails_rerun(gate_spec, gate_root, gate_rerun):
+    path = gate_file(gate_root, constraint.PULSE)
+    row = row_at(path, 320)
+    fields = row.split(",")
+    fields[4] = f"{float(fields[4]) * 2:g}"
+    path.write_text(path.read_text().replace(row, ",".join(fields)))
+    problems = constraint.ci_rerun(gate_spec, gate_root)
+    assert len(problems) == 1 and f"{GATE}/{CORNER}/min_pulse_width low at (3): rerun" in problems[0]
+
+
+@pytest.mark.parametrize("table", ["setup_rise", "D_hold_fall", "min_pulse_width_rise"])
+def test_gate_rerun_of_a_table_it_lacks_fails(gate_spec, gate_root, gate_rerun, table):
+    gate_spec["profiles"]["ci"]["constraint_points"] = [{"table": f"{GATE}/{CORNER}/{table}", "d_slew": 0, "clk_slew": 0}]
+    problems = constraint.ci_rerun(gate_spec, gate_root)
+    assert len(problems) == 1 and gate_rerun == []
+
+
+@pytest.fixture
+def gate_threshold(threshold_session):
+    threshold_session.boundaries = {("ENA_hold_fall", (1, 1)): -20.3125,
+                                    (constraint.PULSE, ("high", 1)): 34.375,
+                                    (constraint.PULSE, ("low", 1)): 28.125}
+    return threshold_session
+
+
+@pytest.mark.parametrize("table, value", [("ENA_hold_fall", -20.3125), ("min_pulse_width_high", 34.375),
+                                          ("min_pulse_width_low", 28.125)])
+def test_gate_confirm_of_the_recorded_value_passes(gate_threshold, table, value):
+    d_slew = 1 if table.startswith("ENA") else None
+    assert constraint.confirm(specification.load(), GATE, CORNER, table, d_slew, 1, value) == []
+    (trials,) = gate_threshold.asked
+    assert len(trials) == 2
+
+
+@pytest.mark.parametrize("table, value, side", [
+    ("ENA_hold_fall", 2 * 20.3125, "passes at"),
+    ("min_pulse_width_high", 2 * 34.375, "passes at"),
+    ("min_pulse_width_high", 28.125, "fails at"),
+    ("min_pulse_width_low", 34.375, "passes at"),
+])
+def test_gate_confirm_catches_a_doubled_or_exchanged_value(gate_threshold, table, value, side):
+    d_slew = 1 if table.startswith("ENA") else None
+    problems = constraint.confirm(specification.load(), GATE, CORNER, table, d_slew, 1, value)
+    assert len(problems) == 1 and side in problems[0]
+
+
+@pytest.mark.parametrize("table", [constraint.PULSE, "setup_rise"])
+def test_gate_confirm_of_an_unnamed_side_or_latch_table_fails(gate_threshold, table):
+    d_slew = None if table == constraint.PULSE else 1
+    problems = constraint.confirm(specification.load(), GATE, CORNER, table, d_slew, 1, 30.0)
+    assert len(problems) == 1 and gate_threshold.asked == []
+
+
+# CLOCK GATE SESSIONS
+GATE_POINTS = {"ENA_hold_fall": [(1, 1), (1, 1)],
+               constraint.PULSE: [("high", 1), ("high", 1), ("low", 1), ("low", 1)]}
+
+
+def judged_gate(gate, table, output):
+    bracket = gate.brackets[constraint.kind_of(table)]
+    benches = [constraint.bench_for(gate, table, point, str(n), bracket[1], bracket)
+               for n, point in enumerate(GATE_POINTS[table])]
+    values = constraint.read_session(output, benches)
+    return [constraint.judge(gate, bench, values, table) for bench in benches]
+
+
+def gate_session(table):
+    return (CASE / f"{GATE}_{table}_session.out").read_text()
+
+
+@pytest.mark.parametrize("table, verdicts", [("ENA_hold_fall", [True, False]),
+                                             (constraint.PULSE, [True, False, True, False])])
+def test_recorded_gate_session_passes_then_fails(gate, table, verdicts):
+    assert [bool(trial) for trial in judged_gate(gate, table, gate_session(table))] == verdicts
+
+
+def test_recorded_gate_hold_measures_its_droop(gate):
+    passing, failing = judged_gate(gate, "ENA_hold_fall", gate_session("ENA_hold_fall"))
+    assert passing.delay_ps <= 1.1 * passing.reference_ps
+    assert passing.droop > (1 - gate.criteria["hold_excursion"]) * gate.vdd
+    assert failing.droop is None or failing.droop <= (1 - gate.criteria["hold_excursion"]) * gate.vdd \
+        or failing.delay_ps > 1.1 * failing.reference_ps
+
+
+@pytest.mark.parametrize("table, garble, message", [
+    ("ENA_hold_fall", drop("droop_0"), "droop measurement disagree"),
+    ("ENA_hold_fall", drop("delay_0"), "delay measurement disagree"),
+    ("ENA_hold_fall", swap("idle_1", "3.5e-01"), "after CLK was held low"),
+    ("ENA_hold_fall", swap("pre_0", "0"), "storing pulse"),
+    (constraint.PULSE, drop("ref_2"), "missing measurement ref_2"),
+    (constraint.PULSE, swap("pre_3", "0.2"), "storing pulse"),
+])
+def test_garbled_gate_session_fails(gate, table, garble, message):
+    with pytest.raises(spice.ToolFailure, match=message):
+        judged_gate(gate, table, garble(gate_session(table)))

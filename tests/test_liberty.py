@@ -237,3 +237,63 @@ def test_gate_with_enable_tied_high_times_both_clock_edges(library, tmp_path):
     assert "Disabled" not in report
     assert re.search(r"\^ -> \^ [\d.]+", report) and re.search(r"v -> v [\d.]+", report)
     assert "Condition: ENA+SE" in report
+
+
+# CLOCK GATE
+GATE = "ICGx1_ASAP7_75t_R"
+
+
+@pytest.fixture
+def gate_written(spec, tmp_path):
+    """ICGx1 at 0.70 V from the committed records under results/."""
+    if GATE not in spec["constraints"]["cells"]:
+        spec["constraints"]["cells"] = spec["constraints"]["cells"] + [GATE]
+    return liberty.write_corner(spec, CORNER, tmp_path, None, [GATE])
+
+
+def gate_pins(path):
+    library = parse_liberty(Path(path).read_text())
+    (cell,) = library.get_groups("cell")
+    return cell, {pin.args[0].strip('"'): pin for pin in cell.get_groups("pin")}
+
+
+def test_gate_cell_description(gate_written):
+    cell, pins = gate_pins(gate_written)
+    assert str(cell["clock_gating_integrated_cell"]) == "latch_posedge_precontrol"
+    (table,) = cell.get_groups("statetable")
+    assert [str(arg).strip('"') for arg in table.args] == ["CLK ENA SE", "IQ"]
+    assert str(pins["IQ"]["direction"]) == "internal"
+    assert str(pins["GCLK"]["state_function"]).strip('"') == "CLK & IQ"
+    for pin, attribute in (("CLK", "clock_gate_clock_pin"), ("ENA", "clock_gate_enable_pin"),
+                           ("SE", "clock_gate_test_pin"), ("GCLK", "clock_gate_out_pin")):
+        assert str(pins[pin][attribute]) == "true"
+
+
+def test_gate_groups_and_conditions(gate_written):
+    _, pins = gate_pins(gate_written)
+    (arc,) = pins["GCLK"].get_groups("timing")
+    assert (str(arc["timing_sense"]), str(arc["when"]).strip('"')) == ("positive_unate", "ENA | SE")
+    assert arc.get_groups("cell_rise") and arc.get_groups("cell_fall")
+    for pin, when in (("ENA", "!SE"), ("SE", "!ENA")):
+        groups = pins[pin].get_groups("timing")
+        assert sorted(str(group["timing_type"]) for group in groups) == ["hold_rising", "setup_rising"]
+        assert {str(group["when"]).strip('"') for group in groups} == {when}
+    (pulse,) = pins["CLK"].get_groups("timing")
+    assert str(pulse["timing_type"]) == "min_pulse_width"
+    assert pulse.get_groups("rise_constraint") and pulse.get_groups("fall_constraint")
+
+
+def test_gate_readback_passes_and_catches_exchanged_pulses(spec, gate_written):
+    assert liberty.readback(spec, gate_written, CORNER, None, [GATE]) == []
+    text = gate_written.read_text()
+    text = text.replace("rise_constraint (mpw", "swap_constraint (mpw").replace("fall_constraint (mpw", "rise_constraint (mpw")
+    gate_written.write_text(text.replace("swap_constraint (mpw", "fall_constraint (mpw"))
+    problems = liberty.readback(spec, gate_written, CORNER, None, [GATE])
+    assert any("min_pulse_width rise_constraint" in problem for problem in problems)
+
+
+def test_gate_constraint_values_by_pin(spec, gate_written):
+    values = liberty.constraint_values(spec, liberty.library_figures(gate_written), CORNER)
+    tables = {key[1] for key in values}
+    assert tables == {f"{pin}_{check}_{edge}" for pin in ("ENA", "SE") for check in ("setup", "hold")
+                      for edge in ("rise", "fall")}

@@ -1,4 +1,4 @@
-"""Setup, hold and minimum pulse width of the latches by bisection in ngspice, with their records."""
+"""Setup, hold and minimum pulse width of the latches and clock gates by bisection in ngspice, with their records."""
 
 import json
 import math
@@ -12,9 +12,10 @@ from pathlib import Path
 import jinja2
 
 from . import liberty, spice
+from . import spec as specification
+from .cells import logic as cell_logic
 from .kit import BUILD, Kit, KitError, expand
-from .nldm import (FF, PS, RecordError, child_cpu, delay_measure, number, ramp_seconds, read_csv,
-                   transparent_level, write_csv)
+from .nldm import FF, PS, RecordError, child_cpu, delay_measure, number, ramp_seconds, read_csv, write_csv
 from .runner import git_commit, register_cell_study
 from .spec import ROOT, SpecError, cell as spec_cell, corner as spec_corner
 
@@ -24,10 +25,14 @@ KIT_DIR = BUILD
 TABLES = ["setup_rise", "setup_fall", "hold_rise", "hold_fall"]
 PULSE = "min_pulse_width"
 EDGES = ("rise", "fall")
+SIDES = ("high", "low")            # CLK pulses of a clock gate: rise_constraint, fall_constraint
+CHECKS = ("setup", "hold")
 SETUP_COLUMNS = ["d_slew_ps", "clk_slew_ps", "value_ps", "failing_ps", "reference_ps"]
 HOLD_COLUMNS = ["d_slew_ps", "clk_slew_ps", "value_ps", "failing_ps"]
 PULSE_COLUMNS = ["clk_slew_ps", "value_ps", "rise_ps", "rise_failing_ps", "rise_reference_ps",
                  "fall_ps", "fall_failing_ps", "fall_reference_ps"]
+GATE_PULSE_COLUMNS = ["clk_slew_ps", "high_ps", "high_failing_ps", "high_reference_ps",
+                      "low_ps", "low_failing_ps", "low_reference_ps"]
 
 
 class BracketError(RuntimeError):
@@ -39,12 +44,12 @@ class BracketError(RuntimeError):
 class Setting:
     cell: str
     corner: str
-    enabling: str                  # high or low: the CLK level that makes the latch transparent
+    enabling: str                  # high or low: the CLK level that makes the storage transparent
     vdd: float
     temp: float
     models: Path
-    slews: list                    # ps, for D and CLK alike
-    load: float                    # F on Q
+    slews: list                    # ps, for the constrained pin and CLK alike
+    load: float                    # F on the output
     header: dict
     gap: float                     # s
     tail: float
@@ -54,6 +59,16 @@ class Setting:
     brackets: dict                 # setup, hold, min_pulse_width -> (low, high) in ps
     criteria: dict
     confirm_steps: int
+    logic: object = None           # cells.Logic
+    start: float = 0.0             # s of CLK held low from time zero in a clock-gate bench
+    abstol: float = 0.0            # A, ngspice current tolerance of a clock-gate deck
+    tables: list = field(default_factory=list)
+
+
+def table_names(logic):
+    if not logic.gated:
+        return TABLES + [PULSE]
+    return [f"{pin}_{check}_{edge}" for pin in logic.data for check in CHECKS for edge in EDGES] + [PULSE]
 
 
 def setting(spec, cell_name, corner_name):
@@ -61,7 +76,8 @@ def setting(spec, cell_name, corner_name):
     if cell_name not in constraints["cells"]:
         raise SpecError(f"{cell_name} is not in [constraints] cells")
     cell = spec_cell(spec, cell_name)
-    enabling = "high" if transparent_level(cell) else "low"
+    logic = cell_logic(cell)
+    enabling = "high" if logic.open_level else "low"
     corner = spec_corner(spec, corner_name)
     brackets = {kind: tuple(constraints[f"{key}_bracket_ps"][corner_name])
                 for kind, key in (("setup", "setup"), ("hold", "hold"), (PULSE, "pulse"))}
@@ -72,6 +88,19 @@ def setting(spec, cell_name, corner_name):
         raise SpecError(f"pulse bracket at {corner_name} must start above zero width")
     if constraints["steps"] < 1 or constraints["confirm_steps"] < 2:
         raise SpecError("constraints need at least one step and a confirm margin of two steps")
+    start, abstol = 0.0, 0.0
+    if logic.gated:
+        start = constraints["start_ps"][corner_name]
+        settle = spec["nominal"]["settle_ps"][corner_name]
+        if start < settle:
+            raise SpecError(f"CLK is held low for {start} ps at {corner_name}, less than the {settle} ps settle time")
+        start *= PS
+        abstol = constraints["gate_abstol_a"]
+        if not 0 < abstol <= 1e-9:
+            raise SpecError(f"gate_abstol_a {abstol} A is not a current tolerance above zero and at most 1 nA")
+    criteria = {key: constraints[key] for key in ("push_out", "hold_excursion", "end_share", "rail_share")}
+    if not 0 < criteria["rail_share"] < criteria["hold_excursion"]:
+        raise SpecError("rail_share must lie between zero and hold_excursion")
     return Setting(
         cell=cell_name, corner=corner_name, enabling=enabling, vdd=corner["vdd"],
         temp=corner["temp"], models=expand(spec["kit"]["models_dir"]) / corner["models"],
@@ -79,16 +108,37 @@ def setting(spec, cell_name, corner_name):
         header=liberty.kit_header(spec), gap=constraints["gap_ps"][corner_name] * PS,
         tail=constraints["tail_ps"][corner_name] * PS, fast=spec["nominal"]["setup_ramp_ps"] * PS,
         step=constraints["max_step_ps"][corner_name] * PS, steps=constraints["steps"], brackets=brackets,
-        criteria={key: constraints[key] for key in ("push_out", "hold_excursion", "end_share")},
-        confirm_steps=constraints["confirm_steps"])
+        criteria=criteria, confirm_steps=constraints["confirm_steps"], logic=logic, start=start, abstol=abstol,
+        tables=table_names(logic))
+
+
+def split_table(table):
+    """(pin, check, edge) of a setup or hold table, with pin None for a latch; (None, PULSE, side) for a pulse width."""
+    if table == PULSE:
+        return None, PULSE, None
+    if table.startswith(PULSE + "_") and table[len(PULSE) + 1:] in SIDES:
+        return None, PULSE, table[len(PULSE) + 1:]
+    parts = table.split("_")
+    if len(parts) == 2:
+        parts = [None] + parts
+    if len(parts) == 3 and parts[0] != "" and parts[1] in CHECKS and parts[2] in EDGES:
+        return tuple(parts)
+    raise KitError(f"no constraint table {table}")
 
 
 def kind_of(table):
-    if table == PULSE:
-        return PULSE
-    if table in TABLES:
-        return table.split("_")[0]
-    raise KitError(f"no constraint table {table}")
+    return split_table(table)[1]
+
+
+def check_table(setting, table):
+    """The table name, or a pulse side of a clock gate, must belong to the cell."""
+    pin, kind, side = split_table(table)
+    if kind == PULSE:
+        if side is not None and not setting.logic.gated:
+            raise KitError(f"{setting.cell} has one pulse width, {PULSE}, not {table}")
+        return
+    if table not in setting.tables:
+        raise KitError(f"{setting.cell} has no constraint table {table}")
 
 
 def final_step(setting, kind):
@@ -96,16 +146,23 @@ def final_step(setting, kind):
     return (high - low) / 2 ** setting.steps
 
 
+def pulse_sides(setting):
+    """Keys of the pulse width: D edges of a latch, CLK pulse sides of a clock gate."""
+    return SIDES if setting.logic.gated else EDGES
+
+
 def table_keys(setting, table):
-    """Points of a table: (d slew, clk slew) positions, or (D edge, clk slew) for the pulse width."""
+    """Points of a table: (d slew, clk slew) positions, or (D edge or CLK pulse side, clk slew) for the pulse width."""
     count = len(setting.slews)
     if table == PULSE:
-        return [(edge, j) for j in range(count) for edge in EDGES]
+        return [(side, j) for j in range(count) for side in pulse_sides(setting)]
     return [(i, j) for i in range(count) for j in range(count)]
 
 
 def label(table, key):
     if table == PULSE:
+        if key[0] in SIDES:
+            return f"{PULSE} {key[0]} at ({key[1]})"
         return f"{PULSE} D {key[0]} at ({key[1]})"
     return f"{table} at ({key[0]}, {key[1]})"
 
@@ -121,6 +178,27 @@ def capture_passes(delay, reference, end, target, vdd, criteria):
 def hold_passes(peak, end, stored, vdd, criteria):
     """Hold: Q stays near the stored rail throughout and ends on it."""
     return abs(peak - stored) < criteria["hold_excursion"] * vdd and abs(end - stored) <= criteria["end_share"] * vdd
+
+
+def held_passes(delay, reference, droop, end, vdd, criteria):
+    """Hold of a clock gate that had loaded 1: GCLK rises within the push-out, and from the time it
+    came within rail_share of VDD it never sags by hold_excursion or more."""
+    if droop is None or not capture_passes(delay, reference, end, vdd, vdd, criteria):
+        return False
+    return vdd - droop < criteria["hold_excursion"] * vdd
+
+
+def high_pulse_passes(delay, reference, peak, vdd, criteria):
+    """High CLK pulse of an enabled clock gate: GCLK rises within the push-out and reaches VDD within end_share."""
+    if delay is None:
+        return False
+    return delay <= (1 + criteria["push_out"]) * reference and vdd - peak <= criteria["end_share"] * vdd
+
+
+def low_pulse_passes(trough, delay, reference, end, vdd, criteria):
+    """Low CLK pulse of an enabled clock gate whose latch held 0: GCLK is within end_share of VSS before
+    the pulse, and after it rises within the push-out and holds VDD at the stop."""
+    return trough <= criteria["end_share"] * vdd and capture_passes(delay, reference, end, vdd, vdd, criteria)
 
 
 def greater_edge(rise, fall):
@@ -216,14 +294,25 @@ def pwl_text(points):
 @dataclass
 class Bench:
     kind: str
-    clk: list
-    d: list
+    waves: dict                    # input pin -> (time, volts) corners, CLK first
     stop: float
-    old: float                     # volts of Q before the event
-    new: float                     # volts Q moves to when the latch takes the new D
+    old: float                     # volts of the output before the event
+    new: float                     # volts the output moves to when the cell takes the new value
     names: dict                    # role -> measurement name
     measures: list
-    conditional: list              # (test, measure) made only when Q crossed its threshold
+    conditional: list              # (test, measure) made only when the output crossed its threshold
+    criterion: str = "capture"     # capture, hold, low, held, high_pulse or low_pulse
+
+    @property
+    def clk(self):
+        return self.waves["CLK"]
+
+    @property
+    def d(self):
+        return self.waves["D"]
+
+
+OPTIONAL = ("delay", "reach", "droop")
 
 
 def lead(setting, ramp, edge):
@@ -254,16 +343,20 @@ def levels(setting, edge):
 
 
 def delay_line(setting, name, pin, pin_edge, q_edge, start):
-    return delay_measure(name, pin, pin_edge, "Q", q_edge, setting.vdd, setting.header, start)
+    return delay_measure(name, pin, pin_edge, setting.logic.output, q_edge, setting.vdd, setting.header, start)
+
+
+def node(setting):
+    return f"v({setting.logic.output.lower()})"
 
 
 def common_measures(setting, tag, bench, edge, start):
     """Q before the event, its peak toward the new value, at the stop, and the delay when it got there."""
     extreme = "max" if edge == "rise" else "min"
     bench.names.update(pre=f"pre_{tag}", peak=f"peak_{tag}", end=f"end_{tag}")
-    bench.measures += [f"{bench.names['pre']} find v(q) at={start:.9g}",
-                       f"{bench.names['peak']} {extreme} v(q) from={start:.9g} to={bench.stop:.9g}",
-                       f"{bench.names['end']} find v(q) at={bench.stop:.9g}"]
+    bench.measures += [f"{bench.names['pre']} find {node(setting)} at={start:.9g}",
+                       f"{bench.names['peak']} {extreme} {node(setting)} from={start:.9g} to={bench.stop:.9g}",
+                       f"{bench.names['end']} find {node(setting)} at={bench.stop:.9g}"]
 
 
 def setup_bench(setting, tag, edge, d_slew, clk_slew, value, extent):
@@ -282,7 +375,7 @@ def setup_bench(setting, tag, edge, d_slew, clk_slew, value, extent):
                                (close_start, clk_ramp, closed_level)])
     d = corners(old, [(reference, d_ramp, new), (back, fast, old), (start, d_ramp, new)])
     stop = max(close_start + clk_ramp, start + d_ramp) + setting.tail
-    bench = Bench("setup", clk, d, stop, old, new, dict(reference=f"ref_{tag}", delay=f"delay_{tag}"), [], [])
+    bench = Bench("setup", {"CLK": clk, "D": d}, stop, old, new, dict(reference=f"ref_{tag}", delay=f"delay_{tag}"), [], [])
     bench.measures.append(delay_line(setting, bench.names["reference"], "D", edge, edge, reference))
     common_measures(setting, tag, bench, edge, start)
     bench.conditional.append(crossing(setting, bench, edge,
@@ -305,7 +398,7 @@ def hold_bench(setting, tag, edge, d_slew, clk_slew, value, extent):
                                (close_start, clk_ramp, closed_level)])
     d = corners(new, [(3 * gap, fast, old), (start, d_ramp, new)])
     stop = max(close_start + clk_ramp, start + d_ramp) + setting.tail
-    bench = Bench("hold", clk, d, stop, old, new, {}, [], [])
+    bench = Bench("hold", {"CLK": clk, "D": d}, stop, old, new, {}, [], [], "hold")
     common_measures(setting, tag, bench, edge, settled)
     return bench
 
@@ -327,7 +420,7 @@ def pulse_bench(setting, tag, edge, clk_slew, value):
     d = corners(old, [(2 * gap, fast, new), (reference + open_ramp + gap, fast, old),
                       (reference + open_ramp + 3 * gap, fast, new)])
     stop = close_start + close_ramp + setting.tail
-    bench = Bench(PULSE, clk, d, stop, old, new, dict(reference=f"ref_{tag}", delay=f"delay_{tag}"), [], [])
+    bench = Bench(PULSE, {"CLK": clk, "D": d}, stop, old, new, dict(reference=f"ref_{tag}", delay=f"delay_{tag}"), [], [])
     bench.measures.append(delay_line(setting, bench.names["reference"], "CLK", opening, edge, reference))
     common_measures(setting, tag, bench, edge, start)
     bench.conditional.append(crossing(setting, bench, edge,
@@ -341,12 +434,160 @@ def crossing(setting, bench, edge, line):
     return f"{bench.names['peak']} {sign} {q_threshold(setting, edge):.6g}", line
 
 
+# CLOCK GATE BENCHES
+def gate_start(setting, tag, clk_ramp, old):
+    """CLK low for t1 while the pin is high, so the enable latch loads 1; a reference pulse with the
+    measured CLK ramp; the pin to its old level; an unmeasured pulse that stores it.
+
+    Returns the CLK and pin edges, the time by which the latch is transparent and settled on the old
+    value, and the names and measures of the checks.
+    """
+    vdd, gap, fast = setting.vdd, setting.gap, setting.fast
+    reference = setting.start
+    fall = reference + clk_ramp + gap
+    move = fall + fast + gap
+    pulse = move + fast + gap
+    pulse_end = pulse + fast + gap
+    settled = pulse_end + fast + gap
+    clk = [(reference, clk_ramp, vdd), (fall, fast, 0.0), (pulse, fast, vdd), (pulse_end, fast, 0.0)]
+    pin = [] if old else [(move, fast, 0.0)]
+    names = dict(idle=f"idle_{tag}", reference=f"ref_{tag}", pre=f"pre_{tag}")
+    measures = [f"{names['idle']} find {node(setting)} at={reference:.9g}",
+                delay_line(setting, names["reference"], setting.logic.clock, "rise", "rise", reference),
+                f"{names['pre']} find {node(setting)} at={pulse_end:.9g}"]
+    return clk, pin, settled, names, measures
+
+
+def gate_waves(setting, pin, clk, pin_wave):
+    """Every data pin but the constrained one stays low."""
+    waves = {setting.logic.clock: clk}
+    for data in setting.logic.data:
+        waves[data] = pin_wave if data == pin else corners(0.0, [])
+    return waves
+
+
+def gate_window(setting, bench, tag, start, extreme):
+    bench.names.update(peak=f"peak_{tag}", end=f"end_{tag}")
+    bench.measures += [f"{bench.names['peak']} {extreme} {node(setting)} from={start:.9g} to={bench.stop:.9g}",
+                       f"{bench.names['end']} find {node(setting)} at={bench.stop:.9g}"]
+
+
+def gate_rise_delay(setting, bench, tag, start, test):
+    bench.names["delay"] = f"delay_{tag}"
+    bench.conditional.append((test, delay_line(setting, bench.names["delay"], setting.logic.clock, "rise", "rise", start)))
+
+
+def rise_test(setting, bench):
+    return f"{bench.names['peak']} > {q_threshold(setting, 'rise'):.6g}"
+
+
+def reach_level(setting):
+    return (1 - setting.criteria["rail_share"]) * setting.vdd
+
+
+def gate_droop(setting, bench, tag, start):
+    """The lowest GCLK after it first came within rail_share of VDD, made only when it got there."""
+    level = reach_level(setting)
+    bench.names.update(reach=f"reach_{tag}", droop=f"droop_{tag}")
+    test = f"{bench.names['peak']} > {level:.6g}"
+    bench.conditional += [
+        (test, f"{bench.names['reach']} when {node(setting)}={level:.6g} rise=1 td={start:.9g}"),
+        (test, f"{bench.names['droop']} min {node(setting)} from=$&{bench.names['reach']} to={bench.stop:.9g}")]
+
+
+def gate_check_bench(setting, tag, pin, check, edge, pin_slew, clk_slew, value, extent):
+    """Setup or hold of one data pin of a clock gate against the rising CLK edge that closes its latch.
+
+    The pin moves to new at value ps before (setup) or after (hold) the 50 % point of the CLK rise,
+    and CLK then stays high to the stop. The latch holds the old value before the event: the pin's
+    opposite level for setup, the level it leaves for hold.
+    """
+    vdd = setting.vdd
+    pin_ramp = ramp_seconds(pin_slew, setting.header, edge)
+    clk_ramp = ramp_seconds(clk_slew, setting.header, "rise")
+    rises = edge == "rise"
+    stored = 0 if rises else 1
+    clk, pin_edges, settled, names, measures = gate_start(setting, tag, clk_ramp, stored)
+    if check == "setup":
+        close = settled + max(lead(setting, clk_ramp, "rise"), extent[1] * PS + lead(setting, pin_ramp, edge))
+        start = close - value * PS - lead(setting, pin_ramp, edge)
+    else:
+        close = settled + max(lead(setting, clk_ramp, "rise"), lead(setting, pin_ramp, edge) - extent[0] * PS)
+        start = close + value * PS - lead(setting, pin_ramp, edge)
+    close_start = close - lead(setting, clk_ramp, "rise")
+    clk = corners(0.0, clk + [(close_start, clk_ramp, vdd)])
+    pin_wave = corners(vdd, pin_edges + [(start, pin_ramp, vdd if rises else 0.0)])
+    stop = max(close_start + clk_ramp, start + pin_ramp) + setting.tail
+    old = stored * vdd
+    captured = (check == "setup") == rises
+    criterion = "low"
+    if captured:
+        criterion = "capture" if check == "setup" else "held"
+    bench = Bench(check, gate_waves(setting, pin, clk, pin_wave), stop, old, vdd if captured else 0.0,
+                  names, measures, [], criterion)
+    gate_window(setting, bench, tag, settled, "max")
+    if captured:
+        gate_rise_delay(setting, bench, tag, settled, rise_test(setting, bench))
+    if criterion == "held":
+        gate_droop(setting, bench, tag, settled)
+    return bench
+
+
+def gate_pulse_bench(setting, tag, side, clk_slew, value):
+    """A CLK pulse of value ps between its 50 % points into the enabled clock gate.
+
+    CLK is low for t1 and then rises with the measured ramp, which gives the reference delay of a
+    long pulse. A high pulse follows a low phase. A low pulse must load the latch: ENA falls while
+    CLK is high, an unmeasured low pulse stores 0, and ENA rises again while CLK is high, so GCLK
+    stays low until the measured low pulse has loaded a 1 and CLK has risen again.
+    """
+    vdd, gap = setting.vdd, setting.gap
+    rise = ramp_seconds(clk_slew, setting.header, "rise")
+    fall = ramp_seconds(clk_slew, setting.header, "fall")
+    reference = setting.start
+    names = dict(idle=f"idle_{tag}", reference=f"ref_{tag}", pre=f"pre_{tag}")
+    enable, test = setting.logic.data
+    if side == "high":
+        pre = reference + rise + gap
+        start = pre + fall + gap
+        second = start + lead(setting, rise, "rise") + value * PS - lead(setting, fall, "fall")
+        edges = [(reference, rise, vdd), (pre, fall, 0.0), (start, rise, vdd), (second, fall, 0.0)]
+        enable_edges = []
+        stop = second + fall + setting.tail
+        old = vdd
+    else:
+        # the set-up edges take the measured ramps; 10 ps edges here stopped ngspice on "timestep too small"
+        drop = reference + rise + gap
+        unload = drop + fall + gap
+        close = unload + fall + gap
+        restore = close + rise + gap
+        start = restore + rise + gap
+        pre = start
+        second = start + lead(setting, fall, "fall") + value * PS - lead(setting, rise, "rise")
+        edges = [(reference, rise, vdd), (unload, fall, 0.0), (close, rise, vdd), (start, fall, 0.0), (second, rise, vdd)]
+        enable_edges = [(drop, fall, 0.0), (restore, rise, vdd)]
+        stop = second + rise + setting.tail
+        old = 0.0
+    waves = {setting.logic.clock: corners(0.0, edges), enable: corners(vdd, enable_edges), test: corners(0.0, [])}
+    measures = [f"{names['idle']} find {node(setting)} at={reference:.9g}",
+                delay_line(setting, names["reference"], setting.logic.clock, "rise", "rise", reference),
+                f"{names['pre']} find {node(setting)} at={pre:.9g}"]
+    bench = Bench(PULSE, waves, stop, old, vdd if side == "high" else 0.0, names, measures, [], f"{side}_pulse")
+    gate_window(setting, bench, tag, start, "max")
+    gate_rise_delay(setting, bench, tag, start, rise_test(setting, bench))
+    return bench
+
+
 def bench_for(setting, table, key, tag, value, extent):
     if table == PULSE:
         edge, j = key
+        if setting.logic.gated:
+            return gate_pulse_bench(setting, tag, edge, setting.slews[j], value)
         return pulse_bench(setting, tag, edge, setting.slews[j], value)
     i, j = key
-    kind, edge = table.split("_")
+    pin, kind, edge = split_table(table)
+    if setting.logic.gated:
+        return gate_check_bench(setting, tag, pin, kind, edge, setting.slews[i], setting.slews[j], value, extent)
     build = setup_bench if kind == "setup" else hold_bench
     return build(setting, tag, edge, setting.slews[i], setting.slews[j], value, extent)
 
@@ -359,6 +600,7 @@ class Trial:
     reference_ps: float | None = None
     peak: float = 0.0              # volts
     end: float = 0.0
+    droop: float | None = None
 
     def __bool__(self):
         return self.passes
@@ -375,28 +617,41 @@ def deck(spec, setting, name, benches):
     # Stop two and a half steps past the judged end. A measurement at the last time point can fall outside
     # the run, and a stop a whole number of maximum steps after the last source corner made ngspice end in
     # "timestep too small" at the stop itself.
-    points = [dict(clk=pwl_text(bench.clk), d=pwl_text(bench.d), stop=f"{bench.stop + 2.5 * setting.step:.9g}",
+    sources = list(benches[0].waves)
+    if any(list(bench.waves) != sources for bench in benches):
+        raise KitError(f"{name}: benches of one session drive different pins")
+    points = [dict(waves={pin: pwl_text(wave) for pin, wave in bench.waves.items()},
+                   stop=f"{bench.stop + 2.5 * setting.step:.9g}",
                    measures=bench.measures, conditional=bench.conditional) for bench in benches]
+    # Clock-gate decks converge on currents to a looser abstol. At the default 1 pA, ICGx1 trials at 0.70 V
+    # with a 320 ps CLK ramp stopped on "timestep too small" at xdut.n_m6_d (an on NMOS at a few uV of
+    # drain voltage) long after every input had settled, with Gear and with a 1e15 ohm rshunt too. At
+    # 100 pA the delays of the other trials of those sessions moved by less than 0.005 ps.
+    options = "noinit klu"
+    if setting.logic.gated:
+        options += f" abstol={setting.abstol:g}"
     return render(cell=setting.cell, name=name, corner=setting.corner, temp=setting.temp, vdd=setting.vdd,
-                  models=setting.models, netlist=(KIT_DIR / f"{setting.cell}.sp").resolve(),
+                  options=options, models=setting.models, netlist=(KIT_DIR / f"{setting.cell}.sp").resolve(),
                   ports=kit.ports(setting.cell), output=spec_cell(spec, setting.cell)["output"],
-                  load=f"{setting.load:.6g}", step=f"{setting.step:.6g}", points=points)
+                  load=f"{setting.load:.6g}", step=f"{setting.step:.6g}", sources=sources, points=points)
 
 
 def read_session(output, benches):
-    """Measured values by name; a delay appears exactly when Q passed its threshold."""
-    optional = {bench.names["delay"] for bench in benches if "delay" in bench.names}
+    """Measured values by name; a delay, reach or droop appears exactly when the output passed its level."""
+    optional = {name for bench in benches for role, name in bench.names.items() if role in OPTIONAL}
     present = set()
     for line in output.splitlines():
         match = spice.RESULT.match(line)
         if match and match.group(1).lower() in optional:
             present.add(match.group(1).lower())
-    required = [name for bench in benches for role, name in bench.names.items() if role != "delay"]
+    required = [name for bench in benches for role, name in bench.names.items() if role not in OPTIONAL]
     return spice.parse_results(output, required + sorted(present))
 
 
 def judge(setting, bench, values, name):
     """Verdict of one trial from its measurements; a bench that did not set the old value is a tool failure."""
+    if setting.logic.gated:
+        return judge_gate(setting, bench, values, name)
     names, limit = bench.names, setting.criteria["end_share"] * setting.vdd
     pre, peak, end = values[names["pre"]], values[names["peak"]], values[names["end"]]
     if abs(pre - bench.old) > limit:
@@ -413,6 +668,48 @@ def judge(setting, bench, values, name):
         raise spice.ToolFailure(f"{name}: delay {delay} s against reference {reference} s")
     passes = capture_passes(delay, reference, end, bench.new, setting.vdd, setting.criteria)
     return Trial(passes, None if delay is None else delay / PS, reference / PS, peak, end)
+
+
+def judge_gate(setting, bench, values, name):
+    names, vdd, criteria = bench.names, setting.vdd, setting.criteria
+    limit = criteria["end_share"] * vdd
+    idle, pre = values[names["idle"]], values[names["pre"]]
+    if abs(idle) > limit:
+        raise spice.ToolFailure(f"{name}: GCLK at {idle:.4g} V after CLK was held low, not 0 V")
+    if abs(pre - bench.old) > limit:
+        raise spice.ToolFailure(f"{name}: GCLK at {pre:.4g} V in the storing pulse, not the stored {bench.old:g} V")
+    reference = values[names["reference"]]
+    if reference <= 0:
+        raise spice.ToolFailure(f"{name}: reference delay {reference} s")
+    peak, end = values[names["peak"]], values[names["end"]]
+    trial = Trial(False, None, reference / PS, peak, end)
+    if bench.criterion == "low":
+        trial.passes = hold_passes(peak, end, 0.0, vdd, criteria)
+        return trial
+
+    crossed = peak > q_threshold(setting, "rise")
+    delay = values.get(names["delay"])
+    if crossed != (delay is not None):
+        raise spice.ToolFailure(f"{name}: GCLK extreme {peak:.4g} V and the delay measurement disagree")
+    if delay is not None and delay <= 0:
+        raise spice.ToolFailure(f"{name}: delay {delay} s against reference {reference} s")
+    trial.delay_ps = None if delay is None else delay / PS
+    delay, reference = trial.delay_ps, trial.reference_ps
+    if bench.criterion == "capture":
+        trial.passes = capture_passes(delay, reference, end, vdd, vdd, criteria)
+    elif bench.criterion == "held":
+        reached = peak > reach_level(setting)
+        if reached != (names["droop"] in values) or reached != (names["reach"] in values):
+            raise spice.ToolFailure(f"{name}: GCLK peak {peak:.4g} V and the droop measurement disagree")
+        trial.droop = values.get(names["droop"])
+        trial.passes = held_passes(delay, reference, trial.droop, end, vdd, criteria)
+    elif bench.criterion == "high_pulse":
+        trial.passes = high_pulse_passes(delay, reference, peak, vdd, criteria)
+    elif bench.criterion == "low_pulse":
+        trial.passes = low_pulse_passes(pre, delay, reference, end, vdd, criteria)
+    else:
+        raise KitError(f"{name}: no criterion {bench.criterion}")
+    return trial
 
 
 class Session:
@@ -443,7 +740,8 @@ class Session:
             for key, point in zip(keys, points):
                 trial = verdicts[key]
                 self.log(f"{label(self.table, point)} {trials[key]:9.4f} ps {'pass' if trial else 'fail'}"
-                         f" delay {trial.delay_ps} ref {trial.reference_ps} peak {trial.peak:.4f} end {trial.end:.4f}")
+                         f" delay {trial.delay_ps} ref {trial.reference_ps} peak {trial.peak:.4f} end {trial.end:.4f}"
+                         + ("" if trial.droop is None else f" droop {trial.droop:.4f}"))
         return verdicts
 
 
@@ -473,6 +771,8 @@ def table_rows(setting, table, found):
 
 
 def pulse_rows(setting, found):
+    if setting.logic.gated:
+        return gate_pulse_rows(setting, found)
     rows = []
     for j, slew in enumerate(setting.slews):
         rise, fall = found[("rise", j)], found[("fall", j)]
@@ -484,11 +784,25 @@ def pulse_rows(setting, found):
     return rows
 
 
-def columns(table):
+def gate_pulse_rows(setting, found):
+    rows = []
+    for j, slew in enumerate(setting.slews):
+        row = dict(clk_slew_ps=slew)
+        for side in SIDES:
+            result = found[(side, j)]
+            row.update({f"{side}_ps": float(result.passing), f"{side}_failing_ps": float(result.failing),
+                        f"{side}_reference_ps": result.trial.reference_ps})
+        rows.append(row)
+    return rows
+
+
+def columns(table, gated=False):
+    if table == PULSE and gated:
+        return GATE_PULSE_COLUMNS
     return {"setup": SETUP_COLUMNS, "hold": HOLD_COLUMNS, PULSE: PULSE_COLUMNS}[kind_of(table)]
 
 
-def read_manifest(directory):
+def read_manifest(directory, tables=None):
     path = Path(directory) / "manifest.json"
     if not path.is_file():
         raise RecordError(f"missing manifest {path}")
@@ -505,8 +819,11 @@ def read_manifest(directory):
     slews = manifest["slew_index_ps"]
     if not isinstance(slews, list) or not slews or not all(isinstance(value, (int, float)) for value in slews):
         raise RecordError(f"{path}: slew index {slews!r}")
-    for table in TABLES + [PULSE]:
-        if table not in manifest["tables"]:
+    listed = manifest["tables"]
+    if not isinstance(listed, list):
+        raise RecordError(f"{path}: tables {listed!r}")
+    for table in tables or TABLES + [PULSE]:
+        if table not in listed:
             raise RecordError(f"{path}: manifest lists no table {table}")
     return manifest
 
@@ -566,19 +883,41 @@ def read_pulse(path, slews):
     return values, edges, failing, reference
 
 
+def read_gate_pulse(path, slews):
+    """Passing, failing and reference widths of the high and low CLK pulse, each by CLK slew in ps."""
+    rows = read_csv(path, GATE_PULSE_COLUMNS)
+    grids = {key: {side: [None] * len(slews) for side in SIDES} for key in ("ps", "failing_ps", "reference_ps")}
+    for row in rows:
+        j = position(path, slews, number(path, row, "clk_slew_ps"), "CLK slew")
+        if grids["ps"]["high"][j] is not None:
+            raise RecordError(f"{path}: CLK slew {slews[j]} ps recorded twice")
+        for side in SIDES:
+            for key in grids:
+                grids[key][side][j] = number(path, row, f"{side}_{key}")
+            if grids["failing_ps"][side][j] >= grids["ps"][side][j]:
+                raise RecordError(f"{path}: {side} pulse at CLK slew {slews[j]} ps fails above its passing value")
+            if grids["reference_ps"][side][j] <= 0:
+                raise RecordError(f"{path}: {side} pulse at CLK slew {slews[j]} ps has no reference delay")
+    for j, slew in enumerate(slews):
+        if grids["ps"]["high"][j] is None:
+            raise RecordError(f"{path}: CLK slew {slew} ps missing")
+    return grids["ps"], grids["failing_ps"], grids["reference_ps"]
+
+
 @dataclass
 class Records:
     cell: str
     corner: str
     manifest: dict
-    slews: list                    # ps, D and CLK alike
-    tables: dict                   # table name -> passing values [d slew][clk slew], ps
+    slews: list                    # ps, constrained pin and CLK alike
+    tables: dict                   # table name -> passing values [pin slew][clk slew], ps
     failing: dict
     reference: dict                # setup tables only
-    min_pulse_width: list          # by CLK slew, the greater D edge, ps
-    pulse_edges: dict              # D edge -> by CLK slew, ps
-    pulse_failing: dict
+    min_pulse_width: list | None   # latch: by CLK slew, the greater D edge, ps; clock gate: None
+    pulse_edges: dict              # latch: D edge -> by CLK slew, ps; clock gate: empty
+    pulse_failing: dict            # by D edge for a latch, by pulse side for a clock gate
     pulse_reference: dict
+    pulse: dict = field(default_factory=dict)   # high or low CLK pulse -> by CLK slew, ps
 
 
 def read_records(cell, corner_name, root=None):
@@ -586,19 +925,27 @@ def read_records(cell, corner_name, root=None):
 
     Any missing or garbled file, header, point or number raises RecordError.
     """
-    cell_name = cell["name"] if isinstance(cell, dict) else cell
+    if not isinstance(cell, dict):
+        cell = spec_cell(specification.load(), cell)
+    cell_name, logic = cell["name"], cell_logic(cell)
+    names = table_names(logic)
     directory = record_dir(cell_name, corner_name, root)
-    manifest = read_manifest(directory)
+    manifest = read_manifest(directory, names)
     slews = manifest["slew_index_ps"]
     tables, failing, reference = {}, {}, {}
-    for table in TABLES:
+    for table in names[:-1]:
         grids = read_grid(directory / f"{table}.csv", table, slews)
         tables[table], failing[table] = grids["value_ps"], grids["failing_ps"]
         if grids["reference_ps"] is not None:
             reference[table] = grids["reference_ps"]
+    if logic.gated:
+        pulse, pulse_failing, pulse_reference = read_gate_pulse(directory / f"{PULSE}.csv", slews)
+        return Records(cell_name, corner_name, manifest, slews, tables, failing, reference, None, {},
+                       pulse_failing, pulse_reference, pulse)
     values, edges, pulse_failing, pulse_reference = read_pulse(directory / f"{PULSE}.csv", slews)
+    side = "high" if logic.open_level else "low"
     return Records(cell_name, corner_name, manifest, slews, tables, failing, reference, values, edges,
-                   pulse_failing, pulse_reference)
+                   pulse_failing, pulse_reference, {side: values})
 
 
 # STUDY
@@ -612,21 +959,28 @@ def task(job):
 
 
 def manifest_for(spec, current, run_id, cpu):
+    reference = "setup: D to Q with D far ahead; pulse: CLK to Q of a long pulse"
+    transient = "uic, old value clocked in first"
+    extra = {}
+    if current.logic.gated:
+        reference = "CLK rise to GCLK rise after CLK held low with the latch loaded 1, same CLK slew"
+        transient = "uic, CLK low for start_ps, a reference pulse, then an unmeasured pulse storing the old value"
+        extra = dict(kind=current.logic.kind, start_ps=round(current.start / PS, 6), abstol_a=current.abstol)
     return dict(run_id=run_id, git_commit=git_commit(), spec_hash=spec["_hash"],
                 versions=spice.versions(expand(spec["kit"]["osdi"])), cell=current.cell, corner=current.corner,
                 slew_index_ps=current.slews, load_ff=spec["constraints"]["load_ff"],
-                criteria=dict(current.criteria, reference="setup: D to Q with D far ahead; pulse: CLK to Q of a long pulse"),
+                criteria=dict(current.criteria, reference=reference),
                 steps=current.steps, brackets_ps={kind: list(bracket) for kind, bracket in current.brackets.items()},
                 max_step_ps=round(current.step / PS, 6), gap_ps=round(current.gap / PS, 6),
-                tail_ps=round(current.tail / PS, 6), transient="uic, old value clocked in first",
-                tables=TABLES + [PULSE], cpu_seconds=dict(cpu, total=round(sum(cpu.values()), 2)))
+                tail_ps=round(current.tail / PS, 6), transient=transient, **extra,
+                tables=current.tables, cpu_seconds=dict(cpu, total=round(sum(cpu.values()), 2)))
 
 
 def study(spec, cell_name, corner_name, root=None, jobs=None):
     current = setting(spec, cell_name, corner_name)
     run_id = f"constraint-{cell_name}-{corner_name}-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}"
     folder = RUNS / run_id
-    work = [(spec, cell_name, corner_name, table, folder / table) for table in TABLES + [PULSE]]
+    work = [(spec, cell_name, corner_name, table, folder / table) for table in current.tables]
     results, cpu = {}, {}
     with ProcessPoolExecutor(max_workers=jobs or spec["constraints"]["jobs"]) as pool:
         for table, rows, seconds in pool.map(task, work):
@@ -638,8 +992,8 @@ def study(spec, cell_name, corner_name, root=None, jobs=None):
     if directory.exists():
         shutil.rmtree(directory)
     directory.mkdir(parents=True)
-    for table in TABLES + [PULSE]:
-        write_csv(directory / f"{table}.csv", columns(table), results[table])
+    for table in current.tables:
+        write_csv(directory / f"{table}.csv", columns(table, current.logic.gated), results[table])
     manifest = manifest_for(spec, current, run_id, cpu)
     (directory / "manifest.json").write_text(json.dumps(manifest, indent=2) + "\n")
     shutil.rmtree(folder, ignore_errors=True)
@@ -670,8 +1024,35 @@ def check_manifest(setting, manifest, current_versions):
     return problems
 
 
+def rerun_keys(setting, table, entry):
+    """The table to bisect and its points for one ci entry; a clock gate's pulse entry may name one side."""
+    check_table(setting, table)
+    j = entry["clk_slew"]
+    pin, kind, side = split_table(table)
+    if kind == PULSE:
+        keys = [(side, j)] if side else [(edge, j) for edge in pulse_sides(setting)]
+        table = PULSE
+    else:
+        keys = [(entry["d_slew"], j)]
+    for key in keys:
+        if not all(0 <= k < len(setting.slews) for k in key if isinstance(k, int)):
+            raise IndexError(f"point {key} is off the index")
+    return table, keys
+
+
+def recorded_value(records, table, key):
+    if table != PULSE:
+        return records.tables[table][key[0]][key[1]]
+    if key[0] in SIDES:
+        return records.pulse[key[0]][key[1]]
+    return records.pulse_edges[key[0]][key[1]]
+
+
 def ci_rerun(spec, root=None):
-    """Rerun the ci profile's constraint points by full bisection and compare with the records; returns the problems."""
+    """Rerun the ci profile's constraint points by full bisection and compare with the records; returns the problems.
+
+    A clock gate's pulse entry is named min_pulse_width_high or min_pulse_width_low.
+    """
     problems = []
     current_versions = None
     for entry in spec["profiles"]["ci"]["constraint_points"]:
@@ -679,15 +1060,8 @@ def ci_rerun(spec, root=None):
         try:
             cell_name, corner_name, table = entry["table"].split("/")
             current = setting(spec, cell_name, corner_name)
-            j = entry["clk_slew"]
-            if table == PULSE:
-                keys = [(edge, j) for edge in EDGES]
-            else:
-                keys = [(entry["d_slew"], j)]
-            for key in keys:
-                if not all(0 <= k < len(current.slews) for k in key if isinstance(k, int)):
-                    raise IndexError(f"point {key} is off the index")
-            records = read_records(cell_name, corner_name, root)
+            table, keys = rerun_keys(current, table, entry)
+            records = read_records(spec_cell(spec, cell_name), corner_name, root)
             if current_versions is None:
                 current_versions = spice.versions(expand(spec["kit"]["osdi"]))
             found_problems = check_manifest(current, records.manifest, current_versions)
@@ -702,10 +1076,7 @@ def ci_rerun(spec, root=None):
             problems.append(f"{name}: {error}")
             continue
         for key, result in found.items():
-            if table == PULSE:
-                recorded = records.pulse_edges[key[0]][key[1]]
-            else:
-                recorded = records.tables[table][key[0]][key[1]]
+            recorded = recorded_value(records, table, key)
             problems += compare(f"{cell_name}/{corner_name}/{label(table, key)}", result.passing, recorded,
                                 rerun_limit(current, table, recorded, spec["limits"]))
     return problems
@@ -715,24 +1086,30 @@ def ci_rerun(spec, root=None):
 def confirm(spec, cell_name, corner_name, table, d_slew, clk_slew, value_ps):
     """The event at value + margin must pass and at value - margin must fail; returns the problems.
 
-    For the pulse width d_slew must be None; both D edges must pass above the
-    value and at least one must fail below it.
+    For the pulse width d_slew must be None. A latch's two D edges must both pass above the value
+    and at least one must fail below it. A clock gate's pulse is named by its side,
+    min_pulse_width_high or min_pulse_width_low.
     """
-    point = f"({clk_slew})" if table == PULSE else f"({d_slew}, {clk_slew})"
+    point = f"({clk_slew})" if kind_of_or_none(table) == PULSE else f"({d_slew}, {clk_slew})"
     name = f"{cell_name}/{corner_name}/{table} at {point}"
     try:
         current = setting(spec, cell_name, corner_name)
-        kind = kind_of(table)
+        check_table(current, table)
+        pin, kind, side = split_table(table)
         margin = current.confirm_steps * final_step(current, kind)
         above, below = value_ps + margin, value_ps - margin
-        if table == PULSE:
+        if kind == PULSE:
             if d_slew is not None:
                 raise ValueError("the pulse width has no D slew")
+            if current.logic.gated and side is None:
+                raise ValueError(f"a clock gate's pulse width is confirmed by side, {PULSE}_high or {PULSE}_low")
             if below <= 0:
                 return [f"{name}: {value_ps:g} ps less the {margin:.3g} ps margin is no pulse, so it cannot be confirmed"]
-            trials = {(side, edge, clk_slew): value
-                      for side, value in (("above", above), ("below", below)) for edge in EDGES}
+            edges = [side] if side else EDGES
+            trials = {(position, edge, clk_slew): value
+                      for position, value in (("above", above), ("below", below)) for edge in edges}
             keys = {trial: (trial[1], clk_slew) for trial in trials}
+            table = PULSE
         else:
             trials = {("above", d_slew, clk_slew): above, ("below", d_slew, clk_slew): below}
             keys = {trial: (d_slew, clk_slew) for trial in trials}
@@ -757,9 +1134,16 @@ def confirm(spec, cell_name, corner_name, table, d_slew, clk_slew, value_ps):
     return problems
 
 
+def kind_of_or_none(table):
+    try:
+        return kind_of(table)
+    except KitError:
+        return None
+
+
 # COMMANDS
 def register_study(studies):
-    register_cell_study(studies, "constraint", "setup, hold and minimum pulse width records of one latch and corner", study_command)
+    register_cell_study(studies, "constraint", "setup, hold and minimum pulse width records of one latch or clock gate and corner", study_command)
 
 
 def study_command(args, spec):

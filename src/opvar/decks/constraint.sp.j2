@@ -2,13 +2,14 @@
 .include "{{ models }}"
 .include "{{ netlist }}"
 .temp {{ temp }}
-.options noinit klu
+.options {{ options }}
 
 * SUPPLIES AND INPUTS
 VVDD vdd 0 {{ vdd }}
 VVSS vss 0 0
-VCLK clk 0 PWL({{ points[0].clk }})
-VD d 0 PWL({{ points[0].d }})
+{% for pin in sources %}
+V{{ pin }} {{ pin|lower }} 0 PWL({{ points[0].waves[pin] }})
+{% endfor %}
 
 * DEVICE UNDER TEST
 XDUT {{ ports|map('lower')|join(' ') }} {{ cell }}
@@ -16,8 +17,9 @@ CLOAD {{ output|lower }} 0 {{ load }}
 
 .control
 {% for point in points %}
-alter @vclk[pwl] = [ {{ point.clk }} ]
-alter @vd[pwl] = [ {{ point.d }} ]
+{% for pin in sources %}
+alter @v{{ pin|lower }}[pwl] = [ {{ point.waves[pin] }} ]
+{% endfor %}
 tran {{ step }} {{ point.stop }} 0 {{ step }} uic
 {% for line in point.measures %}
 meas tran {{ line }}

@@ -1,6 +1,7 @@
 """Regenerates the recorded ngspice outputs and the bisection sequence used by tests/test_constraint.py.
 
 Run from the project root after `opvar kit`: build/venv/bin/python tests/cases/constraint/make_cases.py
+The clock-gate sessions take their values from the gate case records copied from results/constraint.
 """
 
 import json
@@ -15,6 +16,9 @@ CELL = "DHLx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
 POINT = (1, 1)
 SESSIONS = {"setup_fall": [17.1875, 16.796875], "hold_rise": [3.515625, 3.125]}
+GATE = "ICGx1_ASAP7_75t_R"
+GATE_POINT = (1, 1)
+GATE_PULSE_SLEW = 1
 
 
 def main():
@@ -36,7 +40,27 @@ def main():
     (HERE / "setup_fall_sequence.json").write_text(json.dumps(dict(
         point=f"{CELL}/{CORNER}/setup_fall at {POINT}", bracket_ps=list(current.brackets["setup"]),
         steps=current.steps, trials=result.history, passing_ps=result.passing, failing_ps=result.failing), indent=1) + "\n")
+    gate_cases(spec, folder)
     shutil.rmtree(folder, ignore_errors=True)
+
+
+def gate_cases(spec, folder):
+    """The clock gate's recorded passing and failing ends of the hold of a falling ENA and of both pulses."""
+    osdi = constraint.expand(spec["kit"]["osdi"])
+    gate = constraint.setting(spec, GATE, CORNER)
+    records = constraint.read_records(GATE, CORNER, HERE)
+    i, j = GATE_POINT
+    trials = {"ENA_hold_fall": [(GATE_POINT, records.tables["ENA_hold_fall"][i][j]),
+                                (GATE_POINT, records.failing["ENA_hold_fall"][i][j])],
+              constraint.PULSE: [((side, GATE_PULSE_SLEW), values[side][GATE_PULSE_SLEW])
+                                 for side in constraint.SIDES
+                                 for values in (records.pulse, records.pulse_failing)]}
+    for table, points in trials.items():
+        bracket = gate.brackets[constraint.kind_of(table)]
+        benches = [constraint.bench_for(gate, table, point, str(n), value, bracket)
+                   for n, (point, value) in enumerate(points)]
+        output = spice.run(constraint.deck(spec, gate, table, benches), folder, osdi)
+        (HERE / f"{GATE}_{table}_session.out").write_text(f"* recorded by tests/cases/constraint/make_cases.py\n{output}")
 
 
 if __name__ == "__main__":

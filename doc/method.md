@@ -165,6 +165,20 @@ A second simulation holds each written library: at one setup and one hold point 
 
 CI reruns one constraint point per cell and corner by the full bisection and holds it to the record within the largest of 1 %, 0.5 ps and one final bisection step.
 
+A clock gate's latch closes on the rising CLK edge, so setup and hold of ENA (with SE low) and of SE (with ENA low) are taken against that edge, on the same 4 x 4 template, with 2.88 fF on GCLK. Every bench holds CLK low from time zero (200 ps at 0.70 V, 500 ps at 0.50 V) so that the latch loads, then takes a reference CLK to GCLK delay from a long pulse and stores the old value with an unmeasured pulse.
+
+| Figure | Passes when |
+|---|---|
+| setup, pin rising | GCLK rises with a CLK to GCLK delay at most 10 % above the reference and holds VDD at the stop |
+| setup, pin falling; hold, pin rising | GCLK never rises by 10 % of VDD or more and ends low |
+| hold, pin falling | GCLK rises within the push-out and, once within 2 % of VDD, never sags by 10 % of VDD |
+| high pulse (`rise_constraint`) | GCLK rises within the push-out and comes within 10 % of VDD |
+| low pulse (`fall_constraint`) | the latch holds 0 with ENA high before the pulse (ENA fell and rose again while CLK was high, with a low pulse between), and after the pulse GCLK rises within the push-out and holds VDD |
+
+The low pulse must load the latch. Our first low-pulse bench cut a pulse into a high phase with the latch already holding 1, and `signoff` then found ICGx3 still failing 2 ps above the written width at the fastest slew of both corners, from a state with CLK high, the gate enabled and GCLK low. The bench now starts from that state, and the pulse tables of both gates were rerun with it (the `reruns` entry of each manifest).
+
+The ngspice current tolerance of the clock-gate decks is 100 pA (`gate_abstol_a`), because at the default 1 pA settled ICGx1 trials stopped on "timestep too small".
+
 ### Leakage and passive energy
 
 Leakage is taken in every state of CLK, D and the stored value that the latch allows. While the latch is transparent the stored value equals D, so each latch has six states: two transparent and four opaque. The states and their Liberty `when` strings are enumerated from the cell's kind and pin names.
@@ -186,7 +200,22 @@ The library's `cell_leakage_power` is the plain mean over the six states. The ki
 | DLLx2, 0.70 V | 184.31 | 143 | leakage-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T211259 |
 | DLLx2, 0.50 V | 93.84 | 136 | leakage-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T211416 |
 
-CI reruns one leakage state or one passive-energy slew per latch and corner against the records.
+A clock gate has twelve states: the four with CLK low, where the latch holds ENA | SE and GCLK is low, and the eight with CLK high, where the latch holds either value and GCLK shows it. Each state-setting transient holds CLK low for 500 ps at 0.70 V and 1 ns at 0.50 V before any edge. Where CLK is high, GCLK is checked against the stored value. Where CLK is low, GCLK hides it, so after the node voltages are taken the transient raises CLK and reads GCLK. All 16 read-outs came back at the expected rail. Three changes, in `[leakage.clock_gate]` of the specification, apply to the clock-gate benches only:
+
+- The extracted netlists hold 10 uOhm shorts, one of them on the NOR of ENA and SE. Their 1e5 S stamps round off above ngspice's 1 pA current tolerance, so Newton needed about 13 iterations a step instead of 2 and a transparent state came out 5 pW high (108.4 against 103.7 pW at 0.50 V). The benches use a copy of the netlist with these raised to 10 mOhm, below the cell's smallest drawn resistance of 31 mOhm. A 0.1 Ohm floor moved the results by about 0.1 %.
+- The state transients step at most 5 ps at 0.70 V and 10 ps at 0.50 V. At 20 ps the state CLK & !ENA & !SE & GCLK stopped on "timestep too small" just after ENA fell.
+- After CLK rises on a latch holding 0, an internal stack node creeps up on subthreshold current for some 20 ns, which adds about 0.002 fJ per doubling of the window. Every edge of the pin-energy benches therefore gets 20 ns, with breakpoints at the plain bench's step over each ramp and a 5 ps step elsewhere. Against the plain bench at equal windows this agreed within 0.06 %. The CLK rise energy is about 5 % above the 300 ps figure (0.2438 against 0.2315 fJ at 5 ps, 0.70 V).
+
+Passive energy of a clock gate covers CLK rising and falling with ENA and SE low (`when` !ENA & !SE & !GCLK), and ENA and SE moving both ways with the other data pin low, while CLK is high (GCLK high or low) and while it is low. In the last case the edge moves the stored value but not GCLK. Every case leaves GCLK alone and returns the cell to its start. The VDD share of the CLK rise is negative (-0.245 to -0.114 fJ at 0.70 V), so VDD takes charge back during that edge. The Liberty carries the VDD share as it is.
+
+| Cell and corner | Mean leakage (pW) | CPU-s | Run |
+|---|---|---|---|
+| ICGx1, 0.70 V | 234.43 | 1,060 | leakage-ICGx1_ASAP7_75t_R-tt_0p70v_25c-20261221T000316 |
+| ICGx1, 0.50 V | 119.90 | 1,086 | leakage-ICGx1_ASAP7_75t_R-tt_0p50v_25c-20261221T001313 |
+| ICGx3, 0.70 V | 310.03 | 1,433 | leakage-ICGx3_ASAP7_75t_R-tt_0p70v_25c-20261221T002325 |
+| ICGx3, 0.50 V | 159.29 | 1,549 | leakage-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261221T003651 |
+
+The second operating point moved by at most 0.60 %, and the quiet transients of the transparent states agreed with the operating point within 0.57 %. CI reruns one leakage state or one passive-energy slew per cell and corner against the records.
 
 `opvar study nominal` writes one record per table point under `results/nominal/`. CI reruns one point per table from the specification's list and holds it to the record within 1 % or 0.5 ps, and the energy within 1 % or 0.01 fJ.
 
@@ -265,6 +294,19 @@ The nominal models of each latch and corner cost, in CPU-s of ngspice (delay, sl
 | DLLx2, 0.70 V | 628 | 937 | 143 | 1,708 | nominal-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T192850 |
 | DLLx2, 0.50 V | 1,983 | 2,041 | 136 | 4,160 | nominal-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T193534 |
 
-The two latches at both corners took 8,821 CPU-s, about 2.5 CPU-h, against the 10 CPU-h the architecture gives for all six cells. DLLx2 at 0.50 V is the outlier for the Newton iterations noted under "Nominal models".
+The two latches at both corners took 8,821 CPU-s, about 2.5 CPU-h, against the 10 CPU-h the architecture gives for all six cells.
+
+The clock gates, in the same order (the leakage runs are listed above):
+
+| Cell and corner | Tables | Constraints | Leakage | Total | Table run | Constraint run |
+|---|---|---|---|---|---|---|
+| ICGx1, 0.70 V | 539 | 1,888 | 1,060 | 3,487 | nominal-ICGx1_ASAP7_75t_R-tt_0p70v_25c-20261220T225947 | constraint-ICGx1_ASAP7_75t_R-tt_0p70v_25c-20261221T010831 |
+| ICGx1, 0.50 V | 672 | 2,496 | 1,086 | 4,254 | nominal-ICGx1_ASAP7_75t_R-tt_0p50v_25c-20261220T231049 | constraint-ICGx1_ASAP7_75t_R-tt_0p50v_25c-20261221T011920 |
+| ICGx3, 0.70 V | 480 | 2,706 | 1,433 | 4,619 | nominal-ICGx3_ASAP7_75t_R-tt_0p70v_25c-20261220T232402 | constraint-ICGx3_ASAP7_75t_R-tt_0p70v_25c-20261221T013356 |
+| ICGx3, 0.50 V | 581 | 3,265 | 1,549 | 5,395 | nominal-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261220T233205 | constraint-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261221T014950 |
+
+The constraint figures count the pulse tables of the rerun (runs ending in `T022034-pulse`) in place of the first ones.
+
+The falling CLK to GCLK table costs about twice the rising one, because CLK stays high for the tail before each measured fall. The clock-gate leakage costs seven to ten times that of a latch, because of the 20 ns pin-energy windows. DLLx2 at 0.50 V is the outlier for the Newton iterations noted under "Nominal models".
 
 A DHLx1 sample on the trimmed deck is within the first estimate of 100 to 175 CPU-s, although the dropped launch lap adds a third period to every setting.
