@@ -65,6 +65,31 @@ def shard_name(ring_type, corner, sigma_nm, variant=""):
     return f"{ring_type}/{corner}/{level}" + (f"-{variant}" if variant else "")
 
 
+# Roles whose lengths vary, by ring frame. A cell ring varies its DUTs alone, so the
+# inverters and switches are a fixed measuring frame and the first element of a setting
+# sees the same driver as in its other settings. The reference ring's inverters are its
+# cells under test, so they vary with the switches.
+FRAMES = {
+    "": ("DUT",),
+    "all": ("DUT", "INV", "S", "SW"),
+    "switches": ("S", "SW"),
+}
+REFERENCE_FRAMES = {
+    "": ("INV", "S", "SW"),
+    "switches": ("S", "SW"),
+}
+SWITCH_SCHEMES = {"": "shared", "swindep": "independent"}
+
+
+def varied_roles(ring_type, frame):
+    """Roles whose lengths vary in a ring type under a frame; an unknown pair is an error."""
+    table = REFERENCE_FRAMES if ring_type == REFERENCE else FRAMES
+    if frame not in table:
+        known = ", ".join(repr(name) for name in table)
+        raise ValueError(f"frame {frame!r} is not defined for {ring_type} (known: {known})")
+    return table[frame]
+
+
 @dataclass(frozen=True)
 class Shard:
     ring_type: str
@@ -72,26 +97,61 @@ class Shard:
     sigma_nm: float
     variant: str = ""
 
+    def __post_init__(self):
+        varied_roles(self.ring_type, self.frame)
+
     @classmethod
     def parse(cls, text):
-        match = re.fullmatch(r"([\w]+)/(\w+)/s(\d+)p(\d+)(?:-([\w]+))?", text)
+        match = re.fullmatch(r"(\w+)/(\w+)/s(\d+)p(\d+)((?:-\w+)*)", text)
         if not match:
             raise ValueError(f"shard {text!r} is not CELL/CORNER/sSIGMA[-VARIANT]")
         ring_type, corner, whole, fraction, variant = match.groups()
-        return cls(ring_type, corner, float(f"{whole}.{fraction}"), variant or "")
+        return cls(ring_type, corner, float(f"{whole}.{fraction}"), variant.lstrip("-"))
 
     @property
     def name(self):
         return shard_name(self.ring_type, self.corner, self.sigma_nm, self.variant)
 
     @property
+    def tokens(self):
+        """Variant words as (frame, switch scheme, step); each may appear once, in that order."""
+        slots, last = ["", "", ""], -1
+        for word in self.variant.split("-") if self.variant else []:
+            if word and (word in FRAMES or word in REFERENCE_FRAMES):
+                kind = 0
+            elif word and word in SWITCH_SCHEMES:
+                kind = 1
+            elif re.fullmatch(r"step\d+p\d+", word):
+                kind = 2
+            else:
+                kind = None
+            if kind is None or kind <= last:
+                raise ValueError(f"variant {self.variant!r}: {word!r} is unknown, repeated or out of order "
+                                 f"(frame, then swindep, then stepXpY)")
+            slots[kind], last = word, kind
+        return tuple(slots)
+
+    @property
+    def frame(self):
+        return self.tokens[0]
+
+    @property
+    def roles(self):
+        return varied_roles(self.ring_type, self.frame)
+
+    @property
     def step_scale(self):
-        match = re.search(r"step(\d+)p(\d+)", self.variant)
+        step = self.tokens[2]
+        match = re.fullmatch(r"step(\d+)p(\d+)", step)
         return float(f"{match.group(1)}.{match.group(2)}") if match else 1.0
 
     @property
     def switch_draws(self):
-        return "independent" if "swindep" in self.variant else "shared"
+        return SWITCH_SCHEMES[self.tokens[1]]
+
+    def identity(self):
+        """What a record of this shard must have been made under: varied roles and switch draws."""
+        return {"roles": list(self.roles), "switch_draws": self.switch_draws}
 
 
 # LENGTHS
@@ -109,30 +169,34 @@ def subckt_header(cell):
 
 
 def element_lengths(spec, shard, sample, geometry, dut_drawn, inv_drawn):
-    """Every device length of one ring sample, keyed (sample, element, role, device)."""
+    """Every device length of one ring sample, keyed (sample, element, role, device).
+
+    Roles outside the shard's frame keep their drawn lengths.
+    """
     seed = spec["seed"]
-    sigma = shard.sigma_nm
+    roles = shard.roles
     switch_l = spec["ring"]["switch_l_nm"] * 1e-9
+
+    def length(key, drawn, source=None):
+        return sampling.draw(seed, shard.sigma_nm, source or key, drawn) if key[2] in roles else drawn
+
     lengths = {}
     for element in range(geometry.elements):
         if shard.ring_type != REFERENCE:
             for device, drawn in enumerate(dut_drawn):
                 key = (sample, element, "DUT", device)
-                lengths[key] = sampling.draw(seed, sigma, key, drawn)
+                lengths[key] = length(key, drawn)
         for device, drawn in enumerate(inv_drawn):
             key = (sample, element, "INV", device)
-            lengths[key] = sampling.draw(seed, sigma, key, drawn)
+            lengths[key] = length(key, drawn)
         for device in range(2):
             key = (sample, element, "S", device)
-            lengths[key] = sampling.draw(seed, sigma, key, switch_l)
+            lengths[key] = length(key, switch_l)
             # Both switches leaving out_k take the draws of S_k, so that element k keeps
             # its delay in the setting where it closes the ring through SW_(k-N+1).
             sw_key = (sample, element, "SW", device)
-            if shard.switch_draws == "shared":
-                source = (sample, geometry.sw_source(element), "S", device)
-                lengths[sw_key] = sampling.draw(seed, sigma, source, switch_l)
-            else:
-                lengths[sw_key] = sampling.draw(seed, sigma, sw_key, switch_l)
+            source = (sample, geometry.sw_source(element), "S", device) if shard.switch_draws == "shared" else None
+            lengths[sw_key] = length(sw_key, switch_l, source)
     return lengths
 
 
@@ -1130,10 +1194,10 @@ def command_study(args, spec):
     long_stop = timing(spec, shard.ring_type, shard.corner, shard.step_scale, spec["ring"]["long_stop_margin"])["stop"]
     extra = {"ring_type": shard.ring_type, "corner": shard.corner, "sigma_nm": shard.sigma_nm,
              "max_step_ps": round(times["step"] * 1e12, 4), "stop_ps": round(times["stop"] * 1e12, 1),
-             "long_stop_ps": round(long_stop * 1e12, 1), "switch_draws": shard.switch_draws}
+             "long_stop_ps": round(long_stop * 1e12, 1)}
     written, error = runner.run_shard(spec, shard, list(range(count)), args.jobs, simulate,
-                               columns(geometry, shard.ring_type != REFERENCE), record_folder(shard), extra,
-                               progress=not args.no_progress)
+                                      columns(geometry, shard.ring_type != REFERENCE), record_folder(shard), extra,
+                                      progress=not args.no_progress, identity=shard.identity())
     rows = load_rows(shard) or []
     print(f"{shard.name}: {written} sample(s) written, {len(rows)} recorded; {outcome_note(rows)}")
     if error:

@@ -150,8 +150,33 @@ def read_manifest(folder):
     return json.loads(path.read_text()) if path.is_file() else None
 
 
-def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None, progress=True):
-    """Run the samples of a shard that have no row yet; return (rows written, error or None)."""
+def identity_mismatch(manifest, identity, name):
+    """Why a record cannot be resumed or rerun under this identity; None when it can.
+
+    A manifest that lacks an entry of the identity, or holds one of another type, is refused.
+    """
+    problems = []
+    for key, wanted in identity.items():
+        recorded = manifest.get(key) if isinstance(manifest, dict) else None
+        if recorded is None:
+            problems.append(f"its manifest has no {key}")
+        elif type(recorded) is not type(wanted):
+            problems.append(f"its manifest {key} is garbled ({recorded!r})")
+        elif recorded != wanted:
+            problems.append(f"it was recorded with {key} {_words(recorded)}, now {_words(wanted)}")
+    return f"shard {name}: " + "; ".join(problems) if problems else None
+
+
+def _words(value):
+    return ", ".join(value) if isinstance(value, list) else str(value)
+
+
+def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None, progress=True, identity=None):
+    """Run the samples of a shard that have no row yet; return (rows written, error or None).
+
+    identity holds the entries (varied roles, switch draws) that a resumed record must
+    carry unchanged; it is written into the manifest.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     csv_path, jsonl_path = folder / "samples.csv", folder / "measurements.jsonl"
@@ -164,6 +189,11 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
     inputs = input_hash(spec)
     if previous and previous.get("input_hash") != inputs and read_rows(csv_path):
         return 0, f"shard {shard.name} was recorded with ring inputs {previous.get('input_hash')}, now {inputs}"
+
+    if previous and identity and read_rows(csv_path):
+        mismatch = identity_mismatch(previous, identity, shard.name)
+        if mismatch:
+            return 0, mismatch
 
     if csv_path.is_file():
         with csv_path.open(newline="") as handle:
@@ -224,5 +254,6 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
     if error:
         manifest["stopped_by"] = error
     manifest.update(extra or {})
+    manifest.update(identity or {})
     (folder / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
     return written, error
