@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 The design review of the plan found nine cases before any code was written,
-a second review of the plan added four, and the review of the first slice
-added two (R3). Each row gives the failing case in our words, its severity,
+a second review of the plan added four, the review of the first slice added
+two (R3), and the review of the ring-frame change added five (F1 to F5). Each row gives the failing case in our words, its severity,
 what we changed, and the test or run that covers it. A row whose part comes in
 a later slice says so and is on ``signoff/pending``.
 
@@ -174,3 +174,55 @@ a later slice says so and is on ``signoff/pending``.
        ``tests/test_build.py`` (left-out check), the first-position tests in
        ``tests/test_ring_gates.py``, and the sections "First position" and
        "Left out" of ``reports/tt_0p50v_25c/ring.md``.
+   * - F1
+     - The reference ring at 1.8 and 3.6 nm and the all-devices clock-gate
+       shards miss the ring's sigma gate (fall +36 % and +27.8 %), while the
+       gate must run on every reported shard and fail CI.
+     - high
+     - Cell rings vary their DUTs alone, and each shard variant names its
+       varied roles. The shards that vary the first element's driver
+       (reference ring, ``all``, ``switches``) feed no product. They stay
+       gated and, where they miss, stand on ``signoff/pending`` by name with
+       the measured error, and the build fails when a listed shard passes.
+     - The ring gates and the ``ring listed misses`` gate of ``opvar build``,
+       ``test_each_variant_varies_its_own_roles`` in
+       ``tests/test_ring_frame.py``, and the DUT-only shards of DHLx1, DLLx2,
+       ICGx1 and ICGx3 at 1.8 and 3.6 nm in ``reports/tt_0p50v_25c/ring.md``.
+   * - F2
+     - In the switch-only shard the first element's input switch differs by
+       setting, so its derived delays carry the first-position change.
+     - high
+     - The off-switch comparison uses the direct element delays, which need
+       no solve. The shard stays gated and is listed with its error.
+     - Section "Off-switch comparison" of ``reports/tt_0p50v_25c/ring.md``,
+       ``test_direct_spread_against_a_hand_calculation``, and the pending row
+       of ``DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-switches``.
+   * - F3
+     - A rerun of an all-devices record under the new draw rule moves its
+       delays by about 1 ps, past the rerun tolerance.
+     - high
+     - The records taken before the change are the variant ``all``,
+       unchanged. The manifest records the varied roles and the switch-draw
+       scheme, and a resume or a rerun under others stops and names both.
+     - ``test_resume_under_other_roles_stops_naming_both``,
+       ``test_missing_or_garbled_roles_stop_a_resume``,
+       ``test_rerun_of_a_record_under_another_identity_stops``, and the CI
+       rerun of sample 1 of ``DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-all``.
+   * - F4
+     - The budgets did not add up, and CI for six cells would take about
+       75 minutes on two cores at the rate measured on eight.
+     - medium
+     - CI is timed on a clean clone pinned to two cores, and the ring rerun
+       list keeps one sigma-0 and one sampled rerun per ring type and per
+       variant in use.
+     - ``test_ci_reruns_cover_every_ring_type_and_variant_in_use``, and the
+       two-core and eight-core times in section "Cost" of
+       ``doc/method.md``.
+   * - F5
+     - A resumed shard could duplicate or skip samples, or append rows of a
+       new frame to an old record.
+     - medium
+     - Resume goes by the set of recorded samples, rows are written in sample
+       order, and the frame is part of the record's identity (F3).
+     - ``test_stopped_shard_resumes_without_rerunning_finished_samples`` and
+       the F3 tests.

@@ -69,3 +69,22 @@ def test_listed_miss_is_left_out_of_the_statistics(tmp_path, monkeypatch):
 
     markdown, _ = report.ring_report(SPEC, "tt_0p50v_25c", listed={})
     assert build.left_out_problems(listed, {"ring.md": markdown.read_text()}, {}) != []
+
+
+def test_frame_and_off_switch_sections(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "RESULTS", tmp_path / "results")
+    monkeypatch.setattr(report, "REPORTS", tmp_path / "reports")
+    base = tmp_path / "results/DHLx1_ASAP7_75t_R/tt_0p50v_25c"
+    write(base / "s0p0", rows(1, 0.0), "ring-a")
+    write(base / "s1p8", rows(10, 1.0), "ring-b")
+    write(base / "s1p8-all", rows(10, 2.0, seed=5), "ring-c")
+    write(base / "s1p8-switches", rows(10, 0.5, seed=6), "ring-d")
+
+    markdown, _ = report.ring_report(SPEC, "tt_0p50v_25c", listed={})
+    text = markdown.read_text()
+    frame = text.split("## DUT alone with the frame at drawn lengths and varied")[1].split("\n## ")[0]
+    assert "| DHLx1_ASAP7_75t_R, 1.8 nm | rise | 10 |" in frame
+    off = text.split("## Off-switch comparison")[1].split("\n## ")[0]
+    assert "| DHLx1_ASAP7_75t_R, 1.8 nm, DUT only | fall | 10 |" in off
+    assert "| DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-switches | rise | 10 |" in off
+    assert "Statistics of DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-all" not in text

@@ -29,7 +29,7 @@ def test_unknown_role_is_refused():
 
 def test_inverter_and_switch_draws_match_across_ring_types():
     reference = ring.element_lengths(SPEC, ring.Shard("REF", "tt_0p50v_25c", 1.8), 4, GEOMETRY, [], INV_DRAWN)
-    latch = ring.element_lengths(SPEC, ring.Shard("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 1.8), 4, GEOMETRY, DUT_DRAWN, INV_DRAWN)
+    latch = ring.element_lengths(SPEC, ring.Shard("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 1.8, "all"), 4, GEOMETRY, DUT_DRAWN, INV_DRAWN)
     shared = [key for key in reference if key[2] in ("INV", "S", "SW")]
     assert len(shared) == 11 * 6
     assert all(reference[key] == latch[key] for key in shared)

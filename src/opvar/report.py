@@ -37,7 +37,7 @@ class Records:
         self.elements = spec["ring"]["elements"]
         self.shards = {}
         profile = spec["profiles"]["full"]
-        names = list(profile["ring_shards"]) + list(profile.get("ring_wide_shards", []))
+        names = [name for key in ring.REPORTED for name in profile.get(key, [])]
         names += [ring.Shard(kind, corner, 0.0, "step0p5").name for kind in profile.get("step_halving", [])]
         self.missing = []
         for name in names:
@@ -148,9 +148,14 @@ def histogram(records, names, path, elements):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    shown = [name for name in names if name in records.shards and ring.valid(records.shards[name][1])]
-    figure, axes = plt.subplots(len(shown), 1, figsize=(7, 2.2 * len(shown) + 0.6), squeeze=False)
-    for axis, name in zip(axes[:, 0], shown):
+    shown = [name for name in names if name in records.shards and records.shards[name][0].sigma_nm > 0
+             and ring.valid(records.shards[name][1])]
+    columns = 2
+    lines = max(1, -(-len(shown) // columns))
+    figure, axes = plt.subplots(lines, columns, figsize=(12, 2.2 * lines + 0.6), squeeze=False)
+    for axis in axes.flat[len(shown):]:
+        axis.set_visible(False)
+    for axis, name in zip(axes.flat, shown):
         good = ring.valid(records.shards[name][1])
         errors = [[ring.number(row, f"derived_{edge}{e}") - ring.number(row, f"direct_{edge}{e}")
                    for row in good for edge in ("r", "f")] for e in range(elements)]
@@ -158,12 +163,12 @@ def histogram(records, names, path, elements):
         bins = np.linspace(-top, top, 31)
         colours = [plt.get_cmap("tab20")(index / max(1, elements - 1)) for index in range(elements)]
         axis.hist(errors, bins=bins, stacked=True, color=colours, label=[f"element {e}" for e in range(elements)])
-        axis.set_title(f"{name}: {len(good)} samples, both edges", fontsize=9)
+        axis.set_title(f"{name}: {len(good)} samples, both edges", fontsize=8)
         axis.set_xlabel("derived - direct (ps)", fontsize=8)
         axis.set_ylabel("count", fontsize=8)
         axis.tick_params(labelsize=7)
     if shown:
-        axes[0, 0].legend(fontsize=6, ncol=4, loc="upper right")
+        axes.flat[0].legend(fontsize=6, ncol=4, loc="upper right")
     title = "Derived against direct element delay, runs " + ", ".join(records.runs())
     figure.suptitle("\n".join(textwrap.wrap(title, 120)), fontsize=7)
     figure.tight_layout(rect=(0, 0, 1, 0.97))
@@ -228,9 +233,10 @@ def dut_section(records, names, elements):
         if name not in records.shards:
             continue
         shard, rows, _ = records.shards[name]
-        if shard.ring_type == ring.REFERENCE:
+        partner = ring.paired_reference(shard)
+        if partner is None:
             continue
-        reference = records.shards.get(ring.Shard(ring.REFERENCE, shard.corner, shard.sigma_nm, shard.variant).name)
+        reference = records.shards.get(partner.name)
         if reference is None:
             body.append([name, "", "no reference shard", "", "", ""])
             continue
@@ -239,15 +245,21 @@ def dut_section(records, names, elements):
             alone, paired = figures[f"dut_{edge}"], figures[f"paired_{edge}"]
             body.append([name, edge_name, spread(alone), spread(paired),
                          f"{paired['mean'] - alone['mean']:+.2f}", figures["samples"]])
+    for name in names:
+        shard, rows, _ = records.shards.get(name, (None, None, None))
+        if shard and not shard.variant and shard.ring_type != ring.REFERENCE and ring.valid(rows):
             if records.spec_cell(shard.ring_type).get("kind") == "clock_gate":
-                gates.setdefault((shard.sigma_nm, edge_name), {})[shard.ring_type] = alone["mean"]
-    if not body:
+                for edge, edge_name in EDGES:
+                    mean = float(np.mean(pooled(ring.valid(rows), "dut", edge, elements)))
+                    gates.setdefault((shard.sigma_nm, edge_name), {})[shard.ring_type] = mean
+    if not body and not gates:
         return []
     out = ["## DUT alone and the paired difference", ""]
     out.append("The DUT alone is the in_e to q_e crossing of every setting that contains the element. The paired "
                "difference is the derived element delay less the reference ring's derived delay of the same element "
-               "and sample, whose inverter and switch draws are the same. It is reported only, because the DUT's "
-               "input pin loads the previous inverter more than INVx1 does.")
+               "and sample. It is given only where both rings hold the same inverter and switch lengths (sigma 0, and "
+               "the all frame against the reference ring), and it is reported only, because the DUT's input pin loads "
+               "the previous inverter more than INVx1 does.")
     out += ["", table(["Shard", "Input edge", "DUT alone: mean / sigma (ps) / CV (%)",
                        "Paired difference: mean / sigma (ps) / CV (%)", "Paired less alone (ps)", "Samples"], body), ""]
     for (sigma, edge_name), means in sorted(gates.items()):
@@ -256,6 +268,73 @@ def dut_section(records, names, elements):
             others = ", ".join(f"{cell} {value:.2f} ps" for cell, value in sorted(means.items()))
             out.append(f"- Slower clock gate at {sigma} nm, {edge_name}: {name} ({others}).")
     return out + [""]
+
+
+def frame_section(records, names, elements, listed):
+    """DUT-alone figures of each DUT-only shard beside those of the all frame on the same samples."""
+    body = []
+    for name in names:
+        if name not in records.shards or name in listed:
+            continue
+        shard, rows, _ = records.shards[name]
+        if shard.variant or shard.sigma_nm == 0 or shard.ring_type == ring.REFERENCE:
+            continue
+        varied = records.shards.get(ring.Shard(shard.ring_type, shard.corner, shard.sigma_nm, "all").name)
+        if varied is None:
+            continue
+        figures = ring.frame_comparison(rows, varied[1], elements)
+        for edge, edge_name in EDGES:
+            own, other = figures[edge]
+            body.append([f"{shard.ring_type}, {shard.sigma_nm} nm", edge_name, figures["samples"], spread(own),
+                         spread(other), f"{100 * (other['sigma'] - own['sigma']) / own['sigma']:+.1f}"])
+    if not body:
+        return []
+    out = ["## DUT alone with the frame at drawn lengths and varied", ""]
+    out.append("Each cell ring varies only its DUTs, and its inverters and switches stay at drawn lengths. The all "
+               "frame varies every device with the same keys, so its DUT draws are the same. Its DUT-alone sigma "
+               "carries the variation of the inverter that drives the DUT, which a timing tool takes from that "
+               "driver's own sigma. The all records feed no product.")
+    out += ["", table(["Cell and level", "Input edge", "Samples", "DUT only: mean / sigma (ps) / CV (%)",
+                       "All devices: mean / sigma (ps) / CV (%)", "Sigma change (%)"], body), ""]
+    return out
+
+
+def off_switch_section(records, names, elements):
+    """Direct element delays of each switch-only shard beside the DUT-only shard of its cell and level."""
+    body = []
+    for name in names:
+        if name not in records.shards:
+            continue
+        shard, rows, _ = records.shards[name]
+        if shard.frame != "switches":
+            continue
+        zero = records.shards.get(ring.Shard(shard.ring_type, shard.corner, 0.0).name)
+        own = records.shards.get(ring.Shard(shard.ring_type, shard.corner, shard.sigma_nm).name)
+        if zero is None or not ring.valid(zero[1]):
+            body.append([name, "", "no valid sigma-0 record", "", ""])
+            continue
+        for label, entry in ((f"{shard.ring_type}, {shard.sigma_nm} nm, DUT only", own), (f"{name}", (shard, rows, None))):
+            if entry is None:
+                body.append([label, "", "missing", "", ""])
+                continue
+            good = ring.valid(entry[1])
+            figures = ring.direct_spread(good, ring.valid(zero[1])[0], elements)
+            for edge, edge_name in EDGES:
+                worst = figures[edge]["worst"]
+                body.append([label, edge_name, len(good), f"{figures[edge]['sigma']:.3f}",
+                             f"{worst['departure']:+.3f} (sample {worst['sample']}, element {worst['element']})"])
+    if not body:
+        return []
+    out = ["## Off-switch comparison", ""]
+    out.append("Section 2.2 of \"Investigation of Single Cell Delay and Delay Mismatch in Ring Oscillator Based Test "
+               "Structure\" varies the switches alone. The switch shard does the same, with the DUTs and inverters at "
+               "drawn lengths, and varies the conducting switches too, so it bounds the effect of the off switches "
+               "from above. The figures are direct element delays, which need no solve: their sigma pooled over "
+               "elements and samples, and the largest departure of one from the same element's sigma-0 delay. The "
+               "derived delays of the switch shard carry the first-position change and are not used. Not gated.")
+    out += ["", table(["Shard", "Input edge", "Samples", "Sigma of direct delays (ps)",
+                       "Largest departure from sigma 0 (ps)"], body), ""]
+    return out
 
 
 def ring_report(spec, corner, listed=None):
@@ -267,6 +346,7 @@ def ring_report(spec, corner, listed=None):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "ring_error_histogram.png"
     main = [name for name in profile["ring_shards"] if ring.Shard.parse(name).corner == corner]
+    frames = [name for name in profile.get("frame_shards", []) if ring.Shard.parse(name).corner == corner]
     wide = [name for name in profile.get("ring_wide_shards", []) if ring.Shard.parse(name).corner == corner]
     kept = [name for name in main if name not in listed]
 
@@ -287,7 +367,7 @@ def ring_report(spec, corner, listed=None):
 
     out += ["## Residuals and uniformity", ""]
     body = []
-    for name in main + wide:
+    for name in main + frames + wide:
         if name not in records.shards:
             continue
         shard, rows, _ = records.shards[name]
@@ -310,6 +390,13 @@ def ring_report(spec, corner, listed=None):
     out += ["## Derived against direct", ""]
     accuracy, misses = accuracy_rows(records, main, limits, elements, listed)
     out += [accuracy, ""]
+    out.append("Each DUT ring above varies its DUTs alone, and the reference ring its inverters and switches. The "
+               "shards below vary other roles and feed no product: all devices (`all`) or the switches alone "
+               "(`switches`). Their first element is driven by another element's varied inverter or switch in the "
+               "one setting where it is first, which the solve cannot follow.")
+    frame_accuracy, frame_misses = accuracy_rows(records, frames, limits, elements, listed)
+    out += ["", frame_accuracy, ""]
+    misses += frame_misses
     out.append(f"The limit is {limits['derived_vs_direct_pct']} % or {limits['derived_vs_direct_ps']} ps per sample, element "
                f"and edge, and {limits['sigma_vs_direct_pct']} % or {limits['sigma_vs_direct_ps']} ps on the sigma per edge, "
                "pooled over the elements and valid samples of the shard as in the cell statistics. The ratio of "
@@ -324,8 +411,10 @@ def ring_report(spec, corner, listed=None):
             out += [f"## Statistics of {name}", ""]
             out.append(f"Pooled over the {elements} elements of every valid sample. {ring.outcome_note(rows)}.")
             out += ["", statistics_table(rows, elements), ""]
-    out += dut_section(records, kept, elements)
-    left_out = [name for name in main if name in listed]
+    out += dut_section(records, kept + [name for name in frames if name not in listed], elements)
+    out += frame_section(records, kept, elements, listed)
+    out += off_switch_section(records, frames, elements)
+    left_out = [name for name in main + frames if name in listed]
     if left_out:
         out += ["## Left out", ""]
         out.append("These shards miss the derived-against-direct gate. Their statistics are not reported, and each "
@@ -339,10 +428,10 @@ def ring_report(spec, corner, listed=None):
                "four settings its input is driven through S by its own neighbour. The table gives, per sample, "
                "element and edge, the direct delay of the element in the setting where it is first less its mean "
                "over its other four settings. A one-delay-per-element solve cannot follow this change.")
-    out += ["", first_position_rows(records, main + wide, elements), ""]
+    out += ["", first_position_rows(records, main + frames + wide, elements), ""]
     length = spec["ring"]["ring_length"]
     body = []
-    for name in main + wide:
+    for name in main + frames + wide:
         if name in records.shards and records.shards[name][0].sigma_nm > 0:
             shard, rows, _ = records.shards[name]
             entries = valid_measurements(shard, rows)
@@ -359,7 +448,7 @@ def ring_report(spec, corner, listed=None):
                "setting where it is first is replaced by its mean over its other four settings, the periods and high "
                "times are summed again from the direct delays and solved as usual, and the result is compared with "
                "the new direct means. This is an analysis of the recorded crossings and is not gated.")
-    out += ["", counterfactual_rows(records, main + wide, elements, limits), ""]
+    out += ["", counterfactual_rows(records, main + frames + wide, elements, limits), ""]
 
     out += ["## Step halving", ""]
     body = []
@@ -406,7 +495,7 @@ def ring_report(spec, corner, listed=None):
         out += [f"- {miss}" for miss in misses + wide_misses]
         out.append("")
 
-    histogram(records, main + wide, image, elements)
+    histogram(records, main + frames + wide, image, elements)
     path = folder / "ring.md"
     path.write_text("\n".join(out).rstrip() + "\n")
     return path, image

@@ -726,6 +726,57 @@ def step_halving(spec, ring_type, corner):
     return {"worst_ps": float(np.max(np.abs(changes))), "rms_ps": float(np.sqrt(np.mean(changes ** 2)))}
 
 
+def paired_reference(shard):
+    """The reference shard whose inverter and switch draws equal those of a DUT shard; None if none does.
+
+    At sigma 0 every frame is at drawn lengths. The all frame varies the inverters and switches as
+    the reference ring does, with the same keys. A DUT-only or switch-only frame has no such partner.
+    """
+    if shard.ring_type == REFERENCE:
+        return None
+    frame, scheme, step = shard.tokens
+    if shard.sigma_nm == 0:
+        return Shard(REFERENCE, shard.corner, 0.0, step)
+    if frame == "all" and not step:
+        return Shard(REFERENCE, shard.corner, shard.sigma_nm, scheme)
+    return None
+
+
+def dut_spread(rows, elements, edge):
+    """Mean, sigma (ddof 1) and CV in % of the DUT-alone delay, pooled over elements and the given rows."""
+    data = np.array([number(row, f"dut_{edge}{e}") for row in rows for e in range(elements)])
+    if len(rows) < 2:
+        raise ToolFailure(f"{len(rows)} sample(s) for a DUT sigma, two required")
+    mean, sigma = float(np.mean(data)), float(np.std(data, ddof=1))
+    return {"mean": mean, "sigma": sigma, "cv": 100 * sigma / mean}
+
+
+def frame_comparison(own_rows, varied_rows, elements):
+    """DUT-alone figures per edge under two frames, on the samples valid in both."""
+    varied = {row["sample"]: row for row in valid(varied_rows)}
+    common = [row for row in valid(own_rows) if row["sample"] in varied]
+    figures = {"samples": len(common)}
+    for edge in ("r", "f"):
+        figures[edge] = (dut_spread(common, elements, edge), dut_spread([varied[row["sample"]] for row in common], elements, edge))
+    return figures
+
+
+def direct_spread(rows, zero_row, elements):
+    """Per edge, the sigma of the direct element delays pooled over elements and samples, and the
+    largest departure of one from the same element's direct delay at sigma 0."""
+    spread = {}
+    for edge in ("r", "f"):
+        departures = [{"sample": int(row["sample"]), "element": e,
+                       "departure": number(row, f"direct_{edge}{e}") - number(zero_row, f"direct_{edge}{e}")}
+                      for row in rows for e in range(elements)]
+        if len(rows) < 2:
+            raise ToolFailure(f"{len(rows)} sample(s) for a direct-delay sigma, two required")
+        values = [number(row, f"direct_{edge}{e}") for row in rows for e in range(elements)]
+        spread[edge] = {"sigma": float(np.std(values, ddof=1)),
+                        "worst": max(departures, key=lambda item: abs(item["departure"]))}
+    return spread
+
+
 # FIRST POSITION
 def load_measurements(shard):
     """Per-setting crossings of a committed shard by sample; None when the file is missing."""
@@ -830,10 +881,13 @@ def pending_misses():
     return listed_misses(pending_rows())
 
 
+REPORTED = ("ring_shards", "frame_shards", "ring_wide_shards")
+
+
 def reported_shards(spec):
     """Every shard whose figures the ring report carries, in the order it carries them."""
     profile = spec["profiles"]["full"]
-    return [Shard.parse(name) for name in list(profile["ring_shards"]) + list(profile.get("ring_wide_shards", []))]
+    return [Shard.parse(name) for key in REPORTED for name in profile.get(key, [])]
 
 
 def shard_misses(shard, rows, elements, limits):
@@ -1020,6 +1074,10 @@ def ci_rerun(spec, profile="ci", jobs=None):
         if manifest["versions"] != tools:
             return problems + [f"{name}: recorded under ngspice {manifest['versions']['ngspice']} and {manifest['versions']['osdi']}, "
                                f"rerun under ngspice {tools['ngspice']} and {tools['osdi']}"]
+        mismatch = runner.identity_mismatch(manifest, shard.identity(), name)
+        if mismatch:
+            problems.append(f"{mismatch}; rerun it only under the frame it was recorded with")
+            continue
         halving = step_halving(spec, shard.ring_type, shard.corner)
         if halving is None:
             problems.append(f"{name}: no step-halving record for {shard.ring_type}")
@@ -1032,7 +1090,7 @@ def ci_rerun(spec, profile="ci", jobs=None):
                 continue
             jobs_list.append((shard, sample, by_sample[sample], tolerance))
 
-    workers = jobs or min(len(jobs_list), os.cpu_count() or 1) or 1
+    workers = jobs or min(len(jobs_list), len(os.sched_getaffinity(0))) or 1
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(rerun_one, spec, shard, sample, f"ci{os.getpid()}") for shard, sample, _, _ in jobs_list]
         for (shard, sample, recorded, tolerance), future in zip(jobs_list, futures):
@@ -1187,8 +1245,8 @@ def command_study(args, spec):
         return 1
     count = args.samples
     if count is None:
-        base = shard_name(shard.ring_type, shard.corner, shard.sigma_nm)
-        count = 1 if shard.sigma_nm == 0 else spec["profiles"]["full"].get("shard_samples", {}).get(base, spec["sampling"]["samples"])
+        counts = spec["profiles"]["full"].get("shard_samples", {})
+        count = 1 if shard.sigma_nm == 0 else counts.get(shard.name, spec["sampling"]["samples"])
     geometry = Geometry.from_spec(spec)
     times = timing(spec, shard.ring_type, shard.corner, shard.step_scale)
     long_stop = timing(spec, shard.ring_type, shard.corner, shard.step_scale, spec["ring"]["long_stop_margin"])["stop"]

@@ -27,7 +27,7 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar ring sample` | runs one ring sample and prints its derived and direct delays |
 | `opvar ring uniformity --rerun` | resimulates the sigma-0 ring and names any element away from the ring median |
 | `opvar ring gates`, `opvar ring rerun` | the ring gates on the committed records, and the ci profile's ring samples rerun against them |
-| `opvar study ring` | runs a shard of ring samples and appends each row to its record under `results/ring/` |
+| `opvar study ring` | runs a shard of ring samples and appends each row to its record under `results/ring/`; a cell ring varies its DUTs alone, and the variants `all` and `switches` vary every device or the switches alone |
 | `opvar study nominal` | runs the delay, slew, energy and pin-capacitance tables of a cell and corner into `results/nominal/` |
 | `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch or clock gate and corner into `results/constraint/` |
 | `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch or clock gate and corner into `results/leakage/` |

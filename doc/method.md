@@ -120,6 +120,19 @@ Every size misses both parts of the gate. When the first-position change in the 
 
 Each length is L = L0 + sigma_L z. The standard normal z comes from numpy's PCG64, seeded by a SeedSequence of the specification's seed and the key (sample, element, role, device), with the roles DUT, INV, S, SW, DRIVER and LOAD. The same key gives the same z in every ring type and at every sigma level, so the 3.6 nm samples are the 1.8 nm samples with twice the deviation. A length at or below 1 nm is a circuit outcome reported with its key.
 
+Only the roles of a shard's frame vary, and every other device keeps its drawn length. A cell ring varies its DUTs alone, so its inverters and switches are a fixed measuring frame. The reference ring varies its inverters, which are its cells under test, and its switches. The variant word after the sigma level names another frame, and `swindep` and `stepXpY` may follow it in that order.
+
+| Variant | Roles that vary in a cell ring | In the reference ring | Use |
+|---|---|---|---|
+| none | DUT | INV, S, SW | every cell statistic and product, uniformity at sigma 0 |
+| `all` | DUT, INV, S, SW | not defined | the records taken before the frame was fixed, kept to show the first-position change |
+| `switches` | S, SW | S, SW | the off-switch comparison |
+| `swindep` after a frame | as the frame | as the frame | SW drawn on its own keys, beside the shared draws |
+
+The DUT frame was chosen for two measured reasons. With every device varied, the first element of a setting is driven through SW_s by the ring's last inverter and in its other settings by its neighbour's, which no solve of periods and high times separates. A POCV sigma must also describe the cell alone, because a timing tool adds the driver's own sigma along the path. Both effects are measured in the section "The 1.8 and 3.6 nm levels".
+
+The manifest of every shard records its varied roles and switch-draw scheme. A shard resumes, and a CI rerun compares, only under the same roles and scheme, and stops naming both otherwise. A manifest without these entries, or with entries of the wrong type, stops both. The cell-ring records taken at 1.8 and 3.6 nm before the frame was fixed were renamed to the variant `all` with their rows unchanged (DHLx1 `s3p6-swindep` became `s3p6-all-swindep`), and their manifests gained `roles`, `switch_draws` and `recorded_as`, the name they were recorded under. The sigma-0 manifests gained the same entries. At sigma 0 every frame gives the drawn lengths, so their rows hold for any frame.
+
 ## Nominal models
 
 Each table pair (delay and slew of one arc and output edge) is one ngspice session that loops over the 49 points with `alterparam` and `reset`. The input is a straight ramp whose 10 to 90 % time is the index slew, and the thresholds and slew derate are those of the kit's SEQ Liberty header (50 % delay, 10 to 90 % slew).
