@@ -27,9 +27,9 @@ a later slice says so and is on ``signoff/pending``.
        ICGx1 sigma-0 sample, where the paired difference is 7.5 ps high on a
        rising input and 13.2 ps high on a falling one (55.12 and 48.15 ps
        alone), and the DUT section of ``reports/tt_0p50v_25c/ring.md`` for
-       every DUT ring. The 1.8 nm clock-gate shards miss the ring's sigma gate
-       and are not reported (``ring:ICGx1_ASAP7_75t_R/tt_0p50v_25c/s1p8`` and
-       the ICGx3 row on ``signoff/pending``).
+       every DUT ring. At 1.8 and 3.6 nm the paired difference is given only
+       for the ``all`` shards, whose inverter and switch draws equal the
+       reference ring's, and the DUT-only shards report the DUT alone.
    * - DR2
      - A 100-sample sigma has about 7 % standard error, so an unpaired 10 %
        comparison fails a correct library often and misses an exchanged edge.
@@ -213,9 +213,9 @@ a later slice says so and is on ``signoff/pending``.
        75 minutes on two cores at the rate measured on eight.
      - medium
      - CI is timed on a clean clone pinned to two cores, and the ring rerun
-       list keeps one sigma-0 and one sampled rerun per ring type and per
-       variant in use.
-     - ``test_ci_reruns_cover_every_ring_type_and_variant_in_use``, and the
+       list keeps one sigma-0 and one sampled rerun per ring type, and a
+       sampled rerun per frame and per switch-draw scheme in use.
+     - ``test_ci_reruns_cover_every_ring_type_frame_and_switch_scheme_in_use``, and the
        two-core and eight-core times in section "Cost" of
        ``doc/method.md``.
    * - F5

@@ -82,7 +82,7 @@ def test_frame_and_off_switch_sections(tmp_path, monkeypatch):
 
     markdown, _ = report.ring_report(SPEC, "tt_0p50v_25c", listed={})
     text = markdown.read_text()
-    frame = text.split("## DUT alone with the frame at drawn lengths and varied")[1].split("\n## ")[0]
+    frame = text.split("## DUT alone with a fixed and a varied frame")[1].split("\n## ")[0]
     assert "| DHLx1_ASAP7_75t_R, 1.8 nm | rise | 10 |" in frame
     off = text.split("## Off-switch comparison")[1].split("\n## ")[0]
     assert "| DHLx1_ASAP7_75t_R, 1.8 nm, DUT only | fall | 10 |" in off

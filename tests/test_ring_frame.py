@@ -172,15 +172,17 @@ def test_rerun_of_a_record_under_another_identity_stops(tmp_path, monkeypatch, c
 
 
 # CI PROFILE
-def test_ci_reruns_cover_every_ring_type_and_variant_in_use():
+def test_ci_reruns_cover_every_ring_type_frame_and_switch_scheme_in_use():
     wanted = {ring.Shard.parse(name): samples for name, samples in SPEC["profiles"]["ci"]["ring_samples"].items()}
     assert all(samples for samples in wanted.values())
     in_use = [ring.Shard.parse(name) for key in ring.REPORTED for name in SPEC["profiles"]["full"].get(key, [])]
     for ring_type in {shard.ring_type for shard in in_use}:
         assert any(shard.ring_type == ring_type and shard.sigma_nm == 0 for shard in wanted), ring_type
         assert any(shard.ring_type == ring_type and shard.sigma_nm > 0 for shard in wanted), ring_type
-    for variant in {shard.variant for shard in in_use if shard.sigma_nm > 0}:
-        assert any(shard.variant == variant and shard.sigma_nm > 0 for shard in wanted), variant
+    for frame in {shard.frame for shard in in_use if shard.sigma_nm > 0}:
+        assert any(shard.frame == frame and shard.sigma_nm > 0 for shard in wanted), frame
+    for scheme in {shard.switch_draws for shard in in_use if shard.sigma_nm > 0}:
+        assert any(shard.switch_draws == scheme and shard.sigma_nm > 0 for shard in wanted), scheme
 
 
 # PAIRING AND SPREADS

@@ -289,7 +289,7 @@ def frame_section(records, names, elements, listed):
                          spread(other), f"{100 * (other['sigma'] - own['sigma']) / own['sigma']:+.1f}"])
     if not body:
         return []
-    out = ["## DUT alone with the frame at drawn lengths and varied", ""]
+    out = ["## DUT alone with a fixed and a varied frame", ""]
     out.append("Each cell ring varies only its DUTs, and its inverters and switches stay at drawn lengths. The all "
                "frame varies every device with the same keys, so its DUT draws are the same. Its DUT-alone sigma "
                "carries the variation of the inverter that drives the DUT, which a timing tool takes from that "

@@ -1,6 +1,6 @@
 # Method notes
 
-Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1) and DHLx1 in the ring at 0.50 V, at sigma 0 and with ten samples each at 1.8 and 3.6 nm, DLLx2, ICGx1 and ICGx3 in the ring at sigma 0 and with ten samples at 1.8 nm, and the full nominal models of both latches and both clock gates at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
+Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1), DHLx1, DLLx2, ICGx1 and ICGx3 in the ring at 0.50 V, at sigma 0 and with ten samples each at 1.8 and 3.6 nm, and the full nominal models of both latches and both clock gates at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
 
 ## Operating points
 
@@ -72,19 +72,64 @@ The sigma gate is pooled as the cell statistics are. With ten samples a per-elem
 
 ## The 1.8 and 3.6 nm levels
 
-REF and DHLx1 have ten samples at 1.8 nm and at 3.6 nm on the trimmed deck, and DLLx2 ten at 1.8 nm. The gates give:
+Every ring type has ten samples at 1.8 nm and at 3.6 nm on the trimmed deck. The DUT rings vary their DUTs alone, and the reference ring its inverters and switches. The `all` shards are the cell-ring records taken before the frame was fixed, on the same draws, and `switches` is the switch-only shard of the off-switch comparison. The first-position column is defined in the next section.
 
-| Shard | Worst derived - direct (ps, limit) | Pooled sigma rise, derived / direct (ps) | Pooled sigma fall, derived / direct (ps) | Gate | Run |
-|---|---|---|---|---|---|
-| REF, 1.8 nm | +1.09 (2.00) | 0.808 / 0.648 | 1.179 / 0.868 | miss (fall) | ring-20261220T181936-11935 |
-| REF, 3.6 nm | +2.15 (2.00) | 1.625 / 1.306 | 2.366 / 1.747 | miss | ring-20261220T181936-11938 |
-| DHLx1, 1.8 nm | +0.80 (3.67) | 1.670 / 1.621 | 2.283 / 2.145 | pass | ring-20261220T143700-11336 |
-| DHLx1, 3.6 nm | +1.49 (3.70) | 3.328 / 3.253 | 4.544 / 4.299 | pass | ring-20261220T175542-9689 |
-| DLLx2, 1.8 nm | +0.80 (3.81) | 1.666 / 1.602 | 2.372 / 2.223 | pass | ring-20261220T192703-21182 |
-| ICGx1, 1.8 nm | -2.61 (4.40) | 2.065 / 1.969 | 2.423 / 1.896 | miss (fall) | ring-20261220T230240-19284 |
-| ICGx3, 1.8 nm | -3.07 (4.91) | 1.996 / 1.856 | 2.619 / 1.963 | miss (fall) | ring-20261220T230240-19285 |
+| Shard | Worst derived - direct (ps, limit) | Pooled sigma rise, derived / direct (ps) | Pooled sigma fall, derived / direct (ps) | First-position RMS rise / fall (ps) | Gate | Run |
+|---|---|---|---|---|---|---|
+| REF, 1.8 nm | +1.09 (2.00) | 0.808 / 0.648 | 1.179 / 0.868 | 0.590 / 0.360 | miss | ring-20261220T181936-11935 |
+| REF, 3.6 nm | +2.15 (2.00) | 1.625 / 1.306 | 2.366 / 1.747 | 1.175 / 0.714 | miss | ring-20261220T181936-11938 |
+| DHLx1, 1.8 nm | -0.24 (4.00) | 1.553 / 1.537 | 2.018 / 1.999 | 0.083 / 0.068 | pass | ring-20261221T051648-8246 |
+| DHLx1, 3.6 nm | +0.44 (4.24) | 3.124 / 3.083 | 4.047 / 4.006 | 0.097 / 0.104 | pass | ring-20261221T051648-8254 |
+| DLLx2, 1.8 nm | +0.26 (3.91) | 1.572 / 1.541 | 2.064 / 2.029 | 0.085 / 0.060 | pass | ring-20261221T051648-8247 |
+| DLLx2, 3.6 nm | -0.42 (3.69) | 3.184 / 3.130 | 4.130 / 4.071 | 0.090 / 0.091 | pass | ring-20261221T051648-8252 |
+| ICGx1, 1.8 nm | +0.28 (4.45) | 1.608 / 1.601 | 1.270 / 1.262 | 0.039 / 0.052 | pass | ring-20261221T051009-7006 |
+| ICGx1, 3.6 nm | +0.55 (4.51) | 3.256 / 3.242 | 2.514 / 2.502 | 0.074 / 0.103 | pass | ring-20261221T051009-7014 |
+| ICGx3, 1.8 nm | +0.31 (4.90) | 1.179 / 1.148 | 1.399 / 1.373 | 0.042 / 0.046 | pass | ring-20261221T051009-7005 |
+| ICGx3, 3.6 nm | +0.62 (5.02) | 2.443 / 2.381 | 2.877 / 2.836 | 0.079 / 0.092 | pass | ring-20261221T051009-7009 |
+| DHLx1, 1.8 nm all | +0.80 (3.67) | 1.670 / 1.621 | 2.283 / 2.145 | 0.542 / 0.297 | pass | ring-20261220T143700-11336 |
+| DHLx1, 3.6 nm all | +1.49 (3.70) | 3.328 / 3.253 | 4.544 / 4.299 | 1.055 / 0.594 | pass | ring-20261220T175542-9689 |
+| DLLx2, 1.8 nm all | +0.80 (3.81) | 1.666 / 1.602 | 2.372 / 2.223 | 0.553 / 0.313 | pass | ring-20261220T192703-21182 |
+| ICGx1, 1.8 nm all | -2.61 (4.40) | 2.065 / 1.969 | 2.423 / 1.896 | 1.509 / 1.032 | miss | ring-20261220T230240-19284 |
+| ICGx3, 1.8 nm all | -3.07 (4.91) | 1.996 / 1.856 | 2.619 / 1.963 | 1.835 / 1.212 | miss | ring-20261220T230240-19285 |
+| DHLx1, 1.8 nm switches | -0.70 (4.04) | 0.365 / 0.306 | 0.483 / 0.281 | 0.445 / 0.260 | miss | ring-20261221T051648-8253 |
+| REF, 3.6 nm swindep | +3.95 (2.00) | 2.225 / 1.290 | 2.655 / 1.731 | 1.102 / 0.719 | miss | ring-20261220T182135-12173 |
+| DHLx1, 3.6 nm all swindep | +3.15 (3.74) | 3.526 / 3.245 | 4.619 / 4.270 | 0.992 / 0.602 | pass | ring-20261220T182634-12962 |
 
-REF misses at both levels and stands on `signoff/pending` as `ring:REF/tt_0p50v_25c/s1p8` and `ring:REF/tt_0p50v_25c/s3p6`. DHLx1 passes at both, and DLLx2 at 1.8 nm. Both clock gates miss the sigma gate on the falling input at 1.8 nm and stand on `signoff/pending` as `ring:ICGx1_ASAP7_75t_R/tt_0p50v_25c/s1p8` and `ring:ICGx3_ASAP7_75t_R/tt_0p50v_25c/s1p8`, so their 1.8 nm statistics are not reported. The cause is the first-position change below, which is about three times that of the latches on these rings. Both sigma-0 rings meet the uniformity limit, and the step-halving runs (ring-20261220T225021-17080 and -17082) moved no derived delay by more than 0.069 ps (ICGx1) and 0.079 ps (ICGx3), with RMS changes of 0.062 and 0.063 ps, so their CI reruns are held to 0.186 and 0.189 ps. The DLLx2 sigma-0 ring meets the uniformity limit (largest departure from the median 0.042 ps), and its step-halving run (run ring-20261220T192703-21181) moved no derived delay by more than 0.194 ps, with an RMS of 0.145 ps, so its CI reruns are held to 0.435 ps. Samples 0 to 2 of the four 3.6 nm shards on the trimmed deck gave every delay equal, to the 0.1 fs the records carry, to the three samples of each shard that the first slice recorded on the old deck.
+Every DUT-only shard passes both gates at both levels. The derived sigma is within 0.4 to 2.8 % of the direct one, and the first element of a setting changes its delay by 0.04 to 0.10 ps RMS against 0.30 to 1.84 ps with every device varied. The reference ring at both levels, both clock gates in the `all` frame, the switch shard and the independent-draw reference shard miss, and each stands on `signoff/pending` under its shard name with its measured error (`ring:REF/tt_0p50v_25c/s1p8`, `ring:REF/tt_0p50v_25c/s3p6`, `ring:ICGx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-all`, `ring:ICGx3_ASAP7_75t_R/tt_0p50v_25c/s1p8-all`, `ring:DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-switches` and `ring:REF/tt_0p50v_25c/s3p6-swindep`). None of them feeds a product. Their common cause is the first-position change of the next section, which only a solve that follows it would clear.
+
+Every sigma-0 ring meets the uniformity limit. The step-halving runs moved no derived delay by more than 0.171 ps (DHLx1, run ring-20261220T144125-12191), 0.194 ps (DLLx2, ring-20261220T192703-21181), 0.069 ps (ICGx1, ring-20261220T225021-17080) and 0.079 ps (ICGx3, -17082), with RMS changes of 0.144, 0.145, 0.062 and 0.063 ps, so their CI reruns are held to 0.432, 0.435, 0.186 and 0.189 ps. Samples 0 to 2 of the first four 3.6 nm shards on the trimmed deck gave every delay equal, to the 0.1 fs the records carry, to the three samples of each shard that the first slice recorded on the old deck.
+
+### DUT alone with a fixed and a varied frame
+
+The DUT alone (in_e to q_e, pooled over elements and samples) on the same DUT draws, with the frame at drawn lengths and with every device varied:
+
+| Cell and level | Input edge | DUT only: mean / sigma (ps) | All devices: mean / sigma (ps) | Sigma change |
+|---|---|---|---|---|
+| DHLx1, 1.8 nm | rise | 50.20 / 1.260 | 50.23 / 1.327 | +5.3 % |
+| DHLx1, 1.8 nm | fall | 56.76 / 1.753 | 56.74 / 1.756 | +0.2 % |
+| DHLx1, 3.6 nm | rise | 50.02 / 2.532 | 50.11 / 2.666 | +5.3 % |
+| DHLx1, 3.6 nm | fall | 56.53 / 3.518 | 56.49 / 3.525 | +0.2 % |
+| DLLx2, 1.8 nm | rise | 56.28 / 1.364 | 56.31 / 1.424 | +4.4 % |
+| DLLx2, 1.8 nm | fall | 65.75 / 1.860 | 65.73 / 1.874 | +0.7 % |
+| ICGx1, 1.8 nm | rise | 55.15 / 1.366 | 55.22 / 1.681 | +23.1 % |
+| ICGx1, 1.8 nm | fall | 48.38 / 1.134 | 48.31 / 1.290 | +13.7 % |
+| ICGx3, 1.8 nm | rise | 65.92 / 1.107 | 66.01 / 1.649 | +49.0 % |
+| ICGx3, 1.8 nm | fall | 57.93 / 1.312 | 57.85 / 1.517 | +15.6 % |
+
+With the frame varied, the DUT's input slew follows the varied inverter that drives it, and the DUT sigma rises by 23 and 49 % on the rising input of ICGx1 and ICGx3, whose CLK pin loads that inverter with 2.1 fF. The latch D pins are lighter, and their sigma rises by 4 to 5 % on the rising input and under 1 % on the falling one. The means agree within 0.1 ps. A timing tool adds the driver's own sigma along the path, so the Liberty will take the DUT-only figures.
+
+### Off-switch comparison
+
+Section 2.2 of "Investigation of Single Cell Delay and Delay Mismatch in Ring Oscillator Based Test Structure" varies the switches alone. The DHLx1 switch shard does the same at 1.8 nm, with the DUTs and inverters at drawn lengths. It varies the conducting switches as well, which belong to the element, so it bounds the effect of the off switches from above. Its derived delays carry the first-position change (fall sigma +71.8 % over the direct one), so the comparison takes the direct element delays, which need no solve:
+
+| Shard | Input edge | Sigma of direct delays (ps) | Largest departure from sigma 0 (ps) |
+|---|---|---|---|
+| DHLx1, 1.8 nm | rise | 1.537 | +4.720 (sample 6, element 5) |
+| DHLx1, 1.8 nm | fall | 1.999 | -6.282 (sample 3, element 6) |
+| DHLx1, 1.8 nm switches | rise | 0.306 | +0.969 (sample 1, element 1) |
+| DHLx1, 1.8 nm switches | fall | 0.281 | +0.650 (sample 1, element 10) |
+
+The switches alone give a fifth of the DUT's sigma on the rising input and a seventh on the falling one, and in quadrature they would add 2 % (rise) and 1 % (fall) to it. The comparison is reported and not gated.
 
 ### First position
 
@@ -94,15 +139,15 @@ In setting s the first element's input is driven through SW_s by the ring's last
 |---|---|---|---|---|
 | REF, 1.8 nm | 0.590 | +1.671 | 0.360 | -1.153 |
 | REF, 3.6 nm | 1.175 | +3.374 | 0.714 | -2.341 |
-| DHLx1, 1.8 nm | 0.542 | +1.538 | 0.297 | -0.937 |
-| DHLx1, 3.6 nm | 1.055 | +2.902 | 0.594 | -1.817 |
-| DLLx2, 1.8 nm | 0.553 | +1.576 | 0.313 | -1.038 |
-| ICGx1, 1.8 nm | 1.509 | +3.829 | 1.032 | -3.255 |
-| ICGx3, 1.8 nm | 1.835 | +4.743 | 1.212 | -3.812 |
+| DHLx1, 1.8 nm all | 0.542 | +1.538 | 0.297 | -0.937 |
+| DHLx1, 3.6 nm all | 1.055 | +2.902 | 0.594 | -1.817 |
+| DLLx2, 1.8 nm all | 0.553 | +1.576 | 0.313 | -1.038 |
+| ICGx1, 1.8 nm all | 1.509 | +3.829 | 1.032 | -3.255 |
+| ICGx3, 1.8 nm all | 1.835 | +4.743 | 1.212 | -3.812 |
 
-The change is about the same in picoseconds for the REF and latch rings and doubles with sigma, so it weighs against the REF element sigma (0.65 to 1.75 ps) and hardly against DHLx1 (1.6 to 4.3 ps). A solve cannot remove it: with a rise and a fall term for the first element of each setting, the 66 x 44 system has rank 33. When each first-position delay is replaced by the element's mean over its other settings and the periods and high times are summed again from the direct delays, every REF and DHLx1 shard with shared switch draws passes the unchanged gate (REF at 3.6 nm: worst +0.55 ps, sigma 1.445 / 1.378 ps rise and 1.855 / 1.768 ps fall). The ring report gives this table for every shard. It is an analysis of the recorded crossings and is not gated.
+These are the shards whose first element is driven by a varied inverter or switch in the one setting where it is first. With the frame at drawn lengths the change falls to 0.04 to 0.10 ps RMS (table above), and what is left is the loading of the DUT's own varied input pin. The change is about the same in picoseconds for the REF and latch rings and doubles with sigma, so it weighs against the REF element sigma (0.65 to 1.75 ps) and hardly against DHLx1 (1.6 to 4.3 ps). A solve cannot remove it: with a rise and a fall term for the first element of each setting, the 66 x 44 system has rank 33. When each first-position delay is replaced by the element's mean over its other settings and the periods and high times are summed again from the direct delays, every REF and DHLx1 shard with shared switch draws passes the unchanged gate (REF at 3.6 nm: worst +0.55 ps, sigma 1.445 / 1.378 ps rise and 1.855 / 1.768 ps fall). The ring report gives this table for every shard. It is an analysis of the recorded crossings and is not gated.
 
-On the clock-gate rings the change is about three times as large. The driver of the first input is another element's inverter, and a CLK pin of 2.1 fF (ICGx1) makes the DUT's delay follow that inverter's drive much more than a latch's D pin does. With the change taken out in the same way, both clock-gate shards pass (ICGx1 fall 1.957 / 1.949 ps, ICGx3 fall 2.059 / 2.045 ps).
+In the `all` frame of the clock-gate rings the change is about three times as large. The driver of the first input is another element's inverter, and a CLK pin of 2.1 fF (ICGx1) makes the DUT's delay follow that inverter's drive much more than a latch's D pin does. With the change taken out in the same way, both clock-gate shards pass (ICGx1 fall 1.957 / 1.949 ps, ICGx3 fall 2.059 / 2.045 ps).
 
 Switch size does not cure it. REF at 3.6 nm was run on the same ten samples with switch NFIN 1, 3, 4 and 6, each with d and the step set from its own sigma-0 ring, in a work copy at a stop margin of 2. The records were not committed, and the figures below were computed from them with the functions of `opvar.ring`.
 
@@ -297,6 +342,20 @@ We also tried shorter held phases (t1 of 1 d instead of 2 d, t2 - t1 of 5 d or 4
 | ICG step-halving sample, half step | 507 (ICGx1) and 608 (ICGx3) CPU-s | ring-20261220T225021-17080, -17082 |
 
 The clock-gate ring samples ran while nine to ten processes shared the eight cores, so their CPU times may stand up to about 20 % above those of an idle machine.
+
+The DUT-only shards and the switch shard ran together, with 16 to 18 ngspice processes on the eight cores for most of the run, so their CPU times stand above those of an idle machine too (ICGx1 321 CPU-s here against 275 for the `all` shard on a machine less loaded).
+
+| Shard | Samples | CPU-s per sample (mean, range) | Run |
+|---|---|---|---|
+| DHLx1, 1.8 nm | 10 | 203 (199 to 209) | ring-20261221T051648-8246 |
+| DHLx1, 3.6 nm | 10 | 204 (201 to 207) | ring-20261221T051648-8254 |
+| DLLx2, 1.8 nm | 10 | 238 (231 to 241) | ring-20261221T051648-8247 |
+| DLLx2, 3.6 nm | 10 | 237 (231 to 242) | ring-20261221T051648-8252 |
+| ICGx1, 1.8 nm | 10 | 321 (310 to 330) | ring-20261221T051009-7006 |
+| ICGx1, 3.6 nm | 10 | 323 (306 to 339) | ring-20261221T051009-7014 |
+| ICGx3, 1.8 nm | 10 | 367 (334 to 379) | ring-20261221T051009-7005 |
+| ICGx3, 3.6 nm | 10 | 368 (335 to 385) | ring-20261221T051009-7009 |
+| DHLx1, 1.8 nm switches | 10 | 204 (199 to 207) | ring-20261221T051648-8253 |
 
 The nominal models of each latch and corner cost, in CPU-s of ngspice (delay, slew, energy and capacitance tables with their energy measured in the same sessions, then constraints, then leakage and passive energy):
 
