@@ -123,7 +123,8 @@ def test_resume_under_another_switch_scheme_stops_naming_both(record):
     assert written == 0 and "switch_draws independent, now shared" in error
 
 
-@pytest.mark.parametrize("roles, words", [(None, "has no roles"), ("DUT", "roles is garbled"), (7, "roles is garbled")])
+@pytest.mark.parametrize("roles, words", [(None, "has no roles"), ("DUT", "roles is garbled"), (7, "roles is garbled"),
+                                          (["DUT", 7], "roles DUT, 7, now DUT")])
 def test_missing_or_garbled_roles_stop_a_resume(record, roles, words):
     shard = ring.Shard("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 1.8)
     manifest = started(record, shard)

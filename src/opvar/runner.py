@@ -168,7 +168,7 @@ def identity_mismatch(manifest, identity, name):
 
 
 def _words(value):
-    return ", ".join(value) if isinstance(value, list) else str(value)
+    return ", ".join(map(str, value)) if isinstance(value, list) else str(value)
 
 
 def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None, progress=True, identity=None):
