@@ -52,7 +52,7 @@ The DUT figures of a clock gate come from the in_e to q_e crossings (CLK to GCLK
 
 With r_e and f_e the delays of element e for a rising and a falling input, each setting gives its period, the sum of r + f over its five elements, and a high time at each of its five inputs, r + f + r + f + r from that input on. The 11 periods and 55 high times give 66 equations in 22 unknowns, solved by least squares. The rank must be 22 in every solve, and the RMS and largest residual are recorded per sample. The period-only solve of section 2.2 of "Investigation of Single Cell Delay and Delay Mismatch in Ring Oscillator Based Test Structure" is recorded beside it.
 
-In setting s the last element drives the first input through SW_s instead of its own S switch, while the solve gives each element one delay. Both switches leaving out_k (S_k and SW_(k-4)) therefore take the length draws of S_k. On ten samples at 3.6 nm, independent draws gave a worst error of +3.95 ps on REF and +3.15 ps on DHLx1, and shared draws +2.15 and +1.49 ps (shards `s3p6-swindep`, runs ring-20261220T182135-12173 and ring-20261220T182634-12962, and `s3p6`, runs ring-20261220T181936-11938 and ring-20261220T175542-9689).
+In setting s the last element drives the first input through SW_s instead of its own S switch, while the solve gives each element one delay. Both switches leaving out_k (S_k and SW_(k-4)) therefore take the length draws of S_k. On ten samples at 3.6 nm, independent draws gave a worst error of +3.95 ps on REF and +3.15 ps on DHLx1, and shared draws +2.15 and +1.49 ps (REF `s3p6-swindep` and DHLx1 `s3p6-all-swindep`, runs ring-20261220T182135-12173 and ring-20261220T182634-12962, and REF `s3p6` and DHLx1 `s3p6-all`, runs ring-20261220T181936-11938 and ring-20261220T175542-9689). Every device of the DHLx1 ring varied in these shards.
 
 ### Gates
 
@@ -382,3 +382,18 @@ The constraint figures count the pulse tables of the rerun (runs ending in `T022
 The falling CLK to GCLK table costs about twice the rising one, because CLK stays high for the tail before each measured fall. The clock-gate leakage costs seven to ten times that of a latch, because of the 20 ns pin-energy windows. DLLx2 at 0.50 V is the outlier for the Newton iterations noted under "Nominal models".
 
 A DHLx1 sample on the trimmed deck is within the first estimate of 100 to 175 CPU-s, although the dropped launch lap adds a third period to every setting.
+
+### CI
+
+`.ci/run` was timed on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1` while the other six cores were nearly idle, at commit 3223ed0. `make test` took 2,354 s (39 min), within the 45 minutes set for two cores.
+
+| Step | Two cores |
+|---|---|
+| venv install | about 55 s |
+| pytest, 573 tests | 49 s |
+| `opvar build` up to the written libraries: 13 ring samples, then the nominal, constraint and leakage points | about 1,720 s, to the libraries' file times |
+| second simulations, Yosys, gates and `signoff run` (its planted fault 337 s) | about 530 s |
+
+The ring reruns are one sigma-0 sample of each ring type, one DUT-only sampled rerun of each ring type (REF at 1.8 nm, DHLx1 and ICGx1 at 1.8 nm, DLLx2 and ICGx3 at 3.6 nm), and one sample each of the `all` frame (DHLx1 at 1.8 nm, sample 1), the `switches` frame and the independent SW draws (REF at 3.6 nm). Their recorded CPU times add up to about 2,800 s, so they take most of the build on two workers, and one more clock-gate sample adds about three minutes there.
+
+On eight cores, with nothing else running, the same command on a clean clone of b59917f took 1,565 s (26 min). The ring reruns spread over eight workers and ended about 9 minutes after pytest, but the nominal, constraint and leakage reruns run one point at a time (about 390 s), and so do the second simulations (about 140 s with Yosys). `signoff run` took about 390 s, of which the planted fault took 370 s. This misses the 20 minutes the budget sets for eight cores, and it stands on `signoff/pending` as `budget:ci/8_cores`. Running those reruns and simulations in a pool is the next step for the eight-core time.
