@@ -246,7 +246,17 @@ def test_frame_comparison_takes_the_samples_valid_in_both():
     figures = ring.frame_comparison(own, varied, 3)
     assert figures["samples"] == 2
     rise_own, rise_varied = figures["r"]
+    # rise under the own frame: 50 52 54 51 53 55, squares about the mean 17.5 over 5
     assert rise_own["mean"] == pytest.approx(52.5)
+    assert rise_own["sigma"] == pytest.approx(3.5 ** 0.5, rel=1e-9)
     assert rise_varied["mean"] == pytest.approx(53.0)
     assert rise_varied["sigma"] > rise_own["sigma"]
     assert rise_own["cv"] == pytest.approx(100 * rise_own["sigma"] / 52.5)
+
+
+def test_sample_command_refuses_an_unknown_variant(capsys):
+    import argparse
+
+    args = argparse.Namespace(cell="REF", corner="tt_0p50v_25c", sigma=1.8, sample=0, variant="all")
+    assert ring.command_sample(args, SPEC) == 1
+    assert "frame 'all' is not defined for REF" in capsys.readouterr().err

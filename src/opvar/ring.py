@@ -1125,7 +1125,7 @@ def register(subparsers):
     sample.add_argument("--corner", required=True)
     sample.add_argument("--sigma", type=float, default=0.0, help="sigma of L in nm")
     sample.add_argument("--sample", type=int, default=0)
-    sample.add_argument("--variant", default="", help="shard variant, for example step0p5 or swindep")
+    sample.add_argument("--variant", default="", help="shard variant: a frame (all, switches), then swindep, then stepXpY")
     sample.set_defaults(run=command_sample)
 
     check = commands.add_parser("uniformity", help="sigma-0 uniformity of the derived element delays")
@@ -1183,7 +1183,7 @@ def command_sample(args, spec):
     try:
         shard = shard_for(spec, args.cell, args.corner, args.sigma, args.variant)
         row = rerun_one(spec, shard, args.sample, f"sample{os.getpid()}")
-    except (ToolFailure, specification.SpecError) as failure:
+    except (ToolFailure, specification.SpecError, ValueError) as failure:
         print(f"opvar ring sample: {failure}", file=sys.stderr)
         return 1
     print(f"{shard.name} sample {args.sample}")
