@@ -55,6 +55,14 @@ def test_listed_miss_still_reported_fails():
     assert len(problems) == 1 and "reports it under '## Statistics of REF/tt_0p50v_25c/s3p6'" in problems[0]
 
 
+def test_listed_miss_named_among_the_shards_of_a_statistics_table_fails():
+    cells = "# Cell statistics\n\n## Sigma of L 3.6 nm\n\nShards: `DHLx1_ASAP7_75t_R/tt_0p50v_25c/s3p6`, `REF/tt_0p50v_25c/s3p6`.\n"
+    problems = build.left_out_problems(MISS, {"reports/tt_0p50v_25c/cells.md": cells}, {})
+    assert len(problems) == 1 and "cells.md reports it under 'Shards:" in problems[0]
+    kept = "Shards: `DHLx1_ASAP7_75t_R/tt_0p50v_25c/s3p6`, `REF/tt_0p50v_25c/s3p6-swindep`.\n"
+    assert build.left_out_problems(MISS, {"reports/tt_0p50v_25c/cells.md": kept}, {}) == []
+
+
 def test_listed_miss_still_in_a_library_of_its_level_fails():
     carried = 'library (x) {\n  cell ("INVx1_ASAP7_75t_R") {\n  }\n}\n'
     libraries = {"lib/opvar_asap7sc7p5t_SEQ_RVT_TT_0p50v_25c_sl3p6.lib": carried,

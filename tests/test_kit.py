@@ -160,3 +160,14 @@ def test_default_lengths_match_plain_cell(spec, tmp_path, cell, instance, invert
     for edge in ("tr", "tf"):
         assert 1e-12 < delays["plain"][edge] < 100e-12
         assert delays["param"][edge] == pytest.approx(delays["plain"][edge], rel=1e-9, abs=1e-16)
+
+
+def test_prepared_netlist_is_rewritten_only_when_it_changes(tmp_path):
+    path = tmp_path / "DHLx1_ASAP7_75t_R.sp"
+    kitmodule.replace_text(path, "* first\n")
+    inode = path.stat().st_ino
+    kitmodule.replace_text(path, "* first\n")
+    assert path.stat().st_ino == inode
+    kitmodule.replace_text(path, "* second\n")
+    assert path.read_text() == "* second\n" and path.stat().st_ino != inode
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["DHLx1_ASAP7_75t_R.sp"]

@@ -49,7 +49,7 @@ def test_report_names_its_command_and_runs(tmp_path, monkeypatch):
     assert "ring-a" in text and "ring-b" in text and "ring-c" in text
     assert "Missing records: REF/tt_0p50v_25c/s0p0" in text
     assert "| DHLx1_ASAP7_75t_R | 4.0 | 0.0500 |" in text
-    assert "Statistics of DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8" in text
+    assert "cells.md" in text
     assert image.is_file() and image.stat().st_size > 1000
 
 
@@ -62,13 +62,16 @@ def test_listed_miss_is_left_out_of_the_statistics(tmp_path, monkeypatch):
 
     markdown, _ = report.ring_report(SPEC, "tt_0p50v_25c", listed=listed)
     text = markdown.read_text()
-    assert "## Statistics of DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8" in text
-    assert "Statistics of DHLx1_ASAP7_75t_R/tt_0p50v_25c/s3p6" not in text
     assert "- `ring:DHLx1_ASAP7_75t_R/tt_0p50v_25c/s3p6`" in text
     assert build.left_out_problems(listed, {"ring.md": text}, {}) == []
+    cells = report.cell_report(SPEC, "tt_0p50v_25c", listed=listed)[0].read_text()
+    assert "## Sigma of L 1.8 nm" in cells and "Sigma of L 3.6 nm" not in cells
+    assert "- `ring:DHLx1_ASAP7_75t_R/tt_0p50v_25c/s3p6`" in cells
+    assert build.left_out_problems(listed, {"cells.md": cells}, {}) == []
 
-    markdown, _ = report.ring_report(SPEC, "tt_0p50v_25c", listed={})
-    assert build.left_out_problems(listed, {"ring.md": markdown.read_text()}, {}) != []
+    cells = report.cell_report(SPEC, "tt_0p50v_25c", listed={})[0].read_text()
+    assert "## Sigma of L 3.6 nm" in cells
+    assert build.left_out_problems(listed, {"cells.md": cells}, {}) != []
 
 
 def test_frame_and_off_switch_sections(tmp_path, monkeypatch):
@@ -85,6 +88,27 @@ def test_frame_and_off_switch_sections(tmp_path, monkeypatch):
     frame = text.split("## DUT alone with a fixed and a varied frame")[1].split("\n## ")[0]
     assert "| DHLx1_ASAP7_75t_R, 1.8 nm | rise | 10 |" in frame
     off = text.split("## Off-switch comparison")[1].split("\n## ")[0]
-    assert "| DHLx1_ASAP7_75t_R, 1.8 nm, DUT only | fall | 10 |" in off
-    assert "| DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-switches | rise | 10 |" in off
+    assert "| DHLx1_ASAP7_75t_R, 1.8 nm, DUT only | fall | 10 (0) |" in off
+    assert "| DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-switches | rise | 10 (0) |" in off
     assert "Statistics of DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-all" not in text
+
+
+def test_cell_report_counts_an_outcome_beside_every_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "RESULTS", tmp_path / "results")
+    monkeypatch.setattr(report, "REPORTS", tmp_path / "reports")
+    shard = rows(12, 2.0)
+    shard[5] = {"sample": 5, "outcome": "no oscillation", "detail": "setting 2", "rank": "", "rms_residual_ps": "",
+                "max_residual_ps": "", "run_id": "ring-b"}
+    write(tmp_path / "results/DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8", shard, "ring-b")
+    write(tmp_path / "results/REF/tt_0p50v_25c/s1p8", [{k: v for k, v in row.items() if not k.startswith("dut_")}
+                                                      for row in rows(6, 0.5, seed=9)], "ring-e")
+
+    written = report.cell_report(SPEC, "tt_0p50v_25c", listed={})
+    text = written[0].read_text()
+    assert "runs ring-b, ring-e" in text
+    lines = [line for line in text.splitlines() if line.startswith("| DHLx1_ASAP7_75t_R |")]
+    assert len(lines) == 4 and all("| 11 | 121 | 1 (5) |" in line for line in lines)
+    reference = [line for line in text.splitlines() if line.startswith("| REF |")]
+    assert len(reference) == 2 and all("| element, derived | 6 | 66 | 0 (none) |" in line for line in reference)
+    assert [path.name for path in written[1:]] == ["cell_REF.png", "cell_DHLx1_ASAP7_75t_R.png"]
+    assert all(path.stat().st_size > 1000 for path in written[1:])

@@ -44,7 +44,7 @@ def left_out_problems(misses, reports, libraries):
         named = re.compile(rf"(?<![\w/-]){re.escape(name)}(?![\w-])")
         for path, text in sorted(reports.items()):
             for line in text.splitlines():
-                if line.startswith("#") and named.search(line):
+                if line.startswith(("#", "Shards:")) and named.search(line):
                     problems.append(f"{name} is a listed miss but {path} reports it under '{line.strip()}'")
         if shard.sigma_nm == 0 or shard.variant:
             continue

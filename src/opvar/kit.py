@@ -1,9 +1,9 @@
 """Kit look-up and netlist preparation for the ASAP7 R-flavour cells."""
 
 import gzip
-import sys
 import os
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -220,6 +220,20 @@ def strip_comments(line):
     return line.split(" $")[0].rstrip()
 
 
+def replace_text(path, text):
+    """Write a prepared netlist only when it changes, and then by rename.
+
+    A study may be reading these files while the tests or `opvar kit` prepare them again,
+    and an ngspice that reads a half-written include fails or, worse, loses a subcircuit.
+    """
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return
+    partial = path.with_name(f".{path.name}.{os.getpid()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
 def prepare_all(kit, cells, out_dir):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -227,9 +241,9 @@ def prepare_all(kit, cells, out_dir):
     for cell in cells:
         text, lengths = kit.prepare(cell)
         path = out_dir / f"{cell}.sp"
-        path.write_text(text)
+        replace_text(path, text)
         plain, _ = kit.prepare(cell, parametrised=False)
-        (out_dir / f"{cell}.plain.sp").write_text(plain)
+        replace_text(out_dir / f"{cell}.plain.sp", plain)
         written[cell] = {"path": path, "ports": kit.ports(cell), "devices": len(lengths)}
     return written
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ring
+from . import ring, stats
 from . import spec as specification
 from .runner import read_manifest
 
@@ -73,21 +73,6 @@ def element_table(name, rows, elements):
             line += [f"{ring.number(row, f'dut_r{e}'):.3f}", f"{ring.number(row, f'dut_f{e}'):.3f}"]
         body.append(line)
     return table(header, body)
-
-
-def statistics_table(rows, elements):
-    good = ring.valid(rows)
-    body = []
-    for prefix, label in (("derived", "element, derived"), ("direct", "element, direct"), ("dut", "DUT alone")):
-        if good and f"{prefix}_r0" not in good[0]:
-            continue
-        for edge, edge_name in EDGES:
-            data = pooled(good, prefix, edge, elements)
-            if len(data) < 2:
-                continue
-            mean, sigma = float(np.mean(data)), float(np.std(data, ddof=1))
-            body.append([label, edge_name, f"{mean:.2f}", f"{sigma:.3f}", f"{100 * sigma / mean:.2f}"])
-    return table(["Delay", "Input edge", "Mean (ps)", "Sigma (ps)", "CV (%)"], body)
 
 
 def ratio_range(rows, elements):
@@ -300,7 +285,8 @@ def frame_section(records, names, elements, listed):
 
 
 def off_switch_section(records, names, elements):
-    """Direct element delays of each switch-only shard beside the DUT-only shard of its cell and level."""
+    """Direct element delays of each switch-only shard beside the DUT-only shard of its cell and level,
+    on the samples valid in both."""
     body = []
     for name in names:
         if name not in records.shards:
@@ -311,17 +297,20 @@ def off_switch_section(records, names, elements):
         zero = records.shards.get(ring.Shard(shard.ring_type, shard.corner, 0.0).name)
         own = records.shards.get(ring.Shard(shard.ring_type, shard.corner, shard.sigma_nm).name)
         if zero is None or not ring.valid(zero[1]):
-            body.append([name, "", "no valid sigma-0 record", "", ""])
+            body.append([name, "", "no valid sigma-0 record", "", "", ""])
             continue
-        for label, entry in ((f"{shard.ring_type}, {shard.sigma_nm} nm, DUT only", own), (f"{name}", (shard, rows, None))):
-            if entry is None:
-                body.append([label, "", "missing", "", ""])
-                continue
-            good = ring.valid(entry[1])
-            figures = ring.direct_spread(good, ring.valid(zero[1])[0], elements)
+        if own is None:
+            body.append([f"{shard.ring_type}, {shard.sigma_nm} nm, DUT only", "", "missing", "", "", ""])
+            continue
+        for label, first, second in ((f"{shard.ring_type}, {shard.sigma_nm} nm, DUT only", own[1], rows),
+                                     (name, rows, own[1])):
+            kept, left_out = stats.usable(first, second)
+            figures = ring.direct_spread(kept, ring.valid(zero[1])[0], elements)
             for edge, edge_name in EDGES:
                 worst = figures[edge]["worst"]
-                body.append([label, edge_name, len(good), f"{figures[edge]['sigma']:.3f}",
+                _, low, high = stats.sigma_interval(stats.pooled(kept, "direct", edge, elements))
+                body.append([label, edge_name, f"{len(kept)} ({len(left_out)})",
+                             f"{figures[edge]['sigma']:.3f} ({low:.3f} to {high:.3f})",
                              f"{worst['departure']:+.3f} (sample {worst['sample']}, element {worst['element']})"])
     if not body:
         return []
@@ -330,9 +319,11 @@ def off_switch_section(records, names, elements):
                "Structure\" varies the switches alone. The switch shard does the same, with the DUTs and inverters at "
                "drawn lengths, and varies the conducting switches too, so it bounds the effect of the off switches "
                "from above. The figures are direct element delays, which need no solve: their sigma pooled over "
-               "elements and samples, and the largest departure of one from the same element's sigma-0 delay. The "
-               "derived delays of the switch shard carry the first-position change and are not used. Not gated.")
-    out += ["", table(["Shard", "Input edge", "Samples", "Sigma of direct delays (ps)",
+               "elements and samples with its 95 % interval, and the largest departure of one from the same element's "
+               "sigma-0 delay. Both shards are taken on the samples valid in both, and a sample with a circuit outcome "
+               "in either is left out of both. The derived delays of the switch shard carry the first-position change "
+               "and are not used. Not gated.")
+    out += ["", table(["Shard", "Input edge", "Samples (left out)", "Sigma of direct delays, 95 % interval (ps)",
                        "Largest departure from sigma 0 (ps)"], body), ""]
     return out
 
@@ -405,12 +396,7 @@ def ring_report(spec, corner, listed=None):
                "of the statistics below.")
     out += ["", f"![derived against direct error per element]({image.name})", ""]
 
-    for name in kept:
-        if name in records.shards and records.shards[name][0].sigma_nm > 0:
-            _, rows, _ = records.shards[name]
-            out += [f"## Statistics of {name}", ""]
-            out.append(f"Pooled over the {elements} elements of every valid sample. {ring.outcome_note(rows)}.")
-            out += ["", statistics_table(rows, elements), ""]
+    out += ["The mean, sigma with its 95 % interval and CV of every cell are in `cells.md`.", ""]
     out += dut_section(records, kept + [name for name in frames if name not in listed], elements)
     out += frame_section(records, kept, elements, listed)
     out += off_switch_section(records, frames, elements)
@@ -501,6 +487,126 @@ def ring_report(spec, corner, listed=None):
     return path, image
 
 
+# CELL STATISTICS
+def cell_shards(records, listed):
+    """Varied DUT-only and reference shards that feed the cell statistics, by level; listed misses apart."""
+    kept, left = {}, []
+    for name in records.spec["profiles"]["full"]["ring_shards"]:
+        if name not in records.shards:
+            continue
+        shard = records.shards[name][0]
+        if shard.sigma_nm == 0:
+            continue
+        if name in listed:
+            left.append(name)
+        else:
+            kept.setdefault(shard.sigma_nm, []).append(name)
+    return kept, left
+
+
+def interval(figure):
+    return f"{figure['sigma']:.3f} ({figure['low']:.3f} to {figure['high']:.3f})"
+
+
+def cell_histograms(records, names, path):
+    """Per shard, the derived-minus-direct error and the DUT delay (the derived delay for the reference ring)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    elements = records.elements
+    figure, axes = plt.subplots(len(names), 2, figsize=(11, 2.4 * len(names) + 0.6), squeeze=False)
+    for line, name in zip(axes, names):
+        shard, rows, manifest = records.shards[name]
+        kept, left_out = stats.usable(rows)
+        quantity = "dut" if "dut_r0" in kept[0] else "derived"
+        bins = 40 if len(kept) * elements >= 500 else 20
+        for edge, edge_name in EDGES:
+            line[0].hist(stats.errors(kept, elements, edge), bins=bins, histtype="step", label=edge_name)
+            line[1].hist(stats.pooled(kept, quantity, edge, elements), bins=bins, histtype="step", label=edge_name)
+        what = "DUT alone" if quantity == "dut" else "element, derived"
+        line[0].set_title(f"{name}: derived - direct, {len(kept)} samples, {len(left_out)} left out", fontsize=8)
+        line[1].set_title(f"{name}: {what}, runs {', '.join(manifest.get('runs', []))}", fontsize=8)
+        line[0].set_xlabel("derived - direct (ps)", fontsize=8)
+        line[1].set_xlabel(f"{what} delay (ps)", fontsize=8)
+        for axis in line:
+            axis.set_ylabel("count", fontsize=8)
+            axis.tick_params(labelsize=7)
+            axis.legend(fontsize=7, title="input edge", title_fontsize=7)
+    figure.suptitle("Generated by opvar report from the records under results/ring/", fontsize=8)
+    figure.tight_layout(rect=(0, 0, 1, 0.97))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def cell_report(spec, corner, listed=None):
+    """Mean, sigma with its 95 % interval and CV per cell, level and input edge, and a histogram page per cell."""
+    records = Records(spec, corner)
+    elements = records.elements
+    listed = ring.pending_misses() if listed is None else listed
+    folder = REPORTS / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    kept, left = cell_shards(records, listed)
+    names = [name for level in sorted(kept) for name in kept[level]]
+    runs = sorted({run for name in names for run in records.shards[name][2].get("runs", [])})
+
+    out = [f"# Cell statistics at {corner}", ""]
+    out.append(f"Generated by `opvar report` from the records under `results/ring/`, runs {', '.join(runs) or 'none'}.")
+    out.append("")
+    out.append(f"Each figure is pooled over the {elements} elements and the valid samples of one shard. In a cell ring "
+               "only the DUTs vary, so the element delay as derived by the solve and the DUT alone (the in_e to q_e "
+               "crossing, averaged over the settings that contain the element) carry the cell's own variation. The "
+               "reference ring varies its inverters and switches, and its derived element delay stands for INVx1 with "
+               "its output switch. Rise and fall name the input edge. The sigma has ddof 1, and its 95 % interval is "
+               "taken from the chi-square distribution of the pooled values, which treats them as independent normal "
+               "draws. A sample with a circuit outcome is left out by index and counted beside every figure.")
+    out.append("")
+    for level in sorted(kept):
+        body = []
+        for name in kept[level]:
+            shard, rows, _ = records.shards[name]
+            figures = stats.cell_statistics(rows, elements)
+            left_out = ", ".join(map(str, figures["left_out"])) or "none"
+            for prefix, label in stats.QUANTITIES:
+                for edge, edge_name in EDGES:
+                    figure = figures.get((prefix, edge))
+                    if figure is None:
+                        continue
+                    body.append([shard.ring_type, edge_name, label, figures["samples"], figure["count"],
+                                 f"{figures['outcomes']} ({left_out})", f"{figure['mean']:.2f}", interval(figure),
+                                 f"{figure['cv']:.2f}"])
+        out += [f"## Sigma of L {level} nm", ""]
+        out += [table(["Cell", "Input edge", "Delay", "Samples", "Values", "Outcomes (samples left out)", "Mean (ps)",
+                       "Sigma, 95 % interval (ps)", "CV (%)"], body), ""]
+        out += [f"Shards: {', '.join(f'`{name}`' for name in kept[level])}.", ""]
+
+    cells = {}
+    for name in names:
+        cells.setdefault(records.shards[name][0].ring_type, []).append(name)
+    out += ["## Histograms", ""]
+    out.append("Per cell and level, the derived-minus-direct error of every element and sample, and the delay whose "
+               "statistics are given above, both input edges.")
+    out.append("")
+    for cell, shown in cells.items():
+        image = folder / f"cell_{cell}.png"
+        cell_histograms(records, shown, image)
+        out += [f"![{cell}]({image.name})", ""]
+    if left:
+        out += ["## Left out", ""]
+        out.append("These shards miss the derived-against-direct gate and stand on `signoff/pending` with their measured "
+                   "error, so no statistic is given for them:")
+        out.append("")
+        out += [f"- `ring:{name}`" for name in left]
+        out.append("")
+    missing = [name for name in spec["profiles"]["full"]["ring_shards"]
+               if ring.Shard.parse(name).corner == corner and name not in records.shards]
+    if missing:
+        out += [f"Missing records: {', '.join(missing)}.", ""]
+    path = folder / "cells.md"
+    path.write_text("\n".join(out).rstrip() + "\n")
+    return [path] + [folder / f"cell_{cell}.png" for cell in cells]
+
+
 # COMMAND
 def register(subparsers):
     parser = subparsers.add_parser("report", help="write the Markdown reports and histograms under reports/")
@@ -510,7 +616,7 @@ def register(subparsers):
 
 def command(args, spec):
     try:
-        written = ring_report(spec, args.corner)
+        written = [*ring_report(spec, args.corner), *cell_report(spec, args.corner)]
     except ring.ToolFailure as failure:
         print(f"opvar report: {failure}", file=sys.stderr)
         return 1

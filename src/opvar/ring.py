@@ -1147,7 +1147,9 @@ def register_study(studies):
     parser = studies.add_parser("ring", help="run a ring shard and append its rows under results/ring")
     parser.add_argument("--shard", required=True, help="CELL/CORNER/sSIGMA, optionally -VARIANT")
     parser.add_argument("--samples", type=int, default=None, help="samples 0..N-1 (default: the profile's count)")
-    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--jobs", type=int, default=1, help="local worker processes")
+    parser.add_argument("--scheduler", default=None,
+                        help="address of a Dask distributed scheduler whose workers run the samples instead of the local pool")
     parser.add_argument("--step-scale", type=float, default=None, help="scale the maximum step, for the step-halving run")
     parser.add_argument("--no-progress", action="store_true")
     parser.set_defaults(run=command_study)
@@ -1255,7 +1257,8 @@ def command_study(args, spec):
              "long_stop_ps": round(long_stop * 1e12, 1)}
     written, error = runner.run_shard(spec, shard, list(range(count)), args.jobs, simulate,
                                       columns(geometry, shard.ring_type != REFERENCE), record_folder(shard), extra,
-                                      progress=not args.no_progress, identity=shard.identity())
+                                      progress=not args.no_progress, identity=shard.identity(),
+                                      scheduler=args.scheduler)
     rows = load_rows(shard) or []
     print(f"{shard.name}: {written} sample(s) written, {len(rows)} recorded; {outcome_note(rows)}")
     if error:

@@ -19,6 +19,7 @@ from .kit import expand
 from .spice import ToolFailure, execute, versions
 
 RUNS = specification.ROOT / "build" / "runs"
+CONNECT_TIMEOUT = "60s"  # for the Dask scheduler
 
 FAILED_MEASURE = re.compile(r"^\s*meas\s+\w+\s+(\w+)\b.*\bfailed!?\s*$", re.I)
 MEASURE_ERROR = re.compile(r"^\s*Error:\s*(?:measure\s+(\w+)\b|&(\w+): no such variable)", re.I)
@@ -171,11 +172,90 @@ def _words(value):
     return ", ".join(map(str, value)) if isinstance(value, list) else str(value)
 
 
-def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None, progress=True, identity=None):
+class LocalPool:
+    """Samples on a process pool of this machine."""
+
+    def __init__(self, jobs):
+        self.jobs = max(1, jobs)
+        self.executor = ProcessPoolExecutor(max_workers=self.jobs)
+
+    def submit(self, *args):
+        return self.executor.submit(safe_work, *args)
+
+    def wait(self, futures):
+        finished, _ = wait(futures, return_when=FIRST_COMPLETED)
+        return finished
+
+    def close(self):
+        self.executor.shutdown(cancel_futures=True)
+
+
+def worker_identity(osdi):
+    return {"versions": versions(osdi), "commit": git_commit()}
+
+
+class DaskPool:
+    """Samples on the workers of a Dask distributed scheduler.
+
+    The rusage difference that gives a row's CPU seconds covers every child of the worker
+    process, so a worker must run one task at a time (dask worker --nthreads 1).
+    """
+
+    def __init__(self, address, osdi, tools):
+        from distributed import Client
+
+        self.client = Client(address, timeout=CONNECT_TIMEOUT)
+        workers = self.client.scheduler_info(n_workers=-1)["workers"]
+        problem = None
+        if not workers:
+            problem = f"scheduler {address} has no workers"
+        threaded = sorted(name for name, info in workers.items() if info.get("nthreads") != 1)
+        if threaded:
+            problem = f"workers {', '.join(threaded)} run more than one thread; start them with --nthreads 1"
+        if problem is None:
+            commit = git_commit()
+            for name, found in sorted(self.client.run(worker_identity, osdi).items()):
+                if found["versions"] != tools:
+                    versions_ = found["versions"]
+                    problem = (f"worker {name} has ngspice {versions_['ngspice']}, {versions_['osdi']}; "
+                               f"this machine has ngspice {tools['ngspice']}, {tools['osdi']}")
+                elif found["commit"] != commit:
+                    problem = f"worker {name} runs commit {found['commit']}; this machine has {commit}"
+                if problem:
+                    break
+        if problem:
+            self.client.close()
+            raise ToolFailure(problem)
+        self.jobs = len(workers)
+
+    def submit(self, simulate, spec, shard, sample, run_id):
+        return self.client.submit(safe_work, simulate, spec, shard, sample, run_id, pure=False, key=f"{run_id}-{sample}")
+
+    def wait(self, futures):
+        from distributed import wait as dask_wait
+
+        finished, _ = dask_wait(list(futures), return_when="FIRST_COMPLETED")
+        return finished
+
+    def close(self):
+        self.client.close()
+
+
+def result_of(future):
+    """The (status, payload) of a finished sample; a worker that died or raised is a tool failure."""
+    try:
+        return future.result()
+    except Exception as failure:  # a dead worker, a broken pool or a crash in the sample
+        return "tool", f"{type(failure).__name__}: {failure}"
+
+
+def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None, progress=True, identity=None,
+              scheduler=None):
     """Run the samples of a shard that have no row yet; return (rows written, error or None).
 
     identity holds the entries (varied roles, switch draws) that a resumed record must
-    carry unchanged; it is written into the manifest.
+    carry unchanged; it is written into the manifest. With a scheduler address the samples
+    go to its Dask workers, and the rows are still written here in sample order.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -204,15 +284,19 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
     done = {int(row["sample"]) for row in read_rows(csv_path)}
     pending = [sample for sample in samples if sample not in done]
     run_id = f"ring-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}-{os.getpid()}"
+    try:
+        pool = DaskPool(scheduler, osdi, tools) if scheduler else LocalPool(jobs)
+    except (ToolFailure, OSError) as failure:
+        return 0, f"scheduler {scheduler}: {failure}"
     error, written = None, 0
     bar = tqdm(total=len(pending), desc=shard.name, disable=not progress)
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(safe_work, simulate, spec, shard, sample, run_id): sample for sample in pending}
+    try:
+        futures = {pool.submit(simulate, spec, shard, sample, run_id): sample for sample in pending}
         order, finished_results = list(pending), {}
         while futures and error is None:
-            finished, _ = wait(futures, return_when=FIRST_COMPLETED)
-            for future in finished:
-                finished_results[futures.pop(future)] = future.result()
+            for future in pool.wait(futures):
+                sample = futures.pop(future)
+                finished_results[sample] = result_of(future)
             # rows go down in sample order, so that nothing after a tool failure is recorded
             while order and order[0] in finished_results:
                 sample = order.pop(0)
@@ -229,7 +313,9 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
         if error is not None:
             for future in futures:
                 future.cancel()
-    bar.close()
+    finally:
+        pool.close()
+        bar.close()
 
     rows = read_rows(csv_path)
     manifest = {
@@ -249,8 +335,10 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
         "cpu_s_per_sample": round(sum(float(row["cpu_s"]) for row in rows) / len(rows), 1) if rows else None,
         "peak_rss_mb": max((float(row["peak_rss_mb"]) for row in rows), default=None),
         "disk_kb_per_worker": max((float(row["disk_kb"]) for row in rows), default=None),
-        "jobs": jobs,
+        "jobs": pool.jobs,
     }
+    if scheduler:
+        manifest["scheduler"] = scheduler
     if error:
         manifest["stopped_by"] = error
     manifest.update(extra or {})

@@ -28,6 +28,7 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar ring uniformity --rerun` | resimulates the sigma-0 ring and names any element away from the ring median |
 | `opvar ring gates`, `opvar ring rerun` | the ring gates on the committed records, and the ci profile's ring samples rerun against them |
 | `opvar study ring` | runs a shard of ring samples and appends each row to its record under `results/ring/`; a cell ring varies its DUTs alone, and the variants `all` and `switches` vary every device or the switches alone |
+| `opvar study ring --scheduler ADDRESS` | the same, with the samples run by the workers of a Dask distributed scheduler; rows are still written here in sample order |
 | `opvar study nominal` | runs the delay, slew, energy and pin-capacitance tables of a cell and corner into `results/nominal/` |
 | `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch or clock gate and corner into `results/constraint/` |
 | `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch or clock gate and corner into `results/leakage/` |
@@ -39,3 +40,15 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar benchmark` | runs the specification's ring samples on the old and the new deck side by side and writes `reports/tt_0p50v_25c/ring_cost.md` (not part of CI) |
 
 The specification, with every corner, cell, limit and seed, is `spec/asap7_seq.toml`.
+
+## Running a study on more machines
+
+A ring shard takes hours of CPU, so `opvar study ring` can send its samples to a Dask distributed scheduler (the `distributed` package, version 2026.11.0, installed by `make install`). Every worker machine needs this repository at the same commit with `make install` and `opvar kit` run, and the same ngspice and OSDI model, which the client checks before it sends a sample. Each worker must run one task at a time, because a row's CPU seconds come from the worker process's children:
+
+```
+build/venv/bin/dask scheduler                                   # on one machine
+build/venv/bin/dask worker tcp://HOST:8786 --nworkers 8 --nthreads 1   # on every machine, from the repository
+build/venv/bin/opvar study ring --shard DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8 --samples 100 --scheduler tcp://HOST:8786
+```
+
+Each worker runs its samples in its own `build/runs/` folder with one ngspice thread, as the local pool does. When a worker dies, the scheduler gives its sample to another worker, up to its `distributed.scheduler.allowed-failures` (3 by default). After that the client records the samples before it in order and stops, and the shard resumes from that sample on the next run. Nothing is recorded for a sample whose worker died.
