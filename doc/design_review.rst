@@ -193,10 +193,15 @@ a later slice says so and is on ``signoff/pending``.
        setting, so its derived delays carry the first-position change.
      - high
      - The off-switch comparison uses the direct element delays, which need
-       no solve. The shard stays gated and is listed with its error.
+       no solve, and the derived delays of the shard feed nothing. The shard
+       stays gated. On ten samples it missed the fall sigma by 0.002 ps past
+       the 0.2 ps floor and stood on the pending list. At 100 samples it
+       passes on that floor alone (fall 0.455 against 0.277 ps, +64 %), so
+       its row was taken off.
      - Section "Off-switch comparison" of ``reports/tt_0p50v_25c/ring.md``,
-       ``test_direct_spread_against_a_hand_calculation``, and the pending row
-       of ``DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-switches``.
+       ``test_direct_spread_against_a_hand_calculation``, and the ring gates
+       on the 100-sample shard
+       ``DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-switches``.
    * - F3
      - A rerun of an all-devices record under the new draw rule moves its
        delays by about 1 ps, past the rerun tolerance.

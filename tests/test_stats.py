@@ -60,9 +60,11 @@ def test_outcome_or_missing_row_in_a_pair_leaves_the_sample_out_of_the_shard():
     pair[4] = outcome(4, "harmonic mode")
     del pair[1]
     figures = stats.cell_statistics(own, 3, paired=[pair])
-    assert figures["left_out"] == [1, 4] and figures["outcomes"] == 0 and figures["samples"] == 4
+    assert figures["left_out"] == [4] and figures["outcomes"] == 0 and figures["samples"] == 4
     kept, left = stats.usable(own, pair)
-    assert [row["sample"] for row in kept] == ["0", "2", "3", "5"] and left == [1, 4]
+    assert [row["sample"] for row in kept] == ["0", "2", "3", "5"] and left == [4]
+    kept, left = stats.usable(pair, own)
+    assert [row["sample"] for row in kept] == ["0", "2", "3", "5"] and left == [4]
 
 
 def test_reference_rows_give_the_derived_delay_alone():

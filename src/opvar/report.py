@@ -593,8 +593,8 @@ def cell_report(spec, corner, listed=None):
         out += [f"![{cell}]({image.name})", ""]
     if left:
         out += ["## Left out", ""]
-        out.append("These shards miss the derived-against-direct gate and stand on `signoff/pending` with their measured "
-                   "error, so no statistic is given for them:")
+        out.append("These shards miss a ring gate (derived against direct, on each delay or on the pooled sigma) and stand "
+                   "on `signoff/pending` with their measured error, so no statistic is given for them:")
         out.append("")
         out += [f"- `ring:{name}`" for name in left]
         out.append("")

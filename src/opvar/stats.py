@@ -20,10 +20,10 @@ def sample_index(row):
 
 
 def usable(rows, *paired):
-    """The rows of valid samples, and the indices left out.
+    """The rows of samples valid in this shard and in every pair, and the indices left out.
 
-    A sample is left out by index when it is a circuit outcome in this shard or in any of
-    its pairs, or when a pair has no row for it.
+    A sample is left out by index when it is a circuit outcome in this shard or in any of its
+    pairs. A sample that a pair has not reached yet is not common to both and is not counted.
     """
     outcomes = set()
     for group in (rows, *paired):
@@ -34,7 +34,9 @@ def usable(rows, *paired):
     kept, left_out = [], set()
     for row in rows:
         index = sample_index(row)
-        if index in outcomes or any(index not in found for found in present):
+        if any(index not in found for found in present):
+            continue
+        if index in outcomes:
             left_out.add(index)
         else:
             kept.append(row)
