@@ -224,7 +224,7 @@ def replace_text(path, text):
     """Write a prepared netlist only when it changes, and then by rename.
 
     A study may be reading these files while the tests or `opvar kit` prepare them again,
-    and an ngspice that reads a half-written include fails or, worse, loses a subcircuit.
+    and an ngspice that reads a half-written include stops the shard with a tool failure.
     """
     path = Path(path)
     if path.is_file() and path.read_text() == text:

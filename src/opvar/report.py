@@ -24,10 +24,6 @@ def values(rows, key):
     return np.array([ring.number(row, key) for row in rows])
 
 
-def pooled(rows, prefix, edge, elements):
-    return np.concatenate([values(rows, f"{prefix}_{edge}{e}") for e in range(elements)]) if rows else np.array([])
-
-
 class Records:
     """Rows and manifests of the ring shards one report draws on."""
 
@@ -235,7 +231,7 @@ def dut_section(records, names, elements):
         if shard and not shard.variant and shard.ring_type != ring.REFERENCE and ring.valid(rows):
             if records.spec_cell(shard.ring_type).get("kind") == "clock_gate":
                 for edge, edge_name in EDGES:
-                    mean = float(np.mean(pooled(ring.valid(rows), "dut", edge, elements)))
+                    mean = float(np.mean(stats.pooled(ring.valid(rows), "dut", edge, elements)))
                     gates.setdefault((shard.sigma_nm, edge_name), {})[shard.ring_type] = mean
     if not body and not gates:
         return []
@@ -328,6 +324,15 @@ def off_switch_section(records, names, elements):
     return out
 
 
+def left_out_section(names):
+    if not names:
+        return []
+    out = ["## Left out", ""]
+    out.append("These shards miss a ring gate (derived against direct, on each delay or on the pooled sigma) and stand "
+               "on `signoff/pending` with their measured error, so no statistic is given for them:")
+    return out + [""] + [f"- `ring:{name}`" for name in names] + [""]
+
+
 def ring_report(spec, corner, listed=None):
     records = Records(spec, corner)
     limits, elements = spec["limits"], records.elements
@@ -400,14 +405,7 @@ def ring_report(spec, corner, listed=None):
     out += dut_section(records, kept + [name for name in frames if name not in listed], elements)
     out += frame_section(records, kept, elements, listed)
     out += off_switch_section(records, frames, elements)
-    left_out = [name for name in main + frames if name in listed]
-    if left_out:
-        out += ["## Left out", ""]
-        out.append("These shards miss the derived-against-direct gate. Their statistics are not reported, and each "
-                   "stands on `signoff/pending` with its measured error:")
-        out.append("")
-        out += [f"- `ring:{name}`" for name in left_out]
-        out.append("")
+    out += left_out_section([name for name in main + frames if name in listed])
 
     out += ["## First position", ""]
     out.append("In setting s the ring's first element is driven through SW_s by the last element, while in its other "
@@ -591,13 +589,7 @@ def cell_report(spec, corner, listed=None):
         image = folder / f"cell_{cell}.png"
         cell_histograms(records, shown, image)
         out += [f"![{cell}]({image.name})", ""]
-    if left:
-        out += ["## Left out", ""]
-        out.append("These shards miss a ring gate (derived against direct, on each delay or on the pooled sigma) and stand "
-                   "on `signoff/pending` with their measured error, so no statistic is given for them:")
-        out.append("")
-        out += [f"- `ring:{name}`" for name in left]
-        out.append("")
+    out += left_out_section(left)
     missing = [name for name in spec["profiles"]["full"]["ring_shards"]
                if ring.Shard.parse(name).corner == corner and name not in records.shards]
     if missing:

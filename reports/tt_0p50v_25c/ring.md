@@ -211,7 +211,7 @@ Section 2.2 of "Investigation of Single Cell Delay and Delay Mismatch in Ring Os
 
 ## Left out
 
-These shards miss the derived-against-direct gate. Their statistics are not reported, and each stands on `signoff/pending` with its measured error:
+These shards miss a ring gate (derived against direct, on each delay or on the pooled sigma) and stand on `signoff/pending` with their measured error, so no statistic is given for them:
 
 - `ring:REF/tt_0p50v_25c/s1p8`
 - `ring:REF/tt_0p50v_25c/s3p6`
