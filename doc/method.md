@@ -1,6 +1,6 @@
 # Method notes
 
-Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1), DHLx1, DLLx2, ICGx1 and ICGx3 in the ring at 0.50 V, at sigma 0 and with ten samples each at 1.8 and 3.6 nm, and the full nominal models of both latches and both clock gates at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
+Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1), DHLx1, DLLx2, ICGx1 and ICGx3 in the ring at 0.50 V, at sigma 0, with 100 samples of REF, DHLx1, DLLx2 and the DHLx1 switch shard at 1.8 nm and ten samples of every other shard, and the full nominal models of both latches and both clock gates at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
 
 ## Operating points
 
@@ -72,11 +72,11 @@ The sigma gate is pooled as the cell statistics are. With ten samples a per-elem
 
 ## The 1.8 and 3.6 nm levels
 
-Every ring type has ten samples at 1.8 nm and at 3.6 nm on the trimmed deck. The DUT rings vary their DUTs alone, and the reference ring its inverters and switches. The `all` shards are the cell-ring records taken before the frame was fixed, on the same draws, and `switches` is the switch-only shard of the off-switch comparison. The first-position column is defined in the next section.
+Every ring type has ten samples at 1.8 nm and at 3.6 nm on the trimmed deck, and the table gives the figures of those ten. The 100-sample shards are in the next section. The DUT rings vary their DUTs alone, and the reference ring its inverters and switches. The `all` shards are the cell-ring records taken before the frame was fixed, on the same draws, and `switches` is the switch-only shard of the off-switch comparison. The first-position column is defined in the next section.
 
 | Shard | Worst derived - direct (ps, limit) | Pooled sigma rise, derived / direct (ps) | Pooled sigma fall, derived / direct (ps) | First-position RMS rise / fall (ps) | Gate | Run |
 |---|---|---|---|---|---|---|
-| REF, 1.8 nm | +1.09 (2.00) | 0.808 / 0.648 | 1.179 / 0.868 | 0.590 / 0.360 | miss | ring-20261220T181936-11935 |
+| REF, 1.8 nm | +1.09 (2.00) | 0.808 / 0.648 | 1.179 / 0.868 | 0.590 / 0.360 | miss | ring-20261220T181936-11935, recorded again as samples 0 to 9 of ring-20261221T083456-18513 |
 | REF, 3.6 nm | +2.15 (2.00) | 1.625 / 1.306 | 2.366 / 1.747 | 1.175 / 0.714 | miss | ring-20261220T181936-11938 |
 | DHLx1, 1.8 nm | -0.24 (4.00) | 1.553 / 1.537 | 2.018 / 1.999 | 0.083 / 0.068 | pass | ring-20261221T051648-8246 |
 | DHLx1, 3.6 nm | +0.44 (4.24) | 3.124 / 3.083 | 4.047 / 4.006 | 0.097 / 0.104 | pass | ring-20261221T051648-8254 |
@@ -95,7 +95,7 @@ Every ring type has ten samples at 1.8 nm and at 3.6 nm on the trimmed deck. The
 | REF, 3.6 nm swindep | +3.95 (2.00) | 2.225 / 1.290 | 2.655 / 1.731 | 1.102 / 0.719 | miss | ring-20261220T182135-12173 |
 | DHLx1, 3.6 nm all swindep | +3.15 (3.74) | 3.526 / 3.245 | 4.619 / 4.270 | 0.992 / 0.602 | pass | ring-20261220T182634-12962 |
 
-Every DUT-only shard passes both gates at both levels. The derived sigma is within 0.4 to 2.8 % of the direct one, and the first element of a setting changes its delay by 0.04 to 0.10 ps RMS against 0.30 to 1.84 ps with every device varied. The reference ring at both levels, both clock gates in the `all` frame, the switch shard and the independent-draw reference shard miss, and each stands on `signoff/pending` under its shard name with its measured error (`ring:REF/tt_0p50v_25c/s1p8`, `ring:REF/tt_0p50v_25c/s3p6`, `ring:ICGx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-all`, `ring:ICGx3_ASAP7_75t_R/tt_0p50v_25c/s1p8-all`, `ring:DHLx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-switches` and `ring:REF/tt_0p50v_25c/s3p6-swindep`). None of them feeds a product. Their common cause is the first-position change of the next section, which only a solve that follows it would clear.
+Every DUT-only shard passes both gates at both levels. The derived sigma is within 0.4 to 2.8 % of the direct one, and the first element of a setting changes its delay by 0.04 to 0.10 ps RMS against 0.30 to 1.84 ps with every device varied. The reference ring at both levels, both clock gates in the `all` frame, the switch shard and the independent-draw reference shard miss on ten samples. Each of them but the switch shard stands on `signoff/pending` under its shard name with its measured error (`ring:REF/tt_0p50v_25c/s1p8`, `ring:REF/tt_0p50v_25c/s3p6`, `ring:ICGx1_ASAP7_75t_R/tt_0p50v_25c/s1p8-all`, `ring:ICGx3_ASAP7_75t_R/tt_0p50v_25c/s1p8-all` and `ring:REF/tt_0p50v_25c/s3p6-swindep`). The switch shard passes at 100 samples, as the next section shows. None of them feeds a product. Their common cause is the first-position change of the next section, which only a solve that follows it would clear.
 
 Every sigma-0 ring meets the uniformity limit. The step-halving runs moved no derived delay by more than 0.171 ps (DHLx1, run ring-20261220T144125-12191), 0.194 ps (DLLx2, ring-20261220T192703-21181), 0.069 ps (ICGx1, ring-20261220T225021-17080) and 0.079 ps (ICGx3, -17082), with RMS changes of 0.144, 0.145, 0.062 and 0.063 ps, so their CI reruns are held to 0.432, 0.435, 0.186 and 0.189 ps. Samples 0 to 2 of the first four 3.6 nm shards on the trimmed deck gave every delay equal, to the 0.1 fs the records carry, to the three samples of each shard that the first slice recorded on the old deck.
 
@@ -160,6 +160,53 @@ Switch size does not cure it. REF at 3.6 nm was run on the same ten samples with
 | 6 | 28.0 | +2.277 | 1.838 / 1.494 | 2.851 / 2.124 | 1.272 / 0.743 | ring-20261220T181036-11471 |
 
 Every size misses both parts of the gate. When the first-position change in the committed REF crossings at 3.6 nm (run ring-20261220T181936-11938) is scaled down before the solve, the fall sigma passes at a fifth of the change (+0.182 ps against the 0.20 ps limit) and still misses at a quarter (+0.207 ps). No switch size moved the change by more than about 10 %.
+
+## The 100-sample study at 1.8 nm
+
+DHLx1, DLLx2 and REF, and the `switches` shard of DHLx1, hold 100 samples at 0.50 V and 1.8 nm. The DHLx1, DLLx2 and switch shards were resumed from their ten samples, so samples 10 to 99 come from a second run. The REF shard had been recorded under an older hash of the ring inputs (the specification had since gained the element delays of the other cells, which REF does not use), and `opvar study` refuses to resume such a record. It was recorded again in full, and its samples 0 to 9 equal the first record in every column but the CPU time and the run id.
+
+| Shard | Worst derived - direct (ps, limit) | Pooled sigma rise, derived / direct (ps) | Pooled sigma fall, derived / direct (ps) | First-position RMS rise / fall (ps) | Gate | Runs |
+|---|---|---|---|---|---|---|
+| REF | -1.35 (2.00) | 0.852 / 0.711 | 1.190 / 0.904 | 0.568 / 0.363 | miss, fall +31.7 % | ring-20261221T083456-18513 |
+| DHLx1 | -0.36 (3.89) | 1.555 / 1.530 | 1.973 / 1.944 | 0.079 / 0.070 | pass | ring-20261221T051648-8246, ring-20261221T083406-17196 |
+| DLLx2 | -0.29 (3.74) | 1.481 / 1.456 | 2.140 / 2.116 | 0.078 / 0.063 | pass | ring-20261221T051648-8247, ring-20261221T091206-21679 |
+| DHLx1 switches | -0.83 (4.04) | 0.345 / 0.293 | 0.455 / 0.277 | 0.399 / 0.243 | pass | ring-20261221T051648-8253, ring-20261221T092924-21951 |
+
+No sample of the four shards was a circuit outcome. Both latch shards pass with the derived sigma 1.1 to 1.7 % above the direct one, and their first-position change stays at 0.06 to 0.08 ps RMS. REF still misses the fall sigma, and its pending row now carries the 100-sample figures. The switch shard passes, but only on the 0.2 ps floor of the sigma gate: its derived fall sigma is 64 % above the direct one, 0.178 ps in absolute terms. On ten samples it missed the same floor by 0.002 ps. Its row is off the pending list, because the build fails on a listed shard that passes, and its derived delays still feed nothing.
+
+### Cell statistics
+
+`opvar report` writes `reports/tt_0p50v_25c/cells.md` with the mean, the sigma (ddof 1) with its 95 % interval and the CV of every cell ring at both levels, for the element as derived and for the DUT alone, pooled over the 11 elements and the valid samples. Beside each figure stand the number of samples and pooled values and the circuit outcomes, with the samples left out. The interval comes from the chi-square distribution of (n - 1) s^2 / sigma^2, which treats the pooled values as independent normal draws. In the DUT-only frame each element's DUT draws are its own and the frame is fixed, so the values of one sample do not share a varied device. A pooled sigma from 1,100 values then has a 95 % interval of about +-4 %. A shard on the pending list is left out with its name. The same page has a histogram per cell of the derived-minus-direct error and of the DUT delay at both levels.
+
+The 100-sample figures at 1.8 nm (runs as above):
+
+| Cell | Input edge | Element, derived: mean / sigma, 95 % interval (ps) / CV | DUT alone: mean / sigma, 95 % interval (ps) / CV |
+|---|---|---|---|
+| DHLx1 | rise | 71.98 / 1.555 (1.493 to 1.623) / 2.16 % | 50.31 / 1.251 (1.201 to 1.305) / 2.49 % |
+| DHLx1 | fall | 80.94 / 1.973 (1.894 to 2.060) / 2.44 % | 56.87 / 1.732 (1.662 to 1.808) / 3.05 % |
+| DLLx2 | rise | 77.08 / 1.481 (1.421 to 1.545) / 1.92 % | 56.29 / 1.292 (1.241 to 1.349) / 2.30 % |
+| DLLx2 | fall | 90.22 / 2.140 (2.054 to 2.234) / 2.37 % | 65.93 / 1.930 (1.852 to 2.014) / 2.93 % |
+
+Each of them is 1,100 values from 100 samples with no outcome. The ten-sample figures lie inside these intervals (DHLx1 DUT alone 1.260 and 1.753 ps, DLLx2 1.364 and 1.860 ps), except the DLLx2 DUT rise, 1.364 against 1.241 to 1.349 ps. Its own ten-sample interval (1.205 to 1.573 ps) holds the 100-sample figure. The falling input has the larger sigma and CV in both latches, and DLLx2, with twice the output drive, has the lower CV on both edges. The reference ring's figures (INVx1 with its output switch) are not given, because its shard misses the sigma gate.
+
+### Off-switch comparison at 100 samples
+
+From the direct element delays, on the same 100 samples (section "Off-switch comparison" of `reports/tt_0p50v_25c/ring.md`):
+
+| Shard | Input edge | Sigma of direct delays, 95 % interval (ps) | Largest departure from sigma 0 (ps) |
+|---|---|---|---|
+| DHLx1, DUT only | rise | 1.530 (1.469 to 1.597) | +4.877 (sample 69, element 8) |
+| DHLx1, DUT only | fall | 1.944 (1.866 to 2.029) | +7.237 (sample 69, element 1) |
+| DHLx1, switches | rise | 0.293 (0.281 to 0.306) | +0.969 (sample 1, element 1) |
+| DHLx1, switches | fall | 0.277 (0.266 to 0.289) | -0.903 (sample 72, element 5) |
+
+As on ten samples, the switches give a fifth of the DUT's sigma on the rising input and a seventh on the falling one. In quadrature they would add 1.8 % and 1.0 % to it, less than the half-width of the DUT's own interval (about 4 %).
+
+### Running a shard on more machines
+
+`opvar study ring --scheduler ADDRESS` sends the samples of a shard to the workers of a Dask distributed scheduler (`distributed` 2026.11.0) instead of the local pool. The worker runs the same function in the same kind of run folder under its own `build/runs/`, with one ngspice thread. The client writes the rows in sample order, as it does for the local pool, so a resumed shard starts at the first sample without a row. Before it sends a sample the client refuses a scheduler without workers, a worker with more than one thread (the CPU seconds of a row are the rusage of the worker's children), and a worker with another ngspice, OSDI model or commit. A sample whose worker dies is a tool failure once the scheduler has used up its retries, so nothing is recorded for it and the shard stops there.
+
+`tests/test_dask.py` starts a `distributed.LocalCluster` with two single-threaded workers. Two REF samples at 1.8 nm give the same rows and crossings there as on the local pool, except the CPU time, memory, folder size and run id. A worker that kills itself in the middle of sample 1 leaves rows for sample 0 only and an incomplete manifest, and the shard then resumes with samples 1 to 3. The 100-sample shards above ran on the local pool.
 
 ## Sampling
 
@@ -356,6 +403,17 @@ The DUT-only shards and the switch shard ran together, with 16 to 18 ngspice pro
 | ICGx3, 1.8 nm | 10 | 367 (334 to 379) | ring-20261221T051009-7005 |
 | ICGx3, 3.6 nm | 10 | 368 (335 to 385) | ring-20261221T051009-7009 |
 | DHLx1, 1.8 nm switches | 10 | 204 (199 to 207) | ring-20261221T051648-8253 |
+
+The runs that took the four 1.8 nm shards to 100 samples used the local pool. DHLx1 ran alone on seven workers pinned to seven cores, while REF ran on one worker on the eighth core beside the tests of this work. DLLx2 began on the seven cores and shared the machine with the switch shard's eight workers from its 43rd sample on, 15 ngspice processes on eight cores.
+
+| Shard | Samples in the run | CPU-s per sample (mean, range) | Run |
+|---|---|---|---|
+| REF, 1.8 nm | 100 | 25.8 (20 to 30) | ring-20261221T083456-18513 |
+| DHLx1, 1.8 nm | 90 | 171.5 (152 to 183) | ring-20261221T083406-17196 |
+| DLLx2, 1.8 nm | 90 | 215.0 (199 to 226) | ring-20261221T091206-21679 |
+| DHLx1, 1.8 nm switches | 90 | 185.8 (167 to 197) | ring-20261221T092924-21951 |
+
+The four shards took 15.0 CPU-h for their 370 new samples and ran in 2 hours of wall time.
 
 The nominal models of each latch and corner cost, in CPU-s of ngspice (delay, slew, energy and capacitance tables with their energy measured in the same sessions, then constraints, then leakage and passive energy):
 
