@@ -443,15 +443,15 @@ A DHLx1 sample on the trimmed deck is within the first estimate of 100 to 175 CP
 
 ### CI
 
-`.ci/run` was timed on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1` while the other six cores were nearly idle, at commit 3223ed0. `make test` took 2,354 s (39 min), within the 45 minutes set for two cores.
+`.ci/run` was timed on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1` while the other six cores were idle, at commit 9728235. `make test` took 2,203 s (37 min), within the 45 minutes set for two cores. At 3223ed0, before the 100-sample shards, it took 2,354 s.
 
 | Step | Two cores |
 |---|---|
-| venv install | about 55 s |
-| pytest, 573 tests | 49 s |
-| `opvar build` up to the written libraries: 13 ring samples, then the nominal, constraint and leakage points | about 1,720 s, to the libraries' file times |
-| second simulations, Yosys, gates and `signoff run` (its planted fault 337 s) | about 530 s |
+| venv install, with `distributed` and `scipy` | about 70 s |
+| pytest, 597 tests (the Dask tests with a real `LocalCluster` included) | 89 s |
+| `opvar build` up to the written libraries: 13 ring samples, then the nominal, constraint and leakage points | about 1,530 s, to the libraries' file times |
+| second simulations, Yosys, gates and `signoff run` (its planted fault 330 s) | about 510 s |
 
-The ring reruns are one sigma-0 sample of each ring type, one DUT-only sampled rerun of each ring type (REF at 1.8 nm, DHLx1 and ICGx1 at 1.8 nm, DLLx2 and ICGx3 at 3.6 nm), and one sample each of the `all` frame (DHLx1 at 1.8 nm, sample 1), the `switches` frame and the independent SW draws (REF at 3.6 nm). Their recorded CPU times add up to about 2,800 s, so they take most of the build on two workers, and one more clock-gate sample adds about three minutes there.
+The ring reruns are one sigma-0 sample of each ring type, and one DUT-only sampled rerun of each ring type. That is sample 57 of the 100-sample shards of REF, DHLx1 and DLLx2 at 1.8 nm, sample 0 of ICGx1 at 1.8 nm and of ICGx3 at 3.6 nm. They also include one sample each of the `all` frame (DHLx1 at 1.8 nm, sample 1), the `switches` frame (sample 57 of the 100-sample shard) and the independent SW draws (REF at 3.6 nm). The 100-sample shards rerun a sample from the run that took them past ten, and DLLx2 at 1.8 nm took the place of DLLx2 at 3.6 nm, so the count stayed at 13. Their recorded CPU times add up to about 2,700 s, so they take most of the build on two workers, and one more clock-gate sample adds about three minutes there.
 
-On eight cores, with nothing else running, the same command on a clean clone of b59917f took 1,565 s (26 min). The ring reruns spread over eight workers and ended about 9 minutes after pytest, but the nominal, constraint and leakage reruns run one point at a time (about 390 s), and so do the second simulations (about 140 s with Yosys). `signoff run` took about 390 s, of which the planted fault took 370 s. This misses the 20 minutes the budget sets for eight cores, and it stands on `signoff/pending` as `budget:ci/8_cores`. Running those reruns and simulations in a pool is the next step for the eight-core time.
+On eight cores, with nothing else running, the same command on a clean clone of 41b4dde took 1,567 s (26 min), against 1,565 s at b59917f. The ring reruns spread over eight workers, but the nominal, constraint and leakage reruns run one point at a time (about 390 s), and so do the second simulations (about 140 s with Yosys). The planted fault of `signoff run` takes about 330 to 370 s on one core. This misses the 20 minutes the budget sets for eight cores, and it stands on `signoff/pending` as `budget:ci/8_cores`. Running those reruns and simulations in a pool is the next step for the eight-core time.
