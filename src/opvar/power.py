@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import shutil
 import sys
 import time
@@ -14,7 +13,7 @@ import jinja2
 
 from . import cells, liberty, spice
 from .cells import when_string
-from .kit import BUILD, Kit, KitError, expand, index_subckts, read_text
+from .kit import BUILD, Kit, KitError, expand, index_subckts, read_text, replace_text
 from .nldm import RecordError, child_cpu, corner_setting, number, pwl, ramp_seconds, read_csv, write_csv
 from .runner import git_commit, register_cell_study
 from .spec import ROOT, SpecError, cell as spec_cell, corner as spec_corner, load as load_spec
@@ -279,11 +278,8 @@ def bench_netlist(cell_name, floor=None):
         return source.resolve(), 0
     text, raised = floored(read_text(source), floor)
     target = Path(KIT_DIR).parent / "leakage_kit" / f"{cell_name}.sp"
-    if not target.is_file() or target.read_text() != text:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        temporary = target.with_name(f"{target.name}.{os.getpid()}")
-        temporary.write_text(text)
-        os.replace(temporary, target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    replace_text(target, text)
     return target.resolve(), raised
 
 
