@@ -59,8 +59,15 @@ a later slice says so and is on ``signoff/pending``.
        ICGx1 setting 0, and ``test_gate_ring_holds_every_clock_low_until_t1``
        on the deck. ICG benches: the CLK source tests of
        ``tests/test_nldm_bench.py``, ``tests/test_constraint.py`` and
-       ``tests/test_power.py``. ICG chains and flip-flop benches come later
-       (``plan:aocv_tables``, ``plan:cell/DFFHQNx2_ASAP7_75t_R``).
+       ``tests/test_power.py``. Flip-flop clock-to-Q bench: each sample
+       clocks in an unmeasured 0 before it captures a 1 and a 0, and
+       ``test_capture_without_a_qn_edge_is_an_outcome_and_never_a_delay``
+       runs a recorded output whose capture gives no QN edge, which is
+       counted as an outcome. Flip-flop nominal and constraint benches store
+       the old value with a fast CLK pulse first
+       (``test_flip_flop_table_stores_the_old_value_before_the_measured_edge``,
+       ``test_flip_flop_pin_edge_against_the_rising_clk_edge``). ICG chains
+       come later (``plan:aocv_tables``).
    * - DR5
      - With fixed seeds a failed sample fails for ever, so treating it as a
        fault blocks a cell permanently.

@@ -14,4 +14,4 @@ def prepared_kit():
     """Ring decks include the prepared netlists from build/kit, as `opvar kit` leaves them."""
     loaded = specification.load()
     names = [cell["name"] for cell in loaded["cell"]]
-    kit.prepare_all(kit.Kit.from_spec(loaded), names, kit.BUILD)
+    kit.prepare_all(kit.Kit.from_spec(loaded), names, kit.BUILD, kit.resistor_floors(loaded))

@@ -90,3 +90,52 @@ def test_statetable_of_the_gate():
 def test_gate_pin_attributes():
     assert [liberty.gate_attribute(GATE, pin) for pin in ("CLK", "ENA", "SE")] == [
         "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin"]
+
+
+# FLIP-FLOPS
+FLOP = specification.cell(SPEC, "DFFHQNx2_ASAP7_75t_R")
+SCAN = specification.cell(SPEC, "SDFHx1_ASAP7_75t_R")
+
+
+def test_flip_flop_logic_from_its_entry():
+    flop, scan = cells.logic(FLOP), cells.logic(SCAN)
+    assert flop.inputs == ("CLK", "D") and flop.next_state == "D" and flop.function == "IQN"
+    assert scan.inputs == ("CLK", "D", "SE", "SI") and scan.next_state == "(D & !SE) | (SI & SE)"
+    assert flop.triggered and not flop.gated and not cells.logic(GATE).triggered
+
+
+@pytest.mark.parametrize("levels, captured", [
+    ({"CLK": 0, "D": 1, "SE": 0, "SI": 0}, 1), ({"CLK": 1, "D": 0, "SE": 0, "SI": 1}, 0),
+    ({"CLK": 0, "D": 0, "SE": 1, "SI": 1}, 1), ({"CLK": 1, "D": 1, "SE": 1, "SI": 0}, 0),
+])
+def test_scan_flip_flop_captures_through_its_mux(levels, captured):
+    assert cells.logic(SCAN).captured(levels) == captured
+
+
+def test_flip_flop_states_hold_either_value_at_every_input():
+    states = cells.logic(FLOP).states()
+    assert [state.when for state in states] == [
+        "CLK & D & !QN", "CLK & D & QN", "CLK & !D & !QN", "CLK & !D & QN",
+        "!CLK & D & !QN", "!CLK & D & QN", "!CLK & !D & !QN", "!CLK & !D & QN"]
+    assert all(state.level("QN") == 1 - state.stored for state in states)
+    assert len(cells.logic(SCAN).states()) == 32
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"data": None}, "data pin"), ({"scan_input": None}, "both"), ({"scan_enable": None}, "both"),
+])
+def test_incomplete_flip_flop_entry_fails(change, message):
+    entry = copy.deepcopy(SCAN)
+    for key in change:
+        del entry[key]
+    with pytest.raises(KitError, match=message):
+        cells.logic(entry)
+
+
+def test_flip_flop_levels_must_name_its_pins():
+    with pytest.raises(KitError):
+        cells.logic(SCAN).captured({"CLK": 0, "D": 1})
+    with pytest.raises(KitError):
+        cells.logic(FLOP).captured({"CLK": 0, "D": 2})
+    with pytest.raises(KitError, match="no data pin"):
+        cells.logic(FLOP).side_levels("SE")

@@ -459,7 +459,7 @@ def test_confirm_in_ngspice_catches_a_doubled_setup():
 # SETTINGS AND COMMAND
 def test_cell_outside_the_constraint_list_fails():
     with pytest.raises(specification.SpecError, match="not in \\[constraints\\] cells"):
-        constraint.setting(specification.load(), "DFFHQNx2_ASAP7_75t_R", CORNER)
+        constraint.setting(specification.load(), "INVx1_ASAP7_75t_R", CORNER)
 
 
 def test_points_of_each_table(current):
@@ -917,3 +917,168 @@ def test_recorded_gate_hold_measures_its_droop(gate):
 def test_garbled_gate_session_fails(gate, table, garble, message):
     with pytest.raises(spice.ToolFailure, match=message):
         judged_gate(gate, table, garble(gate_session(table)))
+
+
+# FLIP-FLOP BENCHES
+FLOP = "DFFHQNx2_ASAP7_75t_R"
+SCAN = "SDFHx1_ASAP7_75t_R"
+
+
+@pytest.fixture
+def scan():
+    return constraint.setting(specification.load(), SCAN, CORNER)
+
+
+def test_flip_flop_tables_and_keys(scan):
+    flop = constraint.setting(specification.load(), FLOP, CORNER)
+    assert flop.tables == ["D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall", "min_pulse_width"]
+    assert len(scan.tables) == 13 and scan.tables[4:6] == ["SE_setup_rise", "SE_setup_fall"]
+    assert constraint.table_keys(scan, constraint.PULSE)[:4] == [(pulse, 0) for pulse in constraint.FLIP_FLOP_PULSES]
+    assert constraint.label(constraint.PULSE, ("low_fall", 2)) == "min_pulse_width low D fall at (2)"
+
+
+@pytest.mark.parametrize("pin, edge, old, new", [
+    ("D", "rise", 0, 1), ("D", "fall", 1, 0), ("SI", "rise", 0, 1), ("SI", "fall", 1, 0),
+    ("SE", "rise", 0, 1), ("SE", "fall", 1, 0),
+])
+def test_scan_mux_sides_give_the_captured_values(scan, pin, edge, old, new):
+    assert constraint.captured_values(scan.logic, pin, edge) == (old, new)
+
+
+def test_side_levels_that_do_not_move_the_capture_fail(scan):
+    class Broken(type(scan.logic)):
+        def side_levels(self, pin):
+            return {"SE": 1, "SI": 0}
+
+    logic = scan.logic
+    broken = Broken(logic.name, logic.clock, logic.d, logic.output, logic.scan_enable, logic.scan_input)
+    with pytest.raises(constraint.KitError, match="does not change"):
+        constraint.captured_values(broken, "D", "rise")
+
+
+@pytest.mark.parametrize("table", ["D_setup_rise", "SE_setup_fall", "SI_hold_rise", "D_hold_fall", "SE_hold_rise"])
+@pytest.mark.parametrize("value", [-37.5, 0.0, 41.25])
+def test_flip_flop_pin_edge_against_the_rising_clk_edge(scan, table, value):
+    pin, check, edge = constraint.split_table(table)
+    bench = constraint.bench_for(scan, table, (2, 1), "0", value, scan.brackets[check])
+    half = scan.vdd / 2
+    close = crossings(bench.waves["CLK"], half)[-1]
+    moved = crossings(bench.waves[pin], half)[-1]
+    assert ((close - moved) if check == "setup" else (moved - close)) / constraint.PS == pytest.approx(value)
+    assert bench.waves["CLK"][-1][1] == scan.vdd and bench.stop > max(close, moved)
+    first, second = constraint.captured_values(scan.logic, pin, edge)
+    if check == "hold":
+        first, second = second, first
+    assert (bench.old, bench.new) == ((1 - first) * scan.vdd, (1 - second) * scan.vdd)
+
+    # the measured edge must move QN: setup stores the value of the pin's first level, hold that of its second
+    storing = float([line for line in bench.measures if line.startswith("pre_")][0].split("at=")[1])
+    last_store = [time for time in crossings(bench.waves["CLK"], half) if time < storing][-2]
+    first_level = scan.vdd if edge == "fall" else 0.0
+    assert level_at(bench.waves[pin], last_store) == (first_level if check == "setup" else scan.vdd - first_level)
+    assert level_at(bench.waves[pin], storing) == first_level
+    for other, level in scan.logic.side_levels(pin).items():
+        assert bench.waves[other] == [(0.0, level * scan.vdd)]
+    assert level_at(bench.waves["CLK"], storing) == 0.0
+
+
+@pytest.mark.parametrize("table, qn_edge, d_level", [("D_setup_rise", "fall", 1), ("D_hold_rise", "rise", 0),
+                                                      ("D_setup_fall", "rise", 0), ("D_hold_fall", "fall", 1)])
+def test_flip_flop_check_takes_a_reference_capture_first(scan, table, qn_edge, d_level):
+    bench = constraint.bench_for(scan, table, (1, 3), "0", 20.0, scan.brackets[table.split("_")[1]])
+    reference = [line for line in bench.measures if line.startswith("ref_")][0]
+    td = float(reference.split("td=")[1].split()[0])
+    clk_rises = crossings(bench.waves["CLK"], scan.vdd / 2)[::2]
+    assert "trig v(clk)" in reference and "rise=1" in reference and "targ v(qn)" in reference
+    assert f"{qn_edge}=1" in reference and bench.criterion == "capture"
+    assert [time for time in clk_rises if time > td][0] < float(bench.measures[1].split("at=")[1])
+    assert level_at(bench.waves["D"], td) == d_level * scan.vdd
+
+
+@pytest.mark.parametrize("pulse", constraint.FLIP_FLOP_PULSES)
+@pytest.mark.parametrize("width", [6.0, 150.0, 402.0])
+def test_flip_flop_pulse_width_between_half_points(scan, pulse, width):
+    bench = constraint.bench_for(scan, constraint.PULSE, (pulse, 3), "0", width, scan.brackets[constraint.PULSE])
+    times = crossings(bench.waves["CLK"], scan.vdd / 2)
+    assert (times[-1] - times[-2]) / constraint.PS == pytest.approx(width)
+    side, edge = pulse.split("_")
+    assert bench.waves["CLK"][-1][1] == (0.0 if side == "high" else scan.vdd)
+    old, new = constraint.captured_values(scan.logic, "D", edge)
+    assert (bench.old, bench.new) == ((1 - old) * scan.vdd, (1 - new) * scan.vdd)
+    # D holds the new value from before the pulse to the stop, and the master saw it only while CLK was low
+    start = float([line for line in bench.measures if line.startswith("pre_")][0].split("at=")[1])
+    assert level_at(bench.waves["D"], start) == new * scan.vdd == bench.waves["D"][-1][1]
+    assert level_at(bench.waves["CLK"], start) == (0.0 if side == "high" else scan.vdd)
+
+
+def test_flip_flop_pulse_rows_keep_every_edge_and_the_greater(scan, tmp_path):
+    class Reference:
+        reference_ps = 100.0
+
+    found = {(pulse, j): constraint.Found(40.0 + j + (7.0 if pulse == "low_fall" else 0.0)
+                                          + (3.0 if pulse == "high_rise" else 0.0), 39.0 + j, Reference())
+             for pulse in constraint.FLIP_FLOP_PULSES for j in range(4)}
+    rows = constraint.pulse_rows(scan, found)
+    path = tmp_path / "min_pulse_width.csv"
+    constraint.write_csv(path, constraint.columns(constraint.PULSE, False, True), rows)
+    widths, edges, failing, reference = constraint.read_flip_flop_pulse(path, scan.slews)
+    assert widths == {"high": [43.0, 44.0, 45.0, 46.0], "low": [47.0, 48.0, 49.0, 50.0]}
+    assert edges["high_fall"] == [40.0, 41.0, 42.0, 43.0] and reference["low_rise"] == [100.0] * 4
+
+    text = path.read_text().splitlines()
+    fields = text[1].split(",")
+    fields[1] = "40"                   # high width no longer the greater edge
+    path.write_text("\n".join([text[0], ",".join(fields)] + text[2:]) + "\n")
+    with pytest.raises(constraint.RecordError, match="greater D edge"):
+        constraint.read_flip_flop_pulse(path, scan.slews)
+    path.write_text("\n".join(text[:-1]) + "\n")
+    with pytest.raises(constraint.RecordError, match="missing"):
+        constraint.read_flip_flop_pulse(path, scan.slews)
+    path.write_text(text[0].replace("low_ps", "lo_ps") + "\n" + "\n".join(text[1:]) + "\n")
+    with pytest.raises(constraint.RecordError, match="header"):
+        constraint.read_flip_flop_pulse(path, scan.slews)
+
+
+def test_flip_flop_pulse_rerun_and_confirm_take_both_d_edges(scan):
+    table, keys = constraint.rerun_keys(scan, "min_pulse_width_low", {"clk_slew": 2})
+    assert (table, keys) == (constraint.PULSE, [("low_rise", 2), ("low_fall", 2)])
+    with pytest.raises(constraint.KitError):
+        constraint.rerun_keys(constraint.setting(specification.load(), CELL, CORNER), "min_pulse_width_low", {"clk_slew": 2})
+
+
+def test_rerun_of_named_tables_replaces_them_and_says_why(scan, tmp_path, monkeypatch):
+    spec = specification.load()
+    directory = tmp_path / FLOP / CORNER
+    shutil.copytree(Path(constraint.ROOT) / "results" / "constraint" / FLOP / CORNER, directory)
+    kept = (directory / "D_setup_rise.csv").read_text()
+
+    def fake_task(job):
+        _, _, _, table, _ = job
+        rows = [dict(d_slew_ps=d, clk_slew_ps=c, value_ps=7.5, failing_ps=7.0) for d in scan.slews for c in scan.slews]
+        return table, rows, 12.5
+
+    class Pool:
+        def __init__(self, max_workers):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *args):
+            return False
+
+        def map(self, function, jobs):
+            return [fake_task(job) for job in jobs]
+
+    monkeypatch.setattr(constraint, "ProcessPoolExecutor", Pool)
+    monkeypatch.setattr(constraint.spice, "versions", lambda osdi: json.loads((directory / "manifest.json").read_text())["versions"])
+    _, manifest = constraint.rerun_tables(spec, FLOP, CORNER, ["D_hold_rise"], "a test reason", root=tmp_path)
+    assert manifest["reruns"]["D_hold_rise"]["reason"] == "a test reason" and "D_setup_rise" not in manifest["reruns"]
+    assert manifest["cpu_seconds"]["D_hold_rise"] == 12.5
+    assert (directory / "D_setup_rise.csv").read_text() == kept
+    records = constraint.read_records(specification.cell(spec, FLOP), CORNER, tmp_path)
+    assert records.tables["D_hold_rise"][3][3] == 7.5
+    for tables, reason, message in ((["D_hold_sideways"], "why", "no constraint table"), ([], "why", "no constraint table"),
+                                    (["D_hold_rise"], " ", "reason")):
+        with pytest.raises(constraint.KitError, match=message):
+            constraint.rerun_tables(spec, FLOP, CORNER, tables, reason, root=tmp_path)

@@ -171,3 +171,24 @@ def test_prepared_netlist_is_rewritten_only_when_it_changes(tmp_path):
     kitmodule.replace_text(path, "* second\n")
     assert path.read_text() == "* second\n" and path.stat().st_ino != inode
     assert sorted(item.name for item in tmp_path.iterdir()) == ["DHLx1_ASAP7_75t_R.sp"]
+
+
+# RESISTOR FLOOR
+def test_floor_applies_to_the_named_kinds_only(spec):
+    floors = kitmodule.resistor_floors(spec)
+    assert floors == {"DFFHQNx2_ASAP7_75t_R": 0.01, "SDFHx1_ASAP7_75t_R": 0.01}
+    for broken in ({"ohm": 0, "kinds": ["flip_flop"]}, {"ohm": 0.01, "kinds": []}, {"kinds": ["flip_flop"]}):
+        changed = copy.deepcopy(spec)
+        changed["kit"]["resistor_floor"] = broken
+        with pytest.raises(KitError, match="resistor_floor"):
+            kitmodule.resistor_floors(changed)
+
+
+def test_prepared_flip_flop_carries_no_short_under_the_floor(spec, tmp_path):
+    kit = Kit.from_spec(spec)
+    written = kitmodule.prepare_all(kit, ["SDFHx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"], tmp_path,
+                                    kitmodule.resistor_floors(spec))
+    assert written["SDFHx1_ASAP7_75t_R"]["raised"] == 4 and written["DHLx1_ASAP7_75t_R"]["raised"] == 0
+    for name in ("SDFHx1_ASAP7_75t_R.sp", "SDFHx1_ASAP7_75t_R.plain.sp"):
+        _, left = kitmodule.raise_resistors((tmp_path / name).read_text(), 0.01)
+        assert left == 0

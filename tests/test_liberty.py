@@ -103,8 +103,8 @@ def test_header_follows_the_corner(spec, tmp_path):
 
 
 def test_unknown_kind_has_no_description(spec):
-    with pytest.raises(liberty.KitError):
-        cells.logic(specification.cell(spec, "DFFHQNx2_ASAP7_75t_R"))
+    with pytest.raises(liberty.KitError, match="no logic for kind inverter"):
+        cells.logic(specification.cell(spec, "INVx1_ASAP7_75t_R"))
 
 
 # READBACK
@@ -297,3 +297,80 @@ def test_gate_constraint_values_by_pin(spec, gate_written):
     tables = {key[1] for key in values}
     assert tables == {f"{pin}_{check}_{edge}" for pin in ("ENA", "SE") for check in ("setup", "hold")
                       for edge in ("rise", "fall")}
+
+
+# FLIP-FLOPS
+SCAN = "SDFHx1_ASAP7_75t_R"
+FLOP = "DFFHQNx2_ASAP7_75t_R"
+
+
+@pytest.fixture
+def scan_written(spec, tmp_path):
+    """SDFHx1 at 0.70 V from the committed records under results/."""
+    return liberty.write_corner(spec, CORNER, tmp_path, None, [SCAN])
+
+
+def test_flip_flop_cell_description(scan_written):
+    cell, pins = gate_pins(scan_written)
+    (storage,) = cell.get_groups("ff")
+    assert [str(arg).strip('"') for arg in storage.args] == ["IQ", "IQN"]
+    assert str(storage["clocked_on"]).strip('"') == "CLK"
+    assert str(storage["next_state"]).strip('"') == "(D & !SE) | (SI & SE)"
+    assert str(pins["QN"]["function"]).strip('"') == "IQN" and str(pins["CLK"]["clock"]) == "true"
+    assert not cell.get_groups("latch") and not cell.get_groups("statetable")
+
+
+def test_flip_flop_groups_and_conditions(scan_written):
+    _, pins = gate_pins(scan_written)
+    (arc,) = pins["QN"].get_groups("timing")
+    assert (str(arc["timing_type"]), str(arc["timing_sense"]), arc.get("when")) == ("rising_edge", "non_unate", None)
+    for pin, when in (("D", "!SE & !SI"), ("SE", "!D & SI"), ("SI", "!D & SE")):
+        groups = pins[pin].get_groups("timing")
+        assert sorted(str(group["timing_type"]) for group in groups) == ["hold_rising", "setup_rising"]
+        assert {str(group["when"]).strip('"') for group in groups} == {when}
+        assert all(group.get_groups("rise_constraint") and group.get_groups("fall_constraint") for group in groups)
+    (pulse,) = pins["CLK"].get_groups("timing")
+    assert str(pulse["timing_type"]) == "min_pulse_width" and pulse.get("when") is None
+    assert pulse.get_groups("rise_constraint") and pulse.get_groups("fall_constraint")
+
+
+def test_flip_flop_readback_passes_and_catches_exchanged_edges(spec, scan_written):
+    assert liberty.readback(spec, scan_written, CORNER, None, [SCAN]) == []
+    text = scan_written.read_text()
+    swapped = text.replace("cell_rise (", "swap_rise (").replace("cell_fall (", "cell_rise (").replace("swap_rise (", "cell_fall (")
+    scan_written.write_text(swapped)
+    problems = liberty.readback(spec, scan_written, CORNER, None, [SCAN])
+    assert any("rising_edge cell_rise" in problem for problem in problems)
+    assert any("rising_edge cell_fall" in problem for problem in problems)
+
+
+def test_flip_flop_constraint_values_by_pin(spec, scan_written):
+    values = liberty.constraint_values(spec, liberty.library_figures(scan_written), CORNER)
+    assert {key[1] for key in values} == {f"{pin}_{check}_{edge}" for pin in ("D", "SE", "SI")
+                                          for check in ("setup", "hold") for edge in ("rise", "fall")}
+
+
+FLOP_NETLIST = """module flopped (clk, d, qn);
+  input clk, d;
+  output qn;
+  DFFHQNx2_ASAP7_75t_R flop (.CLK(clk), .D(d), .QN(qn));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("library", sorted((Path(__file__).parents[1] / "lib").glob("*.lib")), ids=lambda path: path.stem)
+def test_flip_flop_times_clock_to_qn_and_its_setup(library, tmp_path):
+    (tmp_path / "flopped.v").write_text(FLOP_NETLIST)
+    (tmp_path / "paths.tcl").write_text(
+        f"read_liberty {library}\nread_verilog {tmp_path / 'flopped.v'}\nlink_design flopped\n"
+        "create_clock -name clk -period 2000 [get_ports clk]\nset_input_delay 100 -clock clk [get_ports d]\n"
+        "set_output_delay 0 -clock clk [get_ports qn]\n"
+        "report_edges -from [get_pins flop/CLK] -to [get_pins flop/QN]\n"
+        "report_checks -from [get_ports d] -format end\nreport_checks -to [get_ports qn] -format end\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "paths.tcl")], capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stderr
+    assert "Warning" not in run.stdout + run.stderr
+    report = run.stdout[run.stdout.index("CLK -> QN"):]
+    assert re.search(r"\^ -> \^ [\d.]+", report) and re.search(r"\^ -> v [\d.]+", report)
+    assert "flop/D (DFFHQNx2_ASAP7_75t_R)" in run.stdout and "qn (output)" in run.stdout

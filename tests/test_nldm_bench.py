@@ -184,3 +184,37 @@ def test_gate_cycle_starts_with_clock_low(spec):
     deck, _, _ = nldm.cycle_deck(spec, GATE, corner, (3, 3), liberty.kit_header(spec))
     _, points = clock_wave(deck)
     assert points[0] == (0.0, 0.0) and points[1] == (pytest.approx(500e-12), 0.0)
+
+
+# FLIP-FLOP BENCHES
+def source_wave(deck, pin):
+    line = next(line for line in deck.splitlines() if line.startswith(f"V{pin} "))
+    if "PWL(" not in line:
+        return [(0.0, float(line.split()[-1]))]
+    words = line.split("PWL(")[1].rstrip(")").split()
+    return [(float(words[k]) if "{" not in words[k] else None, float(words[k + 1])) for k in range(0, len(words), 2)]
+
+
+@pytest.mark.parametrize("table, old, new", [("clk_qn_rise", 1, 0), ("clk_qn_fall", 0, 1)])
+def test_flip_flop_table_stores_the_old_value_before_the_measured_edge(spec, table, old, new):
+    corner = specification.corner(spec, "tt_0p50v_25c")
+    deck, _, _ = nldm.arc_deck(spec, "SDFHx1_ASAP7_75t_R", corner, table, [(3, 6)], liberty.kit_header(spec))
+    vdd, settle = corner["vdd"], spec["nominal"]["settle_ps"]["tt_0p50v_25c"] * 1e-12
+    clock, data, scan_input = source_wave(deck, "CLK"), source_wave(deck, "D"), source_wave(deck, "SI")
+    levels = [level for _, level in clock]
+    assert levels == [0.0, 0.0, vdd, vdd, 0.0, 0.0, vdd]          # store, release, measured rise
+    assert data[0][1] == old * vdd and data[-1][1] == new * vdd
+    assert data[-2][0] == pytest.approx(3 * settle) and clock[-2][0] == pytest.approx(4 * settle)
+    assert [level for _, level in scan_input] == [vdd - level for _, level in data]
+    assert source_wave(deck, "SE") == [(0.0, 0.0)]
+    measured = re.search(r"meas tran d_3_6 trig v\(clk\) val=\S+ rise=1 td=(\S+) targ v\(qn\) val=\S+ (rise|fall)=1", deck)
+    assert float(measured.group(1)) == pytest.approx(4 * settle) and measured.group(2) == table.split("_")[-1]
+
+
+@pytest.mark.parametrize("pin, other", [("CLK", "D"), ("D", "CLK"), ("SE", "CLK"), ("SI", "CLK")])
+def test_flip_flop_capacitance_holds_the_other_pins(spec, pin, other):
+    corner = specification.corner(spec, "tt_0p70v_25c")
+    deck, _, altered = nldm.capacitance_deck(spec, "SDFHx1_ASAP7_75t_R", corner, pin, liberty.kit_header(spec))
+    assert altered == other and f"alter v{other.lower()} dc = 0.7" in deck
+    for held in {"CLK", "D", "SE", "SI"} - {pin, other}:
+        assert f"V{held} {held.lower()} 0 0" in deck

@@ -17,6 +17,13 @@ CELL = "DHLx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
 
 
+@pytest.fixture(autouse=True)
+def runs_apart(tmp_path, monkeypatch):
+    """Run folders under the test's own path, because ci_rerun clears its folder and would pull it from
+    under an `opvar leakage` running beside the tests."""
+    monkeypatch.setattr(power, "RUNS", tmp_path / "runs")
+
+
 def cell(name=CELL):
     return specification.cell(specification.load(), name)
 
@@ -599,13 +606,13 @@ def test_bad_clock_gate_table_fails(change, words):
 
 def test_resistor_floor():
     text = "* cell\nr1 a b 1e-05\nR2 a c 0.01\nr3 b c 0.0100001\nr4 c d 9.999e-3\nc1 a 0 1f\n"
-    floored, raised = power.floored(text, 0.01)
+    floored, raised = power.raise_resistors(text, 0.01)
     assert raised == 2
     assert floored.splitlines() == ["* cell", "r1 a b 0.01", "R2 a c 0.01", "r3 b c 0.0100001", "r4 c d 0.01",
                                     "c1 a 0 1f"]
     for line in ("r5 a b", "r5 a b 1k m=2", "r5 a b tenohm"):
         with pytest.raises(KitError, match="resistor line"):
-            power.floored(line + "\n", 0.01)
+            power.raise_resistors(line + "\n", 0.01)
 
 
 def test_clock_gate_netlist_has_no_resistance_below_the_floor():
@@ -634,3 +641,321 @@ def test_gridded_energy_deck_takes_one_slew_point():
     assert "VGRID grid 0 PWL(0 0" in deck and list(ramps) == [2]
     with pytest.raises(KitError, match="one slew point"):
         power.energy_deck(spec, ICG, corner, case, [2, 3], liberty.kit_header(spec))
+
+
+# FLIP-FLOPS
+DFF = "DFFHQNx2_ASAP7_75t_R"
+SDFF = "SDFHx1_ASAP7_75t_R"
+DFF_CASES = {
+    ("CLK", "D & !QN", ("rise", "fall")),
+    ("CLK", "!D & QN", ("rise", "fall")),
+    ("D", "!CLK & !QN", ("fall", "rise")),
+    ("D", "!CLK & QN", ("rise", "fall")),
+    ("D", "CLK & !QN", ("fall", "rise")),
+    ("D", "CLK & QN", ("rise", "fall")),
+}
+
+
+@pytest.mark.parametrize("name, count", [(DFF, 8), (SDFF, 32)])
+def test_flip_flop_states(name, count):
+    logic = cells.logic(cell(name))
+    states = power.leakage_states(cell(name))
+    assert len(states) == count
+    combinations = set()
+    for state in states:
+        levels = dict(state.levels)
+        assert not state.transparent
+        assert levels["QN"] == 1 - state.stored
+        combinations.add(tuple(levels[pin] for pin in logic.inputs) + (state.stored,))
+        assert sum(power.when_holds(state.when, other.levels) for other in states) == 1
+    assert combinations == set(itertools.product((0, 1), repeat=len(logic.inputs) + 1))
+    assert power.leakage_columns(cell(name))[:len(logic.inputs) + 2] == list(logic.inputs) + ["QN", "when"]
+    assert all(power.readout(logic, state) is None for state in states)
+
+
+def level_at(value, time):
+    """Level of a source at a time, with every edge ramp taken as zero."""
+    return [level for start, level in pwl_points(value) if start <= time][-1]
+
+
+def moves(value):
+    points = pwl_points(value)
+    return [start for (start, level), (_, after) in zip(points, points[1:]) if after != level]
+
+
+@pytest.mark.parametrize("name", [DFF, SDFF])
+@pytest.mark.parametrize("corner_name", ["tt_0p70v_25c", "tt_0p50v_25c"])
+def test_flip_flop_state_clocks_the_value_in_first(name, corner_name):
+    spec = specification.load()
+    corner = specification.corner(spec, corner_name)
+    settings = power.corner_settings(spec, corner, cell(name))
+    timing = power.state_timing(settings, True)
+    ramp = settings["setup_ramp_ps"] * 1e-12
+    vdd = corner["vdd"]
+    settle = spec["nominal"]["settle_ps"][corner_name] * 1e-12
+    logic = cells.logic(cell(name))
+    states = power.leakage_states(cell(name))
+    assert {state.stored for state in states} == {0, 1}
+    for state in states:
+        sources = dict(power.state_sources(cell(name), state, vdd, settings))
+        assert list(sources) == list(logic.inputs)
+        rise = first_move(sources["CLK"])
+        assert rise >= settle and rise == pytest.approx(timing["close"])
+        assert level_at(sources["CLK"], 0.0) == 0.0
+        assert level_at(sources["CLK"], rise + 1.01 * ramp) == pytest.approx(vdd)
+        captured = {pin: round(level_at(sources[pin], rise) / vdd) for pin in logic.data}
+        assert captured["D"] == state.stored and logic.captured(captured) == state.stored
+        if name == SDFF:
+            assert captured["SE"] == 0
+        later = [start for pin in logic.inputs for start in moves(sources[pin]) if start > rise]
+        assert all(start >= rise + 2 * ramp for start in later)
+        if not state.level("CLK"):
+            fall = moves(sources["CLK"])[1]
+            assert all(start > fall + ramp for pin in logic.data for start in moves(sources[pin]))
+        for pin in logic.inputs:
+            assert len(moves(sources[pin])) <= (2 if pin == "CLK" else 1)
+            assert level_at(sources[pin], timing["settled"]) == pytest.approx(state.level(pin) * vdd)
+        assert timing["settled"] > max(later + [rise]) + ramp
+
+
+def passive(logic, pin, levels, stored, edges):
+    """QN through the edges by the rising-edge rule, independent of power.flip_flop_case."""
+    levels, values = dict(levels), [stored]
+    for edge in edges:
+        if pin == "CLK" and edge == "rise":
+            select = levels.get("SE", 0)
+            stored = levels["SI"] if select else levels["D"]
+        levels[pin] = int(edge == "rise")
+        values.append(stored)
+    return len(set(values)) == 1
+
+
+@pytest.mark.parametrize("name", [DFF, SDFF])
+def test_flip_flop_energy_cases_leave_qn_alone(name):
+    logic = cells.logic(cell(name))
+    cases = power.energy_cases(cell(name))
+    if name == DFF:
+        assert {(case.pin, case.when, case.edges) for case in cases} == DFF_CASES
+    else:
+        assert len(cases) == 14
+        assert ("SE", "!CLK & D & !SI & !QN", ("rise", "fall")) in {(case.pin, case.when, case.edges) for case in cases}
+    assert len(set(power.energy_tables(cell(name)))) == 2 * len(cases)
+    assert {case.pin for case in cases} == set(logic.inputs)
+    for case in cases:
+        levels = dict(case.levels)
+        assert case.output == 1 - case.stored
+        assert passive(logic, case.pin, levels, case.stored, case.edges)
+        assert power.when_holds(case.when, dict(levels, QN=case.output))
+        assert case.edges == (("fall", "rise") if levels[case.pin] else ("rise", "fall"))
+        if case.pin == "CLK":
+            assert logic.captured(levels) == case.stored
+
+
+@pytest.mark.parametrize("name, pin, levels, stored, edges, words", [
+    (DFF, "CLK", {"CLK": 0, "D": 0}, 1, ("rise", "fall"), "moves QN"),
+    (DFF, "CLK", {"CLK": 0, "D": 1}, 0, ("rise", "fall"), "moves QN"),
+    (SDFF, "CLK", {"CLK": 0, "D": 1, "SE": 1, "SI": 0}, 1, ("rise", "fall"), "moves QN"),
+    (DFF, "D", {"CLK": 0, "D": 1}, 1, ("rise", "fall"), "do not start"),
+])
+def test_flip_flop_case_that_moves_qn_is_refused(name, pin, levels, stored, edges, words):
+    logic = cells.logic(cell(name))
+    if words == "moves QN":
+        assert not passive(logic, pin, levels, stored, edges)
+    with pytest.raises(KitError, match=words):
+        power.flip_flop_case(logic, pin, levels, stored, edges)
+    flipped = dict(levels, **{pin: 1 - levels[pin]})
+    if words == "do not start":
+        assert power.flip_flop_case(logic, pin, flipped, stored, edges).pin == pin
+    else:
+        assert power.flip_flop_case(logic, pin, levels, 1 - stored, edges).output == stored
+
+
+@pytest.mark.parametrize("name", [DFF, SDFF])
+def test_flip_flop_energy_sources_clock_the_value_in_first(name):
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    settings = power.corner_settings(spec, corner, cell(name))
+    timing = power.energy_timing(settings, [1e-11], True)
+    vdd = corner["vdd"]
+    logic = cells.logic(cell(name))
+    for case in power.energy_cases(cell(name)):
+        sources = dict(power.energy_sources(cell(name), case, vdd, settings, timing))
+        assert list(sources) == list(logic.inputs)
+        assert first_move(sources["CLK"]) == pytest.approx(timing["close"])
+        captured = {pin: round(level_at(sources[pin], timing["close"]) / vdd) for pin in logic.data}
+        assert logic.captured(captured) == case.stored
+        for pin, level in case.levels:
+            assert level_at(sources[pin], timing["first"] - 1e-15) == pytest.approx(level * vdd)
+            after = [start for start in moves(sources[pin]) if start > timing["close"] + 1e-15]
+            if pin == case.pin:
+                assert after[-2:] == pytest.approx([timing["first"], timing["second"]])
+            else:
+                assert all(start < timing["first"] for start in after)
+        assert timing["first"] - timing["data"] == pytest.approx(settings["edge_gap_ps"] * 1e-12)
+
+
+def test_flip_flop_quiet_transient_holds_clk_low_states():
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    logic = cells.logic(cell(DFF))
+    states = {state.when: state for state in power.leakage_states(cell(DFF))}
+    held = {when for when, state in states.items() if power.quiet_held(logic, state)}
+    assert held == {when for when in states if when.startswith("!CLK")}
+    deck, expected = power.quiet_deck(spec, DFF, corner, states["!CLK & D & QN"])
+    assert "VGRID grid 0 PWL(0 0" in deck and expected == ["q_first", "q_late", "q_out"]
+    assert re.search(r"^VCLK clk 0 PWL\(", deck, re.M) and re.search(r"^VD d 0 PWL\(", deck, re.M)
+    with pytest.raises(KitError, match="transparent"):
+        power.quiet_deck(spec, DFF, corner, states["CLK & D & QN"])
+    latch_states = power.leakage_states(cell())
+    assert [power.quiet_held(cells.logic(cell()), state) for state in latch_states] == [
+        state.transparent for state in latch_states]
+
+
+def test_flip_flop_study_runs_the_quiet_transient_the_build_repeats():
+    spec = copy.deepcopy(specification.load())
+    named = {entry["cell"]: entry["state"] for entry in spec["profiles"]["ci"]["quiet_states"]}
+    for name in (DFF, SDFF):
+        states = power.leakage_states(cell(name))
+        assert [states[i].when for i in power.quiet_runs(spec, cell(name))] == [named[name]]
+    latch_states = power.leakage_states(cell())
+    assert power.quiet_runs(spec, cell()) == [i for i, state in enumerate(latch_states) if state.transparent]
+    entries = spec["profiles"]["ci"]["quiet_states"]
+    for change in ("CLK & D & QN", "CLK & D & Q", None, "twice"):
+        trial = [dict(entry) for entry in entries if entry["cell"] != DFF]
+        if change == "twice":
+            trial += [{"cell": DFF, "state": "!CLK & D & QN"}, {"cell": DFF, "state": "!CLK & !D & QN"}]
+        elif change:
+            trial.append({"cell": DFF, "state": change})
+        spec["profiles"]["ci"]["quiet_states"] = trial
+        with pytest.raises(specification.SpecError, match="quiet_states"):
+            power.quiet_runs(spec, cell(DFF))
+
+
+def test_flip_flop_settings_override_only_the_step():
+    spec = specification.load()
+    corner = specification.corner(spec, CORNER)
+    plain = power.corner_settings(spec, corner)
+    flip_flop = power.corner_settings(spec, corner, cell(DFF))
+    assert {key for key in plain if plain[key] != flip_flop[key]} <= {"state_max_step_ps"}
+    assert flip_flop["state_max_step_ps"] == spec["leakage"]["flip_flop"]["state_max_step_ps"][CORNER]
+
+
+# FLIP-FLOP STAND-IN
+@pytest.fixture
+def flip_flop_stand_in(tmp_path, monkeypatch):
+    (tmp_path / "kit").mkdir()
+    shutil.copy(CASES / f"{DFF}.sp", tmp_path / "kit" / f"{DFF}.sp")
+    monkeypatch.setattr(power, "KIT_DIR", tmp_path / "kit")
+    text = (CASES / f"{DFF}.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(".param"))
+    return {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", line)}
+
+
+@pytest.mark.spice
+def test_flip_flop_leakage_of_resistors_by_hand(flip_flop_stand_in, tmp_path):
+    spec = specification.load()
+    vdd = specification.corner(spec, CORNER)["vdd"]
+    assert flip_flop_stand_in["vrail"] == vdd
+    states = {state.when: state for state in power.leakage_states(cell(DFF))}
+    supply = vdd ** 2 / flip_flop_stand_in["rleak"] / 1e-12
+    gate = vdd ** 2 / flip_flop_stand_in["rgate"] / 1e-12
+
+    # D moves after the capture in both states, so QN holds only if the value was clocked in first
+    for when, data in (("!CLK & D & QN", 1), ("CLK & !D & !QN", 0)):
+        row, _ = power.run_state(spec, DFF, CORNER, states[when], tmp_path / when.replace(" ", ""))
+        assert row["vdd_pw"] == pytest.approx(supply, rel=1e-3)
+        assert row["d_pw"] == pytest.approx(data * gate, rel=1e-3, abs=1e-3)
+        assert row["clk_pw"] == pytest.approx(0.0, abs=1e-3)
+        assert row["total_pw"] == pytest.approx(supply + data * gate, rel=1e-3)
+        assert row["levels_v"]["operating_point"] == pytest.approx(states[when].level("QN") * vdd, abs=1e-3)
+    quiet, _ = power.run_quiet(spec, DFF, CORNER, states["!CLK & D & QN"], tmp_path / "quiet")
+    assert quiet["first_pw"] == pytest.approx(supply + gate, rel=1e-3)
+
+
+@pytest.mark.spice
+def test_flip_flop_pin_energy_of_a_capacitor_by_hand(flip_flop_stand_in, tmp_path):
+    spec = specification.load()
+    vdd = specification.corner(spec, CORNER)["vdd"]
+    cases = {(case.pin, case.when): case for case in power.energy_cases(cell(DFF))}
+    rows, _ = power.run_energy(spec, DFF, CORNER, cases[("D", "CLK & QN")], [0], tmp_path / "data")
+    half = flip_flop_stand_in["cgate"] * vdd ** 2 / 2 / 1e-15
+    energy = {row["edge"]: row for row in rows}
+    assert energy["rise"]["energy_fj"] == pytest.approx(half, rel=0.01)
+    assert energy["fall"]["energy_fj"] == pytest.approx(-half, rel=0.01)
+    assert energy["rise"]["vdd_fj"] == pytest.approx(0.0, abs=1e-4)
+    rows, _ = power.run_energy(spec, DFF, CORNER, cases[("CLK", "D & !QN")], [0], tmp_path / "clock")
+    for row in rows:
+        assert row["energy_fj"] == pytest.approx(0.0, abs=1e-4)
+        assert row["d_fj"] == pytest.approx(0.0, abs=1e-4)
+
+
+# FLIP-FLOP RECORDS
+def dff_record(root, name):
+    return root / DFF / CORNER / name
+
+
+def test_flip_flop_case_reads(records_root):
+    records = power.read_records(cell(DFF), CORNER, records_root)
+    assert [state.when for state in records.states] == [state.when for state in power.leakage_states(cell(DFF))]
+    assert records.mean_pw == pytest.approx(sum(state.power_pw for state in records.states) / 8)
+    assert len(records.energy) == 12
+    assert all(len(values) == len(records.slews) for values in records.energy.values())
+    assert records.state("!CLK & D & QN").stored == 0
+    assert records.state("!CLK & D & QN").levels == {"CLK": 0, "D": 1, "QN": 1}
+
+
+def flip_qn(line):
+    fields = line.split(",")
+    fields[2] = "0" if fields[2] == "1" else "1"
+    return ",".join(fields)
+
+
+DFF_GARBLES = {
+    "QN level": ("leakage.csv", lambda path: replace_line(path, "0,1,1,", flip_qn)),
+    "stored column": ("leakage.csv", lambda path: replace_line(path, "CLK,", rename_column(",QN,", ",QN,IQ,"))),
+    "missing state": ("leakage.csv", lambda path: drop_line(path, "1,0,1,")),
+    "leakage number": ("leakage.csv", lambda path: replace_line(path, "0,0,0,", garble_number)),
+    "state twice": ("leakage.csv", twice),
+    "energy when": ("pin_energy.csv",
+                    lambda path: replace_line(path, "CLK,rise,D & !QN,5,", rename_column("!QN", "QN"))),
+    "energy point": ("pin_energy.csv", lambda path: drop_line(path, "D,fall,CLK & !QN,80,")),
+    "energy number": ("pin_energy.csv", lambda path: replace_line(path, "D,rise", garble_number)),
+    "manifest": ("manifest.json", lambda path: path.write_text(path.read_text()[:-30])),
+    "missing file": ("pin_energy.csv", lambda path: path.unlink()),
+}
+
+
+@pytest.mark.parametrize("name", DFF_GARBLES)
+def test_garbled_flip_flop_record_fails_reader(records_root, name):
+    filename, garble = DFF_GARBLES[name]
+    garble(dff_record(records_root, filename))
+    with pytest.raises(RecordError):
+        power.read_records(cell(DFF), CORNER, records_root)
+
+
+@pytest.fixture
+def dff_spec():
+    spec = copy.deepcopy(specification.load())
+    spec["profiles"]["ci"]["leakage_points"] = [
+        {"cell": DFF, "corner": CORNER, "state": "!CLK & D & QN"},
+        {"cell": DFF, "corner": CORNER, "pin": "CLK", "when": "D & !QN", "slew": 3},
+    ]
+    return spec
+
+
+def test_rerun_of_unchanged_flip_flop_records_passes(dff_spec, records_root, recorded_rerun):
+    assert power.ci_rerun(dff_spec, records_root) == []
+    assert recorded_rerun == ["!CLK & D & QN", ("CLK", "D & !QN", [3])]
+
+
+@pytest.mark.parametrize("filename, start, indices, delta, words", [
+    ("leakage.csv", "0,1,1,", [4, 7], 3.5, "leakage vdd_pw"),
+    ("pin_energy.csv", "CLK,fall,D & !QN,40,", [4, 5], -0.011, "fall vdd_fj"),
+])
+def test_changed_flip_flop_record_fails_rerun(dff_spec, records_root, recorded_rerun, filename, start, indices,
+                                              delta, words):
+    replace_line(dff_record(records_root, filename), start, lambda line: shift_fields(line, indices, delta))
+    problems = power.ci_rerun(dff_spec, records_root)
+    assert problems
+    assert any(words in problem for problem in problems)
+    assert not any("RecordError" in problem for problem in problems)

@@ -1,5 +1,6 @@
 set written $::env(OPVAR_LIBERTY)
 set register_map $::env(OPVAR_REGISTER_MAP)
+set registers $::env(OPVAR_REGISTERS)
 set logic_liberty $::env(OPVAR_LOGIC_LIBERTY)
 set top $::env(OPVAR_TOP)
 set out $::env(OPVAR_OUT)
@@ -22,14 +23,21 @@ yosys clockgate -liberty $written
 yosys dffunmap -ce-only
 
 # REGISTERS
-# The written library has no flip-flop, so a register becomes a master latch open
-# while its clock is low and a slave latch open while it is high.
-yosys techmap -map $register_map {t:$_DFF_P_} {t:$_DFF_N_}
-yosys opt_clean
+# A library without a flip-flop gets each register as a master latch open while
+# its clock is low and a slave latch open while it is high.
+if {$registers eq "latch_pair"} {
+    yosys techmap -map $register_map {t:$_DFF_P_} {t:$_DFF_N_}
+    yosys opt_clean
+} elseif {$registers ne "flip_flop"} {
+    error "unknown register mapping $registers"
+}
 
-# LATCHES
+# FLIP-FLOPS AND LATCHES
 # Exact matches only, so a latch polarity missing from the library stays unmapped
-# instead of turning into the other latch with an inverter on its enable.
+# instead of turning into the other latch with an inverter on its enable. The
+# dfflegalize run inside dfflibmap ignores the selection and would do that to every
+# latch, even with only the registers selected. A rising-edge register maps onto
+# the flip-flop, with an inverter on QN.
 yosys dfflibmap -map-only -liberty $written
 
 # LOGIC

@@ -120,8 +120,9 @@ def confirmed_constraints(spec, figures_by_cell, corner_name):
 
 
 def quiet_leakage(spec, figures_by_cell, corner_name):
-    """A long transient of one transparent state per listed cell against the leakage the library carries."""
-    from . import power
+    """A long transient of one listed state per cell against the leakage the library carries: a transparent
+    state of a latch or clock gate, or a flip-flop state with CLK low."""
+    from . import cells, power
     from .spec import cell as spec_cell, corner as spec_corner
 
     problems = []
@@ -129,8 +130,8 @@ def quiet_leakage(spec, figures_by_cell, corner_name):
         cell = spec_cell(spec, entry["cell"])
         settings = power.corner_settings(spec, spec_corner(spec, corner_name), cell)
         states = [state for state in power.leakage_states(cell) if state.when == entry["state"]]
-        if len(states) != 1 or not states[0].transparent:
-            problems.append(f"{cell['name']}: {entry['state']} is not one transparent state")
+        if len(states) != 1 or not power.quiet_held(cells.logic(cell), states[0]):
+            problems.append(f"{cell['name']}: {entry['state']} is not one state with a quiet transient")
             continue
         written = figures_by_cell.get(cell["name"], {}).get(("leakage", entry["state"]))
         if written is None:
@@ -160,7 +161,7 @@ def second_simulations(spec, written):
 
 
 def command(args, spec):
-    from . import constraint, liberty, nldm, power, ring, synth
+    from . import bench, constraint, liberty, nldm, power, ring, synth
 
     failures = []
 
@@ -177,7 +178,7 @@ def command(args, spec):
         problems = [f"{name} absent from {where}" for name, where in missing]
         problems += [f"{name}: {problem}" for name, problem in kit.pin_problems(spec["cell"])]
         if not problems:
-            kitmodule.prepare_all(kit, [cell["name"] for cell in spec["cell"]], kitmodule.BUILD)
+            kitmodule.prepare_all(kit, [cell["name"] for cell in spec["cell"]], kitmodule.BUILD, kitmodule.resistor_floors(spec))
     except kitmodule.KitError as error:
         problems = [str(error)]
     stage("kit", problems)
@@ -209,6 +210,9 @@ def command(args, spec):
               if written else ["no library to read the values from"])
     except Exception as error:  # a crash of a bench fails the build with its message
         stage("second simulations", [f"{type(error).__name__}: {error}"])
+
+    # FLIP-FLOP BENCH
+    stage("flip-flop bench", bench.build_problems(spec, args.profile, args.lib_dir))
 
     # YOSYS
     stage("yosys", synth.map_all(spec, args.lib_dir))

@@ -7,6 +7,7 @@ from .kit import KitError
 
 LATCH_KINDS = {"latch_high": 1, "latch_low": 0}
 CLOCK_GATE = "clock_gate"
+FLIP_FLOP = "flip_flop"
 
 
 @dataclass(frozen=True)
@@ -29,6 +30,7 @@ class Logic:
     data: tuple                    # pins ORed into the storage
     output: str
     gated: bool                    # the output is the clock ANDed with the stored value
+    triggered = False              # a latch or clock gate stores on a level, never on an edge
 
     @property
     def inputs(self):
@@ -85,6 +87,78 @@ class Logic:
         return states
 
 
+@dataclass(frozen=True)
+class FlipFlop:
+    """A rising-edge flip-flop whose output is the inverted stored value, with an optional scan mux."""
+    name: str
+    clock: str
+    d: str
+    output: str
+    scan_enable: str | None = None
+    scan_input: str | None = None
+    kind = FLIP_FLOP
+    gated = False
+    triggered = True
+    open_level = None
+
+    @property
+    def data(self):
+        return (self.d,) if self.scan_enable is None else (self.d, self.scan_enable, self.scan_input)
+
+    @property
+    def inputs(self):
+        return (self.clock,) + self.data
+
+    @property
+    def next_state(self):
+        """Liberty next_state of the ff group."""
+        if self.scan_enable is None:
+            return self.d
+        return f"({self.d} & !{self.scan_enable}) | ({self.scan_input} & {self.scan_enable})"
+
+    @property
+    def function(self):
+        return "IQN"
+
+    def levels_of(self, levels):
+        return Logic.levels_of(self, levels)
+
+    def side_levels(self, pin):
+        """Levels of the other data pins while one is constrained: the scan mux passes D for D, SI for SI,
+        and for SE selects between D low and SI high."""
+        if self.scan_enable is None:
+            if pin != self.d:
+                raise KitError(f"{self.name}: {pin} is no data pin")
+            return {}
+        sides = {self.d: {self.scan_enable: 0, self.scan_input: 0},
+                 self.scan_input: {self.scan_enable: 1, self.d: 0},
+                 self.scan_enable: {self.d: 0, self.scan_input: 1}}
+        if pin not in sides:
+            raise KitError(f"{self.name}: {pin} is no data pin")
+        return sides[pin]
+
+    def captured(self, levels):
+        """IQ after a rising clock edge with the data pins at these levels."""
+        levels = self.levels_of(dict(levels, **{self.clock: 0}))
+        if self.scan_enable is not None and levels[self.scan_enable]:
+            return levels[self.scan_input]
+        return levels[self.d]
+
+    def output_level(self, levels, stored):
+        self.levels_of(levels)
+        return 1 - stored
+
+    def states(self):
+        """Every input combination with either stored value: the stored value moves only on the edge."""
+        states = []
+        for values in itertools.product((1, 0), repeat=len(self.inputs)):
+            levels = dict(zip(self.inputs, values))
+            for stored in (1, 0):
+                pins = tuple(levels.items()) + ((self.output, 1 - stored),)
+                states.append(State(pins, stored, False, when_string(pins)))
+        return states
+
+
 def literal(pin, level):
     return pin if level else f"!{pin}"
 
@@ -94,7 +168,7 @@ def when_string(levels):
 
 
 def logic(cell):
-    """The storage and output of a latch or clock gate; any other kind is an error."""
+    """The storage and output of a latch, clock gate or flip-flop; any other kind is an error."""
     held = dict(cell.get("held", {}))
     if cell["kind"] in LATCH_KINDS:
         if len(held) != 1:
@@ -111,4 +185,11 @@ def logic(cell):
         if held[data[0]] != "VDD" or held[data[1]] != "VSS":
             raise KitError(f"{cell['name']}: a clock gate in the ring holds {data[0]} at VDD and {data[1]} at VSS")
         return Logic(cell["name"], cell["kind"], cell["input"], 0, data, cell["output"], gated=True)
+    if cell["kind"] == FLIP_FLOP:
+        scan = (cell.get("scan_enable"), cell.get("scan_input"))
+        if (scan[0] is None) != (scan[1] is None):
+            raise KitError(f"{cell['name']}: a scan flip-flop names both its scan enable and scan input")
+        if "data" not in cell:
+            raise KitError(f"{cell['name']}: a flip-flop names its data pin")
+        return FlipFlop(cell["name"], cell["input"], cell["data"], cell["output"], *scan)
     raise KitError(f"{cell['name']}: no logic for kind {cell['kind']}")

@@ -33,6 +33,10 @@ PULSE_COLUMNS = ["clk_slew_ps", "value_ps", "rise_ps", "rise_failing_ps", "rise_
                  "fall_ps", "fall_failing_ps", "fall_reference_ps"]
 GATE_PULSE_COLUMNS = ["clk_slew_ps", "high_ps", "high_failing_ps", "high_reference_ps",
                       "low_ps", "low_failing_ps", "low_reference_ps"]
+# a flip-flop's high and low CLK pulses, each the greater of capturing D rising and D falling
+FLIP_FLOP_PULSES = tuple(f"{side}_{edge}" for side in SIDES for edge in EDGES)
+FLIP_FLOP_PULSE_COLUMNS = (["clk_slew_ps", "high_ps", "low_ps"]
+                           + [f"{pulse}_{key}" for pulse in FLIP_FLOP_PULSES for key in ("ps", "failing_ps", "reference_ps")])
 
 
 class BracketError(RuntimeError):
@@ -66,6 +70,8 @@ class Setting:
 
 
 def table_names(logic):
+    if logic.triggered:
+        return [f"{pin}_{check}_{edge}" for pin in logic.data for check in CHECKS for edge in EDGES] + [PULSE]
     if not logic.gated:
         return TABLES + [PULSE]
     return [f"{pin}_{check}_{edge}" for pin in logic.data for check in CHECKS for edge in EDGES] + [PULSE]
@@ -77,7 +83,7 @@ def setting(spec, cell_name, corner_name):
         raise SpecError(f"{cell_name} is not in [constraints] cells")
     cell = spec_cell(spec, cell_name)
     logic = cell_logic(cell)
-    enabling = "high" if logic.open_level else "low"
+    enabling = "rising" if logic.triggered else "high" if logic.open_level else "low"
     corner = spec_corner(spec, corner_name)
     brackets = {kind: tuple(constraints[f"{key}_bracket_ps"][corner_name])
                 for kind, key in (("setup", "setup"), ("hold", "hold"), (PULSE, "pulse"))}
@@ -134,7 +140,7 @@ def check_table(setting, table):
     """The table name, or a pulse side of a clock gate, must belong to the cell."""
     pin, kind, side = split_table(table)
     if kind == PULSE:
-        if side is not None and not setting.logic.gated:
+        if side is not None and not (setting.logic.gated or setting.logic.triggered):
             raise KitError(f"{setting.cell} has one pulse width, {PULSE}, not {table}")
         return
     if table not in setting.tables:
@@ -147,7 +153,9 @@ def final_step(setting, kind):
 
 
 def pulse_sides(setting):
-    """Keys of the pulse width: D edges of a latch, CLK pulse sides of a clock gate."""
+    """Keys of the pulse width: D edges of a latch, CLK pulse sides of a clock gate, both of a flip-flop."""
+    if setting.logic.triggered:
+        return FLIP_FLOP_PULSES
     return SIDES if setting.logic.gated else EDGES
 
 
@@ -163,6 +171,9 @@ def label(table, key):
     if table == PULSE:
         if key[0] in SIDES:
             return f"{PULSE} {key[0]} at ({key[1]})"
+        if key[0] in FLIP_FLOP_PULSES:
+            side, edge = key[0].split("_")
+            return f"{PULSE} {side} D {edge} at ({key[1]})"
         return f"{PULSE} D {key[0]} at ({key[1]})"
     return f"{table} at ({key[0]}, {key[1]})"
 
@@ -578,7 +589,136 @@ def gate_pulse_bench(setting, tag, side, clk_slew, value):
     return bench
 
 
+# FLIP-FLOP BENCHES
+def captured_values(logic, pin, edge):
+    """IQ captured with the pin before and after its edge; the two must differ."""
+    sides = logic.side_levels(pin)
+    before, after = (0, 1) if edge == "rise" else (1, 0)
+    values = tuple(logic.captured(dict(sides, **{pin: level})) for level in (before, after))
+    if values[0] == values[1]:
+        raise KitError(f"{logic.name}: {pin} {edge} does not change the captured value at {sides}")
+    return values
+
+
+def qn_levels(setting, stored):
+    """Volts of QN holding a stored value."""
+    return (1 - stored) * setting.vdd
+
+
+def flip_flop_waves(setting, pin, clk_edges, pin_edges, start_level):
+    """CLK and the constrained pin from their edges, every other data pin at its side level."""
+    logic, vdd = setting.logic, setting.vdd
+    waves = {logic.clock: corners(0.0, clk_edges), pin: corners(start_level * vdd, pin_edges)}
+    for other_pin, level in logic.side_levels(pin).items():
+        waves[other_pin] = corners(level * vdd, [])
+    return {name: waves[name] for name in logic.inputs}
+
+
+def flip_flop_check_bench(setting, tag, pin, check, edge, pin_slew, clk_slew, value, extent):
+    """Setup or hold of one data pin against the rising CLK edge.
+
+    The measured edge must move QN. For setup the flip-flop first stores the value of the pin's
+    first level, and the pin moves to its second level value ps before the edge. For hold it
+    stores the value of the second level, and the pin holds its first level through the edge and
+    moves value ps after it. Either way a reference capture with the pin long settled gives the
+    CLK to QN delay, and the first stored value is then stored again with fast edges.
+    """
+    vdd, gap, fast = setting.vdd, setting.gap, setting.fast
+    before, after = (0, 1) if edge == "rise" else (1, 0)
+    first, second = captured_values(setting.logic, pin, edge)
+    if check == "hold":
+        first, second = second, first
+    pin_ramp = ramp_seconds(pin_slew, setting.header, edge)
+    clk_ramp = ramp_seconds(clk_slew, setting.header, "rise")
+    reference_ramp = pin_ramp if check == "setup" else ramp_seconds(pin_slew, setting.header, other(edge))
+    settling = (after, before) if check == "setup" else (before, after)
+
+    # store, reference capture, store again
+    reference = 4 * gap + reference_ramp
+    clk = [(gap, fast, vdd), (2 * gap, fast, 0.0), (reference, clk_ramp, vdd), (reference + clk_ramp + gap, fast, 0.0),
+           (reference + clk_ramp + 3 * gap, fast, vdd), (reference + clk_ramp + 4 * gap, fast, 0.0)]
+    pin_edges = [(3 * gap, reference_ramp, settling[0] * vdd), (reference + clk_ramp + 2 * gap, fast, settling[1] * vdd)]
+    settled = reference + clk_ramp + 5 * gap + fast
+    if check == "hold":
+        pin_edges.append((settled - fast, fast, before * vdd))
+        settled += gap
+    q_edge = "fall" if second else "rise"
+    names = dict(reference=f"ref_{tag}", delay=f"delay_{tag}")
+    measures = [delay_line(setting, names["reference"], setting.logic.clock, "rise", q_edge, reference)]
+
+    # measured edge
+    if check == "setup":
+        close = settled + max(lead(setting, clk_ramp, "rise"), extent[1] * PS + lead(setting, pin_ramp, edge))
+        start = close - value * PS - lead(setting, pin_ramp, edge)
+    else:
+        close = settled + max(lead(setting, clk_ramp, "rise"), lead(setting, pin_ramp, edge) - extent[0] * PS)
+        start = close + value * PS - lead(setting, pin_ramp, edge)
+    close_start = close - lead(setting, clk_ramp, "rise")
+    clk.append((close_start, clk_ramp, vdd))
+    pin_edges.append((start, pin_ramp, after * vdd))
+    stop = max(close_start + clk_ramp, start + pin_ramp) + setting.tail
+    waves = flip_flop_waves(setting, pin, clk, pin_edges, before if check == "setup" else after)
+    bench = Bench(check, waves, stop, qn_levels(setting, first), qn_levels(setting, second), names, measures, [])
+    common_measures(setting, tag, bench, q_edge, settled)
+    bench.conditional.append(crossing(setting, bench, q_edge,
+                                      delay_line(setting, names["delay"], setting.logic.clock, "rise", q_edge, settled)))
+    return bench
+
+
+def flip_flop_pulse_bench(setting, tag, pulse, clk_slew, value):
+    """A CLK pulse of value ps between its 50 % points that must capture a new D.
+
+    A high pulse follows a long low phase with D settled, so the master holds the new value and the
+    slave must take it before CLK falls. A low pulse follows a high phase in which D moved, so the
+    master must take the new value before CLK rises again. Each first gives the reference CLK to QN
+    delay of a long pulse, then stores the old value again with fast edges.
+    """
+    logic, vdd, gap, fast = setting.logic, setting.vdd, setting.gap, setting.fast
+    side, edge = pulse.split("_")
+    before, after = (0, 1) if edge == "rise" else (1, 0)
+    old, new = captured_values(logic, logic.d, edge)
+    rise = ramp_seconds(clk_slew, setting.header, "rise")
+    fall = ramp_seconds(clk_slew, setting.header, "fall")
+    q_edge = "fall" if new else "rise"
+    if side == "high":
+        # store old, D to new, reference capture, back to old
+        reference = 4 * gap
+        clk = [(gap, fast, vdd), (2 * gap, fast, 0.0), (reference, rise, vdd), (reference + rise + gap, fast, 0.0),
+               (reference + rise + 3 * gap, fast, vdd), (reference + rise + 4 * gap, fast, 0.0)]
+        data = [(3 * gap, fast, after * vdd), (reference + rise + 2 * gap, fast, before * vdd),
+                (reference + rise + 5 * gap, fast, after * vdd)]
+        start = reference + rise + 6 * gap + fast
+        second = start + lead(setting, rise, "rise") + value * PS - lead(setting, fall, "fall")
+        clk += [(start, rise, vdd), (second, fall, 0.0)]
+        stop = second + fall + setting.tail
+    else:
+        # store old and stay high, D to new, a long low phase captures it, old again the same way
+        reference = 4 * gap + fall
+        clk = [(gap, fast, vdd), (3 * gap, fall, 0.0), (reference, rise, vdd),
+               (reference + rise + 2 * gap, fast, 0.0), (reference + rise + 3 * gap, fast, vdd)]
+        data = [(2 * gap, fast, after * vdd), (reference + rise + gap, fast, before * vdd),
+                (reference + rise + 4 * gap, fast, after * vdd)]
+        start = reference + rise + 5 * gap + fast
+        second = start + lead(setting, fall, "fall") + value * PS - lead(setting, rise, "rise")
+        clk += [(start, fall, 0.0), (second, rise, vdd)]
+        stop = second + rise + setting.tail
+    waves = flip_flop_waves(setting, logic.d, clk, data, before)
+    names = dict(reference=f"ref_{tag}", delay=f"delay_{tag}")
+    measures = [delay_line(setting, names["reference"], logic.clock, "rise", q_edge, reference)]
+    bench = Bench(PULSE, waves, stop, qn_levels(setting, old), qn_levels(setting, new), names, measures, [])
+    common_measures(setting, tag, bench, q_edge, start)
+    bench.conditional.append(crossing(setting, bench, q_edge,
+                                      delay_line(setting, names["delay"], logic.clock, "rise", q_edge, start)))
+    return bench
+
+
 def bench_for(setting, table, key, tag, value, extent):
+    if setting.logic.triggered:
+        if table == PULSE:
+            return flip_flop_pulse_bench(setting, tag, key[0], setting.slews[key[1]], value)
+        i, j = key
+        pin, kind, edge = split_table(table)
+        return flip_flop_check_bench(setting, tag, pin, kind, edge, setting.slews[i], setting.slews[j], value, extent)
     if table == PULSE:
         edge, j = key
         if setting.logic.gated:
@@ -656,7 +796,7 @@ def judge(setting, bench, values, name):
     pre, peak, end = values[names["pre"]], values[names["peak"]], values[names["end"]]
     if abs(pre - bench.old) > limit:
         raise spice.ToolFailure(f"{name}: Q at {pre:.4g} V before the event, not the stored {bench.old:g} V")
-    if bench.kind == "hold":
+    if bench.criterion == "hold":
         return Trial(hold_passes(peak, end, bench.old, setting.vdd, setting.criteria), peak=peak, end=end)
     threshold = q_threshold(setting, "rise" if bench.new > bench.old else "fall")
     crossed = peak > threshold if bench.new > bench.old else peak < threshold
@@ -773,6 +913,8 @@ def table_rows(setting, table, found):
 def pulse_rows(setting, found):
     if setting.logic.gated:
         return gate_pulse_rows(setting, found)
+    if setting.logic.triggered:
+        return flip_flop_pulse_rows(setting, found)
     rows = []
     for j, slew in enumerate(setting.slews):
         rise, fall = found[("rise", j)], found[("fall", j)]
@@ -796,7 +938,24 @@ def gate_pulse_rows(setting, found):
     return rows
 
 
-def columns(table, gated=False):
+def flip_flop_pulse_rows(setting, found):
+    rows = []
+    for j, slew in enumerate(setting.slews):
+        row = dict(clk_slew_ps=slew)
+        for side in SIDES:
+            rise, fall = found[(f"{side}_rise", j)], found[(f"{side}_fall", j)]
+            row[f"{side}_ps"] = float(greater_edge(rise.passing, fall.passing))
+        for pulse in FLIP_FLOP_PULSES:
+            result = found[(pulse, j)]
+            row.update({f"{pulse}_ps": float(result.passing), f"{pulse}_failing_ps": float(result.failing),
+                        f"{pulse}_reference_ps": result.trial.reference_ps})
+        rows.append(row)
+    return rows
+
+
+def columns(table, gated=False, triggered=False):
+    if table == PULSE and triggered:
+        return FLIP_FLOP_PULSE_COLUMNS
     if table == PULSE and gated:
         return GATE_PULSE_COLUMNS
     return {"setup": SETUP_COLUMNS, "hold": HOLD_COLUMNS, PULSE: PULSE_COLUMNS}[kind_of(table)]
@@ -883,24 +1042,46 @@ def read_pulse(path, slews):
     return values, edges, failing, reference
 
 
-def read_gate_pulse(path, slews):
-    """Passing, failing and reference widths of the high and low CLK pulse, each by CLK slew in ps."""
-    rows = read_csv(path, GATE_PULSE_COLUMNS)
-    grids = {key: {side: [None] * len(slews) for side in SIDES} for key in ("ps", "failing_ps", "reference_ps")}
+def pulse_grids(path, slews, columns, pulses):
+    """Passing, failing and reference widths of each named pulse by CLK slew in ps, and the rows by slew position."""
+    rows = read_csv(path, columns)
+    grids = {key: {pulse: [None] * len(slews) for pulse in pulses} for key in ("ps", "failing_ps", "reference_ps")}
+    by_slew = {}
     for row in rows:
         j = position(path, slews, number(path, row, "clk_slew_ps"), "CLK slew")
-        if grids["ps"]["high"][j] is not None:
+        if j in by_slew:
             raise RecordError(f"{path}: CLK slew {slews[j]} ps recorded twice")
-        for side in SIDES:
+        by_slew[j] = row
+        for pulse in pulses:
             for key in grids:
-                grids[key][side][j] = number(path, row, f"{side}_{key}")
-            if grids["failing_ps"][side][j] >= grids["ps"][side][j]:
-                raise RecordError(f"{path}: {side} pulse at CLK slew {slews[j]} ps fails above its passing value")
-            if grids["reference_ps"][side][j] <= 0:
-                raise RecordError(f"{path}: {side} pulse at CLK slew {slews[j]} ps has no reference delay")
+                grids[key][pulse][j] = number(path, row, f"{pulse}_{key}")
+            if grids["failing_ps"][pulse][j] >= grids["ps"][pulse][j]:
+                raise RecordError(f"{path}: {pulse} pulse at CLK slew {slews[j]} ps fails above its passing value")
+            if grids["reference_ps"][pulse][j] <= 0:
+                raise RecordError(f"{path}: {pulse} pulse at CLK slew {slews[j]} ps has no reference delay")
     for j, slew in enumerate(slews):
-        if grids["ps"]["high"][j] is None:
+        if j not in by_slew:
             raise RecordError(f"{path}: CLK slew {slew} ps missing")
+    return grids, by_slew
+
+
+def read_flip_flop_pulse(path, slews):
+    """High and low pulse widths by CLK slew in ps, each the greater of its two D edges, and the
+    passing, failing and reference widths of every pulse and D edge."""
+    grids, by_slew = pulse_grids(path, slews, FLIP_FLOP_PULSE_COLUMNS, FLIP_FLOP_PULSES)
+    widths = {side: [None] * len(slews) for side in SIDES}
+    for j, row in by_slew.items():
+        for side in SIDES:
+            widths[side][j] = number(path, row, f"{side}_ps")
+            if widths[side][j] != greater_edge(grids["ps"][f"{side}_rise"][j], grids["ps"][f"{side}_fall"][j]):
+                raise RecordError(f"{path}: {side} pulse {widths[side][j]:g} ps at CLK slew {slews[j]} ps "
+                                  "is not the greater D edge")
+    return widths, grids["ps"], grids["failing_ps"], grids["reference_ps"]
+
+
+def read_gate_pulse(path, slews):
+    """Passing, failing and reference widths of the high and low CLK pulse, each by CLK slew in ps."""
+    grids, _ = pulse_grids(path, slews, GATE_PULSE_COLUMNS, SIDES)
     return grids["ps"], grids["failing_ps"], grids["reference_ps"]
 
 
@@ -913,9 +1094,9 @@ class Records:
     tables: dict                   # table name -> passing values [pin slew][clk slew], ps
     failing: dict
     reference: dict                # setup tables only
-    min_pulse_width: list | None   # latch: by CLK slew, the greater D edge, ps; clock gate: None
-    pulse_edges: dict              # latch: D edge -> by CLK slew, ps; clock gate: empty
-    pulse_failing: dict            # by D edge for a latch, by pulse side for a clock gate
+    min_pulse_width: list | None   # latch: by CLK slew, the greater D edge, ps; clock gate and flip-flop: None
+    pulse_edges: dict              # latch: D edge -> by CLK slew, ps; flip-flop: side_edge -> by CLK slew; clock gate: empty
+    pulse_failing: dict            # by D edge for a latch, by pulse side for a clock gate, by side_edge for a flip-flop
     pulse_reference: dict
     pulse: dict = field(default_factory=dict)   # high or low CLK pulse -> by CLK slew, ps
 
@@ -938,6 +1119,10 @@ def read_records(cell, corner_name, root=None):
         tables[table], failing[table] = grids["value_ps"], grids["failing_ps"]
         if grids["reference_ps"] is not None:
             reference[table] = grids["reference_ps"]
+    if logic.triggered:
+        pulse, edges, pulse_failing, pulse_reference = read_flip_flop_pulse(directory / f"{PULSE}.csv", slews)
+        return Records(cell_name, corner_name, manifest, slews, tables, failing, reference, None, edges,
+                       pulse_failing, pulse_reference, pulse)
     if logic.gated:
         pulse, pulse_failing, pulse_reference = read_gate_pulse(directory / f"{PULSE}.csv", slews)
         return Records(cell_name, corner_name, manifest, slews, tables, failing, reference, None, {},
@@ -966,6 +1151,10 @@ def manifest_for(spec, current, run_id, cpu):
         reference = "CLK rise to GCLK rise after CLK held low with the latch loaded 1, same CLK slew"
         transient = "uic, CLK low for start_ps, a reference pulse, then an unmeasured pulse storing the old value"
         extra = dict(kind=current.logic.kind, start_ps=round(current.start / PS, 6), abstol_a=current.abstol)
+    if current.logic.triggered:
+        reference = "CLK rise to QN of a capture with the pin long settled, same CLK slew"
+        transient = "uic, a fast CLK pulse storing the old value first"
+        extra = dict(kind=current.logic.kind)
     return dict(run_id=run_id, git_commit=git_commit(), spec_hash=spec["_hash"],
                 versions=spice.versions(expand(spec["kit"]["osdi"])), cell=current.cell, corner=current.corner,
                 slew_index_ps=current.slews, load_ff=spec["constraints"]["load_ff"],
@@ -993,8 +1182,40 @@ def study(spec, cell_name, corner_name, root=None, jobs=None):
         shutil.rmtree(directory)
     directory.mkdir(parents=True)
     for table in current.tables:
-        write_csv(directory / f"{table}.csv", columns(table, current.logic.gated), results[table])
+        write_csv(directory / f"{table}.csv", columns(table, current.logic.gated, current.logic.triggered),
+                  results[table])
     manifest = manifest_for(spec, current, run_id, cpu)
+    (directory / "manifest.json").write_text(json.dumps(manifest, indent=2) + "\n")
+    shutil.rmtree(folder, ignore_errors=True)
+    return directory, manifest
+
+
+def rerun_tables(spec, cell_name, corner_name, tables, reason, root=None, jobs=None):
+    """Run some tables of a committed record again and put them in its place, with a reruns entry in the
+    manifest naming the run, the commit and the reason; the other tables are kept as they are."""
+    current = setting(spec, cell_name, corner_name)
+    directory = record_dir(cell_name, corner_name, root)
+    manifest = read_manifest(directory, current.tables)
+    unknown = [table for table in tables if table not in current.tables]
+    if unknown or not tables:
+        raise KitError(f"{cell_name} has no constraint table {', '.join(unknown) or '(none named)'}")
+    if not reason.strip():
+        raise KitError("a rerun of committed tables needs its reason")
+    if manifest["versions"] != spice.versions(expand(spec["kit"]["osdi"])):
+        raise KitError(f"{directory} was recorded under {manifest['versions']}, which this ngspice is not")
+    run_id = f"constraint-{cell_name}-{corner_name}-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}-rerun"
+    folder = RUNS / run_id
+    results, cpu = {}, {}
+    with ProcessPoolExecutor(max_workers=jobs or spec["constraints"]["jobs"]) as pool:
+        for table, rows, seconds in pool.map(task, [(spec, cell_name, corner_name, table, folder / table) for table in tables]):
+            results[table], cpu[table] = rows, round(seconds, 2)
+            print(f"{cell_name} {corner_name} {table}: {len(rows)} points, {seconds:.1f} CPU-s", flush=True)
+    for table in tables:
+        write_csv(directory / f"{table}.csv", columns(table, current.logic.gated, current.logic.triggered), results[table])
+    entry = dict(run_id=run_id, git_commit=git_commit(), spec_hash=spec["_hash"], reason=reason)
+    manifest.setdefault("reruns", {}).update({table: entry for table in tables})
+    manifest["cpu_seconds"].update(cpu)
+    manifest["cpu_seconds"]["total"] = round(sum(value for key, value in manifest["cpu_seconds"].items() if key != "total"), 2)
     (directory / "manifest.json").write_text(json.dumps(manifest, indent=2) + "\n")
     shutil.rmtree(folder, ignore_errors=True)
     return directory, manifest
@@ -1030,7 +1251,10 @@ def rerun_keys(setting, table, entry):
     j = entry["clk_slew"]
     pin, kind, side = split_table(table)
     if kind == PULSE:
-        keys = [(side, j)] if side else [(edge, j) for edge in pulse_sides(setting)]
+        if side and setting.logic.triggered:
+            keys = [(f"{side}_{edge}", j) for edge in EDGES]
+        else:
+            keys = [(side, j)] if side else [(edge, j) for edge in pulse_sides(setting)]
         table = PULSE
     else:
         keys = [(entry["d_slew"], j)]
@@ -1043,7 +1267,7 @@ def rerun_keys(setting, table, entry):
 def recorded_value(records, table, key):
     if table != PULSE:
         return records.tables[table][key[0]][key[1]]
-    if key[0] in SIDES:
+    if key[0] in SIDES and key[0] in records.pulse:
         return records.pulse[key[0]][key[1]]
     return records.pulse_edges[key[0]][key[1]]
 
@@ -1101,11 +1325,13 @@ def confirm(spec, cell_name, corner_name, table, d_slew, clk_slew, value_ps):
         if kind == PULSE:
             if d_slew is not None:
                 raise ValueError("the pulse width has no D slew")
-            if current.logic.gated and side is None:
-                raise ValueError(f"a clock gate's pulse width is confirmed by side, {PULSE}_high or {PULSE}_low")
+            if (current.logic.gated or current.logic.triggered) and side is None:
+                raise ValueError(f"a clock gate's or flip-flop's pulse width is confirmed by side, {PULSE}_high or {PULSE}_low")
             if below <= 0:
                 return [f"{name}: {value_ps:g} ps less the {margin:.3g} ps margin is no pulse, so it cannot be confirmed"]
             edges = [side] if side else EDGES
+            if current.logic.triggered:
+                edges = [f"{side}_{edge}" for edge in EDGES]
             trials = {(position, edge, clk_slew): value
                       for position, value in (("above", above), ("below", below)) for edge in edges}
             keys = {trial: (trial[1], clk_slew) for trial in trials}
@@ -1143,13 +1369,19 @@ def kind_of_or_none(table):
 
 # COMMANDS
 def register_study(studies):
-    register_cell_study(studies, "constraint", "setup, hold and minimum pulse width records of one latch or clock gate and corner", study_command)
+    parser = register_cell_study(studies, "constraint", "setup, hold and minimum pulse width records of one latch, "
+                                 "clock gate or flip-flop and corner", study_command)
+    parser.add_argument("--tables", nargs="+", help="run these tables again in the committed record")
+    parser.add_argument("--reason", default="", help="why the tables are run again, kept in the manifest")
 
 
 def study_command(args, spec):
     try:
-        directory, manifest = study(spec, args.cell, args.corner, jobs=args.jobs)
-    except (KitError, SpecError, BracketError, spice.ToolFailure) as error:
+        if args.tables:
+            directory, manifest = rerun_tables(spec, args.cell, args.corner, args.tables, args.reason, jobs=args.jobs)
+        else:
+            directory, manifest = study(spec, args.cell, args.corner, jobs=args.jobs)
+    except (KitError, SpecError, BracketError, RecordError, spice.ToolFailure) as error:
         print(f"opvar study constraint: {error}", file=sys.stderr)
         return 1
     print(f"records in {directory}, {manifest['cpu_seconds']['total']} CPU-s")

@@ -148,7 +148,7 @@ class Kit:
         return missing
 
     def pin_problems(self, cells):
-        """Every pin a cell entry names (input, output, held, enable, test) must be a port of its
+        """Every pin a cell entry names (input, output, held, enable, test, data and scan pins) must be a port of its
         SPICE subcircuit; a misspelt pin would otherwise leave a port floating or tied wrong."""
         problems = []
         for cell in cells:
@@ -156,7 +156,8 @@ class Kit:
                 continue
             ports = set(self.ports(cell["name"]))
             named = [("input", cell.get("input")), ("output", cell.get("output")),
-                     ("enable", cell.get("enable")), ("test", cell.get("test"))]
+                     ("enable", cell.get("enable")), ("test", cell.get("test")), ("data", cell.get("data")),
+                     ("scan_enable", cell.get("scan_enable")), ("scan_input", cell.get("scan_input"))]
             named += [("held", pin) for pin in cell.get("held", {})]
             for role, pin in named:
                 if pin is not None and pin not in ports:
@@ -234,17 +235,50 @@ def replace_text(path, text):
     os.replace(partial, path)
 
 
-def prepare_all(kit, cells, out_dir):
+def raise_resistors(text, floor):
+    """Netlist text with every resistance below the floor raised to it, and the number raised."""
+    lines, raised = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "rR":
+            try:
+                value = spice_number(words[3]) if len(words) == 4 else None
+            except ValueError:
+                value = None
+            if value is None:
+                raise KitError(f"resistor line {line!r} is not NAME NODE NODE VALUE")
+            if value < floor:
+                line = " ".join(words[:3] + [f"{floor:g}"])
+                raised += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", raised
+
+
+def resistor_floors(spec):
+    """Cell name -> the floor its prepared netlists are raised to, for the kinds the kit section names."""
+    floor = spec["kit"].get("resistor_floor")
+    if not floor:
+        return {}
+    if not floor.get("ohm", 0) > 0 or not floor.get("kinds"):
+        raise KitError("[kit] resistor_floor needs ohm above zero and the kinds it applies to")
+    return {cell["name"]: floor["ohm"] for cell in spec["cell"] if cell["kind"] in floor["kinds"]}
+
+
+def prepare_all(kit, cells, out_dir, floors=None):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = {}
     for cell in cells:
         text, lengths = kit.prepare(cell)
+        plain, _ = kit.prepare(cell, parametrised=False)
+        raised = 0
+        if floors and cell in floors:
+            text, raised = raise_resistors(text, floors[cell])
+            plain, _ = raise_resistors(plain, floors[cell])
         path = out_dir / f"{cell}.sp"
         replace_text(path, text)
-        plain, _ = kit.prepare(cell, parametrised=False)
         replace_text(out_dir / f"{cell}.plain.sp", plain)
-        written[cell] = {"path": path, "ports": kit.ports(cell), "devices": len(lengths)}
+        written[cell] = {"path": path, "ports": kit.ports(cell), "devices": len(lengths), "raised": raised}
     return written
 
 
@@ -269,7 +303,12 @@ def command(args, spec):
         print(f"opvar kit: {name}: {problem}", file=sys.stderr)
     if missing or wrong:
         return 1
-    written = prepare_all(kit, [cell["name"] for cell in spec["cell"]], args.out)
+    try:
+        written = prepare_all(kit, [cell["name"] for cell in spec["cell"]], args.out, resistor_floors(spec))
+    except KitError as error:
+        print(f"opvar kit: {error}", file=sys.stderr)
+        return 1
     for name, entry in written.items():
-        print(f"{name}: ports {' '.join(entry['ports'])}, {entry['devices']} devices -> {entry['path']}")
+        raised = f", {entry['raised']} resistors raised to the floor" if entry["raised"] else ""
+        print(f"{name}: ports {' '.join(entry['ports'])}, {entry['devices']} devices{raised} -> {entry['path']}")
     return 0

@@ -114,14 +114,17 @@ def arc_when(logic):
 
 
 def check_when(logic, pin):
-    """A gate's setup and hold of one data pin are measured with the other data pins low."""
+    """A gate's setup and hold of one data pin are measured with the other data pins low, a scan
+    flip-flop's at the side levels of its mux."""
+    if logic.triggered:
+        return cells.when_string(sorted(logic.side_levels(pin).items(), key=lambda item: logic.inputs.index(item[0])))
     if not logic.gated:
         return ""
     return " & ".join(f"!{other}" for other in logic.data if other != pin)
 
 
 def constraint_table(logic, pin, check, edge):
-    return f"{pin}_{check}_{edge}" if logic.gated else f"{check}_{edge}"
+    return f"{pin}_{check}_{edge}" if logic.gated or logic.triggered else f"{check}_{edge}"
 
 
 GATE_PINS = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin", "test": "clock_gate_test_pin"}
@@ -245,14 +248,16 @@ def pin_capacitance(records, pin, edge):
 
 
 def closing_edge(logic):
-    """The CLK edge that closes the latch, which names its setup and hold."""
+    """The CLK edge that closes the latch or clocks the flip-flop, which names its setup and hold."""
+    if logic.triggered:
+        return "rising"
     return "falling" if logic.open_level else "rising"
 
 
 def pulse_widths(logic, constraints):
     """Minimum pulse widths by Liberty table: rise_constraint is the high pulse. A latch has its
-    enabling pulse only, a clock gate both."""
-    if logic.gated:
+    enabling pulse only, a clock gate and a flip-flop both."""
+    if logic.gated or logic.triggered:
         return {"rise_constraint": constraints.pulse["high"], "fall_constraint": constraints.pulse["low"]}
     kind = "rise_constraint" if logic.open_level else "fall_constraint"
     return {kind: constraints.min_pulse_width}
@@ -302,6 +307,8 @@ def cell_text(spec, cell, models, names, time_scale, load_scale):
     if logic.gated:
         out += indent(statetable(logic), 1)
         out += ["  pin (IQ) {", "    direction : internal;", '    internal_node : "IQ";', "  }"]
+    elif logic.triggered:
+        out += ["  ff (IQ,IQN) {", f'    clocked_on : "{logic.clock}";', f'    next_state : "{logic.next_state}";', "  }"]
     else:
         out += ["  latch (IQ,IQN) {", f'    data_in : "{logic.data_in}";', f'    enable : "{logic.enable}";', "  }"]
     if models.leakage is not None:

@@ -53,10 +53,11 @@ LATCH_ARCS = {
 }
 # the enabled clock gate, ENA high and SE low as in the ring
 GATE_ARCS = {cells.CLOCK_GATE: [Arc("clk_gclk", "CLK", "GCLK", "combinational", "positive_unate")]}
+FLIP_FLOP_ARCS = {cells.FLIP_FLOP: [Arc("clk_qn", "CLK", "QN", "rising_edge", "non_unate")]}
 
 
 def arcs(cell):
-    found = LATCH_ARCS.get(cell["kind"]) or GATE_ARCS.get(cell["kind"])
+    found = LATCH_ARCS.get(cell["kind"]) or GATE_ARCS.get(cell["kind"]) or FLIP_FLOP_ARCS.get(cell["kind"])
     if not found:
         raise KitError(f"no nominal bench for {cell['name']} (kind {cell['kind']})")
     return found
@@ -97,8 +98,25 @@ def held_sources(cell, vdd):
     return [(pin, f"{vdd if rail == 'VDD' else 0.0:g}") for pin, rail in cell["held"].items()]
 
 
+def flip_flop_sources(cell, edge, vdd, settle, setup_ramp):
+    """A fast CLK pulse stores the old value, D moves to the new one while CLK is low, and the
+    measured CLK edge rises a settle time later. QN rises when a 0 is captured. A scan flip-flop
+    keeps SE low and SI opposite to D."""
+    logic = cells.logic(cell)
+    new = 0 if edge == "rise" else 1
+    start = 4 * settle
+    clock = pwl(0.0, [(settle, setup_ramp, vdd), (2 * settle, setup_ramp, 0.0), (start, "ramp", vdd)])
+    sources = [(logic.clock, clock), (logic.d, pwl((1 - new) * vdd, [(3 * settle, setup_ramp, new * vdd)]))]
+    if logic.scan_enable:
+        sources += [(logic.scan_enable, "0"),
+                    (logic.scan_input, pwl(new * vdd, [(3 * settle, setup_ramp, (1 - new) * vdd)]))]
+    return sources, start, "rise"
+
+
 def arc_sources(cell, arc, edge, vdd, settle, setup_ramp, high_time):
     """Sources of one arc table and the start of its measured input edge."""
+    if cell["kind"] == cells.FLIP_FLOP:
+        return flip_flop_sources(cell, edge, vdd, settle, setup_ramp)
     high = edge == "rise"
     final = vdd if high else 0.0
     first = 0.0 if high else vdd
@@ -124,11 +142,17 @@ def arc_sources(cell, arc, edge, vdd, settle, setup_ramp, high_time):
 def capacitance_sources(cell, pin, vdd, settle):
     """The pin rises at settle and falls at 2 settle; the other input is a DC source the points alter.
 
+    A flip-flop alters D when CLK is measured and CLK otherwise, and keeps its other pins low.
+
     A clock gate keeps CLK low whenever it is not the measured pin, so its enable latch is
     always loaded, and alters the other data pin, or ENA when CLK is measured.
     """
     logic = cells.logic(cell)
     wave = pwl(0.0, [(settle, "ramp", vdd), (2 * settle, "ramp", 0.0)])
+    if logic.triggered:
+        other = logic.d if pin == logic.clock else logic.clock
+        fixed = [(name, "0") for name in logic.inputs if name not in (pin, other)]
+        return [(pin, wave), (other, "0")] + fixed, other
     if not logic.gated:
         other = logic.data[0] if pin == logic.clock else logic.clock
         return [(pin, wave), (other, "0")], other

@@ -1,4 +1,5 @@
-"""Leakage in every state of a latch or clock gate and its passive pin energy, from ngspice, with their records."""
+"""Leakage in every state of a latch, clock gate or flip-flop and its passive pin energy, from ngspice, with their
+records."""
 
 import json
 import math
@@ -13,7 +14,7 @@ import jinja2
 
 from . import cells, liberty, spice
 from .cells import when_string
-from .kit import BUILD, Kit, KitError, expand, index_subckts, read_text, replace_text
+from .kit import BUILD, Kit, KitError, expand, index_subckts, raise_resistors, read_text, replace_text
 from .nldm import RecordError, child_cpu, corner_setting, number, pwl, ramp_seconds, read_csv, write_csv
 from .runner import git_commit, register_cell_study
 from .spec import ROOT, SpecError, cell as spec_cell, corner as spec_corner, load as load_spec
@@ -87,6 +88,48 @@ def readout(logic, state):
     return levels[logic.clock], logic.output_level(levels, logic.stored_after(levels, state.stored))
 
 
+def capture_levels(logic, levels, stored):
+    """Data levels of a flip-flop while CLK rises to store the value: D at it, the scan enable low, the scan
+    input at its own level."""
+    capture = {pin: dict(levels)[pin] for pin in logic.data}
+    capture[logic.d] = stored
+    if logic.scan_enable is not None:
+        capture[logic.scan_enable] = 0
+    if logic.captured(capture) != stored:
+        raise KitError(f"{logic.name}: levels {capture} do not capture {stored}")
+    return capture
+
+
+def quiet_held(logic, state):
+    """States with a quiet transient: a transparent latch or clock-gate state at constant inputs from the start,
+    and a flip-flop state with CLK low once its value is clocked in.
+
+    With CLK high and D low the DFFHQNx2 quiet transient swung between -613 and 1990 pW within one 2 ms
+    window at 0.70 V while no node of the cell's own subcircuit moved by more than 0.05 mV, so its
+    average checks nothing there.
+    """
+    if logic.triggered:
+        return not state.level(logic.clock)
+    return state.transparent
+
+
+def quiet_runs(spec, cell):
+    """States the study gives a quiet transient: every one a latch or clock gate holds, and for a flip-flop
+    the one the ci profile names. Among the SDFHx1 states with CLK low one run took 62 CPU-s at 0.70 V
+    and two others ran past 14 minutes, so each flip-flop gets only the one that the build repeats."""
+    logic = cells.logic(cell)
+    states = leakage_states(cell)
+    if not logic.triggered:
+        return [i for i, state in enumerate(states) if quiet_held(logic, state)]
+    named = [entry["state"] for entry in spec["profiles"]["ci"].get("quiet_states", [])
+             if entry["cell"] == cell["name"]]
+    chosen = [i for i, state in enumerate(states) if state.when in named]
+    if len(named) != 1 or len(chosen) != 1 or not quiet_held(logic, states[chosen[0]]):
+        raise SpecError(f"[profiles.ci] quiet_states names {named} for {cell['name']}, not one of its states "
+                        f"with CLK low")
+    return chosen
+
+
 # PIN ENERGY CASES
 @dataclass(frozen=True)
 class EnergyCase:
@@ -123,6 +166,8 @@ def energy_cases(cell):
     an open clock gate moves the stored value, but the output stays low.
     """
     logic = cells.logic(cell)
+    if logic.triggered:
+        return flip_flop_cases(logic)
     closed = 1 - logic.open_level
     closing, opening = ("rise", "fall") if closed else ("fall", "rise")
     candidates = []
@@ -148,6 +193,42 @@ def energy_cases(cell):
         ordered = tuple((name, levels[name]) for name in logic.inputs)
         when = when_string([item for item in ordered if item[0] != pin] + [(logic.output, output)])
         cases.append(EnergyCase(pin, ordered, stored, output, when, edges))
+    return cases
+
+
+def flip_flop_case(logic, pin, levels, stored, edges):
+    """The case of two edges of pin after stored is clocked in and the inputs are at levels. QN shows the
+    stored value, so a case whose edges leave QN alone returns the cell to its start; any other is refused."""
+    levels = logic.levels_of(levels)
+    if edges != (("fall", "rise") if levels[pin] else ("rise", "fall")):
+        raise KitError(f"{logic.name}: edges {edges} of {pin} do not start from its level {levels[pin]}")
+    output = logic.output_level(levels, stored)
+    moving, value = dict(levels), stored
+    for edge in edges:
+        if pin == logic.clock and edge == "rise":
+            value = logic.captured(moving)
+        moving[pin] = int(edge == "rise")
+        if logic.output_level(moving, value) != output:
+            raise KitError(f"{logic.name}: {pin} {edge} from {levels} with {stored} stored moves {logic.output}")
+    ordered = tuple((name, levels[name]) for name in logic.inputs)
+    when = when_string([item for item in ordered if item[0] != pin] + [(logic.output, output)])
+    return EnergyCase(pin, ordered, stored, output, when, edges)
+
+
+def flip_flop_cases(logic):
+    """CLK rising and falling with the data selecting the stored value, and each data pin from the level
+    it has once the value is clocked in, with CLK low and with CLK high."""
+    low = {pin: 0 for pin in logic.data}
+    cases = []
+    for stored in (1, 0):
+        levels = dict({logic.clock: 0}, **capture_levels(logic, low, stored))
+        cases.append(flip_flop_case(logic, logic.clock, levels, stored, ("rise", "fall")))
+    for pin in logic.data:
+        for clock in (0, 1):
+            for stored in (1, 0):
+                levels = dict({logic.clock: clock}, **capture_levels(logic, low, stored))
+                edges = ("fall", "rise") if levels[pin] else ("rise", "fall")
+                cases.append(flip_flop_case(logic, pin, levels, stored, edges))
     return cases
 
 
@@ -248,25 +329,6 @@ def deck_context(spec, cell_name, corner, title, sources, points, nodesets=(), m
                 points=points, nodesets=list(nodesets), method=method, grid=[f"{time:.9g}" for time in grid])
 
 
-def floored(text, floor):
-    """Netlist text with every resistance below the floor raised to it, and the number raised."""
-    lines, raised = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "rR":
-            try:
-                value = spice.spice_number(words[3]) if len(words) == 4 else None
-            except ValueError:
-                value = None
-            if value is None:
-                raise KitError(f"resistor line {line!r} is not NAME NODE NODE VALUE")
-            if value < floor:
-                line = " ".join(words[:3] + [f"{floor:g}"])
-                raised += 1
-        lines.append(line)
-    return "\n".join(lines) + "\n", raised
-
-
 def bench_netlist(cell_name, floor=None):
     """Path of the netlist the benches include, and the number of resistors raised to the floor.
 
@@ -276,7 +338,7 @@ def bench_netlist(cell_name, floor=None):
     source = Path(KIT_DIR) / f"{cell_name}.sp"
     if floor is None:
         return source.resolve(), 0
-    text, raised = floored(read_text(source), floor)
+    text, raised = raise_resistors(read_text(source), floor)
     target = Path(KIT_DIR).parent / "leakage_kit" / f"{cell_name}.sp"
     target.parent.mkdir(parents=True, exist_ok=True)
     replace_text(target, text)
@@ -313,22 +375,48 @@ def internal_nodes(cell_name):
     return [f"xdut.{node}" for node in nodes]
 
 
-def state_timing(settings):
-    """Set-up edges, the two times whose node voltages start an operating point, in seconds."""
+def state_timing(settings, triggered=False):
+    """Set-up edges, the two times whose node voltages start an operating point, in seconds.
+
+    A flip-flop's clock rises at close, and takes the state's level a gap before the data move.
+    """
     step = settings["state_max_step_ps"] * PS
     close = off_grid(settings["load_ps"] * PS, step)
-    data = off_grid(settings["load_ps"] * PS + settings["edge_gap_ps"] * PS, step)
+    gaps = 2 if triggered else 1
+    data = off_grid(settings["load_ps"] * PS + gaps * settings["edge_gap_ps"] * PS, step)
     settled_at = data + settings["setup_ramp_ps"] * PS + settings["state_settle_ns"] * NS
     late = data + settings["setup_ramp_ps"] * PS + 2 * settings["state_settle_ns"] * NS
     probe = late + settings["edge_gap_ps"] * PS
     read = probe + settings["setup_ramp_ps"] * PS + settings["edge_gap_ps"] * PS
-    return dict(close=close, data=data, settled=settled_at, late=late, probe=probe, read=read)
+    timing = dict(close=close, data=data, settled=settled_at, late=late, probe=probe, read=read)
+    if triggered:
+        timing["release"] = off_grid(settings["load_ps"] * PS + settings["edge_gap_ps"] * PS, step)
+    return timing
+
+
+def clocked_in(logic, levels, stored, vdd, ramp, timing):
+    """Flip-flop waves as (start level, events) per input: CLK low with the data selecting the stored
+    value, CLK rising at close, then CLK at its own level from release and the data at theirs from data."""
+    levels = dict(levels)
+    capture = capture_levels(logic, levels, stored)
+    clock = [(timing["close"], ramp, vdd)]
+    if not levels[logic.clock]:
+        clock.append((timing["release"], ramp, 0.0))
+    waves = {logic.clock: (0.0, clock)}
+    for pin in logic.data:
+        moves = [(timing["data"], ramp, levels[pin] * vdd)] if levels[pin] != capture[pin] else []
+        waves[pin] = (capture[pin] * vdd, moves)
+    return waves
 
 
 def state_sources(cell, state, vdd, settings):
     """The storage loads the stored value while open, closes where the state is opaque, then the data take
     their levels. Where the output hides the stored value, the clock turns once the nodes are sampled."""
     logic = cells.logic(cell)
+    if logic.triggered:
+        waves = clocked_in(logic, state.levels, state.stored, vdd, settings["setup_ramp_ps"] * PS,
+                           state_timing(settings, True))
+        return [(pin, pwl(*waves[pin])) for pin in logic.inputs]
     timing = state_timing(settings)
     ramp = settings["setup_ramp_ps"] * PS
     clock = [] if state.transparent else [(timing["close"], ramp, state.level(logic.clock) * vdd)]
@@ -347,7 +435,7 @@ def state_deck(spec, cell_name, corner, state):
     cell = spec_cell(spec, cell_name)
     settings = corner_settings(spec, corner, cell)
     check_open_time(spec, corner, settings)
-    timing = state_timing(settings)
+    timing = state_timing(settings, cells.logic(cell).triggered)
     nodes = internal_nodes(cell_name)
     measures = [f"st_out find s_out at={timing['settled']:.6g}"]
     for label in ("settled", "late"):
@@ -380,10 +468,13 @@ def operating_point_deck(spec, cell_name, corner, state, nodesets=()):
 
 
 def quiet_deck(spec, cell_name, corner, state):
-    """Transient at the constant inputs of a transparent state, averaged over two late windows."""
-    if not state.transparent:
-        raise KitError(f"the quiet transient needs a transparent state, not {state.when}")
+    """Transient at the constant inputs of a transparent state, averaged over two late windows. A flip-flop
+    state is first clocked in by the set-up edges of its state transient."""
     cell = spec_cell(spec, cell_name)
+    logic = cells.logic(cell)
+    if not quiet_held(logic, state):
+        raise KitError(f"the quiet transient needs a transparent state or a flip-flop's with CLK low, "
+                       f"not {state.when}")
     settings = corner_settings(spec, corner, cell)
     settle, window = settings["quiet_settle_us"] * US, settings["quiet_window_us"] * US
     if window < 20 * settings["quiet_max_step_us"] * US:
@@ -394,8 +485,18 @@ def quiet_deck(spec, cell_name, corner, state):
     analysis = (f"tran {settings['quiet_tstep_ns'] * NS:.6g} {2 * settle + window:.6g} 0 "
                 f"{settings['quiet_max_step_us'] * US:.6g}")
     point = dict(ramp="0", alters=[], analysis=analysis, prefix="s", measures=measures, prints=[])
+    if not logic.triggered:
+        deck = render(**deck_context(spec, cell_name, corner, f"quiet transient {state.when}",
+                                     constant_sources(cell, state, corner["vdd"]), [point]))
+        return deck, [line.split()[0] for line in measures]
+
+    # Breakpoints at the state transient's step hold the set-up edges, because the quiet step alone
+    # stopped on "timestep too small" 50 ps after CLK rose (DFFHQNx2 at 0.70 V).
+    check_open_time(spec, corner, settings)
+    step = settings["state_max_step_ps"] * PS
+    grid = edge_grid([step], state_timing(settings, True)["settled"], step)
     deck = render(**deck_context(spec, cell_name, corner, f"quiet transient {state.when}",
-                                 constant_sources(cell, state, corner["vdd"]), [point]))
+                                 state_sources(cell, state, corner["vdd"], settings), [point], grid=grid))
     return deck, [line.split()[0] for line in measures]
 
 
@@ -408,8 +509,9 @@ def off_grid(time, step):
     return time + step / 3
 
 
-def energy_timing(settings, ramps):
-    """Set-up close and the two measured edges for the longest ramp of the session, in seconds."""
+def energy_timing(settings, ramps, triggered=False):
+    """Set-up close and the two measured edges for the longest ramp of the session, in seconds. A
+    flip-flop has two more set-up gaps, for CLK and then the data to take the case's levels."""
     step = settings["energy_max_step_ps"] * PS
     load = settings["load_ps"] * PS
     gap = settings["edge_gap_ps"] * PS
@@ -417,6 +519,11 @@ def energy_timing(settings, ramps):
     if settings["energy_sample_ps"] >= settings["energy_tail_ps"]:
         raise KitError("the leakage sample must be shorter than the energy tail")
     longest = max(ramps)
+    if triggered:
+        first = off_grid(load + 3 * gap, step)
+        second = off_grid(load + 4 * gap + longest + 2 * tail, step)
+        return dict(close=off_grid(load, step), release=off_grid(load + gap, step),
+                    data=off_grid(load + 2 * gap, step), first=first, second=second, tail=tail)
     first = off_grid(load + gap, step)
     second = off_grid(load + 2 * gap + longest + 2 * tail, step)
     return dict(close=off_grid(load, step), first=first, second=second, tail=tail)
@@ -426,6 +533,13 @@ def energy_sources(cell, case, vdd, settings, timing):
     """Inputs at the case's levels from the start, the clock closing first where they need it closed."""
     logic = cells.logic(cell)
     setup = settings["setup_ramp_ps"] * PS
+    if logic.triggered:
+        waves = clocked_in(logic, case.levels, case.stored, vdd, setup, timing)
+        level = dict(case.levels)[case.pin]
+        start, events = waves[case.pin]
+        waves[case.pin] = (start, events + [(timing["first"], "ramp", (1 - level) * vdd),
+                                            (timing["second"], "ramp", level * vdd)])
+        return [(pin, pwl(*waves[pin])) for pin in logic.inputs]
     sources = []
     for pin, level in case.levels:
         if pin == case.pin:
@@ -457,7 +571,7 @@ def energy_deck(spec, cell_name, corner, case, positions, header):
 
     # edge times follow the whole index, so that one point alone reruns exactly as in its session
     ramps = {i: index_ramps[i] for i in positions}
-    timing = energy_timing(settings, index_ramps)
+    timing = energy_timing(settings, index_ramps, cells.logic(cell).triggered)
     tail, sample = timing["tail"], settings["energy_sample_ps"] * PS
     gridded = "energy_grid_ps" in settings
     if gridded and len(positions) != 1:
@@ -590,7 +704,8 @@ def run_state(spec, cell_name, corner_name, state, folder):
 
 
 def run_quiet(spec, cell_name, corner_name, state, folder):
-    """Long transient of a transparent state; returns its two window averages in pW."""
+    """Long transient of a transparent state, or of a flip-flop state once clocked in; returns its two window
+    averages in pW."""
     cell = spec_cell(spec, cell_name)
     corner = spec_corner(spec, corner_name)
     deck, expected = quiet_deck(spec, cell_name, corner, state)
@@ -788,8 +903,8 @@ def read_energy(path, cell, slews):
 
 
 def read_records(cell, corner_name, root=None):
-    """Leakage states, their mean and the pin energies of a latch or clock gate at one corner; anything
-    missing or garbled raises."""
+    """Leakage states, their mean and the pin energies of a storage cell at one corner; anything missing or
+    garbled raises."""
     if isinstance(cell, str):
         cell = spec_cell(load_spec(), cell)
     directory = record_dir(cell["name"], corner_name, root)
@@ -831,11 +946,12 @@ def study(spec, cell_name, corner_name, root=None, jobs=None):
         raise KitError(f"{cell_name} is not in [leakage] cells")
     settings = corner_settings(spec, corner, cell)
     states, cases = leakage_states(cell), energy_cases(cell)
+    quiet_items = quiet_runs(spec, cell)
     run_id = f"leakage-{cell_name}-{corner_name}-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}"
     folder = RUNS / run_id
     work = [("state", spec, cell_name, corner_name, i, folder / f"state_{i}") for i in range(len(states))]
     work += [("quiet", spec, cell_name, corner_name, i, folder / f"quiet_{i}")
-             for i, state in enumerate(states) if state.transparent]
+             for i in quiet_items]
     work += [("energy", spec, cell_name, corner_name, i, folder / case.name) for i, case in enumerate(cases)]
     results, cpu = {}, {}
     try:
@@ -862,7 +978,7 @@ def study(spec, cell_name, corner_name, root=None, jobs=None):
     problems = [problem for row in leakage_rows for problem in state_problems(row, settings)]
     quiet = {}
     for i, state in enumerate(states):
-        if state.transparent:
+        if i in quiet_items:
             figures = results[("quiet", i)]
             dc = leakage_rows[i]["total_pw"]
             problems += quiet_problems(state.when, figures, dc, settings)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ring, stats
+from . import bench, ring, stats
 from . import spec as specification
 from .runner import read_manifest
 
@@ -608,7 +608,7 @@ def register(subparsers):
 
 def command(args, spec):
     try:
-        written = [*ring_report(spec, args.corner), *cell_report(spec, args.corner)]
+        written = [*ring_report(spec, args.corner), *cell_report(spec, args.corner), *bench.report(spec, args.corner)]
     except ring.ToolFailure as failure:
         print(f"opvar report: {failure}", file=sys.stderr)
         return 1

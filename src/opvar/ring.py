@@ -600,15 +600,19 @@ def outcome_note(rows):
     return f"{len(left)} of {len(rows)} samples left out" + (f": {', '.join(left)}" if left else "")
 
 
-def number(row, key):
-    text = row.get(key, "")
+def finite(text, where):
+    """A recorded figure as a finite number; anything else is a tool failure naming where it stands."""
     try:
         value = float(text)
     except (TypeError, ValueError):
-        raise ToolFailure(f"sample {row.get('sample')}: {key} is {text!r}") from None
+        raise ToolFailure(f"{where} is {text!r}") from None
     if not math.isfinite(value):
-        raise ToolFailure(f"sample {row.get('sample')}: {key} is {text!r}")
+        raise ToolFailure(f"{where} is {text!r}")
     return value
+
+
+def number(row, key):
+    return finite(row.get(key, ""), f"sample {row.get('sample')}: {key}")
 
 
 # CHECKS

@@ -250,12 +250,13 @@ def result_of(future):
 
 
 def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None, progress=True, identity=None,
-              scheduler=None):
+              scheduler=None, kind="ring"):
     """Run the samples of a shard that have no row yet; return (rows written, error or None).
 
     identity holds the entries (varied roles, switch draws) that a resumed record must
     carry unchanged; it is written into the manifest. With a scheduler address the samples
-    go to its Dask workers, and the rows are still written here in sample order.
+    go to its Dask workers, and the rows are still written here in sample order. The kind
+    starts the run id.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -283,7 +284,7 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
 
     done = {int(row["sample"]) for row in read_rows(csv_path)}
     pending = [sample for sample in samples if sample not in done]
-    run_id = f"ring-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}-{os.getpid()}"
+    run_id = f"{kind}-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}-{os.getpid()}"
     try:
         pool = DaskPool(scheduler, osdi, tools) if scheduler else LocalPool(jobs)
     except (ToolFailure, OSError) as failure:

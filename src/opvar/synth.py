@@ -1,5 +1,6 @@
-"""Mapping of a small latch design onto every written library with Yosys."""
+"""Mapping of a small sequential design onto every written library with Yosys."""
 
+import gzip
 import json
 import os
 import re
@@ -8,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .cells import logic as cells_logic
 from .kit import KitError, expand
 from .spec import ROOT, SpecError
 from .spec import cell as spec_cell
@@ -19,6 +21,9 @@ FATAL_LINE = re.compile(r"^(Warning:|ERROR:)"
 ERROR = re.compile(r"ERROR: ([^\n]*?)(?=ERROR:|$)", re.M)
 SELECTED_GATE = re.compile(r"^Selected rising edge ICG \\?(\S+) from Liberty file", re.M)
 LATCH_KINDS = ("latch_high", "latch_low")
+CELL_GROUP = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)
+FUNCTION = re.compile(r'^\s*function\s*:\s*"([^"]*)"', re.M)
+OUTPUT_DEPTH = 3                    # inverters and buffers allowed between a flip-flop and its register bit
 
 
 class SynthError(RuntimeError):
@@ -92,7 +97,7 @@ def outputs(lib_path, out_dir):
             for kind, suffix in (("netlist", ".v"), ("json", ".json"), ("stat", ".stat.json"), ("log", ".log"))}
 
 
-# GATED BANK
+# REGISTERS
 def read_netlist(path, top):
     """Cells of the top module from `write_json`, with their type and pins by direction, and its named nets."""
     try:
@@ -154,23 +159,99 @@ def bit_list(net, indices):
     return f"{net}[" + ",".join(f"{first}" if first == last else f"{first}:{last}" for first, last in runs) + "]"
 
 
-def bank_problems(spec, netlist_path):
-    """What keeps every bit of the enabled bank from being a latch pair on the clock gate's output."""
+def single_pin_inversion(function):
+    """1 for the function of an inverter (!A, A'), 0 for a buffer (A), None for anything else."""
+    text = function.replace(" ", "")
+    inversion = 0
+    while True:
+        if text.startswith("(") and text.endswith(")"):
+            text = text[1:-1]
+        elif text.startswith("!"):
+            text, inversion = text[1:], 1 - inversion
+        elif text.endswith("'"):
+            text, inversion = text[:-1], 1 - inversion
+        else:
+            break
+    return inversion if re.fullmatch(r"[A-Za-z_]\w*", text) else None
+
+
+def logic_polarity(paths):
+    """Inversion (1) or not (0) of every single-input inverter and buffer of the logic libraries."""
+    polarity = {}
+    for path in paths:
+        path = Path(path)
+        opener = gzip.open if path.suffix == ".gz" else open
+        try:
+            with opener(path, "rt", errors="replace") as handle:
+                text = handle.read()
+        except OSError as error:
+            raise SynthError(f"unreadable kit Liberty {path}: {error}") from None
+        for name, body in zip(*[iter(CELL_GROUP.split(text)[1:])] * 2):
+            functions = FUNCTION.findall(body)
+            if len(functions) != 1:
+                continue
+            inversion = single_pin_inversion(functions[0])
+            if inversion is not None:
+                polarity[name] = inversion
+    return polarity
+
+
+def flip_flop_of(bit, cells, drivers, flip_flop, polarity):
+    """The flip-flop that stores the bit through inverters and buffers, its pin, and the inversions on the way."""
+    inversions = 0
+    for _ in range(OUTPUT_DEPTH + 1):
+        name = drivers.get(bit)
+        if name is None:
+            return None
+        cell = cells[name]
+        if cell["type"] == flip_flop.name:
+            pin = next(pin for pin, bits in cell["output"].items() if bit in bits)
+            return name, pin, inversions
+        inputs = [each for bits in cell["input"].values() for each in bits]
+        if cell["type"] not in polarity or len(inputs) != 1 or not isinstance(inputs[0], int):
+            return None
+        inversions += polarity[cell["type"]]
+        bit = inputs[0]
+    return None
+
+
+def fed_by_latch(cell, cells, drivers, data_pins):
+    """Whether a latch takes its data straight from a latch of the other polarity on the same clock."""
+    if cell["type"] not in data_pins:
+        return False
+    data = cell["input"].get(data_pins[cell["type"]], [])
+    source = cells.get(drivers.get(data[0])) if len(data) == 1 else None
+    if source is None or source["type"] not in data_pins or source["type"] == cell["type"]:
+        return False
+    clocks = {name: bits for name, bits in cell["input"].items() if name != data_pins[cell["type"]]}
+    return clocks == {name: bits for name, bits in source["input"].items() if name != data_pins[source["type"]]}
+
+
+def register_problems(spec, netlist_path, flip_flops):
+    """What keeps every register bit from being one flip-flop of the library, or a latch pair where
+    the library has none, on its own clock, with the gated bank on the clock gate's output."""
     settings = spec["yosys"]
     gate_type = settings["clock_gate"]
     bank = settings["gated_bank"]
     gate = spec_cell(spec, gate_type)
     if gate.get("kind") != "clock_gate":
         raise SpecError(f"{gate_type} is not a clock gate in the specification")
+    flip_flop = cells_logic(spec_cell(spec, settings["flip_flop"]))
+    if not flip_flop.triggered:
+        raise SpecError(f"{flip_flop.name} is not a flip-flop in the specification")
     data_pins = {entry["name"]: entry["input"] for entry in spec["cell"] if entry.get("kind") in LATCH_KINDS}
+    polarity = logic_polarity(kit_libraries(spec).values()) if flip_flops else {}
     cells, nets = read_netlist(netlist_path, settings["top"])
-    if bank not in nets:
-        return [f"no net {bank} in the mapped netlist"]
+    registers = [*settings["clocked_registers"], bank]
+    absent = [net for net in [settings["clock"], *registers] if net not in nets]
+    if absent:
+        return [f"no net {net} in the mapped netlist" for net in absent]
     drivers = {bit: name for name, cell in cells.items()
                for bits in cell["output"].values() for bit in bits if isinstance(bit, int)}
 
-    # GATED CLOCK
+    # CLOCKS
     problems = []
+    clock = nets[settings["clock"]]
     gates = [cell for cell in cells.values() if cell["type"] == gate_type]
     gated = None
     if len(gates) != 1:
@@ -178,29 +259,78 @@ def bank_problems(spec, netlist_path):
     elif len(gates[0]["output"].get(gate["output"], [])) != 1:
         reason = f"its {gate['output']} is not connected"
     else:
-        gated = gates[0]["output"][gate["output"]][0]
+        gated = [gates[0]["output"][gate["output"]][0]]
         reason = None
 
-    # LATCH PAIRS
-    unpaired, ungated, looped = [], [], []
-    bank_bits = set(nets[bank])
-    for index, bit in enumerate(nets[bank]):
-        pair = latch_pair(bit, cells, drivers, data_pins)
-        if pair is None:
-            unpaired.append(index)
-            continue
-        clocks, master_data = pair
-        if gated is None or any(bits != [gated] for bits in clocks):
-            ungated.append(index)
-        if feeds_back(master_data, bank_bits, cells, drivers):
-            looped.append(index)
-    if unpaired:
-        problems.append(f"{bit_list(bank, unpaired)} not stored in a pair of latches")
-    if ungated:
-        detail = f" ({reason})" if reason else ""
-        problems.append(f"{bit_list(bank, ungated)} not clocked by {gate['output']} of {gate_type}{detail}")
-    if looped:
-        problems.append(f"enable multiplexer left on {bit_list(bank, looped)}, whose next value depends on {bank}")
+    # STORAGE
+    stored, slaves = set(), set()
+    loop_bits = set(nets[bank])
+    inverted_output = flip_flop.function == "IQN"
+    for net in registers:
+        expected_clock = gated if net == bank else clock
+        unstored, paired, inverted, shared, unclocked, looped = [], [], [], [], [], []
+        for index, bit in enumerate(nets[net]):
+            pair = latch_pair(bit, cells, drivers, data_pins)
+            if pair is not None:
+                slaves.add(drivers[bit])
+            if flip_flops:
+                found = flip_flop_of(bit, cells, drivers, flip_flop, polarity)
+                if found is None:
+                    (paired if pair else unstored).append(index)
+                    continue
+                name, pin, inversions = found
+                if pin != flip_flop.output or inversions % 2 != inverted_output:
+                    inverted.append(index)
+                if name in stored:
+                    shared.append(index)
+                stored.add(name)
+                cell = cells[name]
+                clocks = [cell["input"].get(flip_flop.clock)]
+                data = cell["input"].get(flip_flop.d, [])
+                if net == bank:
+                    loop_bits.update(each for bits in cell["output"].values() for each in bits)
+                if len(data) != 1 or not isinstance(data[0], int):
+                    unstored.append(index)
+                    continue
+                data_bit = data[0]
+            elif pair is None:
+                unstored.append(index)
+                continue
+            else:
+                clocks, data_bit = pair
+            if expected_clock is None or any(bits != expected_clock for bits in clocks):
+                unclocked.append(index)
+            if net == bank:
+                looped.append((index, data_bit))
+        storage = flip_flop.name if flip_flops else "a pair of latches"
+        if unstored:
+            problems.append(f"{bit_list(net, unstored)} not stored in {storage}")
+        if paired:
+            problems.append(f"{bit_list(net, paired)} stored in a pair of latches though the library has "
+                            f"{flip_flop.name}")
+        if inverted:
+            problems.append(f"{bit_list(net, inverted)} driven by the wrong polarity of {flip_flop.name}")
+        if shared:
+            problems.append(f"{bit_list(net, shared)} stored in a {flip_flop.name} that holds another bit")
+        if unclocked:
+            source = f"{gate['output']} of {gate_type}" if net == bank else settings["clock"]
+            detail = f" ({reason})" if net == bank and reason else ""
+            problems.append(f"{bit_list(net, unclocked)} not clocked by {source}{detail}")
+        looped = [index for index, bit in looped if feeds_back(bit, loop_bits, cells, drivers)]
+        if looped:
+            problems.append(f"enable multiplexer left on {bit_list(net, looped)}, whose next value depends on {net}")
+
+    # COUNTS
+    if flip_flops:
+        count = sum(cell["type"] == flip_flop.name for cell in cells.values())
+        bits = sum(len(nets[net]) for net in registers)
+        if count != bits:
+            problems.append(f"{count} {flip_flop.name} in the netlist for {bits} register bits")
+        pairs = [name for name, cell in cells.items()
+                 if name not in slaves and fed_by_latch(cell, cells, drivers, data_pins)]
+        if pairs:
+            problems.append(f"{len(pairs)} latch(es) fed straight from a latch, a pair standing in for a register "
+                            f"though the library has {flip_flop.name}")
     return problems
 
 
@@ -226,12 +356,15 @@ def map_library(spec, lib_path, out_dir):
     files = outputs(lib_path, out_dir)
     for path in files.values():
         path.unlink(missing_ok=True)
+    text = lib_path.read_text(errors="replace")
+    flip_flops = declares(text, settings["flip_flop"])
     environment = dict(os.environ,
                        OPVAR_LIBERTY=str(lib_path),
                        OPVAR_DESIGN=str(resolve(settings["design"])),
                        OPVAR_TOP=settings["top"],
                        OPVAR_OUT=str((out_dir / lib_path.stem).resolve()),
                        OPVAR_REGISTER_MAP=str(resolve(settings["register_map"])),
+                       OPVAR_REGISTERS="flip_flop" if flip_flops else "latch_pair",
                        OPVAR_LOGIC_LIBERTY=" ".join(str(kit[family]) for family in settings["logic_families"]),
                        OPVAR_LOGIC_DONT_USE=" ".join(settings["logic_dont_use"]))
     command = [yosys, "-q", "-l", str(files["log"]), "-c", str(resolve(settings["script"]))]
@@ -255,8 +388,10 @@ def map_library(spec, lib_path, out_dir):
     for cell_type, count in counts.items():
         if cell_type.startswith("$"):
             problems.append(f"{name}: {count} {cell_type} cell(s) left unmapped")
-    text = lib_path.read_text(errors="replace")
-    for cell in [*settings["expected_cells"], settings["clock_gate"]]:
+    if not flip_flops and settings["flip_flop"] in spec["nominal"]["cells"]:
+        problems.append(f"{name}: the library lacks {settings['flip_flop']}, which every written library carries")
+    wanted = [*settings["expected_cells"], settings["clock_gate"]] + ([settings["flip_flop"]] if flip_flops else [])
+    for cell in wanted:
         if counts.get(cell, 0) == 0:
             absent = "" if declares(text, cell) else " (the library has no such cell)"
             problems.append(f"{name}: {cell} is not used in the mapped netlist{absent}")
@@ -269,8 +404,8 @@ def map_library(spec, lib_path, out_dir):
     elif selected[-1] != settings["clock_gate"]:
         problems.append(f"{name}: clockgate picked {selected[-1]}, not {settings['clock_gate']}")
     try:
-        problems += [f"{name}: {problem}" for problem in bank_problems(spec, files["json"])]
-    except (SynthError, SpecError) as error:
+        problems += [f"{name}: {problem}" for problem in register_problems(spec, files["json"], flip_flops)]
+    except (KitError, SynthError, SpecError) as error:
         problems.append(f"{name}: {error}")
     return problems
 
@@ -290,7 +425,7 @@ def map_all(spec, lib_dir):
 
 # COMMAND
 def register(subparsers):
-    parser = subparsers.add_parser("yosys", help="map the latch design onto every written library with Yosys")
+    parser = subparsers.add_parser("yosys", help="map the sequential design onto every written library with Yosys")
     parser.add_argument("--lib-dir", default="build/lib")
     parser.set_defaults(run=command)
 
@@ -305,7 +440,11 @@ def command(args, spec):
                 counts = cell_counts(stat, spec["yosys"]["top"])
             except SynthError:
                 continue
-            print(f"{path.name}: " + ", ".join(f"{count} {cell}" for cell, count in counts.items()))
+            flip_flop = spec["yosys"]["flip_flop"]
+            registers = (f"registers on {flip_flop}" if declares(path.read_text(errors="replace"), flip_flop)
+                         else f"registers as latch pairs, the library has no {flip_flop}")
+            print(f"{path.name}: " + ", ".join(f"{count} {cell}" for cell, count in counts.items())
+                  + f" ({registers})")
     for problem in problems:
         print(f"opvar yosys: {problem}", file=sys.stderr)
     return 1 if problems else 0

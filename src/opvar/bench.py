@@ -1,0 +1,739 @@
+"""Direct clock-to-Q bench of the flip-flops: deck, samples, records, reruns, report and the Liberty check."""
+
+import bisect
+import csv
+import hashlib
+import json
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import cells, liberty, nldm, runner, sampling, spice
+from . import spec as specification
+from .kit import KitError, expand
+from .ring import INVERTER, CircuitOutcome, finite, subckt_header
+from .spice import ToolFailure
+
+RESULTS = specification.ROOT / "results" / "bench"
+REPORTS = specification.ROOT / "reports"
+PS = 1e-12
+FF = 1e-15
+
+# QN edge, captured value
+CAPTURES = (("fall", 1), ("rise", 0))
+QUANTITIES = ("delay_ps", "clk_slew_ps", "qn_slew_ps", "load_ff", "threshold_load_ff")
+ALWAYS = ("clk_slew", "charge", "start", "end")       # the deck gives these whatever the flip-flop does
+ON_EDGE = ("delay", "qn_slew", "cross", "threshold_charge")   # these need a QN edge
+SIMULATED = ("cells", "corner", "loads", "driver_slew_ps", "data_slew_ps", "data_lead_ps", "clock_high_ps",
+             "clock_low_ps", "max_step_ps", "settled_share")
+
+
+# SHARDS
+@dataclass(frozen=True)
+class Shard:
+    cell: str
+    corner: str
+    sigma_nm: float
+
+    @classmethod
+    def parse(cls, text):
+        match = re.fullmatch(r"(\w+)/(\w+)/s(\d+)p(\d+)", text)
+        if not match:
+            raise ValueError(f"bench shard {text!r} is not CELL/CORNER/sSIGMA")
+        cell, corner, whole, fraction = match.groups()
+        return cls(cell, corner, float(f"{whole}.{fraction}"))
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.corner}/s{self.sigma_nm:.1f}".replace(".", "p")
+
+
+def input_hash(spec):
+    """Hash of what a bench sample depends on: seed, sampling, the bench's corner, cells and settings, the
+    model file and the prepared netlists of the flip-flops and the inverter. Limits, report lists and kit
+    entries that reach no bench deck may change."""
+    bench = spec["bench"]
+    names = sorted(set(bench["cells"]) | {INVERTER})
+    corner = specification.corner(spec, bench["corner"])
+    netlists = {name: hashlib.sha256(subckt_header(name)[0].read_bytes()).hexdigest() for name in names}
+    inputs = {"seed": spec["seed"], "sampling": spec["sampling"], "corner": corner,
+              "models": f"{spec['kit']['models_dir']}/{corner['models']}", "netlists": netlists,
+              "cells": [entry for entry in spec["cell"] if entry["name"] in names],
+              "bench": {key: bench[key] for key in SIMULATED}}
+    text = json.dumps(inputs, sort_keys=True, default=str)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def identity(spec):
+    return {"roles": ["DUT"], "bench_inputs": input_hash(spec)}
+
+
+# TIMING
+@dataclass(frozen=True)
+class Timing:
+    vdd: float
+    step: float
+    lead: float
+    high: float
+    period: float
+    clock_fall: float              # driver ramp that makes CLK rise, full swing
+    clock_rise: float
+    data: float
+    edges: tuple                   # driver ramp starts of the three CLK rises
+    stop: float
+
+
+def corner_value(spec, key, corner):
+    table = spec["bench"][key]
+    if corner not in table:
+        raise specification.SpecError(f"[bench] {key} has no value for {corner}")
+    return table[corner]
+
+
+def timing(spec, corner_name, header=None):
+    """Edge times of one sample. CLK rises at each edge, D moves to the next value the lead before the
+    driver ramp's 50 % point, and every capture is measured while CLK is high."""
+    header = header or liberty.kit_header(spec)
+    corner = specification.corner(spec, corner_name)
+    lead = corner_value(spec, "data_lead_ps", corner_name) * PS
+    high = corner_value(spec, "clock_high_ps", corner_name) * PS
+    low = corner_value(spec, "clock_low_ps", corner_name) * PS
+    driver = corner_value(spec, "driver_slew_ps", corner_name)
+    clock_fall = nldm.ramp_seconds(driver, header, "fall")
+    clock_rise = nldm.ramp_seconds(driver, header, "rise")
+    data = max(nldm.ramp_seconds(corner_value(spec, "data_slew_ps", corner_name), header, edge) for edge in ("rise", "fall"))
+    period = high + low
+    first = lead + data
+    edges = tuple(first + k * period for k in range(len(CAPTURES) + 1))
+    # D must move after CLK has fallen again, so that each value is set up in a low phase
+    if lead + data / 2 + clock_fall / 2 > low - clock_rise:
+        raise specification.SpecError(f"[bench] at {corner_name}: the data lead and ramps do not fit the low phase "
+                                      f"of {low / PS:g} ps")
+    step = corner_value(spec, "max_step_ps", corner_name) * PS
+    return Timing(corner["vdd"], step, lead, high, period, clock_fall, clock_rise, data, edges,
+                  edges[-1] + high + 2 * step)
+
+
+def data_moves(times):
+    """Start of each D ramp, one per captured value."""
+    return [edge + times.clock_fall / 2 - times.lead - times.data / 2 for edge in times.edges[1:]]
+
+
+# DECK
+def dut_lengths(spec, shard, sample, drawn):
+    """The DUT's lengths: the draws of ring element 0 in ring sample of the same index."""
+    lengths = {}
+    for device, length in enumerate(drawn):
+        key = (sample, 0, "DUT", device)
+        lengths[key] = sampling.draw(spec["seed"], shard.sigma_nm, key, length)
+    return lengths
+
+
+def sources(logic, vdd, times):
+    """D and, on a scan flip-flop, SE low and SI opposite to D."""
+    moves = data_moves(times)
+    events = [(start, times.data, level * vdd) for start, (_, level) in zip(moves, CAPTURES)]
+    found = [(logic.d, nldm.pwl(0.0, events))]
+    if logic.scan_enable is not None:
+        opposite = [(start, ramp, vdd - level) for start, ramp, level in events]
+        found += [(logic.scan_enable, "0"), (logic.scan_input, nldm.pwl(vdd, opposite))]
+    return found
+
+
+def threshold(header, edge, vdd):
+    return header[f"output_threshold_pct_{edge}"] / 100 * vdd
+
+
+def measures(times, header):
+    """Measure lines of both captures and the names each gives, by capture."""
+    lines, names = [], {}
+    vdd = times.vdd
+    for (edge, _), start in zip(CAPTURES, times.edges[1:]):
+        end = start + times.high
+        tag = f"{edge}_"
+        lines += [nldm.delay_measure(tag + "delay", "CLK", "rise", "QN", edge, vdd, header, start),
+                  nldm.transition_measure(tag + "clk_slew", "CLK", "rise", vdd, header, start),
+                  nldm.transition_measure(tag + "qn_slew", "QN", edge, vdd, header, start),
+                  f"{tag}charge integ i(vload) from={start:.6g} to={end:.6g}",
+                  f"{tag}cross when v(qn)={threshold(header, edge, vdd):.6g} {edge}=1 td={start:.6g}",
+                  f"{tag}threshold_charge integ i(vload) from={start:.6g} to=$&{tag}cross",
+                  f"{tag}start find v(qn) at={start:.6g}",
+                  f"{tag}end find v(qn) at={end:.6g}"]
+        names[edge] = [tag + name for name in ALWAYS + ON_EDGE]
+    return lines, names
+
+
+def render(**context):
+    environment = jinja2.Environment(loader=jinja2.PackageLoader("opvar", "decks"), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    return environment.get_template("bench.sp.j2").render(**context)
+
+
+def build_deck(spec, shard, sample):
+    """Deck text and the result names of each capture; a short draw raises ShortLength."""
+    cell = specification.cell(spec, shard.cell)
+    logic = cells.logic(cell)
+    if not logic.triggered:
+        raise KitError(f"{shard.cell} is no flip-flop")
+    corner = specification.corner(spec, shard.corner)
+    header = liberty.kit_header(spec)
+    times = timing(spec, shard.corner, header)
+
+    dut_path, ports, drawn = subckt_header(shard.cell)
+    inverter_path, inverter_ports, _ = subckt_header(INVERTER)
+    if inverter_ports != ["VSS", "VDD", "A", "Y"]:
+        raise ToolFailure(f"{INVERTER} ports {inverter_ports}")
+    lengths = dut_lengths(spec, shard, sample, drawn)
+    sampling.check_lengths(lengths, spec["sampling"]["shortest_length_nm"])
+
+    rails = {"VSS": "0", "VDD": "vdd"}
+    nodes = []
+    for port in ports:
+        if port in rails:
+            nodes.append(rails[port])
+        elif port in logic.inputs or port == logic.output:
+            nodes.append(port.lower())
+        else:
+            raise ToolFailure(f"{shard.cell} port {port} is neither rail, input nor output")
+    parameters = " ".join(f"l{device}={lengths[(sample, 0, 'DUT', device)]:.6e}" for device in range(len(drawn)))
+
+    drive = nldm.pwl(corner["vdd"], [event for edge in times.edges for event in
+                                     ((edge, times.clock_fall, 0.0), (edge + times.high, times.clock_rise, corner["vdd"]))])
+    lines, names = measures(times, header)
+    text = render(cell=shard.cell, corner=shard.corner, sample=sample, sigma_nm=shard.sigma_nm,
+                  models=expand(spec["kit"]["models_dir"]) / corner["models"], netlists=[dut_path, inverter_path],
+                  temp=corner["temp"], vdd=corner["vdd"], drive=drive, inverter=INVERTER,
+                  sources=[dict(node=pin.lower(), value=value) for pin, value in sources(logic, corner["vdd"], times)],
+                  dut=f"{' '.join(nodes)} {shard.cell} {parameters}", loads=spec["bench"]["loads"],
+                  step=f"{times.step:.6g}", stop=f"{times.stop:.6g}", measures=lines)
+    return text, names
+
+
+# MEASUREMENTS
+def capture_figures(values, failed, edge, captured, times, settled, header):
+    """Delay, slews in ps and effective load in fF of one capture; a capture without a clean QN edge
+    raises CircuitOutcome."""
+    tag = f"{edge}_"
+    what = f"capture of {captured} (QN {'falling' if edge == 'fall' else 'rising'})"
+    vdd = times.vdd
+    old, new = captured * vdd, (1 - captured) * vdd
+    start, end = values[tag + "start"], values[tag + "end"]
+    if abs(start - old) > settled * vdd:
+        raise CircuitOutcome("no QN edge", f"{what}: QN at {start:.3f} V before the edge, not at {old:g} V")
+    missing = [tag + name for name in ON_EDGE if tag + name in failed]
+    if missing:
+        raise CircuitOutcome("no QN edge", f"{what}: measurement {missing[0]} found no crossing")
+    if abs(end - new) > settled * vdd:
+        raise CircuitOutcome("no QN edge", f"{what}: QN at {end:.3f} V at the window end, not at {new:g} V")
+    # the load up to the delay threshold is the one a capacitor in a timing table stands for
+    loads = {"load_ff": (values[tag + "charge"], end - start),
+             "threshold_load_ff": (values[tag + "threshold_charge"], threshold(header, edge, vdd) - start)}
+    figures = {f"{edge}_{key}_ps": round(values[tag + key] / PS, 4) for key in ("delay", "clk_slew", "qn_slew")}
+    for key, (charge, swing) in loads.items():
+        figures[f"{edge}_{key}"] = round(charge / swing / FF, 5)
+        if not figures[f"{edge}_{key}"] > 0:
+            raise ToolFailure(f"{what}: charge {charge:.4g} C into the load over a {swing:.3f} V swing")
+    return figures
+
+
+def read_sample(output, names, times, spec, header):
+    """Row fields of one sample from what ngspice printed; a missing always-given measurement, an error
+    line or an unparsed value raises ToolFailure."""
+    optional = [name for edge in names for name in names[edge] if name.split("_", 1)[1] in ON_EDGE]
+    failed = set(runner.scan(output, optional))
+    present = [name for edge in names for name in names[edge] if name not in failed]
+    values = spice.parse_results(output, present)
+    derate = header["slew_derate_from_library"]
+    for name in list(values):
+        if name.endswith("slew"):
+            values[name] /= derate
+    row = {"outcome": "ok", "detail": ""}
+    for edge, captured in CAPTURES:
+        row.update(capture_figures(values, failed, edge, captured, times, spec["bench"]["settled_share"], header))
+    return row, values
+
+
+def simulate(spec, shard, sample, folder, session=None):
+    """One bench sample in folder; returns its row and the raw measurements."""
+    header = liberty.kit_header(spec)
+    times = timing(spec, shard.corner, header)
+    row = {"sample": sample}
+    try:
+        deck, names = build_deck(spec, shard, sample)
+    except sampling.ShortLength as short:
+        row.update(outcome="short length", detail=str(short))
+        return row, {}
+    osdi = str(expand(spec["kit"]["osdi"]))
+    output = session(deck, folder, osdi) if session else spice.execute(deck, folder, osdi)
+    try:
+        fields, values = read_sample(output, names, times, spec, header)
+    except CircuitOutcome as outcome:
+        row.update(outcome=outcome.kind, detail=outcome.detail)
+        return row, {}
+    except ToolFailure as failure:
+        raise ToolFailure(f"{shard.name} sample {sample}: {failure}") from None
+    row.update(fields)
+    return row, {"values": values}
+
+
+# RECORDS
+def columns():
+    names = ["sample", "outcome", "detail"]
+    names += [f"{edge}_{quantity}" for edge, _ in CAPTURES for quantity in QUANTITIES]
+    return names + ["cpu_s", "peak_rss_mb", "disk_kb", "run_id"]
+
+
+def record_folder(shard, root=None):
+    return Path(root or RESULTS) / shard.name
+
+
+def read_rows(path):
+    """Rows of a bench record in sample order, the figures of valid samples as numbers; a wrong header,
+    a short or long line, a repeated or unnumbered sample or a garbled figure raises ToolFailure."""
+    path = Path(path)
+    wanted = columns()
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != wanted:
+            raise ToolFailure(f"{path}: header {header} is not the bench's")
+        rows, seen = [], set()
+        for number, line in enumerate(reader, start=2):
+            where = f"{path} line {number}"
+            if len(line) != len(wanted):
+                raise ToolFailure(f"{where}: {len(line)} fields, {len(wanted)} expected")
+            row = dict(zip(wanted, line))
+            if not re.fullmatch(r"\d+", row["sample"]):
+                raise ToolFailure(f"{where}: sample {row['sample']!r}")
+            row["sample"] = int(row["sample"])
+            if row["sample"] in seen:
+                raise ToolFailure(f"{where}: sample {row['sample']} recorded twice")
+            seen.add(row["sample"])
+            if not row["outcome"]:
+                raise ToolFailure(f"{where}: no outcome")
+            if row["outcome"] == "ok":
+                for key in wanted[3:-4]:
+                    row[key] = finite(row[key], f"{where}: {key}")
+                    if row[key] <= 0:
+                        raise ToolFailure(f"{where}: {key} is {row[key]:g}")
+            rows.append(row)
+    return sorted(rows, key=lambda row: row["sample"])
+
+
+def load_rows(shard, root=None):
+    """Rows of a recorded shard; None when it has no record."""
+    path = record_folder(shard, root) / "samples.csv"
+    return read_rows(path) if path.is_file() else None
+
+
+def valid(rows):
+    return [row for row in rows if row["outcome"] == "ok"]
+
+
+def outcome_note(rows):
+    left = [f"{row['sample']} ({row['outcome']})" for row in rows if row["outcome"] != "ok"]
+    return f"{len(left)} of {len(rows)} samples left out" + (f": {', '.join(left)}" if left else "")
+
+
+def study(spec, shard, count, jobs=1, root=None, progress=True):
+    """Run the samples 0 to count - 1 that have no row yet; returns (rows written, error or None)."""
+    check_shard(spec, shard)
+    times = timing(spec, shard.corner)
+    extra = {"kind": "flip-flop bench", "cell": shard.cell, "corner": shard.corner, "sigma_nm": shard.sigma_nm,
+             "max_step_ps": round(times.step / PS, 4), "stop_ps": round(times.stop / PS, 1),
+             "data_lead_ps": round(times.lead / PS, 1)}
+    return runner.run_shard(spec, shard, list(range(count)), jobs, simulate, columns(), record_folder(shard, root),
+                            extra, progress=progress, identity=identity(spec), kind="bench")
+
+
+def check_shard(spec, shard):
+    if shard.cell not in spec["bench"]["cells"]:
+        raise specification.SpecError(f"{shard.cell} is not in [bench] cells")
+    specification.corner(spec, shard.corner)
+    if shard.sigma_nm > 0 and shard.sigma_nm not in spec["sampling"]["sigma_levels_nm"]:
+        raise specification.SpecError(f"sigma {shard.sigma_nm} nm is not a level of [sampling]")
+
+
+# DATA LEAD
+def greatest_setup(tables):
+    """The greatest D setup time over the rise and fall tables, with where it stands."""
+    found = None
+    for name in ("D_setup_rise", "D_setup_fall"):
+        if name not in tables:
+            raise ToolFailure(f"the constraint records have no {name}")
+        for i, line in enumerate(tables[name]):
+            for j, value in enumerate(line):
+                if found is None or value > found[0]:
+                    found = (value, name, i, j)
+    if found is None:
+        raise ToolFailure("the D setup tables are empty")
+    return found
+
+
+def lead_problem(label, lead, multiple, tables):
+    """Why the data lead is too short for these D setup tables; None when it is long enough."""
+    value, table, i, j = greatest_setup(tables)
+    if lead < multiple * value:
+        return (f"{label}: data lead {lead:g} ps is less than {multiple} x the greatest D setup time {value:g} ps "
+                f"({table} at d slew {i}, clk slew {j})")
+    return None
+
+
+def lead_problems(spec, corner_name, root=None):
+    """Every bench cell's data lead against its recorded D setup times at the corner."""
+    from . import constraint
+
+    lead = corner_value(spec, "data_lead_ps", corner_name)
+    problems = []
+    for name in spec["bench"]["cells"]:
+        label = f"{name} {corner_name}"
+        try:
+            records = constraint.read_records(specification.cell(spec, name), corner_name, root)
+            problem = lead_problem(label, lead, spec["bench"]["setup_multiple"], records.tables)
+        except (ToolFailure, KitError, specification.SpecError, nldm.RecordError, OSError) as error:
+            problem = f"{label}: no D setup time to hold the data lead against ({error})"
+        if problem:
+            problems.append(problem)
+    return problems
+
+
+# LIBERTY CHECK
+class OffGrid(ValueError):
+    pass
+
+
+def bilinear(first, second, values, x, y):
+    """Bilinear interpolation inside a table's grid; a point outside the grid raises OffGrid."""
+    first, second = list(first), list(second)
+    if any(b <= a for a, b in zip(first, first[1:])) or any(b <= a for a, b in zip(second, second[1:])):
+        raise ValueError("table indexes must increase")
+    if not first[0] <= x <= first[-1]:
+        raise OffGrid(f"slew {x:g} lies outside the index {first[0]:g} to {first[-1]:g}")
+    if not second[0] <= y <= second[-1]:
+        raise OffGrid(f"load {y:g} lies outside the index {second[0]:g} to {second[-1]:g}")
+    i = min(max(bisect.bisect_right(first, x) - 1, 0), len(first) - 2)
+    j = min(max(bisect.bisect_right(second, y) - 1, 0), len(second) - 2)
+    u = (x - first[i]) / (first[i + 1] - first[i])
+    v = (y - second[j]) / (second[j + 1] - second[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def clock_to_q_tables(path, cell_name, clock, output):
+    """The cell_rise and cell_fall tables of the CLK to QN rising-edge arc in ps and fF:
+    {edge: (slew index, load index, values)}."""
+    library, time_scale, load_scale, _ = liberty.parsed_library(path)
+    groups = [group for group in library.get_groups("cell") if liberty.text_of(group.args[0]) == cell_name]
+    if len(groups) != 1:
+        raise ToolFailure(f"{path}: {len(groups)} cells named {cell_name}")
+    timings = [timing for pin in groups[0].get_groups("pin") if liberty.text_of(pin.args[0]) == output
+               for timing in pin.get_groups("timing")
+               if liberty.text_of(timing["related_pin"]) == clock and liberty.text_of(timing["timing_type"]) == "rising_edge"]
+    if len(timings) != 1:
+        raise ToolFailure(f"{path}: {cell_name} has {len(timings)} rising_edge arcs from {clock} to {output}")
+    tables = {}
+    for edge in ("rise", "fall"):
+        found = timings[0].get_groups(f"cell_{edge}")
+        if len(found) != 1:
+            raise ToolFailure(f"{path}: {cell_name} {clock} to {output} has {len(found)} cell_{edge} tables")
+        group = found[0]
+        first = [float(value) * time_scale for value in group.get_array("index_1")[0]]
+        second = [float(value) * load_scale for value in group.get_array("index_2")[0]]
+        values = np.asarray(group.get_array("values"), dtype=float) * time_scale
+        if values.shape != (len(first), len(second)):
+            raise ToolFailure(f"{path}: {cell_name} cell_{edge} has {values.shape} values for a "
+                              f"{len(first)} x {len(second)} index")
+        tables[edge] = (first, second, values.tolist())
+    return tables
+
+
+def limit_of(value, limits):
+    return max(limits["clock_to_q_pct"] / 100 * abs(value), limits["clock_to_q_ps"])
+
+
+def clock_to_q_check(row, tables, limits, label):
+    """Per QN edge, the bench delay against the table at the bench's own CLK slew and load up to the
+    delay threshold. Returns (problems, figures); a point outside a table's grid is a problem, never
+    extrapolated, and so are two QN edges too close for the check to tell them apart."""
+    problems, figures = [], []
+    for edge, _ in CAPTURES:
+        slew, load, delay = row[f"{edge}_clk_slew_ps"], row[f"{edge}_threshold_load_ff"], row[f"{edge}_delay_ps"]
+        first, second, values = tables[edge]
+        try:
+            table = bilinear(first, second, values, slew, load)
+        except OffGrid as error:
+            problems.append(f"{label} QN {edge}: {error}; not extrapolated")
+            continue
+        limit = limit_of(table, limits)
+        figures.append({"edge": edge, "bench": delay, "table": table, "limit": limit, "slew": slew, "load": load})
+        if abs(delay - table) > limit:
+            problems.append(f"{label} QN {edge}: bench {delay:.3f} ps at {slew:.2f} ps CLK slew and {load:.3f} fF, "
+                            f"cell_{edge} gives {table:.3f} ps (limit {limit:.3f} ps)")
+
+    # a library with rise and fall exchanged must miss
+    separation = abs(row["rise_delay_ps"] - row["fall_delay_ps"])
+    widest = max(limit_of(row[f"{edge}_delay_ps"], limits) for edge, _ in CAPTURES)
+    if separation <= widest:
+        problems.append(f"{label}: the QN edges differ by {separation:.3f} ps, within the limit of {widest:.3f} ps, "
+                        f"so exchanged rise and fall tables would pass")
+    return problems, figures
+
+
+def library_path(spec, corner_name, lib_dir):
+    corner = specification.corner(spec, corner_name)
+    return Path(lib_dir) / f"{liberty.library_name(spec, liberty.kit_header(spec), corner)}.lib"
+
+
+def liberty_problems(spec, lib_dir, root=None, out=sys.stdout):
+    """The sigma-0 bench of each cell against the written library's CLK to QN tables."""
+    corner = spec["bench"]["corner"]
+    path = library_path(spec, corner, lib_dir)
+    problems = []
+    for name in spec["bench"]["cells"]:
+        shard = Shard(name, corner, 0.0)
+        try:
+            rows = load_rows(shard, root)
+            if not rows or not valid(rows):
+                raise ToolFailure(f"no valid sigma-0 bench record of {shard.name}")
+            logic = cells.logic(specification.cell(spec, name))
+            tables = clock_to_q_tables(path, name, logic.clock, logic.output)
+        except (ToolFailure, KitError, OSError) as error:
+            problems.append(f"{name}: {error}")
+            continue
+        except Exception as error:  # a library that does not parse fails with the parser's message
+            problems.append(f"{name}: {path} does not parse ({type(error).__name__}: {error})")
+            continue
+        found, figures = clock_to_q_check(valid(rows)[0], tables, spec["bench"], shard.name)
+        for item in figures:
+            print(f"clock to QN {shard.name} QN {item['edge']}: bench {item['bench']:.3f} ps, library "
+                  f"{item['table']:.3f} ps at {item['slew']:.2f} ps, {item['load']:.3f} fF (limit {item['limit']:.3f} ps)",
+                  file=out)
+        problems += found
+    return problems
+
+
+# RERUNS
+def rerun_one(spec, shard, sample, label):
+    """One sample in a run folder of its own shard and sample, removed after its row."""
+    return runner.work(simulate, spec, shard, sample, f"{label}-{shard.name.replace('/', '_')}")[0]
+
+
+def rerun_differences(fresh, recorded, limits, where):
+    if fresh["outcome"] != recorded["outcome"]:
+        return [f"{where}: outcome {fresh['outcome']!r}, recorded {recorded['outcome']!r}"]
+    if fresh["outcome"] != "ok":
+        return []
+    problems = []
+    for edge, _ in CAPTURES:
+        for quantity in QUANTITIES:
+            key = f"{edge}_{quantity}"
+            floor = 0.0 if quantity == "load_ff" else limits["nominal_rerun_ps"]
+            limit = max(limits["nominal_rerun_pct"] / 100 * abs(recorded[key]), floor)
+            if abs(fresh[key] - recorded[key]) > limit:
+                problems.append(f"{where} {key}: rerun {fresh[key]:.4f}, recorded {recorded[key]:.4f} (limit {limit:.4f})")
+    return problems
+
+
+def ci_rerun(spec, profile="ci", jobs=None, root=None, out=sys.stdout):
+    """Rerun the profile's bench samples against the records. Other tools or other bench inputs stop
+    the rerun with both named."""
+    wanted = spec["profiles"][profile].get("bench_samples")
+    if not wanted:
+        return [f"profile {profile} lists no bench_samples"]
+    tools = spice.versions(str(expand(spec["kit"]["osdi"])))
+    inputs = input_hash(spec)
+    problems, work = [], []
+    for name, samples in wanted.items():
+        try:
+            shard = Shard.parse(name)
+            check_shard(spec, shard)
+            rows = load_rows(shard, root)
+        except (ValueError, ToolFailure) as error:
+            problems.append(f"{name}: {error}")
+            continue
+        manifest = runner.read_manifest(record_folder(shard, root))
+        if rows is None or manifest is None:
+            problems.append(f"{name}: no committed record")
+            continue
+        if manifest.get("versions") != tools:
+            recorded = manifest.get("versions") or {}
+            return problems + [f"{name}: recorded under ngspice {recorded.get('ngspice')} and {recorded.get('osdi')}, "
+                               f"rerun under ngspice {tools['ngspice']} and {tools['osdi']}"]
+        if manifest.get("bench_inputs") != inputs:
+            return problems + [f"{name}: recorded with bench inputs {manifest.get('bench_inputs')}, now {inputs}"]
+        by_sample = {row["sample"]: row for row in rows}
+        for sample in samples:
+            if sample not in by_sample:
+                problems.append(f"{name} sample {sample}: not in the record")
+            else:
+                work.append((shard, sample, by_sample[sample]))
+
+    workers = jobs or min(len(work), len(os.sched_getaffinity(0))) or 1
+    cpu = 0.0
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(rerun_one, spec, shard, sample, f"benchci{os.getpid()}") for shard, sample, _ in work]
+        for (shard, sample, recorded), future in zip(work, futures):
+            where = f"{shard.name} sample {sample}"
+            try:
+                fresh = future.result()
+            except ToolFailure as failure:
+                problems.append(f"{where}: {failure}")
+                continue
+            cpu += fresh["cpu_s"]
+            problems += rerun_differences(fresh, recorded, spec["limits"], where)
+    print(f"bench rerun: {len(work)} samples, {cpu:.1f} CPU-s of ngspice", file=out)
+    return problems
+
+
+# BUILD
+def build_problems(spec, profile, lib_dir, jobs=None):
+    """What the build holds the flip-flop bench to: the data lead against the setup records, the reruns
+    and the sigma-0 delays against the written library. A part that crashes fails with its message."""
+    parts = (("data lead", lambda: lead_problems(spec, spec["bench"]["corner"])),
+             ("rerun", lambda: ci_rerun(spec, profile, jobs)),
+             ("clock to QN", lambda: liberty_problems(spec, lib_dir)))
+    problems = []
+    for name, part in parts:
+        try:
+            problems += [f"{name}: {problem}" for problem in part()]
+        except Exception as error:  # a crash fails the build with its message
+            problems.append(f"{name}: {type(error).__name__}: {error}")
+    return problems
+
+
+# REPORT
+def shard_figures(rows):
+    """Per QN edge the mean and sigma (ddof 1) of the CLK to QN delay over the valid samples."""
+    good = valid(rows)
+    figures = {"samples": len(good), "left_out": [row["sample"] for row in rows if row["outcome"] != "ok"]}
+    for edge, _ in CAPTURES:
+        delays = [row[f"{edge}_delay_ps"] for row in good]
+        figures[edge] = {"mean": float(np.mean(delays)) if delays else None,
+                         "sigma": float(np.std(delays, ddof=1)) if len(delays) > 1 else None}
+    return figures
+
+
+def report(spec, corner=None, root=None, out_root=None):
+    """reports/CORNER/bench.md: per cell, level and QN edge the CLK to QN mean and sigma."""
+    corner = corner or spec["bench"]["corner"]
+    shards = [Shard.parse(name) for name in spec["bench"]["shards"]]
+    if not any(shard.corner == corner for shard in shards):
+        return []
+    body, runs, missing = [], set(), []
+    for shard in shards:
+        name = shard.name
+        if shard.corner != corner:
+            continue
+        rows = load_rows(shard, root)
+        if rows is None:
+            missing.append(name)
+            continue
+        manifest = runner.read_manifest(record_folder(shard, root)) or {}
+        shard_runs = manifest.get("runs", [])
+        runs.update(shard_runs)
+        figures = shard_figures(rows)
+        left = ", ".join(f"{row['sample']} ({row['outcome']})" for row in rows if row["outcome"] != "ok") or "none"
+        for edge, _ in CAPTURES:
+            item = figures[edge]
+            mean = "n/a" if item["mean"] is None else f"{item['mean']:.3f}"
+            sigma = "n/a" if item["sigma"] is None else f"{item['sigma']:.3f}"
+            body.append([shard.cell, f"{shard.sigma_nm:g}", edge, figures["samples"], mean, sigma,
+                         f"{len(figures['left_out'])} ({left})", ", ".join(shard_runs)])
+    folder = Path(out_root or REPORTS) / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    out = [f"# Flip-flop clock-to-Q bench at {corner}", ""]
+    out.append(f"Generated by `opvar report` from the records under `results/bench/`, runs {', '.join(sorted(runs)) or 'none'}.")
+    out.append("")
+    out.append("An ideal ramp drives INVx1, whose output drives CLK, and QN drives the inputs of four INVx1. Each "
+               "sample clocks in an unmeasured 0, then captures a 1 (QN falls) and a 0 (QN rises). The delay runs "
+               "from CLK at the flip-flop's pin to QN, at 50 % of VDD. Only the flip-flop's device lengths vary, "
+               "with the draws of ring element 0 in the ring sample of the same index. The sigma has ddof 1. A "
+               "sample in which a capture gives no QN edge, or with a length at or below the shortest, is left out "
+               "by index and counted.")
+    out.append("")
+    header = ["Cell", "Sigma of L (nm)", "QN edge", "Samples used", "Mean (ps)", "Sigma (ps)",
+              "Outcomes (samples left out)", "Run"]
+    out += [_table(header, body), ""]
+    if missing:
+        out += [f"Missing records: {', '.join(missing)}.", ""]
+    path = folder / "bench.md"
+    path.write_text("\n".join(out).rstrip() + "\n")
+    return [path]
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return "\n".join(lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows])
+
+
+# COMMANDS
+def register(subparsers):
+    parser = subparsers.add_parser("bench", help="flip-flop clock-to-Q bench: one sample, reruns and the Liberty check")
+    commands = parser.add_subparsers(dest="bench_command", required=True)
+    sample = commands.add_parser("sample", help="simulate one bench sample and print its figures")
+    sample.add_argument("--cell", required=True)
+    sample.add_argument("--corner", required=True)
+    sample.add_argument("--sigma", type=float, default=0.0)
+    sample.add_argument("--sample", type=int, default=0)
+    sample.set_defaults(run=command_sample)
+    check = commands.add_parser("check", help="data lead, reruns and the sigma-0 delays against the written library")
+    check.add_argument("--profile", default="ci")
+    check.add_argument("--lib-dir", default="build/lib")
+    check.add_argument("--jobs", type=int, default=None, help="rerun workers (default: one per core)")
+    check.set_defaults(run=command_check)
+
+
+def register_study(studies):
+    parser = runner.register_cell_study(studies, "bench", "run a flip-flop bench shard and append its rows under "
+                                                          "results/bench", command_study)
+    parser.add_argument("--sigma", type=float, required=True, help="sigma of L in nm")
+    parser.add_argument("--samples", type=int, default=None, help="samples 0..N-1 (default 1 at sigma 0, else 10)")
+    parser.add_argument("--no-progress", action="store_true")
+
+
+def command_sample(args, spec):
+    try:
+        shard = Shard(args.cell, args.corner, args.sigma)
+        check_shard(spec, shard)
+        row = rerun_one(spec, shard, args.sample, f"benchsample{os.getpid()}")
+    except (ToolFailure, specification.SpecError, KitError) as failure:
+        print(f"opvar bench sample: {failure}", file=sys.stderr)
+        return 1
+    print(f"{shard.name} sample {args.sample}: {row['outcome']}" + (f" ({row['detail']})" if row.get("detail") else ""))
+    if row["outcome"] == "ok":
+        for edge, _ in CAPTURES:
+            print(f"QN {edge}: delay {row[f'{edge}_delay_ps']:.3f} ps, CLK slew {row[f'{edge}_clk_slew_ps']:.3f} ps, "
+                  f"QN slew {row[f'{edge}_qn_slew_ps']:.3f} ps, load {row[f'{edge}_load_ff']:.4f} fF "
+                  f"({row[f'{edge}_threshold_load_ff']:.4f} fF to the delay threshold)")
+    print(f"{row['cpu_s']} CPU-s")
+    return 0
+
+
+def command_check(args, spec):
+    problems = build_problems(spec, args.profile, args.lib_dir, args.jobs)
+    for problem in problems:
+        print(f"FAIL {problem}")
+    print(f"flip-flop bench: {'pass' if not problems else f'{len(problems)} problem(s)'}")
+    return 1 if problems else 0
+
+
+def command_study(args, spec):
+    try:
+        shard = Shard(args.cell, args.corner, args.sigma)
+        count = args.samples or (1 if args.sigma == 0 else spec["bench"]["samples"])
+        written, error = study(spec, shard, count, args.jobs or 1, progress=not args.no_progress)
+    except (ToolFailure, specification.SpecError, KitError) as failure:
+        print(f"opvar study bench: {failure}", file=sys.stderr)
+        return 1
+    rows = load_rows(shard) or []
+    print(f"{shard.name}: {written} sample(s) written, {len(rows)} recorded; {outcome_note(rows)}")
+    if error:
+        print(f"opvar study bench: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -2,7 +2,7 @@
 
 Opvar measures the delay and the delay mismatch of ASAP7 clock-path cells (latches, clock gates and flip-flops of the R flavour) at low supply with ngspice, and turns them into Liberty models, POCV sigmas and AOCV depth derates. Every number comes from our own ngspice runs of the kit's R-flavour SPICE netlists with the kit's BSIM-CMG models.
 
-The delay of a cell in place is taken from a reconfigurable ring of 11 delay elements, after the ring-oscillator method of "Investigation of Single Cell Delay and Delay Mismatch in Ring Oscillator Based Test Structure" (section 2). Each element holds the cell under test and an INVx1, and the 11 five-element rings that the switches select give 66 equations in the 22 rise and fall delays. Nominal timing tables come from straight-ramp benches of the same prepared netlists. The method, the records and what is measured so far are described in `doc/method.md`.
+The delay of a cell in place is taken from a reconfigurable ring of 11 delay elements, after the ring-oscillator method of "Investigation of Single Cell Delay and Delay Mismatch in Ring Oscillator Based Test Structure" (section 2). Each element holds the cell under test and an INVx1, and the 11 five-element rings that the switches select give 66 equations in the 22 rise and fall delays. The flip-flops cannot sit in a ring, so their clock-to-Q delay comes from a direct bench driven through an INVx1 and loaded by four. Nominal timing tables come from straight-ramp benches of the same prepared netlists. The method, the records and what is measured so far are described in `doc/method.md`.
 
 ## Set-up
 
@@ -30,10 +30,12 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar study ring` | runs a shard of ring samples and appends each row to its record under `results/ring/`; a cell ring varies its DUTs alone, and the variants `all` and `switches` vary every device or the switches alone |
 | `opvar study ring --scheduler ADDRESS` | the same, with the samples run by the workers of a Dask distributed scheduler; rows are still written here in sample order |
 | `opvar study nominal` | runs the delay, slew, energy and pin-capacitance tables of a cell and corner into `results/nominal/` |
-| `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch or clock gate and corner into `results/constraint/` |
-| `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch or clock gate and corner into `results/leakage/` |
+| `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch, clock gate or flip-flop and corner into `results/constraint/`; with `--tables` and `--reason` it runs some tables of a committed record again and notes why in its manifest |
+| `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch, clock gate or flip-flop and corner into `results/leakage/` |
+| `opvar study bench` | runs a shard of the flip-flop clock-to-Q bench into `results/bench/` |
+| `opvar bench sample`, `opvar bench check` | one bench sample with its figures; the bench's data-lead check, reruns and clock-to-Q check against the written library |
 | `opvar nominal` | reruns the ci profile's nominal points against the records |
-| `opvar yosys` | maps the small design of `yosys/` onto every library in `build/lib/` and checks that it uses both latches and that `clockgate` puts its enabled register bank behind ICGx1 |
+| `opvar yosys` | maps the small design of `yosys/` onto every library in `build/lib/` and checks that it uses both latches, that its registers are DFFHQNx2 and that `clockgate` puts its enabled register bank behind ICGx1 |
 | `opvar liberty` | writes the Liberty of each corner from the records |
 | `opvar build --profile ci` | kit check, reruns against the records, Liberty, second simulations, Yosys mapping, gates and the pending-list check |
 | `opvar report` | writes the short reports under `reports/` from the records |

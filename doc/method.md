@@ -1,6 +1,6 @@
 # Method notes
 
-Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1), DHLx1, DLLx2, ICGx1 and ICGx3 in the ring at 0.50 V, at sigma 0, with 100 samples of REF, DHLx1, DLLx2 and the DHLx1 switch shard at 1.8 nm and ten samples of every other shard, and the full nominal models of both latches and both clock gates at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
+Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1), DHLx1, DLLx2, ICGx1 and ICGx3 in the ring at 0.50 V, at sigma 0, with 100 samples of REF, DHLx1, DLLx2 and the DHLx1 switch shard at 1.8 nm and ten samples of every other shard, DFFHQNx2 and SDFHx1 in a clock-to-Q bench at 0.50 V (sigma 0 and ten samples at 1.8 nm), and the full nominal models of both latches, both clock gates and both flip-flops at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
 
 ## Operating points
 
@@ -14,6 +14,8 @@ Opvar takes the delay of a cell in place from a reconfigurable ring, and its nom
 `opvar kit` looks up every cell of the specification in the SPICE netlist, the schematic netlist and the shipped Liberty of its own family (SEQ, or INVBUF for INVx1). A missing name is listed with the file it is missing from, and the command exits non-zero. Port order is read from the `.subckt` line of the SPICE netlist only, because the schematic netlist orders the ports differently (DHLx1 is VSS VDD CLK D Q in one and CLK D Q VDD VSS in the other).
 
 The cell and its parasitic subcircuits are copied into `build/kit/`. Device lines become `N` instances because OSDI devices need that prefix, W is dropped because BSIM-CMG takes NFIN, and each L becomes the subcircuit parameter `l<i>` (netlist order) with the drawn length as its default. `tests/test_kit.py` shows that INVx1 and DHLx1 prepared this way give the same delays as the cells prepared without the parameters.
+
+The extraction writes some nets as 10 uOhm resistors, which stamp 1e5 S into the matrix. With them, the first delay transient of SDFHx1 at 0.50 V stopped on "timestep too small" 96 ps in. The flip-flops are therefore prepared with every resistance below 10 mOhm raised to 10 mOhm (three resistors in DFFHQNx2, four in SDFHx1), which is below the smallest drawn resistance of the cell (31 mOhm). On three points of the SDFHx1 CLK to QN fall table at 0.50 V the raised netlist and a run of the original one at a 100 pA current tolerance agreed within 0.01 ps in delay and 0.03 ps in slew. The latches and clock gates keep the shorts in their prepared netlists, because their records were made with them.
 
 ## The ring
 
@@ -225,6 +227,34 @@ The DUT frame was chosen for two measured reasons. With every device varied, the
 
 The manifest of every shard records its varied roles and switch-draw scheme. A shard resumes, and a CI rerun compares, only under the same roles and scheme, and stops naming both otherwise. A manifest without these entries, or with entries of the wrong type, stops both. The cell-ring records taken at 1.8 and 3.6 nm before the frame was fixed were renamed to the variant `all` with their rows unchanged (DHLx1 `s3p6-swindep` became `s3p6-all-swindep`), and their manifests gained `roles`, `switch_draws` and `recorded_as`, the name they were recorded under. The sigma-0 manifests gained the same entries. At sigma 0 every frame gives the drawn lengths, so their rows hold for any frame.
 
+## Flip-flop bench
+
+A flip-flop cannot sit in the ring, so DFFHQNx2 and SDFHx1 get a direct clock-to-Q bench at 0.50 V. An ideal 40 ps ramp drives INVx1, whose output drives CLK, and QN drives the inputs of four INVx1 with their outputs open, the fan-out-of-four of section III of "On-chip sampling of within-die delay variation". D comes from an ideal source with a 40 ps ramp, 900 ps ahead of the driver ramp (50 % to 50 %). SDFHx1 holds SE low and moves SI opposite to D. Each sample starts with `uic`, clocks in an unmeasured 0, then captures a 1 (QN falls) and a 0 (QN rises). The delay runs from CLK at the flip-flop's pin to QN, at 50 % of VDD, and the bench also records the CLK and QN slews and the charge into the four load inputs. Only the flip-flop's lengths vary, with the DUT draws of ring element 0 in the ring sample of the same index, so bench and ring are paired. The maximum step is 1 ps, and at 0.5 ps the sigma-0 delays moved by at most 0.004 ps.
+
+A capture that gives no QN edge is a circuit outcome: the sample is left out by index and counted, and never gives a delay. A missing measurement that the deck always gives, an ngspice error or an unparsed line stops the shard as a tool failure. `opvar build` checks that the data lead is at least three times the greatest recorded D setup time of the cell (DFFHQNx2 170.3 ps, at D slew 640 ps and CLK slew 10 ps), reruns the sigma-0 sample and samples 0 and 1 at 1.8 nm of each flip-flop within 1 % or 0.5 ps, and compares the sigma-0 delays with the written library.
+
+| Cell | QN edge | Sigma 0 (ps) | 1.8 nm, 10 samples: mean / sigma (ps) | Outcomes |
+|---|---|---|---|---|
+| DFFHQNx2 | fall | 144.963 | 144.317 / 3.473 | 0 |
+| DFFHQNx2 | rise | 128.685 | 129.097 / 1.827 | 0 |
+| SDFHx1 | fall | 130.265 | 130.090 / 4.236 | 0 |
+| SDFHx1 | rise | 126.623 | 128.355 / 2.807 | 0 |
+
+`reports/tt_0p50v_25c/bench.md` gives the same figures with their runs. A sample at 1.8 nm costs 6.7 CPU-s for DFFHQNx2 (5.4 to 8.0, run bench-20261221T143001-20788) and 7.2 CPU-s for SDFHx1 (5.3 to 8.4, run bench-20261221T143128-20898), with two samples at a time on a machine running about ten other ngspice processes. The records were first taken under run ids that began with `ring-`, because the shared runner named every run so, and were taken again under `bench-` run ids with the same figures.
+
+### Clock-to-Q against the library
+
+The sigma-0 bench delay is compared, for each QN edge, with the written CLK to QN table of the 0.50 V library, interpolated bilinearly at the bench's own CLK slew (13.9 ps at the pin) and load. A point outside the table's grid is refused. The load is the charge the four inputs take up to the delay threshold over the swing (1.58 to 1.60 fF), not their full-swing charge (2.266 fF). Four gate inputs load QN less than their full charge suggests, because much of it arrives after QN has crossed 50 %. At the full-swing load the tables stand 3.1 to 4.9 % above the bench, while a 2.266 fF capacitor in place of the inverters, driven by a straight ramp, matched the table within 0.3 ps. The limit is 2 % or 1 ps. It must stay below the separation of the two edges, because with the tables exchanged the check must miss.
+
+| Cell | QN edge | Bench - table | With rise and fall exchanged |
+|---|---|---|---|
+| DFFHQNx2 | fall | +1.00 % | +14.13 %, caught |
+| DFFHQNx2 | rise | +1.18 % | -10.46 %, caught |
+| SDFHx1 | fall | +1.17 % | +4.48 %, caught |
+| SDFHx1 | rise | +1.31 % | -1.91 %, inside the limit |
+
+SDFHx1's edges differ by 3.64 ps against its 2.61 ps limit, so an exchange is caught on the falling edge only, with 1.04 ps to spare. The bench's INVx1 driver puts it 1.0 to 1.3 % above a straight ramp of the same slew, which is most of the remaining difference.
+
 ## Nominal models
 
 Each table pair (delay and slew of one arc and output edge) is one ngspice session that loops over the 49 points with `alterparam` and `reset`. The input is a straight ramp whose 10 to 90 % time is the index slew, and the thresholds and slew derate are those of the kit's SEQ Liberty header (50 % delay, 10 to 90 % slew).
@@ -234,7 +264,8 @@ Each table pair (delay and slew of one arc and output edge) is one ngspice sessi
 | D to Q | CLK held at its transparent level (VDD for DHLx1, VSS for DLLx2), D ramps |
 | CLK to Q | CLK closes the latch on the old value, D moves, then the measured opening edge (rising for DHLx1, falling for DLLx2) |
 | CLK to GCLK | ENA at VDD and SE at VSS as in the ring. CLK is low for the settle time (200 ps at 0.70 V, 500 ps at 0.50 V) so that the enable latch loads, then rises. For the falling table it stays high for the tail before the measured fall |
-| pin capacitance | charge drawn from the pin's source over one swing, rise and fall, with the other input at either level. A clock gate keeps CLK low unless CLK is measured, and alters ENA (for CLK and SE) or SE (for ENA) |
+| CLK to QN | CLK stores the old value with a fast pulse, D moves a settle time before the measured rising edge (SDFHx1 with SE low and SI opposite to D) |
+| pin capacitance | charge drawn from the pin's source over one swing, rise and fall, with the other input at either level. A clock gate keeps CLK low unless CLK is measured, and alters ENA (for CLK and SE) or SE (for ENA). A flip-flop alters D when CLK is measured and CLK otherwise, and holds its other pins low |
 
 The same sessions give the internal energy of every delay point. The charge the VDD source delivers is integrated from the start of the input ramp over the ramp and the tail (1.5 ns at 0.70 V, 4 ns at 0.50 V). The leakage over that window, taken as the mean of the supply current just before the edge and at the end, is subtracted, and so is C_load VDD^2 when Q rises, because that energy is the load's. The Liberty therefore carries the energy the cell itself dissipates, and a tool adds half C VDD^2 per output edge for the net. Two checks hold this definition:
 
@@ -284,6 +315,25 @@ The low pulse must load the latch. Our first low-pulse bench cut a pulse into a 
 
 The ngspice current tolerance of the clock-gate decks is 100 pA (`gate_abstol_a`), because at the default 1 pA settled ICGx1 trials stopped on "timestep too small".
 
+A flip-flop captures on the rising CLK edge, so setup and hold of every data pin are taken against that edge on the same template, with 2.88 fF on QN. The other data pins of SDFHx1 sit at levels that let the constrained pin decide the captured value, and the Liberty `when` names them:
+
+| Pin | Other pins | `when` | Captured value for the pin rising |
+|---|---|---|---|
+| D | SE low, SI low | `!SE & !SI` | 1 |
+| SE | D low, SI high | `!D & SI` | 1 (SI) |
+| SI | SE high, D low | `!D & SE` | 1 |
+
+Every bench starts with `uic` and CLK low, and stores the old value (the one the pin's first level gives) with a fast CLK pulse, because a flip-flop has no reset.
+
+| Figure | Passes when |
+|---|---|
+| setup | QN reaches the new value with a CLK to QN delay at most 10 % above the reference, and holds it at the stop. The reference is a capture with the pin settled long before the edge and the same CLK ramp, in the same transient, after which the old value is stored again |
+| hold | the flip-flop first stores the value of the pin's later level, the pin holds its earlier level through the edge and moves after it, and QN reaches the value of the earlier level within the push-out of the reference and holds it |
+| high pulse (`rise_constraint`) | D holds the new value through a long low phase, CLK rises and falls again after the width, and QN reaches the new value within the push-out of a long pulse and holds it |
+| low pulse (`fall_constraint`) | D moves while CLK is high, CLK falls and rises again after the width, and QN reaches the new value within the push-out and holds it |
+
+Our first hold bench stored the value the pin held before the edge, so QN never moved and a late edge could only flip it. `signoff` then found DFFHQNx2 still failing 2 ps (0.70 V) and 4 ps (0.50 V) above the written hold, from a state where the capture moves QN, because a late edge can also slow or spoil a capture in progress. The bench now makes the measured edge move QN and judges it like setup, and the hold tables were run again with it (the `reruns` entry of each manifest, `opvar study constraint --tables`). Each pulse side takes the greater of capturing D rising and D falling. SDFHx1 has 13 tables (setup and hold of D, SE and SI for both edges, and the pulse widths), DFFHQNx2 five. The 10 uOhm shorts are raised in the prepared netlist (see Kit preparation), so the flip-flop decks keep the default current tolerance.
+
 ### Leakage and passive energy
 
 Leakage is taken in every state of CLK, D and the stored value that the latch allows. While the latch is transparent the stored value equals D, so each latch has six states: two transparent and four opaque. The states and their Liberty `when` strings are enumerated from the cell's kind and pin names.
@@ -322,21 +372,37 @@ Passive energy of a clock gate covers CLK rising and falling with ENA and SE low
 
 The second operating point moved by at most 0.60 %, and the quiet transients of the transparent states agreed with the operating point within 0.57 %. CI reruns one leakage state or one passive-energy slew per cell and corner against the records.
 
+A flip-flop has no transparent state, so its leakage is taken in every combination of CLK, the data pins and the stored value: 8 states for DFFHQNx2 and 32 for SDFHx1. QN always shows the stored value. Each state transient holds CLK low with D at the value to store and SE low, raises CLK, returns CLK to the state's level one gap later, and moves the data pins one gap after that. The operating point and its checks are those of the latches. The state transients step at most 2 ps at 0.70 V and 5 ps at 0.50 V (`[leakage.flip_flop]`), because at coarser steps they stopped on "timestep too small" a few to 160 ps after an input edge. The second operating point moved by at most 0.81 % (SDFHx1, 0.70 V).
+
+A quiet transient runs for one state of each flip-flop, `!CLK & D & QN` for DFFHQNx2 and `!CLK & !D & !SE & SI & QN` for SDFHx1. It clocks the value in as the state transient does and then holds every input for 22 ms. It agreed with the operating point within 0.53 % (+0.12 % and -0.17 % for DFFHQNx2, +0.04 % and -0.53 % for SDFHx1, at 0.70 and 0.50 V), and `opvar build` repeats it against the library. No other flip-flop state has a second simulation. With CLK high a quiet transient checks nothing: with D low that of DFFHQNx2 swung between -613 and 1,990 pW within one 2 ms window at 0.70 V, while no node of the cell moved by more than 0.05 mV. Some SDFHx1 states with CLK low ran for more than 14 minutes and were stopped, so only the listed state runs. An earlier DFFHQNx2 study at a 10 ps state step ran the quiet transient on all four CLK-low states, which agreed within 0.38 % (runs leakage-DFFHQNx2_ASAP7_75t_R-tt_0p70v_25c-20261221T140426 and -tt_0p50v_25c-20261221T140932, since taken again at the finer step).
+
+Passive energy of a flip-flop covers CLK rising and falling with D at the stored value and SE and SI low (`when` D & !QN and !D & QN, with !SE & !SI on SDFHx1), and D, SE and SI each moving away from their level and back, with CLK low and with CLK high, for both stored values. With CLK low an SE edge moves the master but not QN. The CLK edge that changes QN belongs to the CLK to QN arc. A window twice as long moved no energy by more than 0.0027 fJ.
+
+| Cell and corner | Mean leakage (pW) | CPU-s | Run |
+|---|---|---|---|
+| DFFHQNx2, 0.70 V | 205.67 | 577 | leakage-DFFHQNx2_ASAP7_75t_R-tt_0p70v_25c-20261221T154656 |
+| DFFHQNx2, 0.50 V | 104.87 | 535 | leakage-DFFHQNx2_ASAP7_75t_R-tt_0p50v_25c-20261221T155215 |
+| SDFHx1, 0.70 V | 199.01 | 2,113 | leakage-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261221T151040 |
+| SDFHx1, 0.50 V | 101.43 | 2,104 | leakage-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261221T152856 |
+
+The kit's shipped library at 0.70 V lists means of 280.90 pW for DFFHQNx2 and 270.55 pW for SDFHx1, 37 % and 36 % above ours, a larger gap than the 28 % of DHLx1. `signoff` compares each state with its own ngspice runs and not with the kit.
+
 `opvar study nominal` writes one record per table point under `results/nominal/`. CI reruns one point per table from the specification's list and holds it to the record within 1 % or 0.5 ps, and the energy within 1 % or 0.01 fJ.
 
 ## Liberty
 
-`opvar liberty` writes one library per corner into `build/lib/`, named after the kit's SEQ library with our prefix. Units, thresholds and slew derate come from the kit's header, and the operating conditions follow its PVT naming at the corner's voltage and temperature. Cell logic is written from our own cell description (`opvar.cells`), and every figure from the records. No table is read from a shipped library. A latch gets a `latch` group (with `enable : "!CLK"` for DLLx2) and `function : "IQ"` on Q. A clock gate gets `clock_gating_integrated_cell : latch_posedge_precontrol`, because its latch is open while CLK is low and SE is ORed in before it, a `statetable ("CLK ENA SE", "IQ")` written from the same description, an internal pin IQ, `state_function : "CLK & IQ"` on GCLK, and the clock-gate attribute of each pin.
+`opvar liberty` writes one library per corner into `build/lib/`, named after the kit's SEQ library with our prefix. Units, thresholds and slew derate come from the kit's header, and the operating conditions follow its PVT naming at the corner's voltage and temperature. Cell logic is written from our own cell description (`opvar.cells`), and every figure from the records. No table is read from a shipped library. A latch gets a `latch` group (with `enable : "!CLK"` for DLLx2) and `function : "IQ"` on Q. A clock gate gets `clock_gating_integrated_cell : latch_posedge_precontrol`, because its latch is open while CLK is low and SE is ORed in before it, a `statetable ("CLK ENA SE", "IQ")` written from the same description, an internal pin IQ, `state_function : "CLK & IQ"` on GCLK, and the clock-gate attribute of each pin. A flip-flop gets an `ff (IQ,IQN)` group clocked on CLK, with `next_state : "D"` for DFFHQNx2 and `"(D & !SE) | (SI & SE)"` for SDFHx1, and `function : "IQN"` on QN.
 
 | Group | Pin | Contents |
 |---|---|---|
 | `timing`, combinational and rising or falling edge | Q | delay and slew of D to Q and CLK to Q, 7 x 7 |
 | `timing`, combinational, `when : "ENA | SE"` | GCLK | delay and slew of CLK to GCLK, both edges, 7 x 7 |
+| `timing`, rising edge, non-unate | QN | delay and slew of CLK to QN, both edges, 7 x 7 |
 | `internal_power` | Q, GCLK | internal energy of each arc, 7 x 7, under the arc's `when` |
-| `timing`, setup and hold against the closing edge | D, ENA, SE | 4 x 4, `rise_constraint` for the pin rising; ENA under `when : "!SE"` and SE under `when : "!ENA"` |
-| `timing`, `min_pulse_width` | CLK | 4 slews, `rise_constraint` for DHLx1 (high pulse), `fall_constraint` for DLLx2, both for a clock gate |
-| `internal_power` with `when` | CLK, D, ENA, SE | passive energy, 7 x 1 |
-| `leakage_power` with `when`, `cell_leakage_power` | cell | every state (six for a latch, twelve for a clock gate) and their mean |
+| `timing`, setup and hold against the closing edge | D, ENA, SE, SI | 4 x 4, `rise_constraint` for the pin rising; ENA under `when : "!SE"` and SE under `when : "!ENA"`; the flip-flops against the rising edge, with the SDFHx1 conditions of the constraint section |
+| `timing`, `min_pulse_width` | CLK | 4 slews, `rise_constraint` for DHLx1 (high pulse), `fall_constraint` for DLLx2, both for a clock gate and a flip-flop |
+| `internal_power` with `when` | CLK, D, ENA, SE, SI | passive energy, 7 x 1 |
+| `leakage_power` with `when`, `cell_leakage_power` | cell | every state (six for a latch, twelve for a clock gate, 8 for DFFHQNx2 and 32 for SDFHx1) and their mean |
 
 The CLK to GCLK arc carries both edges in one group under the enabled condition. With ENA tied high, OpenSTA's `report_edges` lists both edges of this arc, while for the kit's library it marks the group that holds the rising edge "Disabled by constant" and keeps only a falling arc. `tests/test_liberty.py` runs this on each committed library.
 
@@ -344,9 +410,13 @@ The build parses each written library and compares every figure it carries with 
 
 ## Yosys
 
-`yosys/latch_pipe.sv` has a four-bit positive latch, a four-bit negative latch, a four-bit rising-edge register and an eight-bit register bank that loads only while `load` is high. `opvar yosys` maps it on every written library. `clockgate -liberty` first takes the bank's enable into a clock gate of the library, with its test pin tied low, and `dfflibmap -map-only` then maps the latches. ABC maps the logic on the kit's SIMPLE and INVBUF libraries. The written libraries hold no flip-flop, and Yosys cannot turn a flip-flop into two latches (`dfflegalize` stops on it), so a techmap (`yosys/dff_latch_pair.v`) makes each register a master latch open while CLK is low and a slave latch open while it is high.
+`yosys/latch_pipe.sv` has a four-bit positive latch, a four-bit negative latch, a four-bit rising-edge register and an eight-bit register bank that loads only while `load` is high. `opvar yosys` maps it onto every written library. `clockgate -liberty` first takes the bank's enable into a clock gate of the library, with its test pin tied low. `dfflibmap -map-only` then maps the registers onto DFFHQNx2 and the latches onto DHLx1 and DLLx2, and Yosys adds an inverter on each QN. ABC maps that inverter and the logic onto the kit's SIMPLE and INVBUF libraries. Each library gives 12 DFFHQNx2, 12 INVx1, 4 DHLx1, 4 DLLx2 and one ICGx1.
 
-The mapped netlist must use DHLx1, DLLx2 and ICGx1 and leave no generic cell. Each library gives 16 DHLx1, 16 DLLx2 and one ICGx1. Every bit of the bank must be a latch pair whose clock is the GCLK of that ICGx1, and no path may lead from the bank back to its own data, which would be an enable multiplexer left in place. `clockgate` picks ICGx1 over ICGx3 because both have one test pin and ICGx1 has the smaller area (0.262 against 0.292 um^2). A library without a clock gate leaves the multiplexer in place and fails the check. Exact matches are needed because a library without DLLx2 otherwise gets DHLx1 with an inverter on its enable, which hides the missing cell. ABC must read SIMPLE before INVBUF, because it refuses a library of inverters and buffers alone and then crashes without an inverter.
+Every register bit must come from the QN of its own DFFHQNx2 through an odd number of inverters (at most three cells), clocked by `clk` or, for the bank, by the GCLK of that ICGx1. No path may lead from the bank back to its own data, which would be an enable multiplexer left in place, and no latch pair may stand in for a register. Every written library must carry DFFHQNx2, and one that lacks it fails. The mapping needs exact matches, because the `dfflegalize` inside `dfflibmap` ignores the selection and would turn a missing DLLx2 into DHLx1 with an inverter on its enable, which hides the missing cell. `clockgate` picks ICGx1 over ICGx3 because both have one test pin and ICGx1 has the smaller area (0.262 against 0.292 um^2). A library without a clock gate leaves the multiplexer in place and fails the check. ABC must read SIMPLE before INVBUF, because it refuses a library of inverters and buffers alone and then crashes without an inverter.
+
+A library without a flip-flop, such as the test library of `tests/test_synth.py` with DFFHQNx2 removed, gets each register as a master latch open while CLK is low and a slave latch open while it is high (`yosys/dff_latch_pair.v`), and the same checks then require latch pairs.
+
+SDFHx1 is not mapped. `dfflibmap` in Yosys 0.69 skips a cell whose next_state is a multiplexer of D and SI: `dfflibmap -info` on a library holding SDFHx1 prints "Inference failed on expression '(D & !SE) | (SI & SE)' in next_state attribute of cell 'SDFHx1_ASAP7_75t_R' because it does not contain ff output 'IQ' - skipping", and `test_dfflibmap_skips_the_scan_flip_flop` runs this in CI. A register written as `q <= se ? si : d` maps onto DFFHQNx2 with the multiplexer left in logic. `extract` against SDFHx1 as `read_liberty` models it found no match. The design therefore has no scan path.
 
 ## Parts not built yet
 
@@ -436,6 +506,17 @@ The clock gates, in the same order (the leakage runs are listed above):
 | ICGx3, 0.50 V | 581 | 3,265 | 1,549 | 5,395 | nominal-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261220T233205 | constraint-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261221T014950 |
 
 The constraint figures count the pulse tables of the rerun (runs ending in `T022034-pulse`) in place of the first ones.
+
+The flip-flops, in the same order:
+
+| Cell and corner | Tables | Constraints | Table run | Constraint run |
+|---|---|---|---|---|
+| DFFHQNx2, 0.70 V | 603 | 2,758 | nominal-DFFHQNx2_ASAP7_75t_R-tt_0p70v_25c-20261221T132817 | constraint-DFFHQNx2_ASAP7_75t_R-tt_0p70v_25c-20261221T133245 |
+| DFFHQNx2, 0.50 V | 770 | 3,307 | nominal-DFFHQNx2_ASAP7_75t_R-tt_0p50v_25c-20261221T132817 | constraint-DFFHQNx2_ASAP7_75t_R-tt_0p50v_25c-20261221T133244 |
+| SDFHx1, 0.70 V | 840 | 9,396 | nominal-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261221T132817 | constraint-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261221T133244 |
+| SDFHx1, 0.50 V | 1,053 | 11,001 | nominal-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261221T132817 | constraint-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261221T133244 |
+
+The constraint figures count the hold tables of the rerun (runs ending in `-rerun`) in place of the first ones, which cost 497, 598, 1,918 and 2,320 CPU-s. The rerun hold bench holds a reference capture and costs about twice the first. All four cells ran at once with other studies, 10 to 20 ngspice processes on the eight cores, so these CPU times stand above those of an idle machine. A flip-flop constraint table costs about as much as a latch's whole set at the same corner, because every trial clocks in the old value and most hold a reference capture. The constraint tables of the two flip-flops took 7.4 CPU-h (8.8 with the first hold tables), so the nominal models of the six cells, without the flip-flop leakage, come to about 16 CPU-h against the 10 CPU-h of the architecture's budget.
 
 The falling CLK to GCLK table costs about twice the rising one, because CLK stays high for the tail before each measured fall. The clock-gate leakage costs seven to ten times that of a latch, because of the 20 ns pin-energy windows. DLLx2 at 0.50 V is the outlier for the Newton iterations noted under "Nominal models".
 
