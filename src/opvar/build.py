@@ -1,6 +1,7 @@
 """The build: kit check, reruns against the records, Liberty from the records, gates."""
 
 import re
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import kit as kitmodule
@@ -146,18 +147,22 @@ def quiet_leakage(spec, figures_by_cell, corner_name):
     return problems
 
 
-def second_simulations(spec, written):
-    """Our own second simulation of each figure kind that signoff compares only roughly, against the
-    values read back from each written library: energy, setup and hold, and leakage."""
+def corner_simulations(job):
     from . import liberty
 
-    problems = []
-    for path, corner_name in written:
-        figures_by_cell = liberty.library_figures(path)
-        problems += energy_cycles(spec, figures_by_cell, corner_name)
-        problems += confirmed_constraints(spec, figures_by_cell, corner_name)
-        problems += quiet_leakage(spec, figures_by_cell, corner_name)
-    return problems
+    spec, path, corner_name = job
+    figures_by_cell = liberty.library_figures(path)
+    return (energy_cycles(spec, figures_by_cell, corner_name) + confirmed_constraints(spec, figures_by_cell, corner_name)
+            + quiet_leakage(spec, figures_by_cell, corner_name))
+
+
+def second_simulations(spec, written):
+    """Our own second simulation of each figure kind that signoff compares only roughly, against the
+    values read back from each written library: energy, setup and hold, and leakage. The libraries
+    run side by side."""
+    with ProcessPoolExecutor(max_workers=max(len(written), 1)) as pool:
+        found = pool.map(corner_simulations, [(spec, path, corner_name) for path, corner_name in written])
+        return [problem for problems in found for problem in problems]
 
 
 def command(args, spec):
@@ -186,10 +191,17 @@ def command(args, spec):
         return 1
 
     # RERUNS
+    # The nominal, constraint and leakage points each run one at a time, so the three lists run side by side.
     stage("ring rerun", ring.ci_rerun(spec, args.profile))
-    stage("nominal rerun", nldm.ci_rerun(spec))
-    stage("constraint rerun", constraint.ci_rerun(spec))
-    stage("leakage rerun", power.ci_rerun(spec))
+    with ProcessPoolExecutor(max_workers=3) as pool:
+        reruns = {name: pool.submit(function, spec) for name, function in
+                  (("nominal rerun", nldm.ci_rerun), ("constraint rerun", constraint.ci_rerun),
+                   ("leakage rerun", power.ci_rerun))}
+        for name, future in reruns.items():
+            try:
+                stage(name, future.result())
+            except Exception as error:  # a crashed rerun fails the build with its message
+                stage(name, [f"{type(error).__name__}: {error}"])
 
     # LIBERTY
     try:
