@@ -524,15 +524,11 @@ A DHLx1 sample on the trimmed deck is within the first estimate of 100 to 175 CP
 
 ### CI
 
-`.ci/run` was timed on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, at commit 889b2cb, the first with both flip-flops. `make test` took 2,856 s (48 min), within the 60 minutes of the budget. It was 2,203 s at 9728235, before the flip-flops. The other six cores were idle for all of the run.
+`.ci/run` was timed on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, at commit 889b2cb, the first with both flip-flops. `make test` took 2,856 s (48 min), within the 60 minutes of the budget. It was 2,203 s at 9728235, before the flip-flops. The other six cores were idle except in its first six minutes, during pytest, while the six-core run below was finishing.
 
-| Step | Two cores, at 889b2cb |
-|---|---|
-| pytest, 768 tests | 168 s |
-| `opvar build`: 13 ring samples, then the nominal, constraint and leakage points side by side, the libraries, the second simulations of the two libraries side by side, the flip-flop bench and Yosys | the rest of the build |
-| `signoff run`, six cells at two corners (343 arcs items, its planted fault about 390 s on one core) | about 10 minutes |
+Pytest (768 tests) took 168 s of it. The build reruns 13 ring samples, then the nominal, constraint and leakage points side by side, writes the libraries, runs the second simulations of the two libraries side by side, the flip-flop bench and Yosys. `signoff run` then judges six cells at two corners (343 arcs items), and its planted fault takes about 390 s on one core.
 
-The flip-flops added 8 nominal points, 4 constraint points, 8 leakage points, 4 confirm points a corner, 2 quiet transients a corner, 6 bench samples and 172 `signoff` arcs items. The nominal, constraint and leakage points used to run one after the other. They now run as three lists side by side, and the second simulations run one library per worker, because on two cores the first clean-clone run with the flip-flops (01338d7) was still in the constraint reruns after 33 minutes, and was stopped there. On cores 2 to 7, while the two-core runs used the other two, 01338d7 was green in 2,307 s.
+The flip-flops added 8 nominal points, 4 constraint points, 8 leakage points, 4 confirm points a corner, 2 quiet transients a corner and 6 bench samples. The nominal, constraint and leakage points used to run one after the other. They now run as three lists side by side, and the second simulations run one library per worker, because on two cores the first clean-clone run with the flip-flops (01338d7) was still in the constraint reruns after 33 minutes, and was stopped there. On cores 2 to 7, while the two-core runs used the other two, 01338d7 was green in 2,307 s.
 
 The ring reruns are one sigma-0 sample of each ring type, and one DUT-only sampled rerun of each ring type. That is sample 57 of the 100-sample shards of REF, DHLx1 and DLLx2 at 1.8 nm, sample 0 of ICGx1 at 1.8 nm and of ICGx3 at 3.6 nm. They also include one sample each of the `all` frame (DHLx1 at 1.8 nm, sample 1), the `switches` frame (sample 57 of the 100-sample shard) and the independent SW draws (REF at 3.6 nm). The 100-sample shards rerun a sample from the run that took them past ten, and DLLx2 at 1.8 nm took the place of DLLx2 at 3.6 nm, so the count stayed at 13. Their recorded CPU times add up to about 2,700 s, so they take most of the build on two workers, and one more clock-gate sample adds about three minutes there.
 
