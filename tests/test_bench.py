@@ -439,3 +439,188 @@ def test_reruns_of_one_sample_in_two_shards_use_separate_run_folders(monkeypatch
     bench.rerun_one(SPEC, bench.Shard(CELL, CORNER, 0.0), 0, "ci")
     bench.rerun_one(SPEC, bench.Shard(CELL, CORNER, 1.8), 0, "ci")
     assert len(set(folders)) == 2
+
+
+# HALF STEP
+HALF = f"{CELL}/{CORNER}/s1p8"
+
+
+def half_spec():
+    spec = copy.deepcopy(SPEC)
+    spec["bench"]["shards"] = [HALF]
+    spec["bench"]["half_step_shards"] = [HALF]
+    spec["bench"]["half_step_samples"] = 3
+    return spec
+
+
+def half_record(root, rows=None):
+    folder = root / CELL / CORNER / "s1p8"
+    write_record(folder, rows or [good_row(0, 140.0, 120.0), good_row(1, 144.0, 126.0), good_row(2, 146.0, 123.0),
+                                  good_row(3, 300.0, 300.0)])
+    (folder / "manifest.json").write_text(json.dumps({"runs": ["bench-case"]}))
+
+
+def half_report(tmp_path, rows=None):
+    spec = half_spec()
+    half_record(tmp_path / "records", rows)
+    return spec, bench.report(spec, CORNER, root=tmp_path / "records", out_root=tmp_path / "reports")[0]
+
+
+def figures(fall_mean, fall_sigma, rise_mean, rise_sigma, samples=3):
+    return {"fall": {"samples": samples, "mean": fall_mean, "sigma": fall_sigma},
+            "rise": {"samples": samples, "mean": rise_mean, "sigma": rise_sigma}}
+
+
+def test_report_gives_the_first_samples_only(tmp_path):
+    spec, path = half_report(tmp_path)
+    # samples 0 to 2: fall 140, 144, 146 mean 143.333 sigma 3.055; rise 120, 126, 123 mean 123 sigma 3
+    text = path.read_text()
+    assert "## Samples 0 to 2" in text
+    assert f"| `{HALF}` | fall | 3 | 143.333 | 3.055 |" in text
+    assert f"| `{HALF}` | rise | 3 | 123.000 | 3.000 |" in text
+    found = bench.report_first_samples(path, [bench.Shard.parse(HALF)], 3)
+    assert found[HALF]["fall"] == {"samples": 3, "mean": pytest.approx(143.333), "sigma": pytest.approx(3.055)}
+    assert found[HALF]["rise"] == {"samples": 3, "mean": pytest.approx(123.0), "sigma": pytest.approx(3.0)}
+
+
+REPORTED = figures(143.0, 3.0, 123.0, 2.0)
+
+
+@pytest.mark.parametrize("fresh, words", [
+    (figures(143.0 * 1.0199, 3.0, 123.0, 2.0), None),
+    (figures(143.0 * 1.0201, 3.0, 123.0, 2.0), "fall: mean"),
+    (figures(143.0, 3.0, 123.0 * 0.9801, 2.0), None),
+    (figures(143.0, 3.0, 123.0 * 0.9799, 2.0), "rise: mean"),
+    (figures(143.0, 3.0 * 1.099, 123.0, 2.0), None),
+    (figures(143.0, 3.0 * 1.101, 123.0, 2.0), "fall: sigma"),
+    (figures(143.0, 3.0, 123.0, 2.0 * 0.901), None),
+    (figures(143.0, 3.0, 123.0, 2.0 * 0.899), "rise: sigma"),
+    (figures(143.0, 3.0, 123.0, 2.0, samples=2), "2 valid samples at half step"),
+])
+def test_half_step_bounds_just_inside_and_just_past(fresh, words):
+    problems = bench.half_step_differences("shard", REPORTED, fresh, SPEC["bench"])
+    if words is None:
+        assert problems == []
+    else:
+        assert len(problems) == 2 if "valid samples" in words else len(problems) == 1
+        assert words in problems[0]
+
+
+def test_report_with_qn_edges_exchanged_fails_the_half_step_check(tmp_path):
+    spec, path = half_report(tmp_path)
+    fresh = bench.edge_figures([good_row(0, 140.0, 120.0), good_row(1, 144.0, 126.0), good_row(2, 146.0, 123.0)])
+    reported = bench.report_first_samples(path, [bench.Shard.parse(HALF)], 3)
+    assert bench.half_step_differences(HALF, reported[HALF], fresh, spec["bench"]) == []
+
+    swapped = tmp_path / "swapped.md"
+    swapped.write_text(path.read_text().replace("| fall |", "| EDGE |").replace("| rise |", "| fall |")
+                       .replace("| EDGE |", "| rise |"))
+    reported = bench.report_first_samples(swapped, [bench.Shard.parse(HALF)], 3)
+    problems = bench.half_step_differences(HALF, reported[HALF], fresh, spec["bench"])
+    assert any("fall: mean" in problem for problem in problems)
+    assert any("rise: mean" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("## Samples 0 to 2", "## First samples"), "no section"),
+    (lambda text: text.replace("| 143.333 |", "| 143.3x3 |"), "does not parse"),
+    (lambda text: text.replace("| 3.000 |", "| nan |"), "not positive"),
+    (lambda text: text.replace("| 3.000 |", "| 0.000 |"), "not positive"),
+    (lambda text: text.replace(f"| `{HALF}` | rise | 3 | 123.000 | 3.000 |\n", ""), "no row for"),
+    (lambda text: text.replace(f"| `{HALF}` | rise |", f"| `{HALF}` | fall |"), "given twice"),
+    (lambda text: text.replace(f"| `{HALF}` | rise | 3 |", f"| `{HALF}` | rise |"), "columns"),
+    (lambda text: text.replace("| Mean (ps) | Sigma (ps) |\n|---|---|---|---|---|",
+                               "| Sigma (ps) | Mean (ps) |\n|---|---|---|---|---|"), "no table"),
+])
+def test_garbled_report_fails_the_half_step_check(tmp_path, change, words):
+    _, path = half_report(tmp_path)
+    path.write_text(change(path.read_text()))
+    with pytest.raises(ToolFailure, match=words):
+        bench.report_first_samples(path, [bench.Shard.parse(HALF)], 3)
+
+
+def test_missing_report_fails_the_half_step_check(tmp_path):
+    with pytest.raises(ToolFailure, match="missing"):
+        bench.report_first_samples(tmp_path / "bench.md", [bench.Shard.parse(HALF)], 3)
+
+
+def record_rows(tmp_path):
+    return {row["sample"]: row for row in bench.load_rows(bench.Shard.parse(HALF), tmp_path / "records")}
+
+
+def test_half_step_run_passes_on_the_report_and_fails_on_its_swapped_copy(tmp_path, monkeypatch):
+    spec, path = half_report(tmp_path)
+    rows = record_rows(tmp_path)
+    scales = []
+
+    def run(spec_, work, scale, jobs):
+        scales.append(scale)
+        return {HALF: [rows[sample] for shard, sample in work]}, []
+
+    assert bench.half_step_problems(spec, path, run=run) == []
+    assert scales == [0.5]
+
+    swapped = tmp_path / "swapped.md"
+    swapped.write_text(path.read_text().replace("| fall |", "| EDGE |").replace("| rise |", "| fall |")
+                       .replace("| EDGE |", "| rise |"))
+    assert len(bench.half_step_problems(spec, swapped, run=run)) == 2
+
+
+def test_half_step_tool_failure_or_outcome_fails_the_check(tmp_path, monkeypatch):
+    spec, path = half_report(tmp_path)
+    rows = record_rows(tmp_path)
+
+    def failing(spec_, shard, sample, label, step_scale=1.0):
+        if sample == 1:
+            raise ToolFailure("ngspice error: timestep too small")
+        return rows[sample]
+
+    monkeypatch.setattr(bench, "rerun_one", failing)
+    monkeypatch.setattr(bench, "ProcessPoolExecutor", InlinePool)
+    problems = bench.half_step_problems(spec, path, jobs=1)
+    assert len(problems) == 1 and "sample 1 at half step" in problems[0] and "timestep too small" in problems[0]
+
+    def no_edge(spec_, shard, sample, label, step_scale=1.0):
+        return {"sample": sample, "outcome": "no QN edge"} if sample == 2 else rows[sample]
+
+    monkeypatch.setattr(bench, "rerun_one", no_edge)
+    problems = bench.half_step_problems(spec, path, jobs=1)
+    assert problems and all("2 valid samples at half step, the report uses 3" in problem for problem in problems)
+
+
+class InlinePool:
+    """Runs each task at once in this process, for a patched rerun_one that cannot be pickled."""
+
+    def __init__(self, max_workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def submit(self, function, *args):
+        from concurrent.futures import Future
+
+        future = Future()
+        try:
+            future.set_result(function(*args))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+
+def test_half_step_deck_halves_the_maximum_step():
+    shard = bench.Shard(CELL, CORNER, 1.8)
+    full, _ = bench.build_deck(SPEC, shard, 0)
+    half, _ = bench.build_deck(SPEC, shard, 0, step_scale=0.5)
+    step = SPEC["bench"]["max_step_ps"][CORNER]
+    assert f"tran {step * 1e-12:.6g} " in full and f"tran {step * 0.5e-12:.6g} " in half
+
+
+def test_sigma_0_shard_is_refused_for_the_half_step():
+    spec = half_spec()
+    spec["bench"]["half_step_shards"] = [f"{CELL}/{CORNER}/s0p0"]
+    with pytest.raises(specification.SpecError, match="no spread"):
+        bench.half_step_shards(spec)

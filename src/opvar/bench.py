@@ -2,6 +2,7 @@
 
 import bisect
 import csv
+import functools
 import hashlib
 import json
 import os
@@ -96,7 +97,7 @@ def corner_value(spec, key, corner):
     return table[corner]
 
 
-def timing(spec, corner_name, header=None):
+def timing(spec, corner_name, header=None, step_scale=1.0):
     """Edge times of one sample. CLK rises at each edge, D moves to the next value the lead before the
     driver ramp's 50 % point, and every capture is measured while CLK is high."""
     header = header or liberty.kit_header(spec)
@@ -115,7 +116,7 @@ def timing(spec, corner_name, header=None):
     if lead + data / 2 + clock_fall / 2 > low - clock_rise:
         raise specification.SpecError(f"[bench] at {corner_name}: the data lead and ramps do not fit the low phase "
                                       f"of {low / PS:g} ps")
-    step = corner_value(spec, "max_step_ps", corner_name) * PS
+    step = corner_value(spec, "max_step_ps", corner_name) * PS * step_scale
     return Timing(corner["vdd"], step, lead, high, period, clock_fall, clock_rise, data, edges,
                   edges[-1] + high + 2 * step)
 
@@ -175,7 +176,7 @@ def render(**context):
     return environment.get_template("bench.sp.j2").render(**context)
 
 
-def build_deck(spec, shard, sample):
+def build_deck(spec, shard, sample, step_scale=1.0):
     """Deck text and the result names of each capture; a short draw raises ShortLength."""
     cell = specification.cell(spec, shard.cell)
     logic = cells.logic(cell)
@@ -183,7 +184,7 @@ def build_deck(spec, shard, sample):
         raise KitError(f"{shard.cell} is no flip-flop")
     corner = specification.corner(spec, shard.corner)
     header = liberty.kit_header(spec)
-    times = timing(spec, shard.corner, header)
+    times = timing(spec, shard.corner, header, step_scale)
 
     dut_path, ports, drawn = subckt_header(shard.cell)
     inverter_path, inverter_ports, _ = subckt_header(INVERTER)
@@ -259,13 +260,13 @@ def read_sample(output, names, times, spec, header):
     return row, values
 
 
-def simulate(spec, shard, sample, folder, session=None):
+def simulate(spec, shard, sample, folder, session=None, step_scale=1.0):
     """One bench sample in folder; returns its row and the raw measurements."""
     header = liberty.kit_header(spec)
-    times = timing(spec, shard.corner, header)
+    times = timing(spec, shard.corner, header, step_scale)
     row = {"sample": sample}
     try:
-        deck, names = build_deck(spec, shard, sample)
+        deck, names = build_deck(spec, shard, sample, step_scale)
     except sampling.ShortLength as short:
         row.update(outcome="short length", detail=str(short))
         return row, {}
@@ -519,9 +520,10 @@ def liberty_problems(spec, lib_dir, root=None, out=sys.stdout):
 
 
 # RERUNS
-def rerun_one(spec, shard, sample, label):
+def rerun_one(spec, shard, sample, label, step_scale=1.0):
     """One sample in a run folder of its own shard and sample, removed after its row."""
-    return runner.work(simulate, spec, shard, sample, f"{label}-{shard.name.replace('/', '_')}")[0]
+    simulation = simulate if step_scale == 1.0 else functools.partial(simulate, step_scale=step_scale)
+    return runner.work(simulation, spec, shard, sample, f"{label}-{shard.name.replace('/', '_')}")[0]
 
 
 def rerun_differences(fresh, recorded, limits, where):
@@ -591,13 +593,145 @@ def ci_rerun(spec, profile="ci", jobs=None, root=None, out=sys.stdout):
     return problems
 
 
+# HALF STEP
+# The second simulation of the bench figures: the first samples of each varied shard again at half
+# the maximum step, against the mean and sigma that the report gives for the same samples.
+FIRST_SAMPLES = "## Samples 0 to {last}"
+FIRST_COLUMNS = ["Shard", "QN edge", "Samples used", "Mean (ps)", "Sigma (ps)"]
+
+
+def half_step_shards(spec):
+    shards = [Shard.parse(name) for name in spec["bench"]["half_step_shards"]]
+    for shard in shards:
+        check_shard(spec, shard)
+        if shard.sigma_nm == 0:
+            raise specification.SpecError(f"[bench] half_step_shards: {shard.name} has no spread to compare")
+    return shards
+
+
+def edge_figures(rows):
+    """Per QN edge the count, mean and sigma (ddof 1) of the CLK to QN delay over the valid rows."""
+    good = valid(rows)
+    if len(good) < 2:
+        raise ToolFailure(f"{len(good)} valid sample(s) for a mean and sigma, two required")
+    figures = {}
+    for edge, _ in CAPTURES:
+        delays = [row[f"{edge}_delay_ps"] for row in good]
+        figures[edge] = {"samples": len(delays), "mean": float(np.mean(delays)), "sigma": float(np.std(delays, ddof=1))}
+    return figures
+
+
+def report_first_samples(path, shards, count):
+    """The per-edge figures that the report gives for samples 0 to count - 1 of each shard:
+    {shard name: {edge: {samples, mean, sigma}}}. A missing report, section, row or number raises
+    ToolFailure, and so does a row given twice."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolFailure(f"{path} is missing")
+    heading = FIRST_SAMPLES.format(last=count - 1)
+    lines = path.read_text().splitlines()
+    if heading not in lines:
+        raise ToolFailure(f"{path} has no section '{heading}'")
+    start = lines.index(heading) + 1
+    section = []
+    for line in lines[start:]:
+        if line.startswith("#"):
+            break
+        section.append(line)
+    table_lines = [line for line in section if line.startswith("|")]
+    if len(table_lines) < 2 or [cell.strip() for cell in table_lines[0].strip("|").split("|")] != FIRST_COLUMNS:
+        raise ToolFailure(f"{path}: '{heading}' has no table with the columns {', '.join(FIRST_COLUMNS)}")
+    names = {shard.name for shard in shards}
+    found = {}
+    for line in table_lines[2:]:
+        cells_ = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells_) != len(FIRST_COLUMNS):
+            raise ToolFailure(f"{path}: line '{line}' has {len(cells_)} columns, {len(FIRST_COLUMNS)} expected")
+        name, edge = cells_[0].strip("`"), cells_[1]
+        if name not in names:
+            continue
+        if edge not in dict(CAPTURES):
+            raise ToolFailure(f"{path}: {name} has a row for QN edge {edge!r}")
+        if edge in found.get(name, {}):
+            raise ToolFailure(f"{path}: {name} QN {edge} is given twice")
+        try:
+            figure = {"samples": int(cells_[2]), "mean": float(cells_[3]), "sigma": float(cells_[4])}
+        except ValueError:
+            raise ToolFailure(f"{path}: line '{line}' does not parse") from None
+        if not all(np.isfinite(list(figure.values()))) or figure["mean"] <= 0 or figure["sigma"] <= 0:
+            raise ToolFailure(f"{path}: line '{line}' holds a figure that is not positive")
+        found.setdefault(name, {})[edge] = figure
+    for name in sorted(names):
+        for edge, _ in CAPTURES:
+            if edge not in found.get(name, {}):
+                raise ToolFailure(f"{path}: '{heading}' has no row for {name} QN {edge}")
+    return found
+
+
+def half_step_differences(label, reported, fresh, bench_spec):
+    """Per QN edge, the half-step mean and sigma against the report's; the sample counts must agree."""
+    problems = []
+    for edge, _ in CAPTURES:
+        ours, theirs = fresh[edge], reported[edge]
+        where = f"{label} QN {edge}"
+        if ours["samples"] != theirs["samples"]:
+            problems.append(f"{where}: {ours['samples']} valid samples at half step, the report uses {theirs['samples']}")
+            continue
+        for key, limit_key in (("mean", "half_step_mean_pct"), ("sigma", "half_step_sigma_pct")):
+            limit = bench_spec[limit_key] / 100 * abs(theirs[key])
+            if abs(ours[key] - theirs[key]) > limit:
+                problems.append(f"{where}: {key} {ours[key]:.3f} ps at half step, the report gives {theirs[key]:.3f} ps "
+                                f"({100 * (ours[key] - theirs[key]) / theirs[key]:+.2f} %, limit {bench_spec[limit_key]} %)")
+    return problems
+
+
+def half_step_rows(spec, work, scale, jobs=None):
+    """Rows of every (shard, sample) at the scaled step, side by side; returns (rows by shard, problems)."""
+    workers = jobs or min(len(work), len(os.sched_getaffinity(0))) or 1
+    rows, problems = {}, []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(rerun_one, spec, shard, sample, f"benchhalf{os.getpid()}", scale) for shard, sample in work]
+        for (shard, sample), future in zip(work, futures):
+            try:
+                rows.setdefault(shard.name, []).append(future.result())
+            except ToolFailure as failure:
+                problems.append(f"{shard.name} sample {sample} at half step: {failure}")
+    return rows, problems
+
+
+def half_step_problems(spec, report_path=None, jobs=None, out=sys.stdout, run=half_step_rows):
+    """Run the first samples of every listed shard at half the maximum step and compare them with the
+    report's figures for the same samples."""
+    bench_spec = spec["bench"]
+    shards = half_step_shards(spec)
+    count, scale = bench_spec["half_step_samples"], bench_spec["half_step_scale"]
+    path = Path(report_path or REPORTS / bench_spec["corner"] / "bench.md")
+    reported = report_first_samples(path, shards, count)
+    work = [(shard, sample) for shard in shards for sample in range(count)]
+    rows, problems = run(spec, work, scale, jobs)
+    if problems:
+        return problems
+    for shard in shards:
+        fresh = edge_figures(rows[shard.name])
+        for edge, _ in CAPTURES:
+            print(f"half step {shard.name} samples 0 to {count - 1} QN {edge}: mean {fresh[edge]['mean']:.3f} ps, "
+                  f"sigma {fresh[edge]['sigma']:.3f} ps; the report gives {reported[shard.name][edge]['mean']:.3f} "
+                  f"and {reported[shard.name][edge]['sigma']:.3f} ps", file=out)
+        problems += half_step_differences(shard.name, reported[shard.name], fresh, bench_spec)
+    cpu = sum(float(row.get("cpu_s") or 0.0) for found in rows.values() for row in found)
+    print(f"half step: {len(work)} samples, {cpu:.1f} CPU-s of ngspice", file=out)
+    return problems
+
+
 # BUILD
-def build_problems(spec, profile, lib_dir, jobs=None):
-    """What the build holds the flip-flop bench to: the data lead against the setup records, the reruns
-    and the sigma-0 delays against the written library. A part that crashes fails with its message."""
+def build_problems(spec, profile, lib_dir, jobs=None, report_path=None):
+    """What the build holds the flip-flop bench to: the data lead against the setup records, the reruns,
+    the sigma-0 delays against the written library and the half-step rerun against the report. A part
+    that crashes fails with its message."""
     parts = (("data lead", lambda: lead_problems(spec, spec["bench"]["corner"])),
              ("rerun", lambda: ci_rerun(spec, profile, jobs)),
-             ("clock to QN", lambda: liberty_problems(spec, lib_dir)))
+             ("clock to QN", lambda: liberty_problems(spec, lib_dir)),
+             ("half step", lambda: half_step_problems(spec, report_path, jobs)))
     problems = []
     for name, part in parts:
         try:
@@ -660,11 +794,36 @@ def report(spec, corner=None, root=None, out_root=None):
     header = ["Cell", "Sigma of L (nm)", "QN edge", "Samples used", "Mean (ps)", "Sigma (ps)",
               "Outcomes (samples left out)", "Run"]
     out += [_table(header, body), ""]
+    out += first_samples_section(spec, corner, root)
     if missing:
         out += [f"Missing records: {', '.join(missing)}.", ""]
     path = folder / "bench.md"
     path.write_text("\n".join(out).rstrip() + "\n")
     return [path]
+
+
+def first_samples_section(spec, corner, root=None):
+    """The figures of the samples that the half-step rerun simulates again, per shard and QN edge."""
+    count = spec["bench"]["half_step_samples"]
+    shards = [shard for shard in half_step_shards(spec) if shard.corner == corner]
+    body = []
+    for shard in shards:
+        rows = load_rows(shard, root)
+        if rows is None:
+            continue
+        figures = edge_figures([row for row in rows if row["sample"] < count])
+        for edge, _ in CAPTURES:
+            item = figures[edge]
+            body.append([f"`{shard.name}`", edge, item["samples"], f"{item['mean']:.3f}", f"{item['sigma']:.3f}"])
+    if not body:
+        return []
+    scale = spec["bench"]["half_step_scale"]
+    out = [FIRST_SAMPLES.format(last=count - 1), ""]
+    out.append(f"The first {count} samples of each varied shard, which `opvar bench halfstep` and the build simulate "
+               f"again at {scale:g} times the maximum step. Their mean must agree within "
+               f"{spec['bench']['half_step_mean_pct']} % and their sigma within {spec['bench']['half_step_sigma_pct']} % "
+               "per QN edge.")
+    return out + ["", _table(FIRST_COLUMNS, body), ""]
 
 
 def _table(header, rows):
@@ -687,13 +846,18 @@ def register(subparsers):
     check.add_argument("--lib-dir", default="build/lib")
     check.add_argument("--jobs", type=int, default=None, help="rerun workers (default: one per core)")
     check.set_defaults(run=command_check)
+    half = commands.add_parser("halfstep", help="the first samples of each varied shard at half the maximum step "
+                                                "against the report's figures")
+    half.add_argument("--report", default=None, help="bench report to compare with (default: the committed one)")
+    half.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+    half.set_defaults(run=command_half_step)
 
 
 def register_study(studies):
     parser = runner.register_cell_study(studies, "bench", "run a flip-flop bench shard and append its rows under "
                                                           "results/bench", command_study)
     parser.add_argument("--sigma", type=float, required=True, help="sigma of L in nm")
-    parser.add_argument("--samples", type=int, default=None, help="samples 0..N-1 (default 1 at sigma 0, else 10)")
+    parser.add_argument("--samples", type=int, default=None, help="samples 0..N-1 (default 1 at sigma 0, else [bench] samples)")
     parser.add_argument("--no-progress", action="store_true")
 
 
@@ -720,6 +884,17 @@ def command_check(args, spec):
     for problem in problems:
         print(f"FAIL {problem}")
     print(f"flip-flop bench: {'pass' if not problems else f'{len(problems)} problem(s)'}")
+    return 1 if problems else 0
+
+
+def command_half_step(args, spec):
+    try:
+        problems = half_step_problems(spec, args.report, args.jobs)
+    except (ToolFailure, specification.SpecError, KitError, ValueError) as failure:
+        problems = [str(failure)]
+    for problem in problems:
+        print(f"FAIL {problem}")
+    print(f"half step: {'pass' if not problems else f'{len(problems)} problem(s)'}")
     return 1 if problems else 0
 
 

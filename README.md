@@ -33,7 +33,8 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch, clock gate or flip-flop and corner into `results/constraint/`; with `--tables` and `--reason` it runs some tables of a committed record again and notes why in its manifest |
 | `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch, clock gate or flip-flop and corner into `results/leakage/` |
 | `opvar study bench` | runs a shard of the flip-flop clock-to-Q bench into `results/bench/` |
-| `opvar bench sample`, `opvar bench check` | one bench sample with its figures; the bench's data-lead check, reruns and clock-to-Q check against the written library |
+| `opvar bench sample`, `opvar bench check` | one bench sample with its figures; the bench's data-lead check, reruns, clock-to-Q check against the written library and half-step rerun |
+| `opvar bench halfstep` | runs samples 0 to 9 of each varied flip-flop shard again at half the maximum step and compares their mean and sigma per QN edge with `reports/tt_0p50v_25c/bench.md` (`--report` takes another copy) |
 | `opvar nominal` | reruns the ci profile's nominal points against the records |
 | `opvar yosys` | maps the small design of `yosys/` onto every library in `build/lib/` and checks that it uses both latches, that its registers are DFFHQNx2 and that `clockgate` puts its enabled register bank behind ICGx1 |
 | `opvar liberty` | writes the Liberty of each corner from the records |
