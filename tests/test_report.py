@@ -1,8 +1,9 @@
 import json
 
 import numpy as np
+import pytest
 
-from opvar import build, report, ring
+from opvar import bench, build, report, ring, runner
 from opvar import spec as specification
 
 SPEC = specification.load()
@@ -95,6 +96,7 @@ def test_frame_and_off_switch_sections(tmp_path, monkeypatch):
 
 def test_cell_report_counts_an_outcome_beside_every_figure(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "RESULTS", tmp_path / "results")
+    monkeypatch.setattr(bench, "RESULTS", tmp_path / "bench")
     monkeypatch.setattr(report, "REPORTS", tmp_path / "reports")
     shard = rows(12, 2.0)
     shard[5] = {"sample": 5, "outcome": "no oscillation", "detail": "setting 2", "rank": "", "rms_residual_ps": "",
@@ -106,9 +108,55 @@ def test_cell_report_counts_an_outcome_beside_every_figure(tmp_path, monkeypatch
     written = report.cell_report(SPEC, "tt_0p50v_25c", listed={})
     text = written[0].read_text()
     assert "runs ring-b, ring-e" in text
-    lines = [line for line in text.splitlines() if line.startswith("| DHLx1_ASAP7_75t_R |")]
+    level = text.split("## Sigma of L 1.8 nm")[1].split("\n## ")[0]
+    lines = [line for line in level.splitlines() if line.startswith("| DHLx1_ASAP7_75t_R |")]
     assert len(lines) == 4 and all("| 11 | 121 | 1 (5) |" in line for line in lines)
-    reference = [line for line in text.splitlines() if line.startswith("| REF |")]
+    reference = [line for line in level.splitlines() if line.startswith("| REF |")]
     assert len(reference) == 2 and all("| element, derived | 6 | 66 | 0 (none) |" in line for line in reference)
     assert [path.name for path in written[1:]] == ["cell_REF.png", "cell_DHLx1_ASAP7_75t_R.png"]
+    assert all(path.stat().st_size > 1000 for path in written[1:])
+
+
+def bench_record(folder, delays, run_id):
+    folder.mkdir(parents=True)
+    for sample, (fall, rise) in enumerate(delays):
+        row = {"sample": sample, "outcome": "ok", "detail": "", "cpu_s": 7.0, "peak_rss_mb": 75, "disk_kb": 2.8,
+               "run_id": run_id}
+        if fall is None:
+            row.update(outcome="no QN edge", detail="capture of 1")
+        else:
+            for edge, delay in (("fall", fall), ("rise", rise)):
+                row.update({f"{edge}_delay_ps": delay, f"{edge}_clk_slew_ps": 13.9, f"{edge}_qn_slew_ps": delay / 2,
+                            f"{edge}_load_ff": 2.27, f"{edge}_threshold_load_ff": 1.6})
+        runner.append_row(folder / "samples.csv", row, bench.columns())
+    (folder / "manifest.json").write_text(json.dumps({"runs": [run_id]}))
+
+
+def test_cell_report_gives_the_flip_flops_and_both_clock_gate_edges(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "RESULTS", tmp_path / "results")
+    monkeypatch.setattr(bench, "RESULTS", tmp_path / "bench")
+    monkeypatch.setattr(report, "REPORTS", tmp_path / "reports")
+    gate = rows(10, 1.0)
+    for row in gate:
+        for e in range(11):
+            row[f"dut_f{e}"] = 48.0 + 4 * (row[f"dut_f{e}"] - 59.0)      # the fall edge spreads four times wider
+    write(tmp_path / "results/ICGx1_ASAP7_75t_R/tt_0p50v_25c/s1p8", gate, "ring-g")
+    # fall 140, 144, 146 and an outcome: mean 143.33, sigma 3.055, CV 2.13; rise 120, 126, 123: mean 123, CV 2.44
+    bench_record(tmp_path / "bench/DFFHQNx2_ASAP7_75t_R/tt_0p50v_25c/s1p8",
+                 [(140.0, 120.0), (None, None), (144.0, 126.0), (146.0, 123.0)], "bench-f")
+
+    written = report.cell_report(SPEC, "tt_0p50v_25c", listed={})
+    text = written[0].read_text()
+    assert "runs bench-f, ring-g" in text
+    assert ("| DFFHQNx2_ASAP7_75t_R | CLK to QN | QN fall | bench | 3 | 3 | 1 (1) | 143.33 | 3.055 (1.591 to 19.200) "
+            "| 2.13 |") in text
+    assert "| DFFHQNx2_ASAP7_75t_R | CLK to QN | QN rise | bench | 3 | 3 | 1 (1) | 123.00 |" in text
+    assert "| DFFHQNx2_ASAP7_75t_R | CLK to QN | bench | 2.44 | 2.13 | 0.87 |" in text
+    gate_lines = [line for line in text.splitlines() if line.startswith("| ICGx1_ASAP7_75t_R | CLK to GCLK | DUT alone |")]
+    assert len(gate_lines) == 1
+    rise_cv, fall_cv, ratio = (float(cell) for cell in gate_lines[0].strip("| ").split(" | ")[3:])
+    assert ratio == pytest.approx(fall_cv / rise_cv, abs=0.01) and ratio > 3
+    assert "`DFFHQNx2_ASAP7_75t_R/tt_0p50v_25c/s1p8`" in text.split("## Sigma of L 1.8 nm")[1].split("## ")[0]
+    assert "Missing records: " in text and "SDFHx1_ASAP7_75t_R/tt_0p50v_25c/s1p8" in text
+    assert [path.name for path in written[1:]] == ["cell_ICGx1_ASAP7_75t_R.png", "cell_DFFHQNx2_ASAP7_75t_R.png"]
     assert all(path.stat().st_size > 1000 for path in written[1:])

@@ -96,3 +96,40 @@ def test_too_few_valid_samples_and_a_non_positive_mean_fail():
         stats.cell_statistics(rows(1) + [outcome(1)], 3)
     with pytest.raises(ToolFailure, match="not positive"):
         stats.spread([-1.0, -2.0, -3.0])
+
+
+def bench_row(sample, fall, rise, outcome="ok"):
+    return {"sample": sample, "outcome": outcome, "fall_delay_ps": fall, "rise_delay_ps": rise}
+
+
+def test_bench_statistics_against_a_hand_calculation():
+    # fall 140, 144, 146: mean 143.333, sigma sqrt((11.111 + 0.444 + 7.111) / 2) = 3.0551, CV 2.1315 %
+    # rise 120, 126, 123: mean 123, sigma 3, CV 2.4390 %
+    found = stats.bench_statistics([bench_row(0, 140.0, 120.0), bench_row(1, 144.0, 126.0), bench_row(2, 146.0, 123.0)])
+    assert found["samples"] == 3 and found["outcomes"] == 0 and found["left_out"] == []
+    assert found["fall"]["mean"] == pytest.approx(143.3333, abs=1e-4)
+    assert found["fall"]["sigma"] == pytest.approx(3.0551, abs=1e-4)
+    assert found["fall"]["cv"] == pytest.approx(2.1315, abs=1e-4)
+    assert found["rise"]["sigma"] == pytest.approx(3.0, abs=1e-9)
+    assert found["rise"]["cv"] == pytest.approx(2.4390, abs=1e-4)
+    assert stats.edge_ratio(found) == pytest.approx(2.1315 / 2.4390, abs=1e-4)
+
+
+def test_bench_outcome_is_left_out_by_index_and_counted():
+    rows_ = [bench_row(0, 140.0, 120.0), bench_row(1, "", "", "no QN edge"), bench_row(2, 144.0, 126.0),
+             bench_row(3, 146.0, 123.0)]
+    found = stats.bench_statistics(rows_)
+    assert found["samples"] == 3 and found["outcomes"] == 1 and found["left_out"] == [1]
+    assert found["fall"]["mean"] == pytest.approx(143.3333, abs=1e-4)
+
+
+@pytest.mark.parametrize("rows_, words", [
+    ([bench_row(0, 140.0, 120.0), bench_row(1, "", "", "no QN edge")], "1 valid sample"),
+    ([bench_row(0, 140.0, 120.0), bench_row(1, "14O", 126.0)], "fall_delay_ps"),
+    ([bench_row(0, 140.0, 120.0), bench_row(1, 144.0, "nan")], "rise_delay_ps"),
+    ([bench_row(0, 140.0, 120.0), {"sample": 1, "outcome": "ok", "fall_delay_ps": 144.0}], "rise_delay_ps"),
+    ([bench_row(0, -140.0, -120.0), bench_row(1, -144.0, -126.0)], "not positive"),
+])
+def test_garbled_or_short_bench_rows_fail(rows_, words):
+    with pytest.raises(ToolFailure, match=words):
+        stats.bench_statistics(rows_)

@@ -89,3 +89,21 @@ def cell_statistics(rows, elements, paired=()):
 def errors(rows, elements, edge):
     """Derived less direct delay per element of every given row."""
     return [number(row, f"derived_{edge}{e}") - number(row, f"direct_{edge}{e}") for row in rows for e in range(elements)]
+
+
+def bench_statistics(rows):
+    """Per QN edge the spread of the flip-flop bench's CLK to QN delay over the valid samples, with the
+    outcomes and the indices left out."""
+    kept = [row for row in rows if row.get("outcome") == "ok"]
+    if len(kept) < 2:
+        raise ToolFailure(f"{len(kept)} valid sample(s) for a bench statistic, two required")
+    left_out = sorted(sample_index(row) for row in rows if row.get("outcome") != "ok")
+    figures = {"samples": len(kept), "outcomes": len(left_out), "left_out": left_out}
+    for edge in ("rise", "fall"):
+        figures[edge] = spread([number(row, f"{edge}_delay_ps") for row in kept])
+    return figures
+
+
+def edge_ratio(figures, rise="rise", fall="fall"):
+    """CV of the fall edge over that of the rise edge."""
+    return figures[fall]["cv"] / figures[rise]["cv"]
