@@ -1,11 +1,12 @@
 import copy
+import functools
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from opvar import ring
+from opvar import ring, runner
 from opvar import spec as specification
 from opvar.runner import scan
 from opvar.spice import ToolFailure
@@ -371,6 +372,64 @@ def test_three_edges_in_the_gate_ring_are_a_harmonic_mode():
     entry = dict(entry, p=entry["p"] / 3, pskip=entry["pskip"] / 3)
     with pytest.raises(ring.CircuitOutcome, match="harmonic mode"):
         ring.check_setting(entry, LIMITS)
+
+
+# CLOCK-GATE SAMPLE
+# every setting of ICGx1 at sigma 0; tests/cases/ring/make_cases.py regenerates it
+GATE_SAMPLE = (CASES / "icgx1_tt_0p50v_25c_s0_sample0.out").read_text()
+GATE_CROSSING = "s4_l3_d6r"        # q_6, the GCLK of element 6, rising in setting 4
+
+
+class Replay:
+    """Serves one recorded output for every pass of a sample; picklable for the shard's process pool."""
+
+    def __init__(self, text):
+        self.text = text
+
+    def __call__(self, deck, folder, osdi, expected):
+        return self.text, scan(self.text, expected)
+
+
+def without_gclk_crossing(text):
+    lines = [line for line in text.splitlines() if not line.startswith(f"{GATE_CROSSING} ")]
+    assert len(lines) == len(text.splitlines()) - 1
+    return "\n".join(lines)
+
+
+def test_recorded_gate_sample_gives_the_committed_sigma0_row(tmp_path):
+    row, _ = ring.simulate(SPEC, GATE, 0, tmp_path, Replay(GATE_SAMPLE))
+    committed = ring.load_rows(GATE)[0]
+    assert row["outcome"] == "ok"
+    for e in range(11):
+        for edge in ("r", "f"):
+            assert row[f"dut_{edge}{e}"] == pytest.approx(float(committed[f"dut_{edge}{e}"]), abs=0.01)
+
+
+def test_gate_row_with_a_missing_gclk_crossing_is_a_tool_failure(tmp_path):
+    with pytest.raises(ToolFailure, match=f"setting 4: .*{GATE_CROSSING}"):
+        ring.simulate(SPEC, GATE, 0, tmp_path, Replay(without_gclk_crossing(GATE_SAMPLE)))
+
+
+def test_gate_row_whose_gclk_crossing_fails_in_both_passes_is_a_tool_failure(tmp_path):
+    failed = (f"Error: measure  {GATE_CROSSING}  targ : out of interval\n"
+              f" meas tran {GATE_CROSSING} TRIG v(in_6) VAL=0.25 RISE=3 TD=8.85e-10 TARG v(q_6) VAL=0.25 RISE=1 "
+              f"TD=2.682977e-09 failed!\n")
+    text = without_gclk_crossing(GATE_SAMPLE) + "\n" + failed
+    with pytest.raises(ToolFailure, match=f"setting 4: the DUT output crossing {GATE_CROSSING} was not found in either pass"):
+        ring.simulate(SPEC, GATE, 0, tmp_path, Replay(text))
+
+
+def test_missing_gclk_crossing_stops_the_gate_shard_with_no_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
+    shard = ring.Shard("ICGx1_ASAP7_75t_R", "tt_0p50v_25c", 1.8)
+    simulate = functools.partial(ring.simulate, session=Replay(without_gclk_crossing(GATE_SAMPLE)))
+    record = tmp_path / "record"
+    written, error = runner.run_shard(SPEC, shard, [0, 1], 1, simulate, ring.columns(GEOMETRY), record,
+                                      progress=False, identity=shard.identity())
+    assert written == 0 and "sample 0" in error and GATE_CROSSING in error
+    assert runner.read_rows(record / "samples.csv") == []
+    manifest = runner.read_manifest(record)
+    assert manifest["status"] == "incomplete" and GATE_CROSSING in manifest["stopped_by"]
 
 
 # SLOWER SIZE

@@ -359,6 +359,9 @@ def short_settings(failed):
     return sorted({setting_of(name) for name in failed})
 
 
+DUT_CROSSING = re.compile(r"_l\d+_d\d+[rf]$")     # in_e to q_e of one lap
+
+
 def long_stop_failure(failed, expected, stop, long_stop):
     """The verdict on a setting that ends short again at the long stop.
 
@@ -372,6 +375,9 @@ def long_stop_failure(failed, expected, stop, long_stop):
         name = min(stuck, key=expected.index)
         return CircuitOutcome("no oscillation", f"setting {setting_of(name)}: no lap completed by the long stop "
                                                 f"{long_stop * 1e12:.0f} ps")
+    if all(DUT_CROSSING.search(name) for name in failed):
+        return ToolFailure(f"setting {setting_of(first)}: the DUT output crossing {first} was not found in either "
+                           f"pass while the ring inputs completed their laps")
     return ToolFailure(f"setting {setting_of(first)}: ends short at the stop {stop * 1e12:.0f} ps and again at the "
                        f"long stop {long_stop * 1e12:.0f} ps (measurement {first} failed); the ring is slower than "
                        f"long_stop_margin allows")

@@ -1,6 +1,7 @@
 """Regenerates the recorded ngspice outputs of the REF and ICGx1 rings used by tests/test_ring.py.
 
-Run from the project root after `opvar kit`: build/venv/bin/python tests/cases/ring/make_cases.py
+Run from the project root after `opvar kit`: build/venv/bin/python tests/cases/ring/make_cases.py [NAME...]
+With names, only those outputs are recorded again.
 """
 
 import shutil
@@ -41,14 +42,22 @@ def record(name, deck):
 
 SPEC = specification.load()
 geometry = ring.Geometry.from_spec(SPEC)
-record("ref_tt_0p50v_25c_s0_sample0.out", ring.build_deck(SPEC, SHARD, 0, geometry)[0])
-record("ref_tt_0p50v_25c_s0_sample0_short.out",
-       ring.build_deck(SPEC, SHARD, 0, geometry, only=[SHORT_SETTING], margin=SHORT_MARGIN)[0])
-record("ref_tt_0p50v_25c_s0_sample0_long.out",
-       ring.build_deck(SPEC, SHARD, 0, geometry, only=[SHORT_SETTING], margin=SPEC["ring"]["long_stop_margin"])[0])
-record("icgx1_tt_0p50v_25c_s0_sample0_setting0.out",
-       ring.build_deck(SPEC, GATE, 0, geometry, only=[GATE_SETTING])[0])
-record("icgx1_tt_0p50v_25c_s0_sample0_setting0_no_phase1.out",
-       without_phase1(ring.build_deck(SPEC, GATE, 0, geometry, only=[GATE_SETTING],
-                                      margin=SPEC["ring"]["long_stop_margin"])[0], GATE))
+CASES = {
+    "ref_tt_0p50v_25c_s0_sample0.out": lambda: ring.build_deck(SPEC, SHARD, 0, geometry)[0],
+    "ref_tt_0p50v_25c_s0_sample0_short.out":
+        lambda: ring.build_deck(SPEC, SHARD, 0, geometry, only=[SHORT_SETTING], margin=SHORT_MARGIN)[0],
+    "ref_tt_0p50v_25c_s0_sample0_long.out":
+        lambda: ring.build_deck(SPEC, SHARD, 0, geometry, only=[SHORT_SETTING],
+                                margin=SPEC["ring"]["long_stop_margin"])[0],
+    "icgx1_tt_0p50v_25c_s0_sample0.out": lambda: ring.build_deck(SPEC, GATE, 0, geometry)[0],
+    "icgx1_tt_0p50v_25c_s0_sample0_setting0.out": lambda: ring.build_deck(SPEC, GATE, 0, geometry, only=[GATE_SETTING])[0],
+    "icgx1_tt_0p50v_25c_s0_sample0_setting0_no_phase1.out":
+        lambda: without_phase1(ring.build_deck(SPEC, GATE, 0, geometry, only=[GATE_SETTING],
+                                               margin=SPEC["ring"]["long_stop_margin"])[0], GATE),
+}
+unknown = [name for name in sys.argv[1:] if name not in CASES]
+if unknown:
+    raise SystemExit(f"no case named {', '.join(unknown)}")
+for name in sys.argv[1:] or CASES:
+    record(name, CASES[name]())
 sys.exit(0)
