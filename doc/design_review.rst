@@ -74,10 +74,18 @@ a later slice says so and is on ``signoff/pending``.
      - medium
      - Tool failures stop the shard. Circuit outcomes are counted, left out by
        index and printed beside every figure.
-     - ``test_failed_measure_line_voids_the_sample_as_no_oscillation``,
+     - ``test_failed_launch_lap_voids_the_sample_as_no_oscillation``,
        ``test_other_ngspice_error_is_a_tool_failure`` and
        ``test_outcome_rows_are_left_out_and_counted`` on recorded and written
        outputs, and the outcome count in ``reports/tt_0p50v_25c/ring.md``.
+       On a recorded ICGx1 sample with every setting, a missing GCLK crossing
+       and one that fails in both passes are tool failures
+       (``test_gate_row_with_a_missing_gclk_crossing_is_a_tool_failure``,
+       ``test_gate_row_whose_gclk_crossing_fails_in_both_passes_is_a_tool_failure``),
+       and the shard stops with no row
+       (``test_missing_gclk_crossing_stops_the_gate_shard_with_no_row``).
+       Flip-flop bench outcomes are counted beside the figures of
+       ``cells.md`` (``test_bench_outcome_is_left_out_by_index_and_counted``).
    * - DR6
      - Step-halving and rerun bounds of 0.05 ps sit below the crossing noise.
      - medium

@@ -48,6 +48,8 @@ The maximum time step is d / 20 (4 ps for DHLx1, 1.3 ps for REF). At the corner'
 
 A clock gate's enable latch is transparent while CLK is low and has no reset, and `uic` leaves it undefined. Phase 1 holds every CLK input low for t1 = 2 d (177 ps for ICGx1), so every enable latch loads ENA before the ring is released. We ran setting 0 of the ICGx1 sigma-0 sample with every input released at time zero instead of t1, to the long stop. No edge came round: the launch lap and every later crossing failed, which the sample reports as the circuit outcome no oscillation, never as a delay. With phase 1 the same setting runs one edge, with a period of 884.98 ps against 2N d = 885 ps. `tests/cases/ring/make_cases.py` records both outputs, and `tests/test_ring.py` checks both verdicts.
 
+A GCLK crossing (in_e to q_e of an element) that is missing from the output, or that fails in both passes while the ring inputs complete their laps, is a tool failure. It stops the shard, and no row is written for the sample. `tests/test_ring.py` plants both cases on a recorded ICGx1 sigma-0 sample with every setting (`icgx1_tt_0p50v_25c_s0_sample0.out`, from the same script), whose DUT delays reproduce the committed sigma-0 record within 0.01 ps.
+
 The DUT figures of a clock gate come from the in_e to q_e crossings (CLK to GCLK of the cell in place). The paired difference of derived delays against the reference ring, with the same inverter and switch draws, stands beside them in the ring report and is not used. At sigma 0 it overstates the ICGx1 delay by 7.5 ps on a rising input (62.62 against 55.12 ps) and by 13.2 ps on a falling one (61.35 against 48.15 ps). The CLK pin of ICGx1 loads the previous inverter with 2.1 fF against about 0.6 fF for INVx1, which slows that inverter in the DUT ring and not in the reference ring. For DHLx1, whose D pin is lighter, the difference goes the other way (-5.0 and -2.3 ps). In the ring ICGx3 is the slower gate on both edges (65.90 and 58.04 ps against 55.12 and 48.15 ps). Its CLK pin is the same as that of ICGx1 (2.11 fF), but its larger output stage adds intrinsic delay at the light load of a ring element. The nominal tables show the same at 0.70 V: at 0.72 fF and 5 ps the GCLK rise takes 14.44 ps against 13.24 ps, while at 46.08 fF ICGx3 is 2.5 times faster (78.2 against 197.4 ps).
 
 ### Solve
@@ -231,16 +233,26 @@ The manifest of every shard records its varied roles and switch-draw scheme. A s
 
 A flip-flop cannot sit in the ring, so DFFHQNx2 and SDFHx1 get a direct clock-to-Q bench at 0.50 V. An ideal 40 ps ramp drives INVx1, whose output drives CLK, and QN drives the inputs of four INVx1 with their outputs open, the fan-out-of-four of section III of "On-chip sampling of within-die delay variation". D comes from an ideal source with a 40 ps ramp, 900 ps ahead of the driver ramp (50 % to 50 %). SDFHx1 holds SE low and moves SI opposite to D. Each sample starts with `uic`, clocks in an unmeasured 0, then captures a 1 (QN falls) and a 0 (QN rises). The delay runs from CLK at the flip-flop's pin to QN, at 50 % of VDD, and the bench also records the CLK and QN slews and the charge into the four load inputs. Only the flip-flop's lengths vary, with the DUT draws of ring element 0 in the ring sample of the same index, so bench and ring are paired. The maximum step is 1 ps, and at 0.5 ps the sigma-0 delays moved by at most 0.004 ps.
 
-A capture that gives no QN edge is a circuit outcome: the sample is left out by index and counted, and never gives a delay. A missing measurement that the deck always gives, an ngspice error or an unparsed line stops the shard as a tool failure. `opvar build` checks that the data lead is at least three times the greatest recorded D setup time of the cell (DFFHQNx2 170.3 ps, at D slew 640 ps and CLK slew 10 ps), reruns the sigma-0 sample and samples 0 and 1 at 1.8 nm of each flip-flop within 1 % or 0.5 ps, and compares the sigma-0 delays with the written library.
+A capture that gives no QN edge is a circuit outcome: the sample is left out by index and counted, and never gives a delay. A missing measurement that the deck always gives, an ngspice error or an unparsed line stops the shard as a tool failure. `opvar build` checks that the data lead is at least three times the greatest recorded D setup time of the cell (DFFHQNx2 170.3 ps, at D slew 640 ps and CLK slew 10 ps), reruns the sigma-0 sample and samples 0 and 57 at 1.8 nm of each flip-flop within 1 % or 0.5 ps, compares the sigma-0 delays with the written library, and runs the half-step rerun below.
 
-| Cell | QN edge | Sigma 0 (ps) | 1.8 nm, 10 samples: mean / sigma (ps) | Outcomes |
-|---|---|---|---|---|
-| DFFHQNx2 | fall | 144.963 | 144.317 / 3.473 | 0 |
-| DFFHQNx2 | rise | 128.685 | 129.097 / 1.827 | 0 |
-| SDFHx1 | fall | 130.265 | 130.090 / 4.236 | 0 |
-| SDFHx1 | rise | 126.623 | 128.355 / 2.807 | 0 |
+Both shards at 1.8 nm hold 100 samples. Samples 0 to 9 are the first run's, and samples 10 to 99 were added by a second run of `opvar study bench`, one worker a cell, on the DUT draws of ring element 0 as before. No capture of either cell failed to give a QN edge.
 
-`reports/tt_0p50v_25c/bench.md` gives the same figures with their runs. A sample at 1.8 nm costs 6.7 CPU-s for DFFHQNx2 (5.4 to 8.0, run bench-20261221T143001-20788) and 7.2 CPU-s for SDFHx1 (5.3 to 8.4, run bench-20261221T143128-20898), with two samples at a time on a machine running about ten other ngspice processes. The records were first taken under run ids that began with `ring-`, because the shared runner named every run so, and were taken again under `bench-` run ids with the same figures.
+| Cell | QN edge | Sigma 0 (ps) | 1.8 nm, 100 samples: mean / sigma, 95 % interval (ps) / CV | Outcomes | Runs |
+|---|---|---|---|---|---|
+| DFFHQNx2 | fall | 144.963 | 144.62 / 3.507 (3.079 to 4.074) / 2.43 % | 0 | bench-20261221T143001-20788, bench-20261221T204100-6493 |
+| DFFHQNx2 | rise | 128.685 | 128.32 / 2.535 (2.226 to 2.945) / 1.98 % | 0 | as above |
+| SDFHx1 | fall | 130.265 | 130.16 / 3.825 (3.358 to 4.443) / 2.94 % | 0 | bench-20261221T143128-20898, bench-20261221T204742-8224 |
+| SDFHx1 | rise | 126.623 | 126.92 / 3.190 (2.801 to 3.706) / 2.51 % | 0 | as above |
+
+The ten-sample sigmas (DFFHQNx2 3.473 and 1.827 ps, SDFHx1 4.236 and 2.807 ps) lie inside these intervals except DFFHQNx2's rise, which was 28 % low. In both flip-flops the falling QN edge, which follows the capture of a 1, carries the larger sigma and CV, by a factor of 1.23 (DFFHQNx2) and 1.17 (SDFHx1) on the CV. `reports/tt_0p50v_25c/bench.md` gives the figures with their runs, and `cells.md` sets them beside the ring cells.
+
+A sample at 1.8 nm of the second run cost 4.0 CPU-s for DFFHQNx2 (3.3 to 5.0) and 4.2 CPU-s for SDFHx1 (3.7 to 5.6), one worker each beside the seven workers of the clock-gate rings. The first run's ten samples cost 6.7 and 7.2 CPU-s, with two samples at a time on a machine running about ten other ngspice processes. The first ten records were taken under run ids that began with `ring-`, because the shared runner named every run so, and were taken again under `bench-` run ids with the same figures.
+
+### Half-step rerun
+
+The second simulation of the bench figures runs samples 0 to 9 of each 1.8 nm shard again at half the maximum step (0.5 ps) and compares, per QN edge, their mean and sigma with the figures that `bench.md` gives for the same samples, in its section "Samples 0 to 9". The mean must agree within 2 % and the sigma within 10 %. The number of valid samples must be the same, and a sample that stops at half step fails the check. It runs in `opvar build` and as `opvar bench halfstep`, which takes another copy of the report with `--report`.
+
+On the committed report (`opvar bench halfstep` at 8c9bc7c) every mean moved by 0.003 ps at most and every sigma by less than 0.001 ps, over 20 samples that cost 147 CPU-s. On a copy of the report with the QN rise and fall rows exchanged the check failed on six counts. DFFHQNx2 missed on both mean and sigma of both edges (means +11.79 % and -10.55 %). SDFHx1 missed on the sigma alone (+50.90 % and -33.74 %), because its two mean delays over these ten samples lie 1.3 % apart, inside the 2 % bound, so for SDFHx1 it is the sigma that catches an exchange.
 
 ### Clock-to-Q against the library
 
