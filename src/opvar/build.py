@@ -1,6 +1,7 @@
 """The build: kit check, reruns against the records, Liberty from the records, gates."""
 
 import re
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -170,10 +171,12 @@ def command(args, spec):
 
     failures = []
 
+    started = time.monotonic()
+
     def stage(name, problems):
         for problem in problems:
             print(f"FAIL {name}: {problem}")
-        print(f"{'FAIL' if problems else 'PASS'} {name}")
+        print(f"{'FAIL' if problems else 'PASS'} {name} ({time.monotonic() - started:.0f} s into the build)", flush=True)
         failures.extend(f"{name}: {problem}" for problem in problems)
 
     # KIT
