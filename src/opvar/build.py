@@ -1,5 +1,6 @@
 """The build: kit check, reruns against the records, Liberty from the records, gates."""
 
+import functools
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -194,11 +195,12 @@ def command(args, spec):
         return 1
 
     # RERUNS
-    # The nominal, constraint and leakage points each run one at a time, so the three lists run side by side.
-    stage("ring rerun", ring.ci_rerun(spec, args.profile))
-    with ProcessPoolExecutor(max_workers=3) as pool:
+    # The nominal, constraint and leakage points each run one at a time, so the three lists run side by side,
+    # and beside the ring samples, which spread over every core.
+    with ProcessPoolExecutor(max_workers=4) as pool:
         reruns = {name: pool.submit(function, spec) for name, function in
-                  (("nominal rerun", nldm.ci_rerun), ("constraint rerun", constraint.ci_rerun),
+                  (("ring rerun", functools.partial(ring.ci_rerun, profile=args.profile)),
+                   ("nominal rerun", nldm.ci_rerun), ("constraint rerun", constraint.ci_rerun),
                    ("leakage rerun", power.ci_rerun))}
         for name, future in reruns.items():
             try:
