@@ -178,20 +178,41 @@ DHLx1, DLLx2 and REF, and the `switches` shard of DHLx1, hold 100 samples at 0.5
 
 No sample of the four shards was a circuit outcome. Both latch shards pass with the derived sigma 1.1 to 1.7 % above the direct one, and their first-position change stays at 0.06 to 0.08 ps RMS. REF still misses the fall sigma, and its pending row now carries the 100-sample figures. The switch shard passes, but only on the 0.2 ps floor of the sigma gate: its derived fall sigma is 64 % above the direct one, 0.178 ps in absolute terms. On ten samples it missed the same floor by 0.002 ps. Its row is off the pending list, because the build fails on a listed shard that passes, and its derived delays still feed nothing.
 
+The clock-gate shards, ICGx1 and ICGx3 at 1.8 nm, followed with 100 samples each. Their ten-sample records had the ring-input hash of the specification before the flip-flops were added, so they were recorded again from sample 0 rather than resumed. Samples 0 to 9 of the new records equal the old ones in every column but the CPU time and the run id.
+
+| Shard | Worst derived - direct (ps, limit) | Pooled sigma rise, derived / direct (ps) | Pooled sigma fall, derived / direct (ps) | First-position RMS rise / fall (ps) | Gate | Run |
+|---|---|---|---|---|---|---|
+| ICGx1 | +0.45 (4.36) | 1.513 / 1.496 | 1.324 / 1.313 | 0.038 / 0.056 | pass | ring-20261221T204100-6490 |
+| ICGx3 | -0.38 (4.84) | 1.174 / 1.140 | 1.432 / 1.411 | 0.042 / 0.054 | pass | ring-20261221T204100-6489 |
+
+No clock-gate sample was a circuit outcome. The derived sigma stands 0.8 to 3.0 % above the direct one, as in the latch shards, and the first-position change is smaller than in any other cell ring.
+
 ### Cell statistics
 
 `opvar report` writes `reports/tt_0p50v_25c/cells.md` with the mean, the sigma (ddof 1) with its 95 % interval and the CV of every cell ring at both levels, for the element as derived and for the DUT alone, pooled over the 11 elements and the valid samples. Beside each figure stand the number of samples and pooled values and the circuit outcomes, with the samples left out. The interval comes from the chi-square distribution of (n - 1) s^2 / sigma^2, which treats the pooled values as independent normal draws. In the DUT-only frame each element's DUT draws are its own and the frame is fixed, so the values of one sample do not share a varied device. A pooled sigma from 1,100 values then has a 95 % interval of about +-4 %. A shard on the pending list is left out with its name. The same page has a histogram per cell of the derived-minus-direct error and of the DUT delay at both levels.
 
-The 100-sample figures at 1.8 nm (runs as above):
+The flip-flops stand in the same tables with the CLK to QN delay of their bench, one value per sample, and rise and fall there name the QN edge. A further table sets the CV of both edges of every cell side by side with their ratio, so that an edge whose sigma over mean stands out can be seen. The flip-flop pages show the CLK to QN delay and the QN slew of every sample.
 
-| Cell | Input edge | Element, derived: mean / sigma, 95 % interval (ps) / CV | DUT alone: mean / sigma, 95 % interval (ps) / CV |
-|---|---|---|---|
-| DHLx1 | rise | 71.98 / 1.555 (1.493 to 1.623) / 2.16 % | 50.31 / 1.251 (1.201 to 1.305) / 2.49 % |
-| DHLx1 | fall | 80.94 / 1.973 (1.894 to 2.060) / 2.44 % | 56.87 / 1.732 (1.662 to 1.808) / 3.05 % |
-| DLLx2 | rise | 77.08 / 1.481 (1.421 to 1.545) / 1.92 % | 56.29 / 1.292 (1.241 to 1.349) / 2.30 % |
-| DLLx2 | fall | 90.22 / 2.140 (2.054 to 2.234) / 2.37 % | 65.93 / 1.930 (1.852 to 2.014) / 2.93 % |
+The 100-sample figures at 1.8 nm (runs as above and, for the flip-flops, under "Flip-flop bench"):
+
+| Cell | Arc | Edge | Element, derived: mean / sigma, 95 % interval (ps) / CV | DUT alone or bench: mean / sigma, 95 % interval (ps) / CV |
+|---|---|---|---|---|
+| DHLx1 | D to Q | rise | 71.98 / 1.555 (1.493 to 1.623) / 2.16 % | 50.31 / 1.251 (1.201 to 1.305) / 2.49 % |
+| DHLx1 | D to Q | fall | 80.94 / 1.973 (1.894 to 2.060) / 2.44 % | 56.87 / 1.732 (1.662 to 1.808) / 3.05 % |
+| DLLx2 | D to Q | rise | 77.08 / 1.481 (1.421 to 1.545) / 1.92 % | 56.29 / 1.292 (1.241 to 1.349) / 2.30 % |
+| DLLx2 | D to Q | fall | 90.22 / 2.140 (2.054 to 2.234) / 2.37 % | 65.93 / 1.930 (1.852 to 2.014) / 2.93 % |
+| ICGx1 | CLK to GCLK | rise | 89.29 / 1.513 (1.453 to 1.579) / 1.70 % | 55.11 / 1.287 (1.236 to 1.344) / 2.34 % |
+| ICGx1 | CLK to GCLK | fall | 87.64 / 1.324 (1.271 to 1.381) / 1.51 % | 48.10 / 1.204 (1.156 to 1.257) / 2.50 % |
+| ICGx3 | CLK to GCLK | rise | 98.17 / 1.174 (1.127 to 1.225) / 1.20 % | 65.82 / 1.105 (1.061 to 1.153) / 1.68 % |
+| ICGx3 | CLK to GCLK | fall | 96.79 / 1.432 (1.374 to 1.494) / 1.48 % | 57.94 / 1.343 (1.289 to 1.401) / 2.32 % |
+| DFFHQNx2 | CLK to QN | QN rise | | 128.32 / 2.535 (2.226 to 2.945) / 1.98 % |
+| DFFHQNx2 | CLK to QN | QN fall | | 144.62 / 3.507 (3.079 to 4.074) / 2.43 % |
+| SDFHx1 | CLK to QN | QN rise | | 126.92 / 3.190 (2.801 to 3.706) / 2.51 % |
+| SDFHx1 | CLK to QN | QN fall | | 130.16 / 3.825 (3.358 to 4.443) / 2.94 % |
 
 Each of them is 1,100 values from 100 samples with no outcome. The ten-sample figures lie inside these intervals (DHLx1 DUT alone 1.260 and 1.753 ps, DLLx2 1.364 and 1.860 ps), except the DLLx2 DUT rise, 1.364 against 1.241 to 1.349 ps. Its own ten-sample interval (1.205 to 1.573 ps) holds the 100-sample figure. The falling input has the larger sigma and CV in both latches, and DLLx2, with twice the output drive, has the lower CV on both edges. The reference ring's figures (INVx1 with its output switch) are not given, because its shard misses the sigma gate.
+
+Of the ten-sample clock-gate figures (DUT alone, ICGx1 1.366 and 1.134 ps, ICGx3 1.107 and 1.312 ps), both ICGx1 edges lie outside the 100-sample intervals, one above and one below. At 100 samples the two GCLK edges of ICGx1 are close: sigma 1.287 against 1.204 ps (0.083 ps apart) and CV 2.34 against 2.50 %. ICGx3's falling GCLK stands out, with a CV 1.38 times that of its rising edge, the largest ratio of the six cells. In every other cell the falling edge (the falling output for the latches and clock gates, QN falling for the flip-flops) carries 1.07 to 1.27 times the CV of the rising one. A sigma library that exchanged the two ICGx1 edges would therefore differ from the ring by less than 0.1 ps, so the ring cannot be the check that catches such an exchange for ICGx1.
 
 ### Off-switch comparison at 100 samples
 
@@ -497,6 +518,15 @@ The runs that took the four 1.8 nm shards to 100 samples used the local pool. DH
 
 The four shards took 15.0 CPU-h for their 370 new samples and ran in 2 hours of wall time.
 
+The clock-gate shards at 1.8 nm ran whole on the local pool, ICGx1 on three workers and ICGx3 on four, beside one worker of the flip-flop benches for their first quarter hour, the tests and half-step runs of this work and, for 25 minutes, a CI run pinned to two cores. So eight to ten processes shared the eight cores.
+
+| Shard | Samples in the run | CPU-s per sample (mean, range) | Run |
+|---|---|---|---|
+| ICGx1, 1.8 nm | 100 | 135.7 (100 to 199) | ring-20261221T204100-6490 |
+| ICGx3, 1.8 nm | 100 | 163.7 (114 to 234) | ring-20261221T204100-6489 |
+
+They took 8.3 CPU-h and ran in 72 (ICGx3) and 80 minutes (ICGx1) of wall time, against the 14 CPU-h the plan gave for them. A sample costs about half of what the ten-sample shards cost under 16 to 18 processes (321 and 367 CPU-s).
+
 The nominal models of each latch and corner cost, in CPU-s of ngspice (delay, slew, energy and capacitance tables with their energy measured in the same sessions, then constraints, then leakage and passive energy):
 
 | Cell and corner | Tables | Constraints | Leakage | Total | Table run (the constraint and leakage runs are listed above) |
@@ -536,12 +566,15 @@ A DHLx1 sample on the trimmed deck is within the first estimate of 100 to 175 CP
 
 ### CI
 
-`.ci/run` was timed on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, at commit 889b2cb, the first with both flip-flops. `make test` took 2,856 s (48 min), within the 60 minutes of the budget. It was 2,203 s at 9728235, before the flip-flops. The other six cores were idle except in its first six minutes, during pytest, while the six-core run below was finishing.
+`.ci/run` was timed on clean clones with an empty HOME and no study or other run beside it, at fa983b8, the commit that completed the clock-gate shards at 1.8 nm. Both runs were green with SIGNOFF PASS.
 
-Pytest (768 tests) took 168 s of it. The build reruns 13 ring samples, then the nominal, constraint and leakage points side by side, writes the libraries, runs the second simulations of the two libraries side by side, the flip-flop bench and Yosys. `signoff run` then judges six cells at two corners (343 arcs items), and its planted fault takes about 390 s on one core.
+| Cores | `make test` | Pytest | Reruns (ring beside nominal, constraint and leakage) | Second simulations | Flip-flop bench | `signoff run` (planted fault) |
+|---|---|---|---|---|---|---|
+| 2, `taskset -c 0,1` | 1,119 s | 67 s (804 tests) | 685 s | 85 s | 69 s | about 200 s (115 s) |
+| 8 | 544 s | 59 s | 209 s | 80 s | 23 s | about 155 s (119 s) |
 
-The flip-flops added 8 nominal points, 4 constraint points, 8 leakage points, 4 confirm points a corner, 2 quiet transients a corner and 6 bench samples. The nominal, constraint and leakage points used to run one after the other. They now run as three lists side by side, and the second simulations run one library per worker, because on two cores the first clean-clone run with the flip-flops (01338d7) was still in the constraint reruns after 33 minutes, and was stopped there. On cores 2 to 7, while the two-core runs used the other two, 01338d7 was green in 2,307 s.
+The stage figures come from the seconds each stage line of `opvar build` now gives. The budget is 60 minutes on two cores and 20 on eight, so both are met, and `budget:ci/8_cores` has left the pending list.
 
-The ring reruns are one sigma-0 sample of each ring type, and one DUT-only sampled rerun of each ring type. That is sample 57 of the 100-sample shards of REF, DHLx1 and DLLx2 at 1.8 nm, sample 0 of ICGx1 at 1.8 nm and of ICGx3 at 3.6 nm. They also include one sample each of the `all` frame (DHLx1 at 1.8 nm, sample 1), the `switches` frame (sample 57 of the 100-sample shard) and the independent SW draws (REF at 3.6 nm). The 100-sample shards rerun a sample from the run that took them past ten, and DLLx2 at 1.8 nm took the place of DLLx2 at 3.6 nm, so the count stayed at 13. Their recorded CPU times add up to about 2,700 s, so they take most of the build on two workers, and one more clock-gate sample adds about three minutes there.
+The earlier figures came from other sessions: 1,723 s on eight cores (4f7319d) and 2,856 s on two (889b2cb). On this session's machine a clean clone of 2d35a7b, before this work, took 784 s on eight cores, so most of that difference lies in the machine and its load. Between 784 and 544 s the only change of this work that shortens the run is the ring reruns running beside the three lists of nominal, constraint and leakage points instead of before them. The half-step rerun adds about 20 s on eight cores.
 
-On eight cores, with nothing else running, the same command on a clean clone of 41b4dde took 1,567 s (26 min), against 1,565 s at b59917f. The ring reruns spread over eight workers, but the nominal, constraint and leakage reruns run one point at a time (about 390 s), and so do the second simulations (about 140 s with Yosys). The planted fault of `signoff run` takes about 330 to 370 s on one core. This misses the 20 minutes the budget sets for eight cores, and it stands on `signoff/pending` as `budget:ci/8_cores`. Running those reruns and simulations in a pool is the next step for the eight-core time.
+The build reruns one sigma-0 sample of each ring type and one sampled rerun of each in the frame that feeds the products, which is sample 57 of the 100-sample shards of REF, DHLx1, DLLx2, ICGx1 and ICGx3 at 1.8 nm. It also reruns one sample each of the `all` frame (DHLx1 at 1.8 nm, sample 1), the `switches` frame (sample 57) and the independent SW draws (REF at 3.6 nm, sample 1), 13 in all. The clock-gate samples 57 replaced sample 0 of ICGx1 at 1.8 nm and sample 0 of ICGx3 at 3.6 nm, so the count stayed at 13. The flip-flop bench reruns the sigma-0 sample and samples 0 and 57 at 1.8 nm of each flip-flop, and its half-step rerun adds 20 samples (119 to 121 CPU-s). `signoff run` then judges six cells at two corners (343 arcs items).
