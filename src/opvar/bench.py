@@ -611,14 +611,10 @@ def half_step_shards(spec):
 
 def edge_figures(rows):
     """Per QN edge the count, mean and sigma (ddof 1) of the CLK to QN delay over the valid rows."""
-    good = valid(rows)
-    if len(good) < 2:
-        raise ToolFailure(f"{len(good)} valid sample(s) for a mean and sigma, two required")
-    figures = {}
-    for edge, _ in CAPTURES:
-        delays = [row[f"{edge}_delay_ps"] for row in good]
-        figures[edge] = {"samples": len(delays), "mean": float(np.mean(delays)), "sigma": float(np.std(delays, ddof=1))}
-    return figures
+    figures = shard_figures(rows)
+    if figures["samples"] < 2:
+        raise ToolFailure(f"{figures['samples']} valid sample(s) for a mean and sigma, two required")
+    return {edge: dict(figures[edge], samples=figures["samples"]) for edge, _ in CAPTURES}
 
 
 def report_first_samples(path, shards, count):
