@@ -526,6 +526,22 @@ def rerun_one(spec, shard, sample, label, step_scale=1.0):
     return runner.work(simulation, spec, shard, sample, f"{label}-{shard.name.replace('/', '_')}")[0]
 
 
+def rerun_all(spec, work, label, jobs=None, step_scale=1.0):
+    """Every (shard, sample) of work side by side; returns, in order, each row or the ToolFailure that
+    stopped it."""
+    workers = jobs or min(len(work), len(os.sched_getaffinity(0))) or 1
+    results = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(rerun_one, spec, shard, sample, f"{label}{os.getpid()}", step_scale)
+                   for shard, sample in work]
+        for future in futures:
+            try:
+                results.append(future.result())
+            except ToolFailure as failure:
+                results.append(failure)
+    return results
+
+
 def rerun_differences(fresh, recorded, limits, where):
     if fresh["outcome"] != recorded["outcome"]:
         return [f"{where}: outcome {fresh['outcome']!r}, recorded {recorded['outcome']!r}"]
@@ -576,19 +592,15 @@ def ci_rerun(spec, profile="ci", jobs=None, root=None, out=sys.stdout):
             else:
                 work.append((shard, sample, by_sample[sample]))
 
-    workers = jobs or min(len(work), len(os.sched_getaffinity(0))) or 1
     cpu = 0.0
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(rerun_one, spec, shard, sample, f"benchci{os.getpid()}") for shard, sample, _ in work]
-        for (shard, sample, recorded), future in zip(work, futures):
-            where = f"{shard.name} sample {sample}"
-            try:
-                fresh = future.result()
-            except ToolFailure as failure:
-                problems.append(f"{where}: {failure}")
-                continue
-            cpu += fresh["cpu_s"]
-            problems += rerun_differences(fresh, recorded, spec["limits"], where)
+    results = rerun_all(spec, [(shard, sample) for shard, sample, _ in work], "benchci", jobs)
+    for (shard, sample, recorded), fresh in zip(work, results):
+        where = f"{shard.name} sample {sample}"
+        if isinstance(fresh, ToolFailure):
+            problems.append(f"{where}: {fresh}")
+            continue
+        cpu += fresh["cpu_s"]
+        problems += rerun_differences(fresh, recorded, spec["limits"], where)
     print(f"bench rerun: {len(work)} samples, {cpu:.1f} CPU-s of ngspice", file=out)
     return problems
 
@@ -683,15 +695,12 @@ def half_step_differences(label, reported, fresh, bench_spec):
 
 def half_step_rows(spec, work, scale, jobs=None):
     """Rows of every (shard, sample) at the scaled step, side by side; returns (rows by shard, problems)."""
-    workers = jobs or min(len(work), len(os.sched_getaffinity(0))) or 1
     rows, problems = {}, []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(rerun_one, spec, shard, sample, f"benchhalf{os.getpid()}", scale) for shard, sample in work]
-        for (shard, sample), future in zip(work, futures):
-            try:
-                rows.setdefault(shard.name, []).append(future.result())
-            except ToolFailure as failure:
-                problems.append(f"{shard.name} sample {sample} at half step: {failure}")
+    for (shard, sample), fresh in zip(work, rerun_all(spec, work, "benchhalf", jobs, scale)):
+        if isinstance(fresh, ToolFailure):
+            problems.append(f"{shard.name} sample {sample} at half step: {fresh}")
+        else:
+            rows.setdefault(shard.name, []).append(fresh)
     return rows, problems
 
 
