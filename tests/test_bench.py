@@ -286,7 +286,7 @@ def test_shard_does_not_resume_under_other_bench_inputs(runs, monkeypatch):
     spec = copy.deepcopy(SPEC)
     spec["bench"]["clock_high_ps"] = {CORNER: 550}
     written, error = bench.study(spec, shard, 2, 1, root=runs / "results", progress=False)
-    assert written == 0 and "bench_inputs" in error and bench.input_hash(SPEC) in error and bench.input_hash(spec) in error
+    assert written == 0 and "bench inputs" in error and bench.input_hash(SPEC) in error and bench.input_hash(spec) in error
 
 
 def test_limits_and_report_lists_leave_the_bench_inputs_alone():

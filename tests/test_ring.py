@@ -11,6 +11,8 @@ from opvar import spec as specification
 from opvar.runner import scan
 from opvar.spice import ToolFailure
 
+INPUTS = "0123456789abcdef"   # the hash of a shard's inputs, opaque to the runner
+
 CASES = Path(__file__).parent / "cases" / "ring"
 SPEC = specification.load()
 LIMITS = SPEC["limits"]
@@ -425,7 +427,7 @@ def test_missing_gclk_crossing_stops_the_gate_shard_with_no_row(tmp_path, monkey
     simulate = functools.partial(ring.simulate, session=Replay(without_gclk_crossing(GATE_SAMPLE)))
     record = tmp_path / "record"
     written, error = runner.run_shard(SPEC, shard, [0, 1], 1, simulate, ring.columns(GEOMETRY), record,
-                                      progress=False, identity=shard.identity())
+                                      progress=False, inputs=INPUTS, identity=shard.identity())
     assert written == 0 and "sample 0" in error and GATE_CROSSING in error
     assert runner.read_rows(record / "samples.csv") == []
     manifest = runner.read_manifest(record)

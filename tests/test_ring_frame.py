@@ -8,6 +8,8 @@ from opvar import ring, runner, spice
 from opvar import spec as specification
 from opvar.spice import ToolFailure
 
+INPUTS = "0123456789abcdef"   # the hash of a shard's inputs, opaque to the runner
+
 SPEC = specification.load()
 GEOMETRY = ring.Geometry(11, 5)
 DUT_DRAWN = [2e-8] * 6
@@ -92,7 +94,7 @@ def record(tmp_path, monkeypatch):
 
 
 def started(record, shard):
-    written, error = runner.run_shard(SPEC, shard, [0, 1], 1, fake_simulate, COLUMNS, record, progress=False,
+    written, error = runner.run_shard(SPEC, shard, [0, 1], 1, fake_simulate, COLUMNS, record, progress=False, inputs=INPUTS,
                                       identity=shard.identity())
     assert error is None and written == 2
     return json.loads((record / "manifest.json").read_text())
@@ -106,7 +108,7 @@ def test_manifest_carries_roles_and_switch_draws(record):
 def test_resume_under_other_roles_stops_naming_both(record, tmp_path):
     started(record, ring.Shard("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 1.8, "all"))
     other = ring.Shard("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 1.8)
-    written, error = runner.run_shard(SPEC, other, [0, 1, 2, 3], 1, fake_simulate, COLUMNS, record, progress=False,
+    written, error = runner.run_shard(SPEC, other, [0, 1, 2, 3], 1, fake_simulate, COLUMNS, record, progress=False, inputs=INPUTS,
                                       identity=other.identity())
     assert written == 0
     assert "roles DUT, INV, S, SW, now DUT" in error
@@ -118,7 +120,7 @@ def test_resume_under_another_switch_scheme_stops_naming_both(record):
     manifest["switch_draws"] = "independent"
     (record / "manifest.json").write_text(json.dumps(manifest))
     shard = ring.Shard("REF", "tt_0p50v_25c", 1.8)
-    written, error = runner.run_shard(SPEC, shard, [0, 1, 2], 1, fake_simulate, COLUMNS, record, progress=False,
+    written, error = runner.run_shard(SPEC, shard, [0, 1, 2], 1, fake_simulate, COLUMNS, record, progress=False, inputs=INPUTS,
                                       identity=shard.identity())
     assert written == 0 and "switch_draws independent, now shared" in error
 
@@ -133,7 +135,7 @@ def test_missing_or_garbled_roles_stop_a_resume(record, roles, words):
     else:
         manifest["roles"] = roles
     (record / "manifest.json").write_text(json.dumps(manifest))
-    written, error = runner.run_shard(SPEC, shard, [0, 1, 2], 1, fake_simulate, COLUMNS, record, progress=False,
+    written, error = runner.run_shard(SPEC, shard, [0, 1, 2], 1, fake_simulate, COLUMNS, record, progress=False, inputs=INPUTS,
                                       identity=shard.identity())
     assert written == 0 and words in error
 

@@ -9,6 +9,8 @@ from opvar import ring, runner
 from opvar import spec as specification
 from opvar.spice import ToolFailure
 
+INPUTS = "0123456789abcdef"   # the hash of a shard's inputs, opaque to the runner
+
 SPEC = specification.load()
 COLUMNS = ["sample", "outcome", "detail", "value", "cpu_s", "peak_rss_mb", "disk_kb", "run_id"]
 SHARD = ring.Shard("REF", "tt_0p50v_25c", 1.8)
@@ -43,7 +45,7 @@ def test_stopped_shard_resumes_without_rerunning_finished_samples(folders, monke
     record = folders / "record"
     monkeypatch.setenv("OPVAR_TEST_LOG", str(folders / "first.log"))
     monkeypatch.setenv("OPVAR_TEST_STOP", "2")
-    written, error = runner.run_shard(SPEC, SHARD, list(range(6)), 1, fake_simulate, COLUMNS, record, progress=False)
+    written, error = runner.run_shard(SPEC, SHARD, list(range(6)), 1, fake_simulate, COLUMNS, record, progress=False, inputs=INPUTS)
     assert error and "sample 2" in error and "simulated" in error
     rows = runner.read_rows(record / "samples.csv")
     assert sorted(int(row["sample"]) for row in rows) == [0, 1]
@@ -52,7 +54,7 @@ def test_stopped_shard_resumes_without_rerunning_finished_samples(folders, monke
 
     monkeypatch.setenv("OPVAR_TEST_LOG", str(folders / "second.log"))
     monkeypatch.delenv("OPVAR_TEST_STOP")
-    written, error = runner.run_shard(SPEC, SHARD, list(range(6)), 2, fake_simulate, COLUMNS, record, progress=False)
+    written, error = runner.run_shard(SPEC, SHARD, list(range(6)), 2, fake_simulate, COLUMNS, record, progress=False, inputs=INPUTS)
     assert error is None and written == 4
     assert sorted(simulated(folders / "second.log")) == [2, 3, 4, 5]
     rows = runner.read_rows(record / "samples.csv")
@@ -64,7 +66,7 @@ def test_stopped_shard_resumes_without_rerunning_finished_samples(folders, monke
 def test_manifest_and_outcome_rows(folders, monkeypatch):
     record = folders / "record"
     monkeypatch.setenv("OPVAR_TEST_LOG", str(folders / "log"))
-    written, error = runner.run_shard(SPEC, SHARD, [0, 1, 2], 1, fake_simulate, COLUMNS, record, {"sigma_nm": 1.8}, progress=False)
+    written, error = runner.run_shard(SPEC, SHARD, [0, 1, 2], 1, fake_simulate, COLUMNS, record, {"sigma_nm": 1.8}, progress=False, inputs=INPUTS)
     assert error is None and written == 3
     manifest = json.loads((record / "manifest.json").read_text())
     for key in ("run_id", "git_commit", "spec_hash", "input_hash", "seed", "versions", "count", "cpu_s_per_sample",
@@ -81,7 +83,7 @@ def test_record_under_other_tool_versions_stops(folders, monkeypatch):
     record.mkdir()
     (record / "manifest.json").write_text(json.dumps({"versions": {"ngspice": "44", "osdi": "bsimcmg.osdi sha256:000000000000"}}))
     monkeypatch.setenv("OPVAR_TEST_LOG", str(folders / "log"))
-    written, error = runner.run_shard(SPEC, SHARD, [0], 1, fake_simulate, COLUMNS, record, progress=False)
+    written, error = runner.run_shard(SPEC, SHARD, [0], 1, fake_simulate, COLUMNS, record, progress=False, inputs=INPUTS)
     assert written == 0 and "ngspice 44" in error and "ngspice 45" in error
     assert simulated(folders / "log") == []
 
@@ -121,7 +123,7 @@ def test_record_with_other_columns_is_not_extended(folders, monkeypatch):
     record.mkdir()
     (record / "samples.csv").write_text(",".join(COLUMNS[:-2] + ["run_id"]) + "\n0,ok,,70,1,1,1,ring-x\n")
     monkeypatch.setenv("OPVAR_TEST_LOG", str(folders / "log"))
-    written, error = runner.run_shard(SPEC, SHARD, [0, 1], 1, fake_simulate, COLUMNS, record, progress=False)
+    written, error = runner.run_shard(SPEC, SHARD, [0, 1], 1, fake_simulate, COLUMNS, record, progress=False, inputs=INPUTS)
     assert written == 0 and "other columns" in error
     assert simulated(folders / "log") == []
 
@@ -131,6 +133,6 @@ def test_rows_after_a_slow_tool_failure_are_not_recorded(folders, monkeypatch):
     monkeypatch.setenv("OPVAR_TEST_LOG", str(folders / "log"))
     monkeypatch.setenv("OPVAR_TEST_SLOW", "0")
     monkeypatch.setenv("OPVAR_TEST_STOP", "0")
-    written, error = runner.run_shard(SPEC, SHARD, [0, 1, 2], 3, fake_simulate, COLUMNS, record, progress=False)
+    written, error = runner.run_shard(SPEC, SHARD, [0, 1, 2], 3, fake_simulate, COLUMNS, record, progress=False, inputs=INPUTS)
     assert error and "sample 0" in error and written == 0
     assert runner.read_rows(record / "samples.csv") == []

@@ -350,7 +350,8 @@ def study(spec, shard, count, jobs=1, root=None, progress=True):
              "max_step_ps": round(times.step / PS, 4), "stop_ps": round(times.stop / PS, 1),
              "data_lead_ps": round(times.lead / PS, 1)}
     return runner.run_shard(spec, shard, list(range(count)), jobs, simulate, columns(), record_folder(shard, root),
-                            extra, progress=progress, identity=identity(spec), kind="bench")
+                            extra, progress=progress, identity=identity(spec), kind="bench",
+                            inputs=input_hash(spec))
 
 
 def check_shard(spec, shard):

@@ -1,5 +1,6 @@
 """The reconfigurable ring: deck, measurements, checks and the solve for single-element delays."""
 
+import hashlib
 import json
 import math
 import os
@@ -154,6 +155,30 @@ class Shard:
         return {"roles": list(self.roles), "switch_draws": self.switch_draws}
 
 
+# INPUTS
+# limits that decide a ring sample's outcome
+OUTCOME_LIMITS = ("period_sum_pct", "settling_pct", "solve_rank")
+
+
+def input_hash(spec, ring_type, corner_name):
+    """Hash of what a ring sample of this type and corner depends on: seed, sampling, the corner, the
+    ring geometry and windows with this type's element delay and step, the cell entries of the DUT and
+    the inverter, their prepared netlists, the model file and the limits that decide an outcome.
+    Another cell, another kit key or a report list may change without blocking a resume."""
+    names = [INVERTER] + ([] if ring_type == REFERENCE else [ring_type])
+    corner = specification.corner(spec, corner_name)
+    section = {key: value for key, value in spec["ring"].items() if key not in ("element_delay_ps", "step_ps")}
+    section["element_delay_ps"] = spec["ring"]["element_delay_ps"].get(ring_type, {}).get(corner_name)
+    section["step_ps"] = spec["ring"].get("step_ps", {}).get(ring_type, {}).get(corner_name)
+    inputs = {"seed": spec["seed"], "sampling": spec["sampling"], "corner": corner, "ring": section,
+              "models": f"{spec['kit']['models_dir']}/{corner['models']}",
+              "netlists": {name: hashlib.sha256(subckt_header(name)[0].read_bytes()).hexdigest() for name in names},
+              "cells": [entry for entry in spec["cell"] if entry["name"] in names],
+              "limits": {key: spec["limits"][key] for key in OUTCOME_LIMITS}}
+    text = json.dumps(inputs, sort_keys=True, default=str)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
 # LENGTHS
 def subckt_header(cell):
     path = KIT_DIR / f"{cell}.sp"
@@ -249,8 +274,38 @@ def fmt(value):
     return f"{value:.6e}"
 
 
-def build_deck(spec, shard, sample, geometry=None, only=None, margin=None):
-    """Deck text and the result names it must print, for every setting or those in only."""
+def probe_measures(setting, element, vdd, t2, laps, lower, upper):
+    """Measure lines and names of the operating point of a DUT in one setting: its input slew from the
+    lower to the upper share of VDD, and, per edge, the charge into the inverter input and the output
+    voltage, both from the DUT input's crossing of VDD / 2 to its output's."""
+    vh = vdd / 2
+    lines, names = [], []
+
+    def add(name, text):
+        lines.append(f"meas tran {name} {text}")
+        names.append(name)
+
+    low, high = lower * vdd, upper * vdd
+    for lap in laps:
+        tag = f"s{setting}_l{lap}"
+        add(f"{tag}_x{element}r", f"TRIG v(in_{element}) VAL={low:.6g} RISE={lap} TD={t2:.6e} "
+                                  f"TARG v(in_{element}) VAL={high:.6g} RISE={lap} TD={t2:.6e}")
+        add(f"{tag}_x{element}f", f"TRIG v(in_{element}) VAL={high:.6g} FALL={lap} TD={t2:.6e} "
+                                  f"TARG v(in_{element}) VAL={low:.6g} FALL={lap} TD={t2:.6e}")
+        for edge, word in (("r", "RISE"), ("f", "FALL")):
+            crossing = f"{tag}_t{element}{edge}"
+            add(f"{tag}_y{element}{edge}", f"WHEN v(q_{element})={vh} {word}=1 TD=$&{crossing}")
+            add(f"{tag}_v{element}{edge}", f"FIND v(q_{element}) AT=$&{crossing}")
+            add(f"{tag}_c{element}{edge}", f"INTEG i(vprobe{element}) FROM=$&{crossing} TO=$&{tag}_y{element}{edge}")
+    return lines, names
+
+
+def build_deck(spec, shard, sample, geometry=None, only=None, margin=None, probe=None):
+    """Deck text and the result names it must print, for every setting or those in only.
+
+    probe, a dict of element, lower and upper (slew thresholds as shares of VDD), puts a zero-volt
+    source in that element's DUT output and measures the DUT's operating point in every setting
+    that holds it."""
     geometry = geometry or Geometry.from_spec(spec)
     ring = spec["ring"]
     corner = specification.corner(spec, shard.corner)
@@ -276,7 +331,8 @@ def build_deck(spec, shard, sample, geometry=None, only=None, margin=None):
 
     elements = []
     for k in range(geometry.elements):
-        entry = {"index": k, "dut": None, "inv": [fmt(lengths[(sample, k, "INV", i)]) for i in range(len(inv_drawn))]}
+        entry = {"index": k, "dut": None, "inv": [fmt(lengths[(sample, k, "INV", i)]) for i in range(len(inv_drawn))],
+                 "probe": probe is not None and has_dut and k == probe["element"]}
         if has_dut:
             rails = {"VSS": "0", "VDD": "vdd"}
             nodes = []
@@ -324,6 +380,12 @@ def build_deck(spec, shard, sample, geometry=None, only=None, margin=None):
             releases.append((k, fmt(release)))
         lines, names = measures(s, geometry, has_dut, vdd / 2, times["t2"], ring["launch_periods"],
                                 ring["skipped_periods"], ring["measured_periods"])
+        if probe is not None and has_dut and probe["element"] in members:
+            first_lap = ring["launch_periods"] + ring["skipped_periods"] + 1
+            extra, extra_names = probe_measures(s, probe["element"], vdd, times["t2"],
+                                                range(first_lap, first_lap + ring["measured_periods"]),
+                                                probe["lower"], probe["upper"])
+            lines, names = lines + extra, names + extra_names
         settings.append({"index": s, "gates": gates, "releases": releases, "measures": lines})
         expected.extend(names)
 
@@ -1268,7 +1330,8 @@ def command_study(args, spec):
     written, error = runner.run_shard(spec, shard, list(range(count)), args.jobs, simulate,
                                       columns(geometry, shard.ring_type != REFERENCE), record_folder(shard), extra,
                                       progress=not args.no_progress, identity=shard.identity(),
-                                      scheduler=args.scheduler)
+                                      scheduler=args.scheduler,
+                                      inputs=input_hash(spec, shard.ring_type, shard.corner))
     rows = load_rows(shard) or []
     print(f"{shard.name}: {written} sample(s) written, {len(rows)} recorded; {outcome_note(rows)}")
     if error:

@@ -93,13 +93,6 @@ def git_commit():
     return head + ("-dirty" if dirty else "")
 
 
-def input_hash(spec):
-    """Hash of the specification sections a ring sample depends on; other sections may change."""
-    keys = ("seed", "kit", "corner", "cell", "ring", "sampling")
-    text = json.dumps({key: spec.get(key) for key in keys}, sort_keys=True, default=str)
-    return hashlib.sha256(text.encode()).hexdigest()[:16]
-
-
 # WORKER
 def work(simulate, spec, shard, sample, run_id):
     """One sample in its own run folder; the folder is removed once the row exists."""
@@ -250,11 +243,12 @@ def result_of(future):
 
 
 def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None, progress=True, identity=None,
-              scheduler=None, kind="ring"):
+              scheduler=None, kind="ring", inputs=None, expand_rows=None):
     """Run the samples of a shard that have no row yet; return (rows written, error or None).
 
     identity holds the entries (varied roles, switch draws) that a resumed record must
-    carry unchanged; it is written into the manifest. With a scheduler address the samples
+    carry unchanged; it is written into the manifest, and so is inputs, the hash of what a
+    sample depends on. expand_rows turns a sample's row into the rows written for it. With a scheduler address the samples
     go to its Dask workers, and the rows are still written here in sample order. The kind
     starts the run id.
     """
@@ -267,9 +261,10 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
     if previous and previous.get("versions") != tools:
         return 0, (f"shard {shard.name} was recorded under ngspice {previous['versions']['ngspice']}, "
                    f"{previous['versions']['osdi']}; this machine has ngspice {tools['ngspice']}, {tools['osdi']}")
-    inputs = input_hash(spec)
+    if not inputs:
+        return 0, f"shard {shard.name}: no input hash to record it under"
     if previous and previous.get("input_hash") != inputs and read_rows(csv_path):
-        return 0, f"shard {shard.name} was recorded with ring inputs {previous.get('input_hash')}, now {inputs}"
+        return 0, f"shard {shard.name} was recorded with {kind} inputs {previous.get('input_hash')}, now {inputs}"
 
     if previous and identity and read_rows(csv_path):
         mismatch = identity_mismatch(previous, identity, shard.name)
@@ -306,7 +301,8 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
                     error = f"sample {sample}: {payload}"
                     break
                 row, measurements = payload
-                append_row(csv_path, row, columns)
+                for line in expand_rows(row) if expand_rows else [row]:
+                    append_row(csv_path, line, columns)
                 with jsonl_path.open("a") as handle:
                     handle.write(json.dumps({"sample": sample, **measurements}) + "\n")
                 written += 1
@@ -319,6 +315,9 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
         bar.close()
 
     rows = read_rows(csv_path)
+    by_sample = {}
+    for row in rows:
+        by_sample.setdefault(row["sample"], []).append(row)
     manifest = {
         "shard": shard.name,
         "run_id": run_id,
@@ -329,11 +328,11 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
         "seed": spec["seed"],
         "versions": tools,
         "samples_requested": len(samples),
-        "count": len(rows),
-        "outcomes": sum(1 for row in rows if row["outcome"] != "ok"),
+        "count": len(by_sample),
+        "outcomes": sum(1 for found in by_sample.values() if any(row["outcome"] != "ok" for row in found)),
         "long_stop_settings": sum(int(row.get("long_stop_settings") or 0) for row in rows),
-        "status": "complete" if error is None and len(rows) >= len(samples) else "incomplete",
-        "cpu_s_per_sample": round(sum(float(row["cpu_s"]) for row in rows) / len(rows), 1) if rows else None,
+        "status": "complete" if error is None and len(by_sample) >= len(samples) else "incomplete",
+        "cpu_s_per_sample": round(sum(float(row["cpu_s"]) for row in rows) / len(by_sample), 1) if rows else None,
         "peak_rss_mb": max((float(row["peak_rss_mb"]) for row in rows), default=None),
         "disk_kb_per_worker": max((float(row["disk_kb"]) for row in rows), default=None),
         "jobs": pool.jobs,

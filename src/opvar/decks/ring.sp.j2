@@ -11,7 +11,11 @@ Vdd vdd 0 {{ vdd }}
 
 * ELEMENTS
 {% for element in elements %}
-{% if element.dut %}X{{ element.index }}dut {{ element.dut }}
+{% if element.dut and element.probe %}X{{ element.index }}dut {{ element.dut }}
+* a zero-volt source between the DUT output and the inverter input gives the load's charge
+Vprobe{{ element.index }} q_{{ element.index }} qp_{{ element.index }} 0
+X{{ element.index }}inv 0 vdd qp_{{ element.index }} out_{{ element.index }} INVx1_ASAP7_75t_R l0={{ element.inv[0] }} l1={{ element.inv[1] }}
+{% elif element.dut %}X{{ element.index }}dut {{ element.dut }}
 X{{ element.index }}inv 0 vdd q_{{ element.index }} out_{{ element.index }} INVx1_ASAP7_75t_R l0={{ element.inv[0] }} l1={{ element.inv[1] }}
 {% else %}X{{ element.index }}inv 0 vdd in_{{ element.index }} out_{{ element.index }} INVx1_ASAP7_75t_R l0={{ element.inv[0] }} l1={{ element.inv[1] }}
 {% endif %}
@@ -32,7 +36,7 @@ Vctl{{ element.index }} ctl{{ element.index }} 0 PULSE(1 0 {{ never }} 1e-12 1e-
 {% endfor %}
 
 .control
-save {% for element in elements %}v(in_{{ element.index }}) {% if element.dut %}v(q_{{ element.index }}) {% endif %}v(out_{{ element.index }}) {% endfor %}
+save {% for element in elements %}v(in_{{ element.index }}) {% if element.dut %}v(q_{{ element.index }}) {% endif %}v(out_{{ element.index }}) {% if element.probe %}i(vprobe{{ element.index }}) {% endif %}{% endfor %}
 
 {% for setting in settings %}
 * SETTING {{ setting.index }}

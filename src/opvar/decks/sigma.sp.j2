@@ -1,0 +1,37 @@
+* opvar sigma bench: {{ cell }} {{ arc }} at {{ corner }}, sample {{ sample }}, sigma {{ sigma_nm }} nm
+* The measured pin takes a straight ramp of the table slew up and one down, and the output drives a
+* capacitor; the side pins sit in the state of the arc. Only the DUT's lengths vary.
+.include "{{ models }}"
+.include "{{ netlist }}"
+.temp {{ temp }}
+.options klu
+.param rr={{ points[0].rr }} rf={{ points[0].rf }} tb={{ points[0].tb }} cl={{ points[0].load }}
+
+* SUPPLY AND INPUTS
+VVDD vdd 0 {{ vdd }}
+{% for source in sources %}
+V{{ source.node }} {{ source.node }} 0 {{ source.value }}
+{% endfor %}
+
+* DEVICE UNDER TEST
+Xdut {{ dut }}
+CLOAD {{ output }} 0 {cl}
+
+.control
+save {% for node in saved %}v({{ node }}) {% endfor %}
+
+{% for point in points %}
+* POINT {{ point.name }}
+alterparam rr={{ point.rr }}
+alterparam rf={{ point.rf }}
+alterparam tb={{ point.tb }}
+alterparam cl={{ point.load }}
+reset
+tran {{ step }} {{ point.stop }} 0 {{ step }}
+{% for line in point.measures %}
+meas tran {{ line }}
+{% endfor %}
+destroy all
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,596 @@
+"""Sigma benches: one deck for every delay arc, the ring's operating point, samples and their records."""
+
+import csv
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import cells, liberty, nldm, ring, runner, sampling, spice
+from . import spec as specification
+from .kit import KitError, expand
+from .ring import CircuitOutcome, subckt_header
+from .spice import ToolFailure
+
+RESULTS = specification.ROOT / "results" / "sigma"
+REPORTS = specification.ROOT / "reports"
+PS = 1e-12
+FF = 1e-15
+
+EDGES = ("rise", "fall")
+QUANTITIES = ("delay", "slew")
+# the [sigma] keys that reach a deck
+SIMULATED = ("corner", "settle_ps", "gap_ps", "setup_ramp_ps", "max_step_ps", "settled_share", "sub_grid",
+             "check_points")
+
+
+# ARCS
+@dataclass(frozen=True)
+class ArcName:
+    cell: str
+    arc: str
+
+    @classmethod
+    def parse(cls, text):
+        match = re.fullmatch(r"(\w+)/(\w+)", text)
+        if not match:
+            raise ValueError(f"sigma arc {text!r} is not CELL/ARC")
+        return cls(*match.groups())
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.arc}"
+
+
+def arc_of(spec, name):
+    """The cell entry and nominal arc of CELL/ARC; an arc that the specification does not hold raises SpecError."""
+    if name.name not in spec["sigma"]["arcs"]:
+        raise specification.SpecError(f"arc {name.name} is not in [sigma] arcs ({', '.join(spec['sigma']['arcs'])})")
+    cell = specification.cell(spec, name.cell)
+    found = [arc for arc in nldm.arcs(cell) if arc.name == name.arc]
+    if not found:
+        raise specification.SpecError(f"{name.cell} has no arc {name.arc}")
+    return cell, found[0]
+
+
+def ring_arc(spec, name):
+    """True for the D to Q or CLK to GCLK arc of a ring cell, whose level comes from the ring."""
+    return name.name in spec["sigma"]["ring_arcs"]
+
+
+# SHARDS
+@dataclass(frozen=True)
+class Shard:
+    cell: str
+    arc: str
+    corner: str
+    sigma_nm: float
+    grid: str = "study"            # study: sub-grid, check points and operating point; pilot: the whole grid
+
+    @classmethod
+    def parse(cls, text):
+        match = re.fullmatch(r"(\w+)/(\w+)/(\w+)/s(\d+)p(\d+)(-pilot)?", text)
+        if not match:
+            raise ValueError(f"sigma shard {text!r} is not CELL/ARC/CORNER/sSIGMA[-pilot]")
+        cell, arc, corner, whole, fraction, pilot = match.groups()
+        return cls(cell, arc, corner, float(f"{whole}.{fraction}"), "pilot" if pilot else "study")
+
+    @property
+    def arc_name(self):
+        return ArcName(self.cell, self.arc)
+
+    @property
+    def name(self):
+        level = f"s{self.sigma_nm:.1f}".replace(".", "p")
+        return f"{self.cell}/{self.arc}/{self.corner}/{level}" + ("-pilot" if self.grid == "pilot" else "")
+
+
+def check_shard(spec, shard):
+    """A shard the specification names: its arc, corner and level; anything else raises SpecError."""
+    arc_of(spec, shard.arc_name)
+    if shard.corner != spec["sigma"]["corner"]:
+        raise specification.SpecError(f"corner {shard.corner} is not the [sigma] corner {spec['sigma']['corner']}")
+    specification.corner(spec, shard.corner)
+    levels = spec["sampling"]["sigma_levels_nm"]
+    if shard.sigma_nm not in levels:
+        raise specification.SpecError(f"sigma {shard.sigma_nm:g} nm is not a level of [sampling] "
+                                      f"({', '.join(f'{level:g}' for level in levels)} nm)")
+    if shard.grid == "pilot" and shard.arc_name.name not in spec["sigma"]["pilot_arcs"]:
+        raise specification.SpecError(f"{shard.arc_name.name} is not in [sigma] pilot_arcs")
+
+
+# POINTS
+@dataclass(frozen=True)
+class Point:
+    name: str                      # i_j on the grid, or op
+    slew_rise: float               # ps, of the measured pin's rising and falling ramps
+    slew_fall: float
+    load: float                    # fF
+
+
+def grid_point(corner, i, j):
+    slew = corner["slew_index_ps"][i]
+    return Point(f"{i}_{j}", slew, slew, corner["load_index_ff"][j])
+
+
+def study_positions(spec):
+    """Sub-grid positions, then the check points, in the corner's index."""
+    sub = spec["sigma"]["sub_grid"]
+    positions = [(i, j) for i in sub for j in sub]
+    checks = [tuple(point) for point in spec["sigma"]["check_points"]]
+    overlap = [point for point in checks if point in positions]
+    if overlap:
+        raise specification.SpecError(f"[sigma] check point {overlap[0]} lies on the sub-grid")
+    return positions + checks
+
+
+def points(spec, shard, operating=None):
+    """The points of a shard in run order. A ring arc's study adds the ring's operating point last."""
+    corner = specification.corner(spec, shard.corner)
+    if shard.grid == "pilot":
+        return [grid_point(corner, i, j) for i in range(len(corner["slew_index_ps"]))
+                for j in range(len(corner["load_index_ff"]))]
+    found = [grid_point(corner, i, j) for i, j in study_positions(spec)]
+    if ring_arc(spec, shard.arc_name):
+        if operating is None:
+            operating = read_operating_point(shard.cell, shard.corner)
+        found.append(operating_bench_point(operating))
+    return found
+
+
+# OPERATING POINT
+def operating_folder(cell_name, corner_name, root=None):
+    return Path(root or RESULTS) / cell_name / corner_name
+
+
+def operating_bench_point(record):
+    """The bench point at the ring's operating point: each edge's input slew, and the mean of the two
+    edges' loads up to the delay threshold, since one capacitor serves both edges."""
+    load = (record["load_rise_ff"] + record["load_fall_ff"]) / 2
+    return Point("op", record["slew_rise_ps"], record["slew_fall_ps"], load)
+
+
+OPERATING_KEYS = ("slew_rise_ps", "slew_fall_ps", "load_rise_ff", "load_fall_ff", "dut_rise_ps", "dut_fall_ps")
+
+
+def read_operating_point(cell_name, corner_name, root=None):
+    path = operating_folder(cell_name, corner_name, root) / "operating_point.json"
+    if not path.is_file():
+        raise ToolFailure(f"{path} is missing; run `opvar study operating --cell {cell_name} --corner {corner_name}`")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ToolFailure(f"{path}: {error}") from None
+    for key in OPERATING_KEYS:
+        value = record.get(key)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ToolFailure(f"{path}: {key} is {value!r}, not a positive number")
+    return record
+
+
+def operating_settings(geometry, element=0):
+    return [s for s in range(geometry.elements) if element in geometry.members(s)]
+
+
+def operating_figures(values, settings, element, vdd, derate, laps):
+    """Per edge the DUT's input slew, its load up to the delay threshold and its delay, each averaged
+    over the settings that hold the element; the per-setting values come back beside them."""
+    per_setting = []
+    for s in settings:
+        entry = {"setting": s}
+        for edge, key in (("rise", "r"), ("fall", "f")):
+            slews, loads, delays = [], [], []
+            for lap in laps:
+                tag = f"s{s}_l{lap}"
+                slews.append(values[f"{tag}_x{element}{key}"] / PS / derate)
+                swing = vdd / 2 - values[f"{tag}_v{element}{key}"]
+                charge = values[f"{tag}_c{element}{key}"]
+                if swing == 0 or charge / swing <= 0:
+                    raise ToolFailure(f"setting {s} {edge}: charge {charge:.4g} C over a swing of {swing:.4g} V")
+                loads.append(charge / swing / FF)
+                delays.append(values[f"{tag}_d{element}{key}"] / PS)
+            entry[f"slew_{edge}_ps"] = float(np.mean(slews))
+            entry[f"load_{edge}_ff"] = float(np.mean(loads))
+            entry[f"dut_{edge}_ps"] = float(np.mean(delays))
+        per_setting.append(entry)
+    figures = {key: round(float(np.mean([entry[key] for entry in per_setting])), 5) for key in OPERATING_KEYS}
+    return figures, per_setting
+
+
+def measure_operating_point(spec, cell_name, corner_name, folder, session=None):
+    """The sigma-0 ring of the cell, in the settings that hold element 0, with the probe on element 0."""
+    session = session or runner.session
+    header = liberty.kit_header(spec)
+    shard = ring.Shard(cell_name, corner_name, 0.0)
+    geometry = ring.Geometry.from_spec(spec)
+    settings = operating_settings(geometry)
+    lower = {edge: header[f"slew_lower_threshold_pct_{edge}"] for edge in EDGES}
+    upper = {edge: header[f"slew_upper_threshold_pct_{edge}"] for edge in EDGES}
+    if lower["rise"] != lower["fall"] or upper["rise"] != upper["fall"]:
+        raise KitError("the operating point needs the same slew thresholds for both edges")
+    probe = {"element": 0, "lower": lower["rise"] / 100, "upper": upper["rise"] / 100}
+    deck, expected = ring.build_deck(spec, shard, 0, geometry, only=settings, probe=probe)
+    output, failed = session(deck, folder, str(expand(spec["kit"]["osdi"])), expected)
+    if failed:
+        raise ToolFailure(f"the sigma-0 ring of {cell_name} ended short at the trimmed stop ({failed[0]})")
+    values = spice.parse_results(output, expected)
+    laps_ = spec["ring"]["launch_periods"] + spec["ring"]["skipped_periods"] + 1
+    laps = range(laps_, laps_ + spec["ring"]["measured_periods"])
+    vdd = specification.corner(spec, corner_name)["vdd"]
+    return operating_figures(values, settings, 0, vdd, header["slew_derate_from_library"], laps)
+
+
+def study_operating_point(spec, cell_name, corner_name, root=None):
+    """Measure and write results/sigma/CELL/CORNER/operating_point.json."""
+    if f"{cell_name}/{nldm.arcs(specification.cell(spec, cell_name))[0].name}" not in spec["sigma"]["ring_arcs"]:
+        raise specification.SpecError(f"{cell_name} has no ring arc in [sigma] ring_arcs")
+    specification.corner(spec, corner_name)
+    run_id = f"operating-{time.strftime('%Y%m%dT%H%M%S', time.gmtime())}-{os.getpid()}"
+    folder = runner.RUNS / run_id
+    before = nldm.child_cpu()
+    try:
+        figures, per_setting = measure_operating_point(spec, cell_name, corner_name, folder)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    record = dict(figures, cell=cell_name, corner=corner_name, element=0, settings=per_setting, run_id=run_id,
+                  git_commit=runner.git_commit(), ring_inputs=ring.input_hash(spec, cell_name, corner_name),
+                  versions=spice.versions(str(expand(spec["kit"]["osdi"]))),
+                  cpu_s=round(nldm.child_cpu() - before, 1))
+    out = operating_folder(cell_name, corner_name, root)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "operating_point.json"
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path, record
+
+
+# DECK
+def corner_value(spec, key, corner_name):
+    table = spec["sigma"][key]
+    if corner_name not in table:
+        raise specification.SpecError(f"[sigma] {key} has no value for {corner_name}")
+    return table[corner_name]
+
+
+def pwl(start, events):
+    """Piecewise-linear source from (time, ramp, level) events; time and ramp are numbers in seconds or
+    parameter expressions, which go into braces."""
+    def text(value):
+        return f"{value:.6g}" if isinstance(value, (int, float)) else f"{{{value}}}"
+
+    def plus(a, b):
+        if isinstance(a, (int, float)) and isinstance(b, (int, float)):
+            return a + b
+        return f"{text(a).strip('{}')}+{text(b).strip('{}')}"
+
+    parts, level = ["0", f"{start:g}"], start
+    for at, ramp, target in events:
+        parts += [text(at), f"{level:g}", text(plus(at, ramp)), f"{target:g}"]
+        level = target
+    return "PWL(" + " ".join(parts) + ")"
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Sources of one arc's bench and its two measured edges, in time order.
+
+    Each measured edge is (output edge, input edge, start): the start is 'ta' for the first, a
+    number, and 'tb' for the second, a parameter. The window of an edge ends at its end time."""
+    sources: list                  # (pin, PWL or DC text)
+    edges: list                    # (output edge, input edge, start key)
+    first: float                   # start of the first measured ramp, s
+    second_offset: float           # tb - (ta + first measured ramp): the gap and any preparing edges
+    first_end_offset: float        # the first window ends this long before tb
+
+
+def plan(cell, arc, vdd, settle, gap, setup):
+    """Sources and measured edges of an arc. The ramps are the parameters rr (rising input) and rf
+    (falling input), and tb is the start of the second measured ramp.
+
+    - D to Q of a latch: CLK held transparent, D rises and falls. Q rises, then falls.
+    - CLK to GCLK of a clock gate: ENA high, SE low, CLK low for the settle time so that the enable
+      latch loads, then CLK rises and falls. GCLK rises, then falls.
+    - CLK to Q of a latch: D is set ahead of each opening edge while the latch is closed; the opening
+      edge at the table slew gives Q rising, then Q falling.
+    - CLK to QN of a flip-flop: a short CLK pulse stores 0, D moves to 1 while CLK is low and the
+      measured edge captures it (QN falls); D moves to 0 and the next measured edge captures it
+      (QN rises). A scan flip-flop keeps SE low and SI opposite to D.
+    """
+    kind = cell["kind"]
+    if kind == cells.CLOCK_GATE or (kind in nldm.LATCH_ARCS and arc.related == cell["input"]):
+        swing = pwl(0.0, [(settle, "rr", vdd), ("tb", "rf", 0.0)])
+        held = nldm.held_sources(cell, vdd)
+        return Plan(held + [(arc.related, swing)], [("rise", "rise", "ta"), ("fall", "fall", "tb")],
+                    settle, gap, 0.0)
+    if kind in nldm.LATCH_ARCS:
+        opened = nldm.transparent_level(cell) * vdd
+        closed = vdd - opened
+        opening = "rise" if opened else "fall"
+        start = 3 * settle
+        clock = pwl(opened, [(settle, setup, closed), (start, "rr", opened), ("tb-2*" + f"{settle:.6g}", setup, closed),
+                             ("tb", "rr", opened)])
+        data = pwl(0.0, [(2 * settle, setup, vdd), ("tb-" + f"{settle:.6g}", setup, 0.0)])
+        return Plan([("CLK", clock), ("D", data)], [("rise", opening, "ta"), ("fall", opening, "tb")],
+                    start, gap + 2 * settle, 2 * settle)
+    if kind == cells.FLIP_FLOP:
+        logic = cells.logic(cell)
+        start = 4 * settle
+        clock = pwl(0.0, [(settle, setup, vdd), (2 * settle, setup, 0.0), (start, "rr", vdd),
+                          ("tb-2*" + f"{settle:.6g}", setup, 0.0), ("tb", "rr", vdd)])
+        moves = [(3 * settle, setup, vdd), ("tb-" + f"{settle:.6g}", setup, 0.0)]
+        sources = [(logic.clock, clock), (logic.d, pwl(0.0, moves))]
+        if logic.scan_enable:
+            sources += [(logic.scan_enable, "0"),
+                        (logic.scan_input, pwl(vdd, [(at, ramp, vdd - level) for at, ramp, level in moves]))]
+        return Plan(sources, [("fall", "rise", "ta"), ("rise", "rise", "tb")], start, gap + 2 * settle, 2 * settle)
+    raise KitError(f"no sigma bench for {cell['name']} (kind {kind})")
+
+
+def ramps(point, header, plan_):
+    """Full ramps rr and rf of a point in seconds. The rising and falling input slews of the point are
+    those of the measured edges."""
+    return (nldm.ramp_seconds(point.slew_rise, header, "rise"), nldm.ramp_seconds(point.slew_fall, header, "fall"))
+
+
+def point_times(plan_, rr, rf):
+    """Start of the second measured ramp, end of the first window and the stop, in seconds."""
+    first_ramp = rr if plan_.edges[0][1] == "rise" else rf
+    second_ramp = rr if plan_.edges[1][1] == "rise" else rf
+    tb = plan_.first + first_ramp + plan_.second_offset
+    first_end = tb - plan_.first_end_offset
+    stop = tb + second_ramp + (plan_.second_offset - plan_.first_end_offset)
+    return tb, first_end, stop
+
+
+def point_measures(point, plan_, arc, cell, vdd, header, rr, rf):
+    """Measure lines and names of one point: per measured output edge its delay, its slew and the output
+    level at the start and end of its window."""
+    tb, first_end, stop = point_times(plan_, rr, rf)
+    output = arc.output.lower()
+    lines, names = [], []
+    windows = {"ta": (plan_.first, first_end), "tb": (tb, stop)}
+    for out_edge, in_edge, key in plan_.edges:
+        start, end = windows[key]
+        tag = f"p{point.name}_{out_edge}"
+        lines += [nldm.delay_measure(f"{tag}_delay", arc.related, in_edge, arc.output, out_edge, vdd, header, start),
+                  nldm.transition_measure(f"{tag}_slew", arc.output, out_edge, vdd, header, start),
+                  f"{tag}_start find v({output}) at={start:.6g}",
+                  f"{tag}_end find v({output}) at={end:.6g}"]
+        names += [f"{tag}_{name}" for name in ("delay", "slew", "start", "end")]
+    return lines, names, tb, stop
+
+
+def dut_lengths(spec, shard, sample, drawn):
+    """The DUT's lengths: those of ring element 0 in the ring sample of the same index, which are also
+    those of the flip-flop bench sample of that index."""
+    lengths = {}
+    for device, length in enumerate(drawn):
+        key = (sample, 0, "DUT", device)
+        lengths[key] = sampling.draw(spec["seed"], shard.sigma_nm, key, length)
+    return lengths
+
+
+def render(**context):
+    environment = jinja2.Environment(loader=jinja2.PackageLoader("opvar", "decks"), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    return environment.get_template("sigma.sp.j2").render(**context)
+
+
+def build_deck(spec, shard, sample, points_, step_scale=1.0):
+    """Deck text of one sample over the given points and the names each point must print; a short draw
+    raises ShortLength."""
+    cell, arc = arc_of(spec, shard.arc_name)
+    corner = specification.corner(spec, shard.corner)
+    header = liberty.kit_header(spec)
+    vdd = corner["vdd"]
+    settle = corner_value(spec, "settle_ps", shard.corner) * PS
+    gap = corner_value(spec, "gap_ps", shard.corner) * PS
+    plan_ = plan(cell, arc, vdd, settle, gap, spec["sigma"]["setup_ramp_ps"] * PS)
+    step = corner_value(spec, "max_step_ps", shard.corner) * PS * step_scale
+
+    path, ports, drawn = subckt_header(shard.cell)
+    lengths = dut_lengths(spec, shard, sample, drawn)
+    sampling.check_lengths(lengths, spec["sampling"]["shortest_length_nm"])
+    driven = {pin for pin, _ in plan_.sources}
+    rails = {"VSS": "0", "VDD": "vdd"}
+    nodes = []
+    for port in ports:
+        if port in rails:
+            nodes.append(rails[port])
+        elif port in driven or port == arc.output:
+            nodes.append(port.lower())
+        else:
+            raise ToolFailure(f"{shard.cell} port {port} is neither rail, driven input nor output")
+    parameters = " ".join(f"l{device}={lengths[(sample, 0, 'DUT', device)]:.6e}" for device in range(len(drawn)))
+
+    rendered, names = [], {}
+    for point in points_:
+        rr, rf = ramps(point, header, plan_)
+        lines, expected, tb, stop = point_measures(point, plan_, arc, cell, vdd, header, rr, rf)
+        rendered.append(dict(name=point.name, rr=f"{rr:.6g}", rf=f"{rf:.6g}", tb=f"{tb:.6g}",
+                             load=f"{point.load * FF:.6g}", stop=f"{stop + 2 * step:.6g}", measures=lines))
+        names[point.name] = expected
+    text = render(cell=shard.cell, arc=shard.arc, corner=shard.corner, sample=sample, sigma_nm=shard.sigma_nm,
+                  models=expand(spec["kit"]["models_dir"]) / corner["models"], netlist=path, temp=corner["temp"],
+                  vdd=vdd, sources=[dict(node=pin.lower(), value=value) for pin, value in plan_.sources],
+                  dut=f"{' '.join(nodes)} {shard.cell} {parameters}", output=arc.output.lower(),
+                  saved=sorted({arc.related.lower(), arc.output.lower()}), step=f"{step:.6g}", points=rendered)
+    return text, names
+
+
+# MEASUREMENTS
+def point_figures(values, failed, point, plan_, vdd, settled, derate):
+    """Delay and slew per output edge of one point in ps; an output that does not leave its old rail,
+    reach the new one or cross the thresholds raises CircuitOutcome."""
+    figures = {}
+    for out_edge, _, _ in plan_.edges:
+        tag = f"p{point.name}_{out_edge}"
+        old, new = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
+        what = f"point {point.name}, output {'rising' if out_edge == 'rise' else 'falling'}"
+        if abs(values[f"{tag}_start"] - old) > settled * vdd:
+            raise CircuitOutcome("no output edge", f"{what}: output at {values[f'{tag}_start']:.3f} V before the edge, "
+                                                   f"not at {old:g} V")
+        missing = [f"{tag}_{name}" for name in ("delay", "slew") if f"{tag}_{name}" in failed]
+        if missing:
+            raise CircuitOutcome("no output edge", f"{what}: measurement {missing[0]} found no crossing")
+        if abs(values[f"{tag}_end"] - new) > settled * vdd:
+            raise CircuitOutcome("no output edge", f"{what}: output at {values[f'{tag}_end']:.3f} V at the window "
+                                                   f"end, not at {new:g} V")
+        figures[f"{out_edge}_delay_ps"] = round(values[f"{tag}_delay"] / PS, 4)
+        figures[f"{out_edge}_slew_ps"] = round(values[f"{tag}_slew"] / PS / derate, 4)
+        if figures[f"{out_edge}_slew_ps"] <= 0:
+            raise ToolFailure(f"{what}: slew {figures[f'{out_edge}_slew_ps']} ps is not positive")
+    return figures
+
+
+def read_points(output, names, points_, plan_, vdd, settled, derate):
+    """Per point its outcome and figures; an error line, an unparsed value or a missing always-given
+    measurement raises ToolFailure."""
+    optional = [name for point in points_ for name in names[point.name] if name.rsplit("_", 1)[1] in QUANTITIES]
+    failed = set(runner.scan(output, optional))
+    present = [name for point in points_ for name in names[point.name] if name not in failed]
+    values = spice.parse_results(output, present)
+    found = {}
+    for point in points_:
+        try:
+            found[point.name] = {"outcome": "ok", "detail": "",
+                                 **point_figures(values, failed, point, plan_, vdd, settled, derate)}
+        except CircuitOutcome as outcome:
+            found[point.name] = {"outcome": outcome.kind, "detail": outcome.detail}
+    return found
+
+
+def simulate(spec, shard, sample, folder, session=None, points_=None, step_scale=1.0):
+    """One sample of a shard over its points in one ngspice session; returns its row, whose 'points' holds
+    the per-point outcome and figures."""
+    points_ = points_ or points(spec, shard)
+    cell, arc = arc_of(spec, shard.arc_name)
+    corner = specification.corner(spec, shard.corner)
+    header = liberty.kit_header(spec)
+    row = {"sample": sample}
+    try:
+        deck, names = build_deck(spec, shard, sample, points_, step_scale)
+    except sampling.ShortLength as short:
+        row["points"] = [dict(point=point, outcome="short length", detail=str(short)) for point in points_]
+        return row, {}
+    plan_ = plan(cell, arc, corner["vdd"], corner_value(spec, "settle_ps", shard.corner) * PS,
+                 corner_value(spec, "gap_ps", shard.corner) * PS, spec["sigma"]["setup_ramp_ps"] * PS)
+    osdi = str(expand(spec["kit"]["osdi"]))
+    output = session(deck, folder, osdi) if session else spice.execute(deck, folder, osdi)
+    try:
+        found = read_points(output, names, points_, plan_, corner["vdd"], spec["sigma"]["settled_share"],
+                            header["slew_derate_from_library"])
+    except ToolFailure as failure:
+        raise ToolFailure(f"{shard.name} sample {sample}: {failure}") from None
+    row["points"] = [dict(point=point, **found[point.name]) for point in points_]
+    return row, {}
+
+
+# RECORDS
+FIGURES = [f"{edge}_{quantity}_ps" for edge in EDGES for quantity in QUANTITIES]
+COLUMNS = ["sample", "point", "slew_rise_ps", "slew_fall_ps", "load_ff", "outcome", "detail"] + FIGURES + [
+    "cpu_s", "run_id"]
+
+
+def point_rows(row):
+    """The rows a sample writes, one per point; the sample's CPU seconds are shared out evenly."""
+    share = round(row["cpu_s"] / len(row["points"]), 3)
+    lines = []
+    for entry in row["points"]:
+        point = entry["point"]
+        line = {"sample": row["sample"], "point": point.name, "slew_rise_ps": f"{point.slew_rise:.6g}",
+                "slew_fall_ps": f"{point.slew_fall:.6g}", "load_ff": f"{point.load:.6g}",
+                "outcome": entry["outcome"], "detail": entry["detail"], "cpu_s": share, "run_id": row["run_id"]}
+        line.update({key: entry.get(key, "") for key in FIGURES})
+        lines.append(line)
+    return lines
+
+
+def record_folder(shard, root=None):
+    return Path(root or RESULTS) / shard.name
+
+
+def input_hash(spec, shard):
+    """Hash of what a sample of this shard depends on: seed, sampling, the corner, the [sigma] keys that
+    reach a deck, the cell entry, the prepared netlist and the model file, and for a ring arc's study the
+    operating point it runs at. Limits, reports and other cells may change."""
+    corner = specification.corner(spec, shard.corner)
+    inputs = {"seed": spec["seed"], "sampling": spec["sampling"], "corner": corner,
+              "models": f"{spec['kit']['models_dir']}/{corner['models']}",
+              "netlist": hashlib.sha256(subckt_header(shard.cell)[0].read_bytes()).hexdigest(),
+              "cell": specification.cell(spec, shard.cell),
+              "sigma": {key: spec["sigma"][key] for key in SIMULATED},
+              "points": [point.__dict__ for point in points(spec, shard)]}
+    text = json.dumps(inputs, sort_keys=True, default=str)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def count_for(spec, shard):
+    if shard.sigma_nm == 0:
+        return 1
+    return spec["sigma"]["pilot_samples" if shard.grid == "pilot" else "samples"]
+
+
+def study(spec, shard, count=None, jobs=1, root=None, progress=True):
+    """Run the samples 0 to count - 1 of a shard that have no rows yet; returns (samples written, error)."""
+    check_shard(spec, shard)
+    count = count_for(spec, shard) if count is None else count
+    if count < 1:
+        raise specification.SpecError(f"--samples {count}: at least one sample")
+    found = points(spec, shard)
+    extra = {"kind": "sigma bench", "arc": shard.arc_name.name, "corner": shard.corner, "sigma_nm": shard.sigma_nm,
+             "grid": shard.grid, "points": [point.name for point in found],
+             "max_step_ps": corner_value(spec, "max_step_ps", shard.corner)}
+    return runner.run_shard(spec, shard, list(range(count)), jobs, simulate, COLUMNS, record_folder(shard, root),
+                            extra, progress=progress, identity={"roles": ["DUT"]}, kind="sigma",
+                            inputs=input_hash(spec, shard), expand_rows=point_rows)
+
+
+# COMMANDS
+def register_study(studies):
+    parser = studies.add_parser("sigma", help="run a sigma bench shard and append its rows under results/sigma")
+    parser.add_argument("--shard", required=True, help="CELL/ARC/CORNER/sSIGMA, with -pilot for the whole grid")
+    parser.add_argument("--samples", type=int, default=None,
+                        help="samples 0..N-1 (default 1 at sigma 0, else [sigma] samples or pilot_samples)")
+    parser.add_argument("--jobs", type=int, default=1, help="local worker processes")
+    parser.add_argument("--no-progress", action="store_true")
+    parser.set_defaults(run=command_study)
+    operating = studies.add_parser("operating", help="the ring's operating point of a ring cell's DUT, from its "
+                                                     "sigma-0 ring with a probe on element 0")
+    operating.add_argument("--cell", required=True)
+    operating.add_argument("--corner", required=True)
+    operating.set_defaults(run=command_operating)
+
+
+def command_study(args, spec):
+    try:
+        shard = Shard.parse(args.shard)
+        written, error = study(spec, shard, args.samples, args.jobs, progress=not args.no_progress)
+    except (ValueError, ToolFailure, KitError) as failure:
+        print(f"opvar study sigma: {failure}", file=sys.stderr)
+        return 1
+    path = record_folder(shard) / "samples.csv"
+    samples = {row["sample"] for row in runner.read_rows(path)}
+    print(f"{shard.name}: {written} sample(s) written, {len(samples)} recorded")
+    if error:
+        print(f"opvar study sigma: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_operating(args, spec):
+    try:
+        path, record = study_operating_point(spec, args.cell, args.corner)
+    except (ToolFailure, KitError, specification.SpecError) as failure:
+        print(f"opvar study operating: {failure}", file=sys.stderr)
+        return 1
+    print(f"{path}: " + ", ".join(f"{key} {record[key]:g}" for key in OPERATING_KEYS) + f"; {record['cpu_s']} CPU-s")
+    return 0
