@@ -15,7 +15,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import cells, liberty, nldm, ring, runner, sampling, spice
+from . import cells, liberty, nldm, ring, runner, sampling, spice, stats
 from . import spec as specification
 from .kit import KitError, expand
 from .ring import CircuitOutcome, subckt_header
@@ -497,7 +497,7 @@ def simulate(spec, shard, sample, folder, session=None, points_=None, step_scale
 # RECORDS
 FIGURES = [f"{edge}_{quantity}_ps" for edge in EDGES for quantity in QUANTITIES]
 COLUMNS = ["sample", "point", "slew_rise_ps", "slew_fall_ps", "load_ff", "outcome", "detail"] + FIGURES + [
-    "cpu_s", "run_id"]
+    "cpu_s", "peak_rss_mb", "disk_kb", "run_id"]
 
 
 def point_rows(row):
@@ -508,7 +508,8 @@ def point_rows(row):
         point = entry["point"]
         line = {"sample": row["sample"], "point": point.name, "slew_rise_ps": f"{point.slew_rise:.6g}",
                 "slew_fall_ps": f"{point.slew_fall:.6g}", "load_ff": f"{point.load:.6g}",
-                "outcome": entry["outcome"], "detail": entry["detail"], "cpu_s": share, "run_id": row["run_id"]}
+                "outcome": entry["outcome"], "detail": entry["detail"], "cpu_s": share,
+                "peak_rss_mb": row["peak_rss_mb"], "disk_kb": row["disk_kb"], "run_id": row["run_id"]}
         line.update({key: entry.get(key, "") for key in FIGURES})
         lines.append(line)
     return lines
@@ -552,6 +553,330 @@ def study(spec, shard, count=None, jobs=1, root=None, progress=True):
     return runner.run_shard(spec, shard, list(range(count)), jobs, simulate, COLUMNS, record_folder(shard, root),
                             extra, progress=progress, identity={"roles": ["DUT"]}, kind="sigma",
                             inputs=input_hash(spec, shard), expand_rows=point_rows)
+
+
+
+# READING RECORDS
+def read_record(path, expected):
+    """The rows of a sigma record as {sample: {point: row}}, the figures of valid points as numbers.
+    A wrong header, a short or long line, an unnumbered sample, a point that is not expected or comes
+    twice, a sample without one of the expected points, an empty outcome or a garbled figure raises
+    ToolFailure."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolFailure(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != COLUMNS:
+            raise ToolFailure(f"{path}: header {header} is not the sigma bench's")
+        samples = {}
+        for number, line in enumerate(reader, start=2):
+            where = f"{path} line {number}"
+            if len(line) != len(COLUMNS):
+                raise ToolFailure(f"{where}: {len(line)} fields, {len(COLUMNS)} expected")
+            row = dict(zip(COLUMNS, line))
+            if not re.fullmatch(r"\d+", row["sample"]):
+                raise ToolFailure(f"{where}: sample {row['sample']!r}")
+            sample = int(row["sample"])
+            if row["point"] not in expected:
+                raise ToolFailure(f"{where}: point {row['point']!r} is not one of the shard's")
+            if row["point"] in samples.get(sample, {}):
+                raise ToolFailure(f"{where}: sample {sample} point {row['point']} recorded twice")
+            if not row["outcome"]:
+                raise ToolFailure(f"{where}: no outcome")
+            if row["outcome"] == "ok":
+                for key in FIGURES:
+                    row[key] = ring.finite(row[key], f"{where}: {key}")
+                    if row[key] <= 0:
+                        raise ToolFailure(f"{where}: {key} is {row[key]:g}")
+            samples.setdefault(sample, {})[row["point"]] = row
+    for sample, found in sorted(samples.items()):
+        missing = [point for point in expected if point not in found]
+        if missing:
+            raise ToolFailure(f"{path}: sample {sample} has no row for point {missing[0]}")
+    if not samples:
+        raise ToolFailure(f"{path} holds no sample")
+    return samples
+
+
+def load_record(spec, shard, root=None):
+    """The record of a shard at the points the specification gives it now."""
+    return read_record(record_folder(shard, root) / "samples.csv", [point.name for point in points(spec, shard)])
+
+
+# STATISTICS
+def kept_samples(record):
+    """Samples valid at every point, and those left out by index with their first outcome."""
+    kept, left_out = [], []
+    for sample, found in sorted(record.items()):
+        bad = [row for row in found.values() if row["outcome"] != "ok"]
+        if bad:
+            left_out.append((sample, bad[0]["outcome"]))
+        else:
+            kept.append(sample)
+    return kept, left_out
+
+
+def values_at(record, kept, point, edge, quantity):
+    return [record[sample][point][f"{edge}_{quantity}_ps"] for sample in kept]
+
+
+def surfaces(record, point_names):
+    """Per (point, edge, quantity) the count, mean, sigma with its 95 % interval and CV, over the samples
+    valid at every point."""
+    kept, _ = kept_samples(record)
+    if len(kept) < 2:
+        raise ToolFailure(f"{len(kept)} sample(s) valid at every point, two required")
+    return {(point, edge, quantity): stats.spread(values_at(record, kept, point, edge, quantity))
+            for point in point_names for edge in EDGES for quantity in QUANTITIES}
+
+
+# FILL
+FILL_MODES = ("sigma", "cv")       # interpolate the sigma, or its ratio to the nominal table
+FILL_AXES = ("linear", "log")      # index values as they are, or their logarithms
+
+
+def axis(values, scale):
+    if scale == "log":
+        if any(value <= 0 for value in values):
+            raise ValueError("a log axis needs positive index values")
+        return [math.log(value) for value in values]
+    if scale != "linear":
+        raise ValueError(f"axis scale {scale!r} is neither linear nor log")
+    return list(values)
+
+
+def interpolate(first, second, values, x, y, scale):
+    """Bilinear interpolation on a grid whose axes are taken as given or as logarithms; a point outside
+    the grid raises OffGrid."""
+    from .bench import bilinear
+
+    first_axis, second_axis = axis(first, scale), axis(second, scale)
+    return bilinear(first_axis, second_axis, values, axis([x], scale)[0], axis([y], scale)[0])
+
+
+def fill(sub_sigma, sub, slews, loads, nominal, mode, scale):
+    """The 7 x 7 sigma table from its values on the sub-grid.
+
+    sub_sigma[a][b] is the sigma at slew position sub[a] and load position sub[b]; nominal[i][j] is the
+    nominal table on the whole grid. In cv mode the ratio sigma / nominal is interpolated and multiplied
+    by the nominal value of the target point, so the fill equals the bench on the sub-grid either way."""
+    if mode not in FILL_MODES:
+        raise ValueError(f"fill mode {mode!r} is neither of {', '.join(FILL_MODES)}")
+    first = [slews[i] for i in sub]
+    second = [loads[j] for j in sub]
+    if mode == "cv":
+        table = [[sub_sigma[a][b] / nominal[sub[a]][sub[b]] for b in range(len(sub))] for a in range(len(sub))]
+    else:
+        table = [list(line) for line in sub_sigma]
+    filled = []
+    for i, slew in enumerate(slews):
+        line = []
+        for j, load in enumerate(loads):
+            value = interpolate(first, second, table, slew, load, scale)
+            line.append(value * nominal[i][j] if mode == "cv" else value)
+        filled.append(line)
+    return filled
+
+
+def bound(value, pct, ps, share=1.0):
+    """The specification's sigma bound at a value, pct % or ps, whichever is larger, times a share."""
+    return share * max(pct / 100 * abs(value), ps)
+
+
+def sub_table(figures, sub, edge, quantity, key="sigma"):
+    return [[figures[f"{i}_{j}", edge, quantity][key] for j in sub] for i in sub]
+
+
+def nominal_tables(cell, arc, corner_name, root=None):
+    """The written nominal delay and slew grids of an arc: {(edge, quantity): grid [slew][load]} in ps."""
+    records = nldm.read_records(cell, corner_name, root)
+    return {(edge, quantity): (records.delay if quantity == "delay" else records.transition)[f"{arc.name}_{edge}"]
+            for edge in EDGES for quantity in QUANTITIES}
+
+
+def fill_errors(figures, sub, slews, loads, nominal, mode, scale, edge, quantity, targets, limits, share=1.0):
+    """Fill of one edge and quantity against the measured sigma at each target (i, j): filled, measured,
+    error and its bound."""
+    filled = fill(sub_table(figures, sub, edge, quantity), sub, slews, loads, nominal[edge, quantity], mode, scale)
+    found = []
+    for i, j in targets:
+        measured = figures[f"{i}_{j}", edge, quantity]["sigma"]
+        found.append({"point": (i, j), "filled": filled[i][j], "measured": measured,
+                      "error": filled[i][j] - measured,
+                      "limit": bound(measured, limits["bound_pct"], limits["bound_ps"], share)})
+    return found
+
+
+def worst(found):
+    """The entry with the largest error against its bound; ties keep the first."""
+    if not found:
+        raise ToolFailure("no point to judge")
+    return max(found, key=lambda item: abs(item["error"]) / item["limit"])
+
+
+# LEVEL AND RING CHECK
+def ring_sigma(rows, elements, edge):
+    """The pooled in-ring DUT sigma of a ring shard for one edge, over the valid samples and every element."""
+    return stats.cell_statistics(rows, elements)["dut", edge[0]]
+
+
+def level_factor(ring_rows, elements, bench_figures, edge):
+    """The pooled in-ring DUT delay sigma over the bench's delay sigma at the operating point."""
+    pooled = ring_sigma(ring_rows, elements, edge)
+    at_op = bench_figures["op", edge, "delay"]
+    return {"ring": pooled["sigma"], "ring_low": pooled["low"], "ring_high": pooled["high"],
+            "ring_samples": pooled["count"], "bench": at_op["sigma"], "factor": pooled["sigma"] / at_op["sigma"]}
+
+
+def ring_check(ring_rows, record, limits):
+    """Per edge, the bench delay sigma at the operating point against the in_0 to q_0 sigma of ring element 0,
+    over the samples valid in both. A swap is caught when each bench edge, compared with the other ring edge,
+    lies outside the bound."""
+    kept, _ = kept_samples(record)
+    ring_valid = {int(row["sample"]): row for row in ring_rows if row.get("outcome") == "ok"}
+    paired = [sample for sample in kept if sample in ring_valid]
+    if len(paired) < 2:
+        raise ToolFailure(f"{len(paired)} sample(s) valid in both the bench and the ring, two required")
+    bench_sigma, ring_sigma_ = {}, {}
+    for edge in EDGES:
+        bench_sigma[edge] = float(np.std(values_at(record, paired, "op", edge, "delay"), ddof=1))
+        ring_sigma_[edge] = float(np.std([ring.number(ring_valid[sample], f"dut_{edge[0]}0") for sample in paired],
+                                         ddof=1))
+    found = {"samples": len(paired)}
+    for edge in EDGES:
+        other = "fall" if edge == "rise" else "rise"
+        limit = bound(ring_sigma_[edge], limits["bound_pct"], limits["bound_ps"])
+        swapped_limit = bound(ring_sigma_[other], limits["bound_pct"], limits["bound_ps"])
+        found[edge] = {"bench": bench_sigma[edge], "ring": ring_sigma_[edge], "error": bench_sigma[edge] - ring_sigma_[edge],
+                       "limit": limit, "swapped_error": bench_sigma[edge] - ring_sigma_[other],
+                       "swapped_limit": swapped_limit}
+    found["separation"] = abs(ring_sigma_["rise"] - ring_sigma_["fall"])
+    found["swap_caught"] = any(abs(found[edge]["swapped_error"]) > found[edge]["swapped_limit"] for edge in EDGES)
+    return found
+
+
+
+# GATES
+def zero_problems(spec, shard, record, nominal, out=sys.stdout):
+    """The sigma-0 bench against the written nominal delay and slew at every grid point it runs, within
+    the specification's zero bound. Returns problems; the worst point per edge and quantity is printed."""
+    limits = spec["sigma"]
+    sample = record.get(0)
+    if sample is None:
+        return [f"{shard.name}: no sample 0"]
+    problems = []
+    for edge in EDGES:
+        for quantity in QUANTITIES:
+            found = []
+            for name, row in sample.items():
+                if name == "op":
+                    continue
+                if row["outcome"] != "ok":
+                    problems.append(f"{shard.name} point {name}: {row['outcome']} ({row['detail']})")
+                    continue
+                i, j = map(int, name.split("_"))
+                written = nominal[edge, quantity][i][j]
+                found.append({"point": name, "error": row[f"{edge}_{quantity}_ps"] - written, "written": written,
+                              "limit": max(limits["zero_pct"] / 100 * abs(written), limits["zero_ps"])})
+            if not found:
+                problems.append(f"{shard.name} {edge} {quantity}: no grid point")
+                continue
+            top = worst(found)
+            print(f"sigma 0 {shard.name} {edge} {quantity}: worst {top['error']:+.3f} ps on {top['written']:.3f} ps at "
+                  f"{top['point']} (limit {top['limit']:.3f} ps), {len(found)} points", file=out)
+            problems += [f"{shard.name} {edge} {quantity} at {item['point']}: bench {item['written'] + item['error']:.3f} ps, "
+                         f"written {item['written']:.3f} ps (limit {item['limit']:.3f} ps)"
+                         for item in found if abs(item["error"]) > item["limit"]]
+    return problems
+
+
+def off_sub_grid(spec, corner):
+    sub = set(spec["sigma"]["sub_grid"])
+    return [(i, j) for i in range(len(corner["slew_index_ps"])) for j in range(len(corner["load_index_ff"]))
+            if not (i in sub and j in sub)]
+
+
+def pilot_table(spec, arc_name, figures, nominal):
+    """Worst fill error over the pilot points off the sub-grid for every fill mode and axis scale, per
+    edge and quantity: {(edge, quantity, mode, scale): worst entry}."""
+    corner = specification.corner(spec, spec["sigma"]["corner"])
+    sub = spec["sigma"]["sub_grid"]
+    targets = off_sub_grid(spec, corner)
+    table = {}
+    for edge in EDGES:
+        for quantity in QUANTITIES:
+            for mode in FILL_MODES:
+                for scale in FILL_AXES:
+                    found = fill_errors(figures, sub, corner["slew_index_ps"], corner["load_index_ff"], nominal, mode,
+                                        scale, edge, quantity, targets, spec["sigma"], spec["sigma"]["pilot_share"])
+                    table[edge, quantity, mode, scale] = dict(worst(found), errors=found)
+    return table
+
+
+def chosen_fill(spec, quantity):
+    mode, scale = spec["sigma"]["fill"][quantity], spec["sigma"]["fill_axes"][quantity]
+    if mode not in FILL_MODES or scale not in FILL_AXES:
+        raise specification.SpecError(f"[sigma] fill of {quantity} is {mode} on {scale} axes")
+    return mode, scale
+
+
+def arc_inputs(spec, arc_name, grid, level):
+    """Shard, cell, arc, record, figures and nominal tables of one arc, shard grid and level."""
+    cell, arc = arc_of(spec, arc_name)
+    shard = Shard(arc_name.cell, arc_name.arc, spec["sigma"]["corner"], level, grid)
+    record = load_record(spec, shard)
+    names = [point.name for point in points(spec, shard)]
+    return shard, record, surfaces(record, names), nominal_tables(cell, arc, shard.corner)
+
+
+def pilot_problems(spec, out=sys.stdout):
+    """The chosen fill of each quantity within the pilot share of the bound at every pilot point off the
+    sub-grid, on every pilot arc."""
+    problems = []
+    for name in spec["sigma"]["pilot_arcs"]:
+        arc_name = ArcName.parse(name)
+        shard, record, figures, nominal = arc_inputs(spec, arc_name, "pilot", spec["sigma"]["level_nm"])
+        table = pilot_table(spec, arc_name, figures, nominal)
+        for edge in EDGES:
+            for quantity in QUANTITIES:
+                mode, scale = chosen_fill(spec, quantity)
+                top = table[edge, quantity, mode, scale]
+                print(f"pilot {shard.name} {edge} {quantity} ({mode}, {scale}): worst {top['error']:+.4f} ps on "
+                      f"{top['measured']:.4f} ps at {top['point']} (limit {top['limit']:.4f} ps)", file=out)
+                problems += [f"{shard.name} {edge} {quantity} ({mode}, {scale}) at {item['point']}: filled "
+                             f"{item['filled']:.4f} ps, pilot {item['measured']:.4f} ps (limit {item['limit']:.4f} ps)"
+                             for item in top["errors"] if abs(item["error"]) > item["limit"]]
+    return problems
+
+
+def filled_tables(spec, figures, nominal):
+    """The unscaled filled sigma tables of a study shard: {(edge, quantity): grid}."""
+    corner = specification.corner(spec, spec["sigma"]["corner"])
+    sub = spec["sigma"]["sub_grid"]
+    tables = {}
+    for edge in EDGES:
+        for quantity in QUANTITIES:
+            mode, scale = chosen_fill(spec, quantity)
+            tables[edge, quantity] = fill(sub_table(figures, sub, edge, quantity), sub, corner["slew_index_ps"],
+                                          corner["load_index_ff"], nominal[edge, quantity], mode, scale)
+    return tables
+
+
+def check_point_misses(spec, figures, nominal):
+    """At each check point, per edge and quantity, the unscaled fill against the bench: every entry with
+    its error and bound."""
+    corner = specification.corner(spec, spec["sigma"]["corner"])
+    targets = [tuple(point) for point in spec["sigma"]["check_points"]]
+    found = []
+    for edge in EDGES:
+        for quantity in QUANTITIES:
+            mode, scale = chosen_fill(spec, quantity)
+            for item in fill_errors(figures, spec["sigma"]["sub_grid"], corner["slew_index_ps"],
+                                    corner["load_index_ff"], nominal, mode, scale, edge, quantity, targets, spec["sigma"]):
+                found.append(dict(item, edge=edge, quantity=quantity))
+    return found
 
 
 # COMMANDS
