@@ -1,6 +1,7 @@
 """Sigma benches: one deck for every delay arc, the ring's operating point, samples and their records."""
 
 import csv
+import functools
 import hashlib
 import json
 import math
@@ -92,6 +93,12 @@ class Shard:
     def name(self):
         level = f"s{self.sigma_nm:.1f}".replace(".", "p")
         return f"{self.cell}/{self.arc}/{self.corner}/{level}" + ("-pilot" if self.grid == "pilot" else "")
+
+
+def shard_of(spec, name, level, grid="study"):
+    """The shard of arc CELL/ARC at the [sigma] corner and the given level."""
+    arc_name = ArcName.parse(name)
+    return Shard(arc_name.cell, arc_name.arc, spec["sigma"]["corner"], level, grid)
 
 
 def check_shard(spec, shard):
@@ -529,7 +536,7 @@ def input_hash(spec, shard):
               "netlist": hashlib.sha256(subckt_header(shard.cell)[0].read_bytes()).hexdigest(),
               "cell": specification.cell(spec, shard.cell),
               "sigma": {key: spec["sigma"][key] for key in SIMULATED},
-              "points": [point.__dict__ for point in points(spec, shard)]}
+              "points": [vars(point) for point in points(spec, shard)]}
     text = json.dumps(inputs, sort_keys=True, default=str)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
@@ -759,14 +766,14 @@ def ring_check(ring_rows, record, limits):
 
 
 # GATES
-def zero_problems(spec, shard, record, nominal, out=sys.stdout):
-    """The sigma-0 bench against the written nominal delay and slew at every grid point it runs, within
-    the specification's zero bound. Returns problems; the worst point per edge and quantity is printed."""
+def zero_figures(spec, shard, record, nominal):
+    """The sigma-0 bench against the written nominal delay and slew at every grid point it runs. Returns
+    (problems, worst entry per edge and quantity with its point count)."""
     limits = spec["sigma"]
     sample = record.get(0)
     if sample is None:
-        return [f"{shard.name}: no sample 0"]
-    problems = []
+        return [f"{shard.name}: no sample 0"], []
+    problems, summary = [], []
     for edge in EDGES:
         for quantity in QUANTITIES:
             found = []
@@ -779,16 +786,23 @@ def zero_problems(spec, shard, record, nominal, out=sys.stdout):
                 i, j = map(int, name.split("_"))
                 written = nominal[edge, quantity][i][j]
                 found.append({"point": name, "error": row[f"{edge}_{quantity}_ps"] - written, "written": written,
-                              "limit": max(limits["zero_pct"] / 100 * abs(written), limits["zero_ps"])})
+                              "limit": bound(written, limits["zero_pct"], limits["zero_ps"])})
             if not found:
                 problems.append(f"{shard.name} {edge} {quantity}: no grid point")
                 continue
-            top = worst(found)
-            print(f"sigma 0 {shard.name} {edge} {quantity}: worst {top['error']:+.3f} ps on {top['written']:.3f} ps at "
-                  f"{top['point']} (limit {top['limit']:.3f} ps), {len(found)} points", file=out)
+            summary.append(dict(worst(found), edge=edge, quantity=quantity, count=len(found)))
             problems += [f"{shard.name} {edge} {quantity} at {item['point']}: bench {item['written'] + item['error']:.3f} ps, "
                          f"written {item['written']:.3f} ps (limit {item['limit']:.3f} ps)"
                          for item in found if abs(item["error"]) > item["limit"]]
+    return problems, summary
+
+
+def zero_problems(spec, shard, record, nominal, out=sys.stdout):
+    """zero_figures' problems, with the worst point per edge and quantity printed."""
+    problems, summary = zero_figures(spec, shard, record, nominal)
+    for top in summary:
+        print(f"sigma 0 {shard.name} {top['edge']} {top['quantity']}: worst {top['error']:+.3f} ps on {top['written']:.3f} "
+              f"ps at {top['point']} (limit {top['limit']:.3f} ps), {top['count']} points", file=out)
     return problems
 
 
@@ -877,6 +891,469 @@ def check_point_misses(spec, figures, nominal):
                                     corner["load_index_ff"], nominal, mode, scale, edge, quantity, targets, spec["sigma"]):
                 found.append(dict(item, edge=edge, quantity=quantity))
     return found
+
+
+
+# COLLECTED FIGURES
+@dataclass
+class ArcFigures:
+    arc: ArcName
+    shard: Shard
+    record: dict
+    figures: dict                  # (point, edge, quantity) -> spread
+    nominal: dict                  # (edge, quantity) -> grid
+    manifest: dict
+    kept: list
+    left_out: list                 # (sample, outcome)
+
+
+def arc_figures(spec, name, grid, level):
+    shard, record, figures, nominal = arc_inputs(spec, ArcName.parse(name), grid, level)
+    kept, left_out = kept_samples(record)
+    return ArcFigures(shard.arc_name, shard, record, figures, nominal, runner.read_manifest(record_folder(shard)) or {},
+                      kept, left_out)
+
+
+def ring_rows(spec, cell_name, level):
+    shard = ring.Shard(cell_name, spec["sigma"]["corner"], level)
+    rows = ring.load_rows(shard)
+    if not rows:
+        raise ToolFailure(f"no ring record {shard.name}")
+    return shard, rows
+
+
+def ring_check_problems(spec, out=sys.stdout):
+    """The ring check of every ring arc: the bench at the operating point against ring element 0."""
+    problems = []
+    level = spec["sigma"]["level_nm"]
+    for name in spec["sigma"]["ring_arcs"]:
+        found = arc_figures(spec, name, "study", level)
+        ring_shard, rows = ring_rows(spec, found.arc.cell, level)
+        check = ring_check(rows, found.record, spec["sigma"])
+        for edge in EDGES:
+            item = check[edge]
+            print(f"ring check {name} {edge}: bench {item['bench']:.4f} ps at the operating point, ring element 0 "
+                  f"{item['ring']:.4f} ps over {check['samples']} samples (limit {item['limit']:.4f} ps); edges "
+                  f"{check['separation']:.4f} ps apart, a swap {'is' if check['swap_caught'] else 'is not'} caught", file=out)
+            if abs(item["error"]) > item["limit"]:
+                problems.append(f"{name} {edge}: bench sigma {item['bench']:.4f} ps at the operating point, ring element 0 "
+                                f"{item['ring']:.4f} ps ({100 * item['error'] / item['ring']:+.1f} %, limit "
+                                f"{item['limit']:.4f} ps)")
+    return problems
+
+
+MISS_PREFIX = "sigma:"
+
+
+def listed_misses(rows):
+    """Arcs and edges on the pending list as check-point misses, keyed CELL/ARC/EDGE."""
+    return {key[len(MISS_PREFIX):]: reason for key, reason in rows if key.startswith(MISS_PREFIX)}
+
+
+def check_point_problems(spec, listed, out=sys.stdout):
+    """Every arc's fill at the check points against its bench. An arc and edge that misses must stand on the
+    pending list as sigma:CELL/ARC/EDGE, and a listed one that meets the bound must leave it."""
+    problems = []
+    missed = set()
+    for name in spec["sigma"]["arcs"]:
+        shard = shard_of(spec, name, spec["sigma"]["level_nm"])
+        if not (record_folder(shard) / "samples.csv").is_file() and name not in spec["sigma"]["ring_arcs"]:
+            continue                # the arcs without a ring are studied in a later part
+        found = arc_figures(spec, name, "study", spec["sigma"]["level_nm"])
+        for item in check_point_misses(spec, found.figures, found.nominal):
+            label = f"{name}/{item['edge']}"
+            print(f"check point {name} {item['edge']} {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, "
+                  f"bench {item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.2f} %, limit "
+                  f"{item['limit']:.4f} ps)", file=out)
+            if abs(item["error"]) > item["limit"]:
+                missed.add(label)
+                if label not in listed:
+                    problems.append(f"{label} {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, bench "
+                                    f"{item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.1f} %, limit "
+                                    f"{item['limit']:.4f} ps), and it is not on the pending list")
+    problems += [f"{label} is listed as a check-point miss but meets the bound; take it off the pending list"
+                 for label in sorted(set(listed) - missed)]
+    return problems
+
+
+def zero_gate(spec, out=sys.stdout):
+    """The sigma-0 shard of every arc, and of every pilot arc's whole grid, against the written tables."""
+    problems = []
+    shards = [shard_of(spec, name, 0.0) for name in spec["sigma"]["arcs"]]
+    shards += [shard_of(spec, name, 0.0, "pilot") for name in spec["sigma"]["pilot_arcs"]]
+    for shard in shards:
+        cell, arc = arc_of(spec, shard.arc_name)
+        try:
+            record = load_record(spec, shard)
+            nominal = nominal_tables(cell, arc, shard.corner)
+        except (ToolFailure, nldm.RecordError) as error:
+            problems.append(f"{shard.name}: {error}")
+            continue
+        problems += zero_problems(spec, shard, record, nominal, out)
+    return problems
+
+
+def operating_delays(spec, out=sys.stdout):
+    """The sigma-0 bench at each ring arc's operating point beside the ring's own DUT delay there, per edge."""
+    found = []
+    for name in spec["sigma"]["ring_arcs"]:
+        arc_name = ArcName.parse(name)
+        record = load_record(spec, Shard(arc_name.cell, arc_name.arc, spec["sigma"]["corner"], 0.0))
+        operating = read_operating_point(arc_name.cell, spec["sigma"]["corner"])
+        row = record[0]["op"]
+        if row["outcome"] != "ok":
+            raise ToolFailure(f"{name}: the sigma-0 bench at the operating point is {row['outcome']}")
+        for edge in EDGES:
+            bench = row[f"{edge}_delay_ps"]
+            in_ring = operating[f"dut_{edge}_ps"]
+            found.append({"arc": name, "edge": edge, "bench": bench, "ring": in_ring,
+                          "difference_pct": 100 * (bench - in_ring) / in_ring})
+            print(f"operating point {name} {edge}: sigma-0 bench {bench:.3f} ps, in the ring {in_ring:.3f} ps "
+                  f"({found[-1]['difference_pct']:+.2f} %)", file=out)
+    return found
+
+
+def operating_problems(spec, out=sys.stdout):
+    limit = spec["sigma"]["operating_pct"]
+    return [f"{item['arc']} {item['edge']}: the sigma-0 bench at the operating point gives {item['bench']:.3f} ps, the "
+            f"ring {item['ring']:.3f} ps ({item['difference_pct']:+.2f} %, limit {limit} %)"
+            for item in operating_delays(spec, out) if abs(item["difference_pct"]) > limit]
+
+
+# RERUNS
+def rerun_point(spec, shard, sample, point_name, label):
+    """One sample of a shard at one of its points, in a run folder of its own."""
+    chosen = [point for point in points(spec, shard) if point.name == point_name]
+    if not chosen:
+        raise ToolFailure(f"{shard.name} has no point {point_name}")
+    simulation = functools.partial(simulate, points_=chosen)
+    return runner.work(simulation, spec, shard, sample, f"{label}-{shard.name.replace('/', '_')}")[0]
+
+
+def rerun_differences(fresh, recorded, limits, where):
+    if fresh["outcome"] != recorded["outcome"]:
+        return [f"{where}: outcome {fresh['outcome']!r}, recorded {recorded['outcome']!r}"]
+    if fresh["outcome"] != "ok":
+        return []
+    problems = []
+    for key in FIGURES:
+        limit = max(limits["nominal_rerun_pct"] / 100 * abs(recorded[key]), limits["nominal_rerun_ps"])
+        if abs(fresh[key] - recorded[key]) > limit:
+            problems.append(f"{where} {key}: rerun {fresh[key]:.4f} ps, recorded {recorded[key]:.4f} ps (limit {limit:.4f} ps)")
+    return problems
+
+
+def ci_rerun(spec, profile="ci", jobs=None, out=sys.stdout):
+    """Rerun the profile's sigma points against the records; other tools or other inputs stop the rerun."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    wanted = spec["profiles"][profile].get("sigma_points")
+    if not wanted:
+        return [f"profile {profile} lists no sigma_points"]
+    tools = spice.versions(str(expand(spec["kit"]["osdi"])))
+    problems, work = [], []
+    for entry in wanted:
+        try:
+            shard = Shard.parse(entry["shard"])
+            check_shard(spec, shard)
+            record = load_record(spec, shard)
+        except (ValueError, ToolFailure) as error:
+            problems.append(f"{entry['shard']}: {error}")
+            continue
+        manifest = runner.read_manifest(record_folder(shard)) or {}
+        if manifest.get("versions") != tools:
+            return problems + [f"{shard.name}: recorded under {manifest.get('versions')}, rerun under {tools}"]
+        inputs = input_hash(spec, shard)
+        if manifest.get("input_hash") != inputs:
+            return problems + [f"{shard.name}: recorded with sigma inputs {manifest.get('input_hash')}, now {inputs}"]
+        recorded = record.get(entry["sample"], {}).get(entry["point"])
+        if recorded is None:
+            problems.append(f"{shard.name} sample {entry['sample']} point {entry['point']}: not in the record")
+            continue
+        work.append((shard, entry["sample"], entry["point"], recorded))
+    results = []
+    with ProcessPoolExecutor(max_workers=jobs or max(1, min(len(work), len(os.sched_getaffinity(0))))) as pool:
+        futures = [pool.submit(rerun_point, spec, shard, sample, point, f"sigmaci{os.getpid()}")
+                   for shard, sample, point, _ in work]
+        for future in futures:
+            try:
+                results.append(future.result())
+            except ToolFailure as failure:
+                results.append(failure)
+    cpu = 0.0
+    for (shard, sample, point, recorded), fresh in zip(work, results):
+        where = f"{shard.name} sample {sample} point {point}"
+        if isinstance(fresh, ToolFailure):
+            problems.append(f"{where}: {fresh}")
+            continue
+        cpu += fresh["cpu_s"]
+        problems += rerun_differences(dict(fresh["points"][0]), recorded, spec["limits"], where)
+    print(f"sigma rerun: {len(work)} points, {cpu:.1f} CPU-s of ngspice", file=out)
+    return problems
+
+
+def build_problems(spec, profile, listed, out=sys.stdout):
+    """What the build holds the sigma benches to. A part that crashes or cannot read its records fails
+    with its message."""
+    parts = (("sigma 0", lambda: zero_gate(spec, out)),
+             ("operating point", lambda: operating_problems(spec, out)),
+             ("pilot fill", lambda: pilot_problems(spec, out)),
+             ("check points", lambda: check_point_problems(spec, listed, out)),
+             ("ring check", lambda: ring_check_problems(spec, out)),
+             ("rerun", lambda: ci_rerun(spec, profile, out=out)))
+    problems = []
+    for name, part in parts:
+        try:
+            problems += [f"{name}: {problem}" for problem in part()]
+        except Exception as error:  # a crash or a missing record fails the build with its message
+            problems.append(f"{name}: {type(error).__name__}: {error}")
+    return problems
+
+
+
+# REPORT
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return "\n".join(lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows])
+
+
+def _point_label(corner, name):
+    if name == "op":
+        return "op"
+    i, j = map(int, name.split("_"))
+    return f"({corner['slew_index_ps'][i]:g}, {corner['load_index_ff'][j]:g})"
+
+
+def _runs(manifest):
+    return ", ".join(manifest.get("runs", [])) or "none"
+
+
+def _cpu_per_transient(found):
+    """CPU seconds of ngspice per transient (one point of one sample, both output edges) over a record."""
+    seconds = [float(row["cpu_s"]) for by_point in found.record.values() for row in by_point.values()]
+    return sum(seconds) / len(seconds)
+
+
+def histograms(path, pilot_errors, cv_tables):
+    """Fill error over the pilot points off the sub-grid, and the CV over the filled table of each arc."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(11, 3.6))
+    for label, errors in pilot_errors.items():
+        axes[0].hist(errors, bins=20, histtype="step", label=label)
+    axes[0].set_xlabel("filled - pilot sigma, % of the pilot sigma", fontsize=8)
+    axes[0].set_title("Fill from the 4 x 4 sub-grid at the pilot points off it", fontsize=8)
+    for label, values in cv_tables.items():
+        axes[1].hist(values, bins=20, histtype="step", label=label)
+    axes[1].set_xlabel("CV of the filled delay sigma over the 7 x 7 table, %", fontsize=8)
+    axes[1].set_title("CV across the table, before the level factor", fontsize=8)
+    for axis in axes:
+        axis.set_ylabel("count", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.legend(fontsize=6)
+    figure.suptitle("Generated by opvar report from the records under results/sigma/", fontsize=8)
+    figure.tight_layout(rect=(0, 0, 1, 0.95))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def report(spec, corner_name=None, out_root=None):
+    """reports/CORNER/sigma.md and sigma_histograms.png from the sigma records."""
+    corner_name = corner_name or spec["sigma"]["corner"]
+    if corner_name != spec["sigma"]["corner"]:
+        return []
+    corner = specification.corner(spec, corner_name)
+    level = spec["sigma"]["level_nm"]
+    sigma_spec = spec["sigma"]
+    folder = Path(out_root or REPORTS) / corner_name
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = set()
+    log = []
+
+    class Lines:
+        def write(self, text):
+            log.append(text)
+
+    sink = Lines()
+    out = [f"# Sigma benches at {corner_name}, {level:g} nm", ""]
+    body = []
+
+    # OPERATING POINTS
+    rows = []
+    delays = {(item["arc"], item["edge"]): item for item in operating_delays(spec, sink)}
+    for name in sigma_spec["ring_arcs"]:
+        arc_name = ArcName.parse(name)
+        record = read_operating_point(arc_name.cell, corner_name)
+        runs.add(record["run_id"])
+        load = operating_bench_point(record).load
+        for edge in EDGES:
+            item = delays[name, edge]
+            rows.append([name, edge, f"{record[f'slew_{edge}_ps']:.2f}", f"{record[f'load_{edge}_ff']:.4f}", f"{load:.4f}",
+                         f"{item['ring']:.3f}", f"{item['bench']:.3f}", f"{item['difference_pct']:+.2f}", record["run_id"]])
+    body += ["## Operating points", "",
+             "Each ring cell's DUT in its sigma-0 ring, element 0, averaged over the five settings that hold it "
+             "(`opvar study operating`). The slew is the DUT input's, 10 to 90 %; the load is the charge into the "
+             "inverter input from the DUT input's crossing of VDD / 2 to the output's, over the voltage the output "
+             "moved. One capacitor serves both edges, so the bench takes the mean of the two loads. The last columns "
+             "give the ring's own DUT delay and the sigma-0 bench at the operating point, whose ramp stands for the "
+             f"ring's inverter-driven edge; the limit is {sigma_spec['operating_pct']} %.", "",
+             _table(["Arc", "Output edge", "Input slew (ps)", "Load to the threshold (fF)", "Bench load (fF)",
+                     "Ring DUT delay (ps)", "Bench delay (ps)", "Bench - ring (%)", "Run"], rows), ""]
+
+    # SIGMA 0
+    zero_lines = []
+    for shard in [shard_of(spec, name, 0.0) for name in sigma_spec["arcs"]] + \
+                 [shard_of(spec, name, 0.0, "pilot") for name in sigma_spec["pilot_arcs"]]:
+        cell, arc = arc_of(spec, shard.arc_name)
+        record = load_record(spec, shard)
+        runs.update((runner.read_manifest(record_folder(shard)) or {}).get("runs", []))
+        problems, summary = zero_figures(spec, shard, record, nominal_tables(cell, arc, corner_name))
+        for top in summary:
+            zero_lines.append([f"`{shard.name}`", top["edge"], top["quantity"], f"{top['error']:+.3f}",
+                               f"{top['written']:.3f}", _point_label(corner, top["point"]), f"{top['limit']:.3f}",
+                               top["count"], "pass" if not problems else "FAIL"])
+    body += ["## Sigma 0 against the written tables", "",
+             f"Every arc's bench at sigma 0 against the 0.50 V nominal records at every grid point it runs, limit "
+             f"{sigma_spec['zero_pct']} % or {sigma_spec['zero_ps']} ps. The worst point per edge and quantity; points "
+             "are (slew ps, load fF).", "",
+             _table(["Shard", "Output edge", "Quantity", "Worst bench - written (ps)", "Written (ps)", "At",
+                     "Limit (ps)", "Points", "Result"], zero_lines), ""]
+
+    # PILOT
+    pilot_rows, pilot_errors = [], {}
+    for name in sigma_spec["pilot_arcs"]:
+        found = arc_figures(spec, name, "pilot", level)
+        runs.update(found.manifest.get("runs", []))
+        table = pilot_table(spec, found.arc, found.figures, found.nominal)
+        for edge in EDGES:
+            for quantity in QUANTITIES:
+                chosen = chosen_fill(spec, quantity)
+                for mode in FILL_MODES:
+                    for scale in FILL_AXES:
+                        top = table[edge, quantity, mode, scale]
+                        inside = all(abs(item["error"]) <= item["limit"] for item in top["errors"])
+                        pilot_rows.append([name, edge, quantity, mode, scale, "yes" if (mode, scale) == chosen else "",
+                                           f"{top['error']:+.4f}", f"{100 * top['error'] / top['measured']:+.2f}",
+                                           _point_label(corner, f"{top['point'][0]}_{top['point'][1]}"),
+                                           f"{top['limit']:.4f}", "yes" if inside else "no"])
+                        if (mode, scale) == chosen and quantity == "delay":
+                            pilot_errors[f"{found.arc.cell.split('_')[0]} {edge}"] = [
+                                100 * item["error"] / item["measured"] for item in top["errors"]]
+        pilot_note = f"{len(found.kept)} samples, {len(found.left_out)} left out" + (
+            f" ({', '.join(f'{s} {o}' for s, o in found.left_out)})" if found.left_out else "")
+        pilot_rows.append([name, "", "", "", "", "", "", "", pilot_note, "", f"runs {_runs(found.manifest)}"])
+    body += ["## Pilot", "",
+             f"{sigma_spec['pilot_samples']} paired samples on the whole 7 x 7 grid. Each fill is built from the 4 x 4 "
+             f"sub-grid (positions {', '.join(map(str, sigma_spec['sub_grid']))} of both indexes) and compared with "
+             f"the pilot's own sigma at every one of the 33 points off it, limit {sigma_spec['pilot_share']:g} of "
+             f"{sigma_spec['bound_pct']} % or {sigma_spec['bound_ps']} ps. The fill interpolates the sigma or its "
+             "ratio to the nominal table (cv), bilinear on the index values or on their logarithms. The worst point "
+             "of each; 'Chosen' marks the fill the specification takes for the quantity.", "",
+             _table(["Arc", "Output edge", "Quantity", "Fill", "Axes", "Chosen", "Worst filled - pilot (ps)",
+                     "(%)", "At", "Limit (ps)", "Every point within"], pilot_rows), ""]
+
+    # STUDY
+    surface_parts, level_rows, check_rows, ring_rows_, cv_tables, cost_rows = [], [], [], [], {}, []
+    listed = {}
+    for name in sigma_spec["ring_arcs"]:
+        found = arc_figures(spec, name, "study", level)
+        runs.update(found.manifest.get("runs", []))
+        left = (f"{len(found.left_out)} left out: " + ", ".join(f"{s} ({o})" for s, o in found.left_out)
+                if found.left_out else "none left out")
+        lines = []
+        for point in points(spec, found.shard):
+            for edge in EDGES:
+                d, s = found.figures[point.name, edge, "delay"], found.figures[point.name, edge, "slew"]
+                where = _point_label(corner, point.name)
+                lines.append([where, edge, f"{d['mean']:.3f}", f"{d['sigma']:.4f} ({d['low']:.4f} to {d['high']:.4f})",
+                              f"{d['cv']:.3f}", f"{s['mean']:.3f}", f"{s['sigma']:.4f} ({s['low']:.4f} to {s['high']:.4f})",
+                              f"{s['cv']:.3f}"])
+        surface_parts += [f"### `{found.shard.name}`", "",
+                          f"{len(found.kept)} samples valid at every point, {left}; runs {_runs(found.manifest)}.", "",
+                          _table(["Point (ps, fF)", "Output edge", "Delay mean (ps)", "Delay sigma (ps, 95 % interval)",
+                                  "Delay CV (%)", "Slew mean (ps)", "Slew sigma (ps, 95 % interval)", "Slew CV (%)"],
+                                 lines), ""]
+        cost_rows.append([name, f"{_cpu_per_transient(found):.2f}", len(found.record), len(points(spec, found.shard))])
+
+        ring_shard, rows = ring_rows(spec, found.arc.cell, level)
+        ring_manifest = runner.read_manifest(ring.record_folder(ring_shard)) or {}
+        factors = {}
+        for edge in EDGES:
+            item = level_factor(rows, spec["ring"]["elements"], found.figures, edge)
+            factors[edge] = item["factor"]
+            level_rows.append([name, edge, f"{item['ring']:.4f} ({item['ring_low']:.4f} to {item['ring_high']:.4f})",
+                               f"{item['bench']:.4f}", f"{item['factor']:.4f}", f"`{ring_shard.name}`, runs "
+                               f"{', '.join(ring_manifest.get('runs', []))}"])
+
+        tables = filled_tables(spec, found.figures, found.nominal)
+        for edge in EDGES:
+            for quantity in QUANTITIES:
+                grid = tables[edge, quantity]
+                lines = [[f"{corner['slew_index_ps'][i]:g}"] + [f"{value:.4f}" for value in grid[i]] for i in range(len(grid))]
+                surface_parts += [f"Filled {quantity} sigma, {edge}, ps, before the level factor {factors[edge]:.4f} "
+                                  f"({'x'.join(chosen_fill(spec, quantity))}):", "",
+                                  _table(["Slew (ps) \\ load (fF)"] + [f"{value:g}" for value in corner["load_index_ff"]],
+                                         lines), ""]
+            cv_tables[f"{found.arc.cell.split('_')[0]} {edge}"] = [
+                100 * tables[edge, "delay"][i][j] / found.nominal[edge, "delay"][i][j]
+                for i in range(len(corner["slew_index_ps"])) for j in range(len(corner["load_index_ff"]))]
+
+        for item in check_point_misses(spec, found.figures, found.nominal):
+            inside = abs(item["error"]) <= item["limit"]
+            check_rows.append([name, item["edge"], item["quantity"],
+                               _point_label(corner, f"{item['point'][0]}_{item['point'][1]}"), f"{item['filled']:.4f}",
+                               f"{item['measured']:.4f}", f"{100 * item['error'] / item['measured']:+.2f}",
+                               f"{item['limit']:.4f}", "pass" if inside else "miss"])
+        check = ring_check(rows, found.record, sigma_spec)
+        for edge in EDGES:
+            item = check[edge]
+            ring_rows_.append([name, edge, check["samples"], f"{item['bench']:.4f}", f"{item['ring']:.4f}",
+                               f"{100 * item['error'] / item['ring']:+.2f}", f"{item['limit']:.4f}",
+                               "pass" if abs(item["error"]) <= item["limit"] else "FAIL",
+                               f"{check['separation']:.4f}", "yes" if check["swap_caught"] else "no"])
+
+    body += ["## Surfaces", "",
+             "Per ring arc and point, the mean, the sigma (ddof 1) with its 95 % chi-square interval and the CV of "
+             "the delay (50 % to 50 %) and of the output slew (10 to 90 %), over the samples valid at every point. "
+             "Points are (slew ps, load fF); op is the ring's operating point. Below each arc, its filled tables "
+             "over the whole grid, from the 4 x 4 sub-grid, before the level factor.", ""] + surface_parts
+    body += ["## Level", "",
+             "The pooled in-ring DUT sigma of the ring shard (every element, every valid sample, with its 95 % "
+             "interval) over the bench's delay sigma at the operating point. The whole table of an edge takes this "
+             "factor.", "",
+             _table(["Arc", "Output edge", "Ring pooled sigma (ps)", "Bench sigma at op (ps)", "Level factor",
+                     "Ring record"], level_rows), ""]
+    body += ["## Check points", "",
+             f"The unscaled fill against the bench at the two points the fill never uses, limit {sigma_spec['bound_pct']} % "
+             f"or {sigma_spec['bound_ps']} ps. A miss stands on the pending list by arc and edge, and its cell stays "
+             "out of the sigma library.", "",
+             _table(["Arc", "Output edge", "Quantity", "Point", "Filled (ps)", "Bench (ps)", "Filled - bench (%)",
+                     "Limit (ps)", "Result"], check_rows), ""]
+    body += ["## Ring check", "",
+             f"The bench delay sigma at the operating point against the in_0 to q_0 sigma of ring element 0 over the "
+             f"same samples, limit {sigma_spec['bound_pct']} % or {sigma_spec['bound_ps']} ps. 'Edges apart' is the "
+             "ring's rise sigma less its fall sigma; a swap is caught when the bench's edges, each against the ring's "
+             "other edge, miss the limit.", "",
+             _table(["Arc", "Output edge", "Samples", "Bench sigma (ps)", "Ring element 0 sigma (ps)",
+                     "Bench - ring (%)", "Limit (ps)", "Result", "Edges apart (ps)", "Swap caught"], ring_rows_), ""]
+    body += ["## Cost", "",
+             "CPU seconds of ngspice per transient (one point of one sample, both output edges), from the rows of "
+             "each study record.", "",
+             _table(["Arc", "CPU-s per transient", "Samples", "Points"], cost_rows), ""]
+    body += ["![fill error and CV over the table](sigma_histograms.png)", ""]
+
+    histograms(folder / "sigma_histograms.png", pilot_errors, cv_tables)
+    out.append(f"Generated by `opvar report` from the records under `results/sigma/` and `results/ring/`, runs "
+               f"{', '.join(sorted(runs))}.")
+    out += ["", "The measured pin takes the delay table's straight ramp up and then down in one transient, the "
+                "output drives a capacitor, and only the DUT's lengths vary, with the draws of ring element 0 in the "
+                "ring sample of the same index. A sample with no output edge at some point is a circuit outcome, left "
+                "out of every figure by index and counted.", ""]
+    path = folder / "sigma.md"
+    path.write_text("\n".join(out + body).rstrip() + "\n")
+    return [path, folder / "sigma_histograms.png"]
 
 
 # COMMANDS
