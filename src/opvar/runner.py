@@ -243,14 +243,15 @@ def result_of(future):
 
 
 def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None, progress=True, identity=None,
-              scheduler=None, kind="ring", inputs=None, expand_rows=None):
+              scheduler=None, kind="ring", inputs=None, expand_rows=None, measurements=True):
     """Run the samples of a shard that have no row yet; return (rows written, error or None).
 
     identity holds the entries (varied roles, switch draws) that a resumed record must
     carry unchanged; it is written into the manifest, and so is inputs, the hash of what a
-    sample depends on. expand_rows turns a sample's row into the rows written for it. With a scheduler address the samples
-    go to its Dask workers, and the rows are still written here in sample order. The kind
-    starts the run id.
+    sample depends on. expand_rows turns a sample's row into the rows written for it, and
+    measurements=False keeps no measurements file. With a scheduler address the samples go to
+    its Dask workers, and the rows are still written here in sample order. The kind starts the
+    run id.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -300,11 +301,12 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
                 if status == "tool":
                     error = f"sample {sample}: {payload}"
                     break
-                row, measurements = payload
+                row, found = payload
                 for line in expand_rows(row) if expand_rows else [row]:
                     append_row(csv_path, line, columns)
-                with jsonl_path.open("a") as handle:
-                    handle.write(json.dumps({"sample": sample, **measurements}) + "\n")
+                if measurements:
+                    with jsonl_path.open("a") as handle:
+                        handle.write(json.dumps({"sample": sample, **found}) + "\n")
                 written += 1
                 bar.update(1)
         if error is not None:

@@ -559,7 +559,7 @@ def study(spec, shard, count=None, jobs=1, root=None, progress=True):
              "max_step_ps": corner_value(spec, "max_step_ps", shard.corner)}
     return runner.run_shard(spec, shard, list(range(count)), jobs, simulate, COLUMNS, record_folder(shard, root),
                             extra, progress=progress, identity={"roles": ["DUT"]}, kind="sigma",
-                            inputs=input_hash(spec, shard), expand_rows=point_rows)
+                            inputs=input_hash(spec, shard), expand_rows=point_rows, measurements=False)
 
 
 
