@@ -168,7 +168,7 @@ def second_simulations(spec, written):
 
 
 def command(args, spec):
-    from . import bench, constraint, liberty, nldm, power, ring, synth
+    from . import bench, constraint, liberty, nldm, power, ring, sigma, synth
 
     failures = []
 
@@ -241,6 +241,11 @@ def command(args, spec):
     except (FileNotFoundError, ValueError) as error:
         stage("pending list", [str(error)])
         rows = None
+
+    # SIGMA BENCHES
+    # sigma 0 against the written tables, the operating point, the pilot fill, the check points, the ring
+    # check and the reruns
+    stage("sigma benches", sigma.build_problems(spec, args.profile, sigma.listed_misses(rows or [])))
 
     # GATES
     for name, passed, detail in ring.gates(spec, ring.listed_misses(rows) if rows is not None else {}):

@@ -950,30 +950,41 @@ def listed_misses(rows):
     return {key[len(MISS_PREFIX):]: reason for key, reason in rows if key.startswith(MISS_PREFIX)}
 
 
+def check_point_verdicts(entries, listed):
+    """Problems from the check-point comparisons [(arc, entry)]: an arc and edge that misses must stand on
+    the pending list as sigma:CELL/ARC/EDGE, and a listed one that meets the bound must leave it."""
+    problems, missed = [], set()
+    for name, item in entries:
+        label = f"{name}/{item['edge']}"
+        if abs(item["error"]) > item["limit"]:
+            missed.add(label)
+            if label not in listed:
+                problems.append(f"{label} {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, bench "
+                                f"{item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.1f} %, limit "
+                                f"{item['limit']:.4f} ps), and it is not on the pending list")
+    judged = {f"{name}/{item['edge']}" for name, item in entries}
+    problems += [f"{label} is listed as a check-point miss but meets the bound; take it off the pending list"
+                 for label in sorted(set(listed) & judged - missed)]
+    problems += [f"{label} is listed as a check-point miss but no study of it was judged"
+                 for label in sorted(set(listed) - judged)]
+    return problems
+
+
 def check_point_problems(spec, listed, out=sys.stdout):
-    """Every arc's fill at the check points against its bench. An arc and edge that misses must stand on the
-    pending list as sigma:CELL/ARC/EDGE, and a listed one that meets the bound must leave it."""
-    problems = []
-    missed = set()
+    """Every studied arc's fill at the check points against its bench, judged by check_point_verdicts. The
+    ring arcs must have a study; the others are judged once theirs exists."""
+    entries = []
     for name in spec["sigma"]["arcs"]:
         shard = shard_of(spec, name, spec["sigma"]["level_nm"])
         if not (record_folder(shard) / "samples.csv").is_file() and name not in spec["sigma"]["ring_arcs"]:
-            continue                # the arcs without a ring are studied in a later part
+            continue
         found = arc_figures(spec, name, "study", spec["sigma"]["level_nm"])
         for item in check_point_misses(spec, found.figures, found.nominal):
-            label = f"{name}/{item['edge']}"
             print(f"check point {name} {item['edge']} {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, "
                   f"bench {item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.2f} %, limit "
                   f"{item['limit']:.4f} ps)", file=out)
-            if abs(item["error"]) > item["limit"]:
-                missed.add(label)
-                if label not in listed:
-                    problems.append(f"{label} {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, bench "
-                                    f"{item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.1f} %, limit "
-                                    f"{item['limit']:.4f} ps), and it is not on the pending list")
-    problems += [f"{label} is listed as a check-point miss but meets the bound; take it off the pending list"
-                 for label in sorted(set(listed) - missed)]
-    return problems
+            entries.append((name, item))
+    return check_point_verdicts(entries, listed)
 
 
 def zero_gate(spec, out=sys.stdout):

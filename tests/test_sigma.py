@@ -1,0 +1,557 @@
+import copy
+import csv
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from opvar import ring, runner, sampling, sigma, spice
+from opvar import spec as specification
+from opvar.spice import ToolFailure
+
+SPEC = specification.load()
+CORNER = "tt_0p50v_25c"
+CASES = Path(__file__).parent / "cases" / "sigma"
+GATE = sigma.Shard("ICGx3_ASAP7_75t_R", "clk_gclk", CORNER, 1.8)
+GATE_OUTPUT = (CASES / "icgx3_s1p8_sample0.out").read_text()
+ENA_LOW = (CASES / "icgx3_s1p8_sample0_ena_low.out").read_text()
+OPERATING_OUTPUT = (CASES / "dhlx1_operating_point.out").read_text()
+STEP = 1e-12
+
+
+def replay(text):
+    return lambda deck, folder, osdi: text
+
+
+def gate_points():
+    return [point for point in sigma.points(SPEC, GATE) if point.name in ("1_1", "op")]
+
+
+# DECK
+@pytest.mark.parametrize("name", SPEC["sigma"]["arcs"])
+def test_every_arc_has_a_deck_with_both_output_edges(name):
+    shard = sigma.shard_of(SPEC, name, 1.8)
+    text, names = sigma.build_deck(SPEC, shard, 3, sigma.points(SPEC, shard))
+    cell, arc = sigma.arc_of(SPEC, shard.arc_name)
+    for point in sigma.points(SPEC, shard):
+        expected = {f"p{point.name}_{edge}_{what}" for edge in ("rise", "fall") for what in ("delay", "slew", "start", "end")}
+        assert set(names[point.name]) == expected
+    assert f"CLOAD {arc.output.lower()} 0 {{cl}}" in text
+    assert text.count("\ntran ") == len(sigma.points(SPEC, shard))
+
+
+def test_side_pins_sit_in_the_state_of_the_arc():
+    gate = sigma.build_deck(SPEC, GATE, 0, gate_points())[0]
+    assert "Vena ena 0 0.5\n" in gate and "Vse se 0 0\n" in gate
+    latch = sigma.build_deck(SPEC, sigma.shard_of(SPEC, "DLLx2_ASAP7_75t_R/d_q", 1.8), 0,
+                             [sigma.grid_point(specification.corner(SPEC, CORNER), 1, 1)])[0]
+    assert "Vclk clk 0 0\n" in latch          # DLLx2 is transparent with CLK low
+    scan = sigma.build_deck(SPEC, sigma.shard_of(SPEC, "SDFHx1_ASAP7_75t_R/clk_qn", 1.8), 0,
+                            [sigma.grid_point(specification.corner(SPEC, CORNER), 1, 1)])[0]
+    data = re.search(r"^Vd d 0 PWL\((.*)\)$", scan, re.M).group(1).split()
+    scan_input = re.search(r"^Vsi si 0 PWL\((.*)\)$", scan, re.M).group(1).split()
+    assert "Vse se 0 0\n" in scan
+    # SI is the complement of D at every corner
+    assert [float(level) for level in data[1::2]] == [0.5 - float(level) for level in scan_input[1::2]]
+
+
+def corner_times(text):
+    """Every PWL corner and stop of a rendered deck, point by point, in seconds."""
+    found = []
+    pwls = re.findall(r"PWL\(([^)]*)\)", text)
+    for rr, rf, tb, stop in re.findall(r"alterparam rr=(\S+)\nalterparam rf=(\S+)\nalterparam tb=(\S+)\n"
+                                       r"alterparam cl=\S+\nreset\ntran \S+ (\S+)", text):
+        values = {"rr": float(rr), "rf": float(rf), "tb": float(tb)}
+        found.append(float(stop))
+        for body in pwls:
+            for word in body.split()[0::2]:
+                expression = word.strip("{}")
+                # an expression of the parameters and numbers only
+                assert re.fullmatch(r"[\d.e+\-*]+|(?:rr|rf|tb|[\d.e]+)(?:[+\-*](?:rr|rf|tb|[\d.e\-]+))*", expression)
+                found.append(eval(expression, {"__builtins__": {}}, values))
+    return found
+
+
+@pytest.mark.parametrize("name", SPEC["sigma"]["arcs"])
+def test_no_source_corner_and_no_stop_lies_on_the_step_grid(name):
+    for grid in ("study", "pilot") if name in SPEC["sigma"]["pilot_arcs"] else ("study",):
+        shard = sigma.shard_of(SPEC, name, 1.8, grid)
+        times = corner_times(sigma.build_deck(SPEC, shard, 0, sigma.points(SPEC, shard))[0])
+        on_grid = [value for value in times if value > 0 and abs(value / STEP - round(value / STEP)) < 1e-3]
+        assert times and not on_grid
+
+
+def test_a_corner_on_the_step_grid_would_be_seen():
+    spec = copy.deepcopy(SPEC)
+    spec["sigma"]["settle_ps"] = {CORNER: 500}
+    times = corner_times(sigma.build_deck(spec, GATE, 0, gate_points())[0])
+    assert any(abs(value / STEP - round(value / STEP)) < 1e-3 for value in times if value > 0)
+
+
+def test_sample_takes_the_draws_of_ring_element_0_of_the_same_ring_sample():
+    _, _, drawn = ring.subckt_header(GATE.cell)
+    lengths = sigma.dut_lengths(SPEC, GATE, 7, drawn)
+    geometry = ring.Geometry.from_spec(SPEC)
+    _, _, inverter = ring.subckt_header(ring.INVERTER)
+    in_ring = ring.element_lengths(SPEC, ring.Shard(GATE.cell, CORNER, 1.8), 7, geometry, drawn, inverter)
+    assert lengths and all(in_ring[key] == value for key, value in lengths.items())
+    assert all(key[1] == 0 and key[2] == "DUT" for key in lengths)
+
+
+def test_short_draw_is_an_outcome_at_every_point(monkeypatch):
+    def short(lengths, shortest):
+        raise sampling.ShortLength((0, 0, "DUT", 3), 0.5e-9)
+    monkeypatch.setattr(sampling, "check_lengths", short)
+    row, _ = sigma.simulate(SPEC, GATE, 0, "unused", session=replay(""), points_=gate_points())
+    assert [entry["outcome"] for entry in row["points"]] == ["short length", "short length"]
+
+
+# RECORDED SAMPLE
+def test_recorded_sample_gives_both_edges_at_both_points():
+    row, _ = sigma.simulate(SPEC, GATE, 0, "unused", session=replay(GATE_OUTPUT), points_=gate_points())
+    assert [entry["outcome"] for entry in row["points"]] == ["ok", "ok"]
+    for entry in row["points"]:
+        assert 20 < entry["rise_delay_ps"] < 120 and 20 < entry["fall_delay_ps"] < 120
+        assert entry["rise_slew_ps"] > 0 and entry["fall_slew_ps"] > 0
+
+
+def test_recorded_sample_reproduces_the_committed_record():
+    row, _ = sigma.simulate(SPEC, GATE, 0, "unused", session=replay(GATE_OUTPUT), points_=gate_points())
+    record = sigma.load_record(SPEC, GATE)
+    for entry in row["points"]:
+        for key in sigma.FIGURES:
+            assert entry[key] == pytest.approx(record[0][entry["point"].name][key], abs=1e-3)
+
+
+def test_a_gate_whose_output_never_moves_is_an_outcome_and_never_a_delay():
+    row, _ = sigma.simulate(SPEC, GATE, 0, "unused", session=replay(ENA_LOW), points_=gate_points())
+    for entry in row["points"]:
+        assert entry["outcome"] == "no output edge"
+        assert not any(key in entry for key in sigma.FIGURES)
+    lines = sigma.point_rows(dict(row, cpu_s=3.0, peak_rss_mb=1.0, disk_kb=0.0, run_id="r"))
+    assert all(line["outcome"] == "no output edge" and line["rise_delay_ps"] == "" for line in lines)
+
+
+def test_an_error_line_is_a_tool_failure():
+    with pytest.raises(ToolFailure, match="sample 0"):
+        sigma.simulate(SPEC, GATE, 0, "unused", session=replay(GATE_OUTPUT + "\nError: no such vector gclk\n"),
+                       points_=gate_points())
+
+
+def test_a_missing_level_measurement_is_a_tool_failure():
+    text = "\n".join(line for line in GATE_OUTPUT.splitlines() if not line.startswith("pop_fall_end"))
+    with pytest.raises(ToolFailure, match="pop_fall_end"):
+        sigma.simulate(SPEC, GATE, 0, "unused", session=replay(text), points_=gate_points())
+
+
+# RECORDS
+def write_record(path, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=sigma.COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow(row)
+
+
+def record_row(sample, point, delay=50.0, outcome="ok"):
+    row = {"sample": sample, "point": point, "slew_rise_ps": 20, "slew_fall_ps": 20, "load_ff": 1.44,
+           "outcome": outcome, "detail": "", "cpu_s": 1, "peak_rss_mb": 50, "disk_kb": 0, "run_id": "r"}
+    figures = {"rise_delay_ps": delay, "fall_delay_ps": delay + 5, "rise_slew_ps": 30, "fall_slew_ps": 25}
+    row.update(figures if outcome == "ok" else {key: "" for key in figures})
+    return row
+
+
+def test_record_reads_back(tmp_path):
+    path = tmp_path / "samples.csv"
+    write_record(path, [record_row(s, p) for s in range(3) for p in ("1_1", "op")])
+    record = sigma.read_record(path, ["1_1", "op"])
+    assert sorted(record) == [0, 1, 2] and record[2]["op"]["fall_delay_ps"] == 55.0
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda rows: rows[:-1], "sample 1 has no row for point op"),
+    (lambda rows: rows + [record_row(1, "op")], "recorded twice"),
+    (lambda rows: rows + [record_row(2, "5_5")], "point '5_5' is not one of the shard's"),
+    (lambda rows: [dict(rows[0], rise_delay_ps="4x.1")] + rows[1:], "rise_delay_ps"),
+    (lambda rows: [dict(rows[0], fall_slew_ps="nan")] + rows[1:], "fall_slew_ps"),
+    (lambda rows: [dict(rows[0], rise_slew_ps="-3")] + rows[1:], "rise_slew_ps is -3"),
+    (lambda rows: [dict(rows[0], sample="one")] + rows[1:], "sample 'one'"),
+    (lambda rows: [dict(rows[0], outcome="")] + rows[1:], "no outcome"),
+])
+def test_garbled_or_incomplete_record_fails(tmp_path, change, words):
+    path = tmp_path / "samples.csv"
+    write_record(path, change([record_row(s, p) for s in range(2) for p in ("1_1", "op")]))
+    with pytest.raises(ToolFailure, match=re.escape(words)):
+        sigma.read_record(path, ["1_1", "op"])
+
+
+def test_missing_empty_or_foreign_record_fails(tmp_path):
+    with pytest.raises(ToolFailure, match="missing"):
+        sigma.read_record(tmp_path / "none.csv", ["op"])
+    empty = tmp_path / "empty.csv"
+    write_record(empty, [])
+    with pytest.raises(ToolFailure, match="no sample"):
+        sigma.read_record(empty, ["op"])
+    foreign = tmp_path / "foreign.csv"
+    foreign.write_text("sample,outcome\n0,ok\n")
+    with pytest.raises(ToolFailure, match="header"):
+        sigma.read_record(foreign, ["op"])
+
+
+def test_outcome_at_one_point_leaves_the_sample_out_of_every_figure():
+    record = {0: {"op": record_row(0, "op", 50.0)}, 1: {"op": record_row(1, "op", 52.0)},
+              2: {"op": record_row(2, "op", outcome="no output edge")}, 3: {"op": record_row(3, "op", 54.0)}}
+    for sample in record:
+        for key in sigma.FIGURES:
+            if record[sample]["op"]["outcome"] == "ok":
+                record[sample]["op"][key] = float(record[sample]["op"][key])
+    kept, left_out = sigma.kept_samples(record)
+    assert kept == [0, 1, 3] and left_out == [(2, "no output edge")]
+    figures = sigma.surfaces(record, ["op"])
+    assert figures["op", "rise", "delay"]["count"] == 3
+    assert figures["op", "rise", "delay"]["mean"] == pytest.approx(52.0)
+    assert figures["op", "rise", "delay"]["sigma"] == pytest.approx(2.0)
+
+
+# FILL
+# a 5 x 5 table with the 3 x 3 sub-grid at positions 0, 2, 4; sub-grid sigmas all differ
+SLEWS = [10.0, 20.0, 40.0, 80.0, 160.0]
+LOADS = [1.0, 2.0, 4.0, 8.0, 16.0]
+SUB = [0, 2, 4]
+SUB_SIGMA = [[1.0, 1.4, 2.2], [1.8, 2.6, 3.9], [3.0, 4.1, 6.5]]
+NOMINAL = [[100 + 10 * i + j for j in range(5)] for i in range(5)]
+
+
+def test_fill_of_the_sigma_on_linear_axes_in_the_first_intervals():
+    # (20, 2): u = v = 1/3; 4/9 x 1.0 + 2/9 x 1.8 + 2/9 x 1.4 + 1/9 x 2.6 = 13/9
+    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "sigma", "linear")
+    assert filled[1][1] == pytest.approx(13 / 9, abs=1e-12)
+
+
+def test_fill_of_the_sigma_on_linear_axes_in_the_last_intervals():
+    # (80, 8): u = 40 / 120, v = 4 / 12; (4 x 2.6 + 2 x 4.1 + 2 x 3.9 + 6.5) / 9 = 32.9 / 9
+    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "sigma", "linear")
+    assert filled[3][3] == pytest.approx(32.9 / 9, abs=1e-12)
+
+
+def test_fill_of_the_sigma_on_log_axes_off_the_grid_in_both_axes():
+    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "sigma", "log")
+    # every off-grid point is a geometric mid-point: the mean of its four corners
+    assert filled[1][1] == pytest.approx((1.0 + 1.8 + 1.4 + 2.6) / 4, abs=1e-12)
+    assert filled[3][3] == pytest.approx((2.6 + 4.1 + 3.9 + 6.5) / 4, abs=1e-12)
+    # first interval of the slews, last of the loads, and the other way round
+    assert filled[1][3] == pytest.approx((1.4 + 2.6 + 2.2 + 3.9) / 4, abs=1e-12)
+    assert filled[3][1] == pytest.approx((1.8 + 3.0 + 2.6 + 4.1) / 4, abs=1e-12)
+    # on a grid line: only one axis interpolates
+    assert filled[2][3] == pytest.approx((2.6 + 3.9) / 2, abs=1e-12)
+
+
+def test_fill_of_the_ratio_to_the_nominal_table():
+    # (20, 2) on log axes: ratios 1.0/100, 1.8/120, 1.4/102, 2.6/122 averaged, times the nominal 111
+    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "cv", "log")
+    assert filled[1][1] == pytest.approx((1.0 / 100 + 1.8 / 120 + 1.4 / 102 + 2.6 / 122) / 4 * 111, abs=1e-12)
+    # (80, 8) on linear axes: u = v = 1/3 over the ratios 2.6/122 (slew 40, load 4), 4.1/142 (160, 4),
+    # 3.9/124 (40, 16) and 6.5/144 (160, 16), times the nominal 133
+    linear = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "cv", "linear")
+    ratio = (4 * 2.6 / 122 + 2 * 4.1 / 142 + 2 * 3.9 / 124 + 6.5 / 144) / 9
+    assert linear[3][3] == pytest.approx(ratio * 133, abs=1e-12)
+    assert linear[3][3] == pytest.approx(3.7097319847393244, abs=1e-9)
+
+
+@pytest.mark.parametrize("mode", sigma.FILL_MODES)
+@pytest.mark.parametrize("scale", sigma.FILL_AXES)
+def test_fill_equals_the_bench_on_the_sub_grid(mode, scale):
+    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, mode, scale)
+    for a, i in enumerate(SUB):
+        for b, j in enumerate(SUB):
+            assert filled[i][j] == pytest.approx(SUB_SIGMA[a][b], abs=1e-12)
+
+
+def test_unknown_fill_mode_or_axis_is_refused():
+    with pytest.raises(ValueError, match="fill mode"):
+        sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "median", "log")
+    with pytest.raises(ValueError, match="axis scale"):
+        sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "sigma", "square")
+
+
+# CHECK POINTS AND BOUNDS
+def flat_figures(value, measured, point=(1, 1)):
+    figures = {(f"{i}_{j}", edge, quantity): {"sigma": value} for i in SUB for j in SUB
+               for edge in sigma.EDGES for quantity in sigma.QUANTITIES}
+    figures[f"{point[0]}_{point[1]}", "rise", "delay"] = {"sigma": measured}
+    return figures
+
+
+def check_error(value, measured):
+    item = sigma.fill_errors(flat_figures(value, measured), SUB, SLEWS, LOADS, {("rise", "delay"): NOMINAL}, "sigma",
+                             "log", "rise", "delay", [(1, 1)], SPEC["sigma"])[0]
+    return abs(item["error"]) <= item["limit"]
+
+
+@pytest.mark.parametrize("value, measured, inside", [
+    (5.0, 4.546, True), (5.0, 4.545, False),      # 10 %: the fill 9.99 % and 10.01 % above the bench
+    (5.0, 5.555, True), (5.0, 5.556, False),      # and 9.99 % and 10.01 % below it
+    (1.0, 1.199, True), (1.0, 1.201, False),      # 0.2 ps: the fill 0.199 and 0.201 ps below
+    (1.0, 0.801, True), (1.0, 0.799, False),      # and above
+])
+def test_check_point_bound_just_inside_and_just_past(value, measured, inside):
+    assert check_error(value, measured) is inside
+
+
+def check_item(arc_edge, error, limit=1.0):
+    return {"edge": arc_edge, "quantity": "delay", "point": (5, 5), "filled": 10 + error, "measured": 10.0,
+            "error": error, "limit": limit}
+
+
+def test_check_point_miss_must_stand_on_the_pending_list():
+    entries = [("ICGx3_ASAP7_75t_R/clk_gclk", check_item("rise", 1.2)), ("ICGx3_ASAP7_75t_R/clk_gclk", check_item("fall", 0.1))]
+    problems = sigma.check_point_verdicts(entries, {})
+    assert len(problems) == 1 and "ICGx3_ASAP7_75t_R/clk_gclk/rise" in problems[0] and "+12.0 %" in problems[0]
+    assert sigma.check_point_verdicts(entries, {"ICGx3_ASAP7_75t_R/clk_gclk/rise": "measured"}) == []
+
+
+def test_listed_check_point_miss_that_passes_must_leave_the_list():
+    entries = [("ICGx3_ASAP7_75t_R/clk_gclk", check_item("rise", 0.5))]
+    problems = sigma.check_point_verdicts(entries, {"ICGx3_ASAP7_75t_R/clk_gclk/rise": "measured"})
+    assert len(problems) == 1 and "take it off" in problems[0]
+    problems = sigma.check_point_verdicts(entries, {"DHLx1_ASAP7_75t_R/d_q/fall": "measured"})
+    assert len(problems) == 1 and "no study" in problems[0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_takes_the_largest_error_against_its_bound_in_either_order(order):
+    entries = [{"point": "a", "error": 0.30, "limit": 0.2}, {"point": "b", "error": -0.5, "limit": 1.0}]
+    assert sigma.worst([entries[k] for k in order])["point"] == "a"
+    entries = [{"point": "a", "error": -0.31, "limit": 0.2}, {"point": "b", "error": 0.30, "limit": 0.2}]
+    assert sigma.worst([entries[k] for k in order])["point"] == "a"
+
+
+def test_worst_of_nothing_is_refused():
+    with pytest.raises(ToolFailure):
+        sigma.worst([])
+
+
+# SIGMA 0
+def zero_record(rise):
+    return {0: {"0_0": dict(record_row(0, "0_0"), **{"rise_delay_ps": rise, "fall_delay_ps": 60.0,
+                                                     "rise_slew_ps": 30.0, "fall_slew_ps": 25.0})}}
+
+
+@pytest.mark.parametrize("rise, passes", [(50.49, True), (50.51, False), (49.51, True), (49.49, False)])
+def test_sigma0_bench_against_the_written_table_just_inside_and_past_half_a_picosecond(rise, passes):
+    nominal = {("rise", "delay"): [[50.0]], ("fall", "delay"): [[60.0]], ("rise", "slew"): [[30.0]],
+               ("fall", "slew"): [[25.0]]}
+    problems, summary = sigma.zero_figures(SPEC, GATE, zero_record(rise), nominal)
+    assert (problems == []) is passes
+    assert len(summary) == 4
+
+
+def test_sigma0_record_without_sample_0_fails():
+    problems, _ = sigma.zero_figures(SPEC, GATE, {1: {}}, {})
+    assert problems and "no sample 0" in problems[0]
+
+
+# LEVEL AND RING CHECK
+def ring_row(sample, rise, fall, elements=11, outcome="ok"):
+    row = {"sample": str(sample), "outcome": outcome}
+    for e in range(elements):
+        row[f"dut_r{e}"] = str(rise(e))
+        row[f"dut_f{e}"] = str(fall(e))
+    return row
+
+
+def op_record(rises, falls):
+    record = {}
+    for sample, (rise, fall) in enumerate(zip(rises, falls)):
+        row = record_row(sample, "op")
+        row.update(rise_delay_ps=rise, fall_delay_ps=fall, rise_slew_ps=30.0, fall_slew_ps=25.0)
+        record[sample] = {"op": row}
+    return record
+
+
+def test_level_factor_on_a_hand_built_shard():
+    # ring: every element at 10, 12 and 14 ps in samples 0, 1 and 2; pooled over 33 values the mean is 12 and
+    # the sum of squares 11 x (4 + 0 + 4) = 88, so sigma = sqrt(88 / 32) = 1.6583
+    rows = [ring_row(s, lambda e, s=s: 10 + 2 * s, lambda e, s=s: 20 + s) for s in range(3)]
+    # bench at the operating point: 20, 21 and 23 ps, mean 21.333, sigma = sqrt(4.6667 / 2) = 1.5275
+    figures = sigma.surfaces(op_record([20.0, 21.0, 23.0], [30.0, 31.0, 33.0]), ["op"])
+    found = sigma.level_factor(rows, 11, figures, "rise")
+    assert found["ring"] == pytest.approx(math.sqrt(88 / 32), abs=1e-9)
+    assert found["bench"] == pytest.approx(math.sqrt((16 / 9 + 1 / 9 + 25 / 9) / 2), abs=1e-9)
+    assert found["factor"] == pytest.approx(1.6583124 / 1.5275252, abs=1e-6)
+    # fall: ring 20, 21, 22 pooled, sum of squares 11 x 2 = 22, sigma sqrt(22 / 32); bench the same as rise
+    fall = sigma.level_factor(rows, 11, figures, "fall")
+    assert fall["factor"] == pytest.approx(math.sqrt(22 / 32) / 1.5275252, abs=1e-6)
+
+
+def test_level_factor_leaves_out_a_ring_outcome():
+    rows = [ring_row(s, lambda e, s=s: 10 + 2 * s, lambda e, s=s: 20 + s) for s in range(3)]
+    rows.append(ring_row(3, lambda e: 100.0, lambda e: 100.0, outcome="no oscillation"))
+    figures = sigma.surfaces(op_record([20.0, 21.0, 23.0], [30.0, 31.0, 33.0]), ["op"])
+    assert sigma.level_factor(rows, 11, figures, "rise")["ring"] == pytest.approx(math.sqrt(88 / 32), abs=1e-9)
+
+
+def paired(ring_scale_rise, ring_scale_fall, bench_rise, bench_fall):
+    """Ring element 0 and the bench from the same unit draws, each edge scaled."""
+    draws = np.random.default_rng(5).standard_normal(40)
+    rows = [ring_row(s, lambda e, s=s: 50 + ring_scale_rise * draws[s], lambda e, s=s: 60 + ring_scale_fall * draws[s])
+            for s in range(40)]
+    record = op_record([50 + bench_rise * d for d in draws], [60 + bench_fall * d for d in draws])
+    return rows, record
+
+
+def test_ring_check_passes_equal_sigmas_and_catches_a_swap_when_the_edges_differ():
+    rows, record = paired(1.0, 2.0, 1.0, 2.0)
+    found = sigma.ring_check(rows, record, SPEC["sigma"])
+    assert found["rise"]["error"] == pytest.approx(0, abs=1e-9) and found["fall"]["error"] == pytest.approx(0, abs=1e-9)
+    assert found["swap_caught"] and found["samples"] == 40
+
+
+def test_ring_check_cannot_see_a_swap_of_two_close_edges():
+    rows, record = paired(1.0, 1.05, 1.0, 1.05)
+    assert not sigma.ring_check(rows, record, SPEC["sigma"])["swap_caught"]
+
+
+@pytest.mark.parametrize("scale, inside", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_ring_check_bound_just_inside_and_past_ten_percent(scale, inside):
+    rows, record = paired(3.0, 4.0, 3.0 * scale, 4.0)
+    item = sigma.ring_check(rows, record, SPEC["sigma"])["rise"]
+    assert (abs(item["error"]) <= item["limit"]) is inside
+
+
+def test_ring_check_pairs_only_samples_valid_in_both():
+    rows, record = paired(1.0, 2.0, 1.0, 2.0)
+    rows[3]["outcome"] = "no oscillation"
+    record[5]["op"]["outcome"] = "no output edge"
+    assert sigma.ring_check(rows, record, SPEC["sigma"])["samples"] == 38
+
+
+def test_ring_check_with_no_common_sample_fails():
+    rows, record = paired(1.0, 2.0, 1.0, 2.0)
+    with pytest.raises(ToolFailure, match="two required"):
+        sigma.ring_check(rows[:1], record, SPEC["sigma"])
+
+
+# OPERATING POINT
+def test_recorded_operating_point_reproduces_the_committed_one():
+    geometry = ring.Geometry.from_spec(SPEC)
+    settings = sigma.operating_settings(geometry)
+    values_names = ring.build_deck(SPEC, ring.Shard("DHLx1_ASAP7_75t_R", CORNER, 0.0), 0, geometry, only=settings,
+                                   probe={"element": 0, "lower": 0.1, "upper": 0.9})[1]
+    values = spice.parse_results(OPERATING_OUTPUT, values_names)
+    figures, per_setting = sigma.operating_figures(values, settings, 0, 0.5, 1.0, range(3, 4))
+    committed = sigma.read_operating_point("DHLx1_ASAP7_75t_R", CORNER)
+    assert settings == [0, 7, 8, 9, 10] and len(per_setting) == 5
+    for key in sigma.OPERATING_KEYS:
+        assert figures[key] == pytest.approx(committed[key], abs=1e-4)
+
+
+def test_operating_load_is_the_charge_over_the_swing():
+    # 0.2 fC into the inverter while the output moves from 0.004 V to 0.25 V: 0.2 / 0.246 = 0.81301 fF
+    values = {"s0_l3_x0r": 30e-12, "s0_l3_x0f": 20e-12, "s0_l3_v0r": 0.004, "s0_l3_v0f": 0.496,
+              "s0_l3_c0r": 0.2e-15, "s0_l3_c0f": -0.1e-15, "s0_l3_d0r": 50e-12, "s0_l3_d0f": 60e-12}
+    figures, _ = sigma.operating_figures(values, [0], 0, 0.5, 1.0, [3])
+    assert figures["load_rise_ff"] == pytest.approx(0.2 / 0.246, abs=1e-5)
+    assert figures["load_fall_ff"] == pytest.approx(0.1 / 0.246, abs=1e-5)
+    assert figures["slew_rise_ps"] == pytest.approx(30.0) and figures["dut_fall_ps"] == pytest.approx(60.0)
+
+
+def test_operating_load_of_the_wrong_sign_is_a_tool_failure():
+    values = {"s0_l3_x0r": 30e-12, "s0_l3_x0f": 20e-12, "s0_l3_v0r": 0.004, "s0_l3_v0f": 0.496,
+              "s0_l3_c0r": -0.2e-15, "s0_l3_c0f": -0.1e-15, "s0_l3_d0r": 50e-12, "s0_l3_d0f": 60e-12}
+    with pytest.raises(ToolFailure, match="charge"):
+        sigma.operating_figures(values, [0], 0, 0.5, 1.0, [3])
+
+
+@pytest.mark.parametrize("text, words", [("{", "operating_point.json"), ('{"slew_rise_ps": 30}', "slew_fall_ps"),
+                                         ('{"slew_rise_ps": -1}', "slew_rise_ps")])
+def test_garbled_operating_point_fails(tmp_path, text, words):
+    folder = tmp_path / "DHLx1_ASAP7_75t_R" / CORNER
+    folder.mkdir(parents=True)
+    (folder / "operating_point.json").write_text(text)
+    with pytest.raises(ToolFailure, match=words):
+        sigma.read_operating_point("DHLx1_ASAP7_75t_R", CORNER, tmp_path)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(ToolFailure, match="missing"):
+        sigma.read_operating_point("DHLx1_ASAP7_75t_R", CORNER, tmp_path)
+
+
+def test_probe_leaves_the_ring_deck_unchanged_elsewhere():
+    shard = ring.Shard("DHLx1_ASAP7_75t_R", CORNER, 1.8)
+    plain, names = ring.build_deck(SPEC, shard, 4)
+    probed, probed_names = ring.build_deck(SPEC, shard, 4, probe={"element": 0, "lower": 0.1, "upper": 0.9})
+    assert "vprobe" not in plain.lower() and "Vprobe0 q_0 qp_0 0" in probed
+    assert set(names) < set(probed_names)
+    assert [name for name in probed_names if name not in names][0].startswith("s0_l3_x0r")
+
+
+# INPUT HASHES
+def test_an_unrelated_specification_change_leaves_the_ring_hash_alone():
+    before = ring.input_hash(SPEC, "DHLx1_ASAP7_75t_R", CORNER)
+    spec = copy.deepcopy(SPEC)
+    spec["kit"]["resistor_floor"] = {"ohm": 0.02, "kinds": ["flip_flop", "latch_high"]}
+    spec["bench"]["clock_high_ps"] = {CORNER: 650}
+    spec["cell"].append({"name": "nokitx1", "family": "SEQ", "kind": "latch_high", "measured_by": "ring",
+                         "input": "D", "output": "Q"})
+    spec["ring"]["element_delay_ps"]["ICGx1_ASAP7_75t_R"] = {CORNER: 90.0}
+    spec["limits"]["sigma_vs_direct_pct"] = 12
+    spec["sigma"]["bound_pct"] = 12
+    assert ring.input_hash(spec, "DHLx1_ASAP7_75t_R", CORNER) == before
+
+
+def test_a_changed_ring_cell_netlist_or_ring_setting_changes_the_ring_hash(tmp_path, monkeypatch):
+    before = ring.input_hash(SPEC, "DHLx1_ASAP7_75t_R", CORNER)
+    spec = copy.deepcopy(SPEC)
+    spec["ring"]["element_delay_ps"]["DHLx1_ASAP7_75t_R"] = {CORNER: 77.0}
+    assert ring.input_hash(spec, "DHLx1_ASAP7_75t_R", CORNER) != before
+    for name in ("DHLx1_ASAP7_75t_R", ring.INVERTER):
+        shutil.copy(ring.KIT_DIR / f"{name}.sp", tmp_path / f"{name}.sp")
+    monkeypatch.setattr(ring, "KIT_DIR", tmp_path)
+    assert ring.input_hash(SPEC, "DHLx1_ASAP7_75t_R", CORNER) == before
+    netlist = tmp_path / "DHLx1_ASAP7_75t_R.sp"
+    netlist.write_text(netlist.read_text().replace("c1 1 vss 0.0082106f", "c1 1 vss 0.0092106f", 1))
+    assert ring.input_hash(SPEC, "DHLx1_ASAP7_75t_R", CORNER) != before
+
+
+def test_the_sigma_hash_follows_the_deck_and_not_the_limits():
+    before = sigma.input_hash(SPEC, GATE)
+    spec = copy.deepcopy(SPEC)
+    spec["sigma"]["bound_pct"] = 12
+    spec["sigma"]["fill"] = {"delay": "sigma", "slew": "sigma"}
+    assert sigma.input_hash(spec, GATE) == before
+    spec["sigma"]["gap_ps"] = {CORNER: 2600}
+    assert sigma.input_hash(spec, GATE) != before
+
+
+# SHARDS AND THE COMMAND LINE
+@pytest.mark.parametrize("text, words", [
+    ("DHLx1_ASAP7_75t_R/d_q/tt_0p50v_25c/s9p9", "9.9 nm is not a level"),
+    ("DHLx1_ASAP7_75t_R/q_d/tt_0p50v_25c/s1p8", "is not in [sigma] arcs"),
+    ("DHLx1_ASAP7_75t_R/d_q/tt_0p70v_25c/s1p8", "is not the [sigma] corner"),
+    ("DLLx2_ASAP7_75t_R/d_q/tt_0p50v_25c/s1p8-pilot", "is not in [sigma] pilot_arcs"),
+])
+def test_a_shard_the_specification_does_not_name_is_refused(text, words):
+    with pytest.raises(specification.SpecError, match=re.escape(words)):
+        sigma.check_shard(SPEC, sigma.Shard.parse(text))
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["--shard", "DHLx1_ASAP7_75t_R/d_q/tt_0p50v_25c/s9p9", "--samples", "1"], "9.9 nm is not a level"),
+    (["--shard", "DHLx1_ASAP7_75t_R/d_q/tt_0p50v_25c/s1p8", "--samples", "0"], "--samples 0"),
+    (["--shard", "DHLx1/d_q/s1p8"], "is not CELL/ARC/CORNER/sSIGMA"),
+])
+def test_study_command_refuses_and_writes_nothing(tmp_path, monkeypatch, argv, words, capsys):
+    from opvar import cli
+
+    monkeypatch.setattr(sigma, "RESULTS", tmp_path / "results")
+    assert cli.main(["study", "sigma", *argv, "--no-progress"]) == 1
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "results").exists()
