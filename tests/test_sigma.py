@@ -230,18 +230,18 @@ NOMINAL = [[100 + 10 * i + j for j in range(5)] for i in range(5)]
 
 def test_fill_of_the_sigma_on_linear_axes_in_the_first_intervals():
     # (20, 2): u = v = 1/3; 4/9 x 1.0 + 2/9 x 1.8 + 2/9 x 1.4 + 1/9 x 2.6 = 13/9
-    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "sigma", "linear")
+    filled = sigma.fill(SUB_SIGMA, (SUB, SUB), SLEWS, LOADS, NOMINAL, "sigma", "linear")
     assert filled[1][1] == pytest.approx(13 / 9, abs=1e-12)
 
 
 def test_fill_of_the_sigma_on_linear_axes_in_the_last_intervals():
     # (80, 8): u = 40 / 120, v = 4 / 12; (4 x 2.6 + 2 x 4.1 + 2 x 3.9 + 6.5) / 9 = 32.9 / 9
-    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "sigma", "linear")
+    filled = sigma.fill(SUB_SIGMA, (SUB, SUB), SLEWS, LOADS, NOMINAL, "sigma", "linear")
     assert filled[3][3] == pytest.approx(32.9 / 9, abs=1e-12)
 
 
 def test_fill_of_the_sigma_on_log_axes_off_the_grid_in_both_axes():
-    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "sigma", "log")
+    filled = sigma.fill(SUB_SIGMA, (SUB, SUB), SLEWS, LOADS, NOMINAL, "sigma", "log")
     # every off-grid point is a geometric mid-point: the mean of its four corners
     assert filled[1][1] == pytest.approx((1.0 + 1.8 + 1.4 + 2.6) / 4, abs=1e-12)
     assert filled[3][3] == pytest.approx((2.6 + 4.1 + 3.9 + 6.5) / 4, abs=1e-12)
@@ -254,11 +254,11 @@ def test_fill_of_the_sigma_on_log_axes_off_the_grid_in_both_axes():
 
 def test_fill_of_the_ratio_to_the_nominal_table():
     # (20, 2) on log axes: ratios 1.0/100, 1.8/120, 1.4/102, 2.6/122 averaged, times the nominal 111
-    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "cv", "log")
+    filled = sigma.fill(SUB_SIGMA, (SUB, SUB), SLEWS, LOADS, NOMINAL, "cv", "log")
     assert filled[1][1] == pytest.approx((1.0 / 100 + 1.8 / 120 + 1.4 / 102 + 2.6 / 122) / 4 * 111, abs=1e-12)
     # (80, 8) on linear axes: u = v = 1/3 over the ratios 2.6/122 (slew 40, load 4), 4.1/142 (160, 4),
     # 3.9/124 (40, 16) and 6.5/144 (160, 16), times the nominal 133
-    linear = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "cv", "linear")
+    linear = sigma.fill(SUB_SIGMA, (SUB, SUB), SLEWS, LOADS, NOMINAL, "cv", "linear")
     ratio = (4 * 2.6 / 122 + 2 * 4.1 / 142 + 2 * 3.9 / 124 + 6.5 / 144) / 9
     assert linear[3][3] == pytest.approx(ratio * 133, abs=1e-12)
     assert linear[3][3] == pytest.approx(3.7097319847393244, abs=1e-9)
@@ -267,7 +267,7 @@ def test_fill_of_the_ratio_to_the_nominal_table():
 @pytest.mark.parametrize("mode", sigma.FILL_MODES)
 @pytest.mark.parametrize("scale", sigma.FILL_AXES)
 def test_fill_equals_the_bench_on_the_sub_grid(mode, scale):
-    filled = sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, mode, scale)
+    filled = sigma.fill(SUB_SIGMA, (SUB, SUB), SLEWS, LOADS, NOMINAL, mode, scale)
     for a, i in enumerate(SUB):
         for b, j in enumerate(SUB):
             assert filled[i][j] == pytest.approx(SUB_SIGMA[a][b], abs=1e-12)
@@ -275,9 +275,9 @@ def test_fill_equals_the_bench_on_the_sub_grid(mode, scale):
 
 def test_unknown_fill_mode_or_axis_is_refused():
     with pytest.raises(ValueError, match="fill mode"):
-        sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "median", "log")
+        sigma.fill(SUB_SIGMA, (SUB, SUB), SLEWS, LOADS, NOMINAL, "median", "log")
     with pytest.raises(ValueError, match="axis scale"):
-        sigma.fill(SUB_SIGMA, SUB, SLEWS, LOADS, NOMINAL, "sigma", "square")
+        sigma.fill(SUB_SIGMA, (SUB, SUB), SLEWS, LOADS, NOMINAL, "sigma", "square")
 
 
 # CHECK POINTS AND BOUNDS
@@ -289,7 +289,7 @@ def flat_figures(value, measured, point=(1, 1)):
 
 
 def check_error(value, measured):
-    item = sigma.fill_errors(flat_figures(value, measured), SUB, SLEWS, LOADS, {("rise", "delay"): NOMINAL}, "sigma",
+    item = sigma.fill_errors(flat_figures(value, measured), (SUB, SUB), SLEWS, LOADS, {("rise", "delay"): NOMINAL}, "sigma",
                              "log", "rise", "delay", [(1, 1)], SPEC["sigma"])[0]
     return abs(item["error"]) <= item["limit"]
 
@@ -555,3 +555,50 @@ def test_study_command_refuses_and_writes_nothing(tmp_path, monkeypatch, argv, w
     assert cli.main(["study", "sigma", *argv, "--no-progress"]) == 1
     assert words in capsys.readouterr().err
     assert not (tmp_path / "results").exists()
+
+
+# RESTAMP OF AN OLDER RING RECORD
+def restamp_copy(tmp_path, monkeypatch, old_hash="0000000000000000"):
+    shard = ring.Shard("ICGx1_ASAP7_75t_R", CORNER, 1.8)
+    source = ring.record_folder(shard)
+    copied = tmp_path / "ring" / shard.name
+    shutil.copytree(source, copied)
+    for variant in ("", "step0p5"):
+        halving = ring.Shard(shard.ring_type, CORNER, 0.0, variant)
+        shutil.copytree(ring.record_folder(halving), tmp_path / "ring" / halving.name)
+    manifest = json.loads((copied / "manifest.json").read_text())
+    manifest["input_hash"] = old_hash
+    (copied / "manifest.json").write_text(json.dumps(manifest))
+    monkeypatch.setattr(ring, "RESULTS", tmp_path / "ring")
+    return shard, copied
+
+
+def rerun_moved_by(change):
+    def rerun(spec, shard, sample, label):
+        recorded = {int(row["sample"]): row for row in ring.load_rows(shard)}[sample]
+        fresh = {key: value for key, value in recorded.items()}
+        for e in range(11):
+            for edge in ("r", "f"):
+                fresh[f"derived_{edge}{e}"] = float(recorded[f"derived_{edge}{e}"]) + (change if e == 4 else 0.0)
+        return fresh
+    return rerun
+
+
+def test_restamp_gives_a_reproduced_record_the_current_ring_hash(tmp_path, monkeypatch):
+    shard, copied = restamp_copy(tmp_path, monkeypatch)
+    monkeypatch.setattr(ring, "rerun_one", rerun_moved_by(0.05))
+    message, error = ring.restamp(SPEC, shard)
+    manifest = json.loads((copied / "manifest.json").read_text())
+    assert error is None and "sample 99 reproduced" in message
+    assert manifest["input_hash"] == ring.input_hash(SPEC, shard.ring_type, CORNER)
+    assert manifest["restamped"]["from"] == "0000000000000000" and manifest["restamped"]["worst_change_ps"] == 0.05
+
+
+def test_restamp_refuses_a_record_that_no_longer_reproduces(tmp_path, monkeypatch):
+    shard, copied = restamp_copy(tmp_path, monkeypatch)
+    halving = ring.step_halving(SPEC, shard.ring_type, CORNER)
+    tolerance = SPEC["limits"]["rerun_rms_multiple"] * halving["rms_ps"]
+    monkeypatch.setattr(ring, "rerun_one", rerun_moved_by(tolerance + 0.001))
+    message, error = ring.restamp(SPEC, shard)
+    assert message is None and "record the shard again" in error
+    assert json.loads((copied / "manifest.json").read_text())["input_hash"] == "0000000000000000"

@@ -1187,6 +1187,51 @@ def ci_rerun(spec, profile="ci", jobs=None):
     return problems
 
 
+def restamp(spec, shard, label="restamp"):
+    """Give a record taken under an older input hash the current one, once its last valid sample reproduces.
+
+    The hash of a shard's inputs once covered every cell and kit key, so a record taken before a new
+    cell or key cannot resume. The last valid sample is simulated again under the current inputs, and
+    only when its outcome and every derived delay come back within the CI rerun tolerance does the
+    manifest take the current hash, with what was rerun beside it. Returns (message, error)."""
+    rows = load_rows(shard)
+    manifest = runner.read_manifest(record_folder(shard))
+    if not rows or manifest is None:
+        return None, f"{shard.name}: no committed record"
+    current = input_hash(spec, shard.ring_type, shard.corner)
+    if manifest.get("input_hash") == current:
+        return f"{shard.name}: already recorded with ring inputs {current}", None
+    tools = spice.versions(str(expand(spec["kit"]["osdi"])))
+    if manifest.get("versions") != tools:
+        return None, f"{shard.name}: recorded under {manifest.get('versions')}, this machine has {tools}"
+    mismatch = runner.identity_mismatch(manifest, shard.identity(), shard.name)
+    if mismatch:
+        return None, mismatch
+    halving = step_halving(spec, shard.ring_type, shard.corner)
+    if halving is None:
+        return None, f"{shard.name}: no step-halving record for {shard.ring_type}"
+    good = valid(rows)
+    if not good:
+        return None, f"{shard.name}: no valid sample to rerun"
+    recorded = good[-1]
+    sample = int(recorded["sample"])
+    tolerance = spec["limits"]["rerun_rms_multiple"] * halving["rms_ps"]
+    fresh = rerun_one(spec, shard, sample, f"{label}{os.getpid()}")
+    if fresh["outcome"] != "ok":
+        return None, f"{shard.name} sample {sample}: rerun outcome {fresh['outcome']!r}, recorded 'ok'"
+    changes = [abs(fresh[f"derived_{edge}{e}"] - number(recorded, f"derived_{edge}{e}"))
+               for e in range(spec["ring"]["elements"]) for edge in ("r", "f")]
+    if max(changes) > tolerance:
+        return None, (f"{shard.name} sample {sample}: a derived delay moved {max(changes):.4f} ps under the current "
+                      f"inputs (tolerance {tolerance:.4f} ps); record the shard again")
+    manifest["restamped"] = {"from": manifest.get("input_hash"), "sample": sample, "worst_change_ps": round(max(changes), 4),
+                             "tolerance_ps": round(tolerance, 4), "git_commit": runner.git_commit()}
+    manifest["input_hash"] = current
+    (record_folder(shard) / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    return (f"{shard.name}: sample {sample} reproduced within {max(changes):.4f} ps (tolerance {tolerance:.4f} ps); "
+            f"ring inputs now {current}"), None
+
+
 # COMMANDS
 def register(subparsers):
     parser = subparsers.add_parser("ring", help="reconfigurable ring: single samples, uniformity and gates")
@@ -1223,6 +1268,9 @@ def register_study(studies):
     parser.add_argument("--scheduler", default=None,
                         help="address of a Dask distributed scheduler whose workers run the samples instead of the local pool")
     parser.add_argument("--step-scale", type=float, default=None, help="scale the maximum step, for the step-halving run")
+    parser.add_argument("--restamp", action="store_true",
+                        help="rerun the last valid sample of a record taken under an older input hash and, when it "
+                             "reproduces, give the record the current hash so that it can resume")
     parser.add_argument("--no-progress", action="store_true")
     parser.set_defaults(run=command_study)
 
@@ -1317,6 +1365,13 @@ def command_study(args, spec):
     except (ValueError, specification.SpecError) as failure:
         print(f"opvar study ring: {failure}", file=sys.stderr)
         return 1
+    if args.restamp:
+        message, error = restamp(spec, shard)
+        if error:
+            print(f"opvar study ring: {error}", file=sys.stderr)
+            return 1
+        print(message)
+        return 0
     count = args.samples
     if count is None:
         counts = spec["profiles"]["full"].get("shard_samples", {})

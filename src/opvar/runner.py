@@ -339,6 +339,8 @@ def run_shard(spec, shard, samples, jobs, simulate, columns, folder, extra=None,
         "disk_kb_per_worker": max((float(row["disk_kb"]) for row in rows), default=None),
         "jobs": pool.jobs,
     }
+    if previous and previous.get("restamped") and previous.get("input_hash") == inputs:
+        manifest["restamped"] = previous["restamped"]
     if scheduler:
         manifest["scheduler"] = scheduler
     if error:

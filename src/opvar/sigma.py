@@ -129,10 +129,24 @@ def grid_point(corner, i, j):
     return Point(f"{i}_{j}", slew, slew, corner["load_index_ff"][j])
 
 
+def sub_grid(spec, entry=None):
+    """The (slew positions, load positions) of the sub-grid; another grid of the same form may be given."""
+    entry = entry or spec["sigma"]["sub_grid"]
+    try:
+        slews, loads = list(entry["slews"]), list(entry["loads"])
+    except (KeyError, TypeError):
+        raise specification.SpecError(f"[sigma] sub-grid {entry!r} needs slews and loads") from None
+    corner = specification.corner(spec, spec["sigma"]["corner"])
+    for name, found, size in (("slews", slews, len(corner["slew_index_ps"])), ("loads", loads, len(corner["load_index_ff"]))):
+        if len(found) < 2 or found != sorted(set(found)) or found[0] != 0 or found[-1] != size - 1:
+            raise specification.SpecError(f"[sigma] sub-grid {name} {found} must rise from 0 to {size - 1}")
+    return slews, loads
+
+
 def study_positions(spec):
     """Sub-grid positions, then the check points, in the corner's index."""
-    sub = spec["sigma"]["sub_grid"]
-    positions = [(i, j) for i in sub for j in sub]
+    grid = sub_grid(spec)
+    positions = [(i, j) for i in grid[0] for j in grid[1]]
     checks = [tuple(point) for point in spec["sigma"]["check_points"]]
     overlap = [point for point in checks if point in positions]
     if overlap:
@@ -663,18 +677,19 @@ def interpolate(first, second, values, x, y, scale):
     return bilinear(first_axis, second_axis, values, axis([x], scale)[0], axis([y], scale)[0])
 
 
-def fill(sub_sigma, sub, slews, loads, nominal, mode, scale):
+def fill(sub_sigma, grid, slews, loads, nominal, mode, scale):
     """The 7 x 7 sigma table from its values on the sub-grid.
 
-    sub_sigma[a][b] is the sigma at slew position sub[a] and load position sub[b]; nominal[i][j] is the
+    grid is (slew positions, load positions); sub_sigma[a][b] is the sigma at slew position grid[0][a]
+    and load position grid[1][b]; nominal[i][j] is the
     nominal table on the whole grid. In cv mode the ratio sigma / nominal is interpolated and multiplied
     by the nominal value of the target point, so the fill equals the bench on the sub-grid either way."""
     if mode not in FILL_MODES:
         raise ValueError(f"fill mode {mode!r} is neither of {', '.join(FILL_MODES)}")
-    first = [slews[i] for i in sub]
-    second = [loads[j] for j in sub]
+    first = [slews[i] for i in grid[0]]
+    second = [loads[j] for j in grid[1]]
     if mode == "cv":
-        table = [[sub_sigma[a][b] / nominal[sub[a]][sub[b]] for b in range(len(sub))] for a in range(len(sub))]
+        table = [[sub_sigma[a][b] / nominal[i][j] for b, j in enumerate(grid[1])] for a, i in enumerate(grid[0])]
     else:
         table = [list(line) for line in sub_sigma]
     filled = []
@@ -692,8 +707,8 @@ def bound(value, pct, ps, share=1.0):
     return share * max(pct / 100 * abs(value), ps)
 
 
-def sub_table(figures, sub, edge, quantity, key="sigma"):
-    return [[figures[f"{i}_{j}", edge, quantity][key] for j in sub] for i in sub]
+def sub_table(figures, grid, edge, quantity, key="sigma"):
+    return [[figures[f"{i}_{j}", edge, quantity][key] for j in grid[1]] for i in grid[0]]
 
 
 def nominal_tables(cell, arc, corner_name, root=None):
@@ -703,10 +718,10 @@ def nominal_tables(cell, arc, corner_name, root=None):
             for edge in EDGES for quantity in QUANTITIES}
 
 
-def fill_errors(figures, sub, slews, loads, nominal, mode, scale, edge, quantity, targets, limits, share=1.0):
+def fill_errors(figures, grid, slews, loads, nominal, mode, scale, edge, quantity, targets, limits, share=1.0):
     """Fill of one edge and quantity against the measured sigma at each target (i, j): filled, measured,
     error and its bound."""
-    filled = fill(sub_table(figures, sub, edge, quantity), sub, slews, loads, nominal[edge, quantity], mode, scale)
+    filled = fill(sub_table(figures, grid, edge, quantity), grid, slews, loads, nominal[edge, quantity], mode, scale)
     found = []
     for i, j in targets:
         measured = figures[f"{i}_{j}", edge, quantity]["sigma"]
@@ -806,24 +821,23 @@ def zero_problems(spec, shard, record, nominal, out=sys.stdout):
     return problems
 
 
-def off_sub_grid(spec, corner):
-    sub = set(spec["sigma"]["sub_grid"])
+def off_sub_grid(corner, grid):
     return [(i, j) for i in range(len(corner["slew_index_ps"])) for j in range(len(corner["load_index_ff"]))
-            if not (i in sub and j in sub)]
+            if not (i in grid[0] and j in grid[1])]
 
 
-def pilot_table(spec, arc_name, figures, nominal):
+def pilot_table(spec, arc_name, figures, nominal, grid=None):
     """Worst fill error over the pilot points off the sub-grid for every fill mode and axis scale, per
     edge and quantity: {(edge, quantity, mode, scale): worst entry}."""
     corner = specification.corner(spec, spec["sigma"]["corner"])
-    sub = spec["sigma"]["sub_grid"]
-    targets = off_sub_grid(spec, corner)
+    grid = grid or sub_grid(spec)
+    targets = off_sub_grid(corner, grid)
     table = {}
     for edge in EDGES:
         for quantity in QUANTITIES:
             for mode in FILL_MODES:
                 for scale in FILL_AXES:
-                    found = fill_errors(figures, sub, corner["slew_index_ps"], corner["load_index_ff"], nominal, mode,
+                    found = fill_errors(figures, grid, corner["slew_index_ps"], corner["load_index_ff"], nominal, mode,
                                         scale, edge, quantity, targets, spec["sigma"], spec["sigma"]["pilot_share"])
                     table[edge, quantity, mode, scale] = dict(worst(found), errors=found)
     return table
@@ -868,12 +882,12 @@ def pilot_problems(spec, out=sys.stdout):
 def filled_tables(spec, figures, nominal):
     """The unscaled filled sigma tables of a study shard: {(edge, quantity): grid}."""
     corner = specification.corner(spec, spec["sigma"]["corner"])
-    sub = spec["sigma"]["sub_grid"]
+    grid = sub_grid(spec)
     tables = {}
     for edge in EDGES:
         for quantity in QUANTITIES:
             mode, scale = chosen_fill(spec, quantity)
-            tables[edge, quantity] = fill(sub_table(figures, sub, edge, quantity), sub, corner["slew_index_ps"],
+            tables[edge, quantity] = fill(sub_table(figures, grid, edge, quantity), grid, corner["slew_index_ps"],
                                           corner["load_index_ff"], nominal[edge, quantity], mode, scale)
     return tables
 
@@ -887,7 +901,7 @@ def check_point_misses(spec, figures, nominal):
     for edge in EDGES:
         for quantity in QUANTITIES:
             mode, scale = chosen_fill(spec, quantity)
-            for item in fill_errors(figures, spec["sigma"]["sub_grid"], corner["slew_index_ps"],
+            for item in fill_errors(figures, sub_grid(spec), corner["slew_index_ps"],
                                     corner["load_index_ff"], nominal, mode, scale, edge, quantity, targets, spec["sigma"]):
                 found.append(dict(item, edge=edge, quantity=quantity))
     return found
@@ -1145,7 +1159,11 @@ def _cpu_per_transient(found):
     return sum(seconds) / len(seconds)
 
 
-def histograms(path, pilot_errors, cv_tables):
+def grid_label(grid):
+    return f"{{{', '.join(map(str, grid[0]))}}} x {{{', '.join(map(str, grid[1]))}}}"
+
+
+def histograms(path, pilot_errors, cv_tables, label):
     """Fill error over the pilot points off the sub-grid, and the CV over the filled table of each arc."""
     import matplotlib
     matplotlib.use("Agg")
@@ -1155,7 +1173,7 @@ def histograms(path, pilot_errors, cv_tables):
     for label, errors in pilot_errors.items():
         axes[0].hist(errors, bins=20, histtype="step", label=label)
     axes[0].set_xlabel("filled - pilot sigma, % of the pilot sigma", fontsize=8)
-    axes[0].set_title("Fill from the 4 x 4 sub-grid at the pilot points off it", fontsize=8)
+    axes[0].set_title(f"Fill from the sub-grid {label} at the pilot points off it", fontsize=8)
     for label, values in cv_tables.items():
         axes[1].hist(values, bins=20, histtype="step", label=label)
     axes[1].set_xlabel("CV of the filled delay sigma over the 7 x 7 table, %", fontsize=8)
@@ -1234,35 +1252,39 @@ def report(spec, corner_name=None, out_root=None):
 
     # PILOT
     pilot_rows, pilot_errors = [], {}
+    chosen_grid = sub_grid(spec)
+    grids = [sub_grid(spec, entry) for entry in sigma_spec.get("compared_sub_grids", [])] + [chosen_grid]
     for name in sigma_spec["pilot_arcs"]:
         found = arc_figures(spec, name, "pilot", level)
         runs.update(found.manifest.get("runs", []))
-        table = pilot_table(spec, found.arc, found.figures, found.nominal)
-        for edge in EDGES:
-            for quantity in QUANTITIES:
-                chosen = chosen_fill(spec, quantity)
-                for mode in FILL_MODES:
-                    for scale in FILL_AXES:
-                        top = table[edge, quantity, mode, scale]
-                        inside = all(abs(item["error"]) <= item["limit"] for item in top["errors"])
-                        pilot_rows.append([name, edge, quantity, mode, scale, "yes" if (mode, scale) == chosen else "",
-                                           f"{top['error']:+.4f}", f"{100 * top['error'] / top['measured']:+.2f}",
-                                           _point_label(corner, f"{top['point'][0]}_{top['point'][1]}"),
-                                           f"{top['limit']:.4f}", "yes" if inside else "no"])
-                        if (mode, scale) == chosen and quantity == "delay":
-                            pilot_errors[f"{found.arc.cell.split('_')[0]} {edge}"] = [
-                                100 * item["error"] / item["measured"] for item in top["errors"]]
+        for grid in grids:
+            table = pilot_table(spec, found.arc, found.figures, found.nominal, grid)
+            for edge in EDGES:
+                for quantity in QUANTITIES:
+                    chosen = chosen_fill(spec, quantity) if grid == chosen_grid else None
+                    for mode in FILL_MODES:
+                        for scale in FILL_AXES:
+                            top = table[edge, quantity, mode, scale]
+                            inside = all(abs(item["error"]) <= item["limit"] for item in top["errors"])
+                            pilot_rows.append([name, grid_label(grid), edge, quantity, mode, scale,
+                                               "yes" if (mode, scale) == chosen else "", f"{top['error']:+.4f}",
+                                               f"{100 * top['error'] / top['measured']:+.2f}",
+                                               _point_label(corner, f"{top['point'][0]}_{top['point'][1]}"),
+                                               f"{top['limit']:.4f}", "yes" if inside else "no"])
+                            if (mode, scale) == chosen and quantity == "delay":
+                                pilot_errors[f"{found.arc.cell.split('_')[0]} {edge}"] = [
+                                    100 * item["error"] / item["measured"] for item in top["errors"]]
         pilot_note = f"{len(found.kept)} samples, {len(found.left_out)} left out" + (
             f" ({', '.join(f'{s} {o}' for s, o in found.left_out)})" if found.left_out else "")
-        pilot_rows.append([name, "", "", "", "", "", "", "", pilot_note, "", f"runs {_runs(found.manifest)}"])
+        pilot_rows.append([name, "", "", "", "", "", "", "", "", pilot_note, "", f"runs {_runs(found.manifest)}"])
     body += ["## Pilot", "",
-             f"{sigma_spec['pilot_samples']} paired samples on the whole 7 x 7 grid. Each fill is built from the 4 x 4 "
-             f"sub-grid (positions {', '.join(map(str, sigma_spec['sub_grid']))} of both indexes) and compared with "
-             f"the pilot's own sigma at every one of the 33 points off it, limit {sigma_spec['pilot_share']:g} of "
-             f"{sigma_spec['bound_pct']} % or {sigma_spec['bound_ps']} ps. The fill interpolates the sigma or its "
-             "ratio to the nominal table (cv), bilinear on the index values or on their logarithms. The worst point "
-             "of each; 'Chosen' marks the fill the specification takes for the quantity.", "",
-             _table(["Arc", "Output edge", "Quantity", "Fill", "Axes", "Chosen", "Worst filled - pilot (ps)",
+             f"{sigma_spec['pilot_samples']} paired samples on the whole 7 x 7 grid. Each fill is built from a "
+             f"sub-grid and compared with the pilot's own sigma at every point off it, limit "
+             f"{sigma_spec['pilot_share']:g} of {sigma_spec['bound_pct']} % or {sigma_spec['bound_ps']} ps. The fill "
+             "interpolates the sigma or its ratio to the nominal table (cv), bilinear on the index values or on their "
+             "logarithms. The worst point of each; 'Chosen' marks the fill the specification takes on its sub-grid. "
+             "A sub-grid is given as its slew positions by its load positions.", "",
+             _table(["Arc", "Sub-grid", "Output edge", "Quantity", "Fill", "Axes", "Chosen", "Worst filled - pilot (ps)",
                      "(%)", "At", "Limit (ps)", "Every point within"], pilot_rows), ""]
 
     # STUDY
@@ -1329,7 +1351,7 @@ def report(spec, corner_name=None, out_root=None):
              "Per ring arc and point, the mean, the sigma (ddof 1) with its 95 % chi-square interval and the CV of "
              "the delay (50 % to 50 %) and of the output slew (10 to 90 %), over the samples valid at every point. "
              "Points are (slew ps, load fF); op is the ring's operating point. Below each arc, its filled tables "
-             "over the whole grid, from the 4 x 4 sub-grid, before the level factor.", ""] + surface_parts
+             f"over the whole grid, from the sub-grid {grid_label(chosen_grid)}, before the level factor.", ""] + surface_parts
     body += ["## Level", "",
              "The pooled in-ring DUT sigma of the ring shard (every element, every valid sample, with its 95 % "
              "interval) over the bench's delay sigma at the operating point. The whole table of an edge takes this "
@@ -1355,7 +1377,7 @@ def report(spec, corner_name=None, out_root=None):
              _table(["Arc", "CPU-s per transient", "Samples", "Points"], cost_rows), ""]
     body += ["![fill error and CV over the table](sigma_histograms.png)", ""]
 
-    histograms(folder / "sigma_histograms.png", pilot_errors, cv_tables)
+    histograms(folder / "sigma_histograms.png", pilot_errors, cv_tables, grid_label(chosen_grid))
     out.append(f"Generated by `opvar report` from the records under `results/sigma/` and `results/ring/`, runs "
                f"{', '.join(sorted(runs))}.")
     out += ["", "The measured pin takes the delay table's straight ramp up and then down in one transient, the "
