@@ -602,3 +602,28 @@ def test_restamp_refuses_a_record_that_no_longer_reproduces(tmp_path, monkeypatc
     message, error = ring.restamp(SPEC, shard)
     assert message is None and "record the shard again" in error
     assert json.loads((copied / "manifest.json").read_text())["input_hash"] == "0000000000000000"
+
+
+@pytest.mark.parametrize("cell, words", [("INVx1_ASAP7_75t_R", "no nominal bench"), ("nokitx1", "not in the specification"),
+                                         ("DFFHQNx2_ASAP7_75t_R", "has no ring arc")])
+def test_operating_command_refuses_a_cell_without_a_ring_arc(tmp_path, monkeypatch, cell, words, capsys):
+    from opvar import cli
+
+    monkeypatch.setattr(sigma, "RESULTS", tmp_path / "results")
+    assert cli.main(["study", "operating", "--cell", cell, "--corner", CORNER]) == 1
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "results").exists()
+
+
+def test_build_stage_fails_on_missing_records(tmp_path, monkeypatch):
+    monkeypatch.setattr(sigma, "RESULTS", tmp_path / "none")
+    problems = sigma.build_problems(SPEC, "ci", {}, out=open("/dev/null", "w"))
+    for part in ("sigma 0", "operating point", "pilot fill", "check points", "ring check", "rerun"):
+        assert any(problem.startswith(f"{part}: ") for problem in problems), part
+
+
+def test_operating_point_under_other_ring_inputs_fails(monkeypatch):
+    spec = copy.deepcopy(SPEC)
+    spec["ring"]["element_delay_ps"]["ICGx1_ASAP7_75t_R"] = {CORNER: 90.0}
+    problems = sigma.operating_problems(spec, out=open("/dev/null", "w"))
+    assert len(problems) == 1 and problems[0].startswith("ICGx1_ASAP7_75t_R: the operating point was taken under")

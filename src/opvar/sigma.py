@@ -355,9 +355,9 @@ def plan(cell, arc, vdd, settle, gap, setup):
     raise KitError(f"no sigma bench for {cell['name']} (kind {kind})")
 
 
-def ramps(point, header, plan_):
-    """Full ramps rr and rf of a point in seconds. The rising and falling input slews of the point are
-    those of the measured edges."""
+def ramps(point, header):
+    """Full ramps rr and rf of a point in seconds, from its rising and falling input slews. An arc whose
+    measured edges both rise (CLK to Q, CLK to QN) uses rr alone."""
     return (nldm.ramp_seconds(point.slew_rise, header, "rise"), nldm.ramp_seconds(point.slew_fall, header, "fall"))
 
 
@@ -434,7 +434,7 @@ def build_deck(spec, shard, sample, points_, step_scale=1.0):
 
     rendered, names = [], {}
     for point in points_:
-        rr, rf = ramps(point, header, plan_)
+        rr, rf = ramps(point, header)
         lines, expected, tb, stop = point_measures(point, plan_, arc, cell, vdd, header, rr, rf)
         rendered.append(dict(name=point.name, rr=f"{rr:.6g}", rf=f"{rf:.6g}", tb=f"{tb:.6g}",
                              load=f"{point.load * FF:.6g}", stop=f"{stop + 2 * step:.6g}", measures=lines))
@@ -1039,8 +1039,17 @@ def operating_delays(spec, out=sys.stdout):
 
 
 def operating_problems(spec, out=sys.stdout):
+    """The sigma-0 bench at each operating point against the ring's DUT delay there, and each operating point
+    against the ring inputs it was taken under."""
     limit = spec["sigma"]["operating_pct"]
-    return [f"{item['arc']} {item['edge']}: the sigma-0 bench at the operating point gives {item['bench']:.3f} ps, the "
+    problems = []
+    for name in spec["sigma"]["ring_arcs"]:
+        cell_name = ArcName.parse(name).cell
+        recorded = read_operating_point(cell_name, spec["sigma"]["corner"]).get("ring_inputs")
+        current = ring.input_hash(spec, cell_name, spec["sigma"]["corner"])
+        if recorded != current:
+            problems.append(f"{cell_name}: the operating point was taken under ring inputs {recorded}, now {current}")
+    return problems + [f"{item['arc']} {item['edge']}: the sigma-0 bench at the operating point gives {item['bench']:.3f} ps, the "
             f"ring {item['ring']:.3f} ps ({item['difference_pct']:+.2f} %, limit {limit} %)"
             for item in operating_delays(spec, out) if abs(item["difference_pct"]) > limit]
 

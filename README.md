@@ -35,10 +35,13 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar study bench` | runs a shard of the flip-flop clock-to-Q bench into `results/bench/` |
 | `opvar bench sample`, `opvar bench check` | one bench sample with its figures; the bench's data-lead check, reruns, clock-to-Q check against the written library and half-step rerun |
 | `opvar bench halfstep` | runs samples 0 to 9 of each varied flip-flop shard again at half the maximum step and compares their mean and sigma per QN edge with `reports/tt_0p50v_25c/bench.md` (`--report` takes another copy) |
+| `opvar study operating` | runs a ring cell's sigma-0 ring with a probe on element 0 and writes the DUT's in-ring input slew, load up to the delay threshold and delay to `results/sigma/CELL/CORNER/operating_point.json` |
+| `opvar study sigma` | runs a shard of the sigma bench of one delay arc (`CELL/ARC/CORNER/sSIGMA`, with `-pilot` for the whole grid) into `results/sigma/`; each sample is one ngspice session over the shard's points |
+| `opvar study ring --restamp` | reruns the last valid sample of a ring record taken under an older input hash and, when it reproduces within the CI rerun tolerance, gives the record the current hash so that it can resume |
 | `opvar nominal` | reruns the ci profile's nominal points against the records |
 | `opvar yosys` | maps the small design of `yosys/` onto every library in `build/lib/` and checks that it uses both latches, that its registers are DFFHQNx2 and that `clockgate` puts its enabled register bank behind ICGx1 |
 | `opvar liberty` | writes the Liberty of each corner from the records |
-| `opvar build --profile ci` | kit check, reruns against the records, Liberty, second simulations, Yosys mapping, gates and the pending-list check |
+| `opvar build --profile ci` | kit check, reruns against the records, Liberty, second simulations, Yosys mapping, the sigma benches' gates, the ring gates and the pending-list check |
 | `opvar report` | writes the short reports under `reports/` from the records |
 | `opvar benchmark` | runs the specification's ring samples on the old and the new deck side by side and writes `reports/tt_0p50v_25c/ring_cost.md` (not part of CI) |
 
