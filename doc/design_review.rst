@@ -3,7 +3,9 @@ Design review findings
 
 The design review of the plan found nine cases before any code was written,
 a second review of the plan added four, the review of the first slice added
-two (R3), and the review of the ring-frame change added five (F1 to F5). Each row gives the failing case in our words, its severity,
+two (R3), the review of the ring-frame change added five (F1 to F5), and the
+review of the sigma-bench change five (S1 to S5), of which S4 comes with the
+sigma library. Each row gives the failing case in our words, its severity,
 what we changed, and the test or run that covers it. A row whose part comes in
 a later slice says so and is on ``signoff/pending``.
 
@@ -36,8 +38,10 @@ a later slice says so and is on ``signoff/pending``.
      - high
      - Sigma tables from a DUT-only bench paired with ring element 0, a
        readback check to 0.5 % and a ring check on the same draws.
-     - Not yet run: the POCV tables and both checks come later
-       (``plan:pocv_tables``).
+     - The ring check runs in the stage "sigma benches" of ``opvar build`` on
+       the four ring arcs (section "Ring check" of
+       ``reports/tt_0p50v_25c/sigma.md``). The sigma library and its readback
+       check come later (``plan:pocv_tables``).
    * - DR3
      - CI cannot afford the constraint tables, about 39,000 transients.
      - high
@@ -125,7 +129,11 @@ a later slice says so and is on ``signoff/pending``.
      - The sub-grid must drive the measured pin with the table's straight
        ramp. INVx1 stays only in the fan-out-of-four bench, and one slow-slew
        sigma point is compared with a separate simulation.
-     - Not yet run: the POCV bench is not built
+     - The sigma bench drives the measured pin with the straight ramp
+       (``test_every_arc_has_a_deck_with_both_output_edges``,
+       ``test_side_pins_sit_in_the_state_of_the_arc``) and gives the written
+       tables at sigma 0 within 0.38 ps at every point it runs. The slow-slew
+       point against a separate simulation is not run yet
        (``plan:case/sigma_bench_driver``).
    * - R2-2
      - Latch CLK to Q arcs would carry nominal tables but no sigma, which STA
@@ -246,3 +254,50 @@ a later slice says so and is on ``signoff/pending``.
        order, and the frame is part of the record's identity (F3).
      - ``test_stopped_shard_resumes_without_rerunning_finished_samples`` and
        the F3 tests.
+   * - S1
+     - A 3 x 3 sub-grid cannot fill ICGx3 CLK to GCLK: at (320 ps, 23.04 fF)
+       the delay CV lies under three of the four corners around it, and the
+       fill misses by about 10 %.
+     - high
+     - The sub-grid and the interpolation are settled on a 20-sample pilot
+       over the whole 7 x 7 grid of ICGx3 and DHLx1, within half the bound at
+       every pilot point off the sub-grid. On the plan's 4 x 4 sub-grid no
+       fill held the delay sigma on either arc (best: ICGx3 fall +7.32 % at
+       80 ps, 23.04 fF; DHLx1 fall +7.09 % at 80 ps, 5.76 fF), so the study
+       runs slews 10, 40, 80, 160 and 640 ps by loads 0.72, 2.88, 5.76,
+       11.52, 23.04 and 46.08 fF, where the sigma on linear axes holds (worst
+       +4.14 %, DHLx1 rise).
+     - Section "Pilot" of ``reports/tt_0p50v_25c/sigma.md``, the pilot-fill
+       and check-point parts of the stage "sigma benches" in ``opvar build``,
+       and ``tests/test_sigma.py`` (fill off the grid in both axes and in the
+       last interval, the check-point bound either side of 10 % and 0.2 ps).
+   * - S2
+     - The bench has only ring element 0's 100 draws, whose in-ring sigma lies
+       12.8 % under the pooled one for DLLx2 rise.
+     - medium
+     - At the ring's operating point the bench sigma is scaled to the pooled
+       in-ring DUT sigma of the 100-sample shard, and the whole table of an
+       edge takes that factor.
+     - Section "Level" of ``reports/tt_0p50v_25c/sigma.md``
+       (LEVEL_FIGURES), and ``test_level_factor_on_a_hand_built_shard``.
+   * - S3
+     - The DUT in the ring drives about 0.40 fF up to the delay threshold,
+       under the table's first load, so a ring check by table interpolation
+       cannot run.
+     - medium
+     - The ring cells' benches run one more point at the ring's own input
+       slew and load, taken from the sigma-0 ring with a probe on element 0
+       (``opvar study operating``), and the ring check compares the bench
+       there with ring element 0 on the same draws.
+     - Section "Operating points" of ``reports/tt_0p50v_25c/sigma.md`` (load
+       0.390 to 0.403 fF), the ring-check part of the stage "sigma benches"
+       (RING_FIGURES), ``test_recorded_operating_point_reproduces_the_committed_one``
+       and the ring-check tests of ``tests/test_sigma.py``.
+   * - S5
+     - The budget took 4 CPU-s a point for every arc; alone at a 1 ps step
+       the arcs took 2.4 to 6.4 CPU-s.
+     - medium
+     - The budget is restated from per-arc costs, and each closing note gives
+       the CPU seconds per transient.
+     - Section "Cost" of ``reports/tt_0p50v_25c/sigma.md`` (COST_FIGURES).
+

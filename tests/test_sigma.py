@@ -80,7 +80,8 @@ def corner_times(text):
 
 @pytest.mark.parametrize("name", SPEC["sigma"]["arcs"])
 def test_no_source_corner_and_no_stop_lies_on_the_step_grid(name):
-    for grid in ("study", "pilot") if name in SPEC["sigma"]["pilot_arcs"] else ("study",):
+    grids = ["study"] + ["pilot"] * (name in SPEC["sigma"]["pilot_arcs"]) + ["driven"] * (name in SPEC["sigma"]["ring_arcs"])
+    for grid in grids:
         shard = sigma.shard_of(SPEC, name, 1.8, grid)
         times = corner_times(sigma.build_deck(SPEC, shard, 0, sigma.points(SPEC, shard))[0])
         on_grid = [value for value in times if value > 0 and abs(value / STEP - round(value / STEP)) < 1e-3]
@@ -110,6 +111,32 @@ def test_short_draw_is_an_outcome_at_every_point(monkeypatch):
     monkeypatch.setattr(sampling, "check_lengths", short)
     row, _ = sigma.simulate(SPEC, GATE, 0, "unused", session=replay(""), points_=gate_points())
     assert [entry["outcome"] for entry in row["points"]] == ["short length", "short length"]
+
+
+def test_driven_operating_point_drives_the_pin_through_the_ring_inverter_and_switch():
+    shard = sigma.Shard("ICGx3_ASAP7_75t_R", "clk_gclk", CORNER, 1.8, "driven")
+    assert [point.name for point in sigma.points(SPEC, shard)] == ["op"]
+    text = sigma.build_deck(SPEC, shard, 0, sigma.points(SPEC, shard))[0]
+    assert not re.search(r"^Vclk ", text, re.M)
+    drive = re.search(r"^Vdrive drive 0 PWL\((.*)\)$", text, re.M).group(1).split()
+    # the inverter's input falls when CLK is to rise, at the driver's own ramp (25 ps slew, 31.25 ps full)
+    assert drive[1] == "0.5" and drive[5] == "0" and "+3.125e-11}" in drive[4]
+    assert "Xdriver 0 vdd drive out INVx1_ASAP7_75t_R" in text
+    assert "Nonn out vdd clk 0 nmos_rvt" in text and "Nonp out 0 clk vdd pmos_rvt" in text
+    assert sigma.input_hash(SPEC, shard) != sigma.input_hash(SPEC, GATE)
+
+
+def test_driven_operating_point_needs_a_ring():
+    with pytest.raises(specification.SpecError, match="no driven operating point"):
+        sigma.check_shard(SPEC, sigma.Shard.parse("DFFHQNx2_ASAP7_75t_R/clk_qn/tt_0p50v_25c/s1p8-driven"))
+
+
+def test_the_driver_slew_moves_only_the_driven_hash():
+    spec = copy.deepcopy(SPEC)
+    spec["sigma"]["driver_slew_ps"] = 30
+    driven = sigma.Shard("ICGx3_ASAP7_75t_R", "clk_gclk", CORNER, 1.8, "driven")
+    assert sigma.input_hash(spec, GATE) == sigma.input_hash(SPEC, GATE)
+    assert sigma.input_hash(spec, driven) != sigma.input_hash(SPEC, driven)
 
 
 # RECORDED SAMPLE

@@ -75,15 +75,16 @@ class Shard:
     arc: str
     corner: str
     sigma_nm: float
-    grid: str = "study"            # study: sub-grid, check points and operating point; pilot: the whole grid
+    grid: str = "study"            # study: sub-grid, check points and operating point; pilot: the whole grid;
+                                   # driven: the operating point with the pin driven as in the ring
 
     @classmethod
     def parse(cls, text):
-        match = re.fullmatch(r"(\w+)/(\w+)/(\w+)/s(\d+)p(\d+)(-pilot)?", text)
+        match = re.fullmatch(r"(\w+)/(\w+)/(\w+)/s(\d+)p(\d+)(?:-(pilot|driven))?", text)
         if not match:
-            raise ValueError(f"sigma shard {text!r} is not CELL/ARC/CORNER/sSIGMA[-pilot]")
-        cell, arc, corner, whole, fraction, pilot = match.groups()
-        return cls(cell, arc, corner, float(f"{whole}.{fraction}"), "pilot" if pilot else "study")
+            raise ValueError(f"sigma shard {text!r} is not CELL/ARC/CORNER/sSIGMA[-pilot or -driven]")
+        cell, arc, corner, whole, fraction, grid = match.groups()
+        return cls(cell, arc, corner, float(f"{whole}.{fraction}"), grid or "study")
 
     @property
     def arc_name(self):
@@ -92,7 +93,7 @@ class Shard:
     @property
     def name(self):
         level = f"s{self.sigma_nm:.1f}".replace(".", "p")
-        return f"{self.cell}/{self.arc}/{self.corner}/{level}" + ("-pilot" if self.grid == "pilot" else "")
+        return f"{self.cell}/{self.arc}/{self.corner}/{level}" + ("" if self.grid == "study" else f"-{self.grid}")
 
 
 def shard_of(spec, name, level, grid="study"):
@@ -113,6 +114,8 @@ def check_shard(spec, shard):
                                       f"({', '.join(f'{level:g}' for level in levels)} nm)")
     if shard.grid == "pilot" and shard.arc_name.name not in spec["sigma"]["pilot_arcs"]:
         raise specification.SpecError(f"{shard.arc_name.name} is not in [sigma] pilot_arcs")
+    if shard.grid == "driven" and not ring_arc(spec, shard.arc_name):
+        raise specification.SpecError(f"{shard.arc_name.name} has no ring, so no driven operating point")
 
 
 # POINTS
@@ -160,7 +163,7 @@ def points(spec, shard, operating=None):
     if shard.grid == "pilot":
         return [grid_point(corner, i, j) for i in range(len(corner["slew_index_ps"]))
                 for j in range(len(corner["load_index_ff"]))]
-    found = [grid_point(corner, i, j) for i, j in study_positions(spec)]
+    found = [] if shard.grid == "driven" else [grid_point(corner, i, j) for i, j in study_positions(spec)]
     if ring_arc(spec, shard.arc_name):
         if operating is None:
             operating = read_operating_point(shard.cell, shard.corner)
@@ -389,6 +392,33 @@ def point_measures(point, plan_, arc, cell, vdd, header, rr, rf):
     return lines, names, tb, stop
 
 
+def ring_driver(spec, arc, sources, vdd, header):
+    """The measured pin driven as in the ring: its ramp goes, inverted and at the specification's driver
+    slew, into INVx1 at drawn lengths, whose output reaches the pin through an on switch; an off switch
+    hangs on either side, as every ring input and output carries two. Returns the driver and the sources."""
+    pin = arc.related.lower()
+    ramp = nldm.ramp_seconds(spec["sigma"]["driver_slew_ps"], header, "rise")
+    if ramp != nldm.ramp_seconds(spec["sigma"]["driver_slew_ps"], header, "fall"):
+        raise KitError("the ring driver needs the same slew thresholds for both edges")
+    changed = []
+    for source in sources:
+        if source["node"] != pin:
+            changed.append(source)
+            continue
+        words = re.fullmatch(r"PWL\((.*)\)", source["value"]).group(1).split()
+        words[1::2] = [f"{vdd - float(level):g}" for level in words[1::2]]
+        text = " ".join(words).replace("+rr}", f"+{ramp:.6g}}}").replace("+rf}", f"+{ramp:.6g}}}")
+        changed.append(dict(node="drive", value=f"PWL({text})"))
+    if len(changed) != len(sources) or not any(source["node"] == "drive" for source in changed):
+        raise ToolFailure(f"no source drives {arc.related}")
+    netlist, ports, _ = subckt_header(ring.INVERTER)
+    if ports != ["VSS", "VDD", "A", "Y"]:
+        raise ToolFailure(f"{ring.INVERTER} ports {ports}")
+    driver = dict(netlist=netlist, inverter=ring.INVERTER, pin=pin, l=f"{spec['ring']['switch_l_nm'] * 1e-9:.6g}",
+                  nfin=spec["ring"]["switch_nfin"])
+    return driver, changed
+
+
 def dut_lengths(spec, shard, sample, drawn):
     """The DUT's lengths: those of ring element 0 in the ring sample of the same index, which are also
     those of the flip-flop bench sample of that index."""
@@ -439,9 +469,13 @@ def build_deck(spec, shard, sample, points_, step_scale=1.0):
         rendered.append(dict(name=point.name, rr=f"{rr:.6g}", rf=f"{rf:.6g}", tb=f"{tb:.6g}",
                              load=f"{point.load * FF:.6g}", stop=f"{stop + 2 * step:.6g}", measures=lines))
         names[point.name] = expected
+    sources = [dict(node=pin.lower(), value=value) for pin, value in plan_.sources]
+    driver = None
+    if shard.grid == "driven":
+        driver, sources = ring_driver(spec, arc, sources, vdd, header)
     text = render(cell=shard.cell, arc=shard.arc, corner=shard.corner, sample=sample, sigma_nm=shard.sigma_nm,
                   models=expand(spec["kit"]["models_dir"]) / corner["models"], netlist=path, temp=corner["temp"],
-                  vdd=vdd, sources=[dict(node=pin.lower(), value=value) for pin, value in plan_.sources],
+                  vdd=vdd, sources=sources, driver=driver,
                   dut=f"{' '.join(nodes)} {shard.cell} {parameters}", output=arc.output.lower(),
                   saved=sorted({arc.related.lower(), arc.output.lower()}), step=f"{step:.6g}", points=rendered)
     return text, names
@@ -550,6 +584,10 @@ def input_hash(spec, shard):
               "netlist": hashlib.sha256(subckt_header(shard.cell)[0].read_bytes()).hexdigest(),
               "cell": specification.cell(spec, shard.cell),
               "sigma": {key: spec["sigma"][key] for key in SIMULATED},
+              "driver": ({"slew_ps": spec["sigma"]["driver_slew_ps"], "switch_l_nm": spec["ring"]["switch_l_nm"],
+                          "switch_nfin": spec["ring"]["switch_nfin"],
+                          "netlist": hashlib.sha256(subckt_header(ring.INVERTER)[0].read_bytes()).hexdigest()}
+                         if shard.grid == "driven" else None),
               "points": [vars(point) for point in points(spec, shard)]}
     text = json.dumps(inputs, sort_keys=True, default=str)
     return hashlib.sha256(text.encode()).hexdigest()[:16]

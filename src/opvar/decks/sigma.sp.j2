@@ -13,6 +13,19 @@ VVDD vdd 0 {{ vdd }}
 V{{ source.node }} {{ source.node }} 0 {{ source.value }}
 {% endfor %}
 
+{% if driver %}
+* RING DRIVER
+* The measured pin is driven as in the ring: INVx1 through an on switch, with an off switch on each side
+.include "{{ driver.netlist }}"
+Xdriver 0 vdd drive out {{ driver.inverter }}
+Nonn out vdd {{ driver.pin }} 0 nmos_rvt L={{ driver.l }} NFIN={{ driver.nfin }}
+Nonp out 0 {{ driver.pin }} vdd pmos_rvt L={{ driver.l }} NFIN={{ driver.nfin }}
+Noutn out 0 0 0 nmos_rvt L={{ driver.l }} NFIN={{ driver.nfin }}
+Noutp out vdd 0 vdd pmos_rvt L={{ driver.l }} NFIN={{ driver.nfin }}
+Npinn {{ driver.pin }} 0 0 0 nmos_rvt L={{ driver.l }} NFIN={{ driver.nfin }}
+Npinp {{ driver.pin }} vdd 0 vdd pmos_rvt L={{ driver.l }} NFIN={{ driver.nfin }}
+
+{% endif %}
 * DEVICE UNDER TEST
 Xdut {{ dut }}
 CLOAD {{ output }} 0 {cl}

@@ -288,6 +288,33 @@ The sigma-0 bench delay is compared, for each QN edge, with the written CLK to Q
 
 SDFHx1's edges differ by 3.64 ps against its 2.61 ps limit, so an exchange is caught on the falling edge only, with 1.04 ps to spare. The bench's INVx1 driver puts it 1.0 to 1.3 % above a straight ramp of the same slew, which is most of the remaining difference.
 
+## Sigma benches
+
+Every delay arc gets its sigma from a bench of the cell alone (`src/opvar/decks/sigma.sp.j2`, `opvar study sigma`). The measured pin takes the delay table's straight ramp up and, in the same transient, down again, the output drives a capacitor, and the side pins sit in the arc's state: CLK held transparent for the latches' D to Q, ENA high and SE low with CLK low for the settle time first for the clock gates, D set while the latch is closed before each opening edge for the latches' CLK to Q, and for the flip-flops a short CLK pulse that stores 0 before the two measured captures, with SE low and SI opposite to D on SDFHx1. Only the DUT's lengths vary, with the draws of ring element 0 in the ring sample of the same index, which are also the draws of the flip-flop bench sample of that index. One sample is one ngspice session that loops over its points with `alterparam` and `reset`, at the nominal tables' 1 ps maximum step. The settle time is 500.37 ps and the gap after each measured ramp 2,500 ps, so that no source corner and no stop lies on the 1 ps step grid, and a test checks every deck for it. An output that does not leave its old rail, cross the thresholds or reach the new rail within its window is a circuit outcome of the sample; the sample is left out of every figure of its shard by index and counted, and never gives a delay.
+
+At sigma 0 the bench gives the written 0.50 V tables of all eight arcs within 1 % or 0.5 ps at every point it runs (33 points of the study, and the whole 7 x 7 grid of the two pilot arcs). Most points agree within 0.01 ps, since the deck is the nominal tables' own ramp and step. The exceptions are the falling D to Q edge of both latches, 0.38 ps (DHLx1) and 0.37 ps (DLLx2) faster than the table at (40 ps, 0.72 fF), where the nominal table starts its falling edge from an operating point with D high and the bench from a rise 2.5 ns earlier, and SDFHx1's rising QN edge at (10 ps, 46.08 fF), 0.29 ps slower. The stage "sigma benches" of `opvar build` runs this comparison on the committed sigma-0 records.
+
+### Operating point
+
+The ring cells' D to Q and CLK to GCLK arcs run at one more point, the DUT's operating point in its sigma-0 ring. `opvar study operating` runs the ring in the five settings that hold element 0, with a zero-volt source between its DUT output and the inverter input, and measures the DUT input's 10 to 90 % slew and the charge into the inverter input from the DUT input's crossing of VDD / 2 to the output's, over the voltage the output moved in that time. The five settings agree within 0.2 ps in slew and 0.01 fF in load.
+
+| Cell | Input slew rise / fall (ps) | Load up to the threshold rise / fall (fF) | Ring DUT delay rise / fall (ps) | Sigma-0 bench at the point, rise / fall (ps) |
+|---|---|---|---|---|
+| DHLx1 | 29.75 / 21.08 | 0.400 / 0.390 | 50.34 / 56.95 | 51.14 / 56.98 |
+| DLLx2 | 29.36 / 20.30 | 0.398 / 0.394 | 56.31 / 65.98 | 57.02 / 65.80 |
+| ICGx1 | 97.64 / 69.73 | 0.403 / 0.391 | 55.12 / 48.15 | 54.44 / 47.08 |
+| ICGx3 | 95.36 / 68.53 | 0.401 / 0.392 | 65.90 / 58.04 | 61.92 / 53.29 |
+
+The load lies under the table's first load of 0.72 fF, as the review found (about 0.40 fF). One capacitor serves both edges, so the bench takes the mean of the two loads. The sigma-0 bench with a straight ramp of the in-ring slew gives the ring's own DUT delay within 2.3 % for the latches and ICGx1, and 6.0 % and 8.2 % faster for ICGx3, whose in-ring CLK edge, from INVx1 through a switch, is far from straight at 95 ps. The build holds this comparison to 10 %, which a doubled slew exceeds (at the first load the ICGx3 table rises 44 % from 80 to 160 ps, around its in-ring slew of 95 ps), and the operating point to the ring inputs it was taken under.
+
+### Pilot and sub-grid
+
+The pilot ran 20 paired samples on the whole 7 x 7 grid of ICGx3 CLK to GCLK and DHLx1 D to Q at 1.8 nm (runs in `reports/tt_0p50v_25c/sigma.md`). From a sub-grid, each fill interpolates either the sigma or its ratio to the nominal table, bilinearly on the index values or on their logarithms, and is compared with the pilot's own sigma at every point off the sub-grid. The bound is half the specification's sigma bound, 5 % or 0.1 ps.
+
+On the plan's 4 x 4 sub-grid (every other point) no fill holds the delay sigma on either arc. The best, the sigma on linear axes, misses ICGx3 rise by +5.33 % at (320 ps, 23.04 fF), ICGx3 fall at five points (worst +7.32 % at 80 ps, 23.04 fF), DHLx1 rise by +5.68 % at (320 ps, 5.76 fF) and DHLx1 fall at six points (worst +7.09 % at 80 ps, 5.76 fF). The delay sigma grows with the input slew from about 0.5 ps at 10 ps to about 4 ps at 640 ps, slowly below 80 ps and then in proportion, so a straight line from 40 to 160 ps overstates it at 80 ps. The ratio to the nominal table and the logarithmic axes do worse. The slew sigma holds on the 4 x 4 sub-grid as a sigma on linear axes on both arcs.
+
+The denser sub-grid that holds takes the slews at positions 0, 2, 3, 4 and 6 (10, 40, 80, 160, 640 ps) and the loads at positions 0, 2, 3, 4, 5 and 6 (0.72, 2.88, 5.76, 11.52, 23.04, 46.08 fF), 30 points. ICGx3 needs the 80 ps slew and DHLx1 the 5.76 and 23.04 fF loads. With the sigma on linear axes its worst pilot points are, in delay, ICGx3 +2.66 % rise and -2.42 % fall, DHLx1 +4.14 % rise and -2.41 % fall, and in slew at most 0.091 ps against the 0.1 ps floor (DHLx1 fall, where the slew sigma is 0.75 ps). So both quantities are filled as a sigma, bilinearly on linear axes, and the study runs the 30 points, the two check points and the operating point. The check point (20 ps, 1.44 fF) stays off both axes of the sub-grid; (320 ps, 23.04 fF) now lies on a load of the sub-grid and checks the fill along the slew axis in its last interval.
+
 ## Nominal models
 
 Each table pair (delay and slew of one arc and output edge) is one ngspice session that loops over the 49 points with `alterparam` and `reset`. The input is a straight ramp whose 10 to 90 % time is the index slew, and the thresholds and slew derate are those of the kit's SEQ Liberty header (50 % delay, 10 to 90 % slew).
@@ -455,7 +482,7 @@ SDFHx1 is not mapped. `dfflibmap` in Yosys 0.69 skips a cell whose next_state is
 
 These rules are fixed now so that the parts follow them when they are built. Each stands on `signoff/pending` until then.
 
-- The POCV sub-grid drives the measured pin directly with the same straight ramp as the nominal tables, because INVx1 in front of the pin would sharpen a slow ramp and understate the sigma at slow slews. INVx1 stays only in the fan-out-of-four flip-flop bench, and one slow-slew sigma point is compared with a separate simulation.
+- One slow-slew sigma point of the sigma bench is compared with a separate simulation. The bench itself drives the measured pin directly with the nominal tables' straight ramp (section "Sigma benches"), because INVx1 in front of the pin would sharpen a slow ramp and understate the sigma at slow slews.
 - Latch CLK to Q arcs get sigma tables from the same sub-grid, with D stable before the opening edge. The build fails when a delay arc of a sigma library has no sigma tables and is neither left out nor on the pending list.
 - The timed paths keep their 10 % bound against mu - 3 sigma and mu + 3 sigma, and half of OpenSTA's late-minus-early spread must also match the chain's 3 sigma within 25 % at both depths. Without that a missing or doubled sigma passes the 10 % bound.
 
