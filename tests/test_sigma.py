@@ -331,24 +331,26 @@ def test_check_point_bound_just_inside_and_just_past(value, measured, inside):
     assert check_error(value, measured) is inside
 
 
-def check_item(arc_edge, error, limit=1.0):
-    return {"edge": arc_edge, "quantity": "delay", "point": (5, 5), "filled": 10 + error, "measured": 10.0,
-            "error": error, "limit": limit}
-
-
-def test_check_point_miss_must_stand_on_the_pending_list():
-    entries = [("ICGx3_ASAP7_75t_R/clk_gclk", check_item("rise", 1.2)), ("ICGx3_ASAP7_75t_R/clk_gclk", check_item("fall", 0.1))]
-    problems = sigma.check_point_verdicts(entries, {})
+def test_sigma_miss_must_stand_on_the_pending_list():
+    entries = [("ICGx3_ASAP7_75t_R/clk_gclk/rise", "check point delay at (5, 5): +12.0 %"),
+               ("ICGx3_ASAP7_75t_R/clk_gclk/fall", None)]
+    problems = sigma.miss_verdicts(entries, {})
     assert len(problems) == 1 and "ICGx3_ASAP7_75t_R/clk_gclk/rise" in problems[0] and "+12.0 %" in problems[0]
-    assert sigma.check_point_verdicts(entries, {"ICGx3_ASAP7_75t_R/clk_gclk/rise": "measured"}) == []
+    assert sigma.miss_verdicts(entries, {"ICGx3_ASAP7_75t_R/clk_gclk/rise": "measured"}) == []
 
 
-def test_listed_check_point_miss_that_passes_must_leave_the_list():
-    entries = [("ICGx3_ASAP7_75t_R/clk_gclk", check_item("rise", 0.5))]
-    problems = sigma.check_point_verdicts(entries, {"ICGx3_ASAP7_75t_R/clk_gclk/rise": "measured"})
+def test_an_arc_missing_one_check_and_meeting_another_stays_a_miss():
+    entries = [("ICGx3_ASAP7_75t_R/clk_gclk/rise", None), ("ICGx3_ASAP7_75t_R/clk_gclk/rise", "ring check: -24.4 %")]
+    assert sigma.miss_verdicts(entries, {"ICGx3_ASAP7_75t_R/clk_gclk/rise": "measured"}) == []
+    assert sigma.miss_verdicts(list(reversed(entries)), {"ICGx3_ASAP7_75t_R/clk_gclk/rise": "measured"}) == []
+
+
+def test_listed_sigma_miss_that_passes_must_leave_the_list():
+    entries = [("ICGx3_ASAP7_75t_R/clk_gclk/rise", None)]
+    problems = sigma.miss_verdicts(entries, {"ICGx3_ASAP7_75t_R/clk_gclk/rise": "measured"})
     assert len(problems) == 1 and "take it off" in problems[0]
-    problems = sigma.check_point_verdicts(entries, {"DHLx1_ASAP7_75t_R/d_q/fall": "measured"})
-    assert len(problems) == 1 and "no study" in problems[0]
+    problems = sigma.miss_verdicts(entries, {"DHLx1_ASAP7_75t_R/d_q/fall": "measured"})
+    assert len(problems) == 1 and "no check judged it" in problems[0]
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -645,7 +647,7 @@ def test_operating_command_refuses_a_cell_without_a_ring_arc(tmp_path, monkeypat
 def test_build_stage_fails_on_missing_records(tmp_path, monkeypatch):
     monkeypatch.setattr(sigma, "RESULTS", tmp_path / "none")
     problems = sigma.build_problems(SPEC, "ci", {}, out=open("/dev/null", "w"))
-    for part in ("sigma 0", "operating point", "pilot fill", "check points", "ring check", "rerun"):
+    for part in ("sigma 0", "operating point", "pilot fill", "check points and ring check", "rerun"):
         assert any(problem.startswith(f"{part}: ") for problem in problems), part
 
 

@@ -974,9 +974,10 @@ def ring_rows(spec, cell_name, level):
     return shard, rows
 
 
-def ring_check_problems(spec, out=sys.stdout):
-    """The ring check of every ring arc: the bench at the operating point against ring element 0."""
-    problems = []
+def ring_check_entries(spec, out=sys.stdout):
+    """The ring check of every ring arc, the bench at the operating point against ring element 0: per arc
+    and edge, (CELL/ARC/EDGE, what missed or None)."""
+    entries = []
     level = spec["sigma"]["level_nm"]
     for name in spec["sigma"]["ring_arcs"]:
         found = arc_figures(spec, name, "study", level)
@@ -987,11 +988,12 @@ def ring_check_problems(spec, out=sys.stdout):
             print(f"ring check {name} {edge}: bench {item['bench']:.4f} ps at the operating point, ring element 0 "
                   f"{item['ring']:.4f} ps over {check['samples']} samples (limit {item['limit']:.4f} ps); edges "
                   f"{check['separation']:.4f} ps apart, a swap {'is' if check['swap_caught'] else 'is not'} caught", file=out)
+            missed = None
             if abs(item["error"]) > item["limit"]:
-                problems.append(f"{name} {edge}: bench sigma {item['bench']:.4f} ps at the operating point, ring element 0 "
-                                f"{item['ring']:.4f} ps ({100 * item['error'] / item['ring']:+.1f} %, limit "
-                                f"{item['limit']:.4f} ps)")
-    return problems
+                missed = (f"ring check: bench sigma {item['bench']:.4f} ps at the operating point, ring element 0 "
+                          f"{item['ring']:.4f} ps ({100 * item['error'] / item['ring']:+.1f} %, limit {item['limit']:.4f} ps)")
+            entries.append((f"{name}/{edge}", missed))
+    return entries
 
 
 MISS_PREFIX = "sigma:"
@@ -1002,29 +1004,28 @@ def listed_misses(rows):
     return {key[len(MISS_PREFIX):]: reason for key, reason in rows if key.startswith(MISS_PREFIX)}
 
 
-def check_point_verdicts(entries, listed):
-    """Problems from the check-point comparisons [(arc, entry)]: an arc and edge that misses must stand on
-    the pending list as sigma:CELL/ARC/EDGE, and a listed one that meets the bound must leave it."""
-    problems, missed = [], set()
-    for name, item in entries:
-        label = f"{name}/{item['edge']}"
-        if abs(item["error"]) > item["limit"]:
-            missed.add(label)
-            if label not in listed:
-                problems.append(f"{label} {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, bench "
-                                f"{item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.1f} %, limit "
-                                f"{item['limit']:.4f} ps), and it is not on the pending list")
-    judged = {f"{name}/{item['edge']}" for name, item in entries}
-    problems += [f"{label} is listed as a check-point miss but meets the bound; take it off the pending list"
+def miss_verdicts(entries, listed):
+    """Problems from the judged (CELL/ARC/EDGE, what missed or None) entries of the check points and the ring
+    check. An arc and edge that misses must stand on the pending list as sigma:CELL/ARC/EDGE, and a listed
+    one that meets every check, or that no check judged, must leave it."""
+    judged, missed, problems = set(), set(), []
+    for label, miss in entries:
+        judged.add(label)
+        if miss is None:
+            continue
+        missed.add(label)
+        if label not in listed:
+            problems.append(f"{label} {miss}, and it is not on the pending list")
+    problems += [f"{label} is listed as a sigma miss but meets every check; take it off the pending list"
                  for label in sorted(set(listed) & judged - missed)]
-    problems += [f"{label} is listed as a check-point miss but no study of it was judged"
-                 for label in sorted(set(listed) - judged)]
+    problems += [f"{label} is listed as a sigma miss but no check judged it" for label in sorted(set(listed) - judged)]
     return problems
 
 
-def check_point_problems(spec, listed, out=sys.stdout):
-    """Every studied arc's fill at the check points against its bench, judged by check_point_verdicts. The
-    ring arcs must have a study; the others are judged once theirs exists."""
+def check_point_entries(spec, out=sys.stdout):
+    """Every studied arc's fill at the check points against its bench: per arc, edge and quantity,
+    (CELL/ARC/EDGE, what missed or None). The ring arcs must have a study; the others are judged once
+    theirs exists."""
     entries = []
     for name in spec["sigma"]["arcs"]:
         shard = shard_of(spec, name, spec["sigma"]["level_nm"])
@@ -1035,8 +1036,18 @@ def check_point_problems(spec, listed, out=sys.stdout):
             print(f"check point {name} {item['edge']} {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, "
                   f"bench {item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.2f} %, limit "
                   f"{item['limit']:.4f} ps)", file=out)
-            entries.append((name, item))
-    return check_point_verdicts(entries, listed)
+            missed = None
+            if abs(item["error"]) > item["limit"]:
+                missed = (f"check point {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, bench "
+                          f"{item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.1f} %, limit "
+                          f"{item['limit']:.4f} ps)")
+            entries.append((f"{name}/{item['edge']}", missed))
+    return entries
+
+
+def miss_problems(spec, listed, out=sys.stdout):
+    """The check points and the ring check of every studied arc, judged against the listed misses."""
+    return miss_verdicts(check_point_entries(spec, out) + ring_check_entries(spec, out), listed)
 
 
 def zero_gate(spec, out=sys.stdout):
@@ -1170,8 +1181,7 @@ def build_problems(spec, profile, listed, out=sys.stdout):
     parts = (("sigma 0", lambda: zero_gate(spec, out)),
              ("operating point", lambda: operating_problems(spec, out)),
              ("pilot fill", lambda: pilot_problems(spec, out)),
-             ("check points", lambda: check_point_problems(spec, listed, out)),
-             ("ring check", lambda: ring_check_problems(spec, out)),
+             ("check points and ring check", lambda: miss_problems(spec, listed, out)),
              ("rerun", lambda: ci_rerun(spec, profile, out=out)))
     problems = []
     for name, part in parts:
