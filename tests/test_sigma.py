@@ -656,3 +656,12 @@ def test_operating_point_under_other_ring_inputs_fails(monkeypatch):
     spec["ring"]["element_delay_ps"]["ICGx1_ASAP7_75t_R"] = {CORNER: 90.0}
     problems = sigma.operating_problems(spec, out=open("/dev/null", "w"))
     assert len(problems) == 1 and problems[0].startswith("ICGx1_ASAP7_75t_R: the operating point was taken under")
+
+
+def test_every_committed_sigma_record_carries_the_current_input_hash():
+    manifests = sorted(sigma.RESULTS.glob("*/*/*/*/manifest.json"))
+    assert manifests
+    for path in manifests:
+        manifest = json.loads(path.read_text())
+        shard = sigma.Shard.parse(manifest["shard"])
+        assert manifest["input_hash"] == sigma.input_hash(SPEC, shard), manifest["shard"]

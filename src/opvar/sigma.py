@@ -584,11 +584,11 @@ def input_hash(spec, shard):
               "netlist": hashlib.sha256(subckt_header(shard.cell)[0].read_bytes()).hexdigest(),
               "cell": specification.cell(spec, shard.cell),
               "sigma": {key: spec["sigma"][key] for key in SIMULATED},
-              "driver": ({"slew_ps": spec["sigma"]["driver_slew_ps"], "switch_l_nm": spec["ring"]["switch_l_nm"],
-                          "switch_nfin": spec["ring"]["switch_nfin"],
-                          "netlist": hashlib.sha256(subckt_header(ring.INVERTER)[0].read_bytes()).hexdigest()}
-                         if shard.grid == "driven" else None),
               "points": [vars(point) for point in points(spec, shard)]}
+    if shard.grid == "driven":
+        inputs["driver"] = {"slew_ps": spec["sigma"]["driver_slew_ps"], "switch_l_nm": spec["ring"]["switch_l_nm"],
+                            "switch_nfin": spec["ring"]["switch_nfin"],
+                            "netlist": hashlib.sha256(subckt_header(ring.INVERTER)[0].read_bytes()).hexdigest()}
     text = json.dumps(inputs, sort_keys=True, default=str)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
