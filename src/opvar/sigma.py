@@ -29,9 +29,10 @@ FF = 1e-15
 
 EDGES = ("rise", "fall")
 QUANTITIES = ("delay", "slew")
-# the [sigma] keys that reach a deck
+# the [sigma] keys that reach a deck; the pilot runs the whole grid, whatever the sub-grid and check points
 SIMULATED = ("corner", "settle_ps", "gap_ps", "setup_ramp_ps", "max_step_ps", "settled_share", "sub_grid",
              "check_points")
+PILOT_UNUSED = ("sub_grid", "check_points")
 
 
 # ARCS
@@ -583,7 +584,8 @@ def input_hash(spec, shard):
               "models": f"{spec['kit']['models_dir']}/{corner['models']}",
               "netlist": hashlib.sha256(subckt_header(shard.cell)[0].read_bytes()).hexdigest(),
               "cell": specification.cell(spec, shard.cell),
-              "sigma": {key: spec["sigma"][key] for key in SIMULATED},
+              "sigma": {key: spec["sigma"][key] for key in SIMULATED
+                        if not (shard.grid == "pilot" and key in PILOT_UNUSED)},
               "points": [vars(point) for point in points(spec, shard)]}
     if shard.grid == "driven":
         inputs["driver"] = {"slew_ps": spec["sigma"]["driver_slew_ps"], "switch_l_nm": spec["ring"]["switch_l_nm"],
@@ -591,6 +593,35 @@ def input_hash(spec, shard):
                             "netlist": hashlib.sha256(subckt_header(ring.INVERTER)[0].read_bytes()).hexdigest()}
     text = json.dumps(inputs, sort_keys=True, default=str)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def restamp(spec, shard, label="sigmarestamp"):
+    """Give a record taken under an older input hash the current one, once its last sample reproduces at
+    every point within the rerun tolerance under the current inputs. Returns (message, error)."""
+    check_shard(spec, shard)
+    folder = record_folder(shard)
+    manifest = runner.read_manifest(folder)
+    if manifest is None:
+        return None, f"{shard.name}: no committed record"
+    record = load_record(spec, shard)
+    current = input_hash(spec, shard)
+    if manifest.get("input_hash") == current:
+        return f"{shard.name}: already recorded with sigma inputs {current}", None
+    tools = spice.versions(str(expand(spec["kit"]["osdi"])))
+    if manifest.get("versions") != tools:
+        return None, f"{shard.name}: recorded under {manifest.get('versions')}, this machine has {tools}"
+    sample = max(record)
+    fresh = runner.work(simulate, spec, shard, sample, f"{label}{os.getpid()}")[0]
+    problems = []
+    for entry in fresh["points"]:
+        problems += rerun_differences(entry, record[sample][entry["point"].name], spec["limits"],
+                                      f"{shard.name} sample {sample} point {entry['point'].name}")
+    if problems:
+        return None, "; ".join(problems[:3]) + "; record the shard again"
+    manifest["restamped"] = {"from": manifest.get("input_hash"), "sample": sample, "git_commit": runner.git_commit()}
+    manifest["input_hash"] = current
+    (folder / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    return f"{shard.name}: sample {sample} reproduced at all {len(fresh['points'])} points; sigma inputs now {current}", None
 
 
 def count_for(spec, shard):
@@ -1453,6 +1484,9 @@ def register_study(studies):
     parser.add_argument("--samples", type=int, default=None,
                         help="samples 0..N-1 (default 1 at sigma 0, else [sigma] samples or pilot_samples)")
     parser.add_argument("--jobs", type=int, default=1, help="local worker processes")
+    parser.add_argument("--restamp", action="store_true",
+                        help="rerun the last sample of a record taken under an older input hash and, when it "
+                             "reproduces, give the record the current hash")
     parser.add_argument("--no-progress", action="store_true")
     parser.set_defaults(run=command_study)
     operating = studies.add_parser("operating", help="the ring's operating point of a ring cell's DUT, from its "
@@ -1465,6 +1499,10 @@ def register_study(studies):
 def command_study(args, spec):
     try:
         shard = Shard.parse(args.shard)
+        if args.restamp:
+            message, error = restamp(spec, shard)
+            print(message or f"opvar study sigma: {error}", file=sys.stderr if error else sys.stdout)
+            return 1 if error else 0
         written, error = study(spec, shard, args.samples, args.jobs, progress=not args.no_progress)
     except (ValueError, ToolFailure, KitError) as failure:
         print(f"opvar study sigma: {failure}", file=sys.stderr)
