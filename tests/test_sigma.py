@@ -414,6 +414,8 @@ def test_level_factor_on_a_hand_built_shard():
     assert found["ring"] == pytest.approx(math.sqrt(88 / 32), abs=1e-9)
     assert found["bench"] == pytest.approx(math.sqrt((16 / 9 + 1 / 9 + 25 / 9) / 2), abs=1e-9)
     assert found["factor"] == pytest.approx(1.6583124 / 1.5275252, abs=1e-6)
+    # element 0 alone: 10, 12 and 14 ps, sigma 2
+    assert found["element0"] == pytest.approx(2.0, abs=1e-12)
     # fall: ring 20, 21, 22 pooled, sum of squares 11 x 2 = 22, sigma sqrt(22 / 32); bench the same as rise
     fall = sigma.level_factor(rows, 11, figures, "fall")
     assert fall["factor"] == pytest.approx(math.sqrt(22 / 32) / 1.5275252, abs=1e-6)
@@ -665,3 +667,40 @@ def test_every_committed_sigma_record_carries_the_current_input_hash():
         manifest = json.loads(path.read_text())
         shard = sigma.Shard.parse(manifest["shard"])
         assert manifest["input_hash"] == sigma.input_hash(SPEC, shard), manifest["shard"]
+
+
+def sigma_restamp_copy(tmp_path, monkeypatch, change):
+    shard = sigma.Shard.parse("DHLx1_ASAP7_75t_R/d_q/tt_0p50v_25c/s0p0")
+    copied = tmp_path / shard.name
+    shutil.copytree(sigma.record_folder(shard), copied)
+    shutil.copytree(sigma.operating_folder(shard.cell, CORNER), tmp_path / shard.cell / CORNER)
+    manifest = json.loads((copied / "manifest.json").read_text())
+    manifest["input_hash"] = "0000000000000000"
+    (copied / "manifest.json").write_text(json.dumps(manifest))
+    monkeypatch.setattr(sigma, "RESULTS", tmp_path)
+    record = sigma.load_record(SPEC, shard)
+
+    def work(simulate, spec, shard_, sample, run_id):
+        found = []
+        for point in sigma.points(SPEC, shard_):
+            row = dict(record[sample][point.name], point=point)
+            row["rise_delay_ps"] += change
+            found.append(row)
+        return {"sample": sample, "points": found}, {}
+    monkeypatch.setattr(runner, "work", work)
+    return shard, copied
+
+
+def test_sigma_restamp_gives_a_reproduced_record_the_current_hash(tmp_path, monkeypatch):
+    shard, copied = sigma_restamp_copy(tmp_path, monkeypatch, 0.2)
+    message, error = sigma.restamp(SPEC, shard)
+    assert error is None and "reproduced at all 33 points" in message
+    manifest = json.loads((copied / "manifest.json").read_text())
+    assert manifest["input_hash"] == sigma.input_hash(SPEC, shard) and manifest["restamped"]["from"] == "0000000000000000"
+
+
+def test_sigma_restamp_refuses_a_record_that_moved(tmp_path, monkeypatch):
+    shard, copied = sigma_restamp_copy(tmp_path, monkeypatch, 2.0)
+    message, error = sigma.restamp(SPEC, shard)
+    assert message is None and "rise_delay_ps" in error and "record the shard again" in error
+    assert json.loads((copied / "manifest.json").read_text())["input_hash"] == "0000000000000000"

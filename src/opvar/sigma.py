@@ -817,8 +817,10 @@ def level_factor(ring_rows, elements, bench_figures, edge):
     """The pooled in-ring DUT delay sigma over the bench's delay sigma at the operating point."""
     pooled = ring_sigma(ring_rows, elements, edge)
     at_op = bench_figures["op", edge, "delay"]
+    first = [ring.number(row, f"dut_{edge[0]}0") for row in ring_rows if row.get("outcome") == "ok"]
     return {"ring": pooled["sigma"], "ring_low": pooled["low"], "ring_high": pooled["high"],
-            "ring_samples": pooled["count"], "bench": at_op["sigma"], "factor": pooled["sigma"] / at_op["sigma"]}
+            "ring_samples": pooled["count"], "element0": float(np.std(first, ddof=1)), "bench": at_op["sigma"],
+            "factor": pooled["sigma"] / at_op["sigma"]}
 
 
 def ring_check(ring_rows, record, limits):
@@ -847,6 +849,24 @@ def ring_check(ring_rows, record, limits):
     found["swap_caught"] = any(abs(found[edge]["swapped_error"]) > found[edge]["swapped_limit"] for edge in EDGES)
     return found
 
+
+
+def driven_comparison(ring_rows_, record, driven):
+    """Per edge, the mean and sigma of the DUT delay at the operating point with the straight ramp, with the
+    ring's driver, and of ring element 0 in the ring, over the samples valid in all three."""
+    kept = set(kept_samples(record)[0]) & set(kept_samples(driven)[0])
+    ring_valid = {int(row["sample"]): row for row in ring_rows_ if row.get("outcome") == "ok"}
+    paired = sorted(sample for sample in kept if sample in ring_valid)
+    if len(paired) < 2:
+        raise ToolFailure(f"{len(paired)} sample(s) valid in the bench, the driven bench and the ring, two required")
+    found = {"samples": len(paired)}
+    for edge in EDGES:
+        series = {"ramp": values_at(record, paired, "op", edge, "delay"),
+                  "driven": values_at(driven, paired, "op", edge, "delay"),
+                  "ring": [ring.number(ring_valid[sample], f"dut_{edge[0]}0") for sample in paired]}
+        found[edge] = {name: {"mean": float(np.mean(data)), "sigma": float(np.std(data, ddof=1))}
+                       for name, data in series.items()}
+    return found
 
 
 # GATES
@@ -1376,7 +1396,7 @@ def report(spec, corner_name=None, out_root=None):
                      "(%)", "At", "Limit (ps)", "Every point within"], pilot_rows), ""]
 
     # STUDY
-    surface_parts, level_rows, check_rows, ring_rows_, cv_tables, cost_rows = [], [], [], [], {}, []
+    surface_parts, level_rows, check_rows, ring_rows_, cv_tables, cost_rows, driven_rows = [], [], [], [], {}, [], []
     listed = {}
     for name in sigma_spec["ring_arcs"]:
         found = arc_figures(spec, name, "study", level)
@@ -1405,8 +1425,9 @@ def report(spec, corner_name=None, out_root=None):
             item = level_factor(rows, spec["ring"]["elements"], found.figures, edge)
             factors[edge] = item["factor"]
             level_rows.append([name, edge, f"{item['ring']:.4f} ({item['ring_low']:.4f} to {item['ring_high']:.4f})",
-                               f"{item['bench']:.4f}", f"{item['factor']:.4f}", f"`{ring_shard.name}`, runs "
-                               f"{', '.join(ring_manifest.get('runs', []))}"])
+                               f"{item['element0']:.4f}", f"{item['bench']:.4f}", f"{item['factor']:.4f}",
+                               f"{item['ring'] / item['element0']:.4f}", f"{item['element0'] / item['bench']:.4f}",
+                               f"`{ring_shard.name}`, runs {', '.join(ring_manifest.get('runs', []))}"])
 
         tables = filled_tables(spec, found.figures, found.nominal)
         for edge in EDGES:
@@ -1427,6 +1448,17 @@ def report(spec, corner_name=None, out_root=None):
                                _point_label(corner, f"{item['point'][0]}_{item['point'][1]}"), f"{item['filled']:.4f}",
                                f"{item['measured']:.4f}", f"{100 * item['error'] / item['measured']:+.2f}",
                                f"{item['limit']:.4f}", "pass" if inside else "miss"])
+        driven_shard = shard_of(spec, name, level, "driven")
+        driven = load_record(spec, driven_shard)
+        runs.update((runner.read_manifest(record_folder(driven_shard)) or {}).get("runs", []))
+        compared = driven_comparison(rows, found.record, driven)
+        for edge in EDGES:
+            item = compared[edge]
+            driven_rows.append([name, edge, compared["samples"], f"{item['ramp']['mean']:.3f} / {item['ramp']['sigma']:.4f}",
+                                f"{item['driven']['mean']:.3f} / {item['driven']['sigma']:.4f}",
+                                f"{item['ring']['mean']:.3f} / {item['ring']['sigma']:.4f}",
+                                f"{100 * (item['ramp']['sigma'] - item['ring']['sigma']) / item['ring']['sigma']:+.1f}",
+                                f"{100 * (item['driven']['sigma'] - item['ring']['sigma']) / item['ring']['sigma']:+.1f}"])
         check = ring_check(rows, found.record, sigma_spec)
         for edge in EDGES:
             item = check[edge]
@@ -1443,9 +1475,11 @@ def report(spec, corner_name=None, out_root=None):
     body += ["## Level", "",
              "The pooled in-ring DUT sigma of the ring shard (every element, every valid sample, with its 95 % "
              "interval) over the bench's delay sigma at the operating point. The whole table of an edge takes this "
-             "factor.", "",
-             _table(["Arc", "Output edge", "Ring pooled sigma (ps)", "Bench sigma at op (ps)", "Level factor",
-                     "Ring record"], level_rows), ""]
+             "factor. It is the product of two parts, given beside it: the pooled sigma over ring element 0's own "
+             "in-ring sigma, which is the sampling of element 0's 100 draws, and element 0's in-ring sigma over the "
+             "bench's, which is what the ring check holds to 10 %.", "",
+             _table(["Arc", "Output edge", "Ring pooled sigma (ps)", "Ring element 0 sigma (ps)", "Bench sigma at op (ps)",
+                     "Level factor", "Pooled / element 0", "Element 0 / bench", "Ring record"], level_rows), ""]
     body += ["## Check points", "",
              f"The unscaled fill against the bench at the two points the fill never uses, limit {sigma_spec['bound_pct']} % "
              f"or {sigma_spec['bound_ps']} ps. A miss stands on the pending list by arc and edge, and its cell stays "
@@ -1459,6 +1493,14 @@ def report(spec, corner_name=None, out_root=None):
              "other edge, miss the limit.", "",
              _table(["Arc", "Output edge", "Samples", "Bench sigma (ps)", "Ring element 0 sigma (ps)",
                      "Bench - ring (%)", "Limit (ps)", "Result", "Edges apart (ps)", "Swap caught"], ring_rows_), ""]
+    body += ["## Driven operating point", "",
+             f"The ring check compares a straight ramp with a DUT input that the ring's INVx1 drives through a switch. "
+             f"The driven shard runs the operating point again with that driver in front of the measured pin (INVx1 at "
+             f"drawn lengths, its input ramp {sigma_spec['driver_slew_ps']} ps, an on switch and an off switch on each "
+             "side), on the same draws. Mean / sigma of the DUT delay from the pin's 50 % crossing, in ps, over the "
+             "samples valid in all three.", "",
+             _table(["Arc", "Output edge", "Samples", "Straight ramp", "Ring driver", "Ring element 0",
+                     "Ramp - ring, sigma (%)", "Driver - ring, sigma (%)"], driven_rows), ""]
     body += ["## Cost", "",
              "CPU seconds of ngspice per transient (one point of one sample, both output edges), from the rows of "
              "each study record.", "",
