@@ -61,6 +61,17 @@ def test_side_pins_sit_in_the_state_of_the_arc():
     assert [float(level) for level in data[1::2]] == [0.5 - float(level) for level in scan_input[1::2]]
 
 
+@pytest.mark.parametrize("name, opening, other", [("DLLx2_ASAP7_75t_R/clk_q", "rf", "rr"),
+                                                   ("DHLx1_ASAP7_75t_R/clk_q", "rr", "rf")])
+def test_latch_opening_edge_takes_the_ramp_of_its_own_direction(name, opening, other):
+    shard = sigma.shard_of(SPEC, name, 1.8)
+    text = sigma.build_deck(SPEC, shard, 0, [sigma.grid_point(specification.corner(SPEC, CORNER), 1, 1)])[0]
+    clock = re.search(r"^Vclk clk 0 PWL\((.*)\)$", text, re.M).group(1)
+    assert clock.count(f"+{opening}}}") == 2 and f"+{other}}}" not in clock
+    # the latch opens at t = 0: DLLx2 with CLK low, DHLx1 with CLK high
+    assert clock.split()[1] == ("0" if opening == "rf" else "0.5")
+
+
 def corner_times(text):
     """Every PWL corner and stop of a rendered deck, point by point, in seconds."""
     found = []

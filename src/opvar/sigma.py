@@ -339,9 +339,10 @@ def plan(cell, arc, vdd, settle, gap, setup):
         opened = nldm.transparent_level(cell) * vdd
         closed = vdd - opened
         opening = "rise" if opened else "fall"
+        ramp = "rr" if opened else "rf"
         start = 3 * settle
-        clock = pwl(opened, [(settle, setup, closed), (start, "rr", opened), ("tb-2*" + f"{settle:.6g}", setup, closed),
-                             ("tb", "rr", opened)])
+        clock = pwl(opened, [(settle, setup, closed), (start, ramp, opened), ("tb-2*" + f"{settle:.6g}", setup, closed),
+                             ("tb", ramp, opened)])
         data = pwl(0.0, [(2 * settle, setup, vdd), ("tb-" + f"{settle:.6g}", setup, 0.0)])
         return Plan([("CLK", clock), ("D", data)], [("rise", opening, "ta"), ("fall", opening, "tb")],
                     start, gap + 2 * settle, 2 * settle)
@@ -361,7 +362,7 @@ def plan(cell, arc, vdd, settle, gap, setup):
 
 def ramps(point, header):
     """Full ramps rr and rf of a point in seconds, from its rising and falling input slews. An arc whose
-    measured edges both rise (CLK to Q, CLK to QN) uses rr alone."""
+    measured edges share a direction (CLK to Q, CLK to QN) uses the ramp of that direction alone."""
     return (nldm.ramp_seconds(point.slew_rise, header, "rise"), nldm.ramp_seconds(point.slew_fall, header, "fall"))
 
 
