@@ -715,3 +715,53 @@ def test_sigma_restamp_refuses_a_record_that_moved(tmp_path, monkeypatch):
     message, error = sigma.restamp(SPEC, shard)
     assert message is None and "rise_delay_ps" in error and "record the shard again" in error
     assert json.loads((copied / "manifest.json").read_text())["input_hash"] == "0000000000000000"
+
+
+# SEPARATE DECK
+def test_the_nominal_deck_takes_the_sampled_lengths_on_the_instance_line_alone():
+    from opvar import liberty, nldm
+
+    corner = specification.corner(SPEC, CORNER)
+    header = liberty.kit_header(SPEC)
+    plain = nldm.arc_deck(SPEC, "DHLx1_ASAP7_75t_R", corner, "d_q_rise", [(6, 3)], header)[0]
+    sampled = nldm.arc_deck(SPEC, "DHLx1_ASAP7_75t_R", corner, "d_q_rise", [(6, 3)], header, "l0=2.1e-08 l1=1.9e-08")[0]
+    assert "XDUT vss vdd clk d q DHLx1_ASAP7_75t_R\nCLOAD q 0 {cl}\n" in plain
+    assert "XDUT vss vdd clk d q DHLx1_ASAP7_75t_R l0=2.1e-08 l1=1.9e-08\nCLOAD q 0 {cl}\n" in sampled
+    assert plain.replace(" l0=2.1e-08 l1=1.9e-08", "") == sampled.replace(" l0=2.1e-08 l1=1.9e-08", "")
+
+
+def test_separate_shard_runs_the_slow_slew_point_on_the_nominal_deck(monkeypatch):
+    from opvar import nldm
+
+    shard = sigma.Shard.parse("ICGx1_ASAP7_75t_R/clk_gclk/tt_0p50v_25c/s1p8-separate")
+    assert [point.name for point in sigma.points(SPEC, shard)] == ["6_3"]
+    decks = []
+
+    def fake(deck, expected, folder, osdi):
+        decks.append(deck)
+        return {"d_6_3": 200e-12, "t_6_3": 90e-12}, 1.0
+    monkeypatch.setattr(nldm, "simulate", fake)
+    row, _ = sigma.simulate(SPEC, shard, 4, "unused")
+    entry = row["points"][0]
+    assert entry["rise_delay_ps"] == 200.0 and entry["fall_slew_ps"] == 90.0
+    assert len(decks) == 2 and "clk_gclk_rise" in decks[0] and "clk_gclk_fall" in decks[1]
+    _, _, drawn = ring.subckt_header("ICGx1_ASAP7_75t_R")
+    lengths = sigma.dut_lengths(SPEC, shard, 4, drawn)
+    assert f"l0={lengths[(4, 0, 'DUT', 0)]:.6e}" in decks[0]
+
+
+@pytest.mark.parametrize("scale, inside", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_separate_deck_bound_just_inside_and_past_ten_percent(scale, inside):
+    draws = np.random.default_rng(9).standard_normal(30)
+    record, separate = {}, {}
+    for sample, draw in enumerate(draws):
+        for target, factor in ((record, scale), (separate, 1.0)):
+            row = record_row(sample, "6_3")
+            row.update(rise_delay_ps=300 + 5 * factor * draw, fall_delay_ps=280 + 4 * draw, rise_slew_ps=100.0,
+                       fall_slew_ps=90.0 + draw)
+            target[sample] = {"6_3": row}
+    found = sigma.separate_comparison(record, separate, "6_3")
+    item = found["rise", "delay"]
+    limit = sigma.bound(item["separate"], 10, 0.2)
+    assert (abs(item["error"]) <= limit) is inside
+    assert found["fall", "delay"]["error"] == pytest.approx(0, abs=1e-9)

@@ -218,9 +218,10 @@ def corner_setting(spec, corner, key):
     return spec["nominal"][key][corner["name"]]
 
 
-def deck_context(spec, cell_name, corner, name, sources, points):
+def deck_context(spec, cell_name, corner, name, sources, points, parameters=""):
     kit = Kit.from_spec(spec)
     return dict(cell=cell_name, name=name, corner=corner["name"], temp=corner["temp"], vdd=corner["vdd"],
+                parameters=parameters,
                 models=expand(spec["kit"]["models_dir"]) / corner["models"],
                 netlist=(KIT_DIR / f"{cell_name}.sp").resolve(), ports=kit.ports(cell_name),
                 output=spec_cell(spec, cell_name)["output"],
@@ -228,8 +229,9 @@ def deck_context(spec, cell_name, corner, name, sources, points):
                 step=f"{corner_setting(spec, corner, 'max_step_ps') * PS:.6g}", points=points)
 
 
-def arc_deck(spec, cell_name, corner, table, positions, header):
-    """One session over the given (slew position, load position) points of a table."""
+def arc_deck(spec, cell_name, corner, table, positions, header, parameters=""):
+    """One session over the given (slew position, load position) points of a table; parameters, such as
+    the device lengths of a sampled DUT, go on its instance line."""
     cell = spec_cell(spec, cell_name)
     arc, edge = split_table(cell, table)
     vdd = corner["vdd"]
@@ -251,7 +253,7 @@ def arc_deck(spec, cell_name, corner, table, positions, header):
                       transition_measure(transition, arc.output, edge, vdd, header, start)]
             + supply_measures(f"{i}_{j}", start, stop)))
         expected += [delay, transition] + [f"{name}_{i}_{j}" for name in SUPPLY_NAMES]
-    context = deck_context(spec, cell_name, corner, table, sources, points)
+    context = deck_context(spec, cell_name, corner, table, sources, points, parameters)
     return render(**context), expected, windows
 
 

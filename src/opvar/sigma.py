@@ -77,13 +77,14 @@ class Shard:
     corner: str
     sigma_nm: float
     grid: str = "study"            # study: sub-grid, check points and operating point; pilot: the whole grid;
-                                   # driven: the operating point with the pin driven as in the ring
+                                   # driven: the operating point with the pin driven as in the ring;
+                                   # separate: one slow-slew point on the nominal tables' deck
 
     @classmethod
     def parse(cls, text):
-        match = re.fullmatch(r"(\w+)/(\w+)/(\w+)/s(\d+)p(\d+)(?:-(pilot|driven))?", text)
+        match = re.fullmatch(r"(\w+)/(\w+)/(\w+)/s(\d+)p(\d+)(?:-(pilot|driven|separate))?", text)
         if not match:
-            raise ValueError(f"sigma shard {text!r} is not CELL/ARC/CORNER/sSIGMA[-pilot or -driven]")
+            raise ValueError(f"sigma shard {text!r} is not CELL/ARC/CORNER/sSIGMA[-pilot, -driven or -separate]")
         cell, arc, corner, whole, fraction, grid = match.groups()
         return cls(cell, arc, corner, float(f"{whole}.{fraction}"), grid or "study")
 
@@ -164,6 +165,8 @@ def points(spec, shard, operating=None):
     if shard.grid == "pilot":
         return [grid_point(corner, i, j) for i in range(len(corner["slew_index_ps"]))
                 for j in range(len(corner["load_index_ff"]))]
+    if shard.grid == "separate":
+        return [grid_point(corner, *spec["sigma"]["separate_point"])]
     found = [] if shard.grid == "driven" else [grid_point(corner, i, j) for i, j in study_positions(spec)]
     if ring_arc(spec, shard.arc_name):
         if operating is None:
@@ -525,10 +528,51 @@ def read_points(output, names, points_, plan_, vdd, settled, derate):
     return found
 
 
+def simulate_separate(spec, shard, sample, folder, points_):
+    """One sample at its points on the nominal tables' own deck: one session per output edge, each edge
+    from an operating point of its own, with the DUT's sampled lengths on its instance line."""
+    cell, arc = arc_of(spec, shard.arc_name)
+    corner = specification.corner(spec, shard.corner)
+    header = liberty.kit_header(spec)
+    _, _, drawn = subckt_header(shard.cell)
+    lengths = dut_lengths(spec, shard, sample, drawn)
+    row = {"sample": sample}
+    try:
+        sampling.check_lengths(lengths, spec["sampling"]["shortest_length_nm"])
+    except sampling.ShortLength as short:
+        row["points"] = [dict(point=point, outcome="short length", detail=str(short)) for point in points_]
+        return row, {}
+    parameters = " ".join(f"l{device}={lengths[(sample, 0, 'DUT', device)]:.6e}" for device in range(len(drawn)))
+    corner_index = {(corner["slew_index_ps"][i], corner["load_index_ff"][j]): (i, j)
+                    for i in range(len(corner["slew_index_ps"])) for j in range(len(corner["load_index_ff"]))}
+    found = []
+    for point in points_:
+        position = corner_index.get((point.slew_rise, point.load))
+        if position is None or point.slew_rise != point.slew_fall:
+            raise ToolFailure(f"{shard.name}: point {point.name} is not a point of the nominal tables")
+        entry = {"point": point, "outcome": "ok", "detail": ""}
+        for edge in EDGES:
+            deck, expected, _ = nldm.arc_deck(spec, shard.cell, corner, f"{arc.name}_{edge}", [position], header, parameters)
+            try:
+                values, _ = nldm.simulate(deck, expected, Path(folder) / edge, nldm.osdi_path(spec))
+            except ToolFailure as failure:
+                raise ToolFailure(f"{shard.name} sample {sample} {edge}: {failure}") from None
+            i, j = position
+            entry[f"{edge}_delay_ps"] = round(values[f"d_{i}_{j}"] / PS, 4)
+            entry[f"{edge}_slew_ps"] = round(values[f"t_{i}_{j}"] / PS, 4)
+            if entry[f"{edge}_slew_ps"] <= 0:
+                raise ToolFailure(f"{shard.name} sample {sample} {edge}: slew {entry[f'{edge}_slew_ps']} ps")
+        found.append(entry)
+    row["points"] = found
+    return row, {}
+
+
 def simulate(spec, shard, sample, folder, session=None, points_=None, step_scale=1.0):
     """One sample of a shard over its points in one ngspice session; returns its row, whose 'points' holds
     the per-point outcome and figures."""
     points_ = points_ or points(spec, shard)
+    if shard.grid == "separate":
+        return simulate_separate(spec, shard, sample, folder, points_)
     cell, arc = arc_of(spec, shard.arc_name)
     corner = specification.corner(spec, shard.corner)
     header = liberty.kit_header(spec)
@@ -588,6 +632,8 @@ def input_hash(spec, shard):
               "sigma": {key: spec["sigma"][key] for key in SIMULATED
                         if not (shard.grid == "pilot" and key in PILOT_UNUSED)},
               "points": [vars(point) for point in points(spec, shard)]}
+    if shard.grid == "separate":
+        inputs["nominal"] = {key: spec["nominal"][key] for key in ("settle_ps", "tail_ps", "max_step_ps", "setup_ramp_ps")}
     if shard.grid == "driven":
         inputs["driver"] = {"slew_ps": spec["sigma"]["driver_slew_ps"], "switch_l_nm": spec["ring"]["switch_l_nm"],
                             "switch_nfin": spec["ring"]["switch_nfin"],
@@ -850,6 +896,44 @@ def ring_check(ring_rows, record, limits):
     found["swap_caught"] = any(abs(found[edge]["swapped_error"]) > found[edge]["swapped_limit"] for edge in EDGES)
     return found
 
+
+
+def separate_comparison(record, separate, point):
+    """Per edge and quantity, the sigma of the study bench and of the nominal tables' deck at one point over
+    the samples valid in both."""
+    paired = sorted(set(kept_samples(record)[0]) & set(kept_samples(separate)[0]))
+    if len(paired) < 2:
+        raise ToolFailure(f"{len(paired)} sample(s) valid in the bench and on the separate deck, two required")
+    found = {"samples": len(paired)}
+    for edge in EDGES:
+        for quantity in QUANTITIES:
+            bench = float(np.std(values_at(record, paired, point, edge, quantity), ddof=1))
+            other = float(np.std(values_at(separate, paired, point, edge, quantity), ddof=1))
+            found[edge, quantity] = {"bench": bench, "separate": other, "error": bench - other}
+    return found
+
+
+def separate_problems(spec, out=sys.stdout):
+    """The bench sigma at the slow-slew point against the nominal tables' deck on the same draws, within the
+    sigma bound, for every arc that has a separate record."""
+    problems = []
+    level = spec["sigma"]["level_nm"]
+    corner = specification.corner(spec, spec["sigma"]["corner"])
+    point = grid_point(corner, *spec["sigma"]["separate_point"]).name
+    for name in spec["sigma"]["separate_arcs"]:
+        record = load_record(spec, shard_of(spec, name, level))
+        separate = load_record(spec, shard_of(spec, name, level, "separate"))
+        found = separate_comparison(record, separate, point)
+        for edge in EDGES:
+            for quantity in QUANTITIES:
+                item = found[edge, quantity]
+                limit = bound(item["separate"], spec["sigma"]["bound_pct"], spec["sigma"]["bound_ps"])
+                print(f"separate deck {name} {edge} {quantity} at {point}: bench sigma {item['bench']:.4f} ps, nominal "
+                      f"deck {item['separate']:.4f} ps over {found['samples']} samples (limit {limit:.4f} ps)", file=out)
+                if abs(item["error"]) > limit:
+                    problems.append(f"{name} {edge} {quantity} at {point}: bench sigma {item['bench']:.4f} ps, nominal "
+                                    f"deck {item['separate']:.4f} ps (limit {limit:.4f} ps)")
+    return problems
 
 
 def driven_comparison(ring_rows_, record, driven):
@@ -1234,6 +1318,7 @@ def build_problems(spec, profile, listed, out=sys.stdout):
              ("operating point", lambda: operating_problems(spec, out)),
              ("pilot fill", lambda: pilot_problems(spec, out)),
              ("check points and ring check", lambda: miss_problems(spec, listed, out)),
+             ("separate deck", lambda: separate_problems(spec, out)),
              ("rerun", lambda: ci_rerun(spec, profile, out=out)))
     problems = []
     for name, part in parts:

@@ -13,7 +13,7 @@ V{{ source.pin }} {{ source.pin|lower }} 0 {{ source.value }}
 {% endfor %}
 
 * DEVICE UNDER TEST
-XDUT {{ ports|map('lower')|join(' ') }} {{ cell }}
+XDUT {{ ports|map('lower')|join(' ') }} {{ cell }}{{ (' ' ~ parameters) if parameters else '' }}
 CLOAD {{ output|lower }} 0 {cl}
 
 .control
