@@ -128,7 +128,8 @@ def data_moves(times):
 
 # DECK
 def dut_lengths(spec, shard, sample, drawn):
-    """The DUT's lengths: the draws of ring element 0 in ring sample of the same index."""
+    """The DUT's lengths: the draws of ring element 0 in the ring sample of the same index. The sigma
+    benches take the same, so a bench sample, a sigma sample and ring element 0 share their draws."""
     lengths = {}
     for device, length in enumerate(drawn):
         key = (sample, 0, "DUT", device)

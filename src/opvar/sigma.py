@@ -19,6 +19,7 @@ import numpy as np
 from . import cells, liberty, nldm, ring, runner, sampling, spice, stats
 from . import spec as specification
 from .kit import KitError, expand
+from .bench import bilinear, dut_lengths
 from .ring import CircuitOutcome, subckt_header
 from .spice import ToolFailure
 
@@ -424,16 +425,6 @@ def ring_driver(spec, arc, sources, vdd, header):
     return driver, changed
 
 
-def dut_lengths(spec, shard, sample, drawn):
-    """The DUT's lengths: those of ring element 0 in the ring sample of the same index, which are also
-    those of the flip-flop bench sample of that index."""
-    lengths = {}
-    for device, length in enumerate(drawn):
-        key = (sample, 0, "DUT", device)
-        lengths[key] = sampling.draw(spec["seed"], shard.sigma_nm, key, length)
-    return lengths
-
-
 def render(**context):
     environment = jinja2.Environment(loader=jinja2.PackageLoader("opvar", "decks"), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -787,8 +778,6 @@ def axis(values, scale):
 def interpolate(first, second, values, x, y, scale):
     """Bilinear interpolation on a grid whose axes are taken as given or as logarithms; a point outside
     the grid raises OffGrid."""
-    from .bench import bilinear
-
     first_axis, second_axis = axis(first, scale), axis(second, scale)
     return bilinear(first_axis, second_axis, values, axis([x], scale)[0], axis([y], scale)[0])
 
@@ -1587,6 +1576,27 @@ def report(spec, corner_name=None, out_root=None):
              "samples valid in all three.", "",
              _table(["Arc", "Output edge", "Samples", "Straight ramp", "Ring driver", "Ring element 0",
                      "Ramp - ring, sigma (%)", "Driver - ring, sigma (%)"], driven_rows), ""]
+    separate_rows = []
+    separate_point = grid_point(corner, *sigma_spec["separate_point"])
+    for name in sigma_spec["separate_arcs"]:
+        separate_shard = shard_of(spec, name, level, "separate")
+        separate = load_record(spec, separate_shard)
+        runs.update((runner.read_manifest(record_folder(separate_shard)) or {}).get("runs", []))
+        found = separate_comparison(load_record(spec, shard_of(spec, name, level)), separate, separate_point.name)
+        for edge in EDGES:
+            for quantity in QUANTITIES:
+                item = found[edge, quantity]
+                limit = bound(item["separate"], sigma_spec["bound_pct"], sigma_spec["bound_ps"])
+                separate_rows.append([name, edge, quantity, found["samples"], f"{item['bench']:.4f}",
+                                      f"{item['separate']:.4f}", f"{100 * item['error'] / item['separate']:+.2f}",
+                                      f"{limit:.4f}", "pass" if abs(item["error"]) <= limit else "FAIL"])
+    body += ["## Separate deck", "",
+             f"The second simulation of a table point's sigma: the point ({separate_point.slew_rise:g} ps, "
+             f"{separate_point.load:g} fF) on the nominal tables' own deck, one transient per output edge from an "
+             "operating point of its own, with each sample's DUT lengths, against the study bench on the same draws, "
+             f"limit {sigma_spec['bound_pct']} % or {sigma_spec['bound_ps']} ps.", "",
+             _table(["Arc", "Output edge", "Quantity", "Samples", "Bench sigma (ps)", "Nominal deck sigma (ps)",
+                     "Bench - deck (%)", "Limit (ps)", "Result"], separate_rows), ""]
     body += ["## Cost", "",
              "CPU seconds of ngspice per transient (one point of one sample, both output edges), from the rows of "
              "each study record.", "",
