@@ -460,6 +460,17 @@ def test_ring_check_cannot_see_a_swap_of_two_close_edges():
     assert not sigma.ring_check(rows, record, SPEC["sigma"])["swap_caught"]
 
 
+@pytest.mark.parametrize("fall, told", [(1.19, False), (1.21, True)])
+def test_ring_check_tells_a_swap_just_past_the_floor_whatever_the_bench(fall, told):
+    # the ring's edges 0.19 and 0.21 ps apart (sigma 1.0 and 1.19 or 1.21 ps on unit draws scaled to sigma 1)
+    draws = np.random.default_rng(5).standard_normal(40)
+    draws = (draws - draws.mean()) / draws.std(ddof=1)
+    rows = [ring_row(s, lambda e, s=s: 50 + draws[s], lambda e, s=s: 60 + fall * draws[s]) for s in range(40)]
+    for bench_scale in (1.0, 0.5):
+        record = op_record([50 + bench_scale * d for d in draws], [60 + bench_scale * fall * d for d in draws])
+        assert sigma.ring_check(rows, record, SPEC["sigma"])["swap_caught"] is told
+
+
 @pytest.mark.parametrize("scale, inside", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
 def test_ring_check_bound_just_inside_and_past_ten_percent(scale, inside):
     rows, record = paired(3.0, 4.0, 3.0 * scale, 4.0)

@@ -861,8 +861,8 @@ def level_factor(ring_rows, elements, bench_figures, edge):
 
 def ring_check(ring_rows, record, limits):
     """Per edge, the bench delay sigma at the operating point against the in_0 to q_0 sigma of ring element 0,
-    over the samples valid in both. A swap is caught when each bench edge, compared with the other ring edge,
-    lies outside the bound."""
+    over the samples valid in both. The check can tell a swap when the ring's two edges lie further apart
+    than the bound of either: a bench that matched the ring, with its edges exchanged, would then miss."""
     kept, _ = kept_samples(record)
     ring_valid = {int(row["sample"]): row for row in ring_rows if row.get("outcome") == "ok"}
     paired = [sample for sample in kept if sample in ring_valid]
@@ -882,7 +882,7 @@ def ring_check(ring_rows, record, limits):
                        "limit": limit, "swapped_error": bench_sigma[edge] - ring_sigma_[other],
                        "swapped_limit": swapped_limit}
     found["separation"] = abs(ring_sigma_["rise"] - ring_sigma_["fall"])
-    found["swap_caught"] = any(abs(found[edge]["swapped_error"]) > found[edge]["swapped_limit"] for edge in EDGES)
+    found["swap_caught"] = found["separation"] > min(found[edge]["limit"] for edge in EDGES)
     return found
 
 
@@ -1112,7 +1112,8 @@ def ring_check_entries(spec, out=sys.stdout):
             item = check[edge]
             print(f"ring check {name} {edge}: bench {item['bench']:.4f} ps at the operating point, ring element 0 "
                   f"{item['ring']:.4f} ps over {check['samples']} samples (limit {item['limit']:.4f} ps); edges "
-                  f"{check['separation']:.4f} ps apart, a swap {'is' if check['swap_caught'] else 'is not'} caught", file=out)
+                  f"{check['separation']:.4f} ps apart, so a swap {'would' if check['swap_caught'] else 'would not'} be "
+                  f"caught", file=out)
             missed = None
             if abs(item["error"]) > item["limit"]:
                 missed = (f"ring check: bench sigma {item['bench']:.4f} ps at the operating point, ring element 0 "
@@ -1563,11 +1564,12 @@ def report(spec, corner_name=None, out_root=None):
                      "Limit (ps)", "Result"], check_rows), ""]
     body += ["## Ring check", "",
              f"The bench delay sigma at the operating point against the in_0 to q_0 sigma of ring element 0 over the "
-             f"same samples, limit {sigma_spec['bound_pct']} % or {sigma_spec['bound_ps']} ps. 'Edges apart' is the "
-             "ring's rise sigma less its fall sigma; a swap is caught when the bench's edges, each against the ring's "
-             "other edge, miss the limit.", "",
+             f"same samples, limit {sigma_spec['bound_pct']} % or {sigma_spec['bound_ps']} ps. 'Edges apart' is how "
+             "far the ring's rise and fall sigmas lie apart. The check can tell exchanged edges only when that exceeds "
+             "the limit of either edge, because a bench that matched the ring with its edges exchanged would then "
+             "miss.", "",
              _table(["Arc", "Output edge", "Samples", "Bench sigma (ps)", "Ring element 0 sigma (ps)",
-                     "Bench - ring (%)", "Limit (ps)", "Result", "Edges apart (ps)", "Swap caught"], ring_rows_), ""]
+                     "Bench - ring (%)", "Limit (ps)", "Result", "Edges apart (ps)", "Could tell a swap"], ring_rows_), ""]
     body += ["## Driven operating point", "",
              f"The ring check compares a straight ramp with a DUT input that the ring's INVx1 drives through a switch. "
              f"The driven shard runs the operating point again with that driver in front of the measured pin (INVx1 at "
