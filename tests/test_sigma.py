@@ -776,3 +776,17 @@ def test_separate_deck_bound_just_inside_and_past_ten_percent(scale, inside):
     limit = sigma.bound(item["separate"], 10, 0.2)
     assert (abs(item["error"]) <= limit) is inside
     assert found["fall", "delay"]["error"] == pytest.approx(0, abs=1e-9)
+
+
+def test_an_arc_takes_its_own_ngspice_options_and_hash_alone():
+    dll = sigma.shard_of(SPEC, "DLLx2_ASAP7_75t_R/d_q", 1.8)
+    point = [sigma.grid_point(specification.corner(SPEC, CORNER), 6, 0)]
+    assert "\n.options klu abstol=1e-11\n" in sigma.build_deck(SPEC, dll, 15, point)[0]
+    assert "\n.options klu\n" in sigma.build_deck(SPEC, GATE, 15, point)[0]
+    spec = copy.deepcopy(SPEC)
+    spec["sigma"]["options"] = {"DLLx2_ASAP7_75t_R/d_q": "abstol=1e-10"}
+    assert sigma.input_hash(spec, dll) != sigma.input_hash(SPEC, dll)
+    assert sigma.input_hash(spec, GATE) == sigma.input_hash(SPEC, GATE)
+    spec["sigma"]["options"] = {"DLLx2_ASAP7_75t_R/d_q": "abstol=1e-10\n.include x"}
+    with pytest.raises(specification.SpecError, match="NAME=VALUE"):
+        sigma.build_deck(spec, dll, 15, point)

@@ -398,6 +398,14 @@ def point_measures(point, plan_, arc, cell, vdd, header, rr, rf):
     return lines, names, tb, stop
 
 
+def arc_options(spec, arc_name):
+    """ngspice options that the specification gives one arc's deck; empty for the others."""
+    options = spec["sigma"].get("options", {}).get(arc_name.name, "")
+    if options and not re.fullmatch(r"(\w+=[\w.+-]+)( \w+=[\w.+-]+)*", options):
+        raise specification.SpecError(f"[sigma] options of {arc_name.name}: {options!r} is not NAME=VALUE words")
+    return options
+
+
 def ring_driver(spec, arc, sources, vdd, header):
     """The measured pin driven as in the ring: its ramp goes, inverted and at the specification's driver
     slew, into INVx1 at drawn lengths, whose output reaches the pin through an on switch; an off switch
@@ -469,7 +477,8 @@ def build_deck(spec, shard, sample, points_, step_scale=1.0):
     driver = None
     if shard.grid == "driven":
         driver, sources = ring_driver(spec, arc, sources, vdd, header)
-    text = render(cell=shard.cell, arc=shard.arc, corner=shard.corner, sample=sample, sigma_nm=shard.sigma_nm,
+    text = render(options=arc_options(spec, shard.arc_name), cell=shard.cell, arc=shard.arc, corner=shard.corner,
+                  sample=sample, sigma_nm=shard.sigma_nm,
                   models=expand(spec["kit"]["models_dir"]) / corner["models"], netlist=path, temp=corner["temp"],
                   vdd=vdd, sources=sources, driver=driver,
                   dut=f"{' '.join(nodes)} {shard.cell} {parameters}", output=arc.output.lower(),
@@ -623,6 +632,8 @@ def input_hash(spec, shard):
               "sigma": {key: spec["sigma"][key] for key in SIMULATED
                         if not (shard.grid == "pilot" and key in PILOT_UNUSED)},
               "points": [vars(point) for point in points(spec, shard)]}
+    if arc_options(spec, shard.arc_name):
+        inputs["options"] = arc_options(spec, shard.arc_name)
     if shard.grid == "separate":
         inputs["nominal"] = {key: spec["nominal"][key] for key in ("settle_ps", "tail_ps", "max_step_ps", "setup_ramp_ps")}
     if shard.grid == "driven":

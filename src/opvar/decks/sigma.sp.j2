@@ -4,7 +4,7 @@
 .include "{{ models }}"
 .include "{{ netlist }}"
 .temp {{ temp }}
-.options klu
+.options klu{{ (' ' ~ options) if options else '' }}
 .param rr={{ points[0].rr }} rf={{ points[0].rf }} tb={{ points[0].tb }} cl={{ points[0].load }}
 
 * SUPPLY AND INPUTS
