@@ -132,9 +132,11 @@ a later slice says so and is on ``signoff/pending``.
      - The sigma bench drives the measured pin with the straight ramp
        (``test_every_arc_has_a_deck_with_both_output_edges``,
        ``test_side_pins_sit_in_the_state_of_the_arc``) and gives the written
-       tables at sigma 0 within 0.38 ps at every point it runs. The slow-slew
-       point against a separate simulation is not run yet
-       (``plan:case/sigma_bench_driver``).
+       tables at sigma 0 within 0.38 ps at every point it runs. At the
+       slow-slew point (640 ps, 5.76 fF) its sigma agrees with the nominal
+       tables' own deck on the same draws within 1.06 % (section "Separate
+       deck" of ``reports/tt_0p50v_25c/sigma.md``, the separate-deck part of
+       the stage "sigma benches").
    * - R2-2
      - Latch CLK to Q arcs would carry nominal tables but no sigma, which STA
        takes as no variation.
@@ -279,7 +281,10 @@ a later slice says so and is on ``signoff/pending``.
        in-ring DUT sigma of the 100-sample shard, and the whole table of an
        edge takes that factor.
      - Section "Level" of ``reports/tt_0p50v_25c/sigma.md``
-       (LEVEL_FIGURES), and ``test_level_factor_on_a_hand_built_shard``.
+       (DHLx1 1.02, DLLx2 1.15 rise and 1.08 fall, each the pooled sigma over
+       element 0's and element 0's over the bench), and
+       ``test_level_factor_on_a_hand_built_shard``. The clock gates' factors
+       (1.32 to 1.44) are not sampling: they are the ring-check gap below.
    * - S3
      - The DUT in the ring drives about 0.40 fF up to the delay threshold,
        under the table's first load, so a ring check by table interpolation
@@ -291,7 +296,11 @@ a later slice says so and is on ``signoff/pending``.
        there with ring element 0 on the same draws.
      - Section "Operating points" of ``reports/tt_0p50v_25c/sigma.md`` (load
        0.390 to 0.403 fF), the ring-check part of the stage "sigma benches"
-       (RING_FIGURES), ``test_recorded_operating_point_reproduces_the_committed_one``
+       (latches within 1.8 %; ICGx1 and ICGx3 26 to 29 % under the ring, so
+       all four clock-gate edges stand on ``signoff/pending`` as ``sigma:``
+       rows; the driven operating point, with the ring's INVx1 and switches in
+       front of CLK, comes within 0.5 % of the ring),
+       ``test_recorded_operating_point_reproduces_the_committed_one``
        and the ring-check tests of ``tests/test_sigma.py``.
    * - S5
      - The budget took 4 CPU-s a point for every arc; alone at a 1 ps step
@@ -299,5 +308,8 @@ a later slice says so and is on ``signoff/pending``.
      - medium
      - The budget is restated from per-arc costs, and each closing note gives
        the CPU seconds per transient.
-     - Section "Cost" of ``reports/tt_0p50v_25c/sigma.md`` (COST_FIGURES).
+     - Section "Cost" of ``reports/tt_0p50v_25c/sigma.md``: one transient
+       with both output edges cost 1.75 (DHLx1), 1.89 (DLLx2), 2.89 (ICGx1)
+       and 3.00 CPU-s (ICGx3) with eight workers, 8.7 CPU-h for the four
+       1.8 nm studies at 33 points.
 

@@ -1358,7 +1358,7 @@ def grid_label(grid):
     return f"{{{', '.join(map(str, grid[0]))}}} x {{{', '.join(map(str, grid[1]))}}}"
 
 
-def histograms(path, pilot_errors, cv_tables, label):
+def histograms(path, pilot_errors, cv_tables, grid):
     """Fill error over the pilot points off the sub-grid, and the CV over the filled table of each arc."""
     import matplotlib
     matplotlib.use("Agg")
@@ -1368,7 +1368,7 @@ def histograms(path, pilot_errors, cv_tables, label):
     for label, errors in pilot_errors.items():
         axes[0].hist(errors, bins=20, histtype="step", label=label)
     axes[0].set_xlabel("filled - pilot sigma, % of the pilot sigma", fontsize=8)
-    axes[0].set_title(f"Fill from the sub-grid {label} at the pilot points off it", fontsize=8)
+    axes[0].set_title(f"Delay fill from the sub-grid {grid} at the pilot points off it", fontsize=8)
     for label, values in cv_tables.items():
         axes[1].hist(values, bins=20, histtype="step", label=label)
     axes[1].set_xlabel("CV of the filled delay sigma over the 7 x 7 table, %", fontsize=8)

@@ -290,7 +290,7 @@ SDFHx1's edges differ by 3.64 ps against its 2.61 ps limit, so an exchange is ca
 
 ## Sigma benches
 
-Every delay arc gets its sigma from a bench of the cell alone (`src/opvar/decks/sigma.sp.j2`, `opvar study sigma`). The measured pin takes the delay table's straight ramp up and, in the same transient, down again, the output drives a capacitor, and the side pins sit in the arc's state: CLK held transparent for the latches' D to Q, ENA high and SE low with CLK low for the settle time first for the clock gates, D set while the latch is closed before each opening edge for the latches' CLK to Q, and for the flip-flops a short CLK pulse that stores 0 before the two measured captures, with SE low and SI opposite to D on SDFHx1. Only the DUT's lengths vary, with the draws of ring element 0 in the ring sample of the same index, which are also the draws of the flip-flop bench sample of that index. One sample is one ngspice session that loops over its points with `alterparam` and `reset`, at the nominal tables' 1 ps maximum step. The settle time is 500.37 ps and the gap after each measured ramp 2,500 ps, so that no source corner and no stop lies on the 1 ps step grid, and a test checks every deck for it. An output that does not leave its old rail, cross the thresholds or reach the new rail within its window is a circuit outcome of the sample; the sample is left out of every figure of its shard by index and counted, and never gives a delay.
+Every delay arc gets its sigma from a bench of the cell alone (`src/opvar/decks/sigma.sp.j2`, `opvar study sigma`). The measured pin takes the delay table's straight ramp up and, in the same transient, down again, the output drives a capacitor, and the side pins sit in the arc's state: CLK held transparent for the latches' D to Q, ENA high and SE low with CLK low for the settle time first for the clock gates, D set while the latch is closed before each opening edge for the latches' CLK to Q, and for the flip-flops a short CLK pulse that stores 0 before the two measured captures, with SE low and SI opposite to D on SDFHx1. Only the DUT's lengths vary, with the draws of ring element 0 in the ring sample of the same index, which are also the draws of the flip-flop bench sample of that index. One sample is one ngspice session that loops over its points with `alterparam` and `reset`, at the nominal tables' 1 ps maximum step. The settle time is 500.37 ps and the gap after each measured ramp 2,500 ps, so that no source corner and no stop lies on the 1 ps step grid, and a test checks every deck for it. Off the grid one DLLx2 D to Q sample (15, at 640 ps and 0.72 fF) still stopped on "timestep too small" at its falling D corner, 3.8 ns in. That arc's deck runs at a 10 pA current tolerance (`[sigma] options`), where the sample runs and its rising delay moves by 0.0003 ps, and its sigma-0 record was taken again; the other arcs keep ngspice's defaults and their input hashes. An output that does not leave its old rail, cross the thresholds or reach the new rail within its window is a circuit outcome of the sample; the sample is left out of every figure of its shard by index and counted, and never gives a delay.
 
 At sigma 0 the bench gives the written 0.50 V tables of all eight arcs within 1 % or 0.5 ps at every point it runs (33 points of the study, and the whole 7 x 7 grid of the two pilot arcs). Most points agree within 0.01 ps, since the deck is the nominal tables' own ramp and step. The exceptions are the falling D to Q edge of both latches, 0.38 ps (DHLx1) and 0.37 ps (DLLx2) faster than the table at (40 ps, 0.72 fF), where the nominal table starts its falling edge from an operating point with D high and the bench from a rise 2.5 ns earlier, and SDFHx1's rising QN edge at (10 ps, 46.08 fF), 0.29 ps slower. The stage "sigma benches" of `opvar build` runs this comparison on the committed sigma-0 records.
 
@@ -314,6 +314,29 @@ The pilot ran 20 paired samples on the whole 7 x 7 grid of ICGx3 CLK to GCLK and
 On the plan's 4 x 4 sub-grid (every other point) no fill holds the delay sigma on either arc. The best, the sigma on linear axes, misses ICGx3 rise by +5.33 % at (320 ps, 23.04 fF), ICGx3 fall at five points (worst +7.32 % at 80 ps, 23.04 fF), DHLx1 rise by +5.68 % at (320 ps, 5.76 fF) and DHLx1 fall at six points (worst +7.09 % at 80 ps, 5.76 fF). The delay sigma grows with the input slew from about 0.5 ps at 10 ps to about 4 ps at 640 ps, slowly below 80 ps and then in proportion, so a straight line from 40 to 160 ps overstates it at 80 ps. The ratio to the nominal table and the logarithmic axes do worse. The slew sigma holds on the 4 x 4 sub-grid as a sigma on linear axes on both arcs.
 
 The denser sub-grid that holds takes the slews at positions 0, 2, 3, 4 and 6 (10, 40, 80, 160, 640 ps) and the loads at positions 0, 2, 3, 4, 5 and 6 (0.72, 2.88, 5.76, 11.52, 23.04, 46.08 fF), 30 points. ICGx3 needs the 80 ps slew and DHLx1 the 5.76 and 23.04 fF loads. With the sigma on linear axes its worst pilot points are, in delay, ICGx3 +2.66 % rise and -2.42 % fall, DHLx1 +4.14 % rise and -2.41 % fall, and in slew at most 0.091 ps against the 0.1 ps floor (DHLx1 fall, where the slew sigma is 0.75 ps). So both quantities are filled as a sigma, bilinearly on linear axes, and the study runs the 30 points, the two check points and the operating point. The check point (20 ps, 1.44 fF) stays off both axes of the sub-grid; (320 ps, 23.04 fF) now lies on a load of the sub-grid and checks the fill along the slew axis in its last interval.
+
+### Study at 1.8 nm
+
+The four ring arcs ran 100 samples at 0.50 V and 1.8 nm at the 30 sub-grid points, the two check points and the operating point (`results/sigma/*/*/tt_0p50v_25c/s1p8/`; the runs are named in `reports/tt_0p50v_25c/sigma.md`, which gives every figure below with its interval). No sample of any arc was a circuit outcome. The bench's delay at the operating point (mean / sigma with its 95 % interval, ps) against ring element 0's in_0 to q_0 sigma on the same draws, the pooled in-ring sigma of the ring shard, the level factor, the worst check point and the cost:
+
+| Arc | Output edge | Bench at op | Ring element 0 (ps) | Ring check | Ring pooled (ps) | Level factor | Worst check point | CPU-s a transient |
+|---|---|---|---|---|---|---|---|---|
+| DHLx1 D to Q | rise | 51.35 / 1.225 (1.076 to 1.424) | 1.227 | -0.1 %, pass | 1.251 | 1.021 | +1.65 % (slew, 20 ps, 1.44 fF) | 1.75 |
+| DHLx1 D to Q | fall | 57.03 / 1.692 (1.486 to 1.966) | 1.720 | -1.6 %, pass | 1.732 | 1.024 | -2.81 % (delay, 20 ps, 1.44 fF) | 1.75 |
+| DLLx2 D to Q | rise | 57.19 / 1.123 (0.986 to 1.305) | 1.127 | -0.4 %, pass | 1.292 | 1.151 | +2.55 % (delay, 320 ps, 23.04 fF) | 1.89 |
+| DLLx2 D to Q | fall | 65.76 / 1.789 (1.570 to 2.078) | 1.821 | -1.8 %, pass | 1.930 | 1.079 | +3.59 % (delay, 320 ps, 23.04 fF) | 1.89 |
+| ICGx1 CLK to GCLK | rise | 54.53 / 0.978 (0.859 to 1.136) | 1.321 | -25.9 %, miss | 1.287 | 1.316 | +0.62 % (delay, 320 ps, 23.04 fF) | 2.89 |
+| ICGx1 CLK to GCLK | fall | 46.95 / 0.849 (0.746 to 0.987) | 1.186 | -28.4 %, miss | 1.204 | 1.418 | +0.85 % (delay, 320 ps, 23.04 fF) | 2.89 |
+| ICGx3 CLK to GCLK | rise | 61.97 / 0.813 (0.714 to 0.945) | 1.117 | -27.2 %, miss | 1.105 | 1.359 | +1.84 % (delay, 320 ps, 23.04 fF) | 3.00 |
+| ICGx3 CLK to GCLK | fall | 53.29 / 0.934 (0.820 to 1.085) | 1.322 | -29.4 %, miss | 1.343 | 1.438 | -1.16 % (delay, 320 ps, 23.04 fF) | 3.00 |
+
+Every arc meets the check points, where the unscaled fill must agree with the bench within 10 % or 0.2 ps, by a wide margin. The latches meet the ring check within 1.8 %, and their level factors are the sampling of element 0's draws, as the review expected: DHLx1 1.02 on both edges, DLLx2 1.15 on its rise, where element 0's in-ring sigma lies 12.8 % under the pooled one, and 1.08 on its fall. Their ring edges lie 0.49 ps (DHLx1) and 0.69 ps (DLLx2) apart against a 0.2 ps limit, so their ring checks could tell exchanged edges. The clock gates' edges lie 0.13 ps (ICGx1) and 0.21 ps (ICGx3) apart, so for ICGx1 the ring check could not tell them even if it passed.
+
+The clock gates miss the ring check by 26 to 29 %: with a straight ramp at the in-ring slew the bench's sigma is a quarter below the ring's. The driven operating point (`s1p8-driven`) runs the same draws with the ring's INVx1 and switches in front of CLK, and gives 1.323 and 1.187 ps for ICGx1 and 1.110 and 1.320 ps for ICGx3, rise and fall, within 0.5 % of ring element 0 (1.321, 1.186, 1.117 and 1.322 ps), with mean delays within 0.2 % of the ring's. The latches, whose D pin the same driver sees, change less with it (DHLx1 +3.2 % and +0.5 %, DLLx2 +4.9 % and +0.5 % against the ring), and their straight ramp already meets the ring. So the bench is right about the cell under a straight ramp, and the gap is how the clock gate's varied devices act on their own CLK edge through a real driver, which a straight ramp leaves out and the ring keeps. A POCV table taken from the straight ramp would give a clock path through these cells about a quarter too little sigma. Both clock gates stand on the pending list by edge (`sigma:ICGx1_ASAP7_75t_R/clk_gclk/rise` and the others) and stay out of the sigma library. Their level factors (1.32 to 1.44) are mostly this gap, not sampling, and must not be taken as a level.
+
+The separate deck, the point (640 ps, 5.76 fF) on the nominal tables' own deck with each sample's lengths, one transient per edge from an operating point of its own, is the second simulation of a table point's sigma (`s1p8-separate`, section "Separate deck" of `sigma.md`). The bench's sigma agrees with it within 1.06 % on every arc, edge and quantity, the bench lower by 1.0 to 1.1 % on the latches' falling delay, where the bench's fall follows a rise 2.5 ns earlier. The build holds it to 10 % or 0.2 ps. This closes the second review's case 1: the bench drives the pin with the table's straight ramp, and a slow-slew point agrees with a separate simulation.
+
+One transient (one point of one sample, both output edges) cost 1.75 CPU-s for DHLx1, 1.89 for DLLx2, 2.89 for ICGx1 and 3.00 for ICGx3, with eight workers at once, against 2.4 to 6.4 CPU-s a point in the review, which ran each edge in a transient of its own. The four studies took 8.7 CPU-h (DHLx1 1.6, DLLx2 1.7, ICGx1 2.7, ICGx3 2.7), the pilots 1.2, and the sigma-0, driven and separate shards 0.7 together.
 
 ## Nominal models
 
@@ -482,7 +505,6 @@ SDFHx1 is not mapped. `dfflibmap` in Yosys 0.69 skips a cell whose next_state is
 
 These rules are fixed now so that the parts follow them when they are built. Each stands on `signoff/pending` until then.
 
-- One slow-slew sigma point of the sigma bench is compared with a separate simulation. The bench itself drives the measured pin directly with the nominal tables' straight ramp (section "Sigma benches"), because INVx1 in front of the pin would sharpen a slow ramp and understate the sigma at slow slews.
 - Latch CLK to Q arcs get sigma tables from the same sub-grid, with D stable before the opening edge. The build fails when a delay arc of a sigma library has no sigma tables and is neither left out nor on the pending list.
 - The timed paths keep their 10 % bound against mu - 3 sigma and mu + 3 sigma, and half of OpenSTA's late-minus-early spread must also match the chain's 3 sigma within 25 % at both depths. Without that a missing or doubled sigma passes the 10 % bound.
 
