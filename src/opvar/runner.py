@@ -1,7 +1,6 @@
 """Shards of samples: ngspice sessions, a local process pool, row-by-row records and manifests."""
 
 import csv
-import hashlib
 import json
 import os
 import re

@@ -3,6 +3,7 @@
 import csv
 import functools
 import hashlib
+import io
 import json
 import math
 import os
@@ -1394,13 +1395,7 @@ def report(spec, corner_name=None, out_root=None):
     folder = Path(out_root or REPORTS) / corner_name
     folder.mkdir(parents=True, exist_ok=True)
     runs = set()
-    log = []
-
-    class Lines:
-        def write(self, text):
-            log.append(text)
-
-    sink = Lines()
+    sink = io.StringIO()                # the checks' own lines; the report takes their figures
     out = [f"# Sigma benches at {corner_name}, {level:g} nm", ""]
     body = []
 
