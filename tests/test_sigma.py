@@ -855,3 +855,67 @@ def test_recorded_sigma_refuses_a_garbled_or_missing_record(tmp_path):
     with pytest.raises(ToolFailure, match="rise_delay_ps 'x'"):
         recorded_sigma.point_sigma(recorded_sigma.read_rows(path), "op", "rise", "delay")
     assert recorded_sigma.point_sigma(recorded_sigma.read_rows(path), "op", "fall", "delay") == 0.0
+
+
+# STUDY PROGRESS
+def progress_spec(tmp_path, monkeypatch, manifest, rows=True):
+    """A record of DHLx1 CLK to Q at the study level under tmp_path, with the given manifest."""
+    monkeypatch.setattr(sigma, "RESULTS", tmp_path)
+    shard = sigma.shard_of(SPEC, "DHLx1_ASAP7_75t_R/clk_q", SPEC["sigma"]["level_nm"])
+    folder = sigma.record_folder(shard)
+    folder.mkdir(parents=True)
+    if rows:
+        (folder / "samples.csv").write_text(",".join(sigma.COLUMNS) + "\n")
+    if manifest is not None:
+        (folder / "manifest.json").write_text(json.dumps(manifest))
+    return shard
+
+
+@pytest.mark.parametrize("count, status, whole", [(99, "complete", False), (100, "complete", True),
+                                                  (100, "incomplete", False), (20, "complete", False)])
+def test_a_study_is_whole_only_with_every_sample_and_a_complete_run(tmp_path, monkeypatch, count, status, whole):
+    shard = progress_spec(tmp_path, monkeypatch, {"count": count, "status": status})
+    assert sigma.study_progress(SPEC, shard) == (count, 100, whole)
+    out = io.StringIO()
+    assert sigma.studied(SPEC, "DHLx1_ASAP7_75t_R/clk_q", out) is whole
+    assert ("feeds no table and no check" in out.getvalue()) is not whole
+
+
+def test_a_study_without_manifest_or_rows_holds_nothing(tmp_path, monkeypatch):
+    shard = progress_spec(tmp_path, monkeypatch, None)
+    assert sigma.study_progress(SPEC, shard) == (0, 100, False)
+    shutil.rmtree(tmp_path / shard.cell)
+    shard = progress_spec(tmp_path, monkeypatch, {"count": 100, "status": "complete"}, rows=False)
+    assert sigma.study_progress(SPEC, shard) == (0, 100, False)
+
+
+@pytest.mark.parametrize("count", ["100", None, -1, 12.5, True])
+def test_a_garbled_manifest_count_fails(tmp_path, monkeypatch, count):
+    shard = progress_spec(tmp_path, monkeypatch, {"count": count, "status": "complete"})
+    with pytest.raises(ToolFailure, match="not a sample count"):
+        sigma.study_progress(SPEC, shard)
+
+
+def test_a_ring_arc_without_a_whole_study_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sigma, "RESULTS", tmp_path)
+    with pytest.raises(ToolFailure, match="ring arc's study must be whole"):
+        sigma.studied(SPEC, "DHLx1_ASAP7_75t_R/d_q", io.StringIO())
+
+
+def test_an_arc_without_a_whole_study_must_stand_in_a_plan_row(tmp_path, monkeypatch):
+    spec = copy.deepcopy(SPEC)
+    spec["sigma"]["arcs"] = ["DHLx1_ASAP7_75t_R/clk_q", "DLLx2_ASAP7_75t_R/clk_q"]
+    spec["sigma"]["ring_arcs"] = []
+    progress_spec(tmp_path, monkeypatch, {"count": 40, "status": "complete"})
+    named = [("plan:sigma/clk_to_q", "DHLx1 and DLLx2 CLK to Q are not whole")]
+    assert sigma.unstudied_problems(spec, named, io.StringIO()) == []
+    problems = sigma.unstudied_problems(spec, [("plan:sigma/clk_to_q", "DHLx1 CLK to Q is not whole")], io.StringIO())
+    assert problems == ["DLLx2_ASAP7_75t_R/clk_q has no whole study and no plan:sigma/ row names DLLx2"]
+    problems = sigma.unstudied_problems(spec, [("sigma:DLLx2_ASAP7_75t_R/clk_q/rise", "DHLx1 DLLx2")], io.StringIO())
+    assert len(problems) == 2
+
+
+@pytest.mark.parametrize("name, held", [("DHLx1_ASAP7_75t_R/clk_q", True), ("SDFHx1_ASAP7_75t_R/clk_qn", True),
+                                        ("DHLx1_ASAP7_75t_R/d_q", False), ("ICGx1_ASAP7_75t_R/clk_gclk", False)])
+def test_clock_to_q_tables_wait_for_their_clock_bench(name, held):
+    assert bool(sigma.unbuilt_checks(SPEC, name)) is held

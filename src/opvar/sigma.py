@@ -1084,6 +1084,57 @@ def check_point_misses(spec, figures, nominal):
 
 
 
+# STUDY PROGRESS
+def study_progress(spec, shard):
+    """(samples held, samples wanted, whole) of a study record. Samples count once the manifest of the run that
+    wrote them names them, and the record is whole when that run ended complete with every wanted sample."""
+    wanted = count_for(spec, shard)
+    manifest = runner.read_manifest(record_folder(shard))
+    if manifest is None or not (record_folder(shard) / "samples.csv").is_file():
+        return 0, wanted, False
+    count = manifest.get("count")
+    if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+        raise ToolFailure(f"{shard.name}: manifest count {count!r} is not a sample count")
+    return count, wanted, manifest.get("status") == "complete" and count >= wanted
+
+
+def studied(spec, name, out=sys.stdout):
+    """True when the arc's study at the specification's level is whole. A ring arc's must be; another arc whose
+    study is short or absent feeds no table and no check, and says so."""
+    shard = shard_of(spec, name, spec["sigma"]["level_nm"])
+    held, wanted, whole = study_progress(spec, shard)
+    if whole:
+        return True
+    if name in spec["sigma"]["ring_arcs"]:
+        raise ToolFailure(f"{shard.name} holds {held} of {wanted} samples; a ring arc's study must be whole")
+    print(f"{shard.name}: {held} of {wanted} samples recorded, so it feeds no table and no check yet", file=out)
+    return False
+
+
+PLAN_PREFIX = "plan:sigma/"
+
+
+def unstudied_problems(spec, rows, out=sys.stdout):
+    """Every arc whose study is not whole must stand on the pending list, its cell named in a plan:sigma/ row."""
+    planned = " ".join(f"{key} {reason}" for key, reason in rows if key.startswith(PLAN_PREFIX))
+    problems = []
+    for name in spec["sigma"]["arcs"]:
+        if studied(spec, name, out):
+            continue
+        cell = ArcName.parse(name).cell
+        if not re.search(rf"(?<!\w){re.escape(cell.split('_')[0])}(?!\w)", planned):
+            problems.append(f"{name} has no whole study and no plan:sigma/ row names {cell.split('_')[0]}")
+    return problems
+
+
+def unbuilt_checks(spec, name):
+    """Checks an arc's tables need before the library takes them that are not built yet. A ring arc has its
+    ring check; the clock bench that is the second simulation of CLK to Q and CLK to QN is not built."""
+    if name in spec["sigma"]["ring_arcs"]:
+        return []
+    return ["its second simulation, the clock bench against the filled table, is not built yet"]
+
+
 # LIBRARY TABLES
 @dataclass
 class LibrarySigma:
@@ -1101,8 +1152,7 @@ def library_sigma(spec, out=sys.stdout):
     ring_missed = dict(ring_check_entries(spec, out)) if spec["sigma"]["ring_arcs"] else {}
     found_all = {}
     for name in spec["sigma"]["arcs"]:
-        shard = shard_of(spec, name, level)
-        if not (record_folder(shard) / "samples.csv").is_file():
+        if not studied(spec, name, out):
             continue
         found = arc_figures(spec, name, "study", level)
         runs = list(found.manifest.get("runs", []))
@@ -1119,6 +1169,7 @@ def library_sigma(spec, out=sys.stdout):
                   for item in check_point_misses(spec, found.figures, found.nominal)
                   if abs(item["error"]) > item["limit"]]
         misses += [f"{edge}: {ring_missed[f'{name}/{edge}']}" for edge in EDGES if ring_missed.get(f"{name}/{edge}")]
+        misses += unbuilt_checks(spec, name)
         tables = {key: [[value * factors[key[0]] for value in line] for line in grid]
                   for key, grid in filled_tables(spec, found.figures, found.nominal).items()}
         found_all[name] = LibrarySigma(found.arc, tables, factors, misses, sorted(set(runs)))
@@ -1209,8 +1260,7 @@ def check_point_entries(spec, out=sys.stdout):
     theirs exists."""
     entries = []
     for name in spec["sigma"]["arcs"]:
-        shard = shard_of(spec, name, spec["sigma"]["level_nm"])
-        if not (record_folder(shard) / "samples.csv").is_file() and name not in spec["sigma"]["ring_arcs"]:
+        if not studied(spec, name, out):
             continue
         found = arc_figures(spec, name, "study", spec["sigma"]["level_nm"])
         for item in check_point_misses(spec, found.figures, found.nominal):
@@ -1356,10 +1406,11 @@ def ci_rerun(spec, profile="ci", jobs=None, out=sys.stdout):
     return problems
 
 
-def build_problems(spec, profile, listed, out=sys.stdout):
+def build_problems(spec, profile, listed, rows=(), out=sys.stdout):
     """What the build holds the sigma benches to. A part that crashes or cannot read its records fails
     with its message."""
     parts = (("sigma 0", lambda: zero_gate(spec, out)),
+             ("studies not whole", lambda: unstudied_problems(spec, rows, out)),
              ("operating point", lambda: operating_problems(spec, out)),
              ("pilot fill", lambda: pilot_problems(spec, out)),
              ("check points and ring check", lambda: miss_problems(spec, listed, out)),
