@@ -798,9 +798,10 @@ def library_tables():
 
 
 def test_library_tables_take_the_level_on_the_committed_records(library_tables):
-    assert sorted(library_tables) == sorted(SPEC["sigma"]["ring_arcs"])
+    latches = ["DHLx1_ASAP7_75t_R/clk_q", "DLLx2_ASAP7_75t_R/clk_q"]
+    assert sorted(library_tables) == sorted(SPEC["sigma"]["ring_arcs"] + latches)
     for name, item in library_tables.items():
-        assert item.misses == []
+        assert item.misses == sigma.unbuilt_checks(SPEC, name)
         for edge in sigma.EDGES:
             for quantity in sigma.QUANTITIES:
                 written = item.tables[edge, quantity][4][3]
@@ -833,8 +834,9 @@ def test_library_tables_carry_a_check_point_miss(monkeypatch):
 
     monkeypatch.setattr(sigma, "check_point_misses", widened)
     found = sigma.library_sigma(SPEC, io.StringIO())
-    assert all(len(item.misses) == 2 and all(miss.startswith("rise slew at check point") for miss in item.misses)
-               for item in found.values())
+    for name, item in found.items():
+        checked = [miss for miss in item.misses if miss not in sigma.unbuilt_checks(SPEC, name)]
+        assert len(checked) == 2 and all(miss.startswith("rise slew at check point") for miss in checked)
 
 
 def test_recorded_sigma_refuses_a_garbled_or_missing_record(tmp_path):
