@@ -669,8 +669,8 @@ def test_operating_command_refuses_a_cell_without_a_ring_arc(tmp_path, monkeypat
 
 def test_build_stage_fails_on_missing_records(tmp_path, monkeypatch):
     monkeypatch.setattr(sigma, "RESULTS", tmp_path / "none")
-    problems = sigma.build_problems(SPEC, "ci", {}, out=open("/dev/null", "w"))
-    for part in ("sigma 0", "operating point", "pilot fill", "check points and ring check", "rerun"):
+    problems = sigma.build_problems(SPEC, "ci", [], out=open("/dev/null", "w"))
+    for part in ("sigma 0", "studies not whole", "operating point", "pilot fill", "check points and ring check", "rerun"):
         assert any(problem.startswith(f"{part}: ") for problem in problems), part
 
 

@@ -254,7 +254,7 @@ def command(args, spec):
     # SIGMA BENCHES
     # sigma 0 against the written tables, the operating point, the pilot fill, the check points, the ring
     # check and the reruns
-    stage("sigma benches", sigma.build_problems(spec, args.profile, sigma.listed_misses(rows or []), rows or []))
+    stage("sigma benches", sigma.build_problems(spec, args.profile, rows or []))
 
     # GATES
     for name, passed, detail in ring.gates(spec, ring.listed_misses(rows) if rows is not None else {}):

@@ -1121,9 +1121,9 @@ def unstudied_problems(spec, rows, out=sys.stdout):
     for name in spec["sigma"]["arcs"]:
         if studied(spec, name, out):
             continue
-        cell = ArcName.parse(name).cell
-        if not re.search(rf"(?<!\w){re.escape(cell.split('_')[0])}(?!\w)", planned):
-            problems.append(f"{name} has no whole study and no plan:sigma/ row names {cell.split('_')[0]}")
+        short = ArcName.parse(name).cell.split("_")[0]
+        if not re.search(rf"(?<!\w){re.escape(short)}(?!\w)", planned):
+            problems.append(f"{name} has no whole study and no plan:sigma/ row names {short}")
     return problems
 
 
@@ -1406,9 +1406,10 @@ def ci_rerun(spec, profile="ci", jobs=None, out=sys.stdout):
     return problems
 
 
-def build_problems(spec, profile, listed, rows=(), out=sys.stdout):
-    """What the build holds the sigma benches to. A part that crashes or cannot read its records fails
-    with its message."""
+def build_problems(spec, profile, rows, out=sys.stdout):
+    """What the build holds the sigma benches to, with the pending list's rows. A part that crashes or cannot
+    read its records fails with its message."""
+    listed = listed_misses(rows)
     parts = (("sigma 0", lambda: zero_gate(spec, out)),
              ("studies not whole", lambda: unstudied_problems(spec, rows, out)),
              ("operating point", lambda: operating_problems(spec, out)),
