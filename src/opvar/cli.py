@@ -7,7 +7,7 @@ import sys
 from . import spec as specification
 
 # each module registers its own subcommands, and its studies under `opvar study`
-MODULES = ["kit", "ring", "runner", "nldm", "constraint", "power", "liberty", "synth", "build", "report", "benchmark", "bench", "sigma", "kit_compare"]
+MODULES = ["kit", "ring", "runner", "nldm", "constraint", "power", "liberty", "synth", "build", "report", "benchmark", "bench", "sigma", "sigma_half_step", "kit_compare"]
 
 
 def main(argv=None):
