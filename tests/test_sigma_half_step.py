@@ -385,3 +385,11 @@ def test_committed_half_step_record_with_the_edges_exchanged_fails(tmp_path):
     problems = sigma_half_step.half_step_problems(SPEC, io.StringIO(), half_root=tmp_path)
     means = {problem.split(":")[0] for problem in problems if ": mean " in problem}
     assert means == {f"{name} {edge}" for name in SPEC["sigma"]["half_step_shards"] for edge in sigma.EDGES}
+
+
+def test_the_command_checks_the_committed_record(capsys):
+    from opvar import cli
+
+    committed()
+    assert cli.main(["sigma", "half-step", "--check"]) == 0
+    assert capsys.readouterr().out.endswith("sigma half step: pass\n")
