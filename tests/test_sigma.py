@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from opvar import recorded_sigma, ring, runner, sampling, sigma, spice
+from opvar import bench, recorded_sigma, ring, runner, sampling, sigma, spice
 from opvar import spec as specification
 from opvar.spice import ToolFailure
 
@@ -801,7 +801,7 @@ def test_library_tables_take_the_level_on_the_committed_records(library_tables):
     latches = ["DHLx1_ASAP7_75t_R/clk_q", "DLLx2_ASAP7_75t_R/clk_q"]
     assert sorted(library_tables) == sorted(SPEC["sigma"]["ring_arcs"] + latches)
     for name, item in library_tables.items():
-        assert item.misses == sigma.unbuilt_checks(SPEC, name)
+        assert item.misses == []
         for edge in sigma.EDGES:
             for quantity in sigma.QUANTITIES:
                 written = item.tables[edge, quantity][4][3]
@@ -835,8 +835,7 @@ def test_library_tables_carry_a_check_point_miss(monkeypatch):
     monkeypatch.setattr(sigma, "check_point_misses", widened)
     found = sigma.library_sigma(SPEC, io.StringIO())
     for name, item in found.items():
-        checked = [miss for miss in item.misses if miss not in sigma.unbuilt_checks(SPEC, name)]
-        assert len(checked) == 2 and all(miss.startswith("rise slew at check point") for miss in checked)
+        assert len(item.misses) == 2 and all(miss.startswith("rise slew at check point") for miss in item.misses)
 
 
 def test_recorded_sigma_refuses_a_garbled_or_missing_record(tmp_path):
@@ -917,7 +916,73 @@ def test_an_arc_without_a_whole_study_must_stand_in_a_plan_row(tmp_path, monkeyp
     assert len(problems) == 2
 
 
-@pytest.mark.parametrize("name, held", [("DHLx1_ASAP7_75t_R/clk_q", True), ("SDFHx1_ASAP7_75t_R/clk_qn", True),
-                                        ("DHLx1_ASAP7_75t_R/d_q", False), ("ICGx1_ASAP7_75t_R/clk_gclk", False)])
-def test_clock_to_q_tables_wait_for_their_clock_bench(name, held):
-    assert bool(sigma.unbuilt_checks(SPEC, name)) is held
+# CLOCK BENCH
+CLOCK_SLEWS = [10.0, 20.0, 40.0]
+CLOCK_LOADS = [1.0, 2.0, 4.0]
+
+
+def clock_tables(rise, fall):
+    """Delay sigma tables whose corners all differ: rise + slew / 100 + load / 10, and fall likewise."""
+    def grid(base):
+        return [[base + slew / 100 + load / 10 for load in CLOCK_LOADS] for slew in CLOCK_SLEWS]
+    return {("rise", "delay"): grid(rise), ("fall", "delay"): grid(fall)}
+
+
+def bench_figures(rise, fall, slew=30.0, load=3.0):
+    return {edge: {"samples": 100, "mean": 50.0, "sigma": value, "clk_slew": slew, "load": load}
+            for edge, value in (("rise", rise), ("fall", fall))}
+
+
+def test_clock_bench_reads_the_table_off_the_grid_in_both_axes_and_in_the_last_interval():
+    found = sigma.clock_bench_comparison(bench_figures(3.0, 5.0), clock_tables(3.0, 5.0), CLOCK_SLEWS, CLOCK_LOADS, SPEC["sigma"])
+    assert found["rise"]["table"] == pytest.approx(3.0 + 0.3 + 0.3, abs=1e-12)
+    assert found["fall"]["table"] == pytest.approx(5.0 + 0.3 + 0.3, abs=1e-12)
+    assert found["rise"]["swapped_error"] == pytest.approx(5.6 - 3.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("bench_sigma, offset, inside", [
+    (3.0, 0.299, True), (3.0, 0.301, False), (3.0, -0.299, True), (3.0, -0.301, False),     # 10 %
+    (1.0, 0.199, True), (1.0, 0.201, False), (1.0, -0.199, True), (1.0, -0.201, False),     # 0.2 ps
+])
+def test_clock_bench_bound_just_inside_and_past_ten_percent_and_the_floor(bench_sigma, offset, inside):
+    # the table at (30 ps, 3 fF) reads base + 0.6, so the base is set to land the table at bench + offset
+    tables = clock_tables(bench_sigma + offset - 0.6, 9.0)
+    found = sigma.clock_bench_comparison(bench_figures(bench_sigma, 9.6), tables, CLOCK_SLEWS, CLOCK_LOADS, SPEC["sigma"])
+    assert (abs(found["rise"]["error"]) <= found["rise"]["limit"]) is inside
+    assert abs(found["fall"]["error"]) < 1e-9
+
+
+@pytest.mark.parametrize("rise, fall, caught", [(3.0, 5.0, True), (5.0, 3.0, True), (3.0, 3.2, False)])
+def test_clock_bench_says_whether_exchanged_edges_would_be_caught(rise, fall, caught):
+    found = sigma.clock_bench_comparison(bench_figures(rise + 0.6, fall + 0.6), clock_tables(rise, fall), CLOCK_SLEWS, CLOCK_LOADS,
+                                         SPEC["sigma"])
+    assert found["swap_caught"] is caught
+
+
+@pytest.mark.parametrize("slew, load", [(9.0, 3.0), (30.0, 4.5)])
+def test_clock_bench_off_the_table_is_never_extrapolated(slew, load):
+    with pytest.raises(bench.OffGrid):
+        sigma.clock_bench_comparison(bench_figures(3.0, 5.0, slew, load), clock_tables(3.0, 5.0), CLOCK_SLEWS, CLOCK_LOADS,
+                                     SPEC["sigma"])
+
+
+def test_clock_bench_miss_keeps_the_arc_out_of_the_library(monkeypatch):
+    missed = [("DLLx2_ASAP7_75t_R/clk_q/rise", "clock bench: filled table 2.0000 ps")]
+    monkeypatch.setattr(sigma, "clock_bench_entries", lambda spec, out=None: missed)
+    found = sigma.library_sigma(SPEC, io.StringIO())
+    assert found["DLLx2_ASAP7_75t_R/clk_q"].misses == ["rise: clock bench: filled table 2.0000 ps"]
+    assert found["DHLx1_ASAP7_75t_R/clk_q"].misses == []
+
+
+def test_clock_bench_arcs_are_the_arcs_without_a_ring():
+    assert sigma.clock_bench_arcs(SPEC) == ["DHLx1_ASAP7_75t_R/clk_q", "DLLx2_ASAP7_75t_R/clk_q",
+                                            "DFFHQNx2_ASAP7_75t_R/clk_qn", "SDFHx1_ASAP7_75t_R/clk_qn"]
+
+
+def test_a_separate_deck_that_is_not_whole_fails(monkeypatch):
+    spec = copy.deepcopy(SPEC)
+    spec["sigma"]["separate_arcs"] = ["DHLx1_ASAP7_75t_R/clk_q"]
+    monkeypatch.setattr(sigma, "studied", lambda spec, name, out=None: True)
+    monkeypatch.setattr(sigma, "study_progress", lambda spec, shard: (40, 100, False))
+    assert sigma.separate_problems(spec, io.StringIO()) == [
+        "DHLx1_ASAP7_75t_R/clk_q/tt_0p50v_25c/s1p8-separate holds 40 of 100 samples; the separate deck must be whole"]

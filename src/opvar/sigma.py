@@ -17,7 +17,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import cells, liberty, nldm, ring, runner, sampling, spice, stats
+from . import bench, cells, liberty, nldm, ring, runner, sampling, spice, stats
 from . import spec as specification
 from .kit import KitError, expand
 from .bench import bilinear, dut_lengths
@@ -923,8 +923,15 @@ def separate_problems(spec, out=sys.stdout):
     corner = specification.corner(spec, spec["sigma"]["corner"])
     point = grid_point(corner, *spec["sigma"]["separate_point"]).name
     for name in spec["sigma"]["separate_arcs"]:
+        if not studied(spec, name, out):
+            continue
+        separate_shard = shard_of(spec, name, level, "separate")
+        held, wanted, whole = study_progress(spec, separate_shard)
+        if not whole:
+            problems.append(f"{separate_shard.name} holds {held} of {wanted} samples; the separate deck must be whole")
+            continue
         record = load_record(spec, shard_of(spec, name, level))
-        separate = load_record(spec, shard_of(spec, name, level, "separate"))
+        separate = load_record(spec, separate_shard)
         found = separate_comparison(record, separate, point)
         for edge in EDGES:
             for quantity in QUANTITIES:
@@ -1127,12 +1134,68 @@ def unstudied_problems(spec, rows, out=sys.stdout):
     return problems
 
 
-def unbuilt_checks(spec, name):
-    """Checks an arc's tables need before the library takes them that are not built yet. A ring arc has its
-    ring check; the clock bench that is the second simulation of CLK to Q and CLK to QN is not built."""
-    if name in spec["sigma"]["ring_arcs"]:
-        return []
-    return ["its second simulation, the clock bench against the filled table, is not built yet"]
+# CLOCK BENCH
+# The second simulation of a CLK to Q or CLK to QN table: the clock bench of the cell, INVx1 on CLK and four
+# INVx1 on the output, on the same draws.
+def clock_bench_comparison(figures, tables, slews, loads, limits):
+    """Per output edge, the clock bench's delay sigma against the unscaled filled delay sigma table at the
+    bench's CLK slew and load up to the delay threshold, within the sigma bound of the bench's figure. A point
+    off the table raises OffGrid. The table with its edges exchanged is judged as well: the check can tell a
+    swap when that misses on either edge."""
+    found = {}
+    for edge in EDGES:
+        other = "fall" if edge == "rise" else "rise"
+        item = figures[edge]
+        table = bilinear(slews, loads, tables[edge, "delay"], item["clk_slew"], item["load"])
+        swapped = bilinear(slews, loads, tables[other, "delay"], item["clk_slew"], item["load"])
+        limit = bound(item["sigma"], limits["bound_pct"], limits["bound_ps"])
+        found[edge] = {"bench": item["sigma"], "table": table, "error": table - item["sigma"], "limit": limit,
+                       "swapped_error": swapped - item["sigma"], "slew": item["clk_slew"], "load": item["load"],
+                       "samples": item["samples"]}
+    found["swap_caught"] = any(abs(found[edge]["swapped_error"]) > found[edge]["limit"] for edge in EDGES)
+    return found
+
+
+def clock_bench_arcs(spec):
+    """The [sigma] arcs whose second simulation is a clock bench: every arc without a ring."""
+    return [name for name in spec["sigma"]["arcs"] if name not in spec["sigma"]["ring_arcs"]]
+
+
+def clock_bench_runs(cell_name, corner_name, level):
+    """The runs of a cell's clock bench record at a level; a record without a manifest raises."""
+    shard = bench.Shard(cell_name, corner_name, level)
+    manifest = runner.read_manifest(bench.record_folder(shard))
+    if manifest is None:
+        raise ToolFailure(f"no clock bench record {shard.name}")
+    return list(manifest.get("runs") or [manifest.get("run_id")])
+
+
+def clock_bench_entries(spec, out=sys.stdout):
+    """The clock bench of every whole CLK to Q and CLK to QN study against its filled table: per arc and edge,
+    (CELL/ARC/EDGE, what missed or None). A missing or garbled bench record raises."""
+    level = spec["sigma"]["level_nm"]
+    corner = specification.corner(spec, spec["sigma"]["corner"])
+    entries = []
+    for name in clock_bench_arcs(spec):
+        if not studied(spec, name, out):
+            continue
+        found = arc_figures(spec, name, "study", level)
+        tables = filled_tables(spec, found.figures, found.nominal)
+        figures = bench.clock_bench_figures(spec, found.arc.cell, corner["name"], level)
+        check = clock_bench_comparison(figures, tables, corner["slew_index_ps"], corner["load_index_ff"], spec["sigma"])
+        for edge in EDGES:
+            item = check[edge]
+            print(f"clock bench {name} {edge}: bench sigma {item['bench']:.4f} ps over {item['samples']} samples at "
+                  f"{item['slew']:.2f} ps CLK slew and {item['load']:.3f} fF, filled table {item['table']:.4f} ps "
+                  f"({100 * item['error'] / item['bench']:+.2f} %, limit {item['limit']:.4f} ps); exchanged edges "
+                  f"{'would' if check['swap_caught'] else 'would not'} be caught", file=out)
+            missed = None
+            if abs(item["error"]) > item["limit"]:
+                missed = (f"clock bench: filled table {item['table']:.4f} ps, bench sigma {item['bench']:.4f} ps at "
+                          f"{item['slew']:.2f} ps and {item['load']:.3f} fF ({100 * item['error'] / item['bench']:+.1f} %, "
+                          f"limit {item['limit']:.4f} ps)")
+            entries.append((f"{name}/{edge}", missed))
+    return entries
 
 
 # LIBRARY TABLES
@@ -1150,6 +1213,7 @@ def library_sigma(spec, out=sys.stdout):
     the level factor of their output edge, and each check point or ring check the arc missed."""
     level = spec["sigma"]["level_nm"]
     ring_missed = dict(ring_check_entries(spec, out)) if spec["sigma"]["ring_arcs"] else {}
+    clock_missed = dict(clock_bench_entries(spec, out))
     found_all = {}
     for name in spec["sigma"]["arcs"]:
         if not studied(spec, name, out):
@@ -1169,7 +1233,7 @@ def library_sigma(spec, out=sys.stdout):
                   for item in check_point_misses(spec, found.figures, found.nominal)
                   if abs(item["error"]) > item["limit"]]
         misses += [f"{edge}: {ring_missed[f'{name}/{edge}']}" for edge in EDGES if ring_missed.get(f"{name}/{edge}")]
-        misses += unbuilt_checks(spec, name)
+        misses += [f"{edge}: {clock_missed[f'{name}/{edge}']}" for edge in EDGES if clock_missed.get(f"{name}/{edge}")]
         tables = {key: [[value * factors[key[0]] for value in line] for line in grid]
                   for key, grid in filled_tables(spec, found.figures, found.nominal).items()}
         found_all[name] = LibrarySigma(found.arc, tables, factors, misses, sorted(set(runs)))
@@ -1277,8 +1341,10 @@ def check_point_entries(spec, out=sys.stdout):
 
 
 def miss_problems(spec, listed, out=sys.stdout):
-    """The check points and the ring check of every studied arc, judged against the listed misses."""
-    return miss_verdicts(check_point_entries(spec, out) + ring_check_entries(spec, out), listed)
+    """The check points, the ring check and the clock bench of every studied arc, judged against the listed
+    misses."""
+    return miss_verdicts(check_point_entries(spec, out) + ring_check_entries(spec, out)
+                         + clock_bench_entries(spec, out), listed)
 
 
 def zero_gate(spec, out=sys.stdout):
@@ -1409,6 +1475,8 @@ def ci_rerun(spec, profile="ci", jobs=None, out=sys.stdout):
 def build_problems(spec, profile, rows, out=sys.stdout):
     """What the build holds the sigma benches to, with the pending list's rows. A part that crashes or cannot
     read its records fails with its message."""
+    from . import sigma_half_step
+
     listed = listed_misses(rows)
     parts = (("sigma 0", lambda: zero_gate(spec, out)),
              ("studies not whole", lambda: unstudied_problems(spec, rows, out)),
@@ -1416,7 +1484,9 @@ def build_problems(spec, profile, rows, out=sys.stdout):
              ("pilot fill", lambda: pilot_problems(spec, out)),
              ("check points and ring check", lambda: miss_problems(spec, listed, out)),
              ("separate deck", lambda: separate_problems(spec, out)),
-             ("rerun", lambda: ci_rerun(spec, profile, out=out)))
+             ("rerun", lambda: ci_rerun(spec, profile, out=out)),
+             ("half step", lambda: sigma_half_step.half_step_problems(spec, out)),
+             ("half-step rerun", lambda: sigma_half_step.ci_problems(spec, out)))
     problems = []
     for name, part in parts:
         try:
@@ -1574,8 +1644,13 @@ def report(spec, corner_name=None, out_root=None):
 
     # STUDY
     surface_parts, level_rows, check_rows, ring_rows_, cv_tables, cost_rows, driven_rows = [], [], [], [], {}, [], []
-    listed = {}
-    for name in sigma_spec["ring_arcs"]:
+    own_rows, clock_rows = [], []
+    for name in sigma_spec["arcs"]:
+        if not studied(spec, name, sink):
+            held, wanted, _ = study_progress(spec, shard_of(spec, name, level))
+            surface_parts += [f"### `{shard_of(spec, name, level).name}`", "",
+                              f"{held} of {wanted} samples recorded; the study is not whole, so it feeds no table.", ""]
+            continue
         found = arc_figures(spec, name, "study", level)
         runs.update(found.manifest.get("runs", []))
         left = (f"{len(found.left_out)} left out: " + ", ".join(f"{s} ({o})" for s, o in found.left_out)
@@ -1595,20 +1670,30 @@ def report(spec, corner_name=None, out_root=None):
                                  lines), ""]
         cost_rows.append([name, f"{_cpu_per_transient(found):.2f}", len(found.record), len(points(spec, found.shard))])
 
-        ring_shard, rows = ring_rows(spec, found.arc.cell, level)
-        ring_manifest = runner.read_manifest(ring.record_folder(ring_shard)) or {}
-        driven_shard = shard_of(spec, name, level, "driven")
-        driven = load_record(spec, driven_shard)
-        runs.update((runner.read_manifest(record_folder(driven_shard)) or {}).get("runs", []))
-        driven_figures = surfaces(driven, ["op"])
-        factors = {}
-        for edge in EDGES:
-            item = level_factor(rows, spec["ring"]["elements"], driven_figures, edge)
-            factors[edge] = item["factor"]
-            level_rows.append([name, edge, f"{item['ring']:.4f} ({item['ring_low']:.4f} to {item['ring_high']:.4f})",
-                               f"{item['element0']:.4f}", f"{item['bench']:.4f}", f"{item['factor']:.4f}",
-                               f"{item['ring'] / item['element0']:.4f}", f"{item['element0'] / item['bench']:.4f}",
-                               f"`{ring_shard.name}`, runs {', '.join(ring_manifest.get('runs', []))}"])
+        ring_arc = name in sigma_spec["ring_arcs"]
+        factors = {edge: 1.0 for edge in EDGES}
+        if ring_arc:
+            ring_shard, rows = ring_rows(spec, found.arc.cell, level)
+            ring_manifest = runner.read_manifest(ring.record_folder(ring_shard)) or {}
+            driven_shard = shard_of(spec, name, level, "driven")
+            driven = load_record(spec, driven_shard)
+            runs.update((runner.read_manifest(record_folder(driven_shard)) or {}).get("runs", []))
+            driven_figures = surfaces(driven, ["op"])
+            for edge in EDGES:
+                item = level_factor(rows, spec["ring"]["elements"], driven_figures, edge)
+                factors[edge] = item["factor"]
+                level_rows.append([name, edge, f"{item['ring']:.4f} ({item['ring_low']:.4f} to {item['ring_high']:.4f})",
+                                   f"{item['element0']:.4f}", f"{item['bench']:.4f}", f"{item['factor']:.4f}",
+                                   f"{item['ring'] / item['element0']:.4f}", f"{item['element0'] / item['bench']:.4f}",
+                                   f"`{ring_shard.name}`, runs {', '.join(ring_manifest.get('runs', []))}"])
+        else:
+            readback = grid_point(corner, *sigma_spec["readback_point"])
+            for edge in EDGES:
+                d = found.figures[readback.name, edge, "delay"]
+                own_rows.append([name, edge, _point_label(corner, readback.name),
+                                 f"{d['sigma']:.4f} ({d['low']:.4f} to {d['high']:.4f})",
+                                 f"{100 * (d['high'] - d['sigma']) / d['sigma']:+.1f} / "
+                                 f"{100 * (d['low'] - d['sigma']) / d['sigma']:+.1f}", len(found.kept)])
 
         tables = filled_tables(spec, found.figures, found.nominal)
         for edge in EDGES:
@@ -1629,6 +1714,18 @@ def report(spec, corner_name=None, out_root=None):
                                _point_label(corner, f"{item['point'][0]}_{item['point'][1]}"), f"{item['filled']:.4f}",
                                f"{item['measured']:.4f}", f"{100 * item['error'] / item['measured']:+.2f}",
                                f"{item['limit']:.4f}", "pass" if inside else "miss"])
+        if not ring_arc:
+            check = clock_bench_comparison(bench.clock_bench_figures(spec, found.arc.cell, corner_name, level),
+                                           tables, corner["slew_index_ps"], corner["load_index_ff"], sigma_spec)
+            bench_runs = clock_bench_runs(found.arc.cell, corner_name, level)
+            runs.update(bench_runs)
+            for edge in EDGES:
+                item = check[edge]
+                clock_rows.append([name, edge, item["samples"], f"{item['slew']:.2f}", f"{item['load']:.3f}",
+                                   f"{item['bench']:.4f}", f"{item['table']:.4f}", f"{100 * item['error'] / item['bench']:+.2f}",
+                                   f"{item['limit']:.4f}", "pass" if abs(item["error"]) <= item["limit"] else "miss",
+                                   "yes" if check["swap_caught"] else "no", ", ".join(bench_runs)])
+            continue
         compared = driven_comparison(rows, found.record, driven)
         for edge in EDGES:
             item = compared[edge]
@@ -1646,7 +1743,7 @@ def report(spec, corner_name=None, out_root=None):
                                f"{check['separation']:.4f}", "yes" if check["swap_caught"] else "no"])
 
     body += ["## Surfaces", "",
-             "Per ring arc and point, the mean, the sigma (ddof 1) with its 95 % chi-square interval and the CV of "
+             "Per arc and point, the mean, the sigma (ddof 1) with its 95 % chi-square interval and the CV of "
              "the delay (50 % to 50 %) and of the output slew (10 to 90 %), over the samples valid at every point. "
              "Points are (slew ps, load fF); op is the ring's operating point. Below each arc, its filled tables "
              f"over the whole grid, from the sub-grid {grid_label(chosen_grid)}, before the level factor.", ""] + surface_parts
@@ -1660,6 +1757,13 @@ def report(spec, corner_name=None, out_root=None):
              _table(["Arc", "Output edge", "Ring pooled sigma (ps)", "Ring element 0 sigma (ps)",
                      "Driven bench sigma at op (ps)", "Level factor", "Pooled / element 0", "Element 0 / driven bench",
                      "Ring record"], level_rows), ""]
+    body += ["## Own level", "",
+             "The latches' CLK to Q and the flip-flops' CLK to QN have no ring, so their tables keep the bench's own "
+             "level, element 0's 100 draws, and the level factor is 1. Its sampling error is the chi-square interval "
+             "of the bench sigma, given here at the readback point as the sigma with its 95 % interval and that "
+             "interval's reach above and below it.", "",
+             _table(["Arc", "Output edge", "Point (ps, fF)", "Delay sigma (ps, 95 % interval)", "Interval (%)",
+                     "Samples"], own_rows), ""]
     body += ["## Check points", "",
              f"The unscaled fill against the bench at the two points the fill never uses, limit {sigma_spec['bound_pct']} % "
              f"or {sigma_spec['bound_ps']} ps. A miss stands on the pending list by arc and edge, and its cell stays "
@@ -1676,6 +1780,16 @@ def report(spec, corner_name=None, out_root=None):
              "matched the ring with its edges exchanged would then miss.", "",
              _table(["Arc", "Output edge", "Samples", "Driven bench sigma (ps)", "Ring element 0 sigma (ps)",
                      "Driven - ring (%)", "Limit (ps)", "Result", "Edges apart (ps)", "Could tell a swap"], ring_rows_), ""]
+    body += ["## Clock bench", "",
+             "The second simulation of the CLK to Q and CLK to QN tables: the cell's clock bench, an ideal ramp of "
+             f"{spec['bench']['driver_slew_ps'][corner_name]} ps into INVx1 on CLK and four INVx1 on the output, on the "
+             "same draws (`opvar study bench`). Its delay sigma per output edge is compared with the unscaled filled "
+             "table at the bench's mean CLK slew and mean load up to the delay threshold, limit "
+             f"{sigma_spec['bound_pct']} % or {sigma_spec['bound_ps']} ps. 'Could tell a swap' says whether the table "
+             "with its edges exchanged would miss on either edge.", "",
+             _table(["Arc", "Output edge", "Samples", "CLK slew (ps)", "Load (fF)", "Bench sigma (ps)",
+                     "Filled table (ps)", "Table - bench (%)", "Limit (ps)", "Result", "Could tell a swap",
+                     "Bench runs"], clock_rows), ""]
     body += ["## Straight ramp against the ring's driver", "",
              "The tables take the straight ramp of the nominal tables, which is the library's input waveform. The "
              "ring's switch-driven edge bends under the DUT's own input current, and for the clock gates that adds "
@@ -1686,6 +1800,8 @@ def report(spec, corner_name=None, out_root=None):
     separate_rows = []
     separate_point = grid_point(corner, *sigma_spec["separate_point"])
     for name in sigma_spec["separate_arcs"]:
+        if not studied(spec, name, sink):
+            continue
         separate_shard = shard_of(spec, name, level, "separate")
         separate = load_record(spec, separate_shard)
         runs.update((runner.read_manifest(record_folder(separate_shard)) or {}).get("runs", []))
@@ -1704,6 +1820,9 @@ def report(spec, corner_name=None, out_root=None):
              f"limit {sigma_spec['bound_pct']} % or {sigma_spec['bound_ps']} ps.", "",
              _table(["Arc", "Output edge", "Quantity", "Samples", "Bench sigma (ps)", "Nominal deck sigma (ps)",
                      "Bench - deck (%)", "Limit (ps)", "Result"], separate_rows), ""]
+    from . import sigma_half_step
+
+    body += sigma_half_step.report_section(spec) + [""]
     body += ["## Cost", "",
              "CPU seconds of ngspice per transient (one point of one sample, both output edges), from the rows of "
              "each study record.", "",
