@@ -1,4 +1,5 @@
-"""Direct clock-to-Q bench of the flip-flops: deck, samples, records, reruns, report and the Liberty check."""
+"""Direct clock-to-Q bench of the flip-flops and latches: deck, samples, records, reruns, report and the Liberty
+check."""
 
 import bisect
 import csv
@@ -15,7 +16,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import cells, liberty, nldm, runner, sampling, spice
+from . import cells, liberty, nldm, runner, sampling, spice, stats
 from . import spec as specification
 from .kit import KitError, expand
 from .ring import INVERTER, CircuitOutcome, finite, subckt_header
@@ -33,6 +34,53 @@ ALWAYS = ("clk_slew", "charge", "start", "end")       # the deck gives these wha
 ON_EDGE = ("delay", "qn_slew", "cross", "threshold_charge")   # these need a QN edge
 SIMULATED = ("cells", "corner", "loads", "driver_slew_ps", "data_slew_ps", "data_lead_ps", "clock_high_ps",
              "clock_low_ps", "max_step_ps", "settled_share")
+
+
+# FAMILIES
+@dataclass(frozen=True)
+class Family:
+    name: str
+    output: str
+    captures: tuple                # (output edge, stored value) of the two measured edges, in time order
+    cells_key: str                 # [bench] lists of the family's cells and shards
+    shards_key: str
+
+    @property
+    def node(self):
+        return self.output.lower()
+
+    @property
+    def quantities(self):
+        return ("delay_ps", "clk_slew_ps", f"{self.node}_slew_ps", "load_ff", "threshold_load_ff")
+
+    @property
+    def on_edge(self):
+        return ("delay", f"{self.node}_slew", "cross", "threshold_charge")
+
+    @property
+    def outcome(self):
+        return f"no {self.output} edge"
+
+
+FLIP_FLOPS = Family("flip-flop", "QN", CAPTURES, "cells", "shards")
+LATCHES = Family("latch", "Q", (("rise", 1), ("fall", 0)), "latch_cells", "latch_shards")
+
+
+def family_of(spec, name):
+    kind = specification.cell(spec, name)["kind"]
+    if kind == cells.FLIP_FLOP:
+        return FLIP_FLOPS
+    if kind in cells.LATCH_KINDS:
+        return LATCHES
+    raise KitError(f"{name} (kind {kind}) has no clock bench")
+
+
+def opening_edge(spec, name):
+    """The CLK edge that opens the cell: rising for a flip-flop and a latch that is transparent while CLK
+    is high, falling for one transparent while CLK is low."""
+    if family_of(spec, name) is FLIP_FLOPS:
+        return "rise"
+    return "rise" if nldm.transparent_level(specification.cell(spec, name)) else "fall"
 
 
 # SHARDS
@@ -55,24 +103,26 @@ class Shard:
         return f"{self.cell}/{self.corner}/s{self.sigma_nm:.1f}".replace(".", "p")
 
 
-def input_hash(spec):
-    """Hash of what a bench sample depends on: seed, sampling, the bench's corner, cells and settings, the
-    model file and the prepared netlists of the flip-flops and the inverter. Limits, report lists and kit
-    entries that reach no bench deck may change."""
+def input_hash(spec, family=FLIP_FLOPS):
+    """Hash of what a bench sample of the family depends on: seed, sampling, the bench's corner, the
+    family's cells and the settings, the model file and the prepared netlists of its cells and the
+    inverter. Limits, report lists and kit entries that reach no bench deck may change."""
     bench = spec["bench"]
-    names = sorted(set(bench["cells"]) | {INVERTER})
+    names = sorted(set(bench[family.cells_key]) | {INVERTER})
+    settings = {key: bench[key] for key in SIMULATED if key != "cells"}
+    settings[family.cells_key] = bench[family.cells_key]
     corner = specification.corner(spec, bench["corner"])
     netlists = {name: hashlib.sha256(subckt_header(name)[0].read_bytes()).hexdigest() for name in names}
     inputs = {"seed": spec["seed"], "sampling": spec["sampling"], "corner": corner,
               "models": f"{spec['kit']['models_dir']}/{corner['models']}", "netlists": netlists,
               "cells": [entry for entry in spec["cell"] if entry["name"] in names],
-              "bench": {key: bench[key] for key in SIMULATED}}
+              "bench": settings}
     text = json.dumps(inputs, sort_keys=True, default=str)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
-def identity(spec):
-    return {"roles": ["DUT"], "bench_inputs": input_hash(spec)}
+def identity(spec, family=FLIP_FLOPS):
+    return {"roles": ["DUT"], "bench_inputs": input_hash(spec, family)}
 
 
 # TIMING
@@ -86,8 +136,18 @@ class Timing:
     clock_fall: float              # driver ramp that makes CLK rise, full swing
     clock_rise: float
     data: float
-    edges: tuple                   # driver ramp starts of the three CLK rises
+    edges: tuple                   # driver ramp starts of the three opening CLK edges
     stop: float
+    opens: str = "rise"            # CLK edge that opens the cell
+
+    @property
+    def opening(self):
+        """Driver ramp of an opening CLK edge."""
+        return self.clock_fall if self.opens == "rise" else self.clock_rise
+
+    @property
+    def closing(self):
+        return self.clock_rise if self.opens == "rise" else self.clock_fall
 
 
 def corner_value(spec, key, corner):
@@ -97,9 +157,10 @@ def corner_value(spec, key, corner):
     return table[corner]
 
 
-def timing(spec, corner_name, header=None, step_scale=1.0):
-    """Edge times of one sample. CLK rises at each edge, D moves to the next value the lead before the
-    driver ramp's 50 % point, and every capture is measured while CLK is high."""
+def timing(spec, corner_name, header=None, step_scale=1.0, opens="rise"):
+    """Edge times of one sample. CLK opens the cell at each edge, D moves to the next value the lead
+    before the driver ramp's 50 % point, and every capture is measured in the open phase, which lasts
+    clock_high_ps whichever CLK level it is."""
     header = header or liberty.kit_header(spec)
     corner = specification.corner(spec, corner_name)
     lead = corner_value(spec, "data_lead_ps", corner_name) * PS
@@ -112,18 +173,21 @@ def timing(spec, corner_name, header=None, step_scale=1.0):
     period = high + low
     first = lead + data
     edges = tuple(first + k * period for k in range(len(CAPTURES) + 1))
-    # D must move after CLK has fallen again, so that each value is set up in a low phase
-    if lead + data / 2 + clock_fall / 2 > low - clock_rise:
-        raise specification.SpecError(f"[bench] at {corner_name}: the data lead and ramps do not fit the low phase "
+    opening, closing = (clock_fall, clock_rise) if opens == "rise" else (clock_rise, clock_fall)
+
+    # D must move after the cell has closed again, so that each value is set up in a closed phase
+    if lead + data / 2 + opening / 2 > low - closing:
+        phase = "low" if opens == "rise" else "high"
+        raise specification.SpecError(f"[bench] at {corner_name}: the data lead and ramps do not fit the {phase} phase "
                                       f"of {low / PS:g} ps")
     step = corner_value(spec, "max_step_ps", corner_name) * PS * step_scale
     return Timing(corner["vdd"], step, lead, high, period, clock_fall, clock_rise, data, edges,
-                  edges[-1] + high + 2 * step)
+                  edges[-1] + high + 2 * step, opens)
 
 
 def data_moves(times):
     """Start of each D ramp, one per captured value."""
-    return [edge + times.clock_fall / 2 - times.lead - times.data / 2 for edge in times.edges[1:]]
+    return [edge + times.opening / 2 - times.lead - times.data / 2 for edge in times.edges[1:]]
 
 
 # DECK
@@ -137,12 +201,13 @@ def dut_lengths(spec, shard, sample, drawn):
     return lengths
 
 
-def sources(logic, vdd, times):
+def sources(logic, vdd, times, family=FLIP_FLOPS):
     """D and, on a scan flip-flop, SE low and SI opposite to D."""
     moves = data_moves(times)
-    events = [(start, times.data, level * vdd) for start, (_, level) in zip(moves, CAPTURES)]
-    found = [(logic.d, nldm.pwl(0.0, events))]
-    if logic.scan_enable is not None:
+    events = [(start, times.data, level * vdd) for start, (_, level) in zip(moves, family.captures)]
+    data = logic.d if logic.triggered else logic.data[0]
+    found = [(data, nldm.pwl(0.0, events))]
+    if logic.triggered and logic.scan_enable is not None:
         opposite = [(start, ramp, vdd - level) for start, ramp, level in events]
         found += [(logic.scan_enable, "0"), (logic.scan_input, nldm.pwl(vdd, opposite))]
     return found
@@ -152,22 +217,22 @@ def threshold(header, edge, vdd):
     return header[f"output_threshold_pct_{edge}"] / 100 * vdd
 
 
-def measures(times, header):
+def measures(times, header, family=FLIP_FLOPS):
     """Measure lines of both captures and the names each gives, by capture."""
     lines, names = [], {}
-    vdd = times.vdd
-    for (edge, _), start in zip(CAPTURES, times.edges[1:]):
+    vdd, node, clock = times.vdd, family.node, times.opens
+    for (edge, _), start in zip(family.captures, times.edges[1:]):
         end = start + times.high
         tag = f"{edge}_"
-        lines += [nldm.delay_measure(tag + "delay", "CLK", "rise", "QN", edge, vdd, header, start),
-                  nldm.transition_measure(tag + "clk_slew", "CLK", "rise", vdd, header, start),
-                  nldm.transition_measure(tag + "qn_slew", "QN", edge, vdd, header, start),
+        lines += [nldm.delay_measure(tag + "delay", "CLK", clock, family.output, edge, vdd, header, start),
+                  nldm.transition_measure(tag + "clk_slew", "CLK", clock, vdd, header, start),
+                  nldm.transition_measure(f"{tag}{node}_slew", family.output, edge, vdd, header, start),
                   f"{tag}charge integ i(vload) from={start:.6g} to={end:.6g}",
-                  f"{tag}cross when v(qn)={threshold(header, edge, vdd):.6g} {edge}=1 td={start:.6g}",
+                  f"{tag}cross when v({node})={threshold(header, edge, vdd):.6g} {edge}=1 td={start:.6g}",
                   f"{tag}threshold_charge integ i(vload) from={start:.6g} to=$&{tag}cross",
-                  f"{tag}start find v(qn) at={start:.6g}",
-                  f"{tag}end find v(qn) at={end:.6g}"]
-        names[edge] = [tag + name for name in ALWAYS + ON_EDGE]
+                  f"{tag}start find v({node}) at={start:.6g}",
+                  f"{tag}end find v({node}) at={end:.6g}"]
+        names[edge] = [tag + name for name in ALWAYS + family.on_edge]
     return lines, names
 
 
@@ -180,12 +245,13 @@ def render(**context):
 def build_deck(spec, shard, sample, step_scale=1.0):
     """Deck text and the result names of each capture; a short draw raises ShortLength."""
     cell = specification.cell(spec, shard.cell)
+    family = family_of(spec, shard.cell)
     logic = cells.logic(cell)
-    if not logic.triggered:
-        raise KitError(f"{shard.cell} is no flip-flop")
+    if logic.triggered != (family is FLIP_FLOPS) or logic.gated:
+        raise KitError(f"{shard.cell} is no {family.name}")
     corner = specification.corner(spec, shard.corner)
     header = liberty.kit_header(spec)
-    times = timing(spec, shard.corner, header, step_scale)
+    times = timing(spec, shard.corner, header, step_scale, opening_edge(spec, shard.cell))
 
     dut_path, ports, drawn = subckt_header(shard.cell)
     inverter_path, inverter_ports, _ = subckt_header(INVERTER)
@@ -205,38 +271,46 @@ def build_deck(spec, shard, sample, step_scale=1.0):
             raise ToolFailure(f"{shard.cell} port {port} is neither rail, input nor output")
     parameters = " ".join(f"l{device}={lengths[(sample, 0, 'DUT', device)]:.6e}" for device in range(len(drawn)))
 
-    drive = nldm.pwl(corner["vdd"], [event for edge in times.edges for event in
-                                     ((edge, times.clock_fall, 0.0), (edge + times.high, times.clock_rise, corner["vdd"]))])
-    lines, names = measures(times, header)
-    text = render(cell=shard.cell, corner=shard.corner, sample=sample, sigma_nm=shard.sigma_nm,
-                  models=expand(spec["kit"]["models_dir"]) / corner["models"], netlists=[dut_path, inverter_path],
-                  temp=corner["temp"], vdd=corner["vdd"], drive=drive, inverter=INVERTER,
-                  sources=[dict(node=pin.lower(), value=value) for pin, value in sources(logic, corner["vdd"], times)],
+    # the driver rests at VDD in front of a cell that opens on a rising CLK
+    closed = corner["vdd"] if times.opens == "rise" else 0.0
+    opened = corner["vdd"] - closed
+    drive = nldm.pwl(closed, [event for edge in times.edges for event in
+                              ((edge, times.opening, opened), (edge + times.high, times.closing, closed))])
+    lines, names = measures(times, header, family)
+    text = render(family=family.name, output=family.node, cell=shard.cell, corner=shard.corner, sample=sample,
+                  sigma_nm=shard.sigma_nm, models=expand(spec["kit"]["models_dir"]) / corner["models"],
+                  netlists=[dut_path, inverter_path], temp=corner["temp"], vdd=corner["vdd"], drive=drive,
+                  inverter=INVERTER, sources=[dict(node=pin.lower(), value=value) for pin, value
+                                              in sources(logic, corner["vdd"], times, family)],
                   dut=f"{' '.join(nodes)} {shard.cell} {parameters}", loads=spec["bench"]["loads"],
                   step=f"{times.step:.6g}", stop=f"{times.stop:.6g}", measures=lines)
     return text, names
 
 
 # MEASUREMENTS
-def capture_figures(values, failed, edge, captured, times, settled, header):
-    """Delay, slews in ps and effective load in fF of one capture; a capture without a clean QN edge
+def capture_figures(values, failed, edge, captured, times, settled, header, family=FLIP_FLOPS):
+    """Delay, slews in ps and effective load in fF of one capture; a capture without a clean output edge
     raises CircuitOutcome."""
     tag = f"{edge}_"
-    what = f"capture of {captured} (QN {'falling' if edge == 'fall' else 'rising'})"
+    pin = family.output
+    direction = "falling" if edge == "fall" else "rising"
+    what = (f"capture of {captured} ({pin} {direction})" if family is FLIP_FLOPS
+            else f"opening with D at {captured} ({pin} {direction})")
     vdd = times.vdd
-    old, new = captured * vdd, (1 - captured) * vdd
+    old, new = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     start, end = values[tag + "start"], values[tag + "end"]
     if abs(start - old) > settled * vdd:
-        raise CircuitOutcome("no QN edge", f"{what}: QN at {start:.3f} V before the edge, not at {old:g} V")
-    missing = [tag + name for name in ON_EDGE if tag + name in failed]
+        raise CircuitOutcome(family.outcome, f"{what}: {pin} at {start:.3f} V before the edge, not at {old:g} V")
+    missing = [tag + name for name in family.on_edge if tag + name in failed]
     if missing:
-        raise CircuitOutcome("no QN edge", f"{what}: measurement {missing[0]} found no crossing")
+        raise CircuitOutcome(family.outcome, f"{what}: measurement {missing[0]} found no crossing")
     if abs(end - new) > settled * vdd:
-        raise CircuitOutcome("no QN edge", f"{what}: QN at {end:.3f} V at the window end, not at {new:g} V")
+        raise CircuitOutcome(family.outcome, f"{what}: {pin} at {end:.3f} V at the window end, not at {new:g} V")
     # the load up to the delay threshold is the one a capacitor in a timing table stands for
     loads = {"load_ff": (values[tag + "charge"], end - start),
              "threshold_load_ff": (values[tag + "threshold_charge"], threshold(header, edge, vdd) - start)}
-    figures = {f"{edge}_{key}_ps": round(values[tag + key] / PS, 4) for key in ("delay", "clk_slew", "qn_slew")}
+    figures = {f"{edge}_{key}_ps": round(values[tag + key] / PS, 4)
+               for key in ("delay", "clk_slew", f"{family.node}_slew")}
     for key, (charge, swing) in loads.items():
         figures[f"{edge}_{key}"] = round(charge / swing / FF, 5)
         if not figures[f"{edge}_{key}"] > 0:
@@ -244,10 +318,10 @@ def capture_figures(values, failed, edge, captured, times, settled, header):
     return figures
 
 
-def read_sample(output, names, times, spec, header):
+def read_sample(output, names, times, spec, header, family=FLIP_FLOPS):
     """Row fields of one sample from what ngspice printed; a missing always-given measurement, an error
     line or an unparsed value raises ToolFailure."""
-    optional = [name for edge in names for name in names[edge] if name.split("_", 1)[1] in ON_EDGE]
+    optional = [name for edge in names for name in names[edge] if name.split("_", 1)[1] in family.on_edge]
     failed = set(runner.scan(output, optional))
     present = [name for edge in names for name in names[edge] if name not in failed]
     values = spice.parse_results(output, present)
@@ -256,15 +330,17 @@ def read_sample(output, names, times, spec, header):
         if name.endswith("slew"):
             values[name] /= derate
     row = {"outcome": "ok", "detail": ""}
-    for edge, captured in CAPTURES:
-        row.update(capture_figures(values, failed, edge, captured, times, spec["bench"]["settled_share"], header))
+    for edge, captured in family.captures:
+        row.update(capture_figures(values, failed, edge, captured, times, spec["bench"]["settled_share"], header,
+                                   family))
     return row, values
 
 
 def simulate(spec, shard, sample, folder, session=None, step_scale=1.0):
     """One bench sample in folder; returns its row and the raw measurements."""
     header = liberty.kit_header(spec)
-    times = timing(spec, shard.corner, header, step_scale)
+    family = family_of(spec, shard.cell)
+    times = timing(spec, shard.corner, header, step_scale, opening_edge(spec, shard.cell))
     row = {"sample": sample}
     try:
         deck, names = build_deck(spec, shard, sample, step_scale)
@@ -274,7 +350,7 @@ def simulate(spec, shard, sample, folder, session=None, step_scale=1.0):
     osdi = str(expand(spec["kit"]["osdi"]))
     output = session(deck, folder, osdi) if session else spice.execute(deck, folder, osdi)
     try:
-        fields, values = read_sample(output, names, times, spec, header)
+        fields, values = read_sample(output, names, times, spec, header, family)
     except CircuitOutcome as outcome:
         row.update(outcome=outcome.kind, detail=outcome.detail)
         return row, {}
@@ -285,9 +361,9 @@ def simulate(spec, shard, sample, folder, session=None, step_scale=1.0):
 
 
 # RECORDS
-def columns():
+def columns(family=FLIP_FLOPS):
     names = ["sample", "outcome", "detail"]
-    names += [f"{edge}_{quantity}" for edge, _ in CAPTURES for quantity in QUANTITIES]
+    names += [f"{edge}_{quantity}" for edge, _ in family.captures for quantity in family.quantities]
     return names + ["cpu_s", "peak_rss_mb", "disk_kb", "run_id"]
 
 
@@ -295,16 +371,16 @@ def record_folder(shard, root=None):
     return Path(root or RESULTS) / shard.name
 
 
-def read_rows(path):
+def read_rows(path, family=FLIP_FLOPS):
     """Rows of a bench record in sample order, the figures of valid samples as numbers; a wrong header,
     a short or long line, a repeated or unnumbered sample or a garbled figure raises ToolFailure."""
     path = Path(path)
-    wanted = columns()
+    wanted = columns(family)
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
         if header != wanted:
-            raise ToolFailure(f"{path}: header {header} is not the bench's")
+            raise ToolFailure(f"{path}: header {header} is not the {family.name} bench's")
         rows, seen = [], set()
         for number, line in enumerate(reader, start=2):
             where = f"{path} line {number}"
@@ -328,10 +404,10 @@ def read_rows(path):
     return sorted(rows, key=lambda row: row["sample"])
 
 
-def load_rows(shard, root=None):
+def load_rows(shard, root=None, family=FLIP_FLOPS):
     """Rows of a recorded shard; None when it has no record."""
     path = record_folder(shard, root) / "samples.csv"
-    return read_rows(path) if path.is_file() else None
+    return read_rows(path, family) if path.is_file() else None
 
 
 def valid(rows):
@@ -345,22 +421,25 @@ def outcome_note(rows):
 
 def study(spec, shard, count, jobs=1, root=None, progress=True):
     """Run the samples 0 to count - 1 that have no row yet; returns (rows written, error or None)."""
-    check_shard(spec, shard)
-    times = timing(spec, shard.corner)
-    extra = {"kind": "flip-flop bench", "cell": shard.cell, "corner": shard.corner, "sigma_nm": shard.sigma_nm,
+    family = check_shard(spec, shard)
+    times = timing(spec, shard.corner, opens=opening_edge(spec, shard.cell))
+    extra = {"kind": f"{family.name} bench", "cell": shard.cell, "corner": shard.corner, "sigma_nm": shard.sigma_nm,
              "max_step_ps": round(times.step / PS, 4), "stop_ps": round(times.stop / PS, 1),
              "data_lead_ps": round(times.lead / PS, 1)}
-    return runner.run_shard(spec, shard, list(range(count)), jobs, simulate, columns(), record_folder(shard, root),
-                            extra, progress=progress, identity=identity(spec), kind="bench",
-                            inputs=input_hash(spec))
+    return runner.run_shard(spec, shard, list(range(count)), jobs, simulate, columns(family),
+                            record_folder(shard, root), extra, progress=progress, identity=identity(spec, family),
+                            kind="bench", inputs=input_hash(spec, family))
 
 
 def check_shard(spec, shard):
-    if shard.cell not in spec["bench"]["cells"]:
-        raise specification.SpecError(f"{shard.cell} is not in [bench] cells")
+    """The shard's family; a cell outside the family's [bench] list or an unknown level raises SpecError."""
+    family = family_of(spec, shard.cell)
+    if shard.cell not in spec["bench"].get(family.cells_key, []):
+        raise specification.SpecError(f"{shard.cell} is not in [bench] {family.cells_key}")
     specification.corner(spec, shard.corner)
     if shard.sigma_nm > 0 and shard.sigma_nm not in spec["sampling"]["sigma_levels_nm"]:
         raise specification.SpecError(f"sigma {shard.sigma_nm} nm is not a level of [sampling]")
+    return family
 
 
 # DATA LEAD
@@ -428,8 +507,8 @@ def bilinear(first, second, values, x, y):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
-def clock_to_q_tables(path, cell_name, clock, output):
-    """The cell_rise and cell_fall tables of the CLK to QN rising-edge arc in ps and fF:
+def clock_to_q_tables(path, cell_name, clock, output, timing_type="rising_edge"):
+    """The cell_rise and cell_fall tables of the clock-to-output arc of this timing type in ps and fF:
     {edge: (slew index, load index, values)}."""
     library, time_scale, load_scale, _ = liberty.parsed_library(path)
     groups = [group for group in library.get_groups("cell") if liberty.text_of(group.args[0]) == cell_name]
@@ -437,9 +516,9 @@ def clock_to_q_tables(path, cell_name, clock, output):
         raise ToolFailure(f"{path}: {len(groups)} cells named {cell_name}")
     timings = [timing for pin in groups[0].get_groups("pin") if liberty.text_of(pin.args[0]) == output
                for timing in pin.get_groups("timing")
-               if liberty.text_of(timing["related_pin"]) == clock and liberty.text_of(timing["timing_type"]) == "rising_edge"]
+               if liberty.text_of(timing["related_pin"]) == clock and liberty.text_of(timing["timing_type"]) == timing_type]
     if len(timings) != 1:
-        raise ToolFailure(f"{path}: {cell_name} has {len(timings)} rising_edge arcs from {clock} to {output}")
+        raise ToolFailure(f"{path}: {cell_name} has {len(timings)} {timing_type} arcs from {clock} to {output}")
     tables = {}
     for edge in ("rise", "fall"):
         found = timings[0].get_groups(f"cell_{edge}")
@@ -460,30 +539,31 @@ def limit_of(value, limits):
     return max(limits["clock_to_q_pct"] / 100 * abs(value), limits["clock_to_q_ps"])
 
 
-def clock_to_q_check(row, tables, limits, label):
-    """Per QN edge, the bench delay against the table at the bench's own CLK slew and load up to the
+def clock_to_q_check(row, tables, limits, label, family=FLIP_FLOPS):
+    """Per output edge, the bench delay against the table at the bench's own CLK slew and load up to the
     delay threshold. Returns (problems, figures); a point outside a table's grid is a problem, never
-    extrapolated, and so are two QN edges too close for the check to tell them apart."""
+    extrapolated, and so are two output edges too close for the check to tell them apart."""
     problems, figures = [], []
-    for edge, _ in CAPTURES:
+    pin = family.output
+    for edge, _ in family.captures:
         slew, load, delay = row[f"{edge}_clk_slew_ps"], row[f"{edge}_threshold_load_ff"], row[f"{edge}_delay_ps"]
         first, second, values = tables[edge]
         try:
             table = bilinear(first, second, values, slew, load)
         except OffGrid as error:
-            problems.append(f"{label} QN {edge}: {error}; not extrapolated")
+            problems.append(f"{label} {pin} {edge}: {error}; not extrapolated")
             continue
         limit = limit_of(table, limits)
         figures.append({"edge": edge, "bench": delay, "table": table, "limit": limit, "slew": slew, "load": load})
         if abs(delay - table) > limit:
-            problems.append(f"{label} QN {edge}: bench {delay:.3f} ps at {slew:.2f} ps CLK slew and {load:.3f} fF, "
+            problems.append(f"{label} {pin} {edge}: bench {delay:.3f} ps at {slew:.2f} ps CLK slew and {load:.3f} fF, "
                             f"cell_{edge} gives {table:.3f} ps (limit {limit:.3f} ps)")
 
     # a library with rise and fall exchanged must miss
     separation = abs(row["rise_delay_ps"] - row["fall_delay_ps"])
-    widest = max(limit_of(row[f"{edge}_delay_ps"], limits) for edge, _ in CAPTURES)
+    widest = max(limit_of(row[f"{edge}_delay_ps"], limits) for edge, _ in family.captures)
     if separation <= widest:
-        problems.append(f"{label}: the QN edges differ by {separation:.3f} ps, within the limit of {widest:.3f} ps, "
+        problems.append(f"{label}: the {pin} edges differ by {separation:.3f} ps, within the limit of {widest:.3f} ps, "
                         f"so exchanged rise and fall tables would pass")
     return problems, figures
 
@@ -493,28 +573,30 @@ def library_path(spec, corner_name, lib_dir):
     return Path(lib_dir) / f"{liberty.library_name(spec, liberty.kit_header(spec), corner)}.lib"
 
 
-def liberty_problems(spec, lib_dir, root=None, out=sys.stdout):
-    """The sigma-0 bench of each cell against the written library's CLK to QN tables."""
+def liberty_problems(spec, lib_dir, root=None, out=sys.stdout, family=FLIP_FLOPS):
+    """The sigma-0 bench of each cell of the family against the written library's clock-to-output tables:
+    the rising_edge arc, or the falling_edge arc of a latch that opens on a falling CLK."""
     corner = spec["bench"]["corner"]
     path = library_path(spec, corner, lib_dir)
     problems = []
-    for name in spec["bench"]["cells"]:
+    for name in spec["bench"][family.cells_key]:
         shard = Shard(name, corner, 0.0)
         try:
-            rows = load_rows(shard, root)
+            rows = load_rows(shard, root, family)
             if not rows or not valid(rows):
                 raise ToolFailure(f"no valid sigma-0 bench record of {shard.name}")
             logic = cells.logic(specification.cell(spec, name))
-            tables = clock_to_q_tables(path, name, logic.clock, logic.output)
-        except (ToolFailure, KitError, OSError) as error:
+            timing_type = f"{'rising' if opening_edge(spec, name) == 'rise' else 'falling'}_edge"
+            tables = clock_to_q_tables(path, name, logic.clock, logic.output, timing_type)
+        except (ToolFailure, KitError, specification.SpecError, OSError) as error:
             problems.append(f"{name}: {error}")
             continue
         except Exception as error:  # a library that does not parse fails with the parser's message
             problems.append(f"{name}: {path} does not parse ({type(error).__name__}: {error})")
             continue
-        found, figures = clock_to_q_check(valid(rows)[0], tables, spec["bench"], shard.name)
+        found, figures = clock_to_q_check(valid(rows)[0], tables, spec["bench"], shard.name, family)
         for item in figures:
-            print(f"clock to QN {shard.name} QN {item['edge']}: bench {item['bench']:.3f} ps, library "
+            print(f"clock to {family.output} {shard.name} {family.output} {item['edge']}: bench {item['bench']:.3f} ps, library "
                   f"{item['table']:.3f} ps at {item['slew']:.2f} ps, {item['load']:.3f} fF (limit {item['limit']:.3f} ps)",
                   file=out)
         problems += found
@@ -544,14 +626,14 @@ def rerun_all(spec, work, label, jobs=None, step_scale=1.0):
     return results
 
 
-def rerun_differences(fresh, recorded, limits, where):
+def rerun_differences(fresh, recorded, limits, where, family=FLIP_FLOPS):
     if fresh["outcome"] != recorded["outcome"]:
         return [f"{where}: outcome {fresh['outcome']!r}, recorded {recorded['outcome']!r}"]
     if fresh["outcome"] != "ok":
         return []
     problems = []
-    for edge, _ in CAPTURES:
-        for quantity in QUANTITIES:
+    for edge, _ in family.captures:
+        for quantity in family.quantities:
             key = f"{edge}_{quantity}"
             floor = 0.0 if quantity == "load_ff" else limits["nominal_rerun_ps"]
             limit = max(limits["nominal_rerun_pct"] / 100 * abs(recorded[key]), floor)
@@ -567,14 +649,14 @@ def ci_rerun(spec, profile="ci", jobs=None, root=None, out=sys.stdout):
     if not wanted:
         return [f"profile {profile} lists no bench_samples"]
     tools = spice.versions(str(expand(spec["kit"]["osdi"])))
-    inputs = input_hash(spec)
     problems, work = [], []
     for name, samples in wanted.items():
         try:
             shard = Shard.parse(name)
-            check_shard(spec, shard)
-            rows = load_rows(shard, root)
-        except (ValueError, ToolFailure) as error:
+            family = check_shard(spec, shard)
+            inputs = input_hash(spec, family)
+            rows = load_rows(shard, root, family)
+        except (ValueError, ToolFailure, KitError) as error:
             problems.append(f"{name}: {error}")
             continue
         manifest = runner.read_manifest(record_folder(shard, root))
@@ -592,17 +674,17 @@ def ci_rerun(spec, profile="ci", jobs=None, root=None, out=sys.stdout):
             if sample not in by_sample:
                 problems.append(f"{name} sample {sample}: not in the record")
             else:
-                work.append((shard, sample, by_sample[sample]))
+                work.append((shard, sample, by_sample[sample], family))
 
     cpu = 0.0
-    results = rerun_all(spec, [(shard, sample) for shard, sample, _ in work], "benchci", jobs)
-    for (shard, sample, recorded), fresh in zip(work, results):
+    results = rerun_all(spec, [(shard, sample) for shard, sample, _, _ in work], "benchci", jobs)
+    for (shard, sample, recorded, family), fresh in zip(work, results):
         where = f"{shard.name} sample {sample}"
         if isinstance(fresh, ToolFailure):
             problems.append(f"{where}: {fresh}")
             continue
         cpu += fresh["cpu_s"]
-        problems += rerun_differences(fresh, recorded, spec["limits"], where)
+        problems += rerun_differences(fresh, recorded, spec["limits"], where, family)
     print(f"bench rerun: {len(work)} samples, {cpu:.1f} CPU-s of ngspice", file=out)
     return problems
 
@@ -617,7 +699,8 @@ FIRST_COLUMNS = ["Shard", "QN edge", "Samples used", "Mean (ps)", "Sigma (ps)"]
 def half_step_shards(spec):
     shards = [Shard.parse(name) for name in spec["bench"]["half_step_shards"]]
     for shard in shards:
-        check_shard(spec, shard)
+        if check_shard(spec, shard) is not FLIP_FLOPS:
+            raise specification.SpecError(f"[bench] half_step_shards: {shard.name} is no flip-flop shard")
         if shard.sigma_nm == 0:
             raise specification.SpecError(f"[bench] half_step_shards: {shard.name} has no spread to compare")
     return shards
@@ -732,12 +815,13 @@ def half_step_problems(spec, report_path=None, jobs=None, out=sys.stdout, run=ha
 
 # BUILD
 def build_problems(spec, profile, lib_dir, jobs=None, report_path=None):
-    """What the build holds the flip-flop bench to: the data lead against the setup records, the reruns,
-    the sigma-0 delays against the written library and the half-step rerun against the report. A part
-    that crashes fails with its message."""
+    """What the build holds the clock bench to: the flip-flops' data lead against the setup records, the
+    reruns, the sigma-0 delays of flip-flops and latches against the written library and the flip-flops'
+    half-step rerun against the report. A part that crashes fails with its message."""
     parts = (("data lead", lambda: lead_problems(spec, spec["bench"]["corner"])),
              ("rerun", lambda: ci_rerun(spec, profile, jobs)),
              ("clock to QN", lambda: liberty_problems(spec, lib_dir)),
+             ("latch clock to Q", lambda: liberty_problems(spec, lib_dir, family=LATCHES)),
              ("half step", lambda: half_step_problems(spec, report_path, jobs)))
     problems = []
     for name, part in parts:
@@ -749,58 +833,133 @@ def build_problems(spec, profile, lib_dir, jobs=None, report_path=None):
 
 
 # REPORT
-def shard_figures(rows):
-    """Per QN edge the mean and sigma (ddof 1) of the CLK to QN delay over the valid samples."""
+def shard_figures(rows, family=FLIP_FLOPS):
+    """Per output edge the mean and sigma (ddof 1) of the clock-to-output delay over the valid samples."""
     good = valid(rows)
     figures = {"samples": len(good), "left_out": [row["sample"] for row in rows if row["outcome"] != "ok"]}
-    for edge, _ in CAPTURES:
+    for edge, _ in family.captures:
         delays = [row[f"{edge}_delay_ps"] for row in good]
         figures[edge] = {"mean": float(np.mean(delays)) if delays else None,
                          "sigma": float(np.std(delays, ddof=1)) if len(delays) > 1 else None}
     return figures
 
 
+def clock_bench_figures(spec, cell_name, corner, sigma_nm, root=None):
+    """Per output edge of a recorded flip-flop or latch shard, over its valid samples: the count, the mean
+    and sigma (ddof 1) of the clock-to-output delay, and the mean CLK slew (ps) and load up to the delay
+    threshold (fF). A missing, garbled or partial record, or one made under other bench inputs, raises
+    ToolFailure."""
+    shard = Shard(cell_name, corner, sigma_nm)
+    try:
+        family = check_shard(spec, shard)
+    except (specification.SpecError, KitError) as error:
+        raise ToolFailure(f"{shard.name}: {error}") from None
+    rows = load_rows(shard, root, family)
+    manifest = runner.read_manifest(record_folder(shard, root))
+    if rows is None or manifest is None:
+        raise ToolFailure(f"{shard.name} has no bench record")
+    inputs = input_hash(spec, family)
+    if manifest.get("bench_inputs") != inputs:
+        raise ToolFailure(f"{shard.name} was recorded with bench inputs {manifest.get('bench_inputs')}, now {inputs}")
+    wanted = spec["bench"]["samples"] if sigma_nm > 0 else 1
+    if len(rows) < wanted or [row["sample"] for row in rows[:wanted]] != list(range(wanted)):
+        raise ToolFailure(f"{shard.name} holds {len(rows)} samples, samples 0 to {wanted - 1} wanted")
+    good = valid(rows)
+    if len(good) < (2 if sigma_nm > 0 else 1):
+        raise ToolFailure(f"{shard.name}: {len(good)} valid sample(s)")
+    figures = {}
+    for edge, _ in family.captures:
+        delays = [row[f"{edge}_delay_ps"] for row in good]
+        figures[edge] = {"samples": len(good), "mean": float(np.mean(delays)),
+                         "sigma": float(np.std(delays, ddof=1)) if len(delays) > 1 else None,
+                         "clk_slew": float(np.mean([row[f"{edge}_clk_slew_ps"] for row in good])),
+                         "load": float(np.mean([row[f"{edge}_threshold_load_ff"] for row in good]))}
+    return figures
+
+
+def left_out_text(rows):
+    left = ", ".join(f"{row['sample']} ({row['outcome']})" for row in rows if row["outcome"] != "ok") or "none"
+    return f"{sum(1 for row in rows if row['outcome'] != 'ok')} ({left})"
+
+
+def flip_flop_rows(shard, rows, runs):
+    figures = shard_figures(rows)
+    body = []
+    for edge, _ in CAPTURES:
+        item = figures[edge]
+        mean = "n/a" if item["mean"] is None else f"{item['mean']:.3f}"
+        sigma = "n/a" if item["sigma"] is None else f"{item['sigma']:.3f}"
+        body.append([shard.cell, f"{shard.sigma_nm:g}", edge, figures["samples"], mean, sigma, left_out_text(rows),
+                     ", ".join(runs)])
+    return body
+
+
+def latch_rows(spec, shard, rows, runs):
+    good = valid(rows)
+    cpu = np.mean([finite(row["cpu_s"], f"{shard.name} sample {row['sample']} cpu_s") for row in rows])
+    opening = opening_edge(spec, shard.cell)
+    body = []
+    for edge, _ in LATCHES.captures:
+        delays = [row[f"{edge}_delay_ps"] for row in good]
+        mean = f"{np.mean(delays):.3f}" if delays else "n/a"
+        sigma, interval = "n/a", "n/a"
+        if len(delays) > 1:
+            value, low, high = stats.sigma_interval(delays)
+            sigma, interval = f"{value:.3f}", f"{low:.3f} to {high:.3f}"
+        body.append([shard.cell, f"{shard.sigma_nm:g}", opening, edge, len(good), mean, sigma, interval,
+                     left_out_text(rows), f"{cpu:.2f}", ", ".join(runs)])
+    return body
+
+
 def report(spec, corner=None, root=None, out_root=None):
-    """reports/CORNER/bench.md: per cell, level and QN edge the CLK to QN mean and sigma."""
+    """reports/CORNER/bench.md: per cell, level and output edge the clock-to-output mean and sigma of the
+    flip-flops and latches."""
     corner = corner or spec["bench"]["corner"]
-    shards = [Shard.parse(name) for name in spec["bench"]["shards"]]
-    if not any(shard.corner == corner for shard in shards):
+    listed = {family: [shard for shard in map(Shard.parse, spec["bench"].get(family.shards_key, []))
+                       if shard.corner == corner] for family in (FLIP_FLOPS, LATCHES)}
+    if not any(listed.values()):
         return []
-    body, runs, missing = [], set(), []
-    for shard in shards:
-        name = shard.name
-        if shard.corner != corner:
-            continue
-        rows = load_rows(shard, root)
-        if rows is None:
-            missing.append(name)
-            continue
-        manifest = runner.read_manifest(record_folder(shard, root)) or {}
-        shard_runs = manifest.get("runs", [])
-        runs.update(shard_runs)
-        figures = shard_figures(rows)
-        left = ", ".join(f"{row['sample']} ({row['outcome']})" for row in rows if row["outcome"] != "ok") or "none"
-        for edge, _ in CAPTURES:
-            item = figures[edge]
-            mean = "n/a" if item["mean"] is None else f"{item['mean']:.3f}"
-            sigma = "n/a" if item["sigma"] is None else f"{item['sigma']:.3f}"
-            body.append([shard.cell, f"{shard.sigma_nm:g}", edge, figures["samples"], mean, sigma,
-                         f"{len(figures['left_out'])} ({left})", ", ".join(shard_runs)])
+    bodies, runs, missing = {FLIP_FLOPS: [], LATCHES: []}, set(), []
+    for family, shards in listed.items():
+        for shard in shards:
+            rows = load_rows(shard, root, family)
+            if rows is None:
+                missing.append(shard.name)
+                continue
+            manifest = runner.read_manifest(record_folder(shard, root)) or {}
+            shard_runs = manifest.get("runs", [])
+            runs.update(shard_runs)
+            bodies[family] += (flip_flop_rows(shard, rows, shard_runs) if family is FLIP_FLOPS
+                               else latch_rows(spec, shard, rows, shard_runs))
     folder = Path(out_root or REPORTS) / corner
     folder.mkdir(parents=True, exist_ok=True)
-    out = [f"# Flip-flop clock-to-Q bench at {corner}", ""]
+    out = [f"# Clock-to-Q bench at {corner}", ""]
     out.append(f"Generated by `opvar report` from the records under `results/bench/`, runs {', '.join(sorted(runs)) or 'none'}.")
     out.append("")
-    out.append("An ideal ramp drives INVx1, whose output drives CLK, and QN drives the inputs of four INVx1. Each "
-               "sample clocks in an unmeasured 0, then captures a 1 (QN falls) and a 0 (QN rises). The delay runs "
-               "from CLK at the flip-flop's pin to QN, at 50 % of VDD. Only the flip-flop's device lengths vary, "
-               "with the draws of ring element 0 in the ring sample of the same index. The sigma has ddof 1. A "
-               "sample in which a capture gives no QN edge, or with a length at or below the shortest, is left out "
-               "by index and counted.")
+    out.append("An ideal ramp drives INVx1, whose output drives CLK, and the cell's output drives the inputs of four "
+               "INVx1. The delay runs from CLK at the cell's pin to the output, at 50 % of VDD. Only the cell's device "
+               "lengths vary, with the draws of ring element 0 in the ring sample of the same index. The sigma has "
+               "ddof 1. A sample in which a measured edge gives no output edge, or with a length at or below the "
+               "shortest, is left out by index and counted.")
     out.append("")
-    header = ["Cell", "Sigma of L (nm)", "QN edge", "Samples used", "Mean (ps)", "Sigma (ps)",
-              "Outcomes (samples left out)", "Run"]
-    out += [_table(header, body), ""]
+    if listed[FLIP_FLOPS]:
+        out += ["## Flip-flops", ""]
+        out.append("Each sample clocks in an unmeasured 0, then captures a 1 (QN falls) and a 0 (QN rises).")
+        out.append("")
+        header = ["Cell", "Sigma of L (nm)", "QN edge", "Samples used", "Mean (ps)", "Sigma (ps)",
+                  "Outcomes (samples left out)", "Run"]
+        out += [_table(header, bodies[FLIP_FLOPS]), ""]
+    if listed[LATCHES]:
+        out += ["## Latches", ""]
+        out.append("Each sample opens the latch once, unmeasured, with D at 0. D moves to 1 while the latch is "
+                   "closed, and the next opening edge is measured (Q rises). The latch closes, D moves to 0 and the "
+                   "third opening edge is measured (Q falls). A latch that is transparent while CLK is low opens on "
+                   "the falling CLK edge, so its driver's ramp rises. The sigma's interval is the 95 % chi-square "
+                   "interval.")
+        out.append("")
+        header = ["Cell", "Sigma of L (nm)", "Opening CLK edge", "Q edge", "Samples used", "Mean (ps)", "Sigma (ps)",
+                  "Sigma, 95 % interval (ps)", "Outcomes (samples left out)", "CPU-s per sample", "Run"]
+        out += [_table(header, bodies[LATCHES]), ""]
     out += first_samples_section(spec, corner, root)
     if missing:
         out += [f"Missing records: {', '.join(missing)}.", ""]
@@ -840,7 +999,8 @@ def _table(header, rows):
 
 # COMMANDS
 def register(subparsers):
-    parser = subparsers.add_parser("bench", help="flip-flop clock-to-Q bench: one sample, reruns and the Liberty check")
+    parser = subparsers.add_parser("bench", help="clock-to-Q bench of the flip-flops and latches: one sample, reruns "
+                                                 "and the Liberty check")
     commands = parser.add_subparsers(dest="bench_command", required=True)
     sample = commands.add_parser("sample", help="simulate one bench sample and print its figures")
     sample.add_argument("--cell", required=True)
@@ -861,8 +1021,8 @@ def register(subparsers):
 
 
 def register_study(studies):
-    parser = runner.register_cell_study(studies, "bench", "run a flip-flop bench shard and append its rows under "
-                                                          "results/bench", command_study)
+    parser = runner.register_cell_study(studies, "bench", "run a flip-flop or latch bench shard and append its rows "
+                                                          "under results/bench", command_study)
     parser.add_argument("--sigma", type=float, required=True, help="sigma of L in nm")
     parser.add_argument("--samples", type=int, default=None, help="samples 0..N-1 (default 1 at sigma 0, else [bench] samples)")
     parser.add_argument("--no-progress", action="store_true")
@@ -878,9 +1038,11 @@ def command_sample(args, spec):
         return 1
     print(f"{shard.name} sample {args.sample}: {row['outcome']}" + (f" ({row['detail']})" if row.get("detail") else ""))
     if row["outcome"] == "ok":
-        for edge, _ in CAPTURES:
-            print(f"QN {edge}: delay {row[f'{edge}_delay_ps']:.3f} ps, CLK slew {row[f'{edge}_clk_slew_ps']:.3f} ps, "
-                  f"QN slew {row[f'{edge}_qn_slew_ps']:.3f} ps, load {row[f'{edge}_load_ff']:.4f} fF "
+        family = family_of(spec, shard.cell)
+        pin, node = family.output, family.node
+        for edge, _ in family.captures:
+            print(f"{pin} {edge}: delay {row[f'{edge}_delay_ps']:.3f} ps, CLK slew {row[f'{edge}_clk_slew_ps']:.3f} ps, "
+                  f"{pin} slew {row[f'{edge}_{node}_slew_ps']:.3f} ps, load {row[f'{edge}_load_ff']:.4f} fF "
                   f"({row[f'{edge}_threshold_load_ff']:.4f} fF to the delay threshold)")
     print(f"{row['cpu_s']} CPU-s")
     return 0
@@ -890,7 +1052,7 @@ def command_check(args, spec):
     problems = build_problems(spec, args.profile, args.lib_dir, args.jobs)
     for problem in problems:
         print(f"FAIL {problem}")
-    print(f"flip-flop bench: {'pass' if not problems else f'{len(problems)} problem(s)'}")
+    print(f"clock bench: {'pass' if not problems else f'{len(problems)} problem(s)'}")
     return 1 if problems else 0
 
 
@@ -910,10 +1072,10 @@ def command_study(args, spec):
         shard = Shard(args.cell, args.corner, args.sigma)
         count = args.samples or (1 if args.sigma == 0 else spec["bench"]["samples"])
         written, error = study(spec, shard, count, args.jobs or 1, progress=not args.no_progress)
+        rows = load_rows(shard, family=family_of(spec, shard.cell)) or []
     except (ToolFailure, specification.SpecError, KitError) as failure:
         print(f"opvar study bench: {failure}", file=sys.stderr)
         return 1
-    rows = load_rows(shard) or []
     print(f"{shard.name}: {written} sample(s) written, {len(rows)} recorded; {outcome_note(rows)}")
     if error:
         print(f"opvar study bench: {error}", file=sys.stderr)

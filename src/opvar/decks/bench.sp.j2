@@ -1,4 +1,4 @@
-* opvar flip-flop bench: {{ cell }} at {{ corner }}, sample {{ sample }}, sigma {{ sigma_nm }} nm
+* opvar {{ family }} bench: {{ cell }} at {{ corner }}, sample {{ sample }}, sigma {{ sigma_nm }} nm
 .include "{{ models }}"
 {% for path in netlists %}
 .include "{{ path }}"
@@ -22,14 +22,14 @@ V{{ source.node }} {{ source.node }} 0 {{ source.value }}
 Xdut {{ dut }}
 
 * LOAD
-* The load inputs hang on QN through a zero-volt source, whose current gives their charge.
-Vload qn load 0
+* The load inputs hang on {{ output | upper }} through a zero-volt source, whose current gives their charge.
+Vload {{ output }} load 0
 {% for index in range(loads) %}
 Xload{{ index }} 0 vdd load open{{ index }} {{ inverter }}
 {% endfor %}
 
 .control
-save v(clk) v(qn) i(vload)
+save v(clk) v({{ output }}) i(vload)
 tran {{ step }} {{ stop }} 0 {{ step }} uic
 {% for line in measures %}
 meas tran {{ line }}

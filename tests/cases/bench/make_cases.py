@@ -1,5 +1,5 @@
-"""Regenerates the recorded ngspice outputs of the flip-flop bench and the small CLK to QN library used by
-tests/test_bench.py.
+"""Regenerates the recorded ngspice outputs of the flip-flop and latch benches and the small CLK to QN library
+used by tests/test_bench.py and tests/test_latch_bench.py.
 
 Run from the project root after `opvar kit`: build/venv/bin/python tests/cases/bench/make_cases.py
 """
@@ -14,6 +14,8 @@ from opvar.kit import expand
 
 HERE = Path(__file__).parent
 SHARD = bench.Shard("DFFHQNx2_ASAP7_75t_R", "tt_0p50v_25c", 0.0)
+LATCHES = {"dhlx1": bench.Shard("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 0.0),
+           "dllx2": bench.Shard("DLLx2_ASAP7_75t_R", "tt_0p50v_25c", 0.0)}
 POSITIONS = [(0, 1), (0, 2), (1, 1), (1, 2)]   # slews 10 and 20 ps, loads 1.44 and 2.88 fF at 0.50 V
 
 
@@ -60,17 +62,29 @@ def library(spec):
     print(f"wrote {HERE / 'dffhqnx2_clock_to_q.lib'}")
 
 
+def held_low(deck):
+    """The deck with D held low throughout, so that no measured edge moves the output."""
+    held, count = re.subn(r"^Vd d 0 PWL\(.*\)$", "Vd d 0 0", deck, flags=re.M)
+    if count != 1:
+        raise SystemExit("no D source in the deck")
+    return held
+
+
+def latches(spec):
+    for label, shard in LATCHES.items():
+        deck, _ = bench.build_deck(spec, shard, 0)
+        record(f"{label}_s0_sample0.out", deck, spec)
+    deck, _ = bench.build_deck(spec, LATCHES["dhlx1"], 0)
+    record("dhlx1_s0_sample0_d_held_low.out", held_low(deck), spec)
+
+
 def main():
     spec = specification.load()
     deck, _ = bench.build_deck(spec, SHARD, 0)
     record("dffhqnx2_s0_sample0.out", deck, spec)
-
-    # D held low throughout, so neither capture moves QN
-    held, count = re.subn(r"^Vd d 0 PWL\(.*\)$", "Vd d 0 0", deck, flags=re.M)
-    if count != 1:
-        raise SystemExit("no D source in the deck")
-    record("dffhqnx2_s0_sample0_d_held_low.out", held, spec)
+    record("dffhqnx2_s0_sample0_d_held_low.out", held_low(deck), spec)
     library(spec)
+    latches(spec)
 
 
 if __name__ == "__main__":

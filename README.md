@@ -32,8 +32,8 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar study nominal` | runs the delay, slew, energy and pin-capacitance tables of a cell and corner into `results/nominal/` |
 | `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch, clock gate or flip-flop and corner into `results/constraint/`; with `--tables` and `--reason` it runs some tables of a committed record again and notes why in its manifest |
 | `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch, clock gate or flip-flop and corner into `results/leakage/` |
-| `opvar study bench` | runs a shard of the flip-flop clock-to-Q bench into `results/bench/` |
-| `opvar bench sample`, `opvar bench check` | one bench sample with its figures; the bench's data-lead check, reruns, clock-to-Q check against the written library and half-step rerun |
+| `opvar study bench` | runs a shard of the flip-flop or latch clock-to-Q bench into `results/bench/` |
+| `opvar bench sample`, `opvar bench check` | one bench sample with its figures; the flip-flops' data-lead check, the reruns, the clock-to-Q check of flip-flops and latches against the written library and the half-step rerun |
 | `opvar bench halfstep` | runs samples 0 to 9 of each varied flip-flop shard again at half the maximum step and compares their mean and sigma per QN edge with `reports/tt_0p50v_25c/bench.md` (`--report` takes another copy) |
 | `opvar study operating` | runs a ring cell's sigma-0 ring with a probe on element 0 and writes the DUT's in-ring input slew, load up to the delay threshold and delay to `results/sigma/CELL/CORNER/operating_point.json` |
 | `opvar study sigma` | runs a shard of the sigma bench of one delay arc (`CELL/ARC/CORNER/sSIGMA`, with `-pilot` for the whole grid) into `results/sigma/`; each sample is one ngspice session over the shard's points |

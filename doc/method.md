@@ -288,6 +288,21 @@ The sigma-0 bench delay is compared, for each QN edge, with the written CLK to Q
 
 SDFHx1's edges differ by 3.64 ps against its 2.61 ps limit, so an exchange is caught on the falling edge only, with 1.04 ps to spare. The bench's INVx1 driver puts it 1.0 to 1.3 % above a straight ramp of the same slew, which is most of the remaining difference.
 
+### Latch clock bench
+
+The latches' CLK to Q sigma has no ring, so its second simulation is the same bench with DHLx1 or DLLx2 in place of the flip-flop (`[bench] latch_cells`, `latch_shards`). The open phase lasts the 600 ps of `clock_high_ps` and the closed phase the 1,200 ps of `clock_low_ps`. DHLx1 opens on the rising CLK edge, as the flip-flops do. DLLx2 opens on the falling edge, so the driver rests at 0 V and its ramp into INVx1 rises. Each sample opens the latch once, unmeasured, with D at 0. D moves to 1 while the latch is closed, 900 ps ahead of the opening edge, and that opening is measured (Q rises). The latch closes, D moves to 0, and the next opening is measured (Q falls). A Q that does not leave its old rail, cross the thresholds or reach the new rail within the open phase is the circuit outcome "no Q edge". The latches have a record layout and an input hash of their own, so the flip-flop records and their hash (ca907771f322399d) are unchanged.
+
+Both latches ran 100 samples at 1.8 nm on the draws of ring element 0, with no outcome, at 1.9 CPU-s a sample for DHLx1 and 2.2 for DLLx2 (medians, one worker beside the two sigma studies). `clock_bench_figures` gives each shard's count, mean and sigma per output edge, with the mean CLK slew and load, to the sigma stage.
+
+| Cell | Q edge | Sigma 0 (ps) | Bench - table at sigma 0 (limit 2 %) | 1.8 nm, 100 samples: mean / sigma, 95 % interval (ps) / CV |
+|---|---|---|---|---|
+| DHLx1 | rise | 91.493 | +1.72 % | 91.82 / 2.656 (2.332 to 3.086) / 2.89 % |
+| DHLx1 | fall | 85.622 | +1.44 % | 85.48 / 2.295 (2.015 to 2.666) / 2.68 % |
+| DLLx2 | rise | 76.164 | +1.12 % | 76.57 / 2.163 (1.899 to 2.512) / 2.82 % |
+| DLLx2 | fall | 111.339 | +0.62 % | 111.51 / 2.628 (2.307 to 3.053) / 2.36 % |
+
+The sigma-0 check uses the rising_edge arc of DHLx1 and the falling_edge arc of DLLx2, at the bench's own CLK slew (13.9 ps for DHLx1, 11.1 ps for DLLx2) and load up to the delay threshold (1.54 to 1.58 fF), with the flip-flops' 2 % or 1 ps limit. DHLx1's rising Q is closest to it, 1.54 ps against 1.80 ps. With rise and fall tables exchanged every edge misses (DHLx1 +8.07 % and -4.50 %, DLLx2 -31.2 % and +48.0 %). The build reruns the sigma-0 sample and sample 57 at 1.8 nm of each latch.
+
 ## Sigma benches
 
 Every delay arc gets its sigma from a bench of the cell alone (`src/opvar/decks/sigma.sp.j2`, `opvar study sigma`). The measured pin takes the delay table's straight ramp up and, in the same transient, down again, the output drives a capacitor, and the side pins sit in the arc's state: CLK held transparent for the latches' D to Q, ENA high and SE low with CLK low for the settle time first for the clock gates, D set while the latch is closed before each opening edge for the latches' CLK to Q, and for the flip-flops a short CLK pulse that stores 0 before the two measured captures, with SE low and SI opposite to D on SDFHx1. Only the DUT's lengths vary, with the draws of ring element 0 in the ring sample of the same index, which are also the draws of the flip-flop bench sample of that index. One sample is one ngspice session that loops over its points with `alterparam` and `reset`, at the nominal tables' 1 ps maximum step. The settle time is 500.37 ps and the gap after each measured ramp 2,500 ps, so that no source corner and no stop lies on the 1 ps step grid, and a test checks every deck for it. Off the grid one DLLx2 D to Q sample (15, at 640 ps and 0.72 fF) still stopped on "timestep too small" at its falling D corner, 3.8 ns in. That arc's deck runs at a 10 pA current tolerance (`[sigma] options`), where the sample runs and its rising delay moves by 0.0003 ps, and its sigma-0 record was taken again; the other arcs keep ngspice's defaults and their input hashes. An output that does not leave its old rail, cross the thresholds or reach the new rail within its window is a circuit outcome of the sample; the sample is left out of every figure of its shard by index and counted, and never gives a delay.
