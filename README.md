@@ -37,6 +37,7 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar bench halfstep` | runs samples 0 to 9 of each varied flip-flop shard again at half the maximum step and compares their mean and sigma per QN edge with `reports/tt_0p50v_25c/bench.md` (`--report` takes another copy) |
 | `opvar study operating` | runs a ring cell's sigma-0 ring with a probe on element 0 and writes the DUT's in-ring input slew, load up to the delay threshold and delay to `results/sigma/CELL/CORNER/operating_point.json` |
 | `opvar study sigma` | runs a shard of the sigma bench of one delay arc (`CELL/ARC/CORNER/sSIGMA`, with `-pilot` for the whole grid) into `results/sigma/`; each sample is one ngspice session over the shard's points |
+| `opvar sigma half-step` | runs samples 0 to 9 of one sigma shard per arc kind again at half the maximum step into `results/sigma/half_step/` and compares each edge's delay mean and sigma with the study record (`--check` compares alone, `--rerun` reruns sample 0 against the half-step record) |
 | `opvar study ring --restamp` | reruns the last valid sample of a ring record taken under an older input hash and, when it reproduces within the CI rerun tolerance, gives the record the current hash so that it can resume |
 | `opvar nominal` | reruns the ci profile's nominal points against the records |
 | `opvar yosys` | maps the small design of `yosys/` onto every library in `build/lib/` and checks that it uses both latches, that its registers are DFFHQNx2 and that `clockgate` puts its enabled register bank behind ICGx1; a sigma library gives the clock gate and its corner library the rest |
