@@ -798,8 +798,7 @@ def library_tables():
 
 
 def test_library_tables_take_the_level_on_the_committed_records(library_tables):
-    latches = ["DHLx1_ASAP7_75t_R/clk_q", "DLLx2_ASAP7_75t_R/clk_q"]
-    assert sorted(library_tables) == sorted(SPEC["sigma"]["ring_arcs"] + latches)
+    assert sorted(library_tables) == sorted(SPEC["sigma"]["arcs"])
     for name, item in library_tables.items():
         assert item.misses == []
         for edge in sigma.EDGES:
@@ -986,3 +985,13 @@ def test_a_separate_deck_that_is_not_whole_fails(monkeypatch):
     monkeypatch.setattr(sigma, "study_progress", lambda spec, shard: (40, 100, False))
     assert sigma.separate_problems(spec, io.StringIO()) == [
         "DHLx1_ASAP7_75t_R/clk_q/tt_0p50v_25c/s1p8-separate holds 40 of 100 samples; the separate deck must be whole"]
+
+
+def test_clock_bench_without_its_record_fails(tmp_path, monkeypatch):
+    spec = copy.deepcopy(SPEC)
+    spec["sigma"]["arcs"] = spec["sigma"]["ring_arcs"] + ["DHLx1_ASAP7_75t_R/clk_q"]
+    monkeypatch.setattr(bench, "RESULTS", tmp_path)
+    with pytest.raises(ToolFailure):
+        sigma.clock_bench_entries(spec, io.StringIO())
+    with pytest.raises(ToolFailure):
+        sigma.miss_problems(spec, {}, io.StringIO())
