@@ -65,7 +65,7 @@ def test_report_from_the_committed_records(tmp_path):
     pilots = [row for row in rows if "| pilot points off the sub-grid |" in row]
     assert len(pilots) == 2 * len(SPEC["sigma"]["pilot_arcs"]) and all(f"| {off} |" in row for row in pilots)
     study = [row for row in rows if "| check points |" in row]
-    assert len(study) == 2 * len(SPEC["sigma"]["ring_arcs"]) and all(f"| {checks} |" in row for row in study)
+    assert len(study) == 2 * len(SPEC["sigma"]["arcs"]) and all(f"| {checks} |" in row for row in study)
     assert written[1].stat().st_size > 1000
 
 

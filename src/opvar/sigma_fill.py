@@ -1,5 +1,6 @@
 """The sigma fill against the measured sigma at every measured point it does not use."""
 
+import io
 import textwrap
 from pathlib import Path
 
@@ -46,12 +47,12 @@ def fill_entries(spec):
     """Every measured point the fill leaves out, on the pilot arcs and on every study arc."""
     level = spec["sigma"]["level_nm"]
     entries, samples = [], {}
-    for name in dict.fromkeys(spec["sigma"]["ring_arcs"] + spec["sigma"]["pilot_arcs"]):
+    for name in dict.fromkeys(spec["sigma"]["arcs"] + spec["sigma"]["pilot_arcs"]):
         if name in spec["sigma"]["pilot_arcs"]:
             found, figures = pilot_entries(spec, name, level)
             entries += found
             samples[name, "pilot"] = (len(figures.kept), len(figures.left_out))
-        if name in spec["sigma"]["ring_arcs"]:
+        if name in spec["sigma"]["arcs"] and sigma.studied(spec, name, io.StringIO()):
             found, figures = check_entries(spec, name, level)
             entries += found
             samples[name, "check"] = (len(figures.kept), len(figures.left_out))

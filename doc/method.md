@@ -330,7 +330,7 @@ On the plan's 4 x 4 sub-grid (every other point) no fill holds the delay sigma o
 
 The denser sub-grid that holds takes the slews at positions 0, 2, 3, 4 and 6 (10, 40, 80, 160, 640 ps) and the loads at positions 0, 2, 3, 4, 5 and 6 (0.72, 2.88, 5.76, 11.52, 23.04, 46.08 fF), 30 points. ICGx3 needs the 80 ps slew and DHLx1 the 5.76 and 23.04 fF loads. With the sigma on linear axes its worst pilot points are, in delay, ICGx3 +2.66 % rise and -2.42 % fall, DHLx1 +4.14 % rise and -2.41 % fall, and in slew at most 0.091 ps against the 0.1 ps floor (DHLx1 fall, where the slew sigma is 0.75 ps). So both quantities are filled as a sigma, bilinearly on linear axes, and the study runs the 30 points, the two check points and the operating point. The check point (20 ps, 1.44 fF) stays off both axes of the sub-grid; (320 ps, 23.04 fF) now lies on a load of the sub-grid and checks the fill along the slew axis in its last interval.
 
-`reports/tt_0p50v_25c/sigma_fill.md` gives the chosen fill against the measured sigma at every measured point it does not use, from the committed records alone: the 19 pilot points off the sub-grid on both pilot arcs (20 samples) and the two check points of every study arc (100 samples), both edges, with a histogram per arc. Every one of these points lies within its bound. On the pilot points (runs sigma-20261221T234207-27703 for ICGx3 and sigma-20261221T234933-29003 for DHLx1) the median error is within 0.03 % on both arcs and quantities, and the worst delay errors are +2.66 % (ICGx3) and +4.14 % (DHLx1). The larger slew shares, +33.1 % for ICGx3 and +12.2 % for DHLx1, both on the falling edge at 640 ps and 1.44 fF, stand where the slew sigma is small (0.11 and 0.75 ps), so the 0.1 ps floor of the pilot bound holds them. The check points of the four study arcs are within 4.6 % (DLLx2 slew fall at 20 ps and 1.44 fF), as in `sigma.md`.
+`reports/tt_0p50v_25c/sigma_fill.md` gives the chosen fill against the measured sigma at every measured point it does not use, from the committed records alone: the 19 pilot points off the sub-grid on both pilot arcs (20 samples) and the two check points of every study arc (100 samples), both edges, with a histogram per arc. Every one of these points lies within its bound. On the pilot points (runs sigma-20261221T234207-27703 for ICGx3 and sigma-20261221T234933-29003 for DHLx1) the median error is within 0.03 % on both arcs and quantities, and the worst delay errors are +2.66 % (ICGx3) and +4.14 % (DHLx1). The larger slew shares, +33.1 % for ICGx3 and +12.2 % for DHLx1, both on the falling edge at 640 ps and 1.44 fF, stand where the slew sigma is small (0.11 and 0.75 ps), so the 0.1 ps floor of the pilot bound holds them. The check points of the four ring arcs are within 4.6 % (DLLx2 slew fall at 20 ps and 1.44 fF), and those of CLK to Q and CLK to QN within 5.5 % (DFFHQNx2 slew fall at 20 ps and 1.44 fF), as in `sigma.md`.
 
 ### Study at 1.8 nm
 
@@ -358,6 +358,37 @@ The level factor scales each edge's table to the pooled in-ring sigma, taken ove
 The separate deck, the point (640 ps, 5.76 fF) on the nominal tables' own deck with each sample's lengths, one transient per edge from an operating point of its own, is the second simulation of a table point's sigma (`s1p8-separate`, section "Separate deck" of `sigma.md`). The bench's sigma agrees with it within 1.06 % on every arc, edge and quantity, the bench lower by 1.0 to 1.1 % on the latches' falling delay, where the bench's fall follows a rise 2.5 ns earlier. The build holds it to 10 % or 0.2 ps. This closes the second review's case 1: the bench drives the pin with the table's straight ramp, and a slow-slew point agrees with a separate simulation.
 
 One transient (one point of one sample, both output edges) cost 1.75 CPU-s for DHLx1, 1.89 for DLLx2, 2.89 for ICGx1 and 3.00 for ICGx3, with eight workers at once, against 2.4 to 6.4 CPU-s a point in the review, which ran each edge in a transient of its own. The four studies took 8.7 CPU-h (DHLx1 1.6, DLLx2 1.7, ICGx1 2.7, ICGx3 2.7), the pilots 1.2, and the sigma-0, driven and separate shards 0.7 together.
+
+### CLK to Q and CLK to QN at 1.8 nm
+
+The latches' CLK to Q and the flip-flops' CLK to QN ran 100 samples each at 1.8 nm at the 30 sub-grid points and the two check points, on the draws of ring element 0 (a flip-flop bench sample of the same index has the same draws). No sample of any of the four arcs was a circuit outcome. These arcs have no ring, so their tables keep the bench's own level (factor 1), and a sigma from 100 samples carries a 95 % chi-square interval of -12.2 % to +16.2 % (section "Own level" of `sigma.md`). Every figure below is in `reports/tt_0p50v_25c/sigma.md` with its runs.
+
+Each arc has three second simulations:
+
+- the check points, where the unscaled fill must agree with the bench within 10 % or 0.2 ps;
+- the clock bench of the cell (INVx1 on CLK, four INVx1 on the output, the same draws), whose delay sigma is compared with the filled table at the bench's mean CLK slew and mean load up to the delay threshold, within the same bound;
+- the separate deck, the point (640 ps, 5.76 fF) on the nominal tables' own deck, for delay and slew sigma.
+
+| Arc | Output edge | Worst check point, delay / slew | Clock bench sigma (ps) | Filled table there (ps) | Table - bench | Separate deck, delay / slew | CPU-s a transient |
+|---|---|---|---|---|---|---|---|
+| DHLx1 CLK to Q | rise | +0.74 % / +1.31 % | 2.6561 | 2.6037 | -1.97 % | 0.00 % / 0.00 % | 1.78 |
+| DHLx1 CLK to Q | fall | +1.64 % / +0.97 % | 2.2950 | 2.2212 | -3.22 % | 0.00 % / 0.00 % | 1.78 |
+| DLLx2 CLK to Q | rise | +2.04 % / -1.28 % | 2.1628 | 2.1161 | -2.16 % | 0.00 % / 0.00 % | 4.15 |
+| DLLx2 CLK to Q | fall | +1.27 % / -1.24 % | 2.6281 | 2.5863 | -1.59 % | 0.00 % / 0.00 % | 4.15 |
+| DFFHQNx2 CLK to QN | rise | +2.26 % / -2.33 % | 2.5348 | 2.4797 | -2.18 % | 0.00 % / 0.00 % | 3.40 |
+| DFFHQNx2 CLK to QN | fall | +3.04 % / -5.45 % | 3.5073 | 3.4596 | -1.36 % | +0.01 % / 0.00 % | 3.40 |
+| SDFHx1 CLK to QN | rise | -1.41 % / -1.07 % | 3.1902 | 3.1123 | -2.44 % | 0.00 % / 0.00 % | 4.44 |
+| SDFHx1 CLK to QN | fall | -2.68 % / +0.34 % | 3.8249 | 3.6661 | -4.15 % | 0.00 % / 0.00 % | 4.44 |
+
+The largest slew share, DFFHQNx2 fall at (20 ps, 1.44 fF), is 0.074 ps against the 0.2 ps floor, where the slew sigma is 1.36 ps.
+
+The clock bench's CLK edge reaches the pin at 11 to 14 ps, and its load up to the delay threshold is 1.54 to 1.61 fF, so the comparison reads the table in its first interval on both axes. The table stands under the clock bench on every arc and edge, by 1.4 to 4.2 %, where the bench's CLK edge comes from INVx1 and is not straight. On every arc the two edges' sigmas at the bench point lie further apart than the bound, so a table with its edges exchanged misses. The clock bench's output slew is not compared, because four inverter inputs load QN unlike a capacitor (the slew mean stands 10 % above the table at the full-swing load), and the separate deck holds the slew sigma.
+
+The separate deck agrees with the bench within 0.01 % on all four arcs. The four studies took 12.2 CPU-h (DHLx1 1.6, DLLx2 3.7, DFFHQNx2 3.0 and SDFHx1 3.9), with four to eight workers at once, and the separate decks 0.6 CPU-h. Alone, a sigma-0 sample cost 2.4 CPU-s a point for DHLx1 and 4.6 for DLLx2.
+
+### Half-step rerun of the sigma benches
+
+Samples 0 to 9 of one shard per arc kind (DHLx1 D to Q, DLLx2 CLK to Q, ICGx1 CLK to GCLK and DFFHQNx2 CLK to QN) were run again at (10 ps, 2.88 fF) with a 0.5 ps maximum step (`opvar sigma half-step`, run sigmahalf-20261222T174721-10725, `results/sigma/half_step/`). Per output edge the delay mean must agree with the study record over the same samples within 1 % and its sigma within 10 %. At that point the two edges' means lie at least 9.7 % apart on every arc, so a record with rise and fall exchanged fails, and a test shows it on a copy of the committed record. The means moved by +0.01 to +0.04 % and the sigmas by at most 0.04 %. A transient at half step cost 2.5 (DHLx1) to 6.0 CPU-s (DFFHQNx2), against 1.7 to 4.0 at the study step. The build compares the committed half-step record with the study records and reruns sample 0 of each shard at half step against it.
 
 ## Nominal models
 
@@ -529,9 +560,9 @@ Over the 1,274 delay and slew entries the median size of the error is 3.58 %, ag
 
 ### Sigma library
 
-The 1.8 nm sigma library, `opvar_asap7sc7p5t_SEQ_RVT_TT_0p50v_25c_sl1p8.lib`, is written by `opvar liberty` and by the stage "sigma library" of `opvar build` into the folder of the corner libraries. It holds the 0.50 V library's header and the nominal tables of every cell whose delay arcs all have sigma tables without a miss at the check points or in the ring check. Each delay timing group of such a cell carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, on the nominal table's template and index and in ps. Rise and fall name the output edge, as in the nominal tables. The values are the filled bench sigma times the level factor of the output edge, which the driven bench at the ring's operating point gives (ICGx1 0.973 rise and 1.014 fall, ICGx3 0.995 and 1.017).
+The 1.8 nm sigma library, `opvar_asap7sc7p5t_SEQ_RVT_TT_0p50v_25c_sl1p8.lib`, is written by `opvar liberty` and by the stage "sigma library" of `opvar build` into the folder of the corner libraries. It holds the 0.50 V library's header and the nominal tables of every cell whose delay arcs all have sigma tables without a miss at the check points or in the ring check. Each delay timing group of such a cell carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, on the nominal table's template and index and in ps. Rise and fall name the output edge, as in the nominal tables. The values are the filled bench sigma times the level factor of the output edge, which the driven bench at the ring's operating point gives for the ring arcs (DHLx1 0.988 rise and 1.002 fall, DLLx2 1.093 and 1.054, ICGx1 0.973 and 1.015, ICGx3 0.995 and 1.017). CLK to Q and CLK to QN keep the bench's own level, a factor of 1.
 
-At present the library holds ICGx1 and ICGx3. The latches are left out because their CLK to Q arcs have no 1.8 nm study, and the flip-flops have none. The writer prints every cell it leaves out with the reason. It refuses a sigma grid with a missing, non-numeric, non-finite or non-positive value, or with a shape other than the nominal table's, and names the arc, edge and position. Yosys maps the design with it too: its clock gate gates the bank, and the corner library beside it maps the latches and registers that it lacks.
+The library holds all six cells. A cell with an arc that misses a check point, the ring check or its clock bench is left out, and the writer prints every cell it leaves out with the reason. It refuses a sigma grid with a missing, non-numeric, non-finite or non-positive value, or with a shape other than the nominal table's, and names the arc, edge and position. Yosys maps the design with it too.
 
 The stage parses the written file and fails when:
 
@@ -540,16 +571,28 @@ The stage parses the written file and fails when:
 - an arc and edge reads back more than 0.5 % away from the records at the readback point,
 - the library holds no cell.
 
-The readback point is (160 ps, 5.76 fF), `[sigma] readback_point`, a sub-grid point where the table must equal the measured sigma. The expected figure is the standard deviation of that point's raw bench delays or slews times the level factor, computed by `recorded_sigma` without the fill code. `opvar liberty --sigma` gave these figures from the records of the runs that the library's first line names (ICGx1 study sigma-20261222T003349-515, ICGx3 study sigma-20261221T235433-29608 and sigma-20261222T001335-31762, their driven operating points and their 1.8 nm ring shards):
+The readback point is (160 ps, 5.76 fF), `[sigma] readback_point`, a sub-grid point where the table must equal the measured sigma. The expected figure is the standard deviation of that point's raw bench delays or slews times the level factor, computed by `recorded_sigma` without the fill code. `opvar build --profile ci` at commit 87b5e20 gave these figures from the records of the runs that the library's first line names (the study of each arc, the driven operating points and 1.8 nm ring shards of the ring arcs):
 
 | Arc | Output edge | Delay sigma, library / records (ps) | Slew sigma, library / records (ps) |
 |---|---|---|---|
+| DHLx1 D to Q | rise | 3.9082 / 3.9082 | 5.7100 / 5.7100 |
+| DHLx1 D to Q | fall | 3.2666 / 3.2666 | 3.0345 / 3.0344 |
+| DHLx1 CLK to Q | rise | 4.6764 / 4.6764 | 5.8059 / 5.8059 |
+| DHLx1 CLK to Q | fall | 3.4790 / 3.4790 | 3.0389 / 3.0389 |
+| DLLx2 D to Q | rise | 2.3641 / 2.3641 | 2.0304 / 2.0304 |
+| DLLx2 D to Q | fall | 2.9070 / 2.9070 | 1.2729 / 1.2729 |
+| DLLx2 CLK to Q | rise | 3.1759 / 3.1759 | 1.8673 / 1.8673 |
+| DLLx2 CLK to Q | fall | 3.4895 / 3.4895 | 1.2192 / 1.2192 |
 | ICGx1 CLK to GCLK | rise | 3.1531 / 3.1531 | 4.6779 / 4.6779 |
 | ICGx1 CLK to GCLK | fall | 2.3366 / 2.3366 | 2.6952 / 2.6952 |
 | ICGx3 CLK to GCLK | rise | 1.4426 / 1.4426 | 0.9604 / 0.9604 |
 | ICGx3 CLK to GCLK | fall | 1.6946 / 1.6946 | 0.5499 / 0.5499 |
+| DFFHQNx2 CLK to QN | rise | 3.5529 / 3.5529 | 2.1338 / 2.1338 |
+| DFFHQNx2 CLK to QN | fall | 4.2500 / 4.2499 | 1.6584 / 1.6584 |
+| SDFHx1 CLK to QN | rise | 4.9884 / 4.9884 | 5.2432 / 5.2432 |
+| SDFHx1 CLK to QN | fall | 4.9797 / 4.9797 | 3.2322 / 3.2322 |
 
-Every figure agrees within the six significant digits the library is written with. At this point the two ICGx1 edges differ by 35 % in delay sigma, so an exchange fails the readback by far, although the ring check cannot tell them apart. Two planted faults hold the check. `icgx1_sigma_swapped.patch` exchanges the ICGx1 edges in the writer, which reads back a rise delay sigma of 2.3366 against 3.1531 ps (-25.9 %). `sigma_ns_as_ps.patch` writes every sigma in ns, which reads back at a ratio of 0.0010 on all eight figures. `opvar liberty --sigma` needs about 3 s on one core and simulates nothing, and `signoff run --only faults` caught both.
+Every figure agrees within the six significant digits the library is written with. At this point the two ICGx1 edges differ by 35 % in delay sigma, so an exchange fails the readback by far, although the ring check cannot tell them apart. Two planted faults hold the check. `icgx1_sigma_swapped.patch` exchanges the ICGx1 edges in the writer, which reads back a rise delay sigma of 2.3366 against 3.1531 ps (-25.9 %). `sigma_ns_as_ps.patch` writes every sigma in ns, which read back at a ratio of 0.0010 on all eight figures when the library held ICGx1 and ICGx3. `opvar liberty --sigma` needs about 3 s on one core and simulates nothing, and `signoff run --only faults` caught both.
 
 OpenSTA 3.1.0 reads the library without a warning. In a one-stage run of ICGx1 at (160 ps, 5.76 fF), `sta_pocv_mode normal` had to be set before `read_liberty`. Set after it, OpenSTA aborted in malloc at the first `report_checks` on this library, while the corner library ran. With the mode set first and quantile 3, the early rising arrival was 107.87 ps and the late falling one 117.20 ps, which are the nominal 117.33 and 110.19 ps less and plus three times the sigma above.
 
@@ -566,14 +609,26 @@ OpenSTA 3.1.0 on this machine turns POCV on with two Tcl variables, `set sta_poc
 
 On the kit's own SEQ library the script finds no rising path through ICGx1 with ENA tied high, and a falling one of 52.68 ps at this point, as the timed-path runs found. `tests/test_stage_check.py` runs this. OpenSTA printed no warning on the test library of that file, `tests/cases/stage/icg_sigma.lib`, whose sigma at the stage point is the ICGx1 record figure. Its stage gave late minus nominal 9.4593 ps rise and 7.0099 ps fall, against 9.4593 and 7.0098 ps from the records (0.00 %). OpenSTA keeps its figures in single precision, which moved late minus nominal by up to 0.0003 ps in these runs. On a copy of the committed 0.50 V library with made-up `ocv_sigma` tables on all 32 delay groups, every arc of `[sigma] arcs` gave both edges, with late minus nominal three times the table entry within 0.0003 ps.
 
-On the sigma library, `opvar build --profile ci` at commit 61e8bc9 gave these figures at (160 ps, 5.76 fF), from the records that the library's first line names:
+On the sigma library, `opvar build --profile ci` at commit 87b5e20 gave these figures at (160 ps, 5.76 fF), from the records that the library's first line names:
 
 | Arc | Output edge | Nominal (ps) | Late (ps) | Late - nominal (ps) | 3 sigma from the records (ps) | Error (%) |
 |---|---|---|---|---|---|---|
+| DHLx1 D to Q | rise | 143.7880 | 155.5127 | 11.7247 | 11.7247 | +0.00 |
+| DHLx1 D to Q | fall | 144.2600 | 154.0599 | 9.7999 | 9.7999 | -0.00 |
+| DLLx2 D to Q | rise | 130.0960 | 137.1884 | 7.0924 | 7.0924 | -0.00 |
+| DLLx2 D to Q | fall | 139.0990 | 147.8201 | 8.7211 | 8.7211 | -0.00 |
 | ICGx1 CLK to GCLK | rise | 117.3260 | 126.7853 | 9.4593 | 9.4593 | -0.00 |
 | ICGx1 CLK to GCLK | fall | 110.1899 | 117.2000 | 7.0101 | 7.0098 | +0.00 |
 | ICGx3 CLK to GCLK | rise | 101.2990 | 105.6269 | 4.3279 | 4.3279 | +0.00 |
 | ICGx3 CLK to GCLK | fall | 101.8511 | 106.9349 | 5.0838 | 5.0839 | -0.00 |
+| DHLx1 CLK to Q | rise | 183.2900 | 197.3191 | 14.0291 | 14.0291 | -0.00 |
+| DHLx1 CLK to Q | fall | 170.8730 | 181.3099 | 10.4369 | 10.4369 | +0.00 |
+| DLLx2 CLK to Q | rise | 153.5352 | 163.0624 | 9.5272 | 9.5277 | -0.01 |
+| DLLx2 CLK to Q | fall | 186.7861 | 197.2546 | 10.4685 | 10.4684 | +0.00 |
+| DFFHQNx2 CLK to QN | rise | 213.2390 | 223.8977 | 10.6587 | 10.6587 | +0.00 |
+| DFFHQNx2 CLK to QN | fall | 233.0470 | 245.7969 | 12.7499 | 12.7498 | +0.00 |
+| SDFHx1 CLK to QN | rise | 223.8010 | 238.7661 | 14.9651 | 14.9651 | -0.00 |
+| SDFHx1 CLK to QN | fall | 226.6450 | 241.5841 | 14.9391 | 14.9391 | -0.00 |
 
 ## Yosys
 
@@ -589,7 +644,6 @@ SDFHx1 is not mapped. `dfflibmap` in Yosys 0.69 skips a cell whose next_state is
 
 These rules are fixed now so that the parts follow them when they are built. Each stands on `signoff/pending` until then.
 
-- Latch CLK to Q arcs get sigma tables from the same sub-grid, with D stable before the opening edge. Until then both latches stay out of the sigma library.
 - The timed paths keep their 10 % bound against mu - 3 sigma and mu + 3 sigma, and half of OpenSTA's late-minus-early spread must also match the chain's 3 sigma within 25 % at both depths. Without that a missing or doubled sigma passes the 10 % bound.
 
 ## Cost
