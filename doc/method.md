@@ -1,6 +1,6 @@
 # Method notes
 
-Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1), DHLx1, DLLx2, ICGx1 and ICGx3 in the ring at 0.50 V, at sigma 0, with 100 samples of REF, DHLx1, DLLx2 and the DHLx1 switch shard at 1.8 nm and ten samples of every other shard, DFFHQNx2 and SDFHx1 in a clock-to-Q bench at 0.50 V (sigma 0 and ten samples at 1.8 nm), and the full nominal models of both latches, both clock gates and both flip-flops at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
+Opvar takes the delay of a cell in place from a reconfigurable ring, and its nominal timing tables from straight-ramp benches of the same prepared netlist. Both run the kit's R-flavour SPICE netlist with its parasitics and the kit's BSIM-CMG models (TT) in ngspice 45. So far it covers the reference ring (INVx1), DHLx1, DLLx2, ICGx1 and ICGx3 in the ring at 0.50 V, at sigma 0, with 100 samples of every ring and of the DHLx1 switch shard at 1.8 nm and ten samples of every other shard, both flip-flops and both latches in a clock-to-Q bench at 0.50 V (sigma 0 and 100 samples at 1.8 nm), sigma benches of all eight delay arcs at 1.8 nm, and the full nominal models of both latches, both clock gates and both flip-flops at 0.70 V and 0.50 V. Every figure below names the run that made it. The runs are listed in the manifests under `results/`.
 
 ## Operating points
 
