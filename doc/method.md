@@ -384,7 +384,7 @@ The largest slew share, DFFHQNx2 fall at (20 ps, 1.44 fF), is 0.074 ps against t
 
 The clock bench's CLK edge reaches the pin at 11 to 14 ps, and its load up to the delay threshold is 1.54 to 1.61 fF, so the comparison reads the table in its first interval on both axes. The table stands under the clock bench on every arc and edge, by 1.4 to 4.2 %, where the bench's CLK edge comes from INVx1 and is not straight. On every arc the two edges' sigmas at the bench point lie further apart than the bound, so a table with its edges exchanged misses. The clock bench's output slew is not compared, because four inverter inputs load QN unlike a capacitor (the slew mean stands 10 % above the table at the full-swing load), and the separate deck holds the slew sigma.
 
-The separate deck agrees with the bench within 0.01 % on all four arcs. The four studies took 12.2 CPU-h (DHLx1 1.6, DLLx2 3.7, DFFHQNx2 3.0 and SDFHx1 3.9), with four to eight workers at once, and the separate decks 0.6 CPU-h. Alone, a sigma-0 sample cost 2.4 CPU-s a point for DHLx1 and 4.6 for DLLx2.
+The separate deck agrees with the bench within 0.01 % on all four arcs. The four studies took 12.2 CPU-h (DHLx1 1.6, DLLx2 3.7, DFFHQNx2 3.0 and SDFHx1 3.9), with four to eight workers at once, and the separate decks 0.7 CPU-h. Alone, a sigma-0 sample cost 2.4 CPU-s a point for DHLx1 and 4.6 for DLLx2.
 
 ### Half-step rerun of the sigma benches
 
@@ -753,15 +753,15 @@ A DHLx1 sample on the trimmed deck is within the first estimate of 100 to 175 CP
 
 ### CI
 
-`.ci/run` was timed on clean clones with an empty HOME and no study or other run beside it, at 4e95a9f, the commit that added the sigma library, its checks and its own signoff configuration. Both runs were green, and both `signoff run signoff/opvar.toml` and `signoff run signoff/opvar_sl1p8.toml` ended in SIGNOFF PASS.
+`.ci/run` was timed on clean clones with an empty HOME and no study or other run beside it, at d8b9630, the commit that put all six cells in the sigma library with the clock benches, separate decks and half step behind CLK to Q and CLK to QN. Both runs were green, and both `signoff run signoff/opvar.toml` and `signoff run signoff/opvar_sl1p8.toml` ended in SIGNOFF PASS.
 
-| Cores | `make test` | Pytest | Reruns (ring beside nominal, constraint and leakage) | Sigma library and stage check | Second simulations | Flip-flop bench | Sigma benches | `signoff run`, both configurations (planted faults) |
+| Cores | `make test` | Pytest | Reruns (ring beside nominal, constraint and leakage) | Sigma library and stage check | Second simulations | Flip-flop and latch bench | Sigma benches | `signoff run`, both configurations (planted faults) |
 |---|---|---|---|---|---|---|---|---|
-| 2, `taskset -c 0,1` | 1,236 s | 72 s (1,065 tests) | 694 s | under 1 s | 95 s | 85 s | 7 s | about 275 s (163 s) |
-| 8 | 790 s | 104 s | 315 s | 1 s | 102 s | 27 s | 4 s | about 230 s (156 s) |
+| 2, `taskset -c 0,1` | 1,191 s | 96 s (1,191 tests) | 631 s | 3 s | 93 s | 81 s | 28 s | about 250 s (118 s) |
+| 8 | 656 s | 100 s | 226 s | 2 s | 92 s | 26 s | 12 s | about 195 s (115 s) |
 
-The stage figures come from the seconds each stage line of `opvar build` gives. The budget is 60 minutes on two cores and 20 on eight, so both are met. The sigma library adds little: its writer, table check, readback and OpenSTA stage check take about a second, and its signoff configuration about 30 s on two cores (55 arcs items of ICGx1 and ICGx3). At 4275add, before the sigma library, the same runs took 1,280 s on two cores and 626 s on eight; run-to-run spread on this machine is about 15 %, and most of the difference on eight cores lies in the ring reruns (263 against 315 s) and pytest (66 against 104 s), which this work did not change.
+The stage figures come from the seconds each stage line of `opvar build` gives. The budget is 60 minutes on two cores and 20 on eight, so both are met. With six cells the sigma library's signoff configuration judges 173 arcs items in 28 s on two cores, against 55 items before. The sigma benches stage now reruns eight sigma points and four half-step samples. At 4e95a9f, with ICGx1 and ICGx3 alone in the sigma library, the same runs took 1,236 s on two cores and 790 s on eight; run-to-run spread on this machine is about 15 %.
 
 Earlier figures came from other sessions: 1,723 s on eight cores (4f7319d) and 2,856 s on two (889b2cb). A clean clone of 2d35a7b took 784 s on eight cores on the machine that later gave 544 s at fa983b8, where the ring reruns first ran beside the three lists of nominal, constraint and leakage points instead of before them. The half-step rerun adds about 20 s on eight cores.
 
-The build reruns one sigma-0 sample of each ring type and one sampled rerun of each in the frame that feeds the products, which is sample 57 of the 100-sample shards of REF, DHLx1, DLLx2, ICGx1 and ICGx3 at 1.8 nm. It also reruns one sample each of the `all` frame (DHLx1 at 1.8 nm, sample 1), the `switches` frame (sample 57) and the independent SW draws (REF at 3.6 nm, sample 1), 13 in all. The clock-gate samples 57 replaced sample 0 of ICGx1 at 1.8 nm and sample 0 of ICGx3 at 3.6 nm, so the count stayed at 13. The flip-flop bench reruns the sigma-0 sample and samples 0 and 57 at 1.8 nm of each flip-flop, and its half-step rerun adds 20 samples (119 to 121 CPU-s). The sigma stage reruns sample 57 of each ring arc's 1.8 nm study at one point (the operating point of DHLx1, (320 ps, 23.04 fF) of DLLx2, (20 ps, 1.44 fF) of ICGx1 and (640 ps, 46.08 fF) of ICGx3), 8.6 CPU-s in all, and reads every other sigma figure from the records. `signoff run signoff/opvar.toml` then judges six cells at two corners (343 arcs items), and `signoff/opvar_sl1p8.toml` the two clock gates of the sigma library (55 arcs items).
+The build reruns one sigma-0 sample of each ring type and one sampled rerun of each in the frame that feeds the products, which is sample 57 of the 100-sample shards of REF, DHLx1, DLLx2, ICGx1 and ICGx3 at 1.8 nm. It also reruns one sample each of the `all` frame (DHLx1 at 1.8 nm, sample 1), the `switches` frame (sample 57) and the independent SW draws (REF at 3.6 nm, sample 1), 13 in all. The clock-gate samples 57 replaced sample 0 of ICGx1 at 1.8 nm and sample 0 of ICGx3 at 3.6 nm, so the count stayed at 13. The flip-flop bench reruns the sigma-0 sample and samples 0 and 57 at 1.8 nm of each flip-flop, and its half-step rerun adds 20 samples (119 to 121 CPU-s). The sigma stage reruns sample 57 of each arc's 1.8 nm study at one point (the operating point of DHLx1 D to Q, (320 ps, 23.04 fF) of DLLx2 D to Q, (20 ps, 1.44 fF) of ICGx1, (640 ps, 46.08 fF) of ICGx3, (10 ps, 46.08 fF) of DHLx1 CLK to Q, (640 ps, 0.72 fF) of DLLx2 CLK to Q, (80 ps, 11.52 fF) of DFFHQNx2 and (320 ps, 23.04 fF) of SDFHx1), 22.9 CPU-s in all on eight cores, and sample 0 of each half-step shard at half step (17.6 CPU-s). It reads every other sigma figure from the records. The bench stage reruns the latches' sigma-0 sample and sample 57 as well. `signoff run signoff/opvar.toml` then judges six cells at two corners (343 arcs items), and `signoff/opvar_sl1p8.toml` the six cells of the sigma library (173 arcs items).
