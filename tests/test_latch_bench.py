@@ -325,3 +325,10 @@ def test_report_gives_the_latches_and_keeps_the_flip_flop_sections(tmp_path):
     assert "| DFFHQNx2_ASAP7_75t_R | 1.8 | fall | 2 | 143.000 | 4.243 | 0 (none) | bench-ff |" in text
     found = bench.report_first_samples(path, [bench.Shard.parse(half)], 2)
     assert found[half]["rise"] == {"samples": 2, "mean": pytest.approx(128.0), "sigma": pytest.approx(2.828)}
+
+
+def test_clock_bench_runs_name_the_record_runs_and_refuse_a_missing_one(tmp_path):
+    runs = bench.clock_bench_runs("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 1.8)
+    assert runs and all(run.startswith("bench-") for run in runs)
+    with pytest.raises(ToolFailure, match="no clock bench record"):
+        bench.clock_bench_runs("DHLx1_ASAP7_75t_R", "tt_0p50v_25c", 1.8, root=tmp_path)

@@ -211,7 +211,7 @@ def test_missing_record_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda text: text.replace("98.0", "9x.0", 1), "rise_delay_ps '9x.0' is not a number"),
+    (lambda text: text.replace("98.0", "9x.0", 1), "rise_delay_ps is '9x.0'"),
     (lambda text: text.replace(",3.0,sigmahalf-test", ",sigmahalf-test", 1), "fields"),
     (lambda text: text.replace(f",{POINT},", ",1_1,", 1), "point '1_1'"),
     (lambda text: text.replace(",ok,", ",,", 1), "no outcome"),

@@ -877,6 +877,15 @@ def clock_bench_figures(spec, cell_name, corner, sigma_nm, root=None):
     return figures
 
 
+def clock_bench_runs(cell_name, corner, sigma_nm, root=None):
+    """The runs of a recorded flip-flop or latch shard; a record without a manifest raises ToolFailure."""
+    shard = Shard(cell_name, corner, sigma_nm)
+    manifest = runner.read_manifest(record_folder(shard, root))
+    if manifest is None:
+        raise ToolFailure(f"no clock bench record {shard.name}")
+    return list(manifest.get("runs") or [manifest.get("run_id")])
+
+
 def left_out_text(rows):
     left = ", ".join(f"{row['sample']} ({row['outcome']})" for row in rows if row["outcome"] != "ok") or "none"
     return f"{sum(1 for row in rows if row['outcome'] != 'ok')} ({left})"

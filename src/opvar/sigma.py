@@ -1161,15 +1161,6 @@ def clock_bench_arcs(spec):
     return [name for name in spec["sigma"]["arcs"] if name not in spec["sigma"]["ring_arcs"]]
 
 
-def clock_bench_runs(cell_name, corner_name, level):
-    """The runs of a cell's clock bench record at a level; a record without a manifest raises."""
-    shard = bench.Shard(cell_name, corner_name, level)
-    manifest = runner.read_manifest(bench.record_folder(shard))
-    if manifest is None:
-        raise ToolFailure(f"no clock bench record {shard.name}")
-    return list(manifest.get("runs") or [manifest.get("run_id")])
-
-
 def clock_bench_entries(spec, out=sys.stdout):
     """The clock bench of every whole CLK to Q and CLK to QN study against its filled table: per arc and edge,
     (CELL/ARC/EDGE, what missed or None). A missing or garbled bench record raises."""
@@ -1717,7 +1708,7 @@ def report(spec, corner_name=None, out_root=None):
         if not ring_arc:
             check = clock_bench_comparison(bench.clock_bench_figures(spec, found.arc.cell, corner_name, level),
                                            tables, corner["slew_index_ps"], corner["load_index_ff"], sigma_spec)
-            bench_runs = clock_bench_runs(found.arc.cell, corner_name, level)
+            bench_runs = bench.clock_bench_runs(found.arc.cell, corner_name, level)
             runs.update(bench_runs)
             for edge in EDGES:
                 item = check[edge]

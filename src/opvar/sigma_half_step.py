@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import runner, sigma, spice
+from . import ring, runner, sigma, spice
 from . import spec as specification
 from .kit import KitError, expand
 from .spice import ToolFailure
@@ -172,13 +172,14 @@ def half_step_run(spec, jobs=1, root=None, execute=run_all):
 
 # RECORD
 def read_manifest(folder):
+    """The half-step manifest; a missing or garbled one raises ToolFailure."""
     path = Path(folder) / "manifest.json"
-    if not path.is_file():
-        raise ToolFailure(f"{path} is missing; run `opvar sigma half-step`")
     try:
-        manifest = json.loads(path.read_text())
+        manifest = runner.read_manifest(folder)
     except json.JSONDecodeError as error:
         raise ToolFailure(f"{path}: {error}") from None
+    if manifest is None:
+        raise ToolFailure(f"{path} is missing; run `opvar sigma half-step`")
     if not isinstance(manifest, dict):
         raise ToolFailure(f"{path} holds no manifest")
     return manifest
@@ -213,16 +214,10 @@ def read_record(path, point_name):
                 raise ToolFailure(f"{where}: no outcome")
             if row["outcome"] == "ok":
                 for key in sigma.FIGURES:
-                    try:
-                        row[key] = float(row[key])
-                    except ValueError:
-                        raise ToolFailure(f"{where}: {key} {row[key]!r} is not a number") from None
-                    if not math.isfinite(row[key]) or row[key] <= 0:
+                    row[key] = ring.finite(row[key], f"{where}: {key}")
+                    if row[key] <= 0:
                         raise ToolFailure(f"{where}: {key} is {row[key]:g}")
-            try:
-                row["cpu_s"] = float(row["cpu_s"])
-            except ValueError:
-                raise ToolFailure(f"{where}: cpu_s {row['cpu_s']!r} is not a number") from None
+            row["cpu_s"] = ring.finite(row["cpu_s"], f"{where}: cpu_s")
             found.setdefault(row["shard"], {})[sample] = row
     if not found:
         raise ToolFailure(f"{path} holds no row")
