@@ -150,17 +150,23 @@ def test_clock_bench_figures_of_a_small_latch_record(tmp_path):
     assert figures["fall"]["load"] == pytest.approx(1.6, abs=1e-9)
 
 
-def test_clock_bench_figures_of_a_flip_flop_record(tmp_path):
-    spec = small_spec()
-    folder = tmp_path / "DFFHQNx2_ASAP7_75t_R" / CORNER / "s1p8"
+def flip_flop_record(root, delays, run_id):
+    """A DFFHQNx2 record at 1.8 nm under root, one (fall, rise) CLK to QN delay pair per sample."""
+    folder = root / "DFFHQNx2_ASAP7_75t_R" / CORNER / "s1p8"
     folder.mkdir(parents=True)
-    for sample, (fall, rise) in enumerate([(140.0, 130.0), (146.0, 126.0), (143.0, 125.0), (141.0, 131.0)]):
+    for sample, (fall, rise) in enumerate(delays):
         row = {"sample": sample, "outcome": "ok", "detail": "", "cpu_s": 4, "peak_rss_mb": 75, "disk_kb": 2.6,
-               "run_id": "bench-case"}
+               "run_id": run_id}
         for edge, delay in (("fall", fall), ("rise", rise)):
             row.update({f"{edge}_delay_ps": delay, f"{edge}_clk_slew_ps": 13.9, f"{edge}_qn_slew_ps": 60.0,
                         f"{edge}_load_ff": 2.27, f"{edge}_threshold_load_ff": 1.6})
         runner.append_row(folder / "samples.csv", row, bench.columns())
+    return folder
+
+
+def test_clock_bench_figures_of_a_flip_flop_record(tmp_path):
+    spec = small_spec()
+    folder = flip_flop_record(tmp_path, [(140.0, 130.0), (146.0, 126.0), (143.0, 125.0), (141.0, 131.0)], "bench-case")
     (folder / "manifest.json").write_text(json.dumps({"bench_inputs": bench.input_hash(spec)}))
     figures = bench.clock_bench_figures(spec, "DFFHQNx2_ASAP7_75t_R", CORNER, 1.8, root=tmp_path)
     # fall 140, 146, 143, 141: mean 142.5, sigma sqrt(21 / 3); rise 130, 126, 125, 131: mean 128, sigma sqrt(26 / 3)
@@ -304,15 +310,7 @@ def test_report_gives_the_latches_and_keeps_the_flip_flop_sections(tmp_path):
     half = "DFFHQNx2_ASAP7_75t_R/tt_0p50v_25c/s1p8"
     spec["bench"].update(shards=[half], half_step_shards=[half], half_step_samples=2,
                          latch_shards=[f"{HIGH}/{CORNER}/s1p8"])
-    folder = tmp_path / "DFFHQNx2_ASAP7_75t_R" / CORNER / "s1p8"
-    folder.mkdir(parents=True)
-    for sample, (fall, rise) in enumerate([(140.0, 130.0), (146.0, 126.0)]):
-        row = {"sample": sample, "outcome": "ok", "detail": "", "cpu_s": 4, "peak_rss_mb": 75, "disk_kb": 2.6,
-               "run_id": "bench-ff"}
-        for edge, delay in (("fall", fall), ("rise", rise)):
-            row.update({f"{edge}_delay_ps": delay, f"{edge}_clk_slew_ps": 13.9, f"{edge}_qn_slew_ps": 60.0,
-                        f"{edge}_load_ff": 2.27, f"{edge}_threshold_load_ff": 1.6})
-        runner.append_row(folder / "samples.csv", row, bench.columns())
+    folder = flip_flop_record(tmp_path, [(140.0, 130.0), (146.0, 126.0)], "bench-ff")
     (folder / "manifest.json").write_text(json.dumps({"runs": ["bench-ff"]}))
     hand_made(tmp_path, spec)
 
