@@ -13,6 +13,7 @@ import pytest
 from opvar import bench, recorded_sigma, ring, runner, sampling, sigma, spice
 from opvar import spec as specification
 from opvar.spice import ToolFailure
+from opvar.kit import KitError
 
 SPEC = specification.load()
 CORNER = "tt_0p50v_25c"
@@ -604,7 +605,7 @@ def test_study_command_refuses_and_writes_nothing(tmp_path, monkeypatch, argv, w
     from opvar import cli
 
     monkeypatch.setattr(sigma, "RESULTS", tmp_path / "results")
-    assert cli.main(["study", "sigma", *argv, "--no-progress"]) == 1
+    assert cli.main(["study", "sigma", *argv, "--no-progress"]) == 2
     assert words in capsys.readouterr().err
     assert not (tmp_path / "results").exists()
 
@@ -658,12 +659,19 @@ def test_restamp_refuses_a_record_that_no_longer_reproduces(tmp_path, monkeypatc
 
 @pytest.mark.parametrize("cell, words", [("INVx1_ASAP7_75t_R", "no nominal bench"), ("nokitx1", "not in the specification"),
                                          ("DFFHQNx2_ASAP7_75t_R", "has no ring arc")])
-def test_operating_command_refuses_a_cell_without_a_ring_arc(tmp_path, monkeypatch, cell, words, capsys):
+def test_operating_point_study_refuses_a_cell_without_a_ring_arc(tmp_path, cell, words):
+    with pytest.raises((specification.SpecError, KitError), match=re.escape(words)):
+        sigma.study_operating_point(SPEC, cell, CORNER, root=tmp_path / "results")
+    assert not (tmp_path / "results").exists()
+
+
+@pytest.mark.parametrize("cell", ["INVx1_ASAP7_75t_R", "nokitx1", "DFFHQNx2_ASAP7_75t_R"])
+def test_operating_command_refuses_a_cell_without_a_ring_arc(tmp_path, monkeypatch, cell, capsys):
     from opvar import cli
 
     monkeypatch.setattr(sigma, "RESULTS", tmp_path / "results")
-    assert cli.main(["study", "operating", "--cell", cell, "--corner", CORNER]) == 1
-    assert words in capsys.readouterr().err
+    assert cli.main(["study", "operating", "--cell", cell, "--corner", CORNER]) == 2
+    assert f"--cell {cell}: not in the cells of [sigma] ring_arcs" in capsys.readouterr().err
     assert not (tmp_path / "results").exists()
 
 

@@ -16,7 +16,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import cells, liberty, nldm, runner, sampling, spice, stats
+from . import arguments, cells, liberty, nldm, runner, sampling, spice, stats
 from . import spec as specification
 from .kit import KitError, expand
 from .ring import INVERTER, CircuitOutcome, finite, subckt_header
@@ -1016,7 +1016,7 @@ def register(subparsers):
     sample.add_argument("--corner", required=True)
     sample.add_argument("--sigma", type=float, default=0.0)
     sample.add_argument("--sample", type=int, default=0)
-    sample.set_defaults(run=command_sample)
+    sample.set_defaults(run=command_sample, refuse=check_cell_and_level)
     check = commands.add_parser("check", help="data lead, reruns and the sigma-0 delays against the written library")
     check.add_argument("--profile", default="ci")
     check.add_argument("--lib-dir", default="build/lib")
@@ -1026,15 +1026,28 @@ def register(subparsers):
                                                 "against the report's figures")
     half.add_argument("--report", default=None, help="bench report to compare with (default: the committed one)")
     half.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
-    half.set_defaults(run=command_half_step)
+    half.set_defaults(run=command_half_step, refuse=check_report)
 
 
 def register_study(studies):
     parser = runner.register_cell_study(studies, "bench", "run a flip-flop or latch bench shard and append its rows "
-                                                          "under results/bench", command_study)
+                                                          "under results/bench", command_study,
+                                         check_cell_and_level)
     parser.add_argument("--sigma", type=float, required=True, help="sigma of L in nm")
     parser.add_argument("--samples", type=int, default=None, help="samples 0..N-1 (default 1 at sigma 0, else [bench] samples)")
     parser.add_argument("--no-progress", action="store_true")
+
+
+def check_cell_and_level(args, spec):
+    bench = arguments.section(spec, "bench")
+    arguments.cell(spec, args.cell, bench.get("cells", []) + bench.get("latch_cells", []),
+                   "[bench] cells and latch_cells")
+    arguments.level(spec, args.sigma)
+
+
+def check_report(args, spec):
+    if args.report is not None:
+        arguments.existing("--report", args.report)
 
 
 def command_sample(args, spec):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import liberty, spice
+from . import arguments, liberty, spice
 from . import spec as specification
 from .cells import logic as cell_logic
 from .kit import BUILD, Kit, KitError, expand
@@ -1370,9 +1370,20 @@ def kind_of_or_none(table):
 # COMMANDS
 def register_study(studies):
     parser = register_cell_study(studies, "constraint", "setup, hold and minimum pulse width records of one latch, "
-                                 "clock gate or flip-flop and corner", study_command)
+                                 "clock gate or flip-flop and corner", study_command, check_study)
     parser.add_argument("--tables", nargs="+", help="run these tables again in the committed record")
     parser.add_argument("--reason", default="", help="why the tables are run again, kept in the manifest")
+
+
+def check_study(args, spec):
+    arguments.cell(spec, args.cell, arguments.section(spec, "constraints", "cells"), "[constraints] cells")
+    if args.tables is None:
+        return
+    current = arguments.held("--cell", args.cell, setting, spec, args.cell, args.corner)
+    for table in args.tables:
+        arguments.one_of("--tables", table, current.tables, f"the constraint tables of {args.cell}")
+    if not args.reason.strip():
+        raise arguments.Refused("--reason: a rerun of committed tables needs its reason")
 
 
 def study_command(args, spec):

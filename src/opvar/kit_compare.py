@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import runner
+from . import arguments, runner
 from . import spec as specification
 from .spice import ToolFailure
 
@@ -341,7 +341,11 @@ def register(subparsers):
     parser = subparsers.add_parser("kit-reference", help="copy signoff's reference CSV of the kit's corner under "
                                                          "results/kit_reference/ with its source")
     parser.add_argument("--from", dest="folder", default=str(SIGNOFF), help="signoff's run folder")
-    parser.set_defaults(run=command)
+    parser.set_defaults(run=command, refuse=check_folder)
+
+
+def check_folder(args, spec):
+    arguments.existing("--from", args.folder, "folder")
 
 
 def command(args, spec):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import cells, liberty, spice
+from . import arguments, cells, liberty, spice
 from .runner import git_commit, register_cell_study
 from .kit import BUILD, Kit, KitError, expand
 from .spec import ROOT, cell as spec_cell, corner as spec_corner
@@ -609,7 +609,14 @@ def register(subparsers):
 
 
 def register_study(studies):
-    register_cell_study(studies, "nominal", "nominal delay, slew, energy and capacitance records of one cell and corner", study_command)
+    register_cell_study(studies, "nominal", "nominal delay, slew, energy and capacitance records of one cell and corner",
+                        study_command, check_cell)
+
+
+def check_cell(args, spec):
+    benched = [entry["name"] for entry in spec["cell"]
+               if LATCH_ARCS.get(entry["kind"]) or GATE_ARCS.get(entry["kind"]) or FLIP_FLOP_ARCS.get(entry["kind"])]
+    arguments.cell(spec, args.cell, benched, "the cells with a nominal bench")
 
 
 def study_command(args, spec):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import cells, liberty, spice
+from . import arguments, cells, liberty, spice
 from .cells import when_string
 from .kit import BUILD, Kit, KitError, expand, index_subckts, raise_resistors, read_text, replace_text
 from .nldm import RecordError, child_cpu, corner_setting, number, pwl, ramp_seconds, read_csv, write_csv
@@ -1103,7 +1103,11 @@ def register(subparsers):
 
 def register_study(studies):
     register_cell_study(studies, "leakage", "leakage per state and passive pin energy of one storage cell and corner",
-                        study_command)
+                        study_command, check_cell)
+
+
+def check_cell(args, spec):
+    arguments.cell(spec, args.cell, arguments.section(spec, "leakage", "cells"), "[leakage] cells")
 
 
 def study_command(args, spec):

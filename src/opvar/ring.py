@@ -14,7 +14,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import runner, sampling, spice
+from . import arguments, runner, sampling, spice
 from . import spec as specification
 from .kit import BUILD, expand
 from .spice import ToolFailure, parse_results
@@ -1243,13 +1243,13 @@ def register(subparsers):
     sample.add_argument("--sigma", type=float, default=0.0, help="sigma of L in nm")
     sample.add_argument("--sample", type=int, default=0)
     sample.add_argument("--variant", default="", help="shard variant: a frame (all, switches), then swindep, then stepXpY")
-    sample.set_defaults(run=command_sample)
+    sample.set_defaults(run=command_sample, refuse=check_sample)
 
     check = commands.add_parser("uniformity", help="sigma-0 uniformity of the derived element delays")
     check.add_argument("--cell", required=True)
     check.add_argument("--corner", required=True)
     check.add_argument("--rerun", action="store_true", help="simulate the sigma-0 sample again instead of reading its record")
-    check.set_defaults(run=command_uniformity)
+    check.set_defaults(run=command_uniformity, refuse=check_cell)
 
     listing = commands.add_parser("gates", help="accuracy gates on the committed ring records")
     listing.set_defaults(run=command_gates)
@@ -1272,7 +1272,42 @@ def register_study(studies):
                         help="rerun the last valid sample of a record taken under an older input hash and, when it "
                              "reproduces, give the record the current hash so that it can resume")
     parser.add_argument("--no-progress", action="store_true")
-    parser.set_defaults(run=command_study)
+    parser.set_defaults(run=command_study, refuse=check_study)
+
+
+# ARGUMENTS
+def ring_cells(spec):
+    return [REFERENCE] + [entry["name"] for entry in spec["cell"] if entry["measured_by"] == "ring"]
+
+
+def check_cell(args, spec):
+    arguments.cell(spec, args.cell, ring_cells(spec), "the ring cells and REF")
+    arguments.held("--cell", args.cell, shard_for, spec, args.cell, args.corner, 0.0)
+
+
+def check_sample(args, spec):
+    check_cell(args, spec)
+    arguments.level(spec, args.sigma)
+    arguments.held("--variant", args.variant, Shard, args.cell, args.corner, args.sigma, args.variant)
+
+
+def study_shard(args):
+    """The shard of `opvar study ring`, with the step of --step-scale added to its variant."""
+    shard = Shard.parse(args.shard)
+    if args.step_scale is not None and args.step_scale != 1.0:
+        tag = f"step{args.step_scale:.1f}".replace(".", "p")
+        shard = Shard(shard.ring_type, shard.corner, shard.sigma_nm, "-".join(filter(None, [shard.variant, tag])))
+    return shard
+
+
+def check_study(args, spec):
+    shard = arguments.held("--shard", args.shard, Shard.parse, args.shard)
+    arguments.cell(spec, shard.ring_type, ring_cells(spec), "the ring cells and REF", f"--shard {args.shard}: cell")
+    arguments.corner(spec, shard.corner, f"--shard {args.shard}: corner")
+    arguments.level(spec, shard.sigma_nm, "--shard", args.shard)
+    arguments.held("--shard", args.shard, shard_for, spec, shard.ring_type, shard.corner, shard.sigma_nm, shard.variant)
+    if args.step_scale is not None:
+        arguments.held("--step-scale", f"{args.step_scale:g}", study_shard, args)
 
 
 def shard_for(spec, cell, corner, sigma, variant=""):
@@ -1356,15 +1391,7 @@ def command_rerun(args, spec):
 
 
 def command_study(args, spec):
-    try:
-        shard = Shard.parse(args.shard)
-        if args.step_scale is not None and args.step_scale != 1.0:
-            tag = f"step{args.step_scale:.1f}".replace(".", "p")
-            shard = Shard(shard.ring_type, shard.corner, shard.sigma_nm, "-".join(filter(None, [shard.variant, tag])))
-        shard_for(spec, shard.ring_type, shard.corner, shard.sigma_nm, shard.variant)
-    except (ValueError, specification.SpecError) as failure:
-        print(f"opvar study ring: {failure}", file=sys.stderr)
-        return 1
+    shard = study_shard(args)
     if args.restamp:
         message, error = restamp(spec, shard)
         if error:

@@ -71,13 +71,14 @@ def folder_bytes(folder):
     return sum(path.stat().st_size for path in Path(folder).rglob("*") if path.is_file())
 
 
-def register_cell_study(studies, name, help, run):
-    """A study of one cell at one corner: `opvar study NAME --cell C --corner K [--jobs N]`."""
+def register_cell_study(studies, name, help, run, refuse):
+    """A study of one cell at one corner: `opvar study NAME --cell C --corner K [--jobs N]`, with the
+    command's refusal of a cell it does not take."""
     parser = studies.add_parser(name, help=help)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--jobs", type=int, default=None)
-    parser.set_defaults(run=run)
+    parser.set_defaults(run=run, refuse=refuse)
     return parser
 
 

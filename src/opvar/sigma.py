@@ -17,7 +17,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import bench, cells, liberty, nldm, ring, runner, sampling, spice, stats
+from . import arguments, bench, cells, liberty, nldm, ring, runner, sampling, spice, stats
 from . import spec as specification
 from .kit import KitError, expand
 from .bench import bilinear, dut_lengths
@@ -1843,12 +1843,23 @@ def register_study(studies):
                         help="rerun the last sample of a record taken under an older input hash and, when it "
                              "reproduces, give the record the current hash")
     parser.add_argument("--no-progress", action="store_true")
-    parser.set_defaults(run=command_study)
+    parser.set_defaults(run=command_study, refuse=check_study)
     operating = studies.add_parser("operating", help="the ring's operating point of a ring cell's DUT, from its "
                                                      "sigma-0 ring with a probe on element 0")
     operating.add_argument("--cell", required=True)
     operating.add_argument("--corner", required=True)
-    operating.set_defaults(run=command_operating)
+    operating.set_defaults(run=command_operating, refuse=check_operating)
+
+
+def check_study(args, spec):
+    shard = arguments.held("--shard", args.shard, Shard.parse, args.shard)
+    arguments.level(spec, shard.sigma_nm, "--shard", args.shard)
+    arguments.held("--shard", args.shard, check_shard, spec, shard)
+
+
+def check_operating(args, spec):
+    cells = [ArcName.parse(name).cell for name in arguments.section(spec, "sigma", "ring_arcs")]
+    arguments.cell(spec, args.cell, cells, "the cells of [sigma] ring_arcs")
 
 
 def command_study(args, spec):

@@ -24,11 +24,12 @@ def cell(spec, name):
     for entry in spec["cell"]:
         if entry["name"] == name:
             return entry
-    raise SpecError(f"cell {name} is not in the specification")
+    raise SpecError(f"cell {name} is not in the specification ({', '.join(entry['name'] for entry in spec['cell'])})")
 
 
 def corner(spec, name):
     for entry in spec["corner"]:
         if entry["name"] == name:
             return entry
-    raise SpecError(f"corner {name} is not in the specification")
+    raise SpecError(f"corner {name} is not in the specification "
+                    f"({', '.join(entry['name'] for entry in spec['corner'])})")

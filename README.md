@@ -47,7 +47,7 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar kit-reference` | copies signoff's reference CSV of the 0.70 V corner from `build/signoff/opvar/` to `results/kit_reference/`, with a `source.txt` naming the run, its commit and the library it read; it refuses a tree with uncommitted changes and a library other than the one built now |
 | `opvar benchmark` | runs the specification's ring samples on the old and the new deck side by side and writes `reports/tt_0p50v_25c/ring_cost.md` (not part of CI) |
 
-The specification, with every corner, cell, limit and seed, is `spec/asap7_seq.toml`.
+The specification, with every corner, cell, limit and seed, is `spec/asap7_seq.toml`. Every command checks its arguments against it before it simulates or writes anything. A cell, corner, sigma level, variant, table or profile that the specification does not hold, a negative sigma, a sample count below 1, a sample index or worker count out of range, a missing file to read and a specification file that is missing or does not parse are refused in one line that names the argument and what the specification allows, with exit status 2.
 
 ## Timing with the sigma library
 
