@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from opvar import constraint, spice
+from waves import crossings
 from opvar import spec as specification
 
 CASE = Path(__file__).parent / "cases" / "constraint"
@@ -123,15 +124,6 @@ def test_pulse_rows_keep_both_edges_and_the_greater(current, rise, fall):
     assert [row["value_ps"] for row in rows] == [max(rise, fall) + j for j in range(4)]
     assert rows[0]["rise_ps"] == rise and rows[0]["fall_ps"] == fall
     assert rows[0]["fall_reference_ps"] == 56.0
-
-
-def crossings(points, level):
-    """Times at which a piecewise-linear wave crosses level."""
-    times = []
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if (v0 - level) * (v1 - level) < 0:
-            times.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
-    return times
 
 
 @pytest.mark.parametrize("cell", ["DHLx1_ASAP7_75t_R", "DLLx2_ASAP7_75t_R"])

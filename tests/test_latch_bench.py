@@ -234,6 +234,14 @@ def test_latch_outside_latch_cells_is_refused():
         bench.check_shard(spec, bench.Shard(LOW, CORNER, 1.8))
 
 
+@pytest.mark.parametrize("level", [-1.8, 0.9])
+def test_a_level_outside_sampling_is_refused(level):
+    with pytest.raises(specification.SpecError, match=f"sigma {level:g} nm is not a level"):
+        bench.check_shard(SPEC, bench.Shard(LOW, CORNER, level))
+    for held in SPEC["sampling"]["sigma_levels_nm"]:
+        bench.check_shard(SPEC, bench.Shard(LOW, CORNER, held))
+
+
 # LIBERTY CHECK
 def library_text(cells):
     """A library of one clock-to-Q arc a cell, each table flat at its (rise, fall) value."""

@@ -437,8 +437,8 @@ def check_shard(spec, shard):
     if shard.cell not in spec["bench"].get(family.cells_key, []):
         raise specification.SpecError(f"{shard.cell} is not in [bench] {family.cells_key}")
     specification.corner(spec, shard.corner)
-    if shard.sigma_nm > 0 and shard.sigma_nm not in spec["sampling"]["sigma_levels_nm"]:
-        raise specification.SpecError(f"sigma {shard.sigma_nm} nm is not a level of [sampling]")
+    if shard.sigma_nm not in spec["sampling"]["sigma_levels_nm"]:
+        raise specification.SpecError(f"sigma {shard.sigma_nm:g} nm is not a level of [sampling]")
     return family
 
 

@@ -56,8 +56,12 @@ GATE_ARCS = {cells.CLOCK_GATE: [Arc("clk_gclk", "CLK", "GCLK", "combinational", 
 FLIP_FLOP_ARCS = {cells.FLIP_FLOP: [Arc("clk_qn", "CLK", "QN", "rising_edge", "non_unate")]}
 
 
+def kind_arcs(kind):
+    return LATCH_ARCS.get(kind) or GATE_ARCS.get(kind) or FLIP_FLOP_ARCS.get(kind) or []
+
+
 def arcs(cell):
-    found = LATCH_ARCS.get(cell["kind"]) or GATE_ARCS.get(cell["kind"]) or FLIP_FLOP_ARCS.get(cell["kind"])
+    found = kind_arcs(cell["kind"])
     if not found:
         raise KitError(f"no nominal bench for {cell['name']} (kind {cell['kind']})")
     return found
@@ -614,8 +618,7 @@ def register_study(studies):
 
 
 def check_cell(args, spec):
-    benched = [entry["name"] for entry in spec["cell"]
-               if LATCH_ARCS.get(entry["kind"]) or GATE_ARCS.get(entry["kind"]) or FLIP_FLOP_ARCS.get(entry["kind"])]
+    benched = [entry["name"] for entry in spec["cell"] if kind_arcs(entry["kind"])]
     arguments.cell(spec, args.cell, benched, "the cells with a nominal bench")
 
 

@@ -1161,6 +1161,11 @@ def clock_bench_arcs(spec):
     return [name for name in spec["sigma"]["arcs"] if name not in spec["sigma"]["ring_arcs"]]
 
 
+def entry(label, item, miss):
+    """(label, miss) when the item's error passes its limit, else (label, None)."""
+    return label, miss if abs(item["error"]) > item["limit"] else None
+
+
 def clock_bench_entries(spec, out=sys.stdout):
     """The clock bench of every whole CLK to Q and CLK to QN study against its filled table: per arc and edge,
     (CELL/ARC/EDGE, what missed or None). A missing or garbled bench record raises."""
@@ -1180,12 +1185,9 @@ def clock_bench_entries(spec, out=sys.stdout):
                   f"{item['slew']:.2f} ps CLK slew and {item['load']:.3f} fF, filled table {item['table']:.4f} ps "
                   f"({100 * item['error'] / item['bench']:+.2f} %, limit {item['limit']:.4f} ps); exchanged edges "
                   f"{'would' if check['swap_caught'] else 'would not'} be caught", file=out)
-            missed = None
-            if abs(item["error"]) > item["limit"]:
-                missed = (f"clock bench: filled table {item['table']:.4f} ps, bench sigma {item['bench']:.4f} ps at "
-                          f"{item['slew']:.2f} ps and {item['load']:.3f} fF ({100 * item['error'] / item['bench']:+.1f} %, "
-                          f"limit {item['limit']:.4f} ps)")
-            entries.append((f"{name}/{edge}", missed))
+            entries.append(entry(f"{name}/{edge}", item, f"clock bench: filled table {item['table']:.4f} ps, bench "
+                                 f"sigma {item['bench']:.4f} ps at {item['slew']:.2f} ps and {item['load']:.3f} fF "
+                                 f"({100 * item['error'] / item['bench']:+.1f} %, limit {item['limit']:.4f} ps)"))
     return entries
 
 
@@ -1274,12 +1276,9 @@ def ring_check_entries(spec, out=sys.stdout):
                   f"element 0 {item['ring']:.4f} ps over {check['samples']} samples (limit {item['limit']:.4f} ps); "
                   f"edges {check['separation']:.4f} ps apart, so a swap "
                   f"{'would' if check['swap_caught'] else 'would not'} be caught", file=out)
-            missed = None
-            if abs(item["error"]) > item["limit"]:
-                missed = (f"ring check: driven bench sigma {item['bench']:.4f} ps at the operating point, ring "
-                          f"element 0 {item['ring']:.4f} ps ({100 * item['error'] / item['ring']:+.1f} %, "
-                          f"limit {item['limit']:.4f} ps)")
-            entries.append((f"{name}/{edge}", missed))
+            entries.append(entry(f"{name}/{edge}", item, f"ring check: driven bench sigma {item['bench']:.4f} ps at "
+                                 f"the operating point, ring element 0 {item['ring']:.4f} ps "
+                                 f"({100 * item['error'] / item['ring']:+.1f} %, limit {item['limit']:.4f} ps)"))
     return entries
 
 
@@ -1322,12 +1321,9 @@ def check_point_entries(spec, out=sys.stdout):
             print(f"check point {name} {item['edge']} {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, "
                   f"bench {item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.2f} %, limit "
                   f"{item['limit']:.4f} ps)", file=out)
-            missed = None
-            if abs(item["error"]) > item["limit"]:
-                missed = (f"check point {item['quantity']} at {item['point']}: filled {item['filled']:.4f} ps, bench "
-                          f"{item['measured']:.4f} ps ({100 * item['error'] / item['measured']:+.1f} %, limit "
-                          f"{item['limit']:.4f} ps)")
-            entries.append((f"{name}/{item['edge']}", missed))
+            entries.append(entry(f"{name}/{item['edge']}", item, f"check point {item['quantity']} at {item['point']}: "
+                                 f"filled {item['filled']:.4f} ps, bench {item['measured']:.4f} ps "
+                                 f"({100 * item['error'] / item['measured']:+.1f} %, limit {item['limit']:.4f} ps)"))
     return entries
 
 
@@ -1853,7 +1849,6 @@ def register_study(studies):
 
 def check_study(args, spec):
     shard = arguments.held("--shard", args.shard, Shard.parse, args.shard)
-    arguments.level(spec, shard.sigma_nm, "--shard", args.shard)
     arguments.held("--shard", args.shard, check_shard, spec, shard)
 
 
