@@ -6,8 +6,8 @@ from pathlib import Path
 from . import spec as specification
 
 STATUS = 2                         # argparse's status for a usage error
-SECTIONS = ("seed", "kit", "corner", "cell", "nominal", "constraints", "leakage", "bench", "sigma", "yosys", "liberty",
-            "ring", "benchmark", "sampling", "limits", "profiles")
+SECTIONS = ("seed", "kit", "corner", "cell", "nominal", "constraints", "pulse_check", "leakage", "bench", "sigma", "yosys",
+            "liberty", "ring", "benchmark", "sampling", "limits", "profiles")
 
 
 class Refused(Exception):
