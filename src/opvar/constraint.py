@@ -27,6 +27,9 @@ PULSE = "min_pulse_width"
 EDGES = ("rise", "fall")
 SIDES = ("high", "low")            # CLK pulses of a clock gate: rise_constraint, fall_constraint
 CHECKS = ("setup", "hold")
+# input histories before the measured edge: the pin moved in the preceding cycle, or held its old level
+# from the operating point through a preceding clock cycle; every table point is the worse of the two
+HISTORIES = ("moved", "settled")
 SETUP_COLUMNS = ["d_slew_ps", "clk_slew_ps", "value_ps", "failing_ps", "reference_ps"]
 HOLD_COLUMNS = ["d_slew_ps", "clk_slew_ps", "value_ps", "failing_ps"]
 PULSE_COLUMNS = ["clk_slew_ps", "value_ps", "rise_ps", "rise_failing_ps", "rise_reference_ps",
@@ -154,16 +157,23 @@ def final_step(setting, kind):
 
 def pulse_sides(setting):
     """Keys of the pulse width: D edges of a latch, CLK pulse sides of a clock gate, both of a flip-flop."""
-    if setting.logic.triggered:
+    return logic_pulse_sides(setting.logic)
+
+
+def logic_pulse_sides(logic):
+    if logic.triggered:
         return FLIP_FLOP_PULSES
-    return SIDES if setting.logic.gated else EDGES
+    return SIDES if logic.gated else EDGES
 
 
 def table_keys(setting, table):
     """Points of a table: (d slew, clk slew) positions, or (D edge or CLK pulse side, clk slew) for the pulse width."""
-    count = len(setting.slews)
+    return index_keys(setting.logic, table, len(setting.slews))
+
+
+def index_keys(logic, table, count):
     if table == PULSE:
-        return [(side, j) for j in range(count) for side in pulse_sides(setting)]
+        return [(side, j) for j in range(count) for side in logic_pulse_sides(logic)]
     return [(i, j) for i in range(count) for j in range(count)]
 
 
@@ -238,7 +248,7 @@ class Found:
     passing: float
     failing: float
     trial: object                  # what judged the passing end
-    history: list = field(default_factory=list)   # (value, passed) in trial order
+    trials: list = field(default_factory=list)    # (value, passed) in trial order
 
 
 def lockstep(session, brackets, steps, names=None):
@@ -248,20 +258,20 @@ def lockstep(session, brackets, steps, names=None):
     for key, (low, high) in brackets.items():
         searches[key] = search(low, high, steps, names[key])
         trials[key] = next(searches[key])
-    history = {key: [] for key in brackets}
+    record = {key: [] for key in brackets}
     passing, found = {}, {}
     while trials:
         verdicts = session(dict(trials))
         following = {}
         for key, value in trials.items():
             verdict = verdicts[key]
-            history[key].append((value, bool(verdict)))
+            record[key].append((value, bool(verdict)))
             if verdict:
                 passing[key] = verdict
             try:
                 following[key] = searches[key].send(bool(verdict))
             except StopIteration as stop:
-                found[key] = Found(stop.value[0], stop.value[1], passing[key], history[key])
+                found[key] = Found(stop.value[0], stop.value[1], passing[key], record[key])
         trials = following
     return found
 
@@ -313,6 +323,7 @@ class Bench:
     measures: list
     conditional: list              # (test, measure) made only when the output crossed its threshold
     criterion: str = "capture"     # capture, hold, low, held, high_pulse or low_pulse
+    reference_run: object = None   # Bench of its own transient that measures the reference delay
 
     @property
     def clk(self):
@@ -712,7 +723,243 @@ def flip_flop_pulse_bench(setting, tag, pulse, clk_slew, value):
     return bench
 
 
-def bench_for(setting, table, key, tag, value, extent):
+# SETTLED BENCHES
+def preceding_cycle(setting, first, second, first_level, second_level):
+    """CLK edges of one clock cycle at the measured ramps from the operating point, and the time its last
+    edge has settled; a clock gate keeps CLK low for start_ps first, as every clock-gate bench does."""
+    begin = setting.start if setting.logic.gated else setting.gap
+    back = begin + first + setting.gap
+    return [(begin, first, first_level), (back, second, second_level)], back + second + setting.gap
+
+
+def latch_settled_bench(setting, tag, kind, edge, pin_slew, clk_slew, value, extent):
+    """Setup, hold or pulse width of a latch whose D held its old level from the operating point,
+    with CLK closed, through an opening edge (and for the pulse width a closing one) at the measured ramps."""
+    opening, closing, open_level, closed_level = clock_edges(setting)
+    new, old = levels(setting, edge)
+    open_ramp = ramp_seconds(clk_slew, setting.header, opening)
+    close_ramp = ramp_seconds(clk_slew, setting.header, closing)
+    if kind == PULSE:
+        clk, settled = preceding_cycle(setting, open_ramp, close_ramp, open_level, closed_level)
+        start = settled + setting.fast + setting.gap
+        close_start = start + lead(setting, open_ramp, opening) + value * PS - lead(setting, close_ramp, closing)
+        clk += [(start, open_ramp, open_level), (close_start, close_ramp, closed_level)]
+        d = corners(old, [(settled, setting.fast, new)])
+        stop = close_start + close_ramp + setting.tail
+        bench = Bench(PULSE, {"CLK": corners(closed_level, clk), "D": d}, stop, old, new, dict(delay=f"delay_{tag}"), [], [])
+        common_measures(setting, tag, bench, edge, start)
+        bench.conditional.append(crossing(setting, bench, edge,
+                                          delay_line(setting, bench.names["delay"], "CLK", opening, edge, start)))
+        return bench
+
+    d_ramp = ramp_seconds(pin_slew, setting.header, edge)
+    settled = setting.gap + open_ramp + setting.gap
+    if kind == "setup":
+        close = settled + max(lead(setting, close_ramp, closing), extent[1] * PS + lead(setting, d_ramp, edge))
+        start = close - value * PS - lead(setting, d_ramp, edge)
+    else:
+        close = settled + max(lead(setting, close_ramp, closing), lead(setting, d_ramp, edge) - extent[0] * PS)
+        start = close + value * PS - lead(setting, d_ramp, edge)
+    close_start = close - lead(setting, close_ramp, closing)
+    clk = corners(closed_level, [(setting.gap, open_ramp, open_level), (close_start, close_ramp, closed_level)])
+    d = corners(old, [(start, d_ramp, new)])
+    stop = max(close_start + close_ramp, start + d_ramp) + setting.tail
+    if kind == "hold":
+        bench = Bench("hold", {"CLK": clk, "D": d}, stop, old, new, {}, [], [], "hold")
+        common_measures(setting, tag, bench, edge, settled)
+        return bench
+    bench = Bench("setup", {"CLK": clk, "D": d}, stop, old, new, dict(delay=f"delay_{tag}"), [], [])
+    common_measures(setting, tag, bench, edge, start)
+    bench.conditional.append(crossing(setting, bench, edge,
+                                      delay_line(setting, bench.names["delay"], "D", edge, edge, start)))
+    return bench
+
+
+def gate_settled_bench(setting, tag, pin, kind, edge, pin_slew, clk_slew, value, extent):
+    """Setup, hold or pulse width of a clock gate whose pin held the level its latch stores from the
+    operating point, with CLK low, through one CLK cycle at the measured ramps.
+
+    For a pulse the pin is ENA, with edge naming the pulse side: high with ENA high throughout, low with
+    ENA low through the cycle and rising while CLK is high, so the measured low pulse must load 1.
+    """
+    vdd = setting.vdd
+    rise = ramp_seconds(clk_slew, setting.header, "rise")
+    fall = ramp_seconds(clk_slew, setting.header, "fall")
+    names = dict(idle=f"idle_{tag}", pre=f"pre_{tag}")
+    if kind == PULSE:
+        enable, test = setting.logic.data
+        if edge == "high":
+            clk, start = preceding_cycle(setting, rise, fall, vdd, 0.0)
+            second = start + lead(setting, rise, "rise") + value * PS - lead(setting, fall, "fall")
+            clk += [(start, rise, vdd), (second, fall, 0.0)]
+            enable_wave, old, new, stop = corners(vdd, []), vdd, vdd, second + fall + setting.tail
+            pre = clk[1][0]
+        else:
+            begin = setting.start
+            restore = begin + rise + setting.gap
+            start = restore + setting.fast + setting.gap
+            second = start + lead(setting, fall, "fall") + value * PS - lead(setting, rise, "rise")
+            clk = [(begin, rise, vdd), (start, fall, 0.0), (second, rise, vdd)]
+            enable_wave, old, new, stop = corners(0.0, [(restore, setting.fast, vdd)]), 0.0, 0.0, second + rise + setting.tail
+            pre = start
+        waves = {setting.logic.clock: corners(0.0, clk), enable: enable_wave, test: corners(0.0, [])}
+        measures = [f"{names['idle']} find {node(setting)} at={clk[0][0]:.9g}",
+                    f"{names['pre']} find {node(setting)} at={pre:.9g}"]
+        bench = Bench(PULSE, waves, stop, old, new, names, measures, [], f"{edge}_pulse")
+        gate_window(setting, bench, tag, start, "max")
+        gate_rise_delay(setting, bench, tag, start, rise_test(setting, bench))
+        return bench
+
+    pin_ramp = ramp_seconds(pin_slew, setting.header, edge)
+    rises = edge == "rise"
+    stored = 0 if rises else 1
+    clk, settled = preceding_cycle(setting, rise, fall, vdd, 0.0)
+    if kind == "setup":
+        close = settled + max(lead(setting, rise, "rise"), extent[1] * PS + lead(setting, pin_ramp, edge))
+        start = close - value * PS - lead(setting, pin_ramp, edge)
+    else:
+        close = settled + max(lead(setting, rise, "rise"), lead(setting, pin_ramp, edge) - extent[0] * PS)
+        start = close + value * PS - lead(setting, pin_ramp, edge)
+    close_start = close - lead(setting, rise, "rise")
+    clk = corners(0.0, clk + [(close_start, rise, vdd)])
+    pin_wave = corners(stored * vdd, [(start, pin_ramp, vdd if rises else 0.0)])
+    stop = max(close_start + rise, start + pin_ramp) + setting.tail
+    measures = [f"{names['idle']} find {node(setting)} at={clk[1][0]:.9g}",
+                f"{names['pre']} find {node(setting)} at={clk[3][0]:.9g}"]
+    captured = (kind == "setup") == rises
+    criterion = "low"
+    if captured:
+        criterion = "capture" if kind == "setup" else "held"
+    bench = Bench(kind, gate_waves(setting, pin, clk, pin_wave), stop, stored * vdd, vdd if captured else 0.0,
+                  names, measures, [], criterion)
+    gate_window(setting, bench, tag, settled, "max")
+    if captured:
+        gate_rise_delay(setting, bench, tag, settled, rise_test(setting, bench))
+    if criterion == "held":
+        gate_droop(setting, bench, tag, settled)
+    return bench
+
+
+def flip_flop_settled_bench(setting, tag, pin, kind, edge, pin_slew, clk_slew, value, extent):
+    """Setup, hold or pulse width of a flip-flop whose pin held its first level from the operating point,
+    with CLK low, through one CLK pulse at the measured ramps, which stores that level's value.
+
+    Setup moves the pin to its second level value ps before the rising edge and QN must move. Hold moves
+    it value ps after, and QN must keep the first level's value. For a pulse the pin is D and edge names side_edge: D moves a gap
+    before the measured high pulse, or while CLK is high before the measured low pulse.
+    """
+    logic, vdd, gap, fast = setting.logic, setting.vdd, setting.gap, setting.fast
+    rise = ramp_seconds(clk_slew, setting.header, "rise")
+    fall = ramp_seconds(clk_slew, setting.header, "fall")
+    if kind == PULSE:
+        side, edge = edge.split("_")
+    before, after = (0, 1) if edge == "rise" else (1, 0)
+    first, second = captured_values(logic, pin, edge)
+    q_edge = "fall" if second else "rise"
+    names = dict(delay=f"delay_{tag}")
+    if kind == PULSE:
+        if side == "high":
+            clk, moved = preceding_cycle(setting, rise, fall, vdd, 0.0)
+            start = moved + fast + gap
+            second_edge = start + lead(setting, rise, "rise") + value * PS - lead(setting, fall, "fall")
+            clk += [(start, rise, vdd), (second_edge, fall, 0.0)]
+            stop = second_edge + fall + setting.tail
+        else:
+            moved = gap + rise + gap
+            start = moved + fast + gap
+            second_edge = start + lead(setting, fall, "fall") + value * PS - lead(setting, rise, "rise")
+            clk = [(gap, rise, vdd), (start, fall, 0.0), (second_edge, rise, vdd)]
+            stop = second_edge + rise + setting.tail
+        waves = flip_flop_waves(setting, pin, clk, [(moved, fast, after * vdd)], before)
+        bench = Bench(PULSE, waves, stop, qn_levels(setting, first), qn_levels(setting, second), names, [], [])
+        common_measures(setting, tag, bench, q_edge, start)
+        bench.conditional.append(crossing(setting, bench, q_edge,
+                                          delay_line(setting, names["delay"], logic.clock, "rise", q_edge, start)))
+        return bench
+
+    pin_ramp = ramp_seconds(pin_slew, setting.header, edge)
+    clk, settled = preceding_cycle(setting, rise, fall, vdd, 0.0)
+    if kind == "setup":
+        close = settled + max(lead(setting, rise, "rise"), extent[1] * PS + lead(setting, pin_ramp, edge))
+        start = close - value * PS - lead(setting, pin_ramp, edge)
+    else:
+        close = settled + max(lead(setting, rise, "rise"), lead(setting, pin_ramp, edge) - extent[0] * PS)
+        start = close + value * PS - lead(setting, pin_ramp, edge)
+    close_start = close - lead(setting, rise, "rise")
+    clk.append((close_start, rise, vdd))
+    stop = max(close_start + rise, start + pin_ramp) + setting.tail
+    waves = flip_flop_waves(setting, pin, clk, [(start, pin_ramp, after * vdd)], before)
+    if kind == "hold":
+        bench = Bench("hold", waves, stop, qn_levels(setting, first), qn_levels(setting, second), {}, [], [], "hold")
+        common_measures(setting, tag, bench, q_edge, settled)
+        return bench
+    bench = Bench("setup", waves, stop, qn_levels(setting, first), qn_levels(setting, second), names, [], [])
+    common_measures(setting, tag, bench, q_edge, settled)
+    bench.conditional.append(crossing(setting, bench, q_edge,
+                                      delay_line(setting, names["delay"], logic.clock, "rise", q_edge, settled)))
+    return bench
+
+
+def long_event(setting, table, key, extent):
+    """The separation or width at which the two edges of the measured event lie two gaps apart, end to
+    start, and the extent that places it: the event of a reference capture."""
+    pin, kind, edge = split_table(table)
+    j = key[1]
+    gap = setting.gap
+    if kind == PULSE:
+        side = key[0].split("_")[0] if setting.logic.triggered else key[0]
+        if side in SIDES:
+            opening, closing = ("rise", "fall") if side == "high" else ("fall", "rise")
+        else:
+            opening, closing = clock_edges(setting)[:2]
+        open_ramp = ramp_seconds(setting.slews[j], setting.header, opening)
+        close_ramp = ramp_seconds(setting.slews[j], setting.header, closing)
+        return (open_ramp - lead(setting, open_ramp, opening) + 2 * gap + lead(setting, close_ramp, closing)) / PS, extent
+    closing = "rise" if setting.logic.gated or setting.logic.triggered else clock_edges(setting)[1]
+    pin_ramp = ramp_seconds(setting.slews[key[0]], setting.header, edge)
+    clk_ramp = ramp_seconds(setting.slews[j], setting.header, closing)
+    if kind == "setup":
+        value = (lead(setting, clk_ramp, closing) + 2 * gap + pin_ramp - lead(setting, pin_ramp, edge)) / PS
+        return value, (extent[0], max(extent[1], value))
+    return (clk_ramp - lead(setting, clk_ramp, closing) + 2 * gap + lead(setting, pin_ramp, edge)) / PS, extent
+
+
+def settled_bench(setting, table, key, tag, value, extent):
+    """The settled history's bench, with the reference run its criterion needs: the same history with the
+    event at the long separation or width, whose delay is measured unconditionally."""
+    def build(tag, value, extent):
+        if table == PULSE:
+            side, j = key
+            if setting.logic.gated:
+                return gate_settled_bench(setting, tag, setting.logic.data[0], PULSE, side, None, setting.slews[j], value, extent)
+            if setting.logic.triggered:
+                return flip_flop_settled_bench(setting, tag, setting.logic.d, PULSE, side, None, setting.slews[j], value, extent)
+            return latch_settled_bench(setting, tag, PULSE, side, None, setting.slews[j], value, extent)
+        i, j = key
+        pin, kind, edge = split_table(table)
+        if setting.logic.gated:
+            return gate_settled_bench(setting, tag, pin, kind, edge, setting.slews[i], setting.slews[j], value, extent)
+        if setting.logic.triggered:
+            return flip_flop_settled_bench(setting, tag, pin, kind, edge, setting.slews[i], setting.slews[j], value, extent)
+        return latch_settled_bench(setting, tag, kind, edge, setting.slews[i], setting.slews[j], value, extent)
+
+    bench = build(tag, value, extent)
+    if bench.criterion in ("hold", "low"):
+        return bench
+    run = build(f"{tag}r", *long_event(setting, table, key, extent))
+    delay = run.names["delay"]
+    run.measures += [line for _, line in run.conditional if line.startswith(f"{delay} ")]
+    run.conditional = []
+    bench.names["reference"] = delay
+    bench.reference_run = run
+    return bench
+
+
+def bench_for(setting, table, key, tag, value, extent, history="moved"):
+    if history == "settled":
+        return settled_bench(setting, table, key, tag, value, extent)
+    if history != "moved":
+        raise KitError(f"no input history {history}")
     if setting.logic.triggered:
         if table == PULSE:
             return flip_flop_pulse_bench(setting, tag, key[0], setting.slews[key[1]], value)
@@ -752,6 +999,30 @@ def render(**context):
     return environment.get_template("constraint.sp.j2").render(**context)
 
 
+def runs_of(benches, known=()):
+    """Transients of a session in order: each bench, after its reference run unless that is known or
+    already in the session, in which case the bench reads the earlier run's delay."""
+    runs, first = [], {}
+    for bench in benches:
+        run = bench.reference_run
+        if run is not None and reference_key(run) not in known:
+            key = reference_key(run)
+            if key in first:
+                bench.names["reference"] = first[key]
+            else:
+                first[key] = run.names["delay"]
+                runs.append(run)
+        runs.append(bench)
+    return runs
+
+
+def reference_key(run):
+    """What makes two reference runs the same transient: waves, stop and the measurement without its name."""
+    delay = run.names["delay"]
+    lines = tuple(line.split(" ", 1)[1] for line in run.measures if line.startswith(f"{delay} "))
+    return tuple((pin, pwl_text(wave)) for pin, wave in run.waves.items()) + (f"{run.stop:.9g}",) + lines
+
+
 def deck(spec, setting, name, benches):
     kit = Kit.from_spec(spec)
     # Stop two and a half steps past the judged end. A measurement at the last time point can fall outside
@@ -776,16 +1047,19 @@ def deck(spec, setting, name, benches):
                   load=f"{setting.load:.6g}", step=f"{setting.step:.6g}", sources=sources, points=points)
 
 
-def read_session(output, benches):
-    """Measured values by name; a delay, reach or droop appears exactly when the output passed its level."""
+def read_session(output, benches, given=None):
+    """Measured values by name, with given values that the session did not measure; a delay, reach or
+    droop appears exactly when the output passed its level."""
+    given = given or {}
     optional = {name for bench in benches for role, name in bench.names.items() if role in OPTIONAL}
     present = set()
     for line in output.splitlines():
         match = spice.RESULT.match(line)
         if match and match.group(1).lower() in optional:
             present.add(match.group(1).lower())
-    required = [name for bench in benches for role, name in bench.names.items() if role not in OPTIONAL]
-    return spice.parse_results(output, required + sorted(present))
+    required = [name for bench in benches for role, name in bench.names.items()
+                if role not in OPTIONAL and name not in given]
+    return dict(spice.parse_results(output, required + sorted(present)), **given)
 
 
 def judge(setting, bench, values, name):
@@ -818,15 +1092,17 @@ def judge_gate(setting, bench, values, name):
         raise spice.ToolFailure(f"{name}: GCLK at {idle:.4g} V after CLK was held low, not 0 V")
     if abs(pre - bench.old) > limit:
         raise spice.ToolFailure(f"{name}: GCLK at {pre:.4g} V in the storing pulse, not the stored {bench.old:g} V")
-    reference = values[names["reference"]]
-    if reference <= 0:
+    reference = values[names["reference"]] if "reference" in names else None
+    if reference is not None and reference <= 0:
         raise spice.ToolFailure(f"{name}: reference delay {reference} s")
     peak, end = values[names["peak"]], values[names["end"]]
-    trial = Trial(False, None, reference / PS, peak, end)
+    trial = Trial(False, None, None if reference is None else reference / PS, peak, end)
     if bench.criterion == "low":
         trial.passes = hold_passes(peak, end, 0.0, vdd, criteria)
         return trial
 
+    if reference is None:
+        raise KitError(f"{name}: a {bench.criterion} criterion without a reference delay")
     crossed = peak > q_threshold(setting, "rise")
     delay = values.get(names["delay"])
     if crossed != (delay is not None):
@@ -855,7 +1131,8 @@ def judge_gate(setting, bench, values, name):
 class Session:
     """One ngspice session per call, every point at its own trial value.
 
-    Trials are keyed by table point, or by any key that points maps to a table point.
+    Trials are keyed by (history, table point), or by any key that points maps to one. A reference run
+    is simulated in the first session that needs it and its delay is kept for the later ones.
     """
 
     def __init__(self, spec, setting, table, folder, extents, points=None, log=None):
@@ -863,34 +1140,43 @@ class Session:
         self.extents, self.points, self.log = extents, points or {}, log
         self.osdi = expand(spec["kit"]["osdi"])
         self.cpu = 0.0
+        self.references = {}       # reference_key -> seconds
 
     def __call__(self, trials):
         keys = list(trials)
-        points = [self.points.get(key, key) for key in keys]
-        benches = [bench_for(self.setting, self.table, point, str(n), trials[key], self.extents[key])
-                   for n, (key, point) in enumerate(zip(keys, points))]
-        text = deck(self.spec, self.setting, self.table, benches)
+        targets = [self.points.get(key, key) for key in keys]
+        benches = [bench_for(self.setting, self.table, point, str(n), trials[key], self.extents[key], history)
+                   for n, (key, (history, point)) in enumerate(zip(keys, targets))]
+        text = deck(self.spec, self.setting, self.table, runs_of(benches, self.references))
         before = child_cpu()
         output = spice.run(text, self.folder, self.osdi)
         self.cpu += child_cpu() - before
-        values = read_session(output, benches)
-        verdicts = {key: judge(self.setting, bench, values, label(self.table, point))
-                    for key, point, bench in zip(keys, points, benches)}
+        given = {bench.names["reference"]: self.references[reference_key(bench.reference_run)] for bench in benches
+                 if bench.reference_run is not None and reference_key(bench.reference_run) in self.references}
+        values = read_session(output, benches, given)
+        for bench in benches:
+            if bench.reference_run is not None:
+                self.references.setdefault(reference_key(bench.reference_run), values[bench.names["reference"]])
+        verdicts = {key: judge(self.setting, bench, values, f"{label(self.table, point)}, {history}")
+                    for key, (history, point), bench in zip(keys, targets, benches)}
         if self.log:
-            for key, point in zip(keys, points):
+            for key, (history, point) in zip(keys, targets):
                 trial = verdicts[key]
-                self.log(f"{label(self.table, point)} {trials[key]:9.4f} ps {'pass' if trial else 'fail'}"
+                self.log(f"{label(self.table, point)} {history} {trials[key]:9.4f} ps {'pass' if trial else 'fail'}"
                          f" delay {trial.delay_ps} ref {trial.reference_ps} peak {trial.peak:.4f} end {trial.end:.4f}"
                          + ("" if trial.droop is None else f" droop {trial.droop:.4f}"))
         return verdicts
 
 
 def search_points(spec, cell_name, corner_name, table, keys, folder, log=None):
-    """Full bisection of the given points of a table; returns key -> Found and the CPU seconds of ngspice."""
+    """Full bisection of the given points of a table under every history; returns (history, key) -> Found
+    and the CPU seconds of ngspice."""
     current = setting(spec, cell_name, corner_name)
-    brackets = {key: current.brackets[kind_of(table)] for key in keys}
+    targets = [(history, key) for key in keys for history in HISTORIES]
+    brackets = {target: current.brackets[kind_of(table)] for target in targets}
     session = Session(spec, current, table, folder, brackets, log=log)
-    found = lockstep(session, brackets, current.steps, {key: label(table, key) for key in keys})
+    found = lockstep(session, brackets, current.steps,
+                     {target: f"{label(table, target[1])}, {target[0]}" for target in targets})
     return found, session.cpu
 
 
@@ -951,6 +1237,29 @@ def flip_flop_pulse_rows(setting, found):
                         f"{pulse}_reference_ps": result.trial.reference_ps})
         rows.append(row)
     return rows
+
+
+def worst(results):
+    """The result with the greatest passing value, the first of equal ones: setup, hold and pulse width
+    all grow more demanding upward."""
+    return max(results, key=lambda result: result.passing)
+
+
+def history_rows(setting, table, found):
+    """Rows of the table, the worse history at every point, and of each history; found is keyed by
+    (history, point)."""
+    rows_of = (lambda found: pulse_rows(setting, found)) if table == PULSE else (lambda found: table_rows(setting, table, found))
+    keys = table_keys(setting, table)
+    histories = {history: rows_of({key: found[(history, key)] for key in keys}) for history in HISTORIES}
+    return rows_of({key: worst([found[(history, key)] for history in HISTORIES]) for key in keys}), histories
+
+
+def write_tables(directory, setting, table, rows, histories):
+    table_columns = columns(table, setting.logic.gated, setting.logic.triggered)
+    write_csv(directory / f"{table}.csv", table_columns, rows)
+    for history, history_table in histories.items():
+        (directory / history).mkdir(exist_ok=True)
+        write_csv(directory / history / f"{table}.csv", table_columns, history_table)
 
 
 def columns(table, gated=False, triggered=False):
@@ -1099,10 +1408,12 @@ class Records:
     pulse_failing: dict            # by D edge for a latch, by pulse side for a clock gate, by side_edge for a flip-flop
     pulse_reference: dict
     pulse: dict = field(default_factory=dict)   # high or low CLK pulse -> by CLK slew, ps
+    histories: dict = field(default_factory=dict)   # history -> Records of that history alone
 
 
 def read_records(cell, corner_name, root=None):
-    """Every constraint record of one cell (its name or specification entry) and corner.
+    """Every constraint record of one cell (its name or specification entry) and corner, with the record
+    of each history, whose worse value every table point must be.
 
     Any missing or garbled file, header, point or number raises RecordError.
     """
@@ -1112,6 +1423,21 @@ def read_records(cell, corner_name, root=None):
     names = table_names(logic)
     directory = record_dir(cell_name, corner_name, root)
     manifest = read_manifest(directory, names)
+    records = read_tables(directory, cell_name, corner_name, manifest, logic)
+    for history in HISTORIES:
+        records.histories[history] = read_tables(directory / history, cell_name, corner_name, manifest, logic)
+    for table in names:
+        for key in index_keys(logic, table, len(records.slews)):
+            value = recorded_value(records, table, key)
+            each = [recorded_value(records.histories[history], table, key) for history in HISTORIES]
+            if value != max(each):
+                raise RecordError(f"{directory / table}.csv: {label(table, key)} is {value:g} ps, not the worse "
+                                  f"history's {max(each):g} ps")
+    return records
+
+
+def read_tables(directory, cell_name, corner_name, manifest, logic):
+    names = table_names(logic)
     slews = manifest["slew_index_ps"]
     tables, failing, reference = {}, {}, {}
     for table in names[:-1]:
@@ -1139,29 +1465,32 @@ def task(job):
     current = setting(spec, cell_name, corner_name)
     found, cpu = search_points(spec, cell_name, corner_name, table, table_keys(current, table), folder)
     shutil.rmtree(folder, ignore_errors=True)
-    rows = pulse_rows(current, found) if table == PULSE else table_rows(current, table, found)
-    return table, rows, cpu
+    rows, histories = history_rows(current, table, found)
+    return table, (rows, histories), cpu
 
 
 def manifest_for(spec, current, run_id, cpu):
     reference = "setup: D to Q with D far ahead; pulse: CLK to Q of a long pulse"
-    transient = "uic, old value clocked in first"
+    moved = "old value clocked in first, with D at the new level for the reference before it"
     extra = {}
     if current.logic.gated:
-        reference = "CLK rise to GCLK rise after CLK held low with the latch loaded 1, same CLK slew"
-        transient = "uic, CLK low for start_ps, a reference pulse, then an unmeasured pulse storing the old value"
+        reference = "CLK rise to GCLK rise with the latch loaded 1, same CLK slew"
+        moved = "CLK low for start_ps, a reference pulse, then an unmeasured pulse storing the old value"
         extra = dict(kind=current.logic.kind, start_ps=round(current.start / PS, 6), abstol_a=current.abstol)
     if current.logic.triggered:
         reference = "CLK rise to QN of a capture with the pin long settled, same CLK slew"
-        transient = "uic, a fast CLK pulse storing the old value first"
+        moved = "a fast CLK pulse storing the old value, a reference capture, then a fast pulse storing it again"
         extra = dict(kind=current.logic.kind)
+    histories = dict(moved=moved, settled="the pin at its old level from the operating point through one CLK cycle "
+                     "at the measured ramps; the reference from a transient of its own with the event two gaps long")
     return dict(run_id=run_id, git_commit=git_commit(), spec_hash=spec["_hash"],
                 versions=spice.versions(expand(spec["kit"]["osdi"])), cell=current.cell, corner=current.corner,
                 slew_index_ps=current.slews, load_ff=spec["constraints"]["load_ff"],
                 criteria=dict(current.criteria, reference=reference),
                 steps=current.steps, brackets_ps={kind: list(bracket) for kind, bracket in current.brackets.items()},
                 max_step_ps=round(current.step / PS, 6), gap_ps=round(current.gap / PS, 6),
-                tail_ps=round(current.tail / PS, 6), transient=transient, **extra,
+                tail_ps=round(current.tail / PS, 6), transient="DC operating point", histories=histories,
+                table_value="the worse of the histories at every point", **extra,
                 tables=current.tables, cpu_seconds=dict(cpu, total=round(sum(cpu.values()), 2)))
 
 
@@ -1175,15 +1504,14 @@ def study(spec, cell_name, corner_name, root=None, jobs=None):
         for table, rows, seconds in pool.map(task, work):
             results[table] = rows
             cpu[table] = round(seconds, 2)
-            print(f"{cell_name} {corner_name} {table}: {len(rows)} points, {seconds:.1f} CPU-s", flush=True)
+            print(f"{cell_name} {corner_name} {table}: {len(rows[0])} rows, {seconds:.1f} CPU-s", flush=True)
 
     directory = record_dir(cell_name, corner_name, root)
     if directory.exists():
         shutil.rmtree(directory)
     directory.mkdir(parents=True)
     for table in current.tables:
-        write_csv(directory / f"{table}.csv", columns(table, current.logic.gated, current.logic.triggered),
-                  results[table])
+        write_tables(directory, current, table, *results[table])
     manifest = manifest_for(spec, current, run_id, cpu)
     (directory / "manifest.json").write_text(json.dumps(manifest, indent=2) + "\n")
     shutil.rmtree(folder, ignore_errors=True)
@@ -1209,9 +1537,9 @@ def rerun_tables(spec, cell_name, corner_name, tables, reason, root=None, jobs=N
     with ProcessPoolExecutor(max_workers=jobs or spec["constraints"]["jobs"]) as pool:
         for table, rows, seconds in pool.map(task, [(spec, cell_name, corner_name, table, folder / table) for table in tables]):
             results[table], cpu[table] = rows, round(seconds, 2)
-            print(f"{cell_name} {corner_name} {table}: {len(rows)} points, {seconds:.1f} CPU-s", flush=True)
+            print(f"{cell_name} {corner_name} {table}: {len(rows[0])} rows, {seconds:.1f} CPU-s", flush=True)
     for table in tables:
-        write_csv(directory / f"{table}.csv", columns(table, current.logic.gated, current.logic.triggered), results[table])
+        write_tables(directory, current, table, *results[table])
     entry = dict(run_id=run_id, git_commit=git_commit(), spec_hash=spec["_hash"], reason=reason)
     manifest.setdefault("reruns", {}).update({table: entry for table in tables})
     manifest["cpu_seconds"].update(cpu)

@@ -20,7 +20,7 @@ CLOAD {{ output|lower }} 0 {{ load }}
 {% for pin in sources %}
 alter @v{{ pin|lower }}[pwl] = [ {{ point.waves[pin] }} ]
 {% endfor %}
-tran {{ step }} {{ point.stop }} 0 {{ step }} uic
+tran {{ step }} {{ point.stop }} 0 {{ step }}
 {% for line in point.measures %}
 meas tran {{ line }}
 {% endfor %}
