@@ -1025,14 +1025,15 @@ def reference_key(run):
 
 def deck(spec, setting, name, benches):
     kit = Kit.from_spec(spec)
-    # Stop two and a half steps past the judged end. A measurement at the last time point can fall outside
-    # the run, and a stop a whole number of maximum steps after the last source corner made ngspice end in
-    # "timestep too small" at the stop itself.
+    # Stop two and a half steps and a seventh of a step past the judged end. A measurement at the last time
+    # point can fall outside the run, and a stop a whole number of maximum steps after the last source corner
+    # made ngspice end in "timestep too small" at the stop itself. So did a stop two and a half steps after
+    # it, on a settled DHLx1 pulse trial at 0.50 V; the seventh moved no measurement of the trials tried.
     sources = list(benches[0].waves)
     if any(list(bench.waves) != sources for bench in benches):
         raise KitError(f"{name}: benches of one session drive different pins")
     points = [dict(waves={pin: pwl_text(wave) for pin, wave in bench.waves.items()},
-                   stop=f"{bench.stop + 2.5 * setting.step:.9g}",
+                   stop=f"{bench.stop + (2.5 + 1 / 7) * setting.step:.9g}",
                    measures=bench.measures, conditional=bench.conditional) for bench in benches]
     # Clock-gate decks converge on currents to a looser abstol. At the default 1 pA, ICGx1 trials at 0.70 V
     # with a 320 ps CLK ramp stopped on "timestep too small" at xdut.n_m6_d (an on NMOS at a few uV of
@@ -1601,7 +1602,8 @@ def recorded_value(records, table, key):
 
 
 def ci_rerun(spec, root=None):
-    """Rerun the ci profile's constraint points by full bisection and compare with the records; returns the problems.
+    """Rerun the ci profile's constraint points by full bisection under both histories and compare each with
+    its record; returns the problems.
 
     A clock gate's pulse entry is named min_pulse_width_high or min_pulse_width_low.
     """
@@ -1627,16 +1629,17 @@ def ci_rerun(spec, root=None):
                 KeyError) as error:
             problems.append(f"{name}: {error}")
             continue
-        for key, result in found.items():
-            recorded = recorded_value(records, table, key)
-            problems += compare(f"{cell_name}/{corner_name}/{label(table, key)}", result.passing, recorded,
+        for (history, key), result in found.items():
+            recorded = recorded_value(records.histories[history], table, key)
+            problems += compare(f"{cell_name}/{corner_name}/{label(table, key)}, {history}", result.passing, recorded,
                                 rerun_limit(current, table, recorded, spec["limits"]))
     return problems
 
 
 # SECOND SIMULATION
 def confirm(spec, cell_name, corner_name, table, d_slew, clk_slew, value_ps):
-    """The event at value + margin must pass and at value - margin must fail; returns the problems.
+    """The event at value + margin must pass under both histories and at value - margin must fail under
+    at least one; returns the problems.
 
     For the pulse width d_slew must be None. A latch's two D edges must both pass above the value
     and at least one must fail below it. A clock gate's pulse is named by its side,
@@ -1660,14 +1663,15 @@ def confirm(spec, cell_name, corner_name, table, d_slew, clk_slew, value_ps):
             edges = [side] if side else EDGES
             if current.logic.triggered:
                 edges = [f"{side}_{edge}" for edge in EDGES]
-            trials = {(position, edge, clk_slew): value
+            trials = {(position, history, edge, clk_slew): value for history in HISTORIES
                       for position, value in (("above", above), ("below", below)) for edge in edges}
-            keys = {trial: (trial[1], clk_slew) for trial in trials}
+            keys = {trial: (trial[1], (trial[2], clk_slew)) for trial in trials}
             table = PULSE
         else:
-            trials = {("above", d_slew, clk_slew): above, ("below", d_slew, clk_slew): below}
-            keys = {trial: (d_slew, clk_slew) for trial in trials}
-        for key in keys.values():
+            trials = {(position, history, d_slew, clk_slew): value for history in HISTORIES
+                      for position, value in (("above", above), ("below", below))}
+            keys = {trial: (trial[1], (d_slew, clk_slew)) for trial in trials}
+        for _, key in keys.values():
             if not all(0 <= k < len(current.slews) for k in key if isinstance(k, int)):
                 raise IndexError(f"point {key} is off the index")
         low, high = current.brackets[kind]
@@ -1679,10 +1683,11 @@ def confirm(spec, cell_name, corner_name, table, d_slew, clk_slew, value_ps):
     except (KitError, SpecError, spice.ToolFailure, IndexError, ValueError, KeyError) as error:
         return [f"{name}: {error}"]
     problems = []
-    above_passes = all(verdict for trial, verdict in verdicts.items() if trial[0] == "above")
+    failing = sorted({trial[1] for trial, verdict in verdicts.items() if trial[0] == "above" and not verdict})
     below_passes = all(verdict for trial, verdict in verdicts.items() if trial[0] == "below")
-    if not above_passes:
-        problems.append(f"{name}: fails at {above:.4g} ps, {margin:.3g} ps above the value {value_ps:g} ps")
+    if failing:
+        problems.append(f"{name}: fails at {above:.4g} ps, {margin:.3g} ps above the value {value_ps:g} ps, "
+                        f"{' and '.join(failing)}")
     if below_passes:
         problems.append(f"{name}: passes at {below:.4g} ps, {margin:.3g} ps below the value {value_ps:g} ps")
     return problems
