@@ -830,6 +830,10 @@ def gate_settled_bench(setting, tag, pin, kind, edge, pin_slew, clk_slew, value,
     criterion = "low"
     if captured:
         criterion = "capture" if kind == "setup" else "held"
+    elif kind == "setup":
+        # the cycle's rise with the latch loaded 1 gives the reference that a setup record carries
+        names["reference"] = f"ref_{tag}"
+        measures.append(delay_line(setting, names["reference"], setting.logic.clock, "rise", "rise", clk[1][0]))
     bench = Bench(kind, gate_waves(setting, pin, clk, pin_wave), stop, stored * vdd, vdd if captured else 0.0,
                   names, measures, [], criterion)
     gate_window(setting, bench, tag, settled, "max")
