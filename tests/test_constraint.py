@@ -75,7 +75,7 @@ def test_lockstep_runs_every_point_in_one_session_per_step():
     for key, boundary in boundaries.items():
         assert found[key].failing < boundary <= found[key].passing
         assert found[key].trial.reference_ps == found[key].passing
-        assert len(found[key].history) == 8
+        assert len(found[key].trials) == 8
 
 
 # CRITERIA
@@ -174,6 +174,28 @@ def test_recorded_setup_delays(current):
     passing, failing = judged(current, "setup_fall", (CASE / "setup_fall_session.out").read_text())
     assert passing.delay_ps <= 1.1 * passing.reference_ps < failing.delay_ps
     assert passing.reference_ps == failing.reference_ps
+
+
+def judged_settled(current, output):
+    bracket = current.brackets["setup"]
+    benches = [constraint.bench_for(current, "setup_fall", POINT, str(n), 0.0, bracket, "settled") for n in range(2)]
+    constraint.runs_of(benches)
+    values = constraint.read_session(output, benches)
+    return [constraint.judge(current, bench, values, "setup_fall") for bench in benches]
+
+
+def test_recorded_settled_session_passes_then_fails(current):
+    passing, failing = judged_settled(current, (CASE / "setup_fall_settled_session.out").read_text())
+    assert bool(passing) and not failing
+    assert passing.reference_ps == failing.reference_ps
+    assert passing.delay_ps <= 1.1 * passing.reference_ps
+    assert failing.delay_ps is None or failing.delay_ps > 1.1 * failing.reference_ps
+
+
+def test_recorded_settled_session_without_its_reference_fails(current):
+    output = (CASE / "setup_fall_settled_session.out").read_text()
+    with pytest.raises(spice.ToolFailure, match="missing measurement delay_0r"):
+        judged_settled(current, drop("delay_0r")(output))
 
 
 def drop(name):
@@ -299,12 +321,14 @@ def recorded_rerun(monkeypatch):
         records = constraint.read_records(cell_name, corner_name, CASE)
         calls.append((table, keys))
         found = {}
-        for key in keys:
-            if table == constraint.PULSE:
-                value, failing = records.pulse_edges[key[0]][key[1]], records.pulse_failing[key[0]][key[1]]
-            else:
-                value, failing = records.tables[table][key[0]][key[1]], records.failing[table][key[0]][key[1]]
-            found[key] = constraint.Found(value, failing, constraint.Trial(True))
+        for history in constraint.HISTORIES:
+            each = records.histories[history]
+            for key in keys:
+                if table == constraint.PULSE:
+                    value, failing = each.pulse_edges[key[0]][key[1]], each.pulse_failing[key[0]][key[1]]
+                else:
+                    value, failing = each.tables[table][key[0]][key[1]], each.failing[table][key[0]][key[1]]
+                found[(history, key)] = constraint.Found(value, failing, constraint.Trial(True))
         return found, 0.0
 
     monkeypatch.setattr(constraint, "search_points", rerun)
@@ -332,25 +356,44 @@ def row_at(path, first, second=None):
     raise AssertionError(f"no row {first}, {second} in {path}")
 
 
+def record_files(directory, table):
+    """A table's file and each history's, so that an edit made to all of them keeps the table the worse history."""
+    return [directory / f"{table}.csv"] + [directory / history / f"{table}.csv" for history in constraint.HISTORIES]
+
+
 def test_changed_record_fails_rerun(case_spec, records_root, recorded_rerun):
-    path = records_root / CELL / CORNER / "setup_fall.csv"
-    row = row_at(path, 20, 80)
-    path.write_text(path.read_text().replace(row, changed(path, row, "value_ps", 1.5)))
+    for path in record_files(records_root / CELL / CORNER, "setup_fall"):
+        row = row_at(path, 20, 80)
+        path.write_text(path.read_text().replace(row, changed(path, row, "value_ps", 1.5)))
     problems = constraint.ci_rerun(case_spec, records_root)
-    assert len(problems) == 1
-    assert problems[0].startswith(f"{CELL}/{CORNER}/setup_fall at (1, 2): rerun")
+    assert [problem.split(": rerun")[0] for problem in problems] == [
+        f"{CELL}/{CORNER}/setup_fall at (1, 2), {history}" for history in constraint.HISTORIES]
 
 
 def test_changed_pulse_edge_fails_rerun(case_spec, records_root, recorded_rerun):
-    path = records_root / CELL / CORNER / "min_pulse_width.csv"
-    row = row_at(path, 320)
-    fields = row.split(",")
-    fields[5] = f"{float(fields[5]) * 0.5:g}"
-    fields[1] = f"{constraint.greater_edge(float(fields[2]), float(fields[5])):g}"
-    fields[6] = f"{float(fields[5]) - 1:g}"
-    path.write_text(path.read_text().replace(row, ",".join(fields)))
+    for path in record_files(records_root / CELL / CORNER, "min_pulse_width"):
+        row = row_at(path, 320)
+        fields = row.split(",")
+        fields[5] = f"{float(fields[5]) * 0.5:g}"
+        fields[1] = f"{constraint.greater_edge(float(fields[2]), float(fields[5])):g}"
+        fields[6] = f"{float(fields[5]) - 1:g}"
+        path.write_text(path.read_text().replace(row, ",".join(fields)))
     problems = constraint.ci_rerun(case_spec, records_root)
-    assert len(problems) == 1 and "min_pulse_width D fall at (3): rerun" in problems[0]
+    assert len(problems) == 2 and all("min_pulse_width D fall at (3), " in problem for problem in problems)
+
+
+def test_changed_settled_record_alone_fails_rerun(case_spec, records_root, recorded_rerun):
+    directory = records_root / CELL / CORNER
+    settled, top = directory / "settled" / "setup_fall.csv", directory / "setup_fall.csv"
+    row = row_at(settled, 20, 80)
+    moved = row_at(directory / "moved" / "setup_fall.csv", 20, 80)
+    fields = row.split(",")
+    fields[2] = f"{min(float(fields[2]), float(moved.split(',')[2])) - 20:g}"
+    fields[3] = f"{float(fields[2]) - 1:g}"
+    settled.write_text(settled.read_text().replace(row, ",".join(fields)))
+    top.write_text(top.read_text().replace(row_at(top, 20, 80), moved))
+    problems = constraint.ci_rerun(case_spec, records_root)
+    assert len(problems) == 1 and problems[0].startswith(f"{CELL}/{CORNER}/setup_fall at (1, 2), settled: rerun")
 
 
 def test_garbled_record_fails_rerun(case_spec, records_root, recorded_rerun):
@@ -386,7 +429,8 @@ def test_rerun_limit_is_the_largest_of_percent_ps_and_one_step(current, recorded
 
 # SECOND SIMULATION
 class ThresholdSession:
-    """Stands in for ngspice: a trial passes at or above the boundary of its table point."""
+    """Stands in for ngspice: a trial passes at or above the boundary of its table point, or of its
+    history and table point where one is given."""
 
     boundaries = {}
     asked = []
@@ -394,10 +438,13 @@ class ThresholdSession:
     def __init__(self, spec, setting, table, folder, extents, points=None, log=None):
         self.table, self.points = table, points or {}
 
+    def boundary(self, key):
+        history, point = self.points.get(key, key)
+        return self.boundaries.get((self.table, history, point), self.boundaries.get((self.table, point)))
+
     def __call__(self, trials):
         ThresholdSession.asked.append(dict(trials))
-        return {key: constraint.Trial(value >= self.boundaries[(self.table, self.points.get(key, key))])
-                for key, value in trials.items()}
+        return {key: constraint.Trial(value >= self.boundary(key)) for key, value in trials.items()}
 
 
 @pytest.fixture
@@ -414,7 +461,21 @@ def test_confirm_margin_is_a_count_of_final_steps(current, threshold_session):
     margin = current.confirm_steps * constraint.final_step(current, "setup")
     assert constraint.confirm(specification.load(), CELL, CORNER, "setup_fall", 1, 1, 17.1875) == []
     (trials,) = threshold_session.asked
-    assert sorted(trials.values()) == [17.1875 - margin, 17.1875 + margin]
+    assert sorted(trials.values()) == [17.1875 - margin] * 2 + [17.1875 + margin] * 2
+    assert {key[1] for key in trials} == set(constraint.HISTORIES)
+
+
+@pytest.mark.parametrize("history", constraint.HISTORIES)
+def test_confirm_needs_both_histories_to_pass_above_the_value(threshold_session, history):
+    threshold_session.boundaries[("setup_fall", history, (1, 1))] = 21.0
+    problems = constraint.confirm(specification.load(), CELL, CORNER, "setup_fall", 1, 1, 17.1875)
+    assert len(problems) == 1 and "fails at" in problems[0] and problems[0].endswith(history)
+
+
+@pytest.mark.parametrize("history", constraint.HISTORIES)
+def test_confirm_passes_when_one_history_fails_below_the_value(threshold_session, history):
+    threshold_session.boundaries[("setup_fall", history, (1, 1))] = 10.0
+    assert constraint.confirm(specification.load(), CELL, CORNER, "setup_fall", 1, 1, 17.1875) == []
 
 
 @pytest.mark.parametrize("table, value, side", [
@@ -788,12 +849,14 @@ def gate_rerun(monkeypatch):
         records = constraint.read_records(cell_name, corner_name, CASE)
         calls.append((table, keys))
         found = {}
-        for key in keys:
-            if table == constraint.PULSE:
-                value, failing = records.pulse[key[0]][key[1]], records.pulse_failing[key[0]][key[1]]
-            else:
-                value, failing = records.tables[table][key[0]][key[1]], records.failing[table][key[0]][key[1]]
-            found[key] = constraint.Found(value, failing, constraint.Trial(True))
+        for history in constraint.HISTORIES:
+            each = records.histories[history]
+            for key in keys:
+                if table == constraint.PULSE:
+                    value, failing = each.pulse[key[0]][key[1]], each.pulse_failing[key[0]][key[1]]
+                else:
+                    value, failing = each.tables[table][key[0]][key[1]], each.failing[table][key[0]][key[1]]
+                found[(history, key)] = constraint.Found(value, failing, constraint.Trial(True))
         return found, 0.0
 
     monkeypatch.setattr(constraint, "search_points", rerun)
@@ -807,21 +870,22 @@ def test_gate_rerun_of_unchanged_records_passes(gate_spec, gate_root, gate_rerun
 
 
 def test_changed_gate_record_fails_rerun(gate_spec, gate_root, gate_rerun):
-    path = gate_file(gate_root, "ENA_setup_rise")
-    row = row_at(path, 20, 80)
-    path.write_text(path.read_text().replace(row, changed(path, row, "value_ps", 1.5)))
+    for path in record_files(gate_root / GATE / CORNER, "ENA_setup_rise"):
+        row = row_at(path, 20, 80)
+        path.write_text(path.read_text().replace(row, changed(path, row, "value_ps", 1.5)))
     problems = constraint.ci_rerun(gate_spec, gate_root)
-    assert len(problems) == 1 and problems[0].startswith(f"{GATE}/{CORNER}/ENA_setup_rise at (1, 2): rerun")
+    assert len(problems) == 2 and all(problem.startswith(f"{GATE}/{CORNER}/ENA_setup_rise at (1, 2), ")
+                                      for problem in problems)
 
 
 def test_changed_gate_pulse_fails_rerun(gate_spec, gate_root, gate_rerun):
-    path = gate_file(gate_root, constraint.PULSE)
-    row = row_at(path, 320)
-    fields = row.split(",")
-    fields[4] = f"{float(fields[4]) * 2:g}"
-    path.write_text(path.read_text().replace(row, ",".join(fields)))
+    for path in record_files(gate_root / GATE / CORNER, constraint.PULSE):
+        row = row_at(path, 320)
+        fields = row.split(",")
+        fields[4] = f"{float(fields[4]) * 2:g}"
+        path.write_text(path.read_text().replace(row, ",".join(fields)))
     problems = constraint.ci_rerun(gate_spec, gate_root)
-    assert len(problems) == 1 and f"{GATE}/{CORNER}/min_pulse_width low at (3): rerun" in problems[0]
+    assert len(problems) == 2 and all(f"{GATE}/{CORNER}/min_pulse_width low at (3), " in problem for problem in problems)
 
 
 @pytest.mark.parametrize("table", ["setup_rise", "D_hold_fall", "min_pulse_width_rise"])
@@ -845,7 +909,7 @@ def test_gate_confirm_of_the_recorded_value_passes(gate_threshold, table, value)
     d_slew = 1 if table.startswith("ENA") else None
     assert constraint.confirm(specification.load(), GATE, CORNER, table, d_slew, 1, value) == []
     (trials,) = gate_threshold.asked
-    assert len(trials) == 2
+    assert len(trials) == 4
 
 
 @pytest.mark.parametrize("table, value, side", [
@@ -1047,7 +1111,7 @@ def test_rerun_of_named_tables_replaces_them_and_says_why(scan, tmp_path, monkey
     def fake_task(job):
         _, _, _, table, _ = job
         rows = [dict(d_slew_ps=d, clk_slew_ps=c, value_ps=7.5, failing_ps=7.0) for d in scan.slews for c in scan.slews]
-        return table, rows, 12.5
+        return table, (rows, {history: rows for history in constraint.HISTORIES}), 12.5
 
     class Pool:
         def __init__(self, max_workers):

@@ -1,7 +1,8 @@
 """Regenerates the recorded ngspice outputs and the bisection sequence used by tests/test_constraint.py.
 
 Run from the project root after `opvar kit`: build/venv/bin/python tests/cases/constraint/make_cases.py
-The clock-gate sessions take their values from the gate case records copied from results/constraint.
+Every session takes its values from the case records copied from results/constraint: the passing and
+the last failing end of one point, under the moved history, and for setup_fall under the settled one.
 """
 
 import json
@@ -15,7 +16,7 @@ HERE = Path(__file__).parent
 CELL = "DHLx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
 POINT = (1, 1)
-SESSIONS = {"setup_fall": [17.1875, 16.796875], "hold_rise": [3.515625, 3.125]}
+SESSIONS = [("setup_fall", "moved"), ("hold_rise", "moved"), ("setup_fall", "settled")]
 GATE = "ICGx1_ASAP7_75t_R"
 GATE_POINT = (1, 1)
 GATE_PULSE_SLEW = 1
@@ -27,19 +28,25 @@ def main():
     osdi = constraint.expand(spec["kit"]["osdi"])
     folder = constraint.RUNS / "cases"
 
-    # one session per table: the passing end, then the last failing end
-    for table, values in SESSIONS.items():
+    # one session per table and history: the passing end, then the last failing end
+    records = constraint.read_records(CELL, CORNER, HERE)
+    i, j = POINT
+    for table, history in SESSIONS:
+        each = records.histories[history]
+        values = [each.tables[table][i][j], each.failing[table][i][j]]
         bracket = current.brackets[constraint.kind_of(table)]
-        benches = [constraint.bench_for(current, table, POINT, str(n), value, bracket) for n, value in enumerate(values)]
-        output = spice.run(constraint.deck(spec, current, table, benches), folder, osdi)
-        (HERE / f"{table}_session.out").write_text(f"* recorded by tests/cases/constraint/make_cases.py\n{output}")
+        benches = [constraint.bench_for(current, table, POINT, str(n), value, bracket, history)
+                   for n, value in enumerate(values)]
+        output = spice.run(constraint.deck(spec, current, table, constraint.runs_of(benches)), folder, osdi)
+        name = f"{table}_session.out" if history == "moved" else f"{table}_{history}_session.out"
+        (HERE / name).write_text(f"* recorded by tests/cases/constraint/make_cases.py\n{output}")
 
     # the trial sequence of one full search
     found, _ = constraint.search_points(spec, CELL, CORNER, "setup_fall", [POINT], folder)
-    result = found[POINT]
+    result = found[("moved", POINT)]
     (HERE / "setup_fall_sequence.json").write_text(json.dumps(dict(
         point=f"{CELL}/{CORNER}/setup_fall at {POINT}", bracket_ps=list(current.brackets["setup"]),
-        steps=current.steps, trials=result.history, passing_ps=result.passing, failing_ps=result.failing), indent=1) + "\n")
+        steps=current.steps, trials=result.trials, passing_ps=result.passing, failing_ps=result.failing), indent=1) + "\n")
     gate_cases(spec, folder)
     shutil.rmtree(folder, ignore_errors=True)
 
@@ -48,7 +55,7 @@ def gate_cases(spec, folder):
     """The clock gate's recorded passing and failing ends of the hold of a falling ENA and of both pulses."""
     osdi = constraint.expand(spec["kit"]["osdi"])
     gate = constraint.setting(spec, GATE, CORNER)
-    records = constraint.read_records(GATE, CORNER, HERE)
+    records = constraint.read_records(GATE, CORNER, HERE).histories["moved"]
     i, j = GATE_POINT
     trials = {"ENA_hold_fall": [(GATE_POINT, records.tables["ENA_hold_fall"][i][j]),
                                 (GATE_POINT, records.failing["ENA_hold_fall"][i][j])],
