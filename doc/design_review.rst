@@ -3,10 +3,10 @@ Design review findings
 
 The design review of the plan found nine cases before any code was written,
 a second review of the plan added four, the review of the first slice added
-two (R3), the review of the ring-frame change added five (F1 to F5), and the
-review of the sigma-bench change five (S1 to S5). Each row gives the failing
-case in our words, its severity, what we changed, and the test or run that
-covers it. A row whose part comes in a later slice says so and is on
+two (R3), the review of the ring-frame change added five (F1 to F5), the
+review of the sigma-bench change five (S1 to S5), and issue 42 one (C1).
+Each row gives the failing case in our words, its severity, what we changed,
+and the test or run that covers it. A row whose part comes in a later slice says so and is on
 ``signoff/pending``.
 
 .. list-table::
@@ -342,4 +342,11 @@ covers it. A row whose part comes in a later slice says so and is on
        with both output edges cost 1.75 (DHLx1), 1.89 (DLLx2), 2.89 (ICGx1)
        and 3.00 CPU-s (ICGx3) with eight workers, 8.7 CPU-h for the four
        1.8 nm studies at 33 points.
-
+   * - C1
+     - Setups came from ``uic`` benches whose pin moved shortly before the
+       edge; with D settled, DFFHQNx2 failed its 52.15 ps (640 / 640 ps,
+       0.50 V).
+     - high
+     - Operating-point start; every point the worse of moved and settled
+       histories.
+     - ``tests/test_settled_setup.py``

@@ -254,7 +254,7 @@ The manifest of every shard records its varied roles and switch-draw scheme. A s
 
 A flip-flop cannot sit in the ring, so DFFHQNx2 and SDFHx1 get a direct clock-to-Q bench at 0.50 V. An ideal 40 ps ramp drives INVx1, whose output drives CLK, and QN drives the inputs of four INVx1 with their outputs open, the fan-out-of-four of section III of "On-chip sampling of within-die delay variation". D comes from an ideal source with a 40 ps ramp, 900 ps ahead of the driver ramp (50 % to 50 %). SDFHx1 holds SE low and moves SI opposite to D. Each sample starts with `uic`, clocks in an unmeasured 0, then captures a 1 (QN falls) and a 0 (QN rises). The delay runs from CLK at the flip-flop's pin to QN, at 50 % of VDD, and the bench also records the CLK and QN slews and the charge into the four load inputs. Only the flip-flop's lengths vary, with the DUT draws of ring element 0 in the ring sample of the same index, so bench and ring are paired. The maximum step is 1 ps, and at 0.5 ps the sigma-0 delays moved by at most 0.004 ps.
 
-A capture that gives no QN edge is a circuit outcome: the sample is left out by index and counted, and never gives a delay. A missing measurement that the deck always gives, an ngspice error or an unparsed line stops the shard as a tool failure. `opvar build` checks that the data lead is at least three times the greatest recorded D setup time of the cell (DFFHQNx2 170.3 ps, at D slew 640 ps and CLK slew 10 ps), reruns the sigma-0 sample and samples 0 and 57 at 1.8 nm of each flip-flop within 1 % or 0.5 ps, compares the sigma-0 delays with the written library, and runs the half-step rerun below.
+A capture that gives no QN edge is a circuit outcome: the sample is left out by index and counted, and never gives a delay. A missing measurement that the deck always gives, an ngspice error or an unparsed line stops the shard as a tool failure. `opvar build` checks that the data lead is at least three times the greatest recorded D setup time of the cell (DFFHQNx2 174.2 ps and SDFHx1 214.3 ps, both at D slew 640 ps and CLK slew 10 ps, so the 900 ps lead covers 642.8 ps), reruns the sigma-0 sample and samples 0 and 57 at 1.8 nm of each flip-flop within 1 % or 0.5 ps, compares the sigma-0 delays with the written library, and runs the half-step rerun below.
 
 Both shards at 1.8 nm hold 100 samples. Samples 0 to 9 are the first run's, and samples 10 to 99 were added by a second run of `opvar study bench`, one worker a cell, on the DUT draws of ring element 0 as before. No capture of either cell failed to give a QN edge.
 
@@ -413,30 +413,36 @@ DLLx2 at 0.50 V needs about 8.4 Newton iterations per time point in these benche
 
 ### Setup, hold and minimum pulse width
 
-Setup and hold of D are taken against the closing edge of CLK (falling for DHLx1, rising for DLLx2), for D rising and falling, on a 4 x 4 template of D slew by CLK slew (5, 20, 80 and 320 ps at 0.70 V, 10, 40, 160 and 640 ps at 0.50 V). Q carries 2.88 fF. Times are between the 50 % points of D and CLK. Every bench starts with `uic` and first clocks in an unmeasured value with 10 ps edges, because a latch has no reset.
+Setup and hold of D are taken against the closing edge of CLK (falling for DHLx1, rising for DLLx2), for D rising and falling, on a 4 x 4 template of D slew by CLK slew (5, 20, 80 and 320 ps at 0.70 V, 10, 40, 160 and 640 ps at 0.50 V). Q carries 2.88 fF. Times are between the 50 % points of D and CLK.
+
+Every transient starts from the DC operating point, with each source at its first value. What a cell needs depends on how its pins moved before the measured edge, so every point is bisected under two input histories and the table takes the greater, more demanding value. Each history's own table is recorded beside it, in the folders `moved/` and `settled/` of the cell's record, and the record reader refuses a table that is not the worse of the two at every point.
+
+| History | Before the measured event |
+|---|---|
+| moved | the cell stores the old value with 10 ps CLK edges, takes a reference capture in the same transient with the pin at its new level, and stores the old value again, so the pin returns to its old level 0.4 to 0.9 ns (0.70 V) or 1.0 to 2.2 ns (0.50 V) before the measured edge of a setup |
+| settled | the pin holds its old level from the operating point through one CLK cycle at the measured ramps, which stores the old value, and moves only in the measured event. The reference comes from a transient of its own in the same history, with the two edges of the event two gaps apart, from the end of one ramp to the start of the next. It is simulated in the first session of a search and kept for the later ones |
+
+For a pulse width the pin is D of a latch or flip-flop, or ENA before a clock gate's low pulse, and under both histories it moves to its new level while the cell is opaque, about one gap before the measured pulse. ENA stays high through a clock gate's high pulse.
 
 | Figure | Passes when |
 |---|---|
-| setup | Q reaches the new value with a D to Q delay at most 10 % above the reference of the same slews (D far ahead of the close, in the same transient), and holds it at the stop |
+| setup | Q reaches the new value with a D to Q delay at most 10 % above the reference of the same slews and history (D far ahead of the close), and holds it at the stop |
 | hold | Q never leaves the stored rail by 10 % of VDD or more, and ends on it |
-| minimum pulse width | an enabling pulse, with D settled while the latch is opaque, gives a CLK to Q delay at most 10 % above that of a long pulse, and Q holds the new value; the table takes the greater of D rising and D falling |
+| minimum pulse width | an enabling pulse gives a CLK to Q delay at most 10 % above that of a long pulse, and Q holds the new value; the table takes the greater of D rising and D falling |
 
-A larger separation or width passes and a smaller one fails. Each search first checks that the high end of its bracket passes and the low end fails, and a bracket that does not hold the boundary stops the study with the table and point named. It then halves the bracket exactly ten times. All 16 points of a table advance together, one ngspice session per step, each point at its own trial value. The maximum step is 1 ps at 0.70 V and 2 ps at 0.50 V. Halving it gave identical bisection ends for setup_fall, hold_rise and the pulse width at both corners.
+A larger separation or width passes and a smaller one fails. Each search first checks that the high end of its bracket passes and the low end fails, and a bracket that does not hold the boundary stops the study with the table, point and history named. It then halves the bracket exactly ten times. All 16 points of a table advance together under both histories, one ngspice session per step, each point and history at its own trial value. The maximum step is 1 ps at 0.70 V and 2 ps at 0.50 V. Halving it on DHLx1's setup_fall, hold_rise and pulse width moved no hold_rise end at 0.70 V, no pulse width by more than 0.0002 ps, and setup_fall and hold_rise at 0.50 V by at most one final bisection step (0.98 ps). setup_fall at 0.70 V did not run at the half step, because a moved trial stopped on "timestep too small" at the end of its 6.25 ps D ramp. These half-step runs used the study's code at d14b716, and their rows were not kept.
 
-At the slowest CLK slew the minimum pulse is narrower than its own edges (82 to 100 ps against a 400 ps ramp at 0.70 V). Such a pulse is a triangle cut where the two ramps meet, whose peak reaches about 60 % of VDD, and it still passes the value.
+Each transient stops two and a half steps and a seventh of a step after its judged end. Settled pulse trials of DHLx1 at 0.50 V, of DLLx2 at 0.70 V and a settled ENA setup trial of ICGx1 at 0.50 V stopped on "timestep too small" at the stop itself when it lay two and a half steps after the end, and ran with the later stop.
 
-A second simulation holds each written library: at one setup and one hold point per cell, chosen where the value lies well away from zero and from the other D edge's, the event is simulated again at the value read back from the library plus three final bisection steps (it must pass) and minus three (it must fail). On every table point (1, 1) and pulse width at slew 1 of both cells and corners this confirmed all 20 recorded values and caught all 20 doubled and all 20 exchanged ones. A doubled value cannot be caught where its magnitude is under the margin (1.17 ps at 0.70 V, 2.93 ps at 0.50 V), which holds for five points of the committed tables, and exchanged edges cannot be caught where the two edges differ by less than the margin (DLLx2 at 0.70 V, setup at (3, 0), hold at (3, 0) and (3, 1)).
+At the slowest CLK slew the minimum pulse is narrower than its own edges (82 to 101 ps against a 400 ps ramp at 0.70 V). Such a pulse is a triangle cut where the two ramps meet, and it still passes the value.
 
-| Cell and corner | CPU-s | Run |
-|---|---|---|
-| DHLx1, 0.70 V | 761 | constraint-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261220T201650 |
-| DLLx2, 0.70 V | 937 | constraint-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T202152 |
-| DHLx1, 0.50 V | 744 | constraint-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261220T202741 |
-| DLLx2, 0.50 V | 2041 | constraint-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T203230 |
+A second simulation holds each written library: at one setup and one hold point per cell, chosen where the value lies well away from zero and from the other D edge's, the event is simulated again under both histories at the value read back from the library plus three final bisection steps (both must pass) and minus three (at least one must fail). On every table point (1, 1) and pulse width at slew 1 of both latches and corners, 19 of the 20 recorded values were confirmed, and all 20 doubled and 19 of the 20 exchanged values were caught on value. The twentieth is DHLx1 setup_rise at 0.70 V, 1.17188 ps, which is also setup_fall's exchanged value. Three steps below it lies 0.000005 ps, where the D ramp starts 5 x 10^-18 s after the CLK ramp, and ngspice stops there on "timestep too small", which fails the confirmation as a tool failure. These confirmations ran at d14b716. A doubled value cannot be caught where its magnitude is under the margin (1.17 ps at 0.70 V, 2.93 ps at 0.50 V), which holds for five points of the committed latch tables. Exchanged edges cannot be caught where the two edges differ by less than the margin: DLLx2 hold at (3, 0) and (3, 1) at 0.70 V, and DLLx2 setup at (0, 0) and (1, 0) at 0.50 V.
 
-CI reruns one constraint point per cell and corner by the full bisection and holds it to the record within the largest of 1 %, 0.5 ps and one final bisection step.
+`tests/test_settled_setup.py` simulates one point apart from the benches, with a deck of its own (`tests/cases/constraint/settled_setup.sp`): DFFHQNx2 D setup with D rising at 640 / 640 ps and 0.50 V, from the operating point with D low through an earlier CLK pulse, at the setup that the committed library carries, against a reference with D 1.2 ns ahead. At the written 59.96 ps QN falls 366.58 ps after CLK against a reference of 341.85 ps (+7.2 %). At 58.98 ps, the bisection's last failing value, the same deck gives 376.29 ps (+10.08 %), and at 20 ps QN does not fall.
 
-A clock gate's latch closes on the rising CLK edge, so setup and hold of ENA (with SE low) and of SE (with ENA low) are taken against that edge, on the same 4 x 4 template, with 2.88 fF on GCLK. Every bench holds CLK low from time zero (200 ps at 0.70 V, 500 ps at 0.50 V) so that the latch loads, then takes a reference CLK to GCLK delay from a long pulse and stores the old value with an unmeasured pulse.
+CI reruns one constraint point per cell and corner by the full bisection under both histories and holds each history to its record within the largest of 1 %, 0.5 ps and one final bisection step.
+
+A clock gate's latch closes on the rising CLK edge, so setup and hold of ENA (with SE low) and of SE (with ENA low) are taken against that edge, on the same 4 x 4 template, with 2.88 fF on GCLK. Every bench holds CLK low from time zero (200 ps at 0.70 V, 500 ps at 0.50 V) before its first edge. Under the moved history the latch loads 1 in that time, a long pulse gives the reference CLK to GCLK delay, and an unmeasured pulse stores the old value. Under the settled history the pin sits at the level the latch is to hold from the operating point, and one CLK pulse at the measured ramps follows. A setup with the pin falling takes its reference from that pulse, which the latch holding 1 passes to GCLK.
 
 | Figure | Passes when |
 |---|---|
@@ -444,9 +450,9 @@ A clock gate's latch closes on the rising CLK edge, so setup and hold of ENA (wi
 | setup, pin falling; hold, pin rising | GCLK never rises by 10 % of VDD or more and ends low |
 | hold, pin falling | GCLK rises within the push-out and, once within 2 % of VDD, never sags by 10 % of VDD |
 | high pulse (`rise_constraint`) | GCLK rises within the push-out and comes within 10 % of VDD |
-| low pulse (`fall_constraint`) | the latch holds 0 with ENA high before the pulse (ENA fell and rose again while CLK was high, with a low pulse between), and after the pulse GCLK rises within the push-out and holds VDD |
+| low pulse (`fall_constraint`) | the latch holds 0 with ENA high before the pulse, and after the pulse GCLK rises within the push-out and holds VDD |
 
-The low pulse must load the latch. Our first low-pulse bench cut a pulse into a high phase with the latch already holding 1, and `signoff` then found ICGx3 still failing 2 ps above the written width at the fastest slew of both corners, from a state with CLK high, the gate enabled and GCLK low. The bench now starts from that state, and the pulse tables of both gates were rerun with it (the `reruns` entry of each manifest).
+The low pulse must load the latch, so before it CLK is high, the gate is enabled and GCLK is low. Under the moved history ENA falls and rises again while CLK is high, with an unmeasured low pulse between that stores 0. Under the settled history ENA is low from the operating point through the first low phase and rises while CLK is high.
 
 The ngspice current tolerance of the clock-gate decks is 100 pA (`gate_abstol_a`), because at the default 1 pA settled ICGx1 trials stopped on "timestep too small".
 
@@ -458,16 +464,36 @@ A flip-flop captures on the rising CLK edge, so setup and hold of every data pin
 | SE | D low, SI high | `!D & SI` | 1 (SI) |
 | SI | SE high, D low | `!D & SE` | 1 |
 
-Every bench starts with `uic` and CLK low, and stores the old value (the one the pin's first level gives) with a fast CLK pulse, because a flip-flop has no reset.
+A flip-flop has no reset. Under the moved history every bench stores the old value, the one the pin's first level gives, with a fast CLK pulse. Under the settled history the pin sits at its first level from the operating point, and one CLK pulse at the measured ramps stores that value.
 
 | Figure | Passes when |
 |---|---|
-| setup | QN reaches the new value with a CLK to QN delay at most 10 % above the reference, and holds it at the stop. The reference is a capture with the pin settled long before the edge and the same CLK ramp, in the same transient, after which the old value is stored again |
-| hold | the flip-flop first stores the value of the pin's later level, the pin holds its earlier level through the edge and moves after it, and QN reaches the value of the earlier level within the push-out of the reference and holds it |
-| high pulse (`rise_constraint`) | D holds the new value through a long low phase, CLK rises and falls again after the width, and QN reaches the new value within the push-out of a long pulse and holds it |
+| setup | QN reaches the new value with a CLK to QN delay at most 10 % above the reference, and holds it at the stop. The moved history's reference is a capture with the pin settled long before the edge and the same CLK ramp, in the same transient, after which the old value is stored again |
+| hold, moved | the flip-flop first stores the value of the pin's later level, the pin holds its earlier level through the edge and moves after it, and QN reaches the value of the earlier level within the push-out of the reference and holds it |
+| hold, settled | the pin holds its earlier level from the operating point through the cycle and the edge and moves after it, and QN never leaves the stored rail by 10 % of VDD and ends on it |
+| high pulse (`rise_constraint`) | D holds the new value through a low phase, CLK rises and falls again after the width, and QN reaches the new value within the push-out of a long pulse and holds it |
 | low pulse (`fall_constraint`) | D moves while CLK is high, CLK falls and rises again after the width, and QN reaches the new value within the push-out and holds it |
 
-Our first hold bench stored the value the pin held before the edge, so QN never moved and a late edge could only flip it. `signoff` then found DFFHQNx2 still failing 2 ps (0.70 V) and 4 ps (0.50 V) above the written hold, from a state where the capture moves QN, because a late edge can also slow or spoil a capture in progress. The bench now makes the measured edge move QN and judges it like setup, and the hold tables were run again with it (the `reruns` entry of each manifest, `opvar study constraint --tables`). Each pulse side takes the greater of capturing D rising and D falling. SDFHx1 has 13 tables (setup and hold of D, SE and SI for both edges, and the pulse widths), DFFHQNx2 five. The 10 uOhm shorts are raised in the prepared netlist (see Kit preparation), so the flip-flop decks keep the default current tolerance.
+A late edge can slow or spoil a capture that moves QN, and it can flip a stored value that QN already shows, so the two hold histories differ in kind. Each pulse side takes the greater of capturing D rising and D falling. SDFHx1 has 13 tables (setup and hold of D, SE and SI for both edges, and the pulse widths), DFFHQNx2 five. The 10 uOhm shorts are raised in the prepared netlist (see Kit preparation), so the flip-flop decks keep the default current tolerance.
+
+The settled history is the worse at these counts of points, and the moved history or both together set the rest:
+
+| Cell and corner | Setup | Hold | Pulse width | Largest settled over moved (ps) | Largest moved over settled (ps) | CPU-s | Run |
+|---|---|---|---|---|---|---|---|
+| DHLx1, 0.70 V | 16 of 32 | 0 of 32 | 0 of 8 | 0.78, setup_rise at (2, 1) | 0.39, setup_fall at (0, 0) | 754 | constraint-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261223T070027 |
+| DHLx1, 0.50 V | 22 of 32 | 0 of 32 | 0 of 8 | 3.91, setup_fall at (1, 3) | 0.98, setup_fall at (2, 1) | 691 | constraint-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261223T074303 |
+| DLLx2, 0.70 V | 22 of 32 | 0 of 32 | 2 of 8 | 3.91, setup_fall at (3, 0) | 2.34, hold_fall at (3, 0) | 787 | constraint-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261223T074408 |
+| DLLx2, 0.50 V | 25 of 32 | 0 of 32 | 2 of 8 | 20.51, setup_rise at (1, 3) | 5.86, hold_fall at (3, 2) | 1,140 | constraint-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261223T074408 |
+| ICGx1, 0.70 V | 25 of 64 | 0 of 64 | 0 of 8 | 0.78, SE_setup_rise at (3, 3) | 0.78, ENA_hold_rise at (2, 3) | 2,353 | constraint-ICGx1_ASAP7_75t_R-tt_0p70v_25c-20261223T070024 |
+| ICGx1, 0.50 V | 22 of 64 | 0 of 64 | 0 of 8 | 1.95, ENA_setup_rise at (3, 2) | 2.93, ENA_hold_rise at (3, 3) | 2,264 | constraint-ICGx1_ASAP7_75t_R-tt_0p50v_25c-20261223T081508 |
+| ICGx3, 0.70 V | 27 of 64 | 0 of 64 | 0 of 8 | 0.78, SE_setup_rise at (3, 3) | 1.17, ENA_hold_rise at (3, 3) | 2,569 | constraint-ICGx3_ASAP7_75t_R-tt_0p70v_25c-20261223T070024 |
+| ICGx3, 0.50 V | 19 of 64 | 1 of 64 | 1 of 8 | 1.95, SE_setup_rise at (3, 2) | 2.93, SE_hold_rise at (3, 3) | 2,563 | constraint-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261223T081508 |
+| DFFHQNx2, 0.70 V | 25 of 32 | 0 of 32 | 0 of 16 | 1.95, D_setup_rise at (2, 3) | 27.34, D_hold_fall at (3, 0) | 1,816 | constraint-DFFHQNx2_ASAP7_75t_R-tt_0p70v_25c-20261223T070026 |
+| DFFHQNx2, 0.50 V | 28 of 32 | 0 of 32 | 1 of 16 | 7.81, D_setup_rise at (3, 3) | 73.24, D_hold_fall at (3, 0) | 2,055 | constraint-DFFHQNx2_ASAP7_75t_R-tt_0p50v_25c-20261223T070025 |
+| SDFHx1, 0.70 V | 81 of 96 | 0 of 96 | 1 of 16 | 3.13, D_setup_fall at (3, 3) | 32.42, SE_hold_fall at (3, 0) | 5,161 | constraint-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261223T081508 |
+| SDFHx1, 0.50 V | 92 of 96 | 0 of 96 | 3 of 16 | 13.67, D_setup_fall at (3, 3) | 90.82, SE_hold_fall at (3, 0) | 6,095 | constraint-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261223T081508 |
+
+At 640 / 640 ps and 0.50 V the settled history sets DFFHQNx2 D setup rising at 59.96 ps, where the moved history needs 52.15 ps, DLLx2 D setup falling at 19.92 ps (moved 14.06 ps), SDFHx1 D setup falling at 1.37 ps (-12.30 ps), its SE setup rising and falling at 68.75 and -8.40 ps (63.87 and -16.21 ps) and its SI setup falling at -14.26 ps (-22.07 ps). SDFHx1 D setup falling is 21.88 ps at 10 / 10 ps (17.97 ps), and 0.39 ps at 320 / 320 ps and 0.70 V (-2.73 ps). The latches' and flip-flops' hold tables are the moved history's at every point, and there the two histories lie furthest apart: SDFHx1 D hold falling at 640 / 640 ps and 0.50 V needs 59.96 ps after a moved pin and 4.30 ps after a settled one. The clock gates' hold with the pin falling at 640 / 640 ps and 0.50 V is the same under both histories, -160.74 ps for ICGx1 ENA and -165.63 ps for ICGx3 ENA.
 
 ### Leakage and passive energy
 
@@ -718,34 +744,34 @@ The nominal models of each latch and corner cost, in CPU-s of ngspice (delay, sl
 
 | Cell and corner | Tables | Constraints | Leakage | Total | Table run (the constraint and leakage runs are listed above) |
 |---|---|---|---|---|---|
-| DHLx1, 0.70 V | 509 | 761 | 143 | 1,413 | nominal-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261220T194325 |
-| DHLx1, 0.50 V | 642 | 744 | 154 | 1,540 | nominal-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261220T194325 |
-| DLLx2, 0.70 V | 628 | 937 | 143 | 1,708 | nominal-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T192850 |
-| DLLx2, 0.50 V | 1,983 | 2,041 | 136 | 4,160 | nominal-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T193534 |
+| DHLx1, 0.70 V | 509 | 754 | 143 | 1,406 | nominal-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261220T194325 |
+| DHLx1, 0.50 V | 642 | 691 | 154 | 1,487 | nominal-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261220T194325 |
+| DLLx2, 0.70 V | 628 | 787 | 143 | 1,558 | nominal-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T192850 |
+| DLLx2, 0.50 V | 1,983 | 1,140 | 136 | 3,259 | nominal-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T193534 |
 
-The two latches at both corners took 8,821 CPU-s, about 2.5 CPU-h, against the 10 CPU-h the architecture gives for all six cells.
+The two latches at both corners took 7,710 CPU-s, about 2.1 CPU-h, against the 10 CPU-h the architecture gives for all six cells.
 
 The clock gates, in the same order (the leakage runs are listed above):
 
 | Cell and corner | Tables | Constraints | Leakage | Total | Table run | Constraint run |
 |---|---|---|---|---|---|---|
-| ICGx1, 0.70 V | 539 | 1,888 | 1,060 | 3,487 | nominal-ICGx1_ASAP7_75t_R-tt_0p70v_25c-20261220T225947 | constraint-ICGx1_ASAP7_75t_R-tt_0p70v_25c-20261221T010831 |
-| ICGx1, 0.50 V | 672 | 2,496 | 1,086 | 4,254 | nominal-ICGx1_ASAP7_75t_R-tt_0p50v_25c-20261220T231049 | constraint-ICGx1_ASAP7_75t_R-tt_0p50v_25c-20261221T011920 |
-| ICGx3, 0.70 V | 480 | 2,706 | 1,433 | 4,619 | nominal-ICGx3_ASAP7_75t_R-tt_0p70v_25c-20261220T232402 | constraint-ICGx3_ASAP7_75t_R-tt_0p70v_25c-20261221T013356 |
-| ICGx3, 0.50 V | 581 | 3,265 | 1,549 | 5,395 | nominal-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261220T233205 | constraint-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261221T014950 |
+| ICGx1, 0.70 V | 539 | 2,353 | 1,060 | 3,952 | nominal-ICGx1_ASAP7_75t_R-tt_0p70v_25c-20261220T225947 | constraint-ICGx1_ASAP7_75t_R-tt_0p70v_25c-20261223T070024 |
+| ICGx1, 0.50 V | 672 | 2,264 | 1,086 | 4,022 | nominal-ICGx1_ASAP7_75t_R-tt_0p50v_25c-20261220T231049 | constraint-ICGx1_ASAP7_75t_R-tt_0p50v_25c-20261223T081508 |
+| ICGx3, 0.70 V | 480 | 2,569 | 1,433 | 4,482 | nominal-ICGx3_ASAP7_75t_R-tt_0p70v_25c-20261220T232402 | constraint-ICGx3_ASAP7_75t_R-tt_0p70v_25c-20261223T070024 |
+| ICGx3, 0.50 V | 581 | 2,563 | 1,549 | 4,693 | nominal-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261220T233205 | constraint-ICGx3_ASAP7_75t_R-tt_0p50v_25c-20261223T081508 |
 
-The constraint figures count the pulse tables of the rerun (runs ending in `T022034-pulse`) in place of the first ones.
+At 0.70 V the constraint figures count ENA_setup_fall and SE_setup_fall of the rerun (runs ending in `-rerun`) in place of the first ones.
 
 The flip-flops, in the same order:
 
 | Cell and corner | Tables | Constraints | Table run | Constraint run |
 |---|---|---|---|---|
-| DFFHQNx2, 0.70 V | 603 | 2,758 | nominal-DFFHQNx2_ASAP7_75t_R-tt_0p70v_25c-20261221T132817 | constraint-DFFHQNx2_ASAP7_75t_R-tt_0p70v_25c-20261221T133245 |
-| DFFHQNx2, 0.50 V | 770 | 3,307 | nominal-DFFHQNx2_ASAP7_75t_R-tt_0p50v_25c-20261221T132817 | constraint-DFFHQNx2_ASAP7_75t_R-tt_0p50v_25c-20261221T133244 |
-| SDFHx1, 0.70 V | 840 | 9,396 | nominal-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261221T132817 | constraint-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261221T133244 |
-| SDFHx1, 0.50 V | 1,053 | 11,001 | nominal-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261221T132817 | constraint-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261221T133244 |
+| DFFHQNx2, 0.70 V | 603 | 1,816 | nominal-DFFHQNx2_ASAP7_75t_R-tt_0p70v_25c-20261221T132817 | constraint-DFFHQNx2_ASAP7_75t_R-tt_0p70v_25c-20261223T070026 |
+| DFFHQNx2, 0.50 V | 770 | 2,055 | nominal-DFFHQNx2_ASAP7_75t_R-tt_0p50v_25c-20261221T132817 | constraint-DFFHQNx2_ASAP7_75t_R-tt_0p50v_25c-20261223T070025 |
+| SDFHx1, 0.70 V | 840 | 5,161 | nominal-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261221T132817 | constraint-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261223T081508 |
+| SDFHx1, 0.50 V | 1,053 | 6,095 | nominal-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261221T132817 | constraint-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261223T081508 |
 
-The constraint figures count the hold tables of the rerun (runs ending in `-rerun`) in place of the first ones, which cost 497, 598, 1,918 and 2,320 CPU-s. The rerun hold bench holds a reference capture and costs about twice the first. All four cells ran at once with other studies, 10 to 20 ngspice processes on the eight cores, so these CPU times stand above those of an idle machine. A flip-flop constraint table costs about as much as a latch's whole set at the same corner, because every trial clocks in the old value and most hold a reference capture. The constraint tables of the two flip-flops took 7.4 CPU-h (8.8 with the first hold tables), so the nominal models of the six cells, without the flip-flop leakage, come to about 16 CPU-h against the 10 CPU-h of the architecture's budget.
+The constraint runs of all six cells shared the eight cores with up to 98 ngspice processes at a time, so these CPU times stand above those of an idle machine. Every point runs under both input histories, and the settled one adds a reference transient to the first session of each search. An SDFHx1 constraint table costs 378 to 487 CPU-s, about half a latch's whole set at the same corner, because every trial clocks in the old value and the moved history holds a reference capture. The constraint tables of the two flip-flops took 4.2 CPU-h, so the nominal models of the six cells, without the flip-flop leakage, come to about 12 CPU-h against the 10 CPU-h of the architecture's budget.
 
 The falling CLK to GCLK table costs about twice the rising one, because CLK stays high for the tail before each measured fall. The clock-gate leakage costs seven to ten times that of a latch, because of the 20 ns pin-energy windows. DLLx2 at 0.50 V is the outlier for the Newton iterations noted under "Nominal models".
 
