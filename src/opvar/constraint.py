@@ -343,6 +343,17 @@ def lead(setting, ramp, edge):
     return ramp * (share if edge == "rise" else 1 - share)
 
 
+def event_times(setting, settled, kind, clk_ramp, closing, pin_ramp, edge, value, extent):
+    """Closing CLK edge and pin ramp start of a setup (pin value ps ahead) or hold (value ps after),
+    with the close placed after settled so that every value of the extent fits."""
+    pin_lead = lead(setting, pin_ramp, edge)
+    if kind == "setup":
+        close = settled + max(lead(setting, clk_ramp, closing), extent[1] * PS + pin_lead)
+        return close, close - value * PS - pin_lead
+    close = settled + max(lead(setting, clk_ramp, closing), pin_lead - extent[0] * PS)
+    return close, close + value * PS - pin_lead
+
+
 def other(edge):
     return "fall" if edge == "rise" else "rise"
 
@@ -530,12 +541,7 @@ def gate_check_bench(setting, tag, pin, check, edge, pin_slew, clk_slew, value, 
     rises = edge == "rise"
     stored = 0 if rises else 1
     clk, pin_edges, settled, names, measures = gate_start(setting, tag, clk_ramp, stored)
-    if check == "setup":
-        close = settled + max(lead(setting, clk_ramp, "rise"), extent[1] * PS + lead(setting, pin_ramp, edge))
-        start = close - value * PS - lead(setting, pin_ramp, edge)
-    else:
-        close = settled + max(lead(setting, clk_ramp, "rise"), lead(setting, pin_ramp, edge) - extent[0] * PS)
-        start = close + value * PS - lead(setting, pin_ramp, edge)
+    close, start = event_times(setting, settled, check, clk_ramp, "rise", pin_ramp, edge, value, extent)
     close_start = close - lead(setting, clk_ramp, "rise")
     clk = corners(0.0, clk + [(close_start, clk_ramp, vdd)])
     pin_wave = corners(vdd, pin_edges + [(start, pin_ramp, vdd if rises else 0.0)])
@@ -658,12 +664,7 @@ def flip_flop_check_bench(setting, tag, pin, check, edge, pin_slew, clk_slew, va
     measures = [delay_line(setting, names["reference"], setting.logic.clock, "rise", q_edge, reference)]
 
     # measured edge
-    if check == "setup":
-        close = settled + max(lead(setting, clk_ramp, "rise"), extent[1] * PS + lead(setting, pin_ramp, edge))
-        start = close - value * PS - lead(setting, pin_ramp, edge)
-    else:
-        close = settled + max(lead(setting, clk_ramp, "rise"), lead(setting, pin_ramp, edge) - extent[0] * PS)
-        start = close + value * PS - lead(setting, pin_ramp, edge)
+    close, start = event_times(setting, settled, check, clk_ramp, "rise", pin_ramp, edge, value, extent)
     close_start = close - lead(setting, clk_ramp, "rise")
     clk.append((close_start, clk_ramp, vdd))
     pin_edges.append((start, pin_ramp, after * vdd))
@@ -754,12 +755,7 @@ def latch_settled_bench(setting, tag, kind, edge, pin_slew, clk_slew, value, ext
 
     d_ramp = ramp_seconds(pin_slew, setting.header, edge)
     settled = setting.gap + open_ramp + setting.gap
-    if kind == "setup":
-        close = settled + max(lead(setting, close_ramp, closing), extent[1] * PS + lead(setting, d_ramp, edge))
-        start = close - value * PS - lead(setting, d_ramp, edge)
-    else:
-        close = settled + max(lead(setting, close_ramp, closing), lead(setting, d_ramp, edge) - extent[0] * PS)
-        start = close + value * PS - lead(setting, d_ramp, edge)
+    close, start = event_times(setting, settled, kind, close_ramp, closing, d_ramp, edge, value, extent)
     close_start = close - lead(setting, close_ramp, closing)
     clk = corners(closed_level, [(setting.gap, open_ramp, open_level), (close_start, close_ramp, closed_level)])
     d = corners(old, [(start, d_ramp, new)])
@@ -814,12 +810,7 @@ def gate_settled_bench(setting, tag, pin, kind, edge, pin_slew, clk_slew, value,
     rises = edge == "rise"
     stored = 0 if rises else 1
     clk, settled = preceding_cycle(setting, rise, fall, vdd, 0.0)
-    if kind == "setup":
-        close = settled + max(lead(setting, rise, "rise"), extent[1] * PS + lead(setting, pin_ramp, edge))
-        start = close - value * PS - lead(setting, pin_ramp, edge)
-    else:
-        close = settled + max(lead(setting, rise, "rise"), lead(setting, pin_ramp, edge) - extent[0] * PS)
-        start = close + value * PS - lead(setting, pin_ramp, edge)
+    close, start = event_times(setting, settled, kind, rise, "rise", pin_ramp, edge, value, extent)
     close_start = close - lead(setting, rise, "rise")
     clk = corners(0.0, clk + [(close_start, rise, vdd)])
     pin_wave = corners(stored * vdd, [(start, pin_ramp, vdd if rises else 0.0)])
@@ -883,12 +874,7 @@ def flip_flop_settled_bench(setting, tag, pin, kind, edge, pin_slew, clk_slew, v
 
     pin_ramp = ramp_seconds(pin_slew, setting.header, edge)
     clk, settled = preceding_cycle(setting, rise, fall, vdd, 0.0)
-    if kind == "setup":
-        close = settled + max(lead(setting, rise, "rise"), extent[1] * PS + lead(setting, pin_ramp, edge))
-        start = close - value * PS - lead(setting, pin_ramp, edge)
-    else:
-        close = settled + max(lead(setting, rise, "rise"), lead(setting, pin_ramp, edge) - extent[0] * PS)
-        start = close + value * PS - lead(setting, pin_ramp, edge)
+    close, start = event_times(setting, settled, kind, rise, "rise", pin_ramp, edge, value, extent)
     close_start = close - lead(setting, rise, "rise")
     clk.append((close_start, rise, vdd))
     stop = max(close_start + rise, start + pin_ramp) + setting.tail
