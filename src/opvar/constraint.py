@@ -840,8 +840,9 @@ def flip_flop_settled_bench(setting, tag, pin, kind, edge, pin_slew, clk_slew, v
     with CLK low, through one CLK pulse at the measured ramps, which stores that level's value.
 
     Setup moves the pin to its second level value ps before the rising edge and QN must move. Hold moves
-    it value ps after, and QN must keep the first level's value. For a pulse the pin is D and edge names side_edge: D moves a gap
-    before the measured high pulse, or while CLK is high before the measured low pulse.
+    it value ps after, and QN must keep the first level's value. For a pulse the pin is D and edge names
+    side_edge: D moves a gap before the measured high pulse, or while CLK is high before the measured low
+    pulse.
     """
     logic, vdd, gap, fast = setting.logic, setting.vdd, setting.gap, setting.fast
     rise = ramp_seconds(clk_slew, setting.header, "rise")
@@ -854,18 +855,18 @@ def flip_flop_settled_bench(setting, tag, pin, kind, edge, pin_slew, clk_slew, v
     names = dict(delay=f"delay_{tag}")
     if kind == PULSE:
         if side == "high":
-            clk, moved = preceding_cycle(setting, rise, fall, vdd, 0.0)
-            start = moved + fast + gap
+            clk, change = preceding_cycle(setting, rise, fall, vdd, 0.0)
+            start = change + fast + gap
             second_edge = start + lead(setting, rise, "rise") + value * PS - lead(setting, fall, "fall")
             clk += [(start, rise, vdd), (second_edge, fall, 0.0)]
             stop = second_edge + fall + setting.tail
         else:
-            moved = gap + rise + gap
-            start = moved + fast + gap
+            change = gap + rise + gap
+            start = change + fast + gap
             second_edge = start + lead(setting, fall, "fall") + value * PS - lead(setting, rise, "rise")
             clk = [(gap, rise, vdd), (start, fall, 0.0), (second_edge, rise, vdd)]
             stop = second_edge + rise + setting.tail
-        waves = flip_flop_waves(setting, pin, clk, [(moved, fast, after * vdd)], before)
+        waves = flip_flop_waves(setting, pin, clk, [(change, fast, after * vdd)], before)
         bench = Bench(PULSE, waves, stop, qn_levels(setting, first), qn_levels(setting, second), names, [], [])
         common_measures(setting, tag, bench, q_edge, start)
         bench.conditional.append(crossing(setting, bench, q_edge,
