@@ -553,10 +553,15 @@ def gate_check_bench(setting, tag, pin, check, edge, pin_slew, clk_slew, value, 
         criterion = "capture" if check == "setup" else "held"
     bench = Bench(check, gate_waves(setting, pin, clk, pin_wave), stop, old, vdd if captured else 0.0,
                   names, measures, [], criterion)
+    return gate_check_window(setting, bench, tag, settled)
+
+
+def gate_check_window(setting, bench, tag, settled):
+    """GCLK's peak and end after settled, and its delay and droop where the criterion needs them."""
     gate_window(setting, bench, tag, settled, "max")
-    if captured:
+    if bench.criterion != "low":
         gate_rise_delay(setting, bench, tag, settled, rise_test(setting, bench))
-    if criterion == "held":
+    if bench.criterion == "held":
         gate_droop(setting, bench, tag, settled)
     return bench
 
@@ -827,12 +832,7 @@ def gate_settled_bench(setting, tag, pin, kind, edge, pin_slew, clk_slew, value,
         measures.append(delay_line(setting, names["reference"], setting.logic.clock, "rise", "rise", clk[1][0]))
     bench = Bench(kind, gate_waves(setting, pin, clk, pin_wave), stop, stored * vdd, vdd if captured else 0.0,
                   names, measures, [], criterion)
-    gate_window(setting, bench, tag, settled, "max")
-    if captured:
-        gate_rise_delay(setting, bench, tag, settled, rise_test(setting, bench))
-    if criterion == "held":
-        gate_droop(setting, bench, tag, settled)
-    return bench
+    return gate_check_window(setting, bench, tag, settled)
 
 
 def flip_flop_settled_bench(setting, tag, pin, kind, edge, pin_slew, clk_slew, value, extent):
