@@ -311,10 +311,9 @@ def case_spec():
     return spec
 
 
-@pytest.fixture
-def recorded_rerun(monkeypatch):
-    """Reruns that give back exactly what the untouched case records."""
-    manifest = constraint.read_manifest(CASE / CELL / CORNER)
+def replayed(monkeypatch, directory, tables=None):
+    """Reruns that give back exactly what the untouched case records, under every history; returns the calls."""
+    manifest = constraint.read_manifest(directory, tables)
     calls = []
 
     def rerun(spec, cell_name, corner_name, table, keys, folder, log=None):
@@ -324,16 +323,19 @@ def recorded_rerun(monkeypatch):
         for history in constraint.HISTORIES:
             each = records.histories[history]
             for key in keys:
-                if table == constraint.PULSE:
-                    value, failing = each.pulse_edges[key[0]][key[1]], each.pulse_failing[key[0]][key[1]]
-                else:
-                    value, failing = each.tables[table][key[0]][key[1]], each.failing[table][key[0]][key[1]]
-                found[(history, key)] = constraint.Found(value, failing, constraint.Trial(True))
+                failing = (each.pulse_failing if table == constraint.PULSE else each.failing[table])[key[0]][key[1]]
+                found[(history, key)] = constraint.Found(constraint.recorded_value(each, table, key), failing,
+                                                         constraint.Trial(True))
         return found, 0.0
 
     monkeypatch.setattr(constraint, "search_points", rerun)
     monkeypatch.setattr(spice, "versions", lambda osdi: manifest["versions"])
     return calls
+
+
+@pytest.fixture
+def recorded_rerun(monkeypatch):
+    return replayed(monkeypatch, CASE / CELL / CORNER)
 
 
 def test_rerun_of_unchanged_records_passes(case_spec, records_root, recorded_rerun):
@@ -841,27 +843,7 @@ def gate_spec():
 
 @pytest.fixture
 def gate_rerun(monkeypatch):
-    """Reruns that give back exactly what the untouched gate case records."""
-    manifest = constraint.read_manifest(CASE / GATE / CORNER, GATE_TABLES)
-    calls = []
-
-    def rerun(spec, cell_name, corner_name, table, keys, folder, log=None):
-        records = constraint.read_records(cell_name, corner_name, CASE)
-        calls.append((table, keys))
-        found = {}
-        for history in constraint.HISTORIES:
-            each = records.histories[history]
-            for key in keys:
-                if table == constraint.PULSE:
-                    value, failing = each.pulse[key[0]][key[1]], each.pulse_failing[key[0]][key[1]]
-                else:
-                    value, failing = each.tables[table][key[0]][key[1]], each.failing[table][key[0]][key[1]]
-                found[(history, key)] = constraint.Found(value, failing, constraint.Trial(True))
-        return found, 0.0
-
-    monkeypatch.setattr(constraint, "search_points", rerun)
-    monkeypatch.setattr(spice, "versions", lambda osdi: manifest["versions"])
-    return calls
+    return replayed(monkeypatch, CASE / GATE / CORNER, GATE_TABLES)
 
 
 def test_gate_rerun_of_unchanged_records_passes(gate_spec, gate_root, gate_rerun):
