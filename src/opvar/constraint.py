@@ -28,8 +28,10 @@ EDGES = ("rise", "fall")
 SIDES = ("high", "low")            # CLK pulses of a clock gate: rise_constraint, fall_constraint
 CHECKS = ("setup", "hold")
 # input histories before the measured edge: the pin moved in the preceding cycle, or held its old level
-# from the operating point through a preceding clock cycle; every table point is the worse of the two
-HISTORIES = ("moved", "settled")
+# from the operating point through a preceding clock cycle, or (latch setup and hold) held it with the
+# latch transparent from the operating point; every table point is the worst of its histories
+HISTORIES = ("moved", "settled")   # of every table
+TRANSPARENT = "transparent"        # of a latch's setup and hold as well
 SETUP_COLUMNS = ["d_slew_ps", "clk_slew_ps", "value_ps", "failing_ps", "reference_ps"]
 HOLD_COLUMNS = ["d_slew_ps", "clk_slew_ps", "value_ps", "failing_ps"]
 PULSE_COLUMNS = ["clk_slew_ps", "value_ps", "rise_ps", "rise_failing_ps", "rise_reference_ps",
@@ -164,6 +166,13 @@ def logic_pulse_sides(logic):
     if logic.triggered:
         return FLIP_FLOP_PULSES
     return SIDES if logic.gated else EDGES
+
+
+def histories_of(logic, table):
+    """Input histories a table point is bisected under; its value is the worst of them."""
+    if logic.gated or logic.triggered or kind_of(table) == PULSE:
+        return HISTORIES
+    return HISTORIES + (TRANSPARENT,)
 
 
 def table_keys(setting, table):
@@ -758,11 +767,28 @@ def latch_settled_bench(setting, tag, kind, edge, pin_slew, clk_slew, value, ext
                                           delay_line(setting, bench.names["delay"], "CLK", opening, edge, start)))
         return bench
 
+    return latch_event_bench(setting, tag, kind, edge, pin_slew, clk_slew, value, extent,
+                             closed_level, [(setting.gap, open_ramp, open_level)], setting.gap + open_ramp + setting.gap)
+
+
+def latch_transparent_bench(setting, tag, kind, edge, pin_slew, clk_slew, value, extent):
+    """Setup or hold of a latch transparent from the operating point with D at its old level, as through
+    a long open phase, up to the closing CLK edge at the measured ramp."""
+    open_level = clock_edges(setting)[2]
+    return latch_event_bench(setting, tag, kind, edge, pin_slew, clk_slew, value, extent, open_level, [], setting.gap)
+
+
+def latch_event_bench(setting, tag, kind, edge, pin_slew, clk_slew, value, extent, clk_level, clk_edges, settled):
+    """Setup or hold of a latch with D at its old level from the operating point and CLK starting at
+    clk_level through clk_edges, all settled by settled s: D moves value ps before (setup) or after (hold)
+    the closing edge."""
+    opening, closing, open_level, closed_level = clock_edges(setting)
+    new, old = levels(setting, edge)
+    close_ramp = ramp_seconds(clk_slew, setting.header, closing)
     d_ramp = ramp_seconds(pin_slew, setting.header, edge)
-    settled = setting.gap + open_ramp + setting.gap
     close, start = event_times(setting, settled, kind, close_ramp, closing, d_ramp, edge, value, extent)
     close_start = close - lead(setting, close_ramp, closing)
-    clk = corners(closed_level, [(setting.gap, open_ramp, open_level), (close_start, close_ramp, closed_level)])
+    clk = corners(clk_level, clk_edges + [(close_start, close_ramp, closed_level)])
     d = corners(old, [(start, d_ramp, new)])
     stop = max(close_start + close_ramp, start + d_ramp) + setting.tail
     if kind == "hold":
@@ -916,8 +942,7 @@ def long_event(setting, table, key, extent):
 
 
 def settled_bench(setting, table, key, tag, value, extent):
-    """The settled history's bench, with the reference run its criterion needs: the same history with the
-    event at the long separation or width, whose delay is measured unconditionally."""
+    """The settled history's bench, with the reference run its criterion needs."""
     def build(tag, value, extent):
         if table == PULSE:
             side, j = key
@@ -934,6 +959,25 @@ def settled_bench(setting, table, key, tag, value, extent):
             return flip_flop_settled_bench(setting, tag, pin, kind, edge, setting.slews[i], setting.slews[j], value, extent)
         return latch_settled_bench(setting, tag, kind, edge, setting.slews[i], setting.slews[j], value, extent)
 
+    return with_reference(setting, table, key, build, tag, value, extent)
+
+
+def transparent_bench(setting, table, key, tag, value, extent):
+    """The transparent history's bench of a latch setup or hold, with the reference run a setup needs."""
+    if TRANSPARENT not in histories_of(setting.logic, table):
+        raise KitError(f"{setting.cell} {table} has no {TRANSPARENT} history")
+    i, j = key
+    _, kind, edge = split_table(table)
+
+    def build(tag, value, extent):
+        return latch_transparent_bench(setting, tag, kind, edge, setting.slews[i], setting.slews[j], value, extent)
+
+    return with_reference(setting, table, key, build, tag, value, extent)
+
+
+def with_reference(setting, table, key, build, tag, value, extent):
+    """The bench build makes, with the reference run its criterion needs: the same history with the
+    event at the long separation or width, whose delay is measured unconditionally."""
     bench = build(tag, value, extent)
     if bench.criterion in ("hold", "low"):
         return bench
@@ -949,6 +993,8 @@ def settled_bench(setting, table, key, tag, value, extent):
 def bench_for(setting, table, key, tag, value, extent, history="moved"):
     if history == "settled":
         return settled_bench(setting, table, key, tag, value, extent)
+    if history == TRANSPARENT:
+        return transparent_bench(setting, table, key, tag, value, extent)
     if history != "moved":
         raise KitError(f"no input history {history}")
     if setting.logic.triggered:
@@ -1161,10 +1207,10 @@ class Session:
 
 
 def search_points(spec, cell_name, corner_name, table, keys, folder, log=None):
-    """Full bisection of the given points of a table under every history; returns (history, key) -> Found
-    and the CPU seconds of ngspice."""
+    """Full bisection of the given points of a table under each of its histories; returns (history, key)
+    -> Found and the CPU seconds of ngspice."""
     current = setting(spec, cell_name, corner_name)
-    targets = [(history, key) for key in keys for history in HISTORIES]
+    targets = [(history, key) for key in keys for history in histories_of(current.logic, table)]
     brackets = {target: current.brackets[kind_of(table)] for target in targets}
     session = Session(spec, current, table, folder, brackets, log=log)
     found = lockstep(session, brackets, current.steps,
@@ -1238,12 +1284,13 @@ def worst(results):
 
 
 def history_rows(setting, table, found):
-    """Rows of the table, the worse history at every point, and of each history; found is keyed by
+    """Rows of the table, the worst history at every point, and of each history; found is keyed by
     (history, point)."""
     rows_of = (lambda found: pulse_rows(setting, found)) if table == PULSE else (lambda found: table_rows(setting, table, found))
     keys = table_keys(setting, table)
-    histories = {history: rows_of({key: found[(history, key)] for key in keys}) for history in HISTORIES}
-    return rows_of({key: worst([found[(history, key)] for history in HISTORIES]) for key in keys}), histories
+    each = histories_of(setting.logic, table)
+    histories = {history: rows_of({key: found[(history, key)] for key in keys}) for history in each}
+    return rows_of({key: worst([found[(history, key)] for history in each]) for key in keys}), histories
 
 
 def write_tables(directory, setting, table, rows, histories):
@@ -1405,7 +1452,8 @@ class Records:
 
 def read_records(cell, corner_name, root=None):
     """Every constraint record of one cell (its name or specification entry) and corner, with the record
-    of each history, whose worse value every table point must be.
+    of each history, whose worst value every table point must be; a latch's transparent record holds its
+    setup and hold tables only.
 
     Any missing or garbled file, header, point or number raises RecordError.
     """
@@ -1418,25 +1466,36 @@ def read_records(cell, corner_name, root=None):
     records = read_tables(directory, cell_name, corner_name, manifest, logic)
     for history in HISTORIES:
         records.histories[history] = read_tables(directory / history, cell_name, corner_name, manifest, logic)
+    if TRANSPARENT in histories_of(logic, TABLES[0]):
+        slews = manifest["slew_index_ps"]
+        tables, failing, reference = read_grids(directory / TRANSPARENT, names[:-1], slews)
+        records.histories[TRANSPARENT] = Records(cell_name, corner_name, manifest, slews, tables, failing,
+                                                 reference, None, {}, {}, {})
     for table in names:
         for key in index_keys(logic, table, len(records.slews)):
             value = recorded_value(records, table, key)
-            each = [recorded_value(records.histories[history], table, key) for history in HISTORIES]
+            each = [recorded_value(records.histories[history], table, key) for history in histories_of(logic, table)]
             if value != max(each):
-                raise RecordError(f"{directory / table}.csv: {label(table, key)} is {value:g} ps, not the worse "
+                raise RecordError(f"{directory / table}.csv: {label(table, key)} is {value:g} ps, not the worst "
                                   f"history's {max(each):g} ps")
     return records
+
+
+def read_grids(directory, names, slews):
+    """Passing, failing and reference grids of the setup and hold tables named, by table."""
+    tables, failing, reference = {}, {}, {}
+    for table in names:
+        grids = read_grid(directory / f"{table}.csv", table, slews)
+        tables[table], failing[table] = grids["value_ps"], grids["failing_ps"]
+        if grids["reference_ps"] is not None:
+            reference[table] = grids["reference_ps"]
+    return tables, failing, reference
 
 
 def read_tables(directory, cell_name, corner_name, manifest, logic):
     names = table_names(logic)
     slews = manifest["slew_index_ps"]
-    tables, failing, reference = {}, {}, {}
-    for table in names[:-1]:
-        grids = read_grid(directory / f"{table}.csv", table, slews)
-        tables[table], failing[table] = grids["value_ps"], grids["failing_ps"]
-        if grids["reference_ps"] is not None:
-            reference[table] = grids["reference_ps"]
+    tables, failing, reference = read_grids(directory, names[:-1], slews)
     if logic.triggered:
         pulse, edges, pulse_failing, pulse_reference = read_flip_flop_pulse(directory / f"{PULSE}.csv", slews)
         return Records(cell_name, corner_name, manifest, slews, tables, failing, reference, None, edges,
@@ -1475,6 +1534,9 @@ def manifest_for(spec, current, run_id, cpu):
         extra = dict(kind=current.logic.kind)
     histories = dict(moved=moved, settled="the pin at its old level from the operating point through one CLK cycle "
                      "at the measured ramps; the reference from a transient of its own with the event two gaps long")
+    if TRANSPARENT in histories_of(current.logic, TABLES[0]):
+        histories[TRANSPARENT] = ("setup and hold only: CLK at its open level and D at its old level from the operating "
+                                  "point up to the closing edge; the reference as for settled")
     return dict(run_id=run_id, git_commit=git_commit(), spec_hash=spec["_hash"],
                 versions=spice.versions(expand(spec["kit"]["osdi"])), cell=current.cell, corner=current.corner,
                 slew_index_ps=current.slews, load_ff=spec["constraints"]["load_ff"],
@@ -1482,7 +1544,7 @@ def manifest_for(spec, current, run_id, cpu):
                 steps=current.steps, brackets_ps={kind: list(bracket) for kind, bracket in current.brackets.items()},
                 max_step_ps=round(current.step / PS, 6), gap_ps=round(current.gap / PS, 6),
                 tail_ps=round(current.tail / PS, 6), transient="DC operating point", histories=histories,
-                table_value="the worse of the histories at every point", **extra,
+                table_value="the worst of the histories at every point", **extra,
                 tables=current.tables, cpu_seconds=dict(cpu, total=round(sum(cpu.values()), 2)))
 
 
@@ -1593,8 +1655,8 @@ def recorded_value(records, table, key):
 
 
 def ci_rerun(spec, root=None):
-    """Rerun the ci profile's constraint points by full bisection under both histories and compare each with
-    its record; returns the problems.
+    """Rerun the ci profile's constraint points by full bisection under each history of the table and
+    compare each with its record; returns the problems.
 
     A clock gate's pulse entry is named min_pulse_width_high or min_pulse_width_low.
     """
@@ -1629,8 +1691,8 @@ def ci_rerun(spec, root=None):
 
 # SECOND SIMULATION
 def confirm(spec, cell_name, corner_name, table, d_slew, clk_slew, value_ps):
-    """The event at value + margin must pass under both histories and at value - margin must fail under
-    at least one; returns the problems.
+    """The event at value + margin must pass under every history of the table and at value - margin must
+    fail under at least one; returns the problems.
 
     For the pulse width d_slew must be None. A latch's two D edges must both pass above the value
     and at least one must fail below it. A clock gate's pulse is named by its side,
@@ -1654,12 +1716,12 @@ def confirm(spec, cell_name, corner_name, table, d_slew, clk_slew, value_ps):
             edges = [side] if side else EDGES
             if current.logic.triggered:
                 edges = [f"{side}_{edge}" for edge in EDGES]
-            trials = {(position, history, edge, clk_slew): value for history in HISTORIES
+            trials = {(position, history, edge, clk_slew): value for history in histories_of(current.logic, table)
                       for position, value in (("above", above), ("below", below)) for edge in edges}
             keys = {trial: (trial[1], (trial[2], clk_slew)) for trial in trials}
             table = PULSE
         else:
-            trials = {(position, history, d_slew, clk_slew): value for history in HISTORIES
+            trials = {(position, history, d_slew, clk_slew): value for history in histories_of(current.logic, table)
                       for position, value in (("above", above), ("below", below))}
             keys = {trial: (trial[1], (d_slew, clk_slew)) for trial in trials}
         for _, key in keys.values():
