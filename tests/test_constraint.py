@@ -176,26 +176,28 @@ def test_recorded_setup_delays(current):
     assert passing.reference_ps == failing.reference_ps
 
 
-def judged_settled(current, output):
+def judged_referenced(current, output, history="settled"):
     bracket = current.brackets["setup"]
-    benches = [constraint.bench_for(current, "setup_fall", POINT, str(n), 0.0, bracket, "settled") for n in range(2)]
+    benches = [constraint.bench_for(current, "setup_fall", POINT, str(n), 0.0, bracket, history) for n in range(2)]
     constraint.runs_of(benches)
     values = constraint.read_session(output, benches)
     return [constraint.judge(current, bench, values, "setup_fall") for bench in benches]
 
 
-def test_recorded_settled_session_passes_then_fails(current):
-    passing, failing = judged_settled(current, (CASE / "setup_fall_settled_session.out").read_text())
+@pytest.mark.parametrize("history", ["settled", "transparent"])
+def test_recorded_session_with_a_reference_run_passes_then_fails(current, history):
+    passing, failing = judged_referenced(current, (CASE / f"setup_fall_{history}_session.out").read_text(), history)
     assert bool(passing) and not failing
     assert passing.reference_ps == failing.reference_ps
     assert passing.delay_ps <= 1.1 * passing.reference_ps
     assert failing.delay_ps is None or failing.delay_ps > 1.1 * failing.reference_ps
 
 
-def test_recorded_settled_session_without_its_reference_fails(current):
-    output = (CASE / "setup_fall_settled_session.out").read_text()
+@pytest.mark.parametrize("history", ["settled", "transparent"])
+def test_recorded_session_without_its_reference_run_fails(current, history):
+    output = (CASE / f"setup_fall_{history}_session.out").read_text()
     with pytest.raises(spice.ToolFailure, match="missing measurement delay_0r"):
-        judged_settled(current, drop("delay_0r")(output))
+        judged_referenced(current, drop("delay_0r")(output), history)
 
 
 def drop(name):
@@ -320,7 +322,7 @@ def replayed(monkeypatch, directory, tables=None):
         records = constraint.read_records(cell_name, corner_name, CASE)
         calls.append((table, keys))
         found = {}
-        for history in constraint.HISTORIES:
+        for history in constraint.histories_of(constraint.setting(spec, cell_name, corner_name).logic, table):
             each = records.histories[history]
             for key in keys:
                 failing = (each.pulse_failing if table == constraint.PULSE else each.failing[table])[key[0]][key[1]]
@@ -358,9 +360,14 @@ def row_at(path, first, second=None):
     raise AssertionError(f"no row {first}, {second} in {path}")
 
 
+LATCH_HISTORIES = constraint.HISTORIES + (constraint.TRANSPARENT,)
+
+
 def record_files(directory, table):
-    """A table's file and each history's, so that an edit made to all of them keeps the table the worse history."""
-    return [directory / f"{table}.csv"] + [directory / history / f"{table}.csv" for history in constraint.HISTORIES]
+    """A table's file and each history's, so that an edit made to all of them keeps the table the worst history."""
+    logic = constraint.cell_logic(specification.cell(specification.load(), directory.parent.name))
+    histories = constraint.histories_of(logic, table)
+    return [directory / f"{table}.csv"] + [directory / history / f"{table}.csv" for history in histories]
 
 
 def test_changed_record_fails_rerun(case_spec, records_root, recorded_rerun):
@@ -369,7 +376,7 @@ def test_changed_record_fails_rerun(case_spec, records_root, recorded_rerun):
         path.write_text(path.read_text().replace(row, changed(path, row, "value_ps", 1.5)))
     problems = constraint.ci_rerun(case_spec, records_root)
     assert [problem.split(": rerun")[0] for problem in problems] == [
-        f"{CELL}/{CORNER}/setup_fall at (1, 2), {history}" for history in constraint.HISTORIES]
+        f"{CELL}/{CORNER}/setup_fall at (1, 2), {history}" for history in LATCH_HISTORIES]
 
 
 def test_changed_pulse_edge_fails_rerun(case_spec, records_root, recorded_rerun):
@@ -384,18 +391,21 @@ def test_changed_pulse_edge_fails_rerun(case_spec, records_root, recorded_rerun)
     assert len(problems) == 2 and all("min_pulse_width D fall at (3), " in problem for problem in problems)
 
 
-def test_changed_settled_record_alone_fails_rerun(case_spec, records_root, recorded_rerun):
+@pytest.mark.parametrize("history", LATCH_HISTORIES)
+def test_changed_record_of_one_history_alone_fails_rerun(case_spec, records_root, recorded_rerun, history):
+    """One history's value moved 20 ps below the others, with the table the worst of the rest."""
     directory = records_root / CELL / CORNER
-    settled, top = directory / "settled" / "setup_fall.csv", directory / "setup_fall.csv"
-    row = row_at(settled, 20, 80)
-    moved = row_at(directory / "moved" / "setup_fall.csv", 20, 80)
+    changed_file, top = directory / history / "setup_fall.csv", directory / "setup_fall.csv"
+    row = row_at(changed_file, 20, 80)
+    rest = [row_at(directory / other / "setup_fall.csv", 20, 80) for other in LATCH_HISTORIES if other != history]
+    greatest = max(rest, key=lambda line: float(line.split(",")[2]))
     fields = row.split(",")
-    fields[2] = f"{min(float(fields[2]), float(moved.split(',')[2])) - 20:g}"
+    fields[2] = f"{min(float(line.split(',')[2]) for line in rest + [row]) - 20:g}"
     fields[3] = f"{float(fields[2]) - 1:g}"
-    settled.write_text(settled.read_text().replace(row, ",".join(fields)))
-    top.write_text(top.read_text().replace(row_at(top, 20, 80), moved))
+    changed_file.write_text(changed_file.read_text().replace(row, ",".join(fields)))
+    top.write_text(top.read_text().replace(row_at(top, 20, 80), greatest))
     problems = constraint.ci_rerun(case_spec, records_root)
-    assert len(problems) == 1 and problems[0].startswith(f"{CELL}/{CORNER}/setup_fall at (1, 2), settled: rerun")
+    assert len(problems) == 1 and problems[0].startswith(f"{CELL}/{CORNER}/setup_fall at (1, 2), {history}: rerun")
 
 
 def test_garbled_record_fails_rerun(case_spec, records_root, recorded_rerun):
@@ -463,18 +473,24 @@ def test_confirm_margin_is_a_count_of_final_steps(current, threshold_session):
     margin = current.confirm_steps * constraint.final_step(current, "setup")
     assert constraint.confirm(specification.load(), CELL, CORNER, "setup_fall", 1, 1, 17.1875) == []
     (trials,) = threshold_session.asked
-    assert sorted(trials.values()) == [17.1875 - margin] * 2 + [17.1875 + margin] * 2
+    assert sorted(trials.values()) == [17.1875 - margin] * 3 + [17.1875 + margin] * 3
+    assert {key[1] for key in trials} == set(LATCH_HISTORIES)
+
+
+def test_confirm_of_a_latch_pulse_width_takes_two_histories(threshold_session):
+    assert constraint.confirm(specification.load(), CELL, CORNER, constraint.PULSE, None, 1, 25.5) == []
+    (trials,) = threshold_session.asked
     assert {key[1] for key in trials} == set(constraint.HISTORIES)
 
 
-@pytest.mark.parametrize("history", constraint.HISTORIES)
-def test_confirm_needs_both_histories_to_pass_above_the_value(threshold_session, history):
+@pytest.mark.parametrize("history", LATCH_HISTORIES)
+def test_confirm_needs_every_history_to_pass_above_the_value(threshold_session, history):
     threshold_session.boundaries[("setup_fall", history, (1, 1))] = 21.0
     problems = constraint.confirm(specification.load(), CELL, CORNER, "setup_fall", 1, 1, 17.1875)
     assert len(problems) == 1 and "fails at" in problems[0] and problems[0].endswith(history)
 
 
-@pytest.mark.parametrize("history", constraint.HISTORIES)
+@pytest.mark.parametrize("history", LATCH_HISTORIES)
 def test_confirm_passes_when_one_history_fails_below_the_value(threshold_session, history):
     threshold_session.boundaries[("setup_fall", history, (1, 1))] = 10.0
     assert constraint.confirm(specification.load(), CELL, CORNER, "setup_fall", 1, 1, 17.1875) == []

@@ -153,6 +153,83 @@ def test_reference_run_is_the_same_history_with_the_event_two_gaps_long(settings
         assert list(run.waves) == list(bench.waves)
 
 
+# TRANSPARENT BENCHES
+LATCHES = ["DHLx1_ASAP7_75t_R", "DLLx2_ASAP7_75t_R"]
+
+
+def transparent_cases(settings):
+    for cell, table, key, value in settled_cases(settings):
+        if cell in LATCHES and constraint.kind_of(table) != constraint.PULSE:
+            yield cell, table, key, value
+
+
+def test_transparent_benches(settings):
+    """CLK at its open level and D at its old level from the operating point, one closing CLK edge at the
+    measured ramp, and D's one edge value ps before (setup) or after (hold) it."""
+    count = 0
+    for cell, table, key, value in transparent_cases(settings):
+        current = settings[cell]
+        kind, edge = constraint.split_table(table)[1:]
+        bench = constraint.bench_for(current, table, key, "0", value, current.brackets[kind], constraint.TRANSPARENT)
+        opening, closing, open_level, closed_level = constraint.clock_edges(current)
+        clk, d = bench.waves["CLK"], bench.waves["D"]
+        new, old = constraint.levels(current, edge)
+        assert [level for _, level in clk] == [open_level, open_level, closed_level], (cell, table, key)
+        assert clk[2][0] - clk[1][0] == pytest.approx(constraint.ramp_seconds(current.slews[key[1]], current.header, closing))
+        assert [level for _, level in d] == [old, old, new]
+        assert d[2][0] - d[1][0] == pytest.approx(constraint.ramp_seconds(current.slews[key[0]], current.header, edge))
+        half = current.vdd / 2
+        close, change = crossings(clk, half)[0], crossings(d, half)[0]
+        separation = close - change if kind == "setup" else change - close
+        assert separation / constraint.PS == pytest.approx(value), (cell, table, key, value)
+        assert bench.old == old and bench.new == new
+        assert bench.criterion == ("hold" if kind == "hold" else "capture")
+        # Q is read for the stored value as D starts to move (setup) or a gap in, before anything moves (hold)
+        assert measured_at(bench, "pre_") == pytest.approx(d[1][0] if kind == "setup" else current.gap)
+        assert bench.stop > max(clk[2][0], d[2][0])
+        count += 1
+    assert count == 2 * 4 * 8 * 3         # cells, tables, points at the first and last CLK slew, values
+
+
+def test_transparent_reference_is_the_same_history_with_d_two_gaps_ahead(settings):
+    for cell, table, key, value in transparent_cases(settings):
+        current = settings[cell]
+        kind = constraint.kind_of(table)
+        bench = constraint.bench_for(current, table, key, "0", value, current.brackets[kind], constraint.TRANSPARENT)
+        run = bench.reference_run
+        if kind == "hold":
+            assert run is None and "reference" not in bench.names
+            continue
+        assert bench.names["reference"] == run.names["delay"] == "delay_0r" and run.conditional == []
+        clk, d = run.waves["CLK"], run.waves["D"]
+        assert clk[0][1] == bench.waves["CLK"][0][1] and len(clk) == 3 and len(d) == 3
+        assert clk[1][0] - d[2][0] == pytest.approx(2 * current.gap), (cell, table, key)
+
+
+def test_histories_of_each_table(settings):
+    """A latch's setup and hold have the transparent history as well; its pulse width and every table of
+    a clock gate or flip-flop have the moved and settled ones."""
+    three = constraint.HISTORIES + (constraint.TRANSPARENT,)
+    for cell, current in settings.items():
+        for table in current.tables:
+            latch = cell in LATCHES and constraint.kind_of(table) != constraint.PULSE
+            assert constraint.histories_of(current.logic, table) == (three if latch else constraint.HISTORIES)
+    latch = settings["DLLx2_ASAP7_75t_R"]
+    assert constraint.histories_of(latch.logic, constraint.PULSE) == constraint.HISTORIES
+
+
+@pytest.mark.parametrize("cell, table, key", [
+    ("DHLx1_ASAP7_75t_R", constraint.PULSE, ("rise", 1)),
+    ("ICGx1_ASAP7_75t_R", "ENA_setup_rise", (1, 1)),
+    ("DFFHQNx2_ASAP7_75t_R", "D_hold_fall", (1, 1)),
+])
+def test_no_transparent_bench_outside_latch_setup_and_hold(settings, cell, table, key):
+    current = settings[cell]
+    bracket = current.brackets[constraint.kind_of(table)]
+    with pytest.raises(constraint.KitError, match="has no transparent history"):
+        constraint.bench_for(current, table, key, "0", 30.0, bracket, constraint.TRANSPARENT)
+
+
 def test_moved_history_is_the_default_and_an_unknown_one_fails(settings):
     current = settings["DHLx1_ASAP7_75t_R"]
     bracket = current.brackets["setup"]
@@ -234,17 +311,25 @@ def found_for(current, table, values):
         reference_ps = 100.0
 
     return {(history, key): constraint.Found(values[history](key), values[history](key) - 0.5, Reference())
-            for history in constraint.HISTORIES for key in constraint.table_keys(current, table)}
+            for history in constraint.histories_of(current.logic, table) for key in constraint.table_keys(current, table)}
 
 
-def test_table_takes_the_worse_history_at_every_point(settings):
-    current = settings["DHLx1_ASAP7_75t_R"]
-    values = {"moved": lambda key: 10.0 + key[0], "settled": lambda key: 12.0 - key[1]}
+@pytest.mark.parametrize("cell", ["DHLx1_ASAP7_75t_R", "DLLx2_ASAP7_75t_R"])
+def test_table_takes_the_worst_history_at_every_point(settings, cell):
+    """Each of the three histories is the greatest at some points, and in each order of the other two."""
+    current = settings[cell]
+    values = {"moved": lambda key: 10.0 + key[0], "settled": lambda key: 12.0 - key[1],
+              "transparent": lambda key: 11.5 + (key[0] == key[1])}
     rows, histories = constraint.history_rows(current, "setup_rise", found_for(current, "setup_rise", values))
+    chosen = set()
     for row in rows:
-        i, j = current.slews.index(row["d_slew_ps"]), current.slews.index(row["clk_slew_ps"])
-        assert row["value_ps"] == max(10.0 + i, 12.0 - j)
+        key = current.slews.index(row["d_slew_ps"]), current.slews.index(row["clk_slew_ps"])
+        each = {history: value(key) for history, value in values.items()}
+        assert row["value_ps"] == max(each.values())
+        chosen.add(max(each, key=each.get))
+    assert chosen == set(values)
     assert [row["value_ps"] for row in histories["moved"]] == [10.0 + i for i in range(4) for _ in range(4)]
+    assert [row["value_ps"] for row in histories["transparent"]] == [11.5 + (i == j) for i in range(4) for j in range(4)]
 
 
 def test_pulse_takes_the_worse_history_then_the_greater_edge(settings):
@@ -272,18 +357,25 @@ def written(tmp_path, settings, cell, values):
     return directory
 
 
-HISTORY_VALUES = {"moved": lambda key: 10.0 if key[-1] % 2 else 14.0, "settled": lambda key: 12.0}
+HISTORY_VALUES = {"moved": lambda key: 10.0 if key[-1] % 2 else 14.0, "settled": lambda key: 12.0,
+                  "transparent": lambda key: 13.0 if key[0] == 2 else 9.0}
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_records_read_with_both_histories(tmp_path, settings, cell):
+def test_records_read_with_every_history(tmp_path, settings, cell):
     written(tmp_path, settings, cell, HISTORY_VALUES)
     records = constraint.read_records(cell, CORNER, tmp_path)
-    assert set(records.histories) == set(constraint.HISTORIES)
+    latch = cell in LATCHES
+    assert set(records.histories) == set(constraint.HISTORIES + ((constraint.TRANSPARENT,) if latch else ()))
     for table in settings[cell].tables:
+        histories = constraint.histories_of(settings[cell].logic, table)
         for key in constraint.table_keys(settings[cell], table):
-            assert constraint.recorded_value(records, table, key) == max(value(key) for value in HISTORY_VALUES.values())
+            assert constraint.recorded_value(records, table, key) == max(HISTORY_VALUES[history](key)
+                                                                        for history in histories)
             assert constraint.recorded_value(records.histories["settled"], table, key) == 12.0
+            if constraint.TRANSPARENT in histories:
+                assert constraint.recorded_value(records.histories["transparent"], table, key) == HISTORY_VALUES["transparent"](key)
+    assert not (constraint.record_dir(cell, CORNER, tmp_path) / "transparent" / "min_pulse_width.csv").exists()
 
 
 @pytest.mark.parametrize("folder, factor", [("settled", 1.5), ("moved", 1.5), (".", 1.5), (".", 0.5)])
@@ -295,7 +387,23 @@ def test_a_table_that_is_not_the_worse_history_fails(tmp_path, settings, folder,
     fields = lines[1].split(",")
     fields[2], fields[3] = f"{float(fields[2]) * factor:g}", f"{float(fields[2]) * factor - 1:g}"
     path.write_text("\n".join([lines[0], ",".join(fields)] + lines[2:]) + "\n")
-    with pytest.raises(constraint.RecordError, match="not the worse history"):
+    with pytest.raises(constraint.RecordError, match="not the worst history"):
+        constraint.read_records(cell, CORNER, tmp_path)
+
+
+@pytest.mark.parametrize("folder, factor", [("transparent", 1.5), ("transparent", 1.001), (".", 0.999)])
+def test_a_latch_table_below_its_transparent_history_fails(tmp_path, settings, folder, factor):
+    """At (2, 1) the transparent history, 13 ps, is the greatest; a table point just below it, or a
+    transparent value just above the table, fails."""
+    cell = "DLLx2_ASAP7_75t_R"
+    directory = written(tmp_path, settings, cell, HISTORY_VALUES)
+    path = directory / folder / "hold_rise.csv"
+    row = [line for line in path.read_text().splitlines() if line.startswith("160,40,")][0]
+    fields = row.split(",")
+    assert float(fields[2]) == 13.0
+    fields[2], fields[3] = f"{13.0 * factor:.6g}", f"{13.0 * factor - 1:.6g}"
+    path.write_text(path.read_text().replace(row, ",".join(fields)))
+    with pytest.raises(constraint.RecordError, match="not the worst history's"):
         constraint.read_records(cell, CORNER, tmp_path)
 
 
@@ -306,6 +414,20 @@ def test_a_table_that_is_not_the_worse_history_fails(tmp_path, settings, folder,
 ])
 def test_missing_or_garbled_history_fails(tmp_path, settings, damage):
     cell = "DFFHQNx2_ASAP7_75t_R"
+    damage(written(tmp_path, settings, cell, HISTORY_VALUES))
+    with pytest.raises(constraint.RecordError):
+        constraint.read_records(cell, CORNER, tmp_path)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda directory: shutil.rmtree(directory / "transparent"),
+    lambda directory: (directory / "transparent" / "setup_fall.csv").unlink(),
+    lambda directory: (directory / "transparent" / "hold_rise.csv").write_text("d_slew_ps,clk_slew_ps\n1,2\n"),
+    lambda directory: (directory / "transparent" / "setup_rise.csv").write_text(
+        (directory / "transparent" / "setup_rise.csv").read_text().replace("\n10,10,", "\n10,10,x", 1)),
+])
+def test_missing_or_garbled_transparent_history_fails(tmp_path, settings, damage):
+    cell = "DHLx1_ASAP7_75t_R"
     damage(written(tmp_path, settings, cell, HISTORY_VALUES))
     with pytest.raises(constraint.RecordError):
         constraint.read_records(cell, CORNER, tmp_path)

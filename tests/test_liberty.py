@@ -151,7 +151,7 @@ def test_constraint_groups_follow_the_closing_edge(written):
 def test_constraint_values_by_position(spec, written):
     values = liberty.constraint_values(spec, liberty.library_figures(written), CORNER)
     assert values[CELL, "setup_rise", 0, 3] == pytest.approx(-46.875)
-    assert values[CELL, "setup_rise", 3, 0] == pytest.approx(43.75)
+    assert values[CELL, "setup_rise", 3, 0] == pytest.approx(44.5312)
     assert values[CELL, "hold_rise", 1, 0] == pytest.approx(-1.17188)
     assert len(values) == 64
 

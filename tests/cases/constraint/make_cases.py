@@ -2,7 +2,8 @@
 
 Run from the project root after `opvar kit`: build/venv/bin/python tests/cases/constraint/make_cases.py
 Every session takes its values from the case records copied from results/constraint: the passing and
-the last failing end of one point, under the moved history, and for setup_fall under the settled one.
+the last failing end of one point, under the moved history, and for setup_fall under the settled and
+the transparent ones.
 """
 
 import json
@@ -16,7 +17,7 @@ HERE = Path(__file__).parent
 CELL = "DHLx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
 POINT = (1, 1)
-SESSIONS = [("setup_fall", "moved"), ("hold_rise", "moved"), ("setup_fall", "settled")]
+SESSIONS = [("setup_fall", "moved"), ("hold_rise", "moved"), ("setup_fall", "settled"), ("setup_fall", "transparent")]
 GATE = "ICGx1_ASAP7_75t_R"
 GATE_POINT = (1, 1)
 GATE_PULSE_SLEW = 1
