@@ -4,7 +4,8 @@ Design review findings
 The design review of the plan found nine cases before any code was written,
 a second review of the plan added four, the review of the first slice added
 two (R3), the review of the ring-frame change added five (F1 to F5), the
-review of the sigma-bench change five (S1 to S5), and issue 42 one (C1).
+review of the sigma-bench change five (S1 to S5), issue 42 one (C1) and
+issue 45 one (C2).
 Each row gives the failing case in our words, its severity, what we changed,
 and the test or run that covers it. A row whose part comes in a later slice says so and is on
 ``signoff/pending``.
@@ -350,3 +351,11 @@ and the test or run that covers it. A row whose part comes in a later slice says
      - Operating-point start; every point the worse of moved and settled
        histories.
      - ``tests/test_settled_setup.py``
+   * - C2
+     - Both latch histories opened the latch shortly before the event; held
+       transparent from the operating point, DLLx2 failed its 129.30 ps
+       (10 / 640 ps, 0.50 V).
+     - high
+     - A transparent history for latch setup and hold; every point the worst
+       of three.
+     - ``tests/test_transparent_setup.py``

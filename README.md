@@ -30,7 +30,7 @@ The project needs the machine's `signoff` command. `make test` runs `signoff run
 | `opvar study ring` | runs a shard of ring samples and appends each row to its record under `results/ring/`; a cell ring varies its DUTs alone, and the variants `all` and `switches` vary every device or the switches alone |
 | `opvar study ring --scheduler ADDRESS` | the same, with the samples run by the workers of a Dask distributed scheduler; rows are still written here in sample order |
 | `opvar study nominal` | runs the delay, slew, energy and pin-capacitance tables of a cell and corner into `results/nominal/` |
-| `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch, clock gate or flip-flop and corner into `results/constraint/`, each point the worse of two input histories whose own tables are recorded beside it; with `--tables` and `--reason` it runs some tables of a committed record again and notes why in its manifest |
+| `opvar study constraint` | runs the setup, hold and minimum pulse width tables of a latch, clock gate or flip-flop and corner into `results/constraint/`, each point the worst of its input histories (moved and settled, and for a latch's setup and hold transparent as well), whose own tables are recorded beside it; with `--tables` and `--reason` it runs some tables of a committed record again and notes why in its manifest |
 | `opvar study leakage` | runs the leakage of every state and the passive pin energy of a latch, clock gate or flip-flop and corner into `results/leakage/` |
 | `opvar study bench` | runs a shard of the flip-flop or latch clock-to-Q bench into `results/bench/` |
 | `opvar bench sample`, `opvar bench check` | one bench sample with its figures; the flip-flops' data-lead check, the reruns, the clock-to-Q check of flip-flops and latches against the written library and the half-step rerun |

@@ -415,12 +415,15 @@ DLLx2 at 0.50 V needs about 8.4 Newton iterations per time point in these benche
 
 Setup and hold of D are taken against the closing edge of CLK (falling for DHLx1, rising for DLLx2), for D rising and falling, on a 4 x 4 template of D slew by CLK slew (5, 20, 80 and 320 ps at 0.70 V, 10, 40, 160 and 640 ps at 0.50 V). Q carries 2.88 fF. Times are between the 50 % points of D and CLK.
 
-Every transient starts from the DC operating point, with each source at its first value. What a cell needs depends on how its pins moved before the measured edge, so every point is bisected under two input histories and the table takes the greater, more demanding value. Each history's own table is recorded beside it, in the folders `moved/` and `settled/` of the cell's record, and the record reader refuses a table that is not the worse of the two at every point.
+Every transient starts from the DC operating point, with each source at its first value. What a cell needs depends on how its pins moved before the measured edge, so every point is bisected under two input histories, a latch's setup and hold under three, and the table takes the greatest, most demanding value. Each history's own table is recorded beside it, in the folders `moved/`, `settled/` and, for a latch, `transparent/` (setup and hold tables only) of the cell's record, and the record reader refuses a table that is not the worst of its histories at every point.
 
 | History | Before the measured event |
 |---|---|
 | moved | the cell stores the old value with 10 ps CLK edges, takes a reference capture in the same transient with the pin at its new level, and stores the old value again, so the pin returns to its old level 0.4 to 0.9 ns (0.70 V) or 1.0 to 2.2 ns (0.50 V) before the measured edge of a setup |
 | settled | the pin holds its old level from the operating point through one CLK cycle at the measured ramps, which stores the old value, and moves only in the measured event. The reference comes from a transient of its own in the same history, with the two edges of the event two gaps apart, from the end of one ramp to the start of the next. It is simulated in the first session of a search and kept for the later ones |
+| transparent | latch setup and hold only: CLK at its open level and D at its old level from the operating point, as through a long open phase, up to the closing edge at the measured ramp; D moves only in the measured event. The reference is taken as for settled |
+
+A latch opened shortly before the event, as under the moved and settled histories, keeps the nodes between its stacked devices away from their DC levels for tens to hundreds of nanoseconds after the opening edge. That moves D to Q by 0.5 to 2 ps, and behind a 640 ps CLK ramp, where D to Q near the 10 % push-out falls by less than 0.1 ps per ps of setup, it moves the setup by up to 18 ps. The transparent history has no opening edge.
 
 For a pulse width the pin is D of a latch or flip-flop, or ENA before a clock gate's low pulse, and under both histories it moves to its new level while the cell is opaque, about one gap before the measured pulse. ENA stays high through a clock gate's high pulse.
 
@@ -430,17 +433,19 @@ For a pulse width the pin is D of a latch or flip-flop, or ENA before a clock ga
 | hold | Q never leaves the stored rail by 10 % of VDD or more, and ends on it |
 | minimum pulse width | an enabling pulse gives a CLK to Q delay at most 10 % above that of a long pulse, and Q holds the new value; the table takes the greater of D rising and D falling |
 
-A larger separation or width passes and a smaller one fails. Each search first checks that the high end of its bracket passes and the low end fails, and a bracket that does not hold the boundary stops the study with the table, point and history named. It then halves the bracket exactly ten times. All 16 points of a table advance together under both histories, one ngspice session per step, each point and history at its own trial value. The maximum step is 1 ps at 0.70 V and 2 ps at 0.50 V. Halving it on DHLx1's setup_fall, hold_rise and pulse width moved no hold_rise end at 0.70 V, no pulse width by more than 0.0002 ps, and setup_fall and hold_rise at 0.50 V by at most one final bisection step (0.98 ps). setup_fall at 0.70 V did not run at the half step, because a moved trial stopped on "timestep too small" at the end of its 6.25 ps D ramp. These half-step runs used the study's code at d14b716, and their rows were not kept.
+A larger separation or width passes and a smaller one fails. Each search first checks that the high end of its bracket passes and the low end fails, and a bracket that does not hold the boundary stops the study with the table, point and history named. It then halves the bracket exactly ten times. All 16 points of a table advance together under each of its histories, one ngspice session per step, each point and history at its own trial value. The maximum step is 1 ps at 0.70 V and 2 ps at 0.50 V. Halving it on DHLx1's setup_fall, hold_rise and pulse width moved no hold_rise end at 0.70 V, no pulse width by more than 0.0002 ps, and setup_fall and hold_rise at 0.50 V by at most one final bisection step (0.98 ps). setup_fall at 0.70 V did not run at the half step, because a moved trial stopped on "timestep too small" at the end of its 6.25 ps D ramp. These half-step runs used the study's code at d14b716, and their rows were not kept.
 
 Each transient stops two and a half steps and a seventh of a step after its judged end. Settled pulse trials of DHLx1 at 0.50 V, of DLLx2 at 0.70 V and a settled ENA setup trial of ICGx1 at 0.50 V stopped on "timestep too small" at the stop itself when it lay two and a half steps after the end, and ran with the later stop.
 
 At the slowest CLK slew the minimum pulse is narrower than its own edges (82 to 101 ps against a 400 ps ramp at 0.70 V). Such a pulse is a triangle cut where the two ramps meet, and it still passes the value.
 
-A second simulation holds each written library: at one setup and one hold point per cell, chosen where the value lies well away from zero and from the other D edge's, the event is simulated again under both histories at the value read back from the library plus three final bisection steps (both must pass) and minus three (at least one must fail). On every table point (1, 1) and pulse width at slew 1 of both latches and corners, 19 of the 20 recorded values were confirmed, and all 20 doubled and 19 of the 20 exchanged values were caught on value. The twentieth is DHLx1 setup_rise at 0.70 V, 1.17188 ps, which is also setup_fall's exchanged value. Three steps below it lies 0.000005 ps, where the D ramp starts 5 x 10^-18 s after the CLK ramp, and ngspice stops there on "timestep too small", which fails the confirmation as a tool failure. These confirmations ran at d14b716. A doubled value cannot be caught where its magnitude is under the margin (1.17 ps at 0.70 V, 2.93 ps at 0.50 V), which holds for five points of the committed latch tables. Exchanged edges cannot be caught where the two edges differ by less than the margin: DLLx2 hold at (3, 0) and (3, 1) at 0.70 V, and DLLx2 setup at (0, 0) and (1, 0) at 0.50 V.
+A second simulation holds each written library: at one setup and one hold point per cell, chosen where the value lies well away from zero and from the other D edge's, the event is simulated again under each history of the table at the value read back from the library plus three final bisection steps (all must pass) and minus three (at least one must fail). On every table point (1, 1) and pulse width at slew 1 of both latches and corners, 19 of the 20 recorded values were confirmed, and all 20 doubled and 19 of the 20 exchanged values were caught on value. The twentieth is DHLx1 setup_rise at 0.70 V, 1.17188 ps, which is also setup_fall's exchanged value. Three steps below it lies 0.000005 ps, where the D ramp starts 5 x 10^-18 s after the CLK ramp, and ngspice stops there on "timestep too small", which fails the confirmation as a tool failure. These confirmations ran at d14b716. A doubled value cannot be caught where its magnitude is under the margin (1.17 ps at 0.70 V, 2.93 ps at 0.50 V), which holds for five points of the committed latch tables. Exchanged edges cannot be caught where the two edges differ by less than the margin: DLLx2 hold at (3, 0) and (3, 1) at 0.70 V, and DLLx2 setup at (0, 0) and (1, 0) at 0.50 V.
 
 `tests/test_settled_setup.py` simulates one point apart from the benches, with a deck of its own (`tests/cases/constraint/settled_setup.sp`): DFFHQNx2 D setup with D rising at 640 / 640 ps and 0.50 V, from the operating point with D low through an earlier CLK pulse, at the setup that the committed library carries, against a reference with D 1.2 ns ahead. At the written 59.96 ps QN falls 366.58 ps after CLK against a reference of 341.85 ps (+7.2 %). At 58.98 ps, the bisection's last failing value, the same deck gives 376.29 ps (+10.08 %), and at 20 ps QN does not fall.
 
-CI reruns one constraint point per cell and corner by the full bisection under both histories and holds each history to its record within the largest of 1 %, 0.5 ps and one final bisection step.
+`tests/test_transparent_setup.py` does the same for a latch with a deck of its own (`tests/cases/constraint/transparent_setup.sp`): DLLx2 D setup with D rising at 10 / 640 ps and 0.50 V, CLK and D low from the operating point, D rising at the setup that the committed library carries ahead of the 640 ps closing ramp, against a reference with D 1.2 ns ahead. At the written 147.85 ps Q rises 71.37 ps after D against a reference of 64.94 ps (+9.90 %). At 146.88 ps, the bisection's last failing value, the same deck gives +10.003 %, and at 129.30 ps, the settled history's value, +12.0 %.
+
+CI reruns one constraint point per cell and corner by the full bisection under each history of its table and holds each history to its record within the largest of 1 %, 0.5 ps and one final bisection step.
 
 A clock gate's latch closes on the rising CLK edge, so setup and hold of ENA (with SE low) and of SE (with ENA low) are taken against that edge, on the same 4 x 4 template, with 2.88 fF on GCLK. Every bench holds CLK low from time zero (200 ps at 0.70 V, 500 ps at 0.50 V) before its first edge. Under the moved history the latch loads 1 in that time, a long pulse gives the reference CLK to GCLK delay, and an unmeasured pulse stores the old value. Under the settled history the pin sits at the level the latch is to hold from the operating point, and one CLK pulse at the measured ramps follows. A setup with the pin falling takes its reference from that pulse, which the latch holding 1 passes to GCLK.
 
@@ -476,14 +481,14 @@ A flip-flop has no reset. Under the moved history every bench stores the old val
 
 A late edge can slow or spoil a capture that moves QN, and it can flip a stored value that QN already shows, so the two hold histories differ in kind. Each pulse side takes the greater of capturing D rising and D falling. SDFHx1 has 13 tables (setup and hold of D, SE and SI for both edges, and the pulse widths), DFFHQNx2 five. The 10 uOhm shorts are raised in the prepared netlist (see Kit preparation), so the flip-flop decks keep the default current tolerance.
 
-The settled history is the worse at these counts of points, and the moved history or both together set the rest:
+Between the moved and settled histories, the settled one is the greater at these counts of points, and the moved one or both together at the rest:
 
 | Cell and corner | Setup | Hold | Pulse width | Largest settled over moved (ps) | Largest moved over settled (ps) | CPU-s | Run |
 |---|---|---|---|---|---|---|---|
-| DHLx1, 0.70 V | 16 of 32 | 0 of 32 | 0 of 8 | 0.78, setup_rise at (2, 1) | 0.39, setup_fall at (0, 0) | 754 | constraint-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261223T070027 |
-| DHLx1, 0.50 V | 22 of 32 | 0 of 32 | 0 of 8 | 3.91, setup_fall at (1, 3) | 0.98, setup_fall at (2, 1) | 691 | constraint-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261223T074303 |
-| DLLx2, 0.70 V | 22 of 32 | 0 of 32 | 2 of 8 | 3.91, setup_fall at (3, 0) | 2.34, hold_fall at (3, 0) | 787 | constraint-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261223T074408 |
-| DLLx2, 0.50 V | 25 of 32 | 0 of 32 | 2 of 8 | 20.51, setup_rise at (1, 3) | 5.86, hold_fall at (3, 2) | 1,140 | constraint-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261223T074408 |
+| DHLx1, 0.70 V | 16 of 32 | 0 of 32 | 0 of 8 | 0.78, setup_rise at (2, 1) | 0.39, setup_fall at (0, 0) | 1,790 | constraint-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261223T152503 |
+| DHLx1, 0.50 V | 22 of 32 | 0 of 32 | 0 of 8 | 3.91, setup_fall at (1, 3) | 0.98, setup_fall at (2, 1) | 2,153 | constraint-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261223T152503 |
+| DLLx2, 0.70 V | 22 of 32 | 0 of 32 | 2 of 8 | 3.91, setup_fall at (3, 0) | 2.34, hold_fall at (3, 0) | 2,578 | constraint-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261223T152503 |
+| DLLx2, 0.50 V | 25 of 32 | 0 of 32 | 2 of 8 | 20.51, setup_rise at (1, 3) | 5.86, hold_fall at (3, 2) | 3,119 | constraint-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261223T152503 |
 | ICGx1, 0.70 V | 25 of 64 | 0 of 64 | 0 of 8 | 0.78, SE_setup_rise at (3, 3) | 0.78, ENA_hold_rise at (2, 3) | 2,353 | constraint-ICGx1_ASAP7_75t_R-tt_0p70v_25c-20261223T070024 |
 | ICGx1, 0.50 V | 22 of 64 | 0 of 64 | 0 of 8 | 1.95, ENA_setup_rise at (3, 2) | 2.93, ENA_hold_rise at (3, 3) | 2,264 | constraint-ICGx1_ASAP7_75t_R-tt_0p50v_25c-20261223T081508 |
 | ICGx3, 0.70 V | 27 of 64 | 0 of 64 | 0 of 8 | 0.78, SE_setup_rise at (3, 3) | 1.17, ENA_hold_rise at (3, 3) | 2,569 | constraint-ICGx3_ASAP7_75t_R-tt_0p70v_25c-20261223T070024 |
@@ -494,6 +499,28 @@ The settled history is the worse at these counts of points, and the moved histor
 | SDFHx1, 0.50 V | 92 of 96 | 0 of 96 | 3 of 16 | 13.67, D_setup_fall at (3, 3) | 90.82, SE_hold_fall at (3, 0) | 6,095 | constraint-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261223T081508 |
 
 At 640 / 640 ps and 0.50 V the settled history sets DFFHQNx2 D setup rising at 59.96 ps, where the moved history needs 52.15 ps, DLLx2 D setup falling at 19.92 ps (moved 14.06 ps), SDFHx1 D setup falling at 1.37 ps (-12.30 ps), its SE setup rising and falling at 68.75 and -8.40 ps (63.87 and -16.21 ps) and its SI setup falling at -14.26 ps (-22.07 ps). SDFHx1 D setup falling is 21.88 ps at 10 / 10 ps (17.97 ps), and 0.39 ps at 320 / 320 ps and 0.70 V (-2.73 ps). The latches' and flip-flops' hold tables are the moved history's at every point, and there the two histories lie furthest apart: SDFHx1 D hold falling at 640 / 640 ps and 0.50 V needs 59.96 ps after a moved pin and 4.30 ps after a settled one. The clock gates' hold with the pin falling at 640 / 640 ps and 0.50 V is the same under both histories, -160.74 ps for ICGx1 ENA and -165.63 ps for ICGx3 ENA.
+
+The transparent history is greater than both others at these counts of latch points. It sets no hold point, and no table point went below its value under the two other histories, whose tables the latch runs named above gave again to the last digit:
+
+| Cell and corner | Setup | Hold | Largest transparent over the greater of the others (ps) |
+|---|---|---|---|
+| DHLx1, 0.70 V | 22 of 32 | 0 of 32 | 1.56, setup_fall at (0, 3) and (1, 3) |
+| DHLx1, 0.50 V | 25 of 32 | 0 of 32 | 8.79, setup_fall at (0, 3) and (2, 3) |
+| DLLx2, 0.70 V | 16 of 32 | 0 of 32 | 2.34, setup_rise at (0, 3) |
+| DLLx2, 0.50 V | 16 of 32 | 0 of 32 | 18.56, setup_rise at (0, 3) |
+
+At the slowest CLK slew and 0.50 V the three histories give, in ps (moved, settled, transparent, the last being the table's value):
+
+| Table point (D slew / CLK slew) | Moved | Settled | Transparent |
+|---|---|---|---|
+| DLLx2 setup_rise, 10 / 640 ps | 109.77 | 129.30 | 147.85 |
+| DLLx2 setup_rise, 40 / 640 ps | 103.91 | 124.41 | 141.99 |
+| DLLx2 setup_rise, 160 / 640 ps | 70.70 | 82.42 | 99.02 |
+| DHLx1 setup_fall, 10 / 640 ps | 134.18 | 135.16 | 143.95 |
+| DHLx1 setup_fall, 160 / 640 ps | 94.14 | 96.09 | 104.88 |
+| DHLx1 setup_fall, 10 / 160 ps | 45.31 | 45.31 | 48.24 |
+
+At 0.70 V DLLx2 setup_rise at 5 / 320 ps is 27.34 ps (settled 25.00 ps).
 
 ### Leakage and passive energy
 
@@ -744,12 +771,12 @@ The nominal models of each latch and corner cost, in CPU-s of ngspice (delay, sl
 
 | Cell and corner | Tables | Constraints | Leakage | Total | Table run (the constraint and leakage runs are listed above) |
 |---|---|---|---|---|---|
-| DHLx1, 0.70 V | 509 | 754 | 143 | 1,406 | nominal-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261220T194325 |
-| DHLx1, 0.50 V | 642 | 691 | 154 | 1,487 | nominal-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261220T194325 |
-| DLLx2, 0.70 V | 628 | 787 | 143 | 1,558 | nominal-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T192850 |
-| DLLx2, 0.50 V | 1,983 | 1,140 | 136 | 3,259 | nominal-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T193534 |
+| DHLx1, 0.70 V | 509 | 1,790 | 143 | 2,442 | nominal-DHLx1_ASAP7_75t_R-tt_0p70v_25c-20261220T194325 |
+| DHLx1, 0.50 V | 642 | 2,153 | 154 | 2,949 | nominal-DHLx1_ASAP7_75t_R-tt_0p50v_25c-20261220T194325 |
+| DLLx2, 0.70 V | 628 | 2,578 | 143 | 3,349 | nominal-DLLx2_ASAP7_75t_R-tt_0p70v_25c-20261220T192850 |
+| DLLx2, 0.50 V | 1,983 | 3,119 | 136 | 5,238 | nominal-DLLx2_ASAP7_75t_R-tt_0p50v_25c-20261220T193534 |
 
-The two latches at both corners took 7,710 CPU-s, about 2.1 CPU-h, against the 10 CPU-h the architecture gives for all six cells.
+The two latches at both corners took 13,978 CPU-s, about 3.9 CPU-h, against the 10 CPU-h the architecture gives for all six cells. The latch constraint runs ran four records at a time with two workers each, eight ngspice processes on the eight cores.
 
 The clock gates, in the same order (the leakage runs are listed above):
 
@@ -771,7 +798,7 @@ The flip-flops, in the same order:
 | SDFHx1, 0.70 V | 840 | 5,161 | nominal-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261221T132817 | constraint-SDFHx1_ASAP7_75t_R-tt_0p70v_25c-20261223T081508 |
 | SDFHx1, 0.50 V | 1,053 | 6,095 | nominal-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261221T132817 | constraint-SDFHx1_ASAP7_75t_R-tt_0p50v_25c-20261223T081508 |
 
-The constraint runs of all six cells shared the eight cores with up to 98 ngspice processes at a time, so these CPU times stand above those of an idle machine. Every point runs under both input histories, and the settled one adds a reference transient to the first session of each search. An SDFHx1 constraint table costs 378 to 487 CPU-s, about half a latch's whole set at the same corner, because every trial clocks in the old value and the moved history holds a reference capture. The constraint tables of the two flip-flops took 4.2 CPU-h, so the nominal models of the six cells, without the flip-flop leakage, come to about 12 CPU-h against the 10 CPU-h of the architecture's budget.
+The constraint runs of the clock gates and flip-flops shared the eight cores with up to 98 ngspice processes at a time, so these CPU times stand above those of an idle machine. Every point runs under the moved and settled histories, a latch's setup and hold under the transparent one as well, and the settled and transparent ones add a reference transient to the first session of each search that needs one. An SDFHx1 constraint table costs 378 to 487 CPU-s, about half a latch's whole set at the same corner, because every trial clocks in the old value and the moved history holds a reference capture. The constraint tables of the two flip-flops took 4.2 CPU-h, so the nominal models of the six cells, without the flip-flop leakage, come to about 14 CPU-h against the 10 CPU-h of the architecture's budget.
 
 The falling CLK to GCLK table costs about twice the rising one, because CLK stays high for the tail before each measured fall. The clock-gate leakage costs seven to ten times that of a latch, because of the 20 ns pin-energy windows. DLLx2 at 0.50 V is the outlier for the Newton iterations noted under "Nominal models".
 
