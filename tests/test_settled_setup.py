@@ -1,31 +1,18 @@
-from pathlib import Path
-
 import pytest
 
-from opvar import liberty, spice
-from opvar.kit import BUILD, expand
+from opvar import spice
+from setup_decks import run_case, written_setup
 
-CASES = Path(__file__).parent / "cases" / "constraint"
-ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = ROOT / "lib" / "opvar_asap7sc7p5t_SEQ_RVT_TT_0p50v_25c.lib"
 CELL = "DFFHQNx2_ASAP7_75t_R"
 CLK_HALF_PS = 5201.0               # 50 % of the measured CLK ramp in the deck
 D_RAMP_PS = 800.0                  # 0 to 100 % of a 640 ps 10 to 90 % slew
 
 
-def written_setup(spec):
-    values = liberty.constraint_values(spec, liberty.library_figures(LIBRARY), "tt_0p50v_25c")
-    return values[CELL, "D_setup_rise", 3, 3]
-
-
 def settled_capture(spec, setup_ps, folder):
     """CLK to QN of the capture at setup_ps and of the reference, QN at the stop, in V and ps."""
     start = CLK_HALF_PS - setup_ps - D_RAMP_PS / 2
-    deck = (CASES / "settled_setup.sp").read_text().format(
-        models=expand(spec["kit"]["models_dir"]) / "7nm_TT.pm", netlist=(BUILD / f"{CELL}.sp").resolve(),
-        setup=f"{setup_ps:g}", start=f"{start:.4f}", end=f"{start + D_RAMP_PS:.4f}")
-    output = spice.run(deck, folder, expand(spec["kit"]["osdi"]))
-    values = spice.parse_results(output, ["stored", "qn_end", "qn_low", "reference"])
+    output, values = run_case(spec, "settled_setup.sp", CELL, folder, ["stored", "qn_end", "qn_low", "reference"],
+                              setup=f"{setup_ps:g}", start=f"{start:.4f}", end=f"{start + D_RAMP_PS:.4f}")
     if values["stored"] < 0.45:
         raise spice.ToolFailure(f"QN at {values['stored']:.3f} V before the event, not the stored 0")
     delay = None
@@ -38,7 +25,7 @@ def settled_capture(spec, setup_ps, folder):
 def test_written_setup_captures_with_d_settled_low(spec, tmp_path):
     """The library's DFFHQNx2 setup at (640, 640) ps must hold for a D that was low through an earlier
     CLK pulse, not only for the bench history that moved D shortly before."""
-    setup = written_setup(spec)
+    setup = written_setup(spec, CELL, "D_setup_rise", 3, 3)
     delay, reference, end = settled_capture(spec, setup, tmp_path)
     assert delay is not None, f"QN never fell with D {setup:g} ps ahead of CLK"
     assert delay <= 1.10 * reference, f"CLK to QN {delay:.1f} ps against the reference {reference:.1f} ps"

@@ -1,31 +1,18 @@
-from pathlib import Path
-
 import pytest
 
-from opvar import liberty, spice
-from opvar.kit import BUILD, expand
+from opvar import spice
+from setup_decks import run_case, written_setup
 
-CASES = Path(__file__).parent / "cases" / "constraint"
-ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = ROOT / "lib" / "opvar_asap7sc7p5t_SEQ_RVT_TT_0p50v_25c.lib"
 CELL = "DLLx2_ASAP7_75t_R"
 CLK_HALF_PS = 2400.0               # 50 % of the closing CLK ramp in the deck
 D_RAMP_PS = 12.5                   # 0 to 100 % of a 10 ps 10 to 90 % slew
 
 
-def written_setup(spec):
-    values = liberty.constraint_values(spec, liberty.library_figures(LIBRARY), "tt_0p50v_25c")
-    return values[CELL, "setup_rise", 0, 3]
-
-
 def transparent_capture(spec, setup_ps, folder):
     """D to Q of the event at setup_ps and of the reference in ps, and Q at the stop in V."""
     start = CLK_HALF_PS - setup_ps - D_RAMP_PS / 2
-    deck = (CASES / "transparent_setup.sp").read_text().format(
-        models=expand(spec["kit"]["models_dir"]) / "7nm_TT.pm", netlist=(BUILD / f"{CELL}.sp").resolve(),
-        setup=f"{setup_ps:g}", start=f"{start:.4f}", end=f"{start + D_RAMP_PS:.4f}")
-    output = spice.run(deck, folder, expand(spec["kit"]["osdi"]))
-    values = spice.parse_results(output, ["stored", "q_end", "q_high", "reference"])
+    output, values = run_case(spec, "transparent_setup.sp", CELL, folder, ["stored", "q_end", "q_high", "reference"],
+                              setup=f"{setup_ps:g}", start=f"{start:.4f}", end=f"{start + D_RAMP_PS:.4f}")
     if values["stored"] > 0.05:
         raise spice.ToolFailure(f"Q at {values['stored']:.3f} V before the event, not the stored 0")
     delay = None
@@ -38,7 +25,7 @@ def transparent_capture(spec, setup_ps, folder):
 def test_written_setup_captures_in_a_latch_transparent_from_the_operating_point(spec, tmp_path):
     """The library's DLLx2 setup with D rising at (10, 640) ps must hold for a latch that has been
     transparent since the operating point, not only for one opened shortly before the event."""
-    setup = written_setup(spec)
+    setup = written_setup(spec, CELL, "setup_rise", 0, 3)
     delay, reference, end = transparent_capture(spec, setup, tmp_path)
     assert delay is not None, f"Q never rose with D {setup:g} ps ahead of CLK"
     assert delay <= 1.10 * reference, f"D to Q {delay:.2f} ps against the reference {reference:.2f} ps"
