@@ -815,10 +815,11 @@ A DHLx1 sample on the trimmed deck is within the first estimate of 100 to 175 CP
 | 8 | 656 s | 100 s | 226 s | 2 s | 92 s | 26 s | 12 s | about 195 s (115 s) |
 | 2, `taskset -c 0,1`, at 3d5637b, on a slower machine | 2,666 s | 220 s (1,437 tests) | 1,337 s | 6 s | 271 s | 190 s | 60 s | about 580 s (285 s) |
 | 2, `taskset -c 0,1`, at 7c51e19, on the same machine | 2,952 s | 252 s (1,460 tests) | 1,603 s | 7 s | 282 s | 174 s | 57 s | about 575 s (284 s) |
+| 8, at b3f7dd7, on the same machine | 1,760 s | 234 s (1,460 tests) | 679 s | 7 s | 282 s | 60 s | 30 s | about 465 s (304 s) |
 
 The second row is a run at 2bda605, where every constraint point runs under both input histories in the constraint reruns and the confirmations, on a clean clone with an empty HOME and no study running beside it (a six-second test run and a script that read the bench waves ran on the other cores for a moment); it was green and both configurations ended in SIGNOFF PASS. The stage figures come from the seconds each stage line of `opvar build` gives. The budget is 60 minutes on two cores and 20 on eight, so both are met. With six cells the sigma library's signoff configuration judges 173 arcs items in 28 s on two cores, against 55 items before. The sigma benches stage now reruns eight sigma points and four half-step samples. At 4e95a9f, with ICGx1 and ICGx3 alone in the sigma library, the same runs took 1,236 s on two cores and 790 s on eight; run-to-run spread on this machine is about 15 %.
 
-The last two rows were taken one after the other on 2026-12-23, each on a clean clone with an empty HOME and nothing else running, on a machine where pytest alone took 2.3 times as long as in the first rows; both were green and both configurations ended in SIGNOFF PASS. They differ in the transparent history of the latch setups and holds, which the constraint reruns and the confirmations of 7c51e19 run: 286 s more for `make test`, 266 s of them in the reruns. Even on that machine `make test` stays under the 60 minutes of the two-core budget, by 11 minutes.
+The last two rows were taken one after the other on 2026-12-23, each on a clean clone with an empty HOME and nothing else running, on a machine where pytest alone took 2.3 times as long as in the first rows; both were green and both configurations ended in SIGNOFF PASS. They differ in the transparent history of the latch setups and holds, which the constraint reruns and the confirmations of 7c51e19 run: 286 s more for `make test`, 266 s of them in the reruns. On that machine `make test` stays under the 60 minutes of the two-core budget, by 11 minutes, but the eight-core run at b3f7dd7, green with SIGNOFF PASS in both configurations, took 29 minutes against the 20 of the eight-core budget; 3d5637b was not timed on eight cores there.
 
 Earlier figures came from other sessions: 1,723 s on eight cores (4f7319d) and 2,856 s on two (889b2cb). A clean clone of 2d35a7b took 784 s on eight cores on the machine that later gave 544 s at fa983b8, where the ring reruns first ran beside the three lists of nominal, constraint and leakage points instead of before them. The half-step rerun adds about 20 s on eight cores.
 
